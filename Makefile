@@ -7,10 +7,30 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 .SECONDEXPANSION:
-.PHONY: all netlist clean
-all: netlist
+.PHONY: all netlist channel test lane tx signoff clean
+all: netlist channel
 
 netlist: $(NETLISTS)
+
+# refit the channel and check the committed netlist is what the script writes
+channel:
+	@mkdir -p build/channel
+	@$(PYTHON) channel/fit_channel.py --output build/channel/package_channel.spice > build/channel/fit.log
+	@cmp -s build/channel/package_channel.spice spice/package_channel.spice || \
+		{ echo "spice/package_channel.spice differs from what channel/fit_channel.py writes"; exit 1; }
+	@echo "channel netlist matches its fit"
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+lane: all
+	$(PYTHON) benches/lane/lane.py --corner $(or $(CORNER),tt)
+
+tx: all
+	$(PYTHON) benches/tx/tx.py --corner $(or $(CORNER),tt)
+
+signoff: all
+	signoff run signoff/coulane.toml
 
 # netlist one leaf cell and add its wire loads
 build/netlist/%.spice: cells/$$*/$$*.sch xschemrc tools/finish_netlist.py $(wildcard cells/symbols/*.sym)

@@ -5,6 +5,22 @@ import sys
 
 SUPPLIES = {"vdd", "vss", "0"}
 
+# Source/drain junction of one fin: the 27 nm fin pitch by a 40 nm source/drain length, and the two
+# fin sidewalls along that length. The kit's netlists carry no junction areas, so these are estimates.
+FIN_AREA = 27e-9 * 40e-9
+FIN_PERIMETER = 2 * 40e-9
+
+
+def junction_areas(line):
+    """Give a transistor the junction area and perimeter of its fins."""
+    match = re.search(r"\bnfin=(\d+)", line)
+    if not match or "asej=" in line:
+        return line
+    fins = int(match.group(1))
+    area = f"{fins * FIN_AREA:.4g}"
+    perimeter = f"{fins * FIN_PERIMETER:.4g}"
+    return f"{line} asej={area} adej={area} psej={perimeter} pdej={perimeter}"
+
 
 def finish(text, cell):
     lines = []
@@ -22,6 +38,8 @@ def finish(text, cell):
         elif line.strip() == ".end" or line.startswith("** sch_path"):
             continue
         elif line and line[0] in "NRCLXB" and ports is not None:
+            if line[0] == "N":
+                line = junction_areas(line)
             fields = line.split()
             count = {"N": 4, "R": 2, "C": 2, "L": 2, "B": 2}.get(line[0])
             pins = fields[1:1 + count] if count else []

@@ -13,12 +13,17 @@ LIMITS = ROOT / "signoff" / "coulane.limits.toml"
 OSDI = "{pdk}/asap7/models/osdi/bsimcmg.osdi"
 
 
-def corner_header(name):
-    """Write the header lines that signoff gives a bench at this corner."""
+def corner_values(name):
+    """The locked corner of this name."""
     corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
     if name not in corners:
         sys.exit(f"sim: unknown corner {name}")
-    corner = corners[name]
+    return corners[name]
+
+
+def corner_header(name):
+    """Write the header lines that signoff gives a bench at this corner."""
+    corner = corner_values(name)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f"* {name}",
              f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
@@ -55,19 +60,20 @@ def header(corner, overrides=None):
     return text
 
 
-def build_deck(deck_text, corner, overrides=None):
+def build_deck(deck_text, corner, overrides=None, cells=True):
     """Put header, cells and deck together; the deck's title line stays first."""
     title, _, body = deck_text.partition("\n")
     body = body.replace("$ROOT", str(ROOT))
-    return f"{title}\n{header(corner, overrides)}{cell_netlists()}{body}"
+    netlists = cell_netlists() if cells else ""
+    return f"{title}\n{header(corner, overrides)}{netlists}{body}"
 
 
-def run(deck_text, folder, name="run", corner="tt", overrides=None, timeout=3600):
+def run(deck_text, folder, name="run", corner="tt", overrides=None, timeout=3600, cells=True):
     """Run one deck in its own folder; return the log text, fail on any error."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    (folder / f"{name}.spice").write_text(build_deck(deck_text, corner, overrides))
+    (folder / f"{name}.spice").write_text(build_deck(deck_text, corner, overrides, cells))
     result = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder,
                             capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr

@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+"""coulane lane bench"""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+import bitalign  # noqa: E402
+import lanemeasure  # noqa: E402
+import sim  # noqa: E402
+
+UI = 62.5e-12
+WORD = 8 * UI
+LEVELS = ["tx_clock_spine", "tx_data_lane", "tx_clock_lane", "rx_data_lane", "rx_clock", "lane_slice"]
+CELLS = ["tx_clock_buffer", "clock_divider", "clock_gate", "cmos_latch", "cmos_mux2", "tx_selector",
+         "tx_predriver", "tx_driver", "rx_termination", "clock_receiver", "deskew_line", "phase_splitter",
+         "strongarm_slicer", "reference_dac"]
+GENERATED = {"package_channel": ROOT / "spice" / "package_channel.spice",
+             "tx_serialiser": ROOT / "spice" / "tx_serialiser.spice",
+             "tx_clocking": ROOT / "spice" / "tx_clocking.spice",
+             "rx_deserialiser": ROOT / "spice" / "rx_deserialiser.spice"}
+STANDINS = ROOT / "benches" / "lane" / "standins.spice"
+RESET_END = 1.0e-9
+CLOCK_DELAY = 20e-12
+WARMUP_WORDS = 8
+MAX_LAG = 80
+LATENCY_WORDS = 6
+
+
+class BenchError(Exception):
+    pass
+
+
+# stand-ins
+
+def standin_blocks():
+    """Split the stand-in file into named subcircuits."""
+    text = STANDINS.read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt (\w+).*?^\.ends \1\s*$", text, re.M | re.S):
+        blocks[match.group(1)] = match.group(0)
+    models = "\n".join(line for line in text.splitlines() if line.startswith(".model"))
+    return blocks, models
+
+
+def netlisted_cells():
+    text = sim.cell_netlists()
+    return set(re.findall(r"^\.subckt (\w+)", text, re.M | re.I))
+
+
+def choose_views(mode):
+    """Return the SPICE that the deck adds and the list of blocks that are stand-ins.
+
+    The mode is "transistors" (every block must have its netlist), "fill" (stand-ins for missing blocks) or
+    "standins" (every block a stand-in, for proving the bench itself).
+    """
+    present = netlisted_cells() if mode != "standins" else set()
+    blocks, models = standin_blocks()
+    missing = [cell for cell in CELLS if cell not in present]
+    missing += [name for name, path in GENERATED.items() if mode == "standins" or not path.exists()]
+    if missing and mode == "transistors":
+        raise BenchError("blocks without a transistor view: " + ", ".join(missing))
+    needed = set()
+    pending = list(missing)
+    while pending:
+        for name in re.findall(r"\b(sb_\w+)\b", blocks[pending.pop()]):
+            if name not in needed and name in blocks:
+                needed.add(name)
+                pending.append(name)
+    text = [models] + [blocks[name] for name in sorted(needed)] + [blocks[name] for name in missing]
+    includes = [f".include {path}" for name, path in GENERATED.items() if name not in missing]
+    includes += [f".include {ROOT / 'spice' / level}.spice" for level in LEVELS]
+    return "\n".join(includes + text) + "\n", missing
+
+
+# sources
+
+def pwl(times_values):
+    return "pwl(" + " ".join(f"{t:.4e} {v}" for t, v in times_values) + ")"
+
+
+def bit_pwl(bits, starts, edge, high):
+    """PWL of a bit sequence whose bit k starts changing at starts[k]."""
+    points = [(0.0, high * bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            points.append((starts[k], high * bits[k - 1]))
+            points.append((starts[k] + edge, high * bits[k]))
+    return pwl(points)
+
+
+def word_edge(index):
+    """Rising edge of the TX 2 GHz clock that launches word index."""
+    return float(tx_word_edges(index + 1)[-1])
+
+
+def tx_word_edges(count):
+    """Rising edges of the TX 2 GHz clock after reset, as the dividers give them nominally."""
+    first_ck = CLOCK_DELAY + 125e-12 * numpy.ceil((RESET_END - CLOCK_DELAY) / 125e-12)
+    return first_ck + 40e-12 + WORD * numpy.arange(count)
+
+
+# deck
+
+def deck(setup, views, record_analog):
+    words = setup["words"]
+    bits = setup["bits"]
+    vdd = setup["vdd"]
+    lines = [f"coulane lane slice {setup['name']}", views]
+    lines.append(f".param tx_lane_clock_load={setup['tx_lane_clock_load']}")
+
+    # supplies, one a group
+    for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]:
+        lines.append(f"V{group} vdd_{group} 0 {{vdd}}")
+
+    # clock source behind 100 ohm, 15 ps edges
+    lines.append(f"Vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY} 15p 15p 47.5p 125p)")
+    lines.append("Rclock clock_source clock_in 100")
+    lines.append(f"Vreset reset_source 0 pwl(0 {{vdd}} {RESET_END} {{vdd}} {RESET_END + 20e-12} 0)")
+    lines.append("Rreset reset_source reset 1k")
+
+    # data from the RTL's output flops: 500 ohm, 15 ps edges, 250 ps after each 2 GHz edge
+    starts = tx_word_edges(words) + 250e-12
+    for lane in range(8):
+        lane_bits = bits[lane::8][:words]
+        lines.append(f"Vdata{lane} data{lane}_source 0 {bit_pwl(lane_bits, starts, 15e-12, vdd)}")
+        lines.append(f"Rdata{lane} data{lane}_source data{lane} 500")
+
+    # aggressors at the victim's swing and edge rate, each with its own PRBS
+    for name, aggressor in setup["aggressors"].items():
+        lines.append(f"V{name} {name}_source 0 {aggressor}")
+        lines.append(f"R{name} {name}_source {name}_tx {setup['aggressor_ohm']}")
+        lines.append(f"R{name}_end {name}_rx 0 50")
+
+    codes = []
+    for prefix, code in [("even_code", setup["even_code"]), ("odd_code", setup["odd_code"]),
+                         ("deskew_code", setup["deskew_code"])]:
+        codes += [("vdd_rx_data" if (code >> bit) & 1 else "0") for bit in range(7)]
+    lines.append("Xslice clock_in reset data0 data1 data2 data3 data4 data5 data6 data7")
+    lines.append("+ aggressor1_tx aggressor2_tx aggressor1_rx aggressor2_rx")
+    lines.append("+ clock_aggressor1_tx clock_aggressor2_tx clock_aggressor1_rx clock_aggressor2_rx")
+    lines.append("+ " + " ".join(codes))
+    lines.append("+ 0 rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_clock_2g")
+    lines.append("+ tx_pad rx_pad tx_clock_pad rx_clock_pad tx_word_clock rx_word_clock")
+    lines.append("+ vdd_tx_data vdd_tx_clock vdd_tx_shared vdd_rx_data vdd_rx_clock 0 lane_slice")
+
+    stop = setup["stop"]
+    start = setup["measure_from"]
+    lines.append(f".tran 1p {stop:.4e} 0 1p")
+    for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]:
+        lines.append(f".meas tran current_{group} avg i(V{group}) from={start:.4e} to={stop:.4e}")
+    lines.append(".control")
+    lines.append("set wr_singlescale")
+    lines.append("set wr_vecnames")
+    lines.append("set numdgt=12")
+    lines.append("run")
+    digital = " ".join(f"v(rx_data{lane})" for lane in range(8))
+    lines.append(f"wrdata rx.txt {digital} v(rx_clock_2g)")
+    if record_analog:
+        lines.append("wrdata analog.txt v(xslice.xrx_data.slicer_in) v(xslice.xrx_data.ck) v(tx_pad)"
+                     " v(xslice.xrx_data.reference_even) v(tx_word_clock)")
+    lines.append("echo lane_run_complete")
+    lines.append("quit")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(setup, views, folder, corner, record_analog=True):
+    text = deck(setup, views, record_analog)
+    started = time.time()
+    log = sim.run(text, folder, "lane", corner, timeout=5400, cells=setup["mode"] != "standins")
+    if "lane_run_complete" not in log:
+        raise BenchError(f"run {setup['name']} ended early, see {folder}/lane.log")
+    figures = {}
+    for match in re.finditer(r"^(current_\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        figures[match.group(1)] = float(match.group(2))
+    if len(figures) != 5:
+        raise BenchError(f"run {setup['name']}: supply currents missing from {folder}/lane.log")
+    figures["cpu_s"] = time.time() - started
+    return figures
+
+
+# stimulus
+
+def prbs_stream(seed, count):
+    return lanemeasure.prbs(7, count, seed=seed)
+
+
+def aggressor_pwl(seed, count, first_edge, edge, swing):
+    bits = lanemeasure.prbs(7, count, seed=seed)
+    starts = first_edge + UI * numpy.arange(count) - edge / 2
+    return bit_pwl(bits, starts, edge, swing)
+
+
+# received words
+
+def received_bits(folder, measure_from):
+    """Sample the deserialiser's byte at each rising edge of its 2 GHz clock."""
+    time_axis, columns = lanemeasure.read_wave(folder / "rx.txt")
+    clock = columns["v(rx_clock_2g)"]
+    high = numpy.max(clock)
+    if high < 0.3:
+        raise BenchError(f"{folder}: the RX 2 GHz clock never rose")
+    rising = numpy.nonzero((clock[:-1] < high / 2) & (clock[1:] >= high / 2))[0]
+    edges = [time_axis[i] + (high / 2 - clock[i]) / (clock[i + 1] - clock[i]) * (time_axis[i + 1] - time_axis[i])
+             for i in rising]
+    edges = numpy.array([t for t in edges if t >= measure_from])
+    if len(edges) < 4:
+        raise BenchError(f"{folder}: too few RX word clock edges")
+    bits = []
+    for lane in range(8):
+        values = lanemeasure.sample(time_axis, columns[f"v(rx_data{lane})"], edges)
+        bits.append(values > high / 2)
+    return numpy.array(bits).T.reshape(-1).astype(numpy.uint8), edges
+
+
+def main():
+    parser = argparse.ArgumentParser(description="coulane lane bench")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "runs" / "lane")))
+    parser.add_argument("--runs", type=int, default=4)
+    parser.add_argument("--words", type=int, default=34, help="compared words per run")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--views", choices=["transistors", "fill", "standins"], default="transistors",
+                        help="fill and standins put behavioural blocks in the lane; they never count as a pass")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", sim.corner_values(args.corner)["vdd"]))
+    started = time.time()
+
+    try:
+        views, standins = choose_views(args.views)
+        print(f"lane: corner {args.corner}, vdd {vdd}, stand-ins: {', '.join(standins) or 'none'}", flush=True)
+        result = bench(args, folder, views, vdd)
+    except (BenchError, lanemeasure.MeasureError, RuntimeError, bitalign.AlignError) as error:
+        print(f"lane: FAILED: {error}", flush=True)
+        sys.exit(1)
+
+    result["standin_blocks"] = len(standins)
+    result["lane_wall_s"] = round(time.time() - started, 1)
+    for name, value in result.items():
+        print(f"{name} = {value}")
+
+
+def bench(args, folder, views, vdd):
+    """Calibrate the codes on a short run, then compare PRBS bits over the parallel runs."""
+    load = "12f"
+
+    # calibration run: deskew and references at mid code, aggressors quiet
+    calibration_words = 16
+    total = WARMUP_WORDS + calibration_words
+    setup = {"name": "calibration", "mode": args.views, "corner": args.corner, "words": total, "vdd": vdd, "tx_lane_clock_load": load,
+             "bits": prbs_stream(0x5A, 8 * total), "even_code": 37, "odd_code": 37, "deskew_code": 64,
+             "aggressors": quiet_aggressors(), "aggressor_ohm": 40,
+             "stop": tx_word_edges(total)[-1] + 2e-9, "measure_from": word_edge(WARMUP_WORDS)}
+    print("lane: calibration run", flush=True)
+    run_deck(setup, views, folder / "calibration", args.corner)
+    calibration = calibrate(folder / "calibration", setup, vdd)
+    print("lane: calibration " + ", ".join(f"{k} {v}" for k, v in calibration.items()), flush=True)
+
+    # main runs, half of them with aggressor edges half a UI from the victim's, half aligned
+    setups = []
+    for index in range(args.runs):
+        total = WARMUP_WORDS + args.words + LATENCY_WORDS
+        phase = 0.5 if index % 2 == 0 else 0.0
+        first_edge = calibration["victim_edge_s"] + phase * UI
+        aggressors = {}
+        for number, name in enumerate(["aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"]):
+            aggressors[name] = aggressor_pwl(17 + 8 * index + number, 8 * total, first_edge,
+                                             calibration["edge_s"], calibration["aggressor_open_v"])
+        setups.append({"name": f"run{index}", "mode": args.views, "words": total, "vdd": vdd, "tx_lane_clock_load": load,
+                       "bits": prbs_stream(3 + 11 * index, 8 * total),
+                       "even_code": calibration["even_code"], "odd_code": calibration["odd_code"],
+                       "deskew_code": calibration["deskew_code"], "aggressors": aggressors,
+                       "aggressor_ohm": 40, "aggressor_phase_ui": phase,
+                       "stop": tx_word_edges(total)[-1] + 2.5e-9,
+                       "measure_from": word_edge(WARMUP_WORDS)})
+    print(f"lane: {len(setups)} runs in parallel", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = [pool.submit(run_deck, s, views, folder / s["name"], args.corner) for s in setups]
+        runs = [future.result() for future in futures]
+
+    errors = compared = 0
+    heights, widths = [], []
+    for setup, figures in zip(setups, runs):
+        run_folder = folder / setup["name"]
+        received, _ = received_bits(run_folder, setup["measure_from"])
+        sent = setup["bits"][8 * WARMUP_WORDS:]
+        run_errors, run_compared, lag = lanemeasure.compare_bits(sent, received, MAX_LAG)
+        eye, _ = slicer_eye(run_folder, setup)
+        print(f"lane: {setup['name']} aggressor phase {setup['aggressor_phase_ui']} UI: "
+              f"{run_errors} errors in {run_compared} bits, lag {lag}, eye {eye.height_v * 1e3:.1f} mV "
+              f"{eye.width_ui:.3f} UI, {figures['cpu_s']:.0f} s", flush=True)
+        errors += run_errors
+        compared += run_compared
+        heights.append(eye.height_v)
+        widths.append(eye.width_ui)
+
+    # energy of the link: the data lane plus a sixteenth of the clock lane and shared clock path
+    power = {group: -numpy.mean([r[f"current_{group}"] for r in runs]) * vdd
+             for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]}
+    data_lane = power["tx_data"] + power["rx_data"]
+    clock_lane = power["tx_clock"] + power["rx_clock"]
+    shared = power["tx_shared"]
+    return {"bit_errors": errors, "bits_compared": compared,
+            "eye_height_mv": round(min(heights) * 1e3, 2), "eye_width_ui": round(min(widths), 4),
+            "energy_pj_per_bit": round(lanemeasure.energy_per_bit(data_lane, clock_lane, shared) * 1e12, 4),
+            "energy_charged_pj_per_bit": round(
+                lanemeasure.energy_per_bit_charged(data_lane, clock_lane, shared) * 1e12, 4),
+            "data_lane_mw": round(data_lane * 1e3, 3), "clock_lane_mw": round(clock_lane * 1e3, 3),
+            "shared_clock_mw": round(shared * 1e3, 3),
+            "even_code": setups[0]["even_code"], "odd_code": setups[0]["odd_code"],
+            "deskew_code": setups[0]["deskew_code"], "eye_threshold_mv": round(calibration["threshold_v"] * 1e3, 1),
+            "tx_high_mv": round(calibration["tx_high_v"] * 1e3, 1)}
+
+
+def quiet_aggressors():
+    return {name: "dc 0" for name in ["aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"]}
+
+
+def slicer_eye(folder, setup):
+    """Known-data eye at the slicer input over the compared window."""
+    time_axis, columns = lanemeasure.read_wave(folder / "analog.txt")
+    values = columns["v(xslice.xrx_data.slicer_in)"]
+    return window_eye(time_axis, values, setup)
+
+
+def window_eye(time_axis, values, setup):
+    """Eye over the bits sent from the first measured word on, wherever the latency puts them."""
+    start = setup["measure_from"]
+    bits = setup["bits"][8 * WARMUP_WORDS:]
+    t_first = bitalign.locate(time_axis, values, bits, UI, start, start + LATENCY_WORDS * WORD)
+    count = min(len(bits), int((time_axis[-1] - 0.1e-9 - t_first) / UI))
+    return lanemeasure.eye(time_axis, values, bits[:count], t_first, UI), t_first
+
+
+def calibrate(folder, setup, vdd):
+    """Pick the deskew and reference codes from the calibration run."""
+    time_axis, columns = lanemeasure.read_wave(folder / "analog.txt")
+    start = setup["measure_from"]
+    slicer_in = columns["v(xslice.xrx_data.slicer_in)"]
+    eye, t_first = window_eye(time_axis, slicer_in, setup)
+    if eye.height_v <= 0:
+        raise BenchError(f"calibration: the eye at the slicer input is closed ({eye.height_v * 1e3:.1f} mV)")
+    best = (t_first + eye.best_phase_ui * UI) % UI
+
+    # slicer clock edges against the eye centre
+    clock = columns["v(xslice.xrx_data.ck)"]
+    rising = bitalign.crossings(time_axis, clock, vdd / 2, rising=True)
+    rising = rising[rising > start]
+    if len(rising) < 8:
+        raise BenchError("calibration: the slicer clock does not toggle")
+    clock_phase = float(numpy.median(rising % UI))
+    shift = (best - clock_phase + UI / 2) % UI - UI / 2
+    step = deskew_step(folder.parent, setup)
+    deskew_code = int(numpy.clip(round(64 + shift / step), 0, 127))
+
+    # reference at the middle of the opening
+    dac_step = 0.0035 * vdd / 0.7
+    reference_code = int(numpy.clip(round(eye.threshold_v / dac_step), 0, 127))
+
+    # victim edges at the TX pad, for the aggressors
+    pad = columns["v(tx_pad)"]
+    high = float(numpy.percentile(pad[time_axis > start], 98))
+    low = float(numpy.percentile(pad[time_axis > start], 2))
+    middle = (high + low) / 2
+    edges = bitalign.crossings(time_axis, pad, middle, rising=True)
+    edges = edges[edges > start]
+    if len(edges) < 4:
+        raise BenchError("calibration: the TX pad does not toggle")
+    victim_edge = float(numpy.median(edges % UI))
+    rise = bitalign.edge_time(time_axis, pad, low, high, start)
+    return {"deskew_code": deskew_code, "even_code": reference_code, "odd_code": reference_code,
+            "threshold_v": round(eye.threshold_v, 4), "victim_edge_s": victim_edge,
+            "edge_s": rise / 0.6, "tx_high_v": high,
+            "aggressor_open_v": round((high - low) * (50 + 40) / 50, 4),
+            "deskew_step_s": step, "shift_s": shift}
+
+
+def deskew_step(folder, setup):
+    """Mean delay step of the deskew line at this corner, from codes 0 and 127."""
+    text = ["deskew step"]
+    text.append("Vsupply supply 0 {vdd}")
+    text.append("Vclock source 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)")
+    text.append("Rclock source clock_in 100")
+    for code in (0, 127):
+        pins = " ".join(("supply" if (code >> bit) & 1 else "0") for bit in range(7))
+        text.append(f"Xline{code} clock_in {pins} out{code} supply 0 deskew_line")
+        text.append(f"Cload{code} out{code} 0 4f")
+    text.append(".tran 1p 1.2n 0 1p")
+    text.append(".meas tran delay0 trig v(clock_in) val={vdd/2} rise=6 targ v(out0) val={vdd/2} rise=6")
+    text.append(".meas tran delay127 trig v(clock_in) val={vdd/2} rise=6 targ v(out127) val={vdd/2} rise=6")
+    text.append(".end")
+    views, _ = choose_views(setup["mode"])
+    corner = os.environ.get("SIGNOFF_CORNER", setup["corner"])
+    log = sim.run("\n".join([text[0], views] + text[1:]) + "\n", folder / "deskew_step", "deskew", corner,
+                  cells=setup["mode"] != "standins")
+    delays = {}
+    for match in re.finditer(r"^(delay\d+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        delays[match.group(1)] = float(match.group(2))
+    if len(delays) != 2 or delays["delay127"] <= delays["delay0"]:
+        raise BenchError(f"deskew step: delays not measured or not increasing: {delays}")
+    return (delays["delay127"] - delays["delay0"]) / 127
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+* TX clock spine to seventeen lanes
+
+* 800 um of 2 um wide upper metal in four sections. The slice's data lane and clock lane sit at the far end, and the other fifteen
+* data lanes' clock inputs hang along the spine, each tx_lane_clock_load on CK and on CKB.
+.subckt tx_clock_spine ck ckb lane_ck lane_ckb vss
+Rck1 ck ck1 {10*res_scale}
+Cck1 ck1 vss {50f*wire_scale}
+Rck2 ck1 ck2 {10*res_scale}
+Cck2 ck2 vss {50f*wire_scale}
+Rck3 ck2 ck3 {10*res_scale}
+Cck3 ck3 vss {50f*wire_scale}
+Rck4 ck3 lane_ck {10*res_scale}
+Cck4 lane_ck vss {50f*wire_scale}
+Rckb1 ckb ckb1 {10*res_scale}
+Cckb1 ckb1 vss {50f*wire_scale}
+Rckb2 ckb1 ckb2 {10*res_scale}
+Cckb2 ckb2 vss {50f*wire_scale}
+Rckb3 ckb2 ckb3 {10*res_scale}
+Cckb3 ckb3 vss {50f*wire_scale}
+Rckb4 ckb3 lane_ckb {10*res_scale}
+Cckb4 lane_ckb vss {50f*wire_scale}
+
+* the other fifteen data lanes
+Cothers1 ck1 vss {4*tx_lane_clock_load}
+Cothers2 ck2 vss {4*tx_lane_clock_load}
+Cothers3 ck3 vss {4*tx_lane_clock_load}
+Cothers4 lane_ck vss {3*tx_lane_clock_load}
+Cothersb1 ckb1 vss {4*tx_lane_clock_load}
+Cothersb2 ckb2 vss {4*tx_lane_clock_load}
+Cothersb3 ckb3 vss {4*tx_lane_clock_load}
+Cothersb4 lane_ckb vss {3*tx_lane_clock_load}
+.ends tx_clock_spine
