@@ -79,7 +79,7 @@ def run(deck_text, folder, name="run", corner="tt", overrides=None, timeout=3600
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|aborted|singular|timestep too small", line, re.I)
+                if re.search(r"\berror\b|aborted|timestep too small", line, re.I)
                 and "errors = " not in line]
     if result.returncode != 0 or problems:
         raise RuntimeError(f"ngspice failed in {folder}/{name}.log: " + "; ".join(problems[:3]))

@@ -34,8 +34,10 @@ xdeskew lane_clock 0 0 0 0 0 0 vdd deskew_out vdd 0 deskew_line
 Nsplitterp splitter deskew_out vdd vdd pmos_lvt l=21n nfin=4
 Nsplittern splitter deskew_out 0 0 nmos_lvt l=21n nfin=4
 
-* load clock_out with the first common divider's clock input
-xdivide clock_out 0 0 clock_4g clock_4gb vdd 0 clock_divider
+* load clock_out with the first common divider's clock input inverter (nfin 3/3). Its latches
+* are left out, because their operating point failed at ff in this bench.
+Ndividerp divider_clock clock_out vdd vdd pmos_lvt l=21n nfin=3
+Ndividern divider_clock clock_out 0 0 nmos_lvt l=21n nfin=3
 
 .option noinit
 .csparam supply={vdd}

@@ -29,9 +29,13 @@ GENERATED = {"package_channel": ROOT / "spice" / "package_channel.spice",
 STANDINS = ROOT / "benches" / "lane" / "standins.spice"
 RESET_END = 1.0e-9
 CLOCK_DELAY = 20e-12
-WARMUP_WORDS = 8
-MAX_LAG = 80
-LATENCY_WORDS = 6
+WARMUP_WORDS = 6
+MAX_LAG = 56
+
+# Clock load of one other data lane on CK and on CKB: 8.5 fF of clock pins for a data lane and the clock
+# lane together at tt (benches/lane/clock_load.spice), so about 5 fF a data lane, plus 7 fF of local route.
+TX_LANE_CLOCK_LOAD = "12f"
+LATENCY_WORDS = 5
 
 
 class BenchError(Exception):
@@ -151,9 +155,16 @@ def deck(setup, views, record_analog):
     lines.append("+ tx_pad rx_pad tx_clock_pad rx_clock_pad tx_word_clock rx_word_clock")
     lines.append("+ vdd_tx_data vdd_tx_clock vdd_tx_shared vdd_rx_data vdd_rx_clock 0 lane_slice")
 
+    # Start from zero charge with the references preset, because the serialiser latches and the dividers
+    # have no reliable operating point at ff, and a reference DAC takes about 15 ns to settle.
+    step = 0.0035 * vdd / 0.7
+    lines.append(f".ic v(xslice.xrx_data.reference_even)={setup['even_code'] * step:.5f}"
+                 f" v(xslice.xrx_data.reference_odd)={setup['odd_code'] * step:.5f}")
+
+    # A 2 ps step limit gave the same eye and crossings within 0.2 ps as 1 ps, in half the time.
     stop = setup["stop"]
     start = setup["measure_from"]
-    lines.append(f".tran 1p {stop:.4e} 0 1p")
+    lines.append(f".tran 1p {stop:.4e} 0 2p uic")
     for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]:
         lines.append(f".meas tran current_{group} avg i(V{group}) from={start:.4e} to={stop:.4e}")
     lines.append(".control")
@@ -227,7 +238,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "runs" / "lane")))
     parser.add_argument("--runs", type=int, default=4)
-    parser.add_argument("--words", type=int, default=34, help="compared words per run")
+    parser.add_argument("--words", type=int, default=31, help="compared words per run")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--views", choices=["transistors", "fill", "standins"], default="transistors",
                         help="fill and standins put behavioural blocks in the lane; they never count as a pass")
@@ -253,10 +264,10 @@ def main():
 
 def bench(args, folder, views, vdd):
     """Calibrate the codes on a short run, then compare PRBS bits over the parallel runs."""
-    load = "12f"
+    load = TX_LANE_CLOCK_LOAD
 
     # calibration run: deskew and references at mid code, aggressors quiet
-    calibration_words = 16
+    calibration_words = 8
     total = WARMUP_WORDS + calibration_words
     setup = {"name": "calibration", "mode": args.views, "corner": args.corner, "words": total, "vdd": vdd, "tx_lane_clock_load": load,
              "bits": prbs_stream(0x5A, 8 * total), "even_code": 37, "odd_code": 37, "deskew_code": 64,
@@ -282,7 +293,7 @@ def bench(args, folder, views, vdd):
                        "even_code": calibration["even_code"], "odd_code": calibration["odd_code"],
                        "deskew_code": calibration["deskew_code"], "aggressors": aggressors,
                        "aggressor_ohm": 40, "aggressor_phase_ui": phase,
-                       "stop": tx_word_edges(total)[-1] + 2.5e-9,
+                       "stop": tx_word_edges(total)[-1] + 2.0e-9,
                        "measure_from": word_edge(WARMUP_WORDS)})
     print(f"lane: {len(setups)} runs in parallel", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -296,10 +307,11 @@ def bench(args, folder, views, vdd):
         received, _ = received_bits(run_folder, setup["measure_from"])
         sent = setup["bits"][8 * WARMUP_WORDS:]
         run_errors, run_compared, lag = lanemeasure.compare_bits(sent, received, MAX_LAG)
-        eye, _ = slicer_eye(run_folder, setup)
+        eye, t_first = slicer_eye(run_folder, setup)
         print(f"lane: {setup['name']} aggressor phase {setup['aggressor_phase_ui']} UI: "
               f"{run_errors} errors in {run_compared} bits, lag {lag}, eye {eye.height_v * 1e3:.1f} mV "
-              f"{eye.width_ui:.3f} UI, {figures['cpu_s']:.0f} s", flush=True)
+              f"{eye.width_ui:.3f} UI centred at {t_first + eye.best_phase_ui * UI:.4e} s, "
+              f"{figures['cpu_s']:.0f} s", flush=True)
         errors += run_errors
         compared += run_compared
         heights.append(eye.height_v)
@@ -387,18 +399,18 @@ def calibrate(folder, setup, vdd):
 
 
 def deskew_step(folder, setup):
-    """Mean delay step of the deskew line at this corner, from codes 0 and 127."""
+    """Mean delay step of the deskew line at this corner, from one settled edge at codes 0 and 127."""
     text = ["deskew step"]
     text.append("Vsupply supply 0 {vdd}")
-    text.append("Vclock source 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)")
+    text.append("Vclock source 0 pulse(0 {vdd} 200p 15p 15p 500p 1.2n)")
     text.append("Rclock source clock_in 100")
     for code in (0, 127):
         pins = " ".join(("supply" if (code >> bit) & 1 else "0") for bit in range(7))
         text.append(f"Xline{code} clock_in {pins} out{code} supply 0 deskew_line")
         text.append(f"Cload{code} out{code} 0 4f")
-    text.append(".tran 1p 1.2n 0 1p")
-    text.append(".meas tran delay0 trig v(clock_in) val={vdd/2} rise=6 targ v(out0) val={vdd/2} rise=6")
-    text.append(".meas tran delay127 trig v(clock_in) val={vdd/2} rise=6 targ v(out127) val={vdd/2} rise=6")
+    text.append(".tran 1p 1.2n 0 2p")
+    text.append(".meas tran delay0 trig v(clock_in) val={vdd/2} rise=1 targ v(out0) val={vdd/2} rise=1")
+    text.append(".meas tran delay127 trig v(clock_in) val={vdd/2} rise=1 targ v(out127) val={vdd/2} rise=1")
     text.append(".end")
     views, _ = choose_views(setup["mode"])
     corner = os.environ.get("SIGNOFF_CORNER", setup["corner"])

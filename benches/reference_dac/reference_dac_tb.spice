@@ -54,7 +54,7 @@ echo "dac_bottom_mv = $&dac_bottom_mv"
 echo "dac_monotonic = $&dac_monotonic"
 echo "dac_power_uw = $&dac_power_uw"
 
-* settle to a tenth of a step after one-code steps: near the eye centre, and the step that switches the whole tree
+* settle to a tenth of a step after one-code steps: near the eye centre, and the major carry that switches every leg
 * Use a 10 ps step here because the settling is a slow RC tail with no fast edge after the code change.
 alter @vcode[pulse] = [ 36.5 37.5 1n 1p 1p 1 2 ]
 tran 10p 120n
@@ -66,5 +66,6 @@ let target = v(out)[length(v(out)) - 1] - 0.1 * 3.5m * const.supply / 0.7
 meas tran settle_64 when v(out)=$&target cross=last
 let dac_settle_ns = 1e9 * (max(tran1.settle_37, tran2.settle_64) - 1n)
 echo "dac_settle_ns = $&dac_settle_ns"
+quit
 .endc
 .end

@@ -24,7 +24,7 @@ LEVELS = ["tx_clock_spine", "tx_data_lane", "tx_clock_lane"]
 CELLS = ["tx_clock_buffer", "clock_divider", "cmos_latch", "cmos_mux2", "tx_selector", "tx_predriver",
          "tx_driver", "rx_termination"]
 GENERATED = {name: lane.GENERATED[name] for name in ["package_channel", "tx_serialiser", "tx_clocking"]}
-LANE_CLOCK_LOAD = "60f"
+LANE_CLOCK_LOAD = lane.TX_LANE_CLOCK_LOAD
 WARMUP_WORDS = 3
 LATENCY_WORDS = 3
 SHORTEST_RUN = 4
@@ -102,7 +102,7 @@ def transient_deck(setup, views):
 
     # Skip the operating point and start every node at 0 V, because at ff (-40 C) the operating point of the
     # serialiser fails even with gmin and source stepping. Reset and the warm-up words flush the start-up state.
-    lines.append(f".tran 1p {setup['stop']:.4e} 0 1p uic")
+    lines.append(f".tran 1p {setup['stop']:.4e} 0 2p uic")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")

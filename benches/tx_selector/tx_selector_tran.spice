@@ -42,5 +42,6 @@ set wr_vecnames
 option numdgt=8
 wrdata tx_selector_tran.txt v(out) v(outb) v(ck) v(ckb) v(x1.bias0) v(x1.bias1) l.x1.l1#branch l.x1.l2#branch i(vselector) v(vdd_selector)
 shell python3 $ROOT/benches/tx_selector/measure.py tx_selector_tran.txt
+quit
 .endc
 .end

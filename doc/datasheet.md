@@ -1,0 +1,55 @@
+# coulane datasheet
+
+coulane moves 16-bit words at 1 GHz over each of sixteen single-ended 16 Gb/s lanes, with an 8 GHz half-rate clock forwarded on a seventeenth lane. Every figure below comes from ngspice on schematics with estimated wire loads (0.15 fF on every local net, and estimated RC on the clock spines and pad routes) and junction areas. Nothing here comes from a layout, and the real-number model is not built yet. Each table names the bench that made its figures. Block figures come from the block benches that were run once during design, not from CI.
+
+## Operating conditions
+
+| Corner | Process | Supply | Temperature | R, C | L |
+|---|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 C | nominal | nominal |
+| ss | ss | 0.665 V | 125 C | +15 % | +10 % |
+| ff | ff | 0.735 V | -40 C | -15 % | -10 % |
+
+In these models hot is slower than cold at 0.665 V, and the source follower's high level falls with temperature, so the slow corner is hot.
+
+## Lane
+
+LANE_TABLE
+
+## TX half
+
+From `python3 benches/tx/tx.py --corner C` (two PRBS7 runs of 160 measured bits each, the whole TX path as transistors into the channel and a 50 ohm termination).
+
+TX_TABLE
+
+## Blocks
+
+| Block | Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| tx_selector | swing (mV) | 485 | 428 | 518 | `benches/tx_selector/tx_selector_tran.spice` |
+| tx_selector | low-level ripple on equal bits (mV) | 63 | 61 | 69 | same |
+| tx_selector | clock-pair current at the crossing, share of peak | 0.51 | 0.54 | 0.47 | same |
+| tx_selector | bias settling after the clock starts (ns) | 1.5 | 2.1 | 1.25 | same |
+| tx_selector | power (mW) | 0.65 | 0.48 | 0.89 | same |
+| tx_driver | high level at the RX end (mV) | 292 | 269 | 314 | `benches/tx_driver/tx_driver_tb.spice` |
+| tx_driver | source impedance, high (ohm) | 20.5 | 28.7 | 14.8 | same |
+| strongarm_slicer | clock to q, 2 mV input (ps) | 40 | 58 | 29 | `benches/strongarm_slicer/strongarm_slicer_tb.spice` |
+| strongarm_slicer | power (uW) | 40 | 36 | 46 | same |
+| reference_dac | largest step (mV) | 3.50 | see note | 3.68 | `benches/reference_dac/reference_dac_tb.spice` |
+| reference_dac | top of range (mV) | 444 | 422 | 467 | same |
+| deskew_line | range (ps) | 132 | 213 | 73 | `benches/deskew_line/deskew_line.spice` |
+| deskew_line | largest step (ps) | 1.40 | 2.71 | 0.77 | same |
+| phase_splitter | CK to CKB skew (ps) | 1.08 | 1.18 | 1.14 | `benches/phase_splitter/phase_splitter.spice` |
+| clock_receiver | duty error at the far spine tap (ps) | 0.02 | -13.0 | 3.6 | `benches/clock_receiver/clock_receiver.spice` |
+| tx_clocking | CK duty error, worse of root and far lane (ps) | 0.94 | -1.38 | 0.62 | `benches/tx_clocking/tx_clocking_tb.spice` |
+| tx_clocking | power for 17 lanes (mW) | 13.1 | 11.7 | 13.7 | same |
+| clock_divider | clock to out, rise / fall (ps) | 49 / 52 | 68 / 87 | 33 / 36 | `benches/clock_divider/clock_divider_tb.spice` |
+| rx_deserialiser | byte errors over 18 bytes | 0 | 0 | 0 | `benches/rx_deserialiser/rx_deserialiser_tb.spice` |
+| package_channel | loss at 8 GHz, trace only (dB) | 4.00 | 4.00 | 4.00 | `tests/test_channel.py` |
+| package_channel | far-end coupling at 8 GHz (dB) | -26.0 | -25.9 | -26.1 | `benches/package_channel/channel_ac.spice` |
+
+The reference DAC's sweep at ss met a wrong operating point at one code, so its ss step figures are not valid. The other ss figures come from the same bench and are listed.
+
+## Ports
+
+The port list of every block is in [ports.md](ports.md).
