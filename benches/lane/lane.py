@@ -306,7 +306,7 @@ def bench(args, folder, views, vdd):
         run_folder = folder / setup["name"]
         received, _ = received_bits(run_folder, setup["measure_from"])
         sent = setup["bits"][8 * WARMUP_WORDS:]
-        run_errors, run_compared, lag = lanemeasure.compare_bits(sent, received, MAX_LAG)
+        run_errors, run_compared, lag = compare_runs(sent, received, setup["name"])
         eye, t_first = slicer_eye(run_folder, setup)
         print(f"lane: {setup['name']} aggressor phase {setup['aggressor_phase_ui']} UI: "
               f"{run_errors} errors in {run_compared} bits, lag {lag}, eye {eye.height_v * 1e3:.1f} mV "
@@ -333,6 +333,20 @@ def bench(args, folder, views, vdd):
             "even_code": setups[0]["even_code"], "odd_code": setups[0]["odd_code"],
             "deskew_code": setups[0]["deskew_code"], "eye_threshold_mv": round(calibration["threshold_v"] * 1e3, 1),
             "tx_high_mv": round(calibration["tx_high_v"] * 1e3, 1)}
+
+
+def compare_runs(sent, received, name):
+    """Compare at the unique best lag, or report the fewest errors at any lag when no lag is unique."""
+    try:
+        return lanemeasure.compare_bits(sent, received, MAX_LAG)
+    except lanemeasure.MeasureError as error:
+        if "tie" not in str(error):
+            raise
+    compared = min(len(sent), len(received) - MAX_LAG)
+    counts = [lanemeasure.compare_bits(sent[:compared], received[lag:lag + compared], 0)[0]
+              for lag in range(MAX_LAG + 1)]
+    print(f"lane: {name}: no unique alignment, so the fewest errors at any lag are reported", flush=True)
+    return min(counts), compared, None
 
 
 def quiet_aggressors():

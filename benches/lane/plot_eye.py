@@ -34,7 +34,7 @@ def main():
     breaks = numpy.nonzero(numpy.diff(phase) < 0)[0] + 1
     print(f"plot_eye: {len(breaks)} traces from {args.run}", flush=True)
 
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
     for segment in numpy.split(order, breaks):
         axes.plot(phase[segment] * 1e12, values[keep][segment] * 1e3, color="tab:blue", alpha=0.25, lw=0.7)
     axes.axvline(0, color="gray", lw=0.8, ls="--")

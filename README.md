@@ -23,7 +23,25 @@ The selector is the technique that sets the design apart. It follows Lee, Ding a
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematics, with estimated wire loads and junction areas. None comes from a layout or from a model. The lane rows come from `benches/lane/lane.py` run by hand with two of its four parallel runs (one with aggressor edges half a UI from the victim's, one aligned): 544 bits compared at tt and 512 at ff. The TX rows come from `benches/tx/tx.py` (two PRBS7 runs of 160 bits each at every corner), and the deskew rows from `benches/deskew_line/deskew_line.spice` (all 128 codes). CI runs the same benches through `signoff run` with all four lane runs.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS bit errors through pads and channel | 0 | 0 | no alignment found | 0 |
+| Eye height at the slicer input (mV) | at least 60 at ss | 174.8 | 157.1 | 182.5 |
+| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.721 | 0.747 | 0.706 |
+| Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.994 | 0.995 | 0.994 |
+| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.37 | 0.57 | 0.40 |
+| Deskew range (ps) | at least 62.5 | 132 | 213 | 73 |
+| Largest deskew step (ps) | at most 4 | 1.40 | 2.71 | 0.77 |
+| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.24 | not measured | 0.30 |
+| Energy per bit, whole clock path on one lane (pJ/bit) | | 0.85 | not measured | 1.03 |
+| High level at the RX end of the channel (mV) | | 284 | 261 | 301 |
+| Driver source impedance (ohm) | | 20.5 | 28.7 | 14.8 |
+
+At ss the eye at the slicer input is open and the deskew centres CK on it, but the RX clock reaches the slicers with a high time of 39 ps of its 125 ps period, so the odd slicer samples at the edge of the eye and the lane divider misses pulses (`doc/notes/rx_clock-duty-at-ss.md`). The PRBS row at every corner therefore stays pending. The slicer offset after trim, latency, wake, and the model's agreement with the transistors need the logic and the model, which are not built yet. `signoff/pending` lists every open row with its reason.
+
+At tt the lane's data lane draws 3.2 mW at both ends, the clock lane 3.7 mW and the shared TX clock path 6.8 mW. One lane run of 41 words (20 ns) at one corner takes about 15 to 18 minutes of one core, and the whole lane bench at one corner (a calibration run, then four runs in parallel) about 25 minutes on 8 cores.
 
 ## Sign-off
 
@@ -35,11 +53,11 @@ You need ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT` (`/opt/pd
 
 ```
 python3 -m pip install numpy scipy matplotlib pytest
-make lane        # netlists every cell, then runs the lane at the typical corner (about LANE_MINUTES minutes)
+make lane        # netlists every cell, then runs the lane at the typical corner (about 25 minutes on 8 cores)
 make test        # netlists every cell, checks the channel fit, and runs the known-answer tests
 ```
 
-`make lane CORNER=ss` runs another corner, `make tx` runs the TX bench, and `make signoff` runs the whole sign-off (about CI_MINUTES minutes on 8 cores). `.ci/run` installs what it needs and runs `make test` and the whole sign-off.
+`make lane CORNER=ss` runs another corner, `make tx` runs the TX bench, and `make signoff` runs the whole sign-off (about an hour on 8 cores, most of it the lane at four corner settings). `.ci/run` installs what it needs and runs `make test` and the whole sign-off.
 
 ## How the lane bench works
 
@@ -52,9 +70,13 @@ The reference and deskew codes are not yet the logic's. The bench finds them wit
 3. Two edges of the deskew line alone, at codes 0 and 127, give its mean step at the corner.
 4. The deskew code moves the slicer clock's rising edge onto the eye centre (modulo one UI), and both references take the code nearest the threshold.
 
-Four runs with their own PRBS7 seeds then run in parallel. Runs 0 and 2 place the aggressor edges half a UI from the victim's (the worst phase for height), and runs 1 and 3 align them (the worst phase for the crossings). Each compares at least 254 bits after eight start-up words, for at least 1016 in all, and the bench reports the errors, the smallest eye height and width at the slicer input over all runs, and the energy per bit. The measurements are defined in [doc/measurements.md](doc/measurements.md).
+Four runs with their own PRBS7 seeds then run in parallel. Runs 0 and 2 place the aggressor edges half a UI from the victim's (the worst phase for height), and runs 1 and 3 align them (the worst phase for the crossings). Each compares 256 bits after six start-up words, 1024 in all, and the bench reports the errors, the smallest eye height and width at the slicer input over all runs, and the energy per bit. The measurements are defined in [doc/measurements.md](doc/measurements.md).
 
 Energy per bit is the link's: the data lane at both ends plus one sixteenth of the clock lane, the TX clock buffer, dividers and spine, and the RX clock receiver, spine and common dividers, over 16 Gb/s. The bench also prints the figure with the whole clock path charged to this one lane.
+
+![Eye at the slicer input at tt](doc/plots/eye_tt.png)
+
+The plot is the slicer input of run 0 of the lane bench at tt (272 bits, aggressor edges half a UI away), made by `benches/lane/plot_eye.py`. The channel's loss and coupling are in `doc/plots/channel_loss.png`, made by `channel/plot_channel.py`.
 
 A short run proves no low error rate. ngspice's devices are noiseless in a transient, so the lane bench's zero errors show a working data path over the bits it compared, and nothing about a bit-error ratio.
 

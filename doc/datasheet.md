@@ -14,13 +14,30 @@ In these models hot is slower than cold at 0.665 V, and the source follower's hi
 
 ## Lane
 
-LANE_TABLE
+From `python3 benches/lane/lane.py --corner C --runs 2`: the whole slice as transistors, one run with aggressor edges half a UI from the victim's and one aligned.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS bit errors | 0 of 544 | no alignment | 0 of 512 |
+| Eye height at the slicer input, smaller of the two runs (mV) | 174.8 | 157.1 | 182.5 |
+| Eye width at the slicer input, smaller of the two runs (UI) | 0.721 | 0.747 | 0.706 |
+| Eye threshold (mV) and reference code | 141.0, 40 | 130.4, 39 | 150.6, 41 |
+| Deskew code | 63 | 66 | 57 |
+| Energy per bit of the link (pJ/bit) | 0.24 | not measured | 0.30 |
+| Energy per bit, clock path on one lane (pJ/bit) | 0.85 | not measured | 1.03 |
+| Data lane, clock lane, shared TX clock (mW) | 3.19, 3.70, 6.76 | not measured | 4.03, 4.62, 7.89 |
 
 ## TX half
 
 From `python3 benches/tx/tx.py --corner C` (two PRBS7 runs of 160 measured bits each, the whole TX path as transistors into the channel and a 50 ohm termination).
 
-TX_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Selector eye width (UI) | 0.994 | 0.995 | 0.994 |
+| Selector eye height, differential (mV) | 940 | 800 | 986 |
+| Even/odd pulse-width distortion at the driver output (ps) | 0.37 | 0.57 | 0.40 |
+| High level at the RX end (mV) | 284 | 261 | 301 |
+| Source impedance (ohm) | 20.5 | 28.7 | 14.8 |
 
 ## Blocks
 
