@@ -82,6 +82,17 @@ def test_read_wave_ngspice_file(tmp_path, report):
     report(f"read_wave good: {time.size} rows, columns {good['names']}")
 
 
+def test_read_wave_repeated_time(tmp_path, report):
+    case = load("wave")["repeated"]
+    path = tmp_path / "repeated.txt"
+    path.write_text(case["text"].lstrip("\n"))
+    time, columns = lm.read_wave(path)
+    assert time.size == case["rows"]
+    assert list(columns["v(a)"]) == pytest.approx(case["values"], rel=1e-12)
+    assert (time[1:] > time[:-1]).all()
+    report(f"read_wave repeated time: {time.size} rows kept, values {list(columns['v(a)'])}")
+
+
 @pytest.mark.parametrize("case", load("wave")["bad"], ids=ids(load("wave")["bad"]))
 def test_read_wave_rejects(case, tmp_path, report):
     path = tmp_path / f"{case['name']}.txt"

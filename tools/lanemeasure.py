@@ -126,10 +126,17 @@ def read_wave(path):
     table = np.array(rows)
 
     time = table[:, 0]
-    bad = np.nonzero(np.diff(time) <= 0)[0]
+    bad = np.nonzero(np.diff(time) < 0)[0]
     if bad.size:
-        raise MeasureError(f"{path}:{lines[bad[0] + 2][0]}: time does not increase")
-    return time, {name: table[:, column] for column, name in enumerate(names) if column}
+        raise MeasureError(f"{path}:{lines[bad[0] + 2][0]}: time decreases")
+
+    # Keep the last of rows that print the same time, because ngspice steps past a breakpoint by less
+    # than the printed precision.
+    keep = np.append(np.diff(time) > 0, True)
+    table = table[keep]
+    if len(table) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    return table[:, 0], {name: table[:, column] for column, name in enumerate(names) if column}
 
 
 def sample(time, values, instants):

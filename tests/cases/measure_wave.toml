@@ -16,6 +16,18 @@ rows = 4
 last_time = 4.0e-14
 last_b = 8.84246448e-05
 
+# ngspice can print two rows with one time just after a breakpoint; the later row is kept
+[repeated]
+text = """
+ time                v(a)
+ 0.000000000000e+00  0.1
+ 8.160000000000e-09  0.2
+ 8.160000000000e-09  0.3
+ 8.160000000001e-09  0.4
+"""
+rows = 3
+values = [0.1, 0.3, 0.4]
+
 [[bad]]
 name = "empty_file"
 text = ""
@@ -45,8 +57,8 @@ name = "decreasing_time"
 text = " time  v(a)\n 0.0  0.1\n 2e-12  0.2\n 1e-12  0.3\n"
 
 [[bad]]
-name = "repeated_time"
-text = " time  v(a)\n 0.0  0.1\n 1e-12  0.2\n 1e-12  0.3\n"
+name = "one_distinct_time"
+text = " time  v(a)\n 1e-12  0.1\n 1e-12  0.2\n"
 
 [[bad]]
 name = "nan_value"

@@ -23,19 +23,19 @@ The selector is the technique that sets the design apart. It follows Lee, Ding a
 
 ## Results
 
-Every figure below comes from ngspice on the schematics, with estimated wire loads and junction areas. None comes from a layout or from a model. The lane rows come from `benches/lane/lane.py` run by hand with two of its four parallel runs (one with aggressor edges half a UI from the victim's, one aligned): 544 bits compared at tt and 512 at ff. The TX rows come from `benches/tx/tx.py` (two PRBS7 runs of 160 bits each at every corner), and the deskew rows from `benches/deskew_line/deskew_line.spice` (all 128 codes). CI runs the same benches through `signoff run` with all four lane runs.
+Every figure below comes from ngspice on the schematics, with estimated wire loads and junction areas. None comes from a layout or from a model. The lane rows come from `benches/lane/lane.py` run by hand with two of its four parallel runs (one with aggressor edges half a UI from the victim's, one aligned): 544 bits compared at tt and 512 at ff. The ss column of the lane comes from the bench's four runs under `signoff`. The TX rows come from `benches/tx/tx.py` (two PRBS7 runs of 160 bits each at every corner), and the deskew rows from `benches/deskew_line/deskew_line.spice` (all 128 codes). CI runs the same benches through `signoff run` with all four lane runs.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS bit errors through pads and channel | 0 | 0 | no alignment found | 0 |
+| PRBS bit errors through pads and channel | 0 | 0 | 179 of 456 | 0 |
 | Eye height at the slicer input (mV) | at least 60 at ss | 174.8 | 157.1 | 182.5 |
 | Eye width at the slicer input (UI) | at least 0.5 at ss | 0.721 | 0.747 | 0.706 |
 | Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.994 | 0.995 | 0.994 |
 | Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.37 | 0.57 | 0.40 |
 | Deskew range (ps) | at least 62.5 | 132 | 213 | 73 |
 | Largest deskew step (ps) | at most 4 | 1.40 | 2.71 | 0.77 |
-| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.24 | not measured | 0.30 |
-| Energy per bit, whole clock path on one lane (pJ/bit) | | 0.85 | not measured | 1.03 |
+| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.24 | 0.20 | 0.30 |
+| Energy per bit, whole clock path on one lane (pJ/bit) | | 0.85 | 0.72 | 1.03 |
 | High level at the RX end of the channel (mV) | | 284 | 261 | 301 |
 | Driver source impedance (ohm) | | 20.5 | 28.7 | 14.8 |
 

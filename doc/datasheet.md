@@ -18,14 +18,14 @@ From `python3 benches/lane/lane.py --corner C --runs 2`: the whole slice as tran
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS bit errors | 0 of 544 | no alignment | 0 of 512 |
+| PRBS bit errors | 0 of 544 | 179 of 456 (four runs) | 0 of 512 |
 | Eye height at the slicer input, smaller of the two runs (mV) | 174.8 | 157.1 | 182.5 |
 | Eye width at the slicer input, smaller of the two runs (UI) | 0.721 | 0.747 | 0.706 |
 | Eye threshold (mV) and reference code | 141.0, 40 | 130.4, 39 | 150.6, 41 |
 | Deskew code | 63 | 66 | 57 |
-| Energy per bit of the link (pJ/bit) | 0.24 | not measured | 0.30 |
-| Energy per bit, clock path on one lane (pJ/bit) | 0.85 | not measured | 1.03 |
-| Data lane, clock lane, shared TX clock (mW) | 3.19, 3.70, 6.76 | not measured | 4.03, 4.62, 7.89 |
+| Energy per bit of the link (pJ/bit) | 0.24 | 0.20 (four runs) | 0.30 |
+| Energy per bit, clock path on one lane (pJ/bit) | 0.85 | 0.72 (four runs) | 1.03 |
+| Data lane, clock lane, shared TX clock (mW) | 3.19, 3.70, 6.76 | 2.58, 2.92, 6.10 (four runs) | 4.03, 4.62, 7.89 |
 
 ## TX half
 
