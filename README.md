@@ -23,12 +23,12 @@ The selector is the technique that sets the design apart. It follows Lee, Ding a
 
 ## Results
 
-Every figure below comes from ngspice on the schematics, with estimated wire loads and junction areas. None comes from a layout or from a model. The lane rows come from `benches/lane/lane.py` run by hand with two of its four parallel runs (one with aggressor edges half a UI from the victim's, one aligned): 544 bits compared at tt and 512 at ff. The ss column of the lane comes from the bench's four runs under `signoff`. The TX rows come from `benches/tx/tx.py` (two PRBS7 runs of 160 bits each at every corner), and the deskew rows from `benches/deskew_line/deskew_line.spice` (all 128 codes). CI runs the same benches through `signoff run` with all four lane runs.
+Every figure below comes from ngspice on the schematics, with estimated wire loads and junction areas. None comes from a layout or from a model. The lane rows come from `benches/lane/lane.py` as `signoff run` ran it in CI on a clean clone, with all four parallel runs at each corner (two with aggressor edges half a UI from the victim's, two aligned): 1024 bits compared at tt and at ff. The TX rows come from `benches/tx/tx.py` (two PRBS7 runs of 160 bits each at every corner), and the deskew rows from `benches/deskew_line/deskew_line.spice` (all 128 codes), both in the same sign-off run.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS bit errors through pads and channel | 0 | 0 | 179 of 456 | 0 |
-| Eye height at the slicer input (mV) | at least 60 at ss | 174.8 | 157.1 | 182.5 |
+| PRBS bit errors through pads and channel | 0 | 0 of 1024 | 179 of 456 | 0 of 1024 |
+| Eye height at the slicer input (mV) | at least 60 at ss | 175.1 | 156.9 | 182.5 |
 | Eye width at the slicer input (UI) | at least 0.5 at ss | 0.721 | 0.747 | 0.706 |
 | Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.994 | 0.995 | 0.994 |
 | Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.37 | 0.57 | 0.40 |
@@ -41,7 +41,7 @@ Every figure below comes from ngspice on the schematics, with estimated wire loa
 
 At ss the eye at the slicer input is open and the deskew centres CK on it, but the RX clock reaches the slicers with a high time of 39 ps of its 125 ps period, so the odd slicer samples at the edge of the eye and the lane divider misses pulses (`doc/notes/rx_clock-duty-at-ss.md`). The PRBS row at every corner therefore stays pending. The slicer offset after trim, latency, wake, and the model's agreement with the transistors need the logic and the model, which are not built yet. `signoff/pending` lists every open row with its reason.
 
-At tt the lane's data lane draws 3.2 mW at both ends, the clock lane 3.7 mW and the shared TX clock path 6.8 mW. One lane run of 41 words (20 ns) at one corner takes about 15 to 18 minutes of one core, and the whole lane bench at one corner (a calibration run, then four runs in parallel) about 25 minutes on 8 cores.
+At tt the lane's data lane draws 3.2 mW at both ends, the clock lane 3.7 mW and the shared TX clock path 6.8 mW. One lane run of 42 words (23 ns) takes about 25 minutes of one core when the machine is loaded, and the lane bench at one corner (a calibration run, then four runs in parallel) took 35 minutes of wall time in CI, where four corner settings ran side by side.
 
 ## Sign-off
 
@@ -57,7 +57,7 @@ make lane        # netlists every cell, then runs the lane at the typical corner
 make test        # netlists every cell, checks the channel fit, and runs the known-answer tests
 ```
 
-`make lane CORNER=ss` runs another corner, `make tx` runs the TX bench, and `make signoff` runs the whole sign-off (about an hour on 8 cores, most of it the lane at four corner settings). `.ci/run` installs what it needs and runs `make test` and the whole sign-off.
+`make lane CORNER=ss` runs another corner, `make tx` runs the TX bench, and `make signoff` runs the whole sign-off (40 minutes on 8 cores in CI, most of it the lane at four corner settings). `.ci/run` installs what it needs and runs `make test` and the whole sign-off.
 
 ## How the lane bench works
 
