@@ -1,7 +1,8 @@
 * RX forwarded-clock receiver, spine and common dividers
 
 * The spine runs 800 um past sixteen lane taps. This slice's lane sits at the far end; the other fifteen
-* taps are the deskew-line inputs of their lanes, each 1.5 fF.
+* taps are the deskew-line inputs of their lanes, each 1.5 fF: 0.36 fF of gate and wire measured on the
+* deskew line, and an estimated 1.1 fF of local route.
 .subckt rx_clock pad reset lane_clock clock_1g clock_2g vdd vss
 Xtermination pad vdd vss rx_termination
 Xreceiver pad clock_out vdd vss clock_receiver

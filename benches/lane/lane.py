@@ -78,7 +78,8 @@ def choose_views(mode):
             if name not in needed and name in blocks:
                 needed.add(name)
                 pending.append(name)
-    text = [models] + [blocks[name] for name in sorted(needed)] + [blocks[name] for name in missing]
+    text = ([models] if missing else []) + [blocks[name] for name in sorted(needed)]
+    text += [blocks[name] for name in missing]
     includes = [f".include {path}" for name, path in GENERATED.items() if name not in missing]
     includes += [f".include {ROOT / 'spice' / level}.spice" for level in LEVELS]
     return "\n".join(includes + text) + "\n", missing
@@ -233,19 +234,25 @@ def received_bits(folder, measure_from):
     return numpy.array(bits).T.reshape(-1).astype(numpy.uint8), edges
 
 
-def main():
-    parser = argparse.ArgumentParser(description="coulane lane bench")
+def arguments(name, runs, words, jobs):
+    """Command line shared by the lane and TX benches."""
+    parser = argparse.ArgumentParser(description=f"coulane {name} bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "runs" / "lane")))
-    parser.add_argument("--runs", type=int, default=4)
-    parser.add_argument("--words", type=int, default=31, help="compared words per run")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "runs" / name)))
+    parser.add_argument("--runs", type=int, default=runs)
+    parser.add_argument("--words", type=int, default=words, help="measured words per run")
+    parser.add_argument("--jobs", type=int, default=jobs)
     parser.add_argument("--views", choices=["transistors", "fill", "standins"], default="transistors",
                         help="fill and standins put behavioural blocks in the lane; they never count as a pass")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", sim.corner_values(args.corner)["vdd"]))
+    return args, folder, vdd
+
+
+def main():
+    args, folder, vdd = arguments("lane", runs=4, words=31, jobs=4)
     started = time.time()
 
     try:

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """coulane TX bench"""
-import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
 import subprocess
@@ -323,18 +321,7 @@ def bench(args, folder, views, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="coulane TX bench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "runs" / "tx")))
-    parser.add_argument("--runs", type=int, default=2)
-    parser.add_argument("--words", type=int, default=20, help="measured words per run")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--views", choices=["transistors", "fill", "standins"], default="transistors",
-                        help="fill and standins put behavioural blocks in the lane; they never count as a pass")
-    args = parser.parse_args()
-    folder = pathlib.Path(args.dir)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", sim.corner_values(args.corner)["vdd"]))
+    args, folder, vdd = lane.arguments("tx", runs=2, words=20, jobs=2)
     started = time.time()
 
     try:
