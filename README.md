@@ -57,7 +57,7 @@ make lane        # netlists every cell, then runs the lane at the typical corner
 make test        # netlists every cell, checks the channel fit, and runs the known-answer tests
 ```
 
-`make lane CORNER=ss` runs another corner, `make tx` runs the TX bench, and `make signoff` runs the whole sign-off (40 minutes on 8 cores in CI, most of it the lane at four corner settings). `.ci/run` installs what it needs and runs `make test` and the whole sign-off.
+`make lane CORNER=ss` runs another corner, `make tx` runs the TX bench, and `make signoff` runs the whole sign-off (36 to 40 minutes on 8 cores in CI, most of it the lane at four corner settings). `.ci/run` installs what it needs and runs `make test` and the whole sign-off.
 
 ## How the lane bench works
 
