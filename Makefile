@@ -1,14 +1,21 @@
 # coulane build
 
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 CELLS := $(filter-out symbols,$(notdir $(patsubst %/,%,$(wildcard cells/*/))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 .SECONDEXPANSION:
 .PHONY: all netlist channel test lane tx signoff clean
-all: netlist channel
+all: $(VENV)/done netlist channel
+
+# install the Python packages the scripts import
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -30,14 +37,14 @@ tx: all
 	$(PYTHON) benches/tx/tx.py --corner $(or $(CORNER),tt)
 
 signoff: all
-	signoff run signoff/coulane.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/coulane.toml
 
 # netlist one leaf cell and add its wire loads
-build/netlist/%.spice: cells/$$*/$$*.sch xschemrc tools/finish_netlist.py $(wildcard cells/symbols/*.sym)
+build/netlist/%.spice: cells/$$*/$$*.sch xschemrc tools/finish_netlist.py $(VENV)/done $(wildcard cells/symbols/*.sym)
 	@mkdir -p build/xschem build/netlist
 	@echo "netlist $*"
 	@$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@$(PYTHON) tools/finish_netlist.py build/xschem/$*.spice $@ $*
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)
