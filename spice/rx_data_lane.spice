@@ -18,8 +18,8 @@ Xdac_even even_code0 even_code1 even_code2 even_code3 even_code4 even_code5 even
 + vdd vss reference_dac
 Xdac_odd odd_code0 odd_code1 odd_code2 odd_code3 odd_code4 odd_code5 odd_code6 reference_odd
 + vdd vss reference_dac
-Xslicer_even slicer_in reference_even ck even evenb vdd vss strongarm_slicer
-Xslicer_odd slicer_in reference_odd ckb odd oddb vdd vss strongarm_slicer
+Xslicer_even slicer_in reference_even ck vdd even evenb vdd vss strongarm_slicer
+Xslicer_odd slicer_in reference_odd ckb vdd odd oddb vdd vss strongarm_slicer
 Xdeserialiser even odd ck slip reset data0 data1 data2 data3 data4 data5 data6 data7 clock_2g
 + vdd vss rx_deserialiser
 .ends rx_data_lane

@@ -13,8 +13,8 @@ xdut in ck ckb vdd_splitter 0 phase_splitter
 * load each phase with its slicer, ck also with the deserialiser lane clock
 vinput slicer_in 0 0.45
 vreference slicer_reference 0 0.40
-xeven slicer_in slicer_reference ck even evenb vdd 0 strongarm_slicer
-xodd slicer_in slicer_reference ckb odd oddb vdd 0 strongarm_slicer
+xeven slicer_in slicer_reference ck vdd even evenb vdd 0 strongarm_slicer
+xodd slicer_in slicer_reference ckb vdd odd oddb vdd 0 strongarm_slicer
 cdeserialiser ck 0 {2f*cap_scale}
 
 .tran 0.5p 1.2n

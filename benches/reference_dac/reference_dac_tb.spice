@@ -26,7 +26,7 @@ xdac code0 code1 code2 code3 code4 code5 code6 out vdd 0 reference_dac
 * load: the slicer's reference input, clock parked low
 vin in 0 0.13
 vclock clock 0 0
-xslicer in out clock q qb vdd_slicer 0 strongarm_slicer
+xslicer in out clock vdd q qb vdd_slicer 0 strongarm_slicer
 
 .control
 set noaskquit

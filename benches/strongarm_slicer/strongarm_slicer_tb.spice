@@ -16,7 +16,7 @@ xdac code0 code1 code2 code3 code4 code5 code6 reference vdd 0 reference_dac
 
 * input: the reference level plus the overdrive pattern, 15 ps edges, 25 ohm (line parallel termination), 150 fF pad
 vbase base 0 0.13
-vdata source base pwl(0.0p -20m 315.0p -20m 330.0p 20m 440.0p 20m 455.0p 2m 565.0p 2m 580.0p -2m 690.0p -2m 705.0p 2m 815.0p 2m 830.0p -2m 940.0p -2m 955.0p 2m 1065.0p 2m 1080.0p -2m 1190.0p -2m 1205.0p 20m 1315.0p 20m 1330.0p -20m 1440.0p -20m 1455.0p 20m 1565.0p 20m 1580.0p -20m 1690.0p -20m 1705.0p 20m 1815.0p 20m 1830.0p -2m 1940.0p -2m 1955.0p -20m 2065.0p -20m 2080.0p 2m 2190.0p 2m 2205.0p 2m 2315.0p 2m 2330.0p -2m 2440.0p -2m 2455.0p -2m 2565.0p -2m 2580.0p 20m)
+vdata source base pwl(0.0p -20m 315.0p -20m 330.0p 20m 440.0p 20m 455.0p 2m 565.0p 2m 580.0p -2m 690.0p -2m 705.0p 2m 815.0p 2m 830.0p -2m 940.0p -2m 955.0p 2m 1065.0p 2m 1080.0p -2m 1190.0p -2m 1205.0p 20m 1315.0p 20m 1330.0p -20m 1440.0p -20m 1455.0p 20m 1565.0p 20m 1580.0p -20m 1690.0p -20m 1705.0p 20m 1815.0p 20m 1830.0p -2m 1940.0p -2m 1955.0p -20m 2065.0p -20m 2080.0p 2m 2190.0p 2m 2205.0p 2m 2315.0p 2m 2330.0p -2m 2440.0p -2m 2455.0p -2m 2565.0p -2m 2580.0p 20m 2815.0p 20m 2830.0p -20m 2940.0p -20m 2955.0p 20m 3065.0p 20m 3080.0p -20m 3190.0p -20m 3205.0p 20m 3315.0p 20m 3330.0p -20m 3440.0p -20m 3455.0p 20m 3565.0p 20m 3580.0p -20m 3690.0p -20m 3705.0p 20m 3815.0p 20m 3830.0p -20m 3940.0p -20m)
 rsource source in {25*res_scale}
 cpad in 0 {150f*cap_scale}
 vprobe in in_pin 0 ac 0
@@ -26,7 +26,11 @@ vck clock_drive 0 pulse({vdd} 0 250.0p 12p 12p 50.5p 125p)
 Nckp clock clock_drive vdd vdd pmos_lvt l=21n nfin=4
 Nckn clock clock_drive 0 0 nmos_lvt l=21n nfin=4
 
-xslicer in_pin reference clock q qb vdd_slicer 0 strongarm_slicer
+* enable: a register output behind 1 kohm, low from 2.8 ns to 3.9 ns while the clock and the data keep running
+venable enable_source 0 pwl(0 {vdd} 2790p {vdd} 2805p 0 3900p 0 3915p {vdd})
+renable enable_source enable {1k*res_scale}
+
+xslicer in_pin reference clock enable q qb vdd_slicer 0 strongarm_slicer
 
 * load: the deserialiser latch input, an inverter of nfin=2/2 on q
 Nloadp q_load q vdd vdd pmos_lvt l=21n nfin=2
@@ -44,7 +48,7 @@ alter vbase dc = $&vreference
 let reference_mv = 1000 * vreference
 print reference_mv
 
-tran 0.5p 2770p
+tran 0.5p 3950p
 let count = 18
 let overdrive = vector(count)
 let changed = vector(count)
@@ -135,6 +139,16 @@ meas tran slicer_current avg i(vslicer) from=$&tfirst to=$&tlast
 meas tran reference_high max v(reference) from=$&tfirst to=$&tlast
 meas tran reference_low min v(reference) from=$&tfirst to=$&tlast
 
+* idle: q holds the last decision (high) and qb stays low while the data swings -20 mV and +20 mV
+let tidle = 2850p
+let tidle_end = tidle + 8 * 125p
+meas tran idle_q_low min v(q) from=$&tidle to=$&tidle_end
+meas tran idle_qb_high max v(qb) from=$&tidle to=$&tidle_end
+meas tran idle_current avg i(vslicer) from=$&tidle to=$&tidle_end
+let slicer_idle_q_droop_mv = 1000 * (supply - idle_q_low)
+let slicer_idle_qb_rise_mv = 1000 * idle_qb_high
+let slicer_idle_power_uw = -1e6 * idle_current * supply
+
 let slicer_clk_to_q_2mv_ps = 1e12 * worst_small
 let slicer_clk_to_q_20mv_ps = 1e12 * worst_large
 let slicer_errors = errors
@@ -153,6 +167,9 @@ echo "kickback_in_mv = $&kickback_in_mv"
 echo "kickback_reference_mv = $&kickback_reference_mv"
 echo "kickback_mv = $&kickback_mv"
 echo "reference_drift_mv = $&reference_drift_mv"
+echo "slicer_idle_q_droop_mv = $&slicer_idle_q_droop_mv"
+echo "slicer_idle_qb_rise_mv = $&slicer_idle_qb_rise_mv"
+echo "slicer_idle_power_uw = $&slicer_idle_power_uw"
 
 * input capacitance in reset and while deciding
 alter vdata ac = 1

@@ -7,10 +7,11 @@ E {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=reference}
 C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=clock}
-C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=q}
-C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=qb}
-C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=enable}
+C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=q}
+C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=qb}
+C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
 C {symbols/pfet.sym} 0 0 0 0 {name=Nckp model=pmos_lvt nfin=8}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l8 lab=clockb}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=vdd}
@@ -24,7 +25,7 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l14 lab=clock}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l15 lab=vss}
 C {symbols/pfet.sym} 400 0 0 0 {name=Ntail model=pmos_slvt nfin=8}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l16 lab=tail}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l17 lab=tail_supply}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=clockb}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l19 lab=vdd}
 T {nfin=8: tail, integration current; slvt for headroom at ss; 35 uW at 8 GHz} 460 -20 0 0 0.2 0.2 {}
@@ -146,3 +147,20 @@ C {devices/lab_pin.sym} 1820 570 0 1 {name=l104 lab=qb}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l106 lab=q}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l107 lab=vss}
+C {symbols/pfet.sym} 400 -200 0 0 {name=Nenable model=pmos_slvt nfin=32}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l108 lab=tail_supply}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l110 lab=enableb}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l111 lab=vdd}
+T {nfin=32: idle switch in series with the tail; four times the tail, so 2 mV resolves 2.4 ps later at ss (16 fins cost 4.8 ps); the clock pin load is the same in idle} 460 -220 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 0 -300 0 0 {name=Nenablep model=pmos_lvt nfin=1}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l112 lab=enableb}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l114 lab=enable}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l115 lab=vdd}
+T {nfin=1/1: static enable inverter} 60 -320 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 0 -200 0 0 {name=Nenablen model=nmos_lvt nfin=1}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l116 lab=enableb}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l118 lab=enable}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l119 lab=vss}
