@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""coulane logic bench"""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import random
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+RTL_ORDER = ["coulane_pkg.sv"]
+MODEL = ["model/coulane_analog.sv", "model/coulane_model.sv"]
+LANES = 16
+UI_PS = 62.5
+WORD_PS = 1000
+RESULT = re.compile(r"^result mode (\S+) (.*)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def rtl_files():
+    """Every RTL source, the package first."""
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise BenchError("no RTL in rtl/")
+    return sorted(files, key=lambda path: (path.name not in RTL_ORDER, path.name))
+
+
+def run(command, folder, log, timeout):
+    """Run one command, keeping its output in a log; a non-zero exit is an error."""
+    with open(folder / log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command[:2]))} failed with exit code {result.returncode}, see {folder / log}")
+    return (folder / log).read_text()
+
+
+# cases
+
+def lane_args(name, values):
+    return [f"+{name}{i}={value}" for i, value in enumerate(values)]
+
+
+def cases():
+    """Every case: its name, plusargs and what it must show."""
+    items = [("bring_up_data_prbs", ["+mode=full"], {})]
+
+    # Calibration that cannot succeed: one slicer, then two in an order where the first is the odd one
+    items.append(("calibration_failure", ["+mode=fail", "+offset_even5=500", "+expect_lane=5", "+expect_slicer=0"],
+                  {"flagged": 1}))
+    items.append(("calibration_failure_first", ["+mode=fail", "+offset_even9=450", "+offset_odd3=-500",
+                                                "+expect_lane=3", "+expect_slicer=1"], {"flagged": 1}))
+    items.append(("idle_resume", ["+mode=idle", "+idle_ns=10000"], {}))
+
+    # R1: every start shift of the word boundary
+    for shift in range(16):
+        items.append((f"r1_shift{shift}", ["+mode=data", "+data_words=200"] +
+                       lane_args("skew_ps", [f"{shift * UI_PS:.1f}"] * LANES), {}))
+
+    # R11 and S1: common divider phases, every lane divider phase and spread skews, so slips and spacings vary
+    for phase in range(8):
+        items.append((f"s1_phase{phase}", ["+mode=data", "+data_words=200", f"+rx_phase={phase}",
+                                           f"+tx_phase={(3 * phase) % 8}"] +
+                       lane_args("lane_phase", [(i + phase) % 4 for i in range(LANES)]) +
+                       lane_args("skew_ps", [f"{(16 * i + 7 * phase) % 500:.1f}" for i in range(LANES)]), {}))
+
+    # R13 and S3: sideband delays of 0 to 8 word clocks each way
+    for to_tx, to_rx in [(0, 0), (0, 8), (8, 0), (8, 8), (3, 6)]:
+        items.append((f"s3_sideband_{to_tx}_{to_rx}", ["+mode=data", "+data_words=200",
+                                                       f"+sideband_to_tx_ps={to_tx * WORD_PS}",
+                                                       f"+sideband_to_rx_ps={to_rx * WORD_PS}"], {}))
+
+    # S5: lanes at random lags and divider phases, from fixed seeds
+    for seed in (11, 23, 37):
+        draw = random.Random(seed)
+        items.append((f"s5_lanes_seed{seed}", ["+mode=data", "+data_words=200"] +
+                      lane_args("lane_phase", [draw.randrange(4) for _ in range(LANES)]) +
+                      lane_args("skew_ps", [f"{draw.uniform(0, 900):.1f}" for _ in range(LANES)]), {}))
+    return items
+
+
+def parse_result(text):
+    """The figures of the case's result line; a missing or garbled line is an error."""
+    lines = [line for line in text.splitlines() if line.startswith("result ")]
+    if len(lines) != 1:
+        raise BenchError(f"expected one result line, found {len(lines)}")
+    match = RESULT.match(lines[0])
+    if not match:
+        raise BenchError(f"unparsed result line: {lines[0]!r}")
+    fields = match.group(2).split()
+    if len(fields) % 2:
+        raise BenchError(f"unparsed result line: {lines[0]!r}")
+    figures = {}
+    for key, value in zip(fields[0::2], fields[1::2]):
+        if not re.fullmatch(r"-?\d+", value):
+            raise BenchError(f"unparsed figure {key} = {value!r}")
+        figures[key] = int(value)
+    for key in ("failures", "bring_up_words", "data_words", "data_errors", "flagged", "idle_resume_errors"):
+        if key not in figures:
+            raise BenchError(f"result line lacks {key}")
+    if "$finish" not in text:
+        raise BenchError("simulation did not reach its end")
+    return figures
+
+
+def run_case(binary, folder, params, item):
+    name, plusargs, expect = item
+    case_folder = folder / name
+    case_folder.mkdir(parents=True, exist_ok=True)
+    text = run([str(binary), f"+params={params}"] + plusargs, case_folder, "case.log", 600)
+    figures = parse_result(text)
+    misses = []
+    if figures["failures"] != 0:
+        misses.append(f"{figures['failures']} failed checks")
+    for key, value in expect.items():
+        if figures.get(key) != value:
+            misses.append(f"{key} = {figures.get(key)}, expected {value}")
+    return name, figures, misses
+
+
+# builds
+
+def build_verilator(folder):
+    obj = folder / "obj"
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "logic_tb", "-Mdir", str(obj), "-o", "logic_tb"]
+    command += [str(path) for path in rtl_files()] + [str(ROOT / path) for path in MODEL]
+    command += [str(ROOT / "benches" / "logic" / "logic_tb.sv")]
+    run(command, folder, "verilator.log", 1800)
+    binary = obj / "logic_tb"
+    if not binary.exists():
+        raise BenchError("Verilator made no binary")
+    return binary
+
+
+def reset_test(folder):
+    """Build and run the Icarus reset test, returning its count of unknown outputs."""
+    image = folder / "reset_tb.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in rtl_files()]
+    command += [str(ROOT / "benches" / "logic" / "reset_tb.sv")]
+    run(command, folder, "iverilog.log", 600)
+    text = run(["vvp", "-n", str(image)], folder, "reset.log", 600)
+    match = re.search(r"^unknown_outputs = (\d+)$", text, re.M)
+    if not match or not re.search(r"^outputs checked = 20$", text, re.M):
+        raise BenchError("reset test printed no count of unknown outputs")
+    return int(match.group(1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
+    parser.add_argument("--params", default=str(ROOT / "model" / "params" / "tt.txt"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", default="", help="run only the cases whose names start with this")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = pathlib.Path(args.params).resolve()
+    if not params.is_file():
+        raise BenchError(f"no model parameter file {params}")
+    started = time.time()
+
+    # Reset test
+    print("reset test in Icarus", flush=True)
+    unknown = reset_test(folder)
+    print(f"  unknown outputs after reset: {unknown}", flush=True)
+
+    # Build and run the cases, two at a time
+    print("building the testbench with Verilator", flush=True)
+    binary = build_verilator(folder)
+    items = [item for item in cases() if item[0].startswith(args.only)]
+    failures = 0
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {pool.submit(run_case, binary, folder / "cases", params, item): item[0] for item in items}
+        for future in concurrent.futures.as_completed(futures):
+            name = futures[future]
+            try:
+                name, figures, misses = future.result()
+            except (BenchError, subprocess.TimeoutExpired) as error:
+                failures += 1
+                print(f"  {name}: could not run: {error}", flush=True)
+                continue
+            results[name] = figures
+            failures += len(misses)
+            state = "pass" if not misses else "FAIL: " + "; ".join(misses)
+            print(f"  {name}: {state} (bring-up {figures['bring_up_words']} word clocks, "
+                  f"{figures['data_words']} data words, {figures['data_errors']} wrong)", flush=True)
+
+    # Sum the figures
+    flagged = [results.get(name, {}).get("flagged", 0) for name in ("calibration_failure", "calibration_failure_first")]
+    idle = results.get("idle_resume")
+    idle_errors = idle["idle_resume_errors"] if idle else 1
+    wake = idle["wake_words"] if idle else -1
+    short = sum(figures.get("restarts_short", 0) for name, figures in results.items() if name.startswith("s1_"))
+    full = results.get("bring_up_data_prbs", {})
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cases run: {len(items)}, wall time {time.time() - started:.0f} s")
+    print(f"failures = {failures}")
+    print(f"cases = {len(results)}")
+    print(f"calibration_failure_flagged = {1 if all(flagged) else 0}")
+    print(f"idle_resume_errors = {idle_errors}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"bring_up_word_clocks = {full.get('bring_up_words', -1)}")
+    print(f"wake_word_clocks = {wake}")
+    print(f"prbs_errors = {full.get('prbs_errors', -1)}")
+    print(f"data_words_checked = {sum(figures['data_words'] for figures in results.values())}")
+    print(f"r11_short_spacing_restarts = {short}")
+    print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,122 @@
+// Reference search for one lane's two slicers
+`timescale 1ps/1fs
+
+module reference_search (
+  input  logic       clock,
+  input  logic       reset,
+  input  logic [6:0] lock_start_code,
+  input  logic       lock_search,
+  input  logic       lock_step,
+  input  logic       sweep,
+  input  logic [6:0] sweep_code,
+  input  logic       counting,
+  input  logic       dwell_end,
+  input  logic       phase_start,
+  input  logic       phase_end,
+  input  logic [2:0] phase_index,
+  input  logic       apply_centres,
+  input  logic [1:0] locked,
+  input  logic [1:0] has_errors,
+  output logic [6:0] even_code,
+  output logic [6:0] odd_code,
+  output logic [2:0] kept_phase,
+  output logic [1:0] window_failed
+);
+
+  logic [6:0] run_start [2];
+  logic [7:0] run_length [2];
+  logic [6:0] best_start [2];
+  logic [7:0] best_length [2];
+  logic [6:0] kept_start [2];
+  logic [7:0] kept_length [2];
+  logic [1:0] code_error;
+  logic [7:0] phase_height;
+  logic [7:0] kept_height;
+
+  assign phase_height = best_length[0] < best_length[1] ? best_length[0] : best_length[1];
+
+  always_ff @(posedge clock or posedge reset) begin
+    if (reset) begin
+      even_code <= 7'd0;
+      odd_code <= 7'd0;
+      kept_phase <= '0;
+      kept_height <= '0;
+      window_failed <= '0;
+      code_error <= '0;
+      for (int s = 0; s < 2; s++) begin
+        run_start[s] <= '0;
+        run_length[s] <= '0;
+        best_start[s] <= '0;
+        best_length[s] <= '0;
+        kept_start[s] <= '0;
+        kept_length[s] <= '0;
+      end
+    end else begin
+
+      // Step each unlocked slicer's reference until its checker locks
+      if (lock_search) begin
+        if (phase_start) begin
+          even_code <= lock_start_code;
+          odd_code <= lock_start_code;
+        end else if (lock_step) begin
+          if (!locked[0]) even_code <= even_code + 7'd8;
+          if (!locked[1]) odd_code <= odd_code + 7'd8;
+        end
+      end
+
+      // Sweep both references together
+      if (sweep) begin
+        even_code <= sweep_code;
+        odd_code <= sweep_code;
+      end
+
+      // Collect errors over the dwell; an unlocked checker counts as failing
+      if (counting) code_error <= code_error | has_errors | ~locked;
+
+      // Track the longest error-free run of codes
+      if (phase_start) begin
+        for (int s = 0; s < 2; s++) begin
+          run_length[s] <= '0;
+          best_length[s] <= '0;
+          best_start[s] <= '0;
+        end
+        code_error <= '0;
+      end else if (dwell_end) begin
+        for (int s = 0; s < 2; s++) begin
+          if (code_error[s] || (counting && (has_errors[s] || !locked[s]))) begin
+            run_length[s] <= '0;
+          end else begin
+            if (run_length[s] == 0) run_start[s] <= sweep_code;
+            run_length[s] <= run_length[s] + 8'd1;
+            if (run_length[s] + 8'd1 > best_length[s]) begin
+              best_length[s] <= run_length[s] + 8'd1;
+              best_start[s] <= run_length[s] == 0 ? sweep_code : run_start[s];
+            end
+          end
+        end
+        code_error <= '0;
+      end
+
+      // Keep the coarse phase with the tallest windows
+      if (phase_end && phase_height > kept_height) begin
+        kept_height <= phase_height;
+        kept_phase <= phase_index;
+        for (int s = 0; s < 2; s++) begin
+          kept_start[s] <= best_start[s];
+          kept_length[s] <= best_length[s];
+        end
+      end
+
+      // Centre each reference, and fail a window that is empty or clipped
+      if (apply_centres) begin
+        even_code <= kept_start[0] + kept_length[0][7:1];
+        odd_code <= kept_start[1] + kept_length[1][7:1];
+        for (int s = 0; s < 2; s++) begin
+          window_failed[s] <= kept_length[s] == 0 || kept_start[s] == 0 ||
+                              ({1'b0, kept_start[s]} + kept_length[s] == 8'd128);
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,126 @@
+// RX word alignment for one lane
+`timescale 1ps/1fs
+
+module rx_lane_align (
+  input  logic        clock,
+  input  logic        reset,
+  input  logic [31:0] window,
+  input  logic        search,
+  input  logic [7:0]  settle_words,
+  input  logic        set_delay,
+  input  logic        delay_value,
+  output logic [15:0] lane_word,
+  output logic [4:0]  offset,
+  output logic        delay,
+  output logic        slip,
+  output logic        restart,
+  output logic        aligned,
+  output logic [1:0]  slips
+);
+
+  import coulane_pkg::*;
+
+  typedef enum logic [2:0] {IDLE, LOOK, SLIP, SETTLE, RESTART, DONE} state_t;
+
+  state_t state;
+  logic [15:0] aligned_word;
+  logic [15:0] previous;
+  logic [4:0] match_offset;
+  logic match_found;
+  logic [4:0] last_match;
+  logic [7:0] count;
+
+  // Take the word at the chosen offset, one word late where the lane arrives early
+  assign aligned_word = 16'(window >> offset);
+  assign lane_word = delay ? previous : aligned_word;
+
+  // Find the latest offset that holds the framing word
+  always_comb begin
+    match_found = 1'b0;
+    match_offset = 5'd16;
+    for (int k = 1; k <= 16; k++) begin
+      if (window[k +: 16] == FRAMING_WORD) begin
+        match_found = 1'b1;
+        match_offset = 5'(k);
+      end
+    end
+  end
+
+  // Slip until the framing word starts at bit 0 or bit 7 of a byte, then take it
+  always_ff @(posedge clock or posedge reset) begin
+    if (reset) begin
+      state <= IDLE;
+      previous <= '0;
+      offset <= 5'd16;
+      delay <= 1'b0;
+      slip <= 1'b0;
+      restart <= 1'b0;
+      aligned <= 1'b0;
+      slips <= '0;
+      last_match <= '0;
+      count <= '0;
+    end else begin
+      previous <= aligned_word;
+      slip <= 1'b0;
+      restart <= 1'b0;
+      if (set_delay) delay <= delay_value;
+
+      case (state)
+        IDLE: begin
+          if (search) begin
+            offset <= 5'd16;
+            delay <= 1'b0;
+            aligned <= 1'b0;
+            slips <= '0;
+            last_match <= '0;
+            state <= LOOK;
+          end
+        end
+        LOOK: begin
+          if (!search) begin
+            state <= IDLE;
+          end else if (match_found) begin
+            last_match <= match_offset;
+            if (match_offset[2:0] == 3'd0 || match_offset[2:0] == 3'd7) begin
+              if (last_match == match_offset) begin
+                offset <= match_offset;
+                aligned <= 1'b1;
+                state <= DONE;
+              end
+            end else if (last_match == match_offset) begin
+              slip <= 1'b1;
+              slips <= slips + 2'd1;
+              count <= '0;
+              state <= SLIP;
+            end
+          end else begin
+            last_match <= '0;
+          end
+        end
+        SLIP: begin
+          count <= count + 8'd1;
+          if (count == 8'd3) begin
+            restart <= 1'b1;
+            state <= RESTART;
+          end
+        end
+        RESTART: begin
+          count <= '0;
+          state <= SETTLE;
+        end
+        SETTLE: begin
+          count <= count + 8'd1;
+          if (count == settle_words) begin
+            last_match <= '0;
+            state <= LOOK;
+          end
+        end
+        DONE: begin
+          if (!search) state <= IDLE;
+        end
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

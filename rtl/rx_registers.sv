@@ -1,0 +1,146 @@
+// RX register block
+`timescale 1ps/1fs
+
+module rx_registers #(
+  parameter int LANES = 16
+) (
+  input  logic               word_clock,
+  input  logic               reset,
+  input  logic [7:0]         reg_address,
+  input  logic               reg_write,
+  input  logic [31:0]        reg_write_data,
+  output logic [31:0]        reg_read_data,
+
+  // Settings
+  output logic               retrain,
+  output logic [2:0]         test_pattern,
+  output logic [6:0]         lock_start_code,
+  output logic [7:0]         settle_words,
+  output logic [7:0]         dwell_words,
+  output logic [7:0]         lock_step_words,
+  output logic [7:0]         discard_words,
+  output logic [15:0]        timeout_words,
+  output logic [15:0]        check_words,
+  output logic [15:0]        track_interval,
+
+  // Status
+  input  logic [4:0]         state_code,
+  input  logic               link_active,
+  input  logic               link_failed,
+  input  logic [3:0]         failed_lane,
+  input  logic               failed_slicer,
+  input  logic [3:0]         fail_cause,
+  input  logic [15:0]        slots,
+  input  logic [31:0]        bring_up_words,
+  input  logic [7*LANES-1:0] deskew_code,
+  input  logic [7*LANES-1:0] even_code,
+  input  logic [7*LANES-1:0] odd_code,
+  input  logic [3*LANES-1:0] kept_phase,
+  input  logic [2*LANES-1:0] slip_count,
+  input  logic [LANES-1:0]   lane_delay,
+  input  logic [5*LANES-1:0] offset,
+  input  logic [7*LANES-1:0] deskew_low,
+  input  logic [7*LANES-1:0] deskew_high,
+  input  logic               count_errors,
+  input  logic               clear_errors,
+  input  logic [8*LANES-1:0] errors
+);
+
+  // Register addresses; the lane registers take the lane number in their low four bits
+  localparam logic [7:0] CONTROL = 8'h00;
+  localparam logic [7:0] STATUS = 8'h01;
+  localparam logic [7:0] SEARCH = 8'h02;
+  localparam logic [7:0] TIMING = 8'h03;
+  localparam logic [7:0] CHECK = 8'h04;
+  localparam logic [7:0] BRING_UP = 8'h05;
+  localparam logic [3:0] LANE_CODES = 4'h1;
+  localparam logic [3:0] LANE_ERRORS = 4'h2;
+  localparam logic [3:0] LANE_RANGE = 4'h3;
+
+  logic [15:0] error_count [2*LANES];
+  logic [3:0] lane;
+
+  assign lane = reg_address[3:0];
+
+  // Write the settings; retrain is a one-clock pulse
+  always_ff @(posedge word_clock or posedge reset) begin
+    if (reset) begin
+      retrain <= 1'b0;
+      test_pattern <= '0;
+      lock_start_code <= 7'd40;
+      settle_words <= 8'd6;
+      dwell_words <= 8'd3;
+      lock_step_words <= 8'd4;
+      discard_words <= 8'd5;
+      timeout_words <= 16'd4096;
+      check_words <= 16'd64;
+      track_interval <= 16'd0;
+    end else begin
+      retrain <= 1'b0;
+      if (reg_write) begin
+        case (reg_address)
+          CONTROL: begin
+            retrain <= reg_write_data[0];
+            test_pattern <= reg_write_data[3:1];
+          end
+          SEARCH: begin
+            lock_start_code <= reg_write_data[6:0];
+            settle_words <= reg_write_data[15:8];
+            dwell_words <= reg_write_data[23:16];
+            lock_step_words <= reg_write_data[31:24];
+          end
+          TIMING: begin
+            discard_words <= reg_write_data[7:0];
+            timeout_words <= reg_write_data[31:16];
+          end
+          CHECK: begin
+            check_words <= reg_write_data[15:0];
+            track_interval <= reg_write_data[31:16];
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // Count each slicer's PRBS errors, saturating
+  always_ff @(posedge word_clock or posedge reset) begin
+    if (reset) begin
+      for (int s = 0; s < 2 * LANES; s++) error_count[s] <= '0;
+    end else if (clear_errors) begin
+      for (int s = 0; s < 2 * LANES; s++) error_count[s] <= '0;
+    end else if (count_errors) begin
+      for (int s = 0; s < 2 * LANES; s++) begin
+        if (error_count[s] < 16'hFFF0) error_count[s] <= error_count[s] + {12'd0, errors[4*s +: 4]};
+      end
+    end
+  end
+
+  // Read one clock after the address
+  always_ff @(posedge word_clock or posedge reset) begin
+    if (reset) begin
+      reg_read_data <= '0;
+    end else begin
+      reg_read_data <= '0;
+      case (reg_address[7:4])
+        4'h0: begin
+          case (reg_address)
+            CONTROL: reg_read_data <= {28'd0, test_pattern, 1'b0};
+            STATUS: reg_read_data <= {slots, fail_cause, failed_slicer, failed_lane, link_failed, link_active, state_code};
+            SEARCH: reg_read_data <= {lock_step_words, dwell_words, settle_words, 1'b0, lock_start_code};
+            TIMING: reg_read_data <= {timeout_words, 8'd0, discard_words};
+            CHECK: reg_read_data <= {track_interval, check_words};
+            BRING_UP: reg_read_data <= bring_up_words;
+            default: ;
+          endcase
+        end
+        LANE_CODES: reg_read_data <= {2'd0, lane_delay[lane], slip_count[2*lane +: 2], kept_phase[3*lane +: 3],
+                                      1'b0, odd_code[7*lane +: 7], 1'b0, even_code[7*lane +: 7], 1'b0, deskew_code[7*lane +: 7]};
+        LANE_ERRORS: reg_read_data <= {error_count[2*lane + 1], error_count[2*lane]};
+        LANE_RANGE: reg_read_data <= {11'd0, offset[5*lane +: 5], 1'b0, deskew_high[7*lane +: 7], 1'b0, deskew_low[7*lane +: 7]};
+        default: ;
+      endcase
+    end
+  end
+
+endmodule
