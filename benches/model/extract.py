@@ -1,0 +1,544 @@
+#!/usr/bin/env python3
+"""Model parameter extraction"""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches" / "lane"))
+sys.path.insert(0, str(ROOT / "benches" / "tx"))
+import bitalign  # noqa: E402
+import lane  # noqa: E402
+import lanemeasure  # noqa: E402
+import sim  # noqa: E402
+import tx  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 125e-12
+WARMUP_WORDS = 3
+# Runs of 8 and 9 equal bits put a rising and a falling edge on an even bit and on an odd bit.
+PATTERN = [1] * 8 + [0] * 9 + [1] * 8 + [0] * 9
+PATTERN_REPEATS = 2
+TAIL_WORDS = 3
+STEP_DT = 1e-12
+STEP_POINTS = 360
+STEP_LEAD = 40e-12
+DESKEW_CODES = 128
+DESKEW_BITS = [0] + [1 << bit for bit in range(7)]
+DESKEW_CHECKS = [31, 63, 85, 96, 127]
+OFFSET_SEEDS = [1, 2, 3, 4]
+PLAN_OFFSET_SIGMA_MV = 15.0
+DAC_CODES = 128
+EXTRA_LEVELS = ["rx_clock", "rx_data_lane", "rx_deserialiser"]
+RECORD = ["v(xrx_data.slicer_in)", "v(channel_a1rx)", "v(channel_a2rx)", "v(clock_in)", "v(clock_2g)",
+          "v(xtx.out)", "v(xtx.outb)", "v(xrx_data.ck)", "v(xrx_data.ckb)", "v(rx_clock_2g)",
+          "v(rx_word_clock)", "v(xrx_clock.clock_out)"]
+
+
+class ExtractError(Exception):
+    pass
+
+
+# stimulus
+
+def step_bits():
+    """Warm-up zeros, the step pattern twice, then zeros to the end."""
+    bits = [0] * (8 * WARMUP_WORDS) + PATTERN * PATTERN_REPEATS
+    words = -(-len(bits) // 8) + TAIL_WORDS
+    return numpy.array(bits + [0] * (8 * words - len(bits)), dtype=numpy.uint8)
+
+
+def transitions(bits):
+    """Index and direction (+1 rising, -1 falling) of every change in the bit stream."""
+    changes = numpy.nonzero(numpy.diff(bits.astype(int)))[0] + 1
+    return [(int(k), int(bits[k]) * 2 - 1) for k in changes]
+
+
+# decks
+
+def lane_ports():
+    """Port names of the RX data lane, in order."""
+    text = (ROOT / "spice" / "rx_data_lane.spice").read_text()
+    match = re.search(r"^\.subckt rx_data_lane((?:.*\n\+.*)*.*)$", text, re.M)
+    if not match:
+        raise ExtractError("no rx_data_lane subcircuit in spice/rx_data_lane.spice")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def rx_lane_instance(reference_code):
+    """The RX data lane at deskew code 0, both references at one code, and every other input held."""
+    nets = {"pad": "rx_pad", "clock_in": "lane_clock", "reset": "reset", "vdd": "vdd", "vss": "0",
+            "slip": "0", "slicer_enable": "vdd", "clock_2g": "lane_clock_2g"}
+    pins = []
+    for port in lane_ports():
+        code = re.fullmatch(r"(even|odd|deskew)_code(\d)", port)
+        data = re.fullmatch(r"data(\d)", port)
+        if code:
+            value = 0 if code.group(1) == "deskew" else reference_code
+            pins.append("vdd" if (value >> int(code.group(2))) & 1 else "0")
+        elif data:
+            pins.append(f"lane_data{data.group(1)}")
+        elif port in nets:
+            pins.append(nets[port])
+        else:
+            raise ExtractError(f"rx_data_lane port {port} has no connection in the step deck")
+    return "Xrx_data " + " ".join(pins) + " rx_data_lane"
+
+
+def channel_deck(views, vdd, reference_code=37, initial=None):
+    """The TX bench's deck with the step pattern, and the RX clock path and data lane at deskew code 0."""
+    bits = step_bits()
+    words = len(bits) // 8
+    setup = {"name": "steps", "words": words, "bits": bits, "vdd": vdd,
+             "stop": lane.tx_word_edges(words)[-1] + 2e-9}
+    text = tx.transient_deck(setup, views)
+
+    # RX clock receiver, spine and common dividers, and the data lane, in place of the bare terminations
+    text = text.replace("Xclock_termination rx_clock_pad vdd 0 rx_termination",
+                        "Xrx_clock rx_clock_pad reset lane_clock rx_word_clock rx_clock_2g vdd 0 rx_clock")
+    text = text.replace("Xtermination rx_pad vdd 0 rx_termination", rx_lane_instance(reference_code))
+    extra = [f".include {ROOT / 'spice' / level}.spice" for level in EXTRA_LEVELS]
+    step = 0.0035 * vdd / 0.7
+    presets = [f"v(xrx_data.reference_even)={reference_code * step:.5f}",
+               f"v(xrx_data.reference_odd)={reference_code * step:.5f}"]
+    presets += [f"v(xrx_data.{node})={value:.6f}" for node, value in (initial or {}).items()]
+    text = text.replace(".tran ", ".ic " + " ".join(presets) + "\n.tran ", 1)
+    text = re.sub(r"^wrdata tx\.txt .*$", "wrdata steps.txt " + " ".join(RECORD), text, flags=re.M)
+    title, _, body = text.partition("\n")
+    return f"{title}\n" + "\n".join(extra) + "\n" + body, setup
+
+
+def deskew_deck(views):
+    """Code 0, each code bit alone, and a few check codes, each line behind its own buffer from one clock."""
+    lines = ["deskew code table", views]
+    lines.append("Vsupply vdd 0 {vdd}")
+    lines.append("Vclock clock_source 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)")
+    lines.append("Rclock clock_source clock_in {100*res_scale}")
+    for code in DESKEW_BITS + DESKEW_CHECKS:
+        pins = " ".join(("vdd" if (code >> bit) & 1 else "0") for bit in range(7))
+        # nfin 8 inverter: the receiver-like driver of the deskew bench, one per line
+        lines.append(f"Ndrivep{code} drive{code} clock_in vdd vdd pmos_lvt l=21n nfin=8")
+        lines.append(f"Ndriven{code} drive{code} clock_in 0 0 nmos_lvt l=21n nfin=8")
+        lines.append(f"Xline{code} drive{code} {pins} out{code} vdd 0 deskew_line")
+        lines.append(f"Nload{code}p load{code} out{code} vdd vdd pmos_lvt l=21n nfin=4")
+        lines.append(f"Nload{code}n load{code} out{code} 0 0 nmos_lvt l=21n nfin=2")
+    lines.append(".tran 1p 1.0n 0 2p")
+    lines.append(".control")
+    lines.append("set wr_singlescale")
+    lines.append("set wr_vecnames")
+    lines.append("run")
+    lines.append("wrdata deskew.txt v(clock_in) " + " ".join(f"v(out{code})" for code in DESKEW_BITS + DESKEW_CHECKS))
+    lines.append("echo deskew_run_complete")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def dac_deck(views):
+    """Every reference code at once, one operating point."""
+    lines = ["reference levels", views]
+    lines.append("Vsupply vdd 0 {vdd}")
+    for code in range(DAC_CODES):
+        pins = " ".join(("vdd" if (code >> bit) & 1 else "0") for bit in range(7))
+        lines.append(f"Xdac{code} {pins} level{code} vdd 0 reference_dac")
+    lines.append(".control")
+    lines.append("op")
+    lines.append("print " + " ".join(f"v(level{code})" for code in range(DAC_CODES)))
+    lines.append("echo dac_run_complete")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# measurements
+
+def edges(time_axis, values, level, rising=True, after=0.0):
+    found = bitalign.crossings(time_axis, values, level, rising=rising)
+    return found[found > after]
+
+
+def step_responses(time_axis, values, bits, t_bit0, dt=STEP_DT, points=STEP_POINTS, lead=STEP_LEAD):
+    """Rising and falling steps at the even edges, the odd edges' shift, and the settled levels.
+
+    t_bit0 is the boundary of bit 0 of the stream as it reaches the node. Each step starts `lead` before the
+    mid-level crossing of its own edge and is taken from the level just before it.
+    """
+    time_axis, values = lanemeasure._record(time_axis, values)
+    bits = numpy.asarray(bits)
+    changes = transitions(bits)
+    if not changes:
+        raise ExtractError("the bit stream has no transitions")
+    high = float(numpy.median([lanemeasure.sample(time_axis, values, [t_bit0 + (k + 7.5) * UI])[0]
+                               for k, d in changes if d > 0]))
+    low = float(numpy.median([lanemeasure.sample(time_axis, values, [t_bit0 + (k + 7.5) * UI])[0]
+                              for k, d in changes if d < 0]))
+    if high - low <= 0:
+        raise ExtractError(f"the high level {high * 1e3:.1f} mV is not above the low level {low * 1e3:.1f} mV")
+    middle = (high + low) / 2
+
+    # mid-level crossing of every edge, searched within half a UI of its nominal boundary
+    crossing = {}
+    for k, direction in changes:
+        nominal = t_bit0 + k * UI
+        found = edges(time_axis, values, middle, rising=direction > 0, after=nominal - UI)
+        found = found[found < nominal + 2 * UI]
+        if not found.size:
+            raise ExtractError(f"no {'rising' if direction > 0 else 'falling'} crossing near bit {k}")
+        crossing[k] = float(found[0]) - nominal
+    # Weigh rising and falling edges equally, whatever their count.
+    means = {}
+    for parity in (0, 1):
+        for direction in (1, -1):
+            found = [crossing[k] for k, d in changes if k % 2 == parity and d == direction]
+            if not found:
+                raise ExtractError("the pattern needs rising and falling edges on both even and odd bits")
+            means[parity, direction] = float(numpy.mean(found))
+    even = (means[0, 1] + means[0, -1]) / 2
+    origin = even - lead
+    odd_shift = (means[1, 1] + means[1, -1]) / 2 - even
+
+    # average each direction's step over its even edges
+    offsets = numpy.arange(points) * dt
+    steps = {}
+    for direction in (1, -1):
+        records = []
+        for k, d in changes:
+            if d != direction or k % 2:
+                continue
+            start = t_bit0 + k * UI + origin
+            before = lanemeasure.sample(time_axis, values, [start])[0]
+            records.append(lanemeasure.sample(time_axis, values, start + offsets) - before)
+        if not records:
+            raise ExtractError(f"no {'rising' if direction > 0 else 'falling'} edge on an even bit")
+        step = numpy.mean(records, axis=0)
+
+        # Pull the tail onto the settled swing, so the model's levels never drift over many edges.
+        target = direction * (high - low)
+        steps[direction] = step + (target - step[-1]) * numpy.linspace(0, 1, points)
+    return {"rise": steps[1], "fall": steps[-1], "high": high, "low": low, "origin": origin,
+            "odd_shift": odd_shift}
+
+
+def coupled_steps(time_axis, values, bits, t_bit0, origin, dt=STEP_DT, points=STEP_POINTS):
+    """Far-end coupled response on a quiet neighbour to the victim's rising and falling even edges."""
+    time_axis, values = lanemeasure._record(time_axis, values)
+    offsets = numpy.arange(points) * dt
+    steps = {}
+    for direction in (1, -1):
+        records = []
+        for k, d in transitions(numpy.asarray(bits)):
+            if d != direction or k % 2:
+                continue
+            start = t_bit0 + k * UI + origin
+            before = lanemeasure.sample(time_axis, values, [start])[0]
+            records.append(lanemeasure.sample(time_axis, values, start + offsets) - before)
+        steps[direction] = numpy.mean(records, axis=0)
+
+    # Taper the last fifth to zero, because the model adds a neighbour's response only inside the step window.
+    taper = numpy.ones(points)
+    tail = points // 5
+    taper[-tail:] = numpy.linspace(1, 0, tail)
+    return steps[1] * taper, steps[-1] * taper
+
+
+def delay_mod(later, earlier, period=PERIOD):
+    """Delay of one periodic edge after another, folded into one period."""
+    return float((later - earlier) % period)
+
+
+def periodic_phase(edge_times, reference_times, period=PERIOD):
+    """Median phase of a set of edges after the nearest earlier reference edge, folded into one period."""
+    edge_times = numpy.asarray(edge_times)
+    reference = float(numpy.median(numpy.asarray(reference_times) % period))
+    phases = (edge_times - reference) % period
+    # unwrap around the median so a phase near the period boundary is not split
+    centre = float(numpy.median(phases))
+    phases = (phases - centre + period / 2) % period + centre - period / 2
+    return float(numpy.median(phases)) % period
+
+
+def measure_channel(folder, setup, vdd):
+    """Every parameter that the step deck gives."""
+    time_axis, columns = lanemeasure.read_wave(folder / "steps.txt")
+    half = vdd / 2
+    settled = lane.word_edge(WARMUP_WORDS) - 2e-9
+    master = edges(time_axis, columns["v(clock_in)"], half, after=settled)
+    if master.size < 16:
+        raise ExtractError("the 8 GHz source does not toggle in the record")
+
+    # TX 2 GHz edge that launches each word, then bit 0 of the first pattern word at the slicer input
+    clock_2g = edges(time_axis, columns["v(clock_2g)"], half, after=lane.RESET_END)
+    if clock_2g.size < 4:
+        raise ExtractError("the TX 2 GHz clock does not toggle after reset")
+    launch = lane.word_edge(WARMUP_WORDS) + 250e-12
+    earlier = clock_2g[clock_2g <= launch]
+    if not earlier.size:
+        raise ExtractError("no TX 2 GHz edge before the first pattern word")
+    word_edge = float(earlier[-1])
+    bits = setup["bits"][8 * WARMUP_WORDS:]
+    slicer_in = columns["v(xrx_data.slicer_in)"]
+    t_first = bitalign.locate(time_axis, slicer_in, bits, UI, launch, launch + 4 * lane.WORD)
+    t_bit0 = t_first
+    steps = step_responses(time_axis, slicer_in, bits, t_bit0)
+    neighbour1 = coupled_steps(time_axis, columns["v(channel_a1rx)"], bits, t_bit0, steps["origin"])
+    neighbour2 = coupled_steps(time_axis, columns["v(channel_a2rx)"], bits, t_bit0, steps["origin"])
+
+    # selector output crossing to slicer-input crossing, for the idle gate
+    selector = columns["v(xtx.out)"] - columns["v(xtx.outb)"]
+    t_selector = bitalign.locate(time_axis, selector, bits, UI, launch, launch + 4 * lane.WORD)
+
+    # RX clock: CK and CKB at the slicers, the common dividers, and the spine's source
+    ck = edges(time_axis, columns["v(xrx_data.ck)"], half, after=settled)
+    ckb = edges(time_axis, columns["v(xrx_data.ckb)"], half, after=settled)
+    rx_2g = edges(time_axis, columns["v(rx_clock_2g)"], half, after=settled)
+    rx_word = edges(time_axis, columns["v(rx_word_clock)"], half, after=settled)
+    receiver = edges(time_axis, columns["v(xrx_clock.clock_out)"], half, after=settled)
+    for name, found in [("CK", ck), ("CKB", ckb), ("RX 2 GHz", rx_2g), ("RX word", rx_word),
+                        ("receiver", receiver)]:
+        if found.size < 2:
+            raise ExtractError(f"the {name} clock does not toggle in the record")
+    ck_high = float(numpy.median([ckb[ckb > t][0] - t for t in ck if (ckb > t).any()]))
+    if not 0 < ck_high < PERIOD:
+        raise ExtractError(f"CK high time {ck_high * 1e12:.1f} ps is outside one period")
+
+    return {
+        "ui_ps": UI * 1e12,
+        "high_level": steps["high"], "low_level": steps["low"],
+        "step_dt_ps": STEP_DT * 1e12, "step_points": STEP_POINTS,
+        "rise_step": steps["rise"], "fall_step": steps["fall"],
+        "couple_low_rise": neighbour1[0], "couple_low_fall": neighbour1[1],
+        "couple_high_rise": neighbour2[0], "couple_high_fall": neighbour2[1],
+        "tx_divider_ps": periodic_phase(clock_2g, master) * 1e12,
+        "tx_latency_ps": (t_bit0 + steps["origin"] - word_edge) * 1e12,
+        "odd_shift_ps": steps["odd_shift"] * 1e12,
+        "selector_to_slicer_ps": (t_first - t_selector) * 1e12,
+        "rx_ck_ps": periodic_phase(ck, master) * 1e12,
+        "ck_high_ps": ck_high * 1e12,
+        "rx_common_ps": periodic_phase(rx_2g, master) * 1e12,
+        "lane_divider_ps": delay_mod(float(numpy.median(rx_2g % PERIOD)),
+                                     float(numpy.median(receiver % PERIOD))) * 1e12,
+    }
+
+
+def line_delays(time_axis, columns, codes, vdd):
+    """Delay of each measured code from the first rising clock edge to the line's first rising output edge.
+
+    The lines start from their operating point, so the first output edge is the first input edge's, and the
+    delay keeps its whole periods.
+    """
+    half = vdd / 2
+    inputs = edges(time_axis, columns["v(clock_in)"], half)
+    if inputs.size < 2:
+        raise ExtractError("the deskew deck's clock does not toggle")
+    delays = {}
+    for code in codes:
+        outputs = edges(time_axis, columns[f"v(out{code})"], half, after=inputs[0])
+        if outputs.size < 2:
+            raise ExtractError(f"deskew code {code} gives no output edges")
+        delays[code] = float(outputs[0] - inputs[0])
+    return delays
+
+
+def deskew_table(delays, checks=DESKEW_CHECKS):
+    """Delay of every code relative to code 0 as the sum of its bits' own steps, and the worst check error."""
+    weights = [delays[1 << bit] - delays[0] for bit in range(7)]
+    table = numpy.array([sum(weights[bit] for bit in range(7) if (code >> bit) & 1) for code in range(DESKEW_CODES)])
+    errors = [delays[code] - delays[0] - table[code] for code in checks]
+    return table, float(max(abs(e) for e in errors)) if errors else 0.0
+
+
+def measure_deskew(folder, vdd):
+    time_axis, columns = lanemeasure.read_wave(folder / "deskew.txt")
+    delays = line_delays(time_axis, columns, DESKEW_BITS + DESKEW_CHECKS, vdd)
+    table, error = deskew_table(delays)
+    if table[-1] <= 0:
+        raise ExtractError(f"the deskew line's delay does not grow with the code ({table[-1] * 1e12:.1f} ps)")
+    return table * 1e12, error * 1e12
+
+
+def measure_dac(log):
+    levels = {}
+    for match in re.finditer(r"^v\(level(\d+)\)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        levels[int(match.group(1))] = float(match.group(2))
+    if sorted(levels) != list(range(DAC_CODES)):
+        raise ExtractError(f"reference levels missing from the DAC deck ({len(levels)} of {DAC_CODES})")
+    return numpy.array([levels[code] for code in range(DAC_CODES)])
+
+
+# other benches, when they exist
+
+def bench_module(name):
+    """The duty or offset bench module, or None while that bench is not there."""
+    path = ROOT / "benches" / name / f"{name}.py"
+    if not path.exists():
+        return None
+    sys.path.insert(0, str(path.parent))
+    return __import__(name)
+
+
+def lane_has_duty_loop():
+    return "duty_corrector" in (ROOT / "spice" / "rx_data_lane.spice").read_text()
+
+
+# parameter file
+
+def write_params(path, params, generator="benches/model/extract.py"):
+    lines = [f"# Generated by {generator}; do not edit."]
+    for name, value in params.items():
+        if isinstance(value, (list, tuple, numpy.ndarray)):
+            lines += [f"{name}[{index}] {float(item):.6g}" for index, item in enumerate(value)]
+        elif isinstance(value, str):
+            lines.append(f"# {name}: {value}")
+        else:
+            lines.append(f"{name} {float(value):.6g}")
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_params(path):
+    """Read a parameter file back into scalars and arrays; an unparsed line fails."""
+    scalars, arrays = {}, {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?\s+([-+0-9.eE]+)", line.strip())
+        if not match:
+            raise ExtractError(f"{path}:{number}: cannot parse {line!r}")
+        name, index, value = match.group(1), match.group(2), float(match.group(3))
+        if index is None:
+            scalars[name] = value
+        else:
+            arrays.setdefault(name, {})[int(index)] = value
+    for name, table in arrays.items():
+        if sorted(table) != list(range(len(table))):
+            raise ExtractError(f"{path}: {name} has gaps in its indices")
+        scalars[name] = numpy.array([table[index] for index in range(len(table))])
+    return scalars
+
+
+# extraction
+
+def finished(folder, stem, marker):
+    log = pathlib.Path(folder) / f"{stem}.log"
+    return log.exists() and marker in log.read_text()
+
+
+def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
+    """Run the extraction decks at the corner, two workers, and return the parameters and their sources.
+
+    With reuse, a step or deskew deck that already ran to its end in the folder is measured again, not rerun.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", sim.corner_values(corner)["vdd"]))
+    views, _ = lane.choose_views("transistors")
+    started = time.time()
+    duty = bench_module("duty") if lane_has_duty_loop() else None
+    offset = bench_module("offset")
+    sources = {}
+
+    # Settle the duty loop first where the lane has one, then start the step deck from its nodes.
+    def clock_and_steps():
+        initial, duty_high = None, None
+        if reuse and finished(folder / "channel", "steps", "tx_run_complete"):
+            _, setup = channel_deck(views, vdd)
+            return measure_channel(folder / "channel", setup, vdd), None
+        if duty is not None:
+            state = duty.settled_state(corner, folder / "duty", 0)
+            initial, duty_high = dict(state.nodes), float(state.ck_high_ps)
+        deck, setup = channel_deck(views, vdd, initial=initial)
+        log = sim.run(deck, folder / "channel", "steps", corner, None, 3600)
+        if "tx_run_complete" not in log:
+            raise ExtractError(f"the step deck ended early, see {folder / 'channel'}")
+        return measure_channel(folder / "channel", setup, vdd), duty_high
+
+    def deskew_and_references():
+        if not (reuse and finished(folder / "deskew", "deskew", "deskew_run_complete")):
+            log = sim.run(deskew_deck(views), folder / "deskew", "deskew", corner, None, 1800)
+            if "deskew_run_complete" not in log:
+                raise ExtractError(f"the deskew deck ended early, see {folder / 'deskew'}")
+        table, error = measure_deskew(folder / "deskew", vdd)
+        if offset is None:
+            log = sim.run(dac_deck(views), folder / "dac", "dac", corner, None, 600)
+            levels, sigma = measure_dac(log), None
+        else:
+            # One worker for the offset bench's own pool, to stay within this extraction's two.
+            offset.WORKERS = 1
+            levels = numpy.asarray(offset.dac_levels(corner, folder / "offset"))
+            spread = numpy.asarray(offset.slicer_offsets(corner, folder / "offset", offset_seeds)) if offset_seeds \
+                else None
+            sigma = None if spread is None else float(numpy.sqrt(numpy.mean(spread ** 2)) * 1e3)
+        return table, error, levels, sigma
+
+    print(f"extract: {corner}, duty loop {'from the duty bench' if duty else 'not in the lane or no bench'}, "
+          f"references from {'the offset bench' if offset else 'the reference deck'}, {jobs} workers", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        first = pool.submit(clock_and_steps)
+        second = pool.submit(deskew_and_references)
+        params, duty_high = first.result()
+        table, error, levels, sigma = second.result()
+
+    params["deskew_delay_ps"] = table
+    params["dac_level"] = levels
+    sources["channel"] = "step deck (tx_data_lane, channel, rx_data_lane, rx_clock)"
+    sources["deskew"] = f"deskew bit-weight deck, worst error at the check codes {error:.2f} ps"
+    sources["dac"] = "offset bench dac_levels" if offset else "reference deck"
+    if sigma is None:
+        params["offset_sigma_mv"] = PLAN_OFFSET_SIGMA_MV
+        sources["offset"] = f"plan value {PLAN_OFFSET_SIGMA_MV} mV, no offset spread measured"
+    else:
+        params["offset_sigma_mv"] = sigma
+        sources["offset"] = f"offset bench slicer_offsets, {2 * len(offset_seeds)} slicers, rms {sigma:.1f} mV"
+
+    # The slicer clocks keep running in idle, so CK at wake is the settled CK.
+    params["ck_high_wake_ps"] = params["ck_high_ps"]
+    sources["duty"] = "step deck" + (f" from the duty bench's settled nodes (its own CK high {duty_high:.1f} ps)"
+                                     if duty_high is not None else ", no duty loop")
+    params["selector_settle_ps"] = SELECTOR_SETTLE_PS[corner]
+    sources["selector"] = "tx_selector bench figure, typed in"
+    params["offset_even"] = numpy.zeros(16)
+    params["offset_odd"] = numpy.zeros(16)
+    params["cpu_s"] = time.time() - started
+    return params, sources
+
+
+# Clock-bias settling after wake from the tx_selector bench (1.5 ns at tt, 2.1 ns at ss); ff is taken as tt.
+SELECTOR_SETTLE_PS = {"tt": 1500.0, "ss": 2100.0, "ff": 1500.0}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="extract the model's parameters at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=str(ROOT / "build" / "model" / "extract"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", help="parameter file (default FOLDER/CORNER.txt)")
+    parser.add_argument("--reuse", action="store_true", help="measure decks that already ran in the folder again")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.dir)
+    try:
+        params, sources = extract(args.corner, folder, args.jobs, reuse=args.reuse)
+    except (ExtractError, lanemeasure.MeasureError, bitalign.AlignError, RuntimeError) as error:
+        print(f"extract: FAILED: {error}", flush=True)
+        sys.exit(1)
+    out = pathlib.Path(args.out) if args.out else folder / f"{args.corner}.txt"
+    params.pop("cpu_s")
+    write_params(out, params, f"benches/model/extract.py at {args.corner}")
+    for name, source in sources.items():
+        print(f"extract: {name} from {source}")
+    for name, value in params.items():
+        if not isinstance(value, numpy.ndarray):
+            print(f"extract: {name} = {value:.4g}")
+    print(f"extract: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,364 @@
+#!/usr/bin/env python3
+"""coulane model bench"""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import extract  # noqa: E402
+import lanemeasure  # noqa: E402
+
+UI_PS = 62.5
+# first 8 GHz master edge in coulane_analog.sv
+MASTER_START_PS = 100.0
+FIXED_WORDS = 2000
+SLICE_LANE = 7
+MISMATCH_SEED = 2026
+ALIGNMENT_OFFSETS = 16
+DATA_WORDS = 400
+IDLE_NS = 10000
+RAMP_SPAN_PS = 20e6
+RAMP_WORDS = 24000
+TRACK_INTERVAL = 256
+SIM_TIMEOUT = 1800
+MODEL_SOURCES = [ROOT / "model" / "coulane_analog.sv", ROOT / "model" / "coulane_model.sv",
+                 ROOT / "benches" / "model" / "model_scoreboard.sv", ROOT / "benches" / "model" / "model_tb.sv"]
+ANALOG_SOURCES = [ROOT / "model" / "coulane_analog.sv", ROOT / "benches" / "model" / "analog_tb.sv"]
+FIGURE = re.compile(r"^(?:model_tb|analog_tb): (\w+) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+class ModelError(Exception):
+    pass
+
+
+# build
+
+def logic_sources():
+    """The logic's files, package first, or an empty list while the logic is not there."""
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    packages = [f for f in files if f.stem.endswith("_pkg")]
+    return packages + [f for f in files if f not in packages]
+
+
+def verilate(folder, top, sources, name):
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--timescale", "1ps/1fs", "--top-module", top, "-Mdir", str(folder / name)]
+    command += [str(f) for f in sources]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    binary = folder / name / f"V{top}"
+    if result.returncode != 0 or not binary.exists():
+        raise ModelError(f"Verilator failed on {top}, see {folder / (name + '.log')}")
+    return binary
+
+
+def build(folder):
+    """Compile the model testbench with the logic in Verilator; return the binary."""
+    folder = pathlib.Path(folder)
+    sources = logic_sources()
+    if not any(f.name == "coulane_rx.sv" for f in sources) or not any(f.name == "coulane_tx.sv" for f in sources):
+        raise ModelError("the logic (rtl/coulane_tx.sv, rtl/coulane_rx.sv) is not there")
+    print(f"model: compiling {len(sources)} logic files with the model", flush=True)
+    return verilate(folder, "model_tb", sources + MODEL_SOURCES, "logic")
+
+
+def build_analog(folder):
+    """Compile the fixed-code testbench of the analog model alone."""
+    return verilate(pathlib.Path(folder), "analog_tb", ANALOG_SOURCES, "analog")
+
+
+# parameters
+
+def mismatch_params(params, sigma_mv, seed=MISMATCH_SEED):
+    """A copy of the parameters with all 32 slicer offsets drawn from the spread."""
+    generator = numpy.random.default_rng(seed)
+    draw = dict(params)
+    draw["offset_even"] = generator.normal(0.0, sigma_mv, 16)
+    draw["offset_odd"] = generator.normal(0.0, sigma_mv, 16)
+    return draw
+
+
+# runs
+
+def run_model(binary, folder, params_file, plusargs, name):
+    """Run one model case; return its figures; a crash, a time-out or a missing end fails."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(binary), f"+params={params_file}"] + plusargs
+    started = time.process_time()
+    wall = time.time()
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=SIM_TIMEOUT, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: the model ran past {SIM_TIMEOUT} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(" ".join(command) + "\n" + log)
+    if result.returncode != 0 or not re.search(r"^(model_tb|analog_tb): done", log, re.M):
+        raise ModelError(f"{name}: the model run failed, see {folder / (name + '.log')}")
+    figures = {match.group(1): float(match.group(2)) for match in FIGURE.finditer(log)}
+    figures["log"] = log
+    figures["wall_s"] = time.time() - wall
+    figures["cpu_s"] = time.process_time() - started
+    return figures
+
+
+def lane_codes(log, lane):
+    match = re.search(rf"^model_tb: lane {lane} deskew (\d+) even (\d+) odd (\d+) range (\d+) to (\d+)", log, re.M)
+    if not match:
+        raise ModelError(f"no codes for lane {lane} in the model log")
+    values = [int(group) for group in match.groups()]
+    return dict(zip(["deskew_code", "even_code", "odd_code", "deskew_low", "deskew_high"], values))
+
+
+# eye
+
+def read_bits(path):
+    """Bit boundaries (s) and values written by the model; an unparsed line fails."""
+    times, values = [], []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2 or fields[1] not in ("0", "1") or not re.fullmatch(r"[-+0-9.eE]+", fields[0]):
+            raise ModelError(f"{path}:{number}: cannot parse {line!r}")
+        times.append(float(fields[0]))
+        values.append(int(fields[1]))
+    if len(values) < 32:
+        raise ModelError(f"{path}: only {len(values)} bits")
+    return numpy.array(times), numpy.array(values, dtype=numpy.uint8)
+
+
+def eye_record(wave_path, bits_path, ui=UI_PS * 1e-12, lead=extract.STEP_LEAD):
+    """Known-data eye of the model's slicer input by lanemeasure.eye, its bit count and its first bit's time."""
+    time_axis, columns = lanemeasure.read_wave(wave_path)
+    values = columns["v(slicer_in)"]
+    boundaries, bits = read_bits(bits_path)
+    gaps = numpy.diff(boundaries)
+    if (numpy.abs(gaps - ui) > 0.25 * ui).any():
+        raise ModelError(f"{bits_path}: bit boundaries are not consecutive")
+
+    # Keep the bits whose whole neighbourhood lies inside the record.
+    inside = (boundaries >= time_axis[0] + 2 * ui) & (boundaries + lead + 3 * ui <= time_axis[-1])
+    if inside.sum() < 32:
+        raise ModelError("fewer than 32 bits inside the model's slicer record")
+    first = int(numpy.argmax(inside))
+    count = int(inside.sum())
+    t_first = boundaries[first] + lead
+    return lanemeasure.eye(time_axis, values, bits[first:first + count], t_first, ui), count, t_first
+
+
+def model_eye(wave_path, bits_path):
+    eye, count, _ = eye_record(wave_path, bits_path)
+    return eye, count
+
+
+def fixed_codes(params, eye, t_first):
+    """Deskew code that puts CK on the eye centre nearest mid-range, and the reference nearest the threshold."""
+    centre = (t_first * 1e12 + eye.best_phase_ui * UI_PS) % UI_PS
+    table = numpy.asarray(params["deskew_delay_ps"])
+    phase = (MASTER_START_PS + params["rx_ck_ps"] + table) % UI_PS
+    miss = numpy.abs((phase - centre + UI_PS / 2) % UI_PS - UI_PS / 2)
+    step = max(float(numpy.max(numpy.diff(table))), 0.1)
+    candidates = numpy.nonzero(miss <= miss.min() + step)[0]
+    deskew = int(candidates[numpy.argmin(numpy.abs(candidates - 64))])
+    reference = int(numpy.argmin(numpy.abs(numpy.asarray(params["dac_level"]) - eye.threshold_v)))
+    return deskew, reference
+
+
+# cases
+
+def cases(params_file, ramp_files):
+    """Every model case with its plusargs."""
+    found = [("bringup", ["+idle_ns=%d" % IDLE_NS, f"+data_words={DATA_WORDS}", "+eye_file=eye.txt",
+                          "+eye_bits=eye_bits.txt", f"+eye_lane={SLICE_LANE}", "+eye_span_ps=100000"],
+              params_file)]
+    for offset in range(ALIGNMENT_OFFSETS):
+        plusargs = [f"+tx_phase={offset // 2}", f"+data_words={DATA_WORDS // 4}"]
+        plusargs += [f"+skew_ps{lane}={(offset % 2) * UI_PS}" for lane in range(16)]
+        plusargs += [f"+lane_phase{lane}={(lane + offset) % 4}" for lane in range(16)]
+        found.append((f"alignment{offset}", plusargs, params_file))
+    if ramp_files:
+        start, end = ramp_files
+        found.append(("ramp", [f"+params_end={end}", "+ramp_start_ps=0", f"+ramp_span_ps={RAMP_SPAN_PS:.0f}",
+                               f"+track_interval={TRACK_INTERVAL}", f"+ramp_words={RAMP_WORDS}",
+                               "+data_words=100"], start))
+    return found
+
+
+def ramp_pair(folder):
+    """The ff and ss parameter files for the ramp, from this run where it made them, else the committed ones."""
+    pair = []
+    for corner in ("ff", "ss"):
+        local = pathlib.Path(folder) / f"{corner}.txt"
+        committed = ROOT / "model" / "params" / f"{corner}.txt"
+        pair.append(local if local.exists() else committed)
+    return pair if all(path.exists() for path in pair) else None
+
+
+def fixed_code_run(params, params_file, folder, lane=SLICE_LANE):
+    """PRBS7 on all lanes with codes from the model's own eye at one lane, every slicer at zero offset."""
+    folder = pathlib.Path(folder)
+    binary = build_analog(folder)
+    eye_args = ["+eye_file=eye.txt", "+eye_bits=eye_bits.txt", f"+eye_lane={lane}", "+eye_span_ps=40000"]
+    middle = int(numpy.argmin(numpy.abs(numpy.asarray(params["dac_level"])
+                                        - (params["high_level"] + params["low_level"]) / 2)))
+    probe = run_model(binary, folder / "probe", params_file,
+                      ["+words=200", "+deskew=64", f"+even={middle}", f"+odd={middle}"] + eye_args, "probe")
+    eye, _, t_first = eye_record(folder / "probe" / "eye.txt", folder / "probe" / "eye_bits.txt")
+    deskew, reference = fixed_codes(params, eye, t_first)
+    run = run_model(binary, folder / "fixed", params_file,
+                    [f"+words={FIXED_WORDS}", f"+deskew={deskew}", f"+even={reference}", f"+odd={reference}"]
+                    + eye_args, "fixed")
+    for key in ("errors", "bits", "ones"):
+        if key not in run:
+            raise ModelError(f"the fixed-code run printed no {key}")
+    if run["ones"] < 0.3 * run["bits"]:
+        raise ModelError(f"the fixed-code run received {run['ones']:.0f} ones in {run['bits']:.0f} bits")
+    eye, count, _ = eye_record(folder / "fixed" / "eye.txt", folder / "fixed" / "eye_bits.txt")
+    print(f"model: fixed codes deskew {deskew}, references {reference}: {run['errors']:.0f} errors in "
+          f"{run['bits']:.0f} bits over 16 lanes, lane {lane} eye {eye.height_v * 1e3:.1f} mV {eye.width_ui:.3f} UI "
+          f"over {count} bits", flush=True)
+    return {"deskew_code": deskew, "reference_code": reference, "errors": int(run["errors"]),
+            "bits": int(run["bits"]), "eye": eye, "eye_bits": count}
+
+
+def logic_runs(binary, folder, draw_file, jobs):
+    ramp = ramp_pair(folder)
+    if ramp is None:
+        print("model: no ff and ss parameter files, so the ramp case is not run", flush=True)
+    todo = cases(draw_file, ramp)
+    print(f"model: {len(todo)} model runs with the logic, {jobs} at a time", flush=True)
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run_model, binary, folder / "runs" / name, path, plusargs, name)
+                   for name, plusargs, path in todo}
+        for name, future in futures.items():
+            results[name] = future.result()
+            figures = results[name]
+            if "failures" not in figures:
+                raise ModelError(f"{name}: no failure count in the log")
+            print(f"model: {name}: failures {figures['failures']:.0f}, bring-up "
+                  f"{figures.get('bringup_word_clocks', -1):.0f} word clocks, "
+                  + ("FAIL, " if figures.get("link_failed", 1) else "")
+                  + f"latency {figures.get('latency_word_clocks', -1):.3f}, {figures['wall_s']:.0f} s", flush=True)
+    return results
+
+
+def bench(corner, folder, jobs):
+    folder = pathlib.Path(folder)
+    params, sources = extract.extract(corner, folder / "extract", jobs)
+    extract_cpu = params.pop("cpu_s")
+    params_file = extract.write_params(folder / f"{corner}.txt", params, f"benches/model/extract.py at {corner}")
+    for name, source in sources.items():
+        print(f"model: {name} from {source}", flush=True)
+    print(f"model: extraction took {extract_cpu:.0f} s; tx latency {params['tx_latency_ps']:.1f} ps, "
+          f"high {params['high_level'] * 1e3:.1f} mV, CK high {params['ck_high_ps']:.1f} ps, deskew range "
+          f"{params['deskew_delay_ps'][-1]:.1f} ps", flush=True)
+
+    # fixed codes first, so the model's eye is measured even when the logic does not train
+    fixed = fixed_code_run(params, params_file, folder / "fixed_codes")
+    figures = {"fixed_code_errors": fixed["errors"], "fixed_code_bits": fixed["bits"],
+               "model_eye_height_mv": round(fixed["eye"].height_v * 1e3, 2),
+               "model_eye_width_ui": round(fixed["eye"].width_ui, 4), "model_eye_bits": fixed["eye_bits"]}
+    failures = int(fixed["errors"] > 0)
+
+    # mismatch draw for every logic case
+    draw = mismatch_params(params, params["offset_sigma_mv"])
+    draw_file = extract.write_params(folder / f"{corner}_mismatch.txt", draw,
+                                     f"benches/model/model.py, seed {MISMATCH_SEED}")
+    print("model: slicer offsets (mV) " + " ".join(f"{value:+.1f}" for value in
+                                                     numpy.concatenate([draw["offset_even"], draw["offset_odd"]])),
+          flush=True)
+    try:
+        binary = build(folder)
+    except ModelError as error:
+        print(f"model: FAILED: {error}; no case with the logic ran", flush=True)
+        figures["failures"] = failures + 1
+        return figures
+    results = logic_runs(binary, folder, draw_file, jobs)
+    failures += sum(int(r["failures"]) for r in results.values())
+
+    # figures of the cases that reached ACTIVE
+    first = results["bringup"]
+    if not first.get("link_failed", 1):
+        codes = lane_codes(first["log"], SLICE_LANE)
+        figures.update({"wake_word_clocks": int(first.get("wake_word_clocks", -1)),
+                        "wake_codes_changed": int(first.get("wake_codes_changed", -1)),
+                        "slice_deskew_code": codes["deskew_code"], "slice_even_code": codes["even_code"],
+                        "slice_odd_code": codes["odd_code"]})
+    figures["bringup_word_clocks"] = int(first.get("bringup_word_clocks", -1))
+    latencies = [r["latency_word_clocks"] for name, r in results.items()
+                 if name.startswith("alignment") and not r.get("link_failed", 1) and "latency_word_clocks" in r]
+    figures["latency_offsets_measured"] = len(latencies)
+    if len(latencies) == ALIGNMENT_OFFSETS:
+        figures["latency_word_clocks"] = round(max(latencies), 3)
+    if "ramp" in results:
+        figures["ramp_failures"] = int(results["ramp"]["failures"])
+    figures["failures"] = failures
+    return figures
+
+
+def train(corner, folder, lane=SLICE_LANE):
+    """Codes the logic finds on the model for one lane with nominal slicers, and the model's eye there.
+
+    Where the logic does not train, the codes come from the model's own eye instead, and codes_from says so.
+    """
+    folder = pathlib.Path(folder)
+    params, _ = extract.extract(corner, folder / "extract", 2)
+    params.pop("cpu_s")
+    params_file = extract.write_params(folder / f"{corner}.txt", params, f"benches/model/extract.py at {corner}")
+    fixed = fixed_code_run(params, params_file, folder / "fixed_codes", lane)
+    result = {"deskew_code": fixed["deskew_code"], "even_code": fixed["reference_code"],
+              "odd_code": fixed["reference_code"], "model_eye_height_mv": fixed["eye"].height_v * 1e3,
+              "model_eye_width_ui": fixed["eye"].width_ui, "model_eye_bits": fixed["eye_bits"],
+              "codes_from": "the model's own eye (the logic did not train)"}
+    try:
+        binary = build(folder)
+        plusargs = [f"+data_words={DATA_WORDS}", "+eye_file=eye.txt", "+eye_bits=eye_bits.txt",
+                    f"+eye_lane={lane}", "+eye_span_ps=100000"]
+        figures = run_model(binary, folder / "train", params_file, plusargs, "train")
+    except ModelError as error:
+        result["codes_from"] = f"the model's own eye ({error})"
+        return result
+    if int(figures.get("link_failed", 1)):
+        return result
+    codes = lane_codes(figures["log"], lane)
+    eye, bits = model_eye(folder / "train" / "eye.txt", folder / "train" / "eye_bits.txt")
+    return {"deskew_code": codes["deskew_code"], "even_code": codes["even_code"], "odd_code": codes["odd_code"],
+            "model_eye_height_mv": eye.height_v * 1e3, "model_eye_width_ui": eye.width_ui, "model_eye_bits": bits,
+            "codes_from": "the logic on the model"}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="coulane model bench")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "model" / "bench")))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    started = time.time()
+    try:
+        figures = bench(args.corner, args.dir, args.jobs)
+    except (ModelError, extract.ExtractError, lanemeasure.MeasureError, RuntimeError, KeyError,
+            subprocess.TimeoutExpired) as error:
+        print(f"model: FAILED: {error}", flush=True)
+        sys.exit(1)
+    figures["model_wall_s"] = round(time.time() - started, 1)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    missing = [name for name in ("latency_word_clocks", "wake_word_clocks", "wake_codes_changed") if name not in figures]
+    if missing:
+        print("model: FAILED: not measured: " + ", ".join(missing), flush=True)
+    if figures["failures"]:
+        print(f"model: FAILED: {figures['failures']} failures in the model runs", flush=True)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,313 @@
+"""Known-answer tests for the model's extraction, eye, scoreboard and parameter files."""
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import extract  # noqa: E402
+import model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+STEPS = tomllib.loads((CASES / "model_steps.toml").read_text())
+
+
+@pytest.fixture
+def report(capsys):
+    def say(text):
+        with capsys.disabled():
+            print(f" {text}")
+    return say
+
+
+# synthetic records
+
+def ramp_wave(bits, t_bit0, ui, low, high, rise, fall, delay, odd_shift=0.0, dt=0.25e-12, tail=2e-9):
+    """Linear edges after each bit boundary, rise and fall with their own 0 to 100 % times."""
+    bits = np.asarray(bits)
+    time = np.arange(t_bit0 - 1e-9, t_bit0 + len(bits) * ui + tail, dt)
+    values = np.full(time.size, low if bits[0] == 0 else high)
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        start = t_bit0 + k * ui + delay + (odd_shift if k % 2 else 0.0)
+        span = rise if bits[k] else fall
+        fraction = np.clip((time - start) / span, 0.0, 1.0)
+        values += (high - low) * fraction * (1 if bits[k] else -1)
+    return time, values
+
+
+def pattern_bits():
+    return extract.step_bits()[8 * extract.WARMUP_WORDS:]
+
+
+# step extraction
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_steps_levels_and_edges(scale, report):
+    case = STEPS["steps"]
+    low, high = case["low"] * scale, case["high"] * scale
+    bits = pattern_bits()
+    time, values = ramp_wave(bits, case["t_bit0"], case["ui"], low, high, case["rise_ramp"], case["fall_ramp"],
+                             case["edge_delay"])
+    found = extract.step_responses(time, values, bits, case["t_bit0"])
+    report(f"levels {found['low'] * 1e3:.1f} to {found['high'] * 1e3:.1f} mV, origin {found['origin'] * 1e12:.2f} ps")
+    assert found["high"] == pytest.approx(high, abs=case["tolerance_v"])
+    assert found["low"] == pytest.approx(low, abs=case["tolerance_v"])
+
+    # The origin sits the lead before the mean of the even rising and falling crossings.
+    crossing = case["edge_delay"] + (case["rise_ramp"] + case["fall_ramp"]) / 4
+    assert found["origin"] == pytest.approx(crossing - extract.STEP_LEAD, abs=case["tolerance_s"])
+
+    # Each step passes half the swing at its own crossing, so swapped edges fail.
+    swing = high - low
+    dt = extract.STEP_DT
+    for name, ramp, sign in [("rise", case["rise_ramp"], 1), ("fall", case["fall_ramp"], -1)]:
+        half = case["edge_delay"] + ramp / 2 - found["origin"]
+        value = np.interp(half, np.arange(extract.STEP_POINTS) * dt, found[name])
+        assert value == pytest.approx(sign * swing / 2, abs=case["tolerance_v"])
+        assert found[name][-1] == pytest.approx(sign * swing, abs=1e-9)
+    assert found["odd_shift"] == pytest.approx(0.0, abs=case["tolerance_s"])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_steps_odd_shift(sign, report):
+    case = STEPS["steps"]
+    bits = pattern_bits()
+    shift = sign * case["odd_shift"]
+    time, values = ramp_wave(bits, case["t_bit0"], case["ui"], case["low"], case["high"], case["rise_ramp"],
+                             case["fall_ramp"], case["edge_delay"], odd_shift=shift)
+    found = extract.step_responses(time, values, bits, case["t_bit0"])
+    report(f"odd shift {found['odd_shift'] * 1e12:+.2f} ps for {shift * 1e12:+.2f} ps")
+    assert found["odd_shift"] == pytest.approx(shift, abs=case["tolerance_s"])
+
+
+def test_steps_need_edges():
+    case = STEPS["steps"]
+    bits = np.zeros(64, dtype=np.uint8)
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(extract.ExtractError):
+        extract.step_responses(time, np.zeros(time.size), bits, case["t_bit0"])
+
+
+def test_steps_reject_inverted_record():
+    case = STEPS["steps"]
+    bits = pattern_bits()
+    time, values = ramp_wave(bits, case["t_bit0"], case["ui"], case["low"], case["high"], case["rise_ramp"],
+                             case["fall_ramp"], case["edge_delay"])
+    with pytest.raises(extract.ExtractError):
+        extract.step_responses(time, -values, bits, case["t_bit0"])
+
+
+# deskew table
+
+def test_deskew_table(report):
+    case = STEPS["deskew"]
+    weights = np.array(case["weights"]) * 1e-12
+    code0 = case["code0"] * 1e-12
+    delays = {0: code0}
+    for bit in range(7):
+        delays[1 << bit] = code0 + weights[bit]
+    for code in extract.DESKEW_CHECKS:
+        delays[code] = code0 + sum(weights[bit] for bit in range(7) if (code >> bit) & 1)
+    delays[127] += case["check_extra"] * 1e-12
+    table, error = extract.deskew_table(delays)
+    report(f"code 127 {table[127] * 1e12:.2f} ps, check error {error * 1e12:.2f} ps")
+    assert table[0] == 0.0
+    assert table[5] == pytest.approx(weights[0] + weights[2])
+    assert table[127] == pytest.approx(weights.sum())
+    assert error == pytest.approx(case["check_extra"] * 1e-12)
+
+
+# parameter files
+
+def test_params_round_trip(tmp_path):
+    params = {"ui_ps": 62.5, "rise_step": np.array([0.0, 0.1, 0.2])}
+    path = extract.write_params(tmp_path / "p.txt", params, "tests/test_model.py")
+    back = extract.read_params(path)
+    assert path.read_text().splitlines()[0].startswith("# Generated by tests/test_model.py")
+    assert back["ui_ps"] == 62.5
+    assert list(back["rise_step"]) == [0.0, 0.1, 0.2]
+
+
+@pytest.mark.parametrize("text", ["ui_ps sixty\n", "rise_step[0] 1\nrise_step[2] 1\n", "ui_ps\n"])
+def test_params_garbled(tmp_path, text):
+    path = tmp_path / "p.txt"
+    path.write_text(text)
+    with pytest.raises(extract.ExtractError):
+        extract.read_params(path)
+
+
+def test_params_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        extract.read_params(tmp_path / "none.txt")
+
+
+# eye of the model's record
+
+def linear_params(amplitude, low, rise, fall, lead, points=200):
+    t = np.arange(points) * 1.0
+    rise_step = amplitude * np.clip((t - lead) / rise, 0, 1)
+    fall_step = -amplitude * np.clip((t - lead) / fall, 0, 1)
+    zero = np.zeros(points)
+    return {"ui_ps": 62.5, "high_level": low + amplitude, "low_level": low, "step_dt_ps": 1.0,
+            "step_points": points, "rise_step": rise_step, "fall_step": fall_step,
+            "couple_low_rise": zero, "couple_low_fall": zero, "couple_high_rise": zero, "couple_high_fall": zero,
+            "tx_divider_ps": 40.0, "tx_latency_ps": 700.0, "odd_shift_ps": 0.0, "selector_to_slicer_ps": 100.0,
+            "rx_ck_ps": 60.0, "ck_high_ps": 62.5, "ck_high_wake_ps": 62.5, "rx_common_ps": 50.0,
+            "lane_divider_ps": 40.0, "selector_settle_ps": 1500.0, "offset_sigma_mv": 15.0,
+            "deskew_delay_ps": np.arange(128) * 1.0, "dac_level": np.arange(128) * 0.0035,
+            "offset_even": np.zeros(16), "offset_odd": np.zeros(16)}
+
+
+def write_record(folder, time, values, boundaries, bits):
+    wave = folder / "eye.txt"
+    wave.write_text("time v(slicer_in)\n" + "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, values)))
+    bits_path = folder / "eye_bits.txt"
+    bits_path.write_text("".join(f"{t:.6e} {b}\n" for t, b in zip(boundaries, bits)))
+    return wave, bits_path
+
+
+@pytest.mark.parametrize("amplitude", [0.25, 0.5])
+def test_model_eye_synthetic(tmp_path, amplitude, report):
+    case = STEPS["eye"]
+    ui = case["ui"]
+    bits = np.array(extract.lanemeasure.prbs(7, 200, seed=3))
+    t_bit0 = 2e-9
+    time, values = ramp_wave(bits, t_bit0, ui, case["low"], case["low"] + amplitude, case["rise_ramp"],
+                             case["fall_ramp"], case["lead"], dt=1e-12, tail=0.5e-9)
+    boundaries = t_bit0 + np.arange(bits.size) * ui
+    wave, bits_path = write_record(tmp_path, time, values, boundaries, bits)
+    eye, count = model.model_eye(wave, bits_path)
+    report(f"eye {eye.height_v * 1e3:.1f} mV {eye.width_ui:.3f} UI over {count} bits")
+    assert eye.height_v == pytest.approx(amplitude, abs=case["tolerance_v"])
+    assert eye.width_ui == pytest.approx(case["width_ui"], abs=case["tolerance_ui"])
+
+
+@pytest.mark.parametrize("line", ["2.0e-9 2\n", "2.0e-9\n", "later 1\n"])
+def test_model_eye_garbled_bits(tmp_path, line):
+    case = STEPS["eye"]
+    bits = np.array(extract.lanemeasure.prbs(7, 100, seed=3))
+    time, values = ramp_wave(bits, 2e-9, case["ui"], 0.0, 0.25, 20e-12, 20e-12, 40e-12, dt=1e-12)
+    wave, bits_path = write_record(tmp_path, time, values, 2e-9 + np.arange(bits.size) * case["ui"], bits)
+    bits_path.write_text(bits_path.read_text() + line)
+    with pytest.raises(model.ModelError):
+        model.model_eye(wave, bits_path)
+
+
+def test_model_eye_missing_record(tmp_path):
+    (tmp_path / "eye_bits.txt").write_text("")
+    with pytest.raises((model.ModelError, extract.lanemeasure.MeasureError)):
+        model.model_eye(tmp_path / "eye.txt", tmp_path / "eye_bits.txt")
+
+
+# the SV model itself, in Icarus
+
+ICARUS = shutil.which("iverilog") and shutil.which("vvp")
+ANALOG_SOURCES = [ROOT / "model" / "coulane_analog.sv", ROOT / "benches" / "model" / "analog_tb.sv"]
+
+
+@pytest.fixture(scope="module")
+def analog_binary(tmp_path_factory):
+    if not ICARUS:
+        pytest.fail("Icarus Verilog is not on PATH")
+    folder = tmp_path_factory.mktemp("analog")
+    binary = folder / "analog_tb.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(f) for f in ANALOG_SOURCES],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return binary
+
+
+def run_analog(binary, folder, params, extra=()):
+    path = extract.write_params(folder / "params.txt", params, "tests/test_model.py")
+    return subprocess.run(["vvp", "-n", str(binary), f"+params={path}", "+words=90", "+eye_file=eye.txt",
+                           "+eye_bits=eye_bits.txt", "+eye_lane=7", "+eye_span_ps=25000"] + list(extra),
+                          capture_output=True, text=True, cwd=folder, timeout=600)
+
+
+@pytest.mark.parametrize("amplitude", [0.25, 0.5])
+def test_sv_model_eye(analog_binary, tmp_path, amplitude, report):
+    case = STEPS["eye"]
+    params = linear_params(amplitude, case["low"], case["rise_ramp"] * 1e12, case["fall_ramp"] * 1e12,
+                           case["lead"] * 1e12)
+    result = run_analog(analog_binary, tmp_path, params, [f"+even={round((case['low'] + amplitude / 2) / 0.0035)}",
+                                                          f"+odd={round((case['low'] + amplitude / 2) / 0.0035)}"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    errors = int(re.search(r"errors = (\d+)", result.stdout).group(1))
+    ones = int(re.search(r"ones = (\d+)", result.stdout).group(1))
+    eye, count = model.model_eye(tmp_path / "eye.txt", tmp_path / "eye_bits.txt")
+    report(f"SV model: {errors} errors, eye {eye.height_v * 1e3:.1f} mV {eye.width_ui:.3f} UI over {count} bits")
+    assert errors == 0 and ones > 1000
+    assert eye.height_v == pytest.approx(amplitude, abs=case["tolerance_v"])
+    assert eye.width_ui == pytest.approx(case["width_ui"], abs=case["tolerance_ui"])
+
+
+def test_sv_model_wrong_reference_errs(analog_binary, tmp_path):
+    params = linear_params(0.25, 0.01, 20, 40, 40)
+    result = run_analog(analog_binary, tmp_path, params, ["+even=120", "+odd=40"])
+    errors = int(re.search(r"errors = (\d+)", result.stdout).group(1))
+    assert errors > 1000
+
+
+@pytest.mark.parametrize("drop", ["ck_high_ps", "dac_level[127]"])
+def test_sv_model_missing_parameter(analog_binary, tmp_path, drop):
+    params = linear_params(0.25, 0.01, 20, 40, 40)
+    path = extract.write_params(tmp_path / "params.txt", params, "tests/test_model.py")
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith(drop + " ")))
+    result = subprocess.run(["vvp", "-n", str(analog_binary), f"+params={path}"], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=120)
+    assert "missing" in result.stdout + result.stderr
+    assert "errors =" not in result.stdout
+
+
+def test_sv_model_garbled_parameter(analog_binary, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("ui_ps sixty\n")
+    result = subprocess.run(["vvp", "-n", str(analog_binary), f"+params={path}"], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=120)
+    assert "errors =" not in result.stdout
+    assert "cannot parse" in result.stdout + result.stderr or "missing" in result.stdout + result.stderr
+
+
+# scoreboard latency
+
+@pytest.fixture(scope="module")
+def scoreboard_binary(tmp_path_factory):
+    if not ICARUS:
+        pytest.fail("Icarus Verilog is not on PATH")
+    binary = tmp_path_factory.mktemp("scoreboard") / "scoreboard.vvp"
+    sources = [ROOT / "benches" / "model" / "model_scoreboard.sv", CASES / "model_scoreboard_tb.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(f) for f in sources],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return binary
+
+
+SCOREBOARD_CASES = [
+    ("four", [], {"worst_latency_ps": 4300, "good": 20, "wrong": 0, "pending": 0, "extra": 0}),
+    ("two", ["+delay_words=2"], {"worst_latency_ps": 2300, "good": 20}),
+    ("slow_first", ["+slow_first=5"], {"worst_latency_ps": 5300, "good": 20}),
+    ("slow_last", ["+slow_after=15"], {"worst_latency_ps": 5300, "good": 20}),
+    ("dropped", ["+drop=5"], {"pending": 1, "delivered": 19}),
+    ("corrupted", ["+corrupt=9"], {"wrong": 1, "good": 19}),
+    ("duplicated", ["+duplicate=19"], {"extra": 1, "good": 20}),
+]
+
+
+@pytest.mark.parametrize("name,plusargs,answer", SCOREBOARD_CASES, ids=[c[0] for c in SCOREBOARD_CASES])
+def test_scoreboard(scoreboard_binary, name, plusargs, answer, report):
+    result = subprocess.run(["vvp", "-n", str(scoreboard_binary)] + plusargs, capture_output=True, text=True,
+                            timeout=120)
+    figures = {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\w+) = (-?\d+)$", result.stdout, re.M)}
+    report(f"{name}: " + ", ".join(f"{k} {v}" for k, v in figures.items()))
+    for key, value in answer.items():
+        assert figures[key] == value, key
