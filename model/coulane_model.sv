@@ -76,28 +76,36 @@ module coulane_model (
     if (to_tx_delay < 0.0 || to_rx_delay < 0.0) $fatal(1, "coulane_model: negative sideband delay");
   end
 
-  // Fork one delayed copy per change, so the wire keeps every pulse shorter than its delay.
-  logic [7:0] to_tx_value, to_rx_value;
+  // Queue every change with its due time, so the wire keeps each pulse whatever its delay.
+  real        to_tx_due [$], to_rx_due [$];
+  logic [7:0] to_tx_value [$], to_rx_value [$];
+  event       to_tx_change, to_rx_change;
   initial tx_sideband_in = '0;
   initial rx_sideband_in = '0;
+
   always @(rx_sideband_out) begin
-    to_tx_value = rx_sideband_out;
-    fork
-      begin
-        logic [7:0] value;
-        value = to_tx_value;
-        #(to_tx_delay) tx_sideband_in = value;
-      end
-    join_none
+    to_tx_due.push_back($realtime + to_tx_delay);
+    to_tx_value.push_back(rx_sideband_out);
+    ->to_tx_change;
   end
+
   always @(tx_sideband_out) begin
-    to_rx_value = tx_sideband_out;
-    fork
-      begin
-        logic [7:0] value;
-        value = to_rx_value;
-        #(to_rx_delay) rx_sideband_in = value;
-      end
-    join_none
+    to_rx_due.push_back($realtime + to_rx_delay);
+    to_rx_value.push_back(tx_sideband_out);
+    ->to_rx_change;
+  end
+
+  initial forever begin
+    if (to_tx_due.size() == 0) @(to_tx_change);
+    if (to_tx_due[0] > $realtime) #(to_tx_due[0] - $realtime);
+    tx_sideband_in = to_tx_value.pop_front();
+    void'(to_tx_due.pop_front());
+  end
+
+  initial forever begin
+    if (to_rx_due.size() == 0) @(to_rx_change);
+    if (to_rx_due[0] > $realtime) #(to_rx_due[0] - $realtime);
+    rx_sideband_in = to_rx_value.pop_front();
+    void'(to_rx_due.pop_front());
   end
 endmodule

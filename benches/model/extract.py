@@ -467,6 +467,11 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
             if "deskew_run_complete" not in log:
                 raise ExtractError(f"the deskew deck ended early, see {folder / 'deskew'}")
         table, error = measure_deskew(folder / "deskew", vdd)
+        saved = folder / "references.txt"
+        if reuse and saved.exists():
+            stored = read_params(saved)
+            sigma = stored.get("offset_sigma_mv")
+            return table, error, stored["dac_level"], sigma, selector_settle()
         if offset is None:
             log = sim.run(dac_deck(views), folder / "dac", "dac", corner, None, 600)
             levels, sigma = measure_dac(log), None
@@ -477,7 +482,16 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
             spread = numpy.asarray(offset.slicer_offsets(corner, folder / "offset", offset_seeds)) if offset_seeds \
                 else None
             sigma = None if spread is None else float(numpy.sqrt(numpy.mean(spread ** 2)) * 1e3)
-        return table, error, levels, sigma
+        write_params(saved, {"dac_level": levels} | ({} if sigma is None else {"offset_sigma_mv": sigma}))
+        return table, error, levels, sigma, selector_settle()
+
+    def selector_settle():
+        deck = (ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text()
+        log = sim.run(deck, folder / "selector", "tx_selector_tran", corner, None, 1800)
+        match = re.search(r"^bias_settle_ns\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if not match:
+            raise ExtractError(f"the tx_selector deck printed no bias settling, see {folder / 'selector'}")
+        return float(match.group(1)) * 1e3
 
     print(f"extract: {corner}, duty loop {'from the duty bench' if duty else 'not in the lane or no bench'}, "
           f"references from {'the offset bench' if offset else 'the reference deck'}, {jobs} workers", flush=True)
@@ -485,7 +499,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         first = pool.submit(clock_and_steps)
         second = pool.submit(deskew_and_references)
         params, duty_high = first.result()
-        table, error, levels, sigma = second.result()
+        table, error, levels, sigma, settle = second.result()
 
     params["deskew_delay_ps"] = table
     params["dac_level"] = levels
@@ -503,16 +517,12 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     params["ck_high_wake_ps"] = params["ck_high_ps"]
     sources["duty"] = "step deck" + (f" from the duty bench's settled nodes (its own CK high {duty_high:.1f} ps)"
                                      if duty_high is not None else ", no duty loop")
-    params["selector_settle_ps"] = SELECTOR_SETTLE_PS[corner]
-    sources["selector"] = "tx_selector bench figure, typed in"
+    params["selector_settle_ps"] = settle
+    sources["selector"] = f"tx_selector transient deck, clock bias settles in {settle / 1e3:.2f} ns"
     params["offset_even"] = numpy.zeros(16)
     params["offset_odd"] = numpy.zeros(16)
     params["cpu_s"] = time.time() - started
     return params, sources
-
-
-# Clock-bias settling after wake from the tx_selector bench (1.5 ns at tt, 2.1 ns at ss); ff is taken as tt.
-SELECTOR_SETTLE_PS = {"tt": 1500.0, "ss": 2100.0, "ff": 1500.0}
 
 
 def main():

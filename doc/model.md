@@ -40,7 +40,7 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 | `offset_sigma_mv` | mV | offset bench `slicer_offsets` over four seeds, or 15 mV without it |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
 | `ck_high_wake_ps` | ps | equal to `ck_high_ps`, because the slicer clocks keep running in idle |
-| `selector_settle_ps` | ps | the tx_selector bench's settling figure (1.5 ns at tt, 2.1 ns at ss), typed in; ff takes the tt figure |
+| `selector_settle_ps` | ps | the tx_selector transient deck (`benches/tx_selector`), the time its clock bias takes to settle |
 
 The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace.
 
