@@ -1,0 +1,488 @@
+#!/usr/bin/env python3
+"""Slicer offset after trim"""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+import sim  # noqa: E402
+
+CODES = 128
+SIGMA = 0.010
+SEEDS = list(range(1, 21))
+WORKERS = 2
+PERIOD = 125e-12
+SLICERS = ("even", "odd")
+MISMATCH_CELLS = ("strongarm_slicer", "reference_dac")
+
+# Two-level data at the slicer input. The low level is 0 V plus 60 mV of ISI. The high level is that
+# low plus the eye height of the lane bench's sign-off run at the corner (175.1, 156.9 and 182.5 mV),
+# rounded down to 10 mV.
+EYE_LEVELS = {"tt": (0.060, 0.230), "ss": (0.060, 0.210), "ff": (0.060, 0.240)}
+
+# Slow ramps at the slicer input, each a span either side and a step a clock cycle. The untrimmed
+# ramp covers about four sigma of offset, and the trimmed one twice what the trim leaves. A trip
+# point at a ramp's end runs that ramp again with four times the span.
+UNTRIMMED_SPAN = 0.064
+UNTRIMMED_STEP = 0.004
+TRIMMED_SPAN = 0.006
+TRIMMED_STEP = 0.0005
+LEAD_CYCLES = 3
+
+
+class BenchError(Exception):
+    pass
+
+
+# trim rule
+
+def error_free_codes(levels, offset, low, high):
+    """Codes at which every 1 reads 1 and every 0 reads 0, for a slicer of this offset."""
+    levels = numpy.asarray(levels, dtype=float)
+    if levels.shape != (CODES,) or not numpy.all(numpy.isfinite(levels)):
+        raise BenchError(f"need {CODES} finite DAC levels, got {levels.shape}")
+    if not high > low:
+        raise BenchError(f"high level {high} is not above low level {low}")
+    trips = levels + offset
+    return [code for code in range(CODES) if low < trips[code] < high]
+
+
+def trim(levels, offset, low, high):
+    """Pick the centre of the window of error-free codes; return (code, window, failed)."""
+    codes = error_free_codes(levels, offset, low, high)
+    if not codes:
+        return None, (None, None), True
+    runs = []
+    start = codes[0]
+    for previous, code in zip(codes, codes[1:]):
+        if code != previous + 1:
+            runs.append((start, previous))
+            start = code
+    runs.append((start, codes[-1]))
+    first, last = max(runs, key=lambda run: run[1] - run[0])
+    centre = (first + last) // 2
+    failed = first == 0 or last == CODES - 1 or len(runs) > 1
+    return centre, (first, last), failed
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(v) for v in values]
+    if not values or not all(numpy.isfinite(values)):
+        raise BenchError("no offsets to pick the worst from")
+    return max(values, key=abs)
+
+
+# records
+
+def read_record(path, columns):
+    """Read a wrdata record with one time column and the named columns."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"record {path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if names[:1] != ["time"] or any(name not in names for name in columns):
+        raise BenchError(f"record {path} has columns {names}, needs time and {columns}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BenchError(f"record {path} line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError:
+            raise BenchError(f"record {path} line {number} does not parse: {line[:60]}") from None
+    data = numpy.array(rows)
+    if len(rows) < 10 or numpy.any(numpy.diff(data[:, 0]) < 0):
+        raise BenchError(f"record {path} has {len(rows)} rows or a time that runs back")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_levels(path):
+    """Read the DAC levels that ngspice printed as an index and two columns, one row a code."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"DAC levels {path} are missing")
+    rows = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].isdigit():
+            try:
+                rows[int(fields[0])] = [float(fields[1]), float(fields[2])]
+            except ValueError:
+                raise BenchError(f"DAC levels {path}: line does not parse: {line[:60]}") from None
+    if sorted(rows) != list(range(CODES)):
+        raise BenchError(f"DAC levels {path} hold {len(rows)} codes, not 0 to {CODES - 1}")
+    data = numpy.array([rows[code] for code in range(CODES)])
+    return {"even": data[:, 0], "odd": data[:, 1]}
+
+
+def rising_edges(time, wave, threshold):
+    """Times at which a wave rises through the threshold, by linear interpolation."""
+    above = wave >= threshold
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decisions(record, clock, output, supply, inputs=("in", "reference"), skip=2):
+    """Input and reference at each rising clock edge, and the output read just before the next edge."""
+    time = record["time"]
+    edges = rising_edges(time, record[clock], supply / 2)[skip:]
+    if len(edges) < 4:
+        raise BenchError(f"only {len(edges)} clock edges on {clock}")
+    level = numpy.interp(edges[:-1], time, record[inputs[0]])
+    reference = numpy.interp(edges[:-1], time, record[inputs[1]])
+    read = numpy.interp(edges[1:] - 3e-12, time, record[output])
+
+    # drop a decision still unresolved at the next edge, which only the sample nearest the trip can be
+    resolved = numpy.abs(read - supply / 2) > 0.3 * supply
+    if numpy.count_nonzero(~resolved) > 2:
+        raise BenchError(f"{output} sits between the logic levels before {numpy.count_nonzero(~resolved)} edges")
+    return level[resolved], reference[resolved], read[resolved] > supply / 2
+
+
+def trip_point(levels, highs):
+    """Input at which the decisions turn from 0 to 1: the middle of the gap that best splits them."""
+    levels = numpy.asarray(levels, dtype=float)
+    highs = numpy.asarray(highs, dtype=bool)
+    if levels.shape != highs.shape or len(levels) < 4:
+        raise BenchError("need at least four decisions with their levels")
+    order = numpy.argsort(levels)
+    levels, highs = levels[order], highs[order]
+    if highs.all() or not highs.any():
+        raise BenchError("the ramp does not cross the trip point")
+    # errors if the threshold sits between sorted levels i-1 and i: ones below plus zeros from i on
+    ones_below = numpy.concatenate([[0], numpy.cumsum(highs)])
+    zeros_above = numpy.concatenate([numpy.cumsum((~highs)[::-1])[::-1], [0]])
+    errors = ones_below + zeros_above
+    best = int(numpy.argmin(errors))
+    if best == 0 or best == len(levels):
+        raise BenchError("the decisions read 1 below and 0 above the trip point")
+    if errors[best] * 4 > len(levels):
+        raise BenchError(f"{errors[best]} of {len(levels)} decisions disagree with any one trip point")
+    return 0.5 * (levels[best - 1] + levels[best])
+
+
+# decks
+
+def subcircuit(netlist, name):
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*\n", netlist, re.M | re.S)
+    if not match:
+        raise BenchError(f"no subcircuit {name} in the cell netlists")
+    return match.group(0)
+
+
+def mismatch_copies(netlist, seed, sigma=SIGMA):
+    """A copy of the slicer and the DAC for each slicer, every device with its own threshold draw."""
+    rng = numpy.random.default_rng(seed)
+    copies = []
+    for side in SLICERS:
+        for cell in MISMATCH_CELLS:
+            lines = []
+            for line in subcircuit(netlist, cell).splitlines():
+                if line.lower().startswith(".subckt"):
+                    line = re.sub(rf"\b{cell}\b", f"{cell}_{side}", line, count=1)
+                elif line.startswith("N"):
+                    line += f" delvtrand={rng.normal(0.0, sigma):.6g}"
+                lines.append(line)
+            copies.append("\n".join(lines) + "\n")
+    return "".join(copies)
+
+
+def code_sources(side, code):
+    """Register outputs behind 1 kohm, decoded from one code node."""
+    lines = [f"vcode_{side} code_{side} 0 {code}"]
+    for bit in range(7):
+        lines.append(f"b{side}{bit} {side}_bit{bit} 0 v = vdd * (floor(v(code_{side}) / {2**bit}) "
+                     f"- 2 * floor(v(code_{side}) / {2**(bit + 1)}))")
+        lines.append(f"r{side}{bit} {side}_bit{bit} {side}_code{bit} {{1k*res_scale}}")
+    return "\n".join(lines)
+
+
+def lane_front(cell_suffix, source):
+    """Pad, termination, route, clocks, both DACs and slicers, and the deserialiser's input latches."""
+    pins = {side: " ".join(f"{side}_code{bit}" for bit in range(7)) for side in SLICERS}
+    return f"""
+vsup vdd 0 {{vdd}}
+
+* lane input: the channel's 50 ohm behind a 150 fF pad, the termination, the 40 um route
+vin source 0 {source}
+rline source pad {{50*res_scale}}
+cpad pad 0 {{150f*cap_scale}}
+xtermination pad vdd 0 rx_termination
+rroute pad slicer_in {{2*res_scale}}
+croute slicer_in 0 {{6f*wire_scale}}
+
+* clock: 8 GHz with 15 ps edges behind 100 ohm into an inverter like the deskew line's output stage
+vclock clock_source 0 pulse(0 {{vdd}} 20p 15p 15p 47.5p 125p)
+rclock clock_source clock_drive {{100*res_scale}}
+Nclockp lane_clock clock_drive vdd vdd pmos_lvt l=21n nfin=4
+Nclockn lane_clock clock_drive 0 0 nmos_lvt l=21n nfin=4
+xsplitter lane_clock ck ckb vdd 0 phase_splitter
+
+xdac_even {pins['even']} reference_even vdd 0 reference_dac{cell_suffix['even']}
+xdac_odd {pins['odd']} reference_odd vdd 0 reference_dac{cell_suffix['odd']}
+xslicer_even slicer_in reference_even ck vdd even evenb vdd 0 strongarm_slicer{cell_suffix['even']}
+xslicer_odd slicer_in reference_odd ckb vdd odd oddb vdd 0 strongarm_slicer{cell_suffix['odd']}
+
+* next stage: the deserialiser's retime latch on even and its two split latches on odd, clocked
+* from CK here because the divided clocks are not in this bench
+xload_even even ckb ck even_late vdd 0 cmos_latch
+xload_odd_a odd ckb ck odd_a vdd 0 cmos_latch
+xload_odd_b odd ck ckb odd_b vdd 0 cmos_latch
+"""
+
+
+def cell_text(seed):
+    netlist = sim.cell_netlists()
+    if seed is None:
+        return netlist, {side: "" for side in SLICERS}
+    return netlist + mismatch_copies(netlist, seed), {side: f"_{side}" for side in SLICERS}
+
+
+def run_deck(title, body, corner, folder, name, seed):
+    netlist, _ = cell_text(seed)
+    text = f"{title}\n{sim.header(corner)}{netlist}{body}"
+    return sim.run(text, folder, name, corner, cells=False, timeout=1800)
+
+
+def finished(log, folder, name):
+    if "offset deck done" not in log:
+        raise BenchError(f"ngspice did not reach the end of {folder}/{name}.log")
+
+
+def dac_sweep(corner, folder, seed=None):
+    """Levels of every code of both DACs by operating points, in V."""
+    folder = pathlib.Path(folder)
+    _, suffix = cell_text(seed)
+    # Only the DACs, since the slicer inputs they drive draw no current at DC. Every code is its own
+    # operating point from static bit sources: DC sweeps of a decoded code, in binary or in Gray order
+    # and with the changing bit ramped in small steps, lost Newton convergence in the DAC.
+    bits = "\n".join(f"v{side}{i} {side}_bit{i} 0 0\nr{side}{i} {side}_bit{i} {side}_code{i} {{1k*res_scale}}"
+                     for side in SLICERS for i in range(7))
+    values = "\n".join(f"  let value{i} = supply * (floor(code / {2**i}) - 2 * floor(code / {2**(i + 1)}))"
+                       for i in range(7))
+    alters = "\n".join(f"  alter v{side}{i} dc = $&value{i}" for side in SLICERS for i in range(7))
+    body = f"""
+vsup vdd 0 {{vdd}}
+{bits}
+xdac_even {' '.join(f'even_code{i}' for i in range(7))} reference_even vdd 0 reference_dac{suffix['even']}
+xdac_odd {' '.join(f'odd_code{i}' for i in range(7))} reference_odd vdd 0 reference_dac{suffix['odd']}
+
+.control
+set noaskquit
+option numdgt=9
+let supply = @vsup[dc]
+let level_even = vector({CODES})
+let level_odd = vector({CODES})
+let code = 0
+while code < {CODES}
+{values}
+{alters}
+  op
+  let level_even[code] = v(reference_even)
+  let level_odd[code] = v(reference_odd)
+  let code = code + 1
+end
+print level_even level_odd > levels.txt
+echo "offset deck done"
+.endc
+.end
+"""
+    log = run_deck("offset dac levels", body, corner, folder, "levels", seed)
+    finished(log, folder, "levels")
+    levels = read_levels(folder / "levels.txt")
+    for side, values in levels.items():
+        if len(values) != CODES:
+            raise BenchError(f"{folder}: {len(values)} DAC levels for {side}, not {CODES}")
+        step = numpy.diff(values)
+        if step.min() <= 0 or step.max() > 2 * numpy.median(step):
+            raise BenchError(f"{folder}: DAC {side} is not monotonic or has a step over twice its median "
+                             f"({1000 * step.min():.2f} to {1000 * step.max():.2f} mV), a wrong operating point")
+    return levels
+
+
+def ramp(centre, span, step):
+    """PWL source for a slow ramp at the slicer input (half the source across the termination)."""
+    cycles = int(round(2 * span / step))
+    start = LEAD_CYCLES * PERIOD
+    stop = start + cycles * PERIOD
+    low, high = 2 * (centre - span), 2 * (centre + span)
+    return f"pwl(0 {low:.6f} {start:.4e} {low:.6f} {stop:.4e} {high:.6f})", stop + 2 * PERIOD
+
+
+def trip_run(corner, folder, seed, codes, centre, span, step, name):
+    """Decisions of both slicers on a slow ramp: input level, sampled reference and decision at each edge."""
+    folder = pathlib.Path(folder)
+    _, suffix = cell_text(seed)
+    source, stop = ramp(centre, span, step)
+    body = lane_front(suffix, source) + f"""
+{code_sources('even', codes['even'] + 0.5)}
+{code_sources('odd', codes['odd'] + 0.5)}
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 1p {stop:.4e} 0 2p
+wrdata {name}.txt v(slicer_in) v(reference_even) v(reference_odd) v(ck) v(ckb) v(even) v(odd)
+echo "offset deck done"
+.endc
+.end
+"""
+    log = run_deck(f"offset trip points {name}", body, corner, folder, name, seed)
+    finished(log, folder, name)
+    columns = ["v(slicer_in)", "v(reference_even)", "v(reference_odd)", "v(ck)", "v(ckb)", "v(even)", "v(odd)"]
+    record = read_record(folder / f"{name}.txt", columns)
+    supply = supply_volts(corner)
+    return {side: decisions(record, clock, f"v({side})", supply, inputs=("v(slicer_in)", f"v(reference_{side})"))
+            for side, clock in (("even", "v(ck)"), ("odd", "v(ckb)"))}
+
+
+def supply_volts(corner):
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", sim.header(corner), re.M)
+    if not match:
+        raise BenchError("no vdd parameter in the corner header")
+    return float(match.group(1))
+
+
+# functions for the model bench
+
+def dac_levels(corner, folder):
+    """Levels of the 128 codes with nominal devices, in V."""
+    return [float(v) for v in dac_sweep(corner, pathlib.Path(folder) / "nominal")["even"]]
+
+
+def nominal_code(levels, low, high):
+    middle = 0.5 * (low + high)
+    return int(numpy.argmin(numpy.abs(numpy.asarray(levels) - middle)))
+
+
+def untrimmed(corner, folder, seed, code, centre, span=UNTRIMMED_SPAN):
+    """Trip point less the sampled reference for both slicers, on a ramp about the reference."""
+    name = "untrimmed" if span == UNTRIMMED_SPAN else "untrimmed_wide"
+    runs = trip_run(corner, folder, seed, {"even": code, "odd": code}, centre, span, UNTRIMMED_STEP, name)
+    offsets = {}
+    for side, (level, reference, highs) in runs.items():
+        trip = trip_point(level - reference, highs) if highs.any() and not highs.all() else None
+        if trip is None or abs(trip + numpy.mean(reference) - centre) > span - 2 * UNTRIMMED_STEP:
+            if span > UNTRIMMED_SPAN:
+                raise BenchError(f"{folder}: {side} trip point beyond the wide ramp")
+            return untrimmed(corner, folder, seed, code, centre, 4 * span)
+        offsets[side] = trip
+    return offsets
+
+
+def slicer_offsets(corner, folder, seeds):
+    """Untrimmed offsets of both slicers for each seed, in V, even then odd per seed."""
+    low, high = EYE_LEVELS[corner]
+    levels = dac_levels(corner, folder)
+    code = nominal_code(levels, low, high)
+    jobs = {seed: pathlib.Path(folder) / f"seed{seed:02d}" for seed in seeds}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results = pool.map(lambda seed: untrimmed(corner, jobs[seed], seed, code, levels[code]), seeds)
+        return [trips[side] for trips in results for side in SLICERS]
+
+
+# bench
+
+def trimmed_offset(level, highs, middle, span):
+    """Trip point less the middle of the eye, or None where the ramp does not cross it."""
+    if highs.all() or not highs.any():
+        return None
+    trip = trip_point(level, highs)
+    return None if abs(trip - middle) > span - 2 * TRIMMED_STEP else trip - middle
+
+
+# The trim runs as a characterisation rather than as the logic's search in a transient. Every DAC
+# level comes from an operating point, and each slicer's trip point from a slow ramp at one code. The
+# decision rule is the logic's: a code is error-free when low < level + offset < high, the window is
+# the run of error-free codes, the chosen code is its centre (rounded down), and a window that is
+# empty or touches code 0 or 127 is a trim failure.
+def one_seed(corner, folder, seed, code, centre, low, high):
+    """Untrimmed offsets, the trim by the window rule, and the trip points after trim."""
+    folder = pathlib.Path(folder)
+    levels = dac_sweep(corner, folder, seed)
+    offsets = untrimmed(corner, folder, seed, code, centre)
+    chosen, windows, failed = {}, {}, {}
+    for side in SLICERS:
+        centre_code, window, flag = trim(levels[side], offsets[side], low, high)
+        chosen[side] = code if centre_code is None else centre_code
+        windows[side], failed[side] = window, flag
+    middle = 0.5 * (low + high)
+    after = {}
+    for span, name in ((TRIMMED_SPAN, "trimmed"), (4 * TRIMMED_SPAN, "trimmed_wide")):
+        runs = trip_run(corner, folder, seed, chosen, middle, span, TRIMMED_STEP, name)
+        after = {side: trimmed_offset(level, highs, middle, span) for side, (level, _, highs) in runs.items()}
+        if None not in after.values():
+            break
+    if None in after.values():
+        raise BenchError(f"{folder}: a trip point after trim lies beyond the wide ramp")
+    return {"seed": seed, "offsets": offsets, "chosen": chosen, "windows": windows, "failed": failed,
+            "after": after}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="slicer offset after trim over fixed mismatch seeds")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="use the first N fixed seeds")
+    args = parser.parse_args()
+    corner = args.corner
+    if corner not in EYE_LEVELS:
+        sys.exit(f"offset: no eye levels for corner {corner}")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "offset" / corner))
+    low, high = EYE_LEVELS[corner]
+    seeds = SEEDS[:args.seeds]
+    print(f"offset: corner {corner}, eye {1000 * low:.0f} to {1000 * high:.0f} mV, {len(seeds)} seeds, "
+          f"{SIGMA * 1000:.0f} mV per device, in {folder}", flush=True)
+    try:
+        nominal = dac_levels(corner, folder)
+        code = nominal_code(nominal, low, high)
+        print(f"offset: nominal DAC top {1000 * nominal[-1]:.1f} mV, untrimmed ramps at code {code}", flush=True)
+        results = []
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            futures = [pool.submit(one_seed, corner, folder / f"seed{seed:02d}", seed, code, nominal[code],
+                                   low, high)
+                       for seed in seeds]
+            for future in futures:
+                result = future.result()
+                results.append(result)
+                for side in SLICERS:
+                    first, last = result["windows"][side]
+                    print(f"seed {result['seed']:2d} {side:4s}: untrimmed {1000 * result['offsets'][side]:+7.2f} mV, "
+                          f"window {first} to {last}, code {result['chosen'][side]}, "
+                          f"after trim {1000 * result['after'][side]:+6.2f} mV"
+                          + (" TRIM FAILURE" if result["failed"][side] else ""), flush=True)
+    except (BenchError, RuntimeError) as error:
+        sys.exit(f"offset: {error}")
+
+    untrimmed_offsets = [r["offsets"][side] for r in results for side in SLICERS]
+    after = [r["after"][side] for r in results for side in SLICERS]
+    failures = sum(r["failed"][side] for r in results for side in SLICERS)
+    step = numpy.diff(nominal)
+    print(f"worst_mv = {1000 * abs(worst(after)):.3f}")
+    print(f"samples = {len(after)}")
+    print(f"trim_failures = {failures}")
+    print(f"dac_step_mv = {1000 * step.max():.4f}")
+    print(f"dac_top_mv = {1000 * nominal[-1]:.3f}")
+    print(f"offset_sigma_mv = {1000 * numpy.std(untrimmed_offsets, ddof=1):.3f}")
+    print(f"offset_mean_mv = {1000 * numpy.mean(untrimmed_offsets):.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"offset: {failures} trim failures, {len(after)} slicers, "
+          f"{used.ru_utime + used.ru_stime:.0f} CPU seconds of ngspice", flush=True)
+
+
+if __name__ == "__main__":
+    main()

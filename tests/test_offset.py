@@ -1,0 +1,241 @@
+"""Known-answer tests for the offset bench"""
+import pathlib
+import sys
+import tomllib
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "offset"))
+import offset  # noqa: E402
+
+TRIM = tomllib.loads((ROOT / "tests" / "cases" / "offset_trim.toml").read_text())
+RAMP = tomllib.loads((ROOT / "tests" / "cases" / "offset_trip.toml").read_text())["ramp"]
+COLUMNS = ["v(in)", "v(reference)", "v(clock)", "v(q)"]
+
+
+def ideal_levels():
+    return TRIM["dac"]["step"] * numpy.arange(offset.CODES)
+
+
+def ramp_record(trip=RAMP["trip"], invert=False):
+    """Clock, slow ramp and a slicer that reads 1 above its trip point, on a 1 ps grid."""
+    period, supply = RAMP["period"], RAMP["supply"]
+    cycles = RAMP["cycles"]
+    time = numpy.arange(0, (cycles + 2) * period, 1e-12)
+    phase = numpy.mod(time, period)
+    clock = numpy.clip(numpy.minimum(phase, period / 2 - phase + 10e-12) / 10e-12, 0, 1) * supply
+    start = RAMP["reference"] + RAMP["start"]
+    level = start + RAMP["step"] * time / period
+    q = numpy.zeros_like(time)
+    for edge in numpy.arange(1, cycles + 2) * period - period:
+        sampled = numpy.interp(edge + 5e-12, time, level)
+        high = (sampled - RAMP["reference"] > trip) != invert
+        q[time >= edge + 5e-12 + RAMP["delay"]] = supply if high else 0.0
+    reference = numpy.full_like(time, RAMP["reference"])
+    return {"time": time, "v(in)": level, "v(reference)": reference, "v(clock)": clock, "v(q)": q}
+
+
+def write_record(path, record):
+    names = ["time"] + COLUMNS
+    rows = numpy.column_stack([record[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n"
+    path.write_text(text)
+
+
+def measure(record):
+    level, reference, highs = offset.decisions(record, "v(clock)", "v(q)", RAMP["supply"],
+                                               inputs=("v(in)", "v(reference)"))
+    return offset.trip_point(level - reference, highs)
+
+
+# trim rule
+
+@pytest.mark.parametrize("case", TRIM["case"], ids=[c["name"] for c in TRIM["case"]])
+def test_window_and_centre(case):
+    code, window, failed = offset.trim(ideal_levels(), case["offset"], case["low"], case["high"])
+    print(f"{case['name']}: window {window}, code {code}, failed {failed}")
+    assert failed == case["failed"]
+    if "window" in case:
+        assert list(window) == case["window"]
+        assert code == case["code"]
+    else:
+        assert code is None
+
+
+def test_offset_of_opposite_sign_moves_the_window_the_other_way():
+    codes = [offset.trim(ideal_levels(), shift, 0.060, 0.2095)[0] for shift in (0.014, 0.0, -0.014)]
+    print(f"centres for +14, 0 and -14 mV of offset: {codes}")
+    assert codes[0] < codes[1] < codes[2]
+
+
+def test_trim_refuses_a_short_or_garbled_dac():
+    with pytest.raises(offset.BenchError):
+        offset.trim(ideal_levels()[:127], 0.0, 0.060, 0.2095)
+    levels = ideal_levels()
+    levels[40] = numpy.nan
+    with pytest.raises(offset.BenchError):
+        offset.trim(levels, 0.0, 0.060, 0.2095)
+    with pytest.raises(offset.BenchError):
+        offset.trim(ideal_levels(), 0.0, 0.2095, 0.060)
+
+
+# worst pick
+
+def test_worst_in_both_orders():
+    values = TRIM["worst"]["values"]
+    for order in (values, values[::-1]):
+        print(f"worst of {order}: {offset.worst(order)}")
+        assert offset.worst(order) == TRIM["worst"]["answer"]
+    assert offset.worst([0.002, -0.001]) == 0.002
+    assert offset.worst([-0.001, 0.002]) == 0.002
+
+
+def test_worst_fails_without_values():
+    with pytest.raises(offset.BenchError):
+        offset.worst([])
+    with pytest.raises(offset.BenchError):
+        offset.worst([0.001, float("nan")])
+
+
+# trip point
+
+def test_trip_point_of_a_ramp():
+    trip = measure(ramp_record())
+    print(f"trip point {1000 * trip:.3f} mV, set {1000 * RAMP['trip']:.3f} mV")
+    assert trip == pytest.approx(RAMP["trip"], abs=RAMP["tolerance"])
+
+
+def test_trip_point_keeps_its_sign():
+    trip = measure(ramp_record(trip=-RAMP["trip"]))
+    print(f"trip point {1000 * trip:.3f} mV, set {-1000 * RAMP['trip']:.3f} mV")
+    assert trip == pytest.approx(-RAMP["trip"], abs=RAMP["tolerance"])
+
+
+def test_trip_point_fails_on_an_inverted_slicer():
+    with pytest.raises(offset.BenchError):
+        measure(ramp_record(invert=True))
+
+
+def test_trip_point_fails_when_the_ramp_misses_it():
+    with pytest.raises(offset.BenchError):
+        measure(ramp_record(trip=0.5))
+
+
+def test_trip_point_does_not_depend_on_order():
+    levels = numpy.array([0.004, -0.002, 0.001, 0.006, -0.005, 0.002])
+    highs = levels > 0.0015
+    forward = offset.trip_point(levels, highs)
+    backward = offset.trip_point(levels[::-1], highs[::-1])
+    print(f"trip point {forward} forward, {backward} backward")
+    assert forward == backward == pytest.approx(0.0015)
+
+
+def test_trip_point_from_a_written_record(tmp_path):
+    path = tmp_path / "ramp.txt"
+    write_record(path, ramp_record())
+    record = offset.read_record(path, COLUMNS)
+    trip = measure(record)
+    print(f"trip point from the file {1000 * trip:.3f} mV")
+    assert trip == pytest.approx(RAMP["trip"], abs=RAMP["tolerance"])
+
+
+# missing or garbled records
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(offset.BenchError):
+        offset.read_record(tmp_path / "none.txt", COLUMNS)
+
+
+def test_record_without_a_column_fails(tmp_path):
+    path = tmp_path / "ramp.txt"
+    write_record(path, ramp_record())
+    text = path.read_text().replace("v(q)", "v(qb)", 1)
+    path.write_text(text)
+    with pytest.raises(offset.BenchError):
+        offset.read_record(path, COLUMNS)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "ramp.txt"
+    write_record(path, ramp_record())
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(offset.BenchError):
+        offset.read_record(path, COLUMNS)
+    lines[100] = " ".join(lines[101].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(offset.BenchError):
+        offset.read_record(path, COLUMNS)
+
+
+def test_output_between_levels_fails():
+    record = ramp_record()
+    record["v(q)"] = numpy.full_like(record["time"], RAMP["supply"] / 2)
+    with pytest.raises(offset.BenchError):
+        measure(record)
+
+
+def test_one_unresolved_decision_is_dropped():
+    record = ramp_record()
+    period = RAMP["period"]
+    middle = (record["time"] > 20.5 * period) & (record["time"] < 21.5 * period)
+    record["v(q)"][middle] = RAMP["supply"] / 2
+    trip = measure(record)
+    print(f"trip point with one decision unresolved {1000 * trip:.3f} mV")
+    assert trip == pytest.approx(RAMP["trip"], abs=2 * RAMP["tolerance"])
+
+
+def test_dac_levels_file(tmp_path):
+    path = tmp_path / "levels.txt"
+    rows = [f"{code}\t{0.0035 * code:.9e}\t{0.0035 * code + 1e-4:.9e}" for code in range(offset.CODES)]
+    path.write_text("Index   level_even      level_odd\n" + "\n".join(rows) + "\n")
+    levels = offset.read_levels(path)
+    assert levels["even"][37] == pytest.approx(0.1295)
+    assert levels["odd"][37] == pytest.approx(0.1296)
+    path.write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(offset.BenchError):
+        offset.read_levels(path)
+    path.write_text("\n".join(rows[:5] + ["5\t0.0175\tnan(x)"] + rows[6:]) + "\n")
+    with pytest.raises(offset.BenchError):
+        offset.read_levels(path)
+    with pytest.raises(offset.BenchError):
+        offset.read_levels(tmp_path / "none.txt")
+
+
+# mismatch draw
+
+NETLIST = """.subckt strongarm_slicer in reference clock enable q qb vdd vss
+Nin drain_in in tail vdd pmos_slvt l=21n nfin=8
+Nref drain_ref reference tail vdd pmos_slvt l=21n nfin=8
+Cwire_in in vss {0.15f*wire_scale}
+.ends
+.subckt reference_dac code0 out vdd vss
+Nswitchp0 leg0 codeb0 vdd vdd pmos_lvt l=21n nfin=120
+Rleg0 leg0 out {39950*res_scale} m=1
+.ends
+"""
+
+
+def test_mismatch_draw_is_fixed_and_per_device():
+    first = offset.mismatch_copies(NETLIST, 7)
+    assert first == offset.mismatch_copies(NETLIST, 7)
+    assert first != offset.mismatch_copies(NETLIST, 8)
+    for name in ("strongarm_slicer_even", "strongarm_slicer_odd", "reference_dac_even", "reference_dac_odd"):
+        assert f".subckt {name} " in first
+    devices = [line for line in first.splitlines() if line.startswith("N")]
+    assert len(devices) == 6 and all("delvtrand=" in line for line in devices)
+    assert not any("delvtrand" in line for line in first.splitlines() if line[0] in "CR")
+
+
+def test_mismatch_sigma():
+    netlist = NETLIST.replace("Nref", "\n".join(f"Nextra{i} a b c vdd pmos_slvt l=21n nfin=2" for i in range(200))
+                              + "\nNref")
+    draws = [float(line.split("delvtrand=")[1]) for line in offset.mismatch_copies(netlist, 3).splitlines()
+             if "delvtrand=" in line]
+    sigma = numpy.std(draws)
+    print(f"{len(draws)} draws, sigma {1000 * sigma:.2f} mV")
+    assert sigma == pytest.approx(offset.SIGMA, rel=0.15)
+    assert abs(numpy.mean(draws)) < 0.2 * offset.SIGMA
