@@ -52,11 +52,13 @@ module coulane_rx (
   // Sequencer
   logic training;
   logic unlock;
+  logic clear_search;
   logic lock_search;
   logic lock_step;
   logic sweep;
   logic [6:0] sweep_code;
   logic counting;
+  logic [6:0] count_code;
   logic dwell_end;
   logic phase_start;
   logic phase_end;
@@ -202,12 +204,14 @@ module coulane_rx (
     reference_search references (
       .clock(word_clock),
       .reset(word_reset),
+      .clear(clear_search),
       .lock_start_code(lock_start_code),
       .lock_search(lock_search),
       .lock_step(lock_step),
       .sweep(sweep),
       .sweep_code(sweep_code),
       .counting(counting),
+      .count_code(count_code),
       .dwell_end(dwell_end),
       .phase_start(phase_start),
       .phase_end(phase_end),
@@ -227,6 +231,7 @@ module coulane_rx (
       .go(go),
       .go_code(go_code[7*i +: 7]),
       .refine(refine),
+      .hop(training),
       .lane_error(|has_errors[2*i +: 2] || !(&locked[2*i +: 2])),
       .restarted(moved != last_moved),
       .settle_words(settle_words),
@@ -267,11 +272,13 @@ module coulane_rx (
     .marker_now(marker_now),
     .training(training),
     .unlock(unlock),
+    .clear_search(clear_search),
     .lock_search(lock_search),
     .lock_step(lock_step),
     .sweep(sweep),
     .sweep_code(sweep_code),
     .counting(counting),
+    .count_code(count_code),
     .dwell_end(dwell_end),
     .phase_start(phase_start),
     .phase_end(phase_end),

@@ -7,6 +7,7 @@ module deskew_search (
   input  logic       go,
   input  logic [6:0] go_code,
   input  logic       refine,
+  input  logic       hop,
   input  logic       lane_error,
   input  logic       restarted,
   input  logic [7:0] settle_words,
@@ -139,11 +140,12 @@ module deskew_search (
             end
             FIND_HIGH: begin
               high <= at_end ? 7'd127 : target - 7'd1;
-              if (low_clipped && !at_end) begin
+              // Look for the neighbouring eye only in training, where a restart and word alignment follow
+              if (hop && low_clipped && !at_end) begin
                 stage <= NEXT_LOW_UP;
                 want_error <= 1'b0;
                 state <= STEP;
-              end else if (at_end && !low_clipped) begin
+              end else if (hop && at_end && !low_clipped) begin
                 target <= low == 0 ? 7'd0 : low - 7'd1;
                 stage <= NEXT_HIGH_DOWN;
                 upward <= 1'b0;

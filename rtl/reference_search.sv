@@ -4,12 +4,14 @@
 module reference_search (
   input  logic       clock,
   input  logic       reset,
+  input  logic       clear,
   input  logic [6:0] lock_start_code,
   input  logic       lock_search,
   input  logic       lock_step,
   input  logic       sweep,
   input  logic [6:0] sweep_code,
   input  logic       counting,
+  input  logic [6:0] count_code,
   input  logic       dwell_end,
   input  logic       phase_start,
   input  logic       phase_end,
@@ -32,6 +34,7 @@ module reference_search (
   logic [1:0] code_error;
   logic [7:0] phase_height;
   logic [7:0] kept_height;
+  logic kept_any;
 
   assign phase_height = best_length[0] < best_length[1] ? best_length[0] : best_length[1];
 
@@ -41,6 +44,7 @@ module reference_search (
       odd_code <= 7'd0;
       kept_phase <= '0;
       kept_height <= '0;
+      kept_any <= 1'b0;
       window_failed <= '0;
       code_error <= '0;
       for (int s = 0; s < 2; s++) begin
@@ -86,19 +90,24 @@ module reference_search (
           if (code_error[s] || (counting && (has_errors[s] || !locked[s]))) begin
             run_length[s] <= '0;
           end else begin
-            if (run_length[s] == 0) run_start[s] <= sweep_code;
+            if (run_length[s] == 0) run_start[s] <= count_code;
             run_length[s] <= run_length[s] + 8'd1;
             if (run_length[s] + 8'd1 > best_length[s]) begin
               best_length[s] <= run_length[s] + 8'd1;
-              best_start[s] <= run_length[s] == 0 ? sweep_code : run_start[s];
+              best_start[s] <= run_length[s] == 0 ? count_code : run_start[s];
             end
           end
         end
         code_error <= '0;
       end
 
-      // Keep the coarse phase with the tallest windows
-      if (phase_end && phase_height > kept_height) begin
+      // Keep the coarse phase with the tallest windows; keep the first one in any case,
+      // so that a slicer with no window anywhere is told apart from its neighbour.
+      if (clear) begin
+        kept_any <= 1'b0;
+        kept_height <= '0;
+      end else if (phase_end && (phase_height > kept_height || !kept_any)) begin
+        kept_any <= 1'b1;
         kept_height <= phase_height;
         kept_phase <= phase_index;
         for (int s = 0; s < 2; s++) begin

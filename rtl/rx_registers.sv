@@ -69,7 +69,7 @@ module rx_registers #(
       test_pattern <= '0;
       lock_start_code <= 7'd40;
       settle_words <= 8'd6;
-      dwell_words <= 8'd3;
+      dwell_words <= 8'd4;
       lock_step_words <= 8'd4;
       discard_words <= 8'd5;
       timeout_words <= 16'd4096;

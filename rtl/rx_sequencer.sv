@@ -35,11 +35,13 @@ module rx_sequencer #(
   // Lane control
   output logic                 training,
   output logic                 unlock,
+  output logic                 clear_search,
   output logic                 lock_search,
   output logic                 lock_step,
   output logic                 sweep,
   output logic [6:0]           sweep_code,
   output logic                 counting,
+  output logic [6:0]           count_code,
   output logic                 dwell_end,
   output logic                 phase_start,
   output logic                 phase_end,
@@ -72,7 +74,7 @@ module rx_sequencer #(
   typedef enum logic [4:0] {
     BOOT, REQUEST_SEND, WAIT_ACK, DISCARD, COARSE_MOVE, LOCK_SEARCH, SWEEP, SELECT, SELECT_CHECK,
     KEPT_MOVE, RELOCK, REFINE, ALIGN, MARKER_WAIT, CHECK_LOCK, CHECK, ENTER_DATA, ACTIVE,
-    SLOT_LOCK, SLOT_REFINE, IDLE, TEST, FAIL
+    SLOT_LOCK, SLOT_REFINE, IDLE, TEST, FAIL, DRAIN
   } state_t;
 
   // Failure causes
@@ -96,6 +98,7 @@ module rx_sequencer #(
   logic [15:0] timer;
   logic [15:0] count;
   logic [15:0] count_now;
+  logic [15:0] timer_now;
   logic [3:0] candidate_lane;
   logic candidate_slicer;
   logic [2:0] phase_step;
@@ -106,6 +109,14 @@ module rx_sequencer #(
   logic acknowledged;
   logic trained;
   logic [15:0] track_count;
+
+  // Sweep record, delayed until the words sampled with each code reach the checkers
+  logic [15:0] line_valid;
+  logic [15:0] line_first;
+  logic [15:0] line_end;
+  logic [6:0] line_code [16];
+  logic [3:0] lag;
+  logic code_end;
 
   // Marker detection for lane alignment and for data entry and exit
   logic marker_armed;
@@ -124,6 +135,7 @@ module rx_sequencer #(
 
   assign entering = state != last_state;
   assign count_now = entering ? 16'd0 : count;
+  assign timer_now = entering ? 16'd0 : timer;
   assign acknowledged = sideband[SIDEBAND_ACKNOWLEDGE] == sb_request;
   assign sideband_out = {sb_request, 2'd0, sb_slot, sb_idle, sb_pattern};
   assign state_code = state;
@@ -158,12 +170,16 @@ module rx_sequencer #(
   // Drive the lanes
   always_comb begin
     lock_search = state == LOCK_SEARCH;
+    clear_search = state == BOOT;
     phase_start = entering && state == LOCK_SEARCH;
     lock_step = state == LOCK_SEARCH && lock_step_words != 0 && count_now == {8'd0, lock_step_words} - 16'd1;
     sweep = state == SWEEP;
-    counting = state == SWEEP && count_now >= {8'd0, settle_words};
-    dwell_end = state == SWEEP && count_now == {8'd0, settle_words} + {8'd0, dwell_words} - 16'd1;
-    phase_end = dwell_end && sweep_code == 7'd127;
+    code_end = state == SWEEP && count_now == {8'd0, dwell_words} - 16'd1;
+    lag = settle_words > 8'd16 ? 4'd15 : (settle_words == 8'd0 ? 4'd0 : 4'(settle_words - 8'd1));
+    counting = line_valid[lag] && !line_first[lag];
+    dwell_end = line_valid[lag] && line_end[lag];
+    count_code = line_code[lag];
+    phase_end = dwell_end && count_code == 7'd127;
     apply_centres = entering && state == SELECT;
     unlock = entering && (state == LOCK_SEARCH || state == RELOCK || state == CHECK_LOCK ||
                           state == SLOT_LOCK || state == TEST);
@@ -197,6 +213,22 @@ module rx_sequencer #(
     end else begin
       last_state <= state;
       timer <= entering ? 16'd1 : (timer == 16'hFFFF ? timer : timer + 16'd1);
+    end
+  end
+
+  // Delay the sweep record; the first word of each code is not counted, so a lag one word short does no harm
+  always_ff @(posedge clock or posedge reset) begin
+    if (reset) begin
+      line_valid <= '0;
+      line_first <= '0;
+      line_end <= '0;
+      for (int k = 0; k < 16; k++) line_code[k] <= '0;
+    end else begin
+      line_valid <= {line_valid[14:0], state == SWEEP};
+      line_first <= {line_first[14:0], count_now == 16'd0};
+      line_end <= {line_end[14:0], code_end};
+      line_code[0] <= sweep_code;
+      for (int k = 1; k < 16; k++) line_code[k] <= line_code[k - 1];
     end
   end
 
@@ -274,7 +306,7 @@ module rx_sequencer #(
           fail_cause <= CAUSE_NONE;
           slicer_enable <= 1'b1;
           phase_step <= '0;
-          if (timer == 16'd16) begin
+          if (timer_now == 16'd16) begin
             sb_pattern <= PATTERN_PRBS7;
             sb_idle <= 1'b0;
             sb_slot <= 1'b0;
@@ -290,13 +322,13 @@ module rx_sequencer #(
         end
         WAIT_ACK: begin
           if (acknowledged) state <= DISCARD;
-          else if (timer >= timeout_words) begin
+          else if (timer_now >= timeout_words) begin
             fail_cause <= CAUSE_ACKNOWLEDGE;
             state <= FAIL;
           end
         end
         DISCARD: begin
-          if (timer >= {8'd0, discard_words}) state <= after_ack;
+          if (timer_now >= {8'd0, discard_words}) state <= after_ack;
         end
 
         // Walk every lane to the coarse phase, then let the last restart settle
@@ -305,7 +337,7 @@ module rx_sequencer #(
           if (&at_target && count_now >= {8'd0, settle_words}) begin
             if (state == COARSE_MOVE) state <= LOCK_SEARCH;
             else state <= RELOCK;
-          end else if (timer >= timeout_words) begin
+          end else if (timer_now >= timeout_words) begin
             fail_cause <= CAUSE_MOVE;
             state <= FAIL;
           end
@@ -314,7 +346,7 @@ module rx_sequencer #(
         // Step the references until every checker locks, or give the phase up
         LOCK_SEARCH: begin
           if (lock_step) count <= '0;
-          if ((&locked && timer > {8'd0, settle_words}) || timer >= {4'd0, lock_step_words, 4'd0} + 16'd2) begin
+          if ((&locked && timer_now > {8'd0, settle_words}) || timer_now >= {4'd0, lock_step_words, 4'd0} + 16'd2) begin
             sweep_code <= '0;
             state <= SWEEP;
           end
@@ -322,14 +354,20 @@ module rx_sequencer #(
 
         // Sweep both references of every slicer over all codes
         SWEEP: begin
-          if (dwell_end) begin
+          if (code_end) begin
             count <= '0;
-            sweep_code <= sweep_code + 7'd1;
-            if (sweep_code == 7'd127) begin
-              phase_step <= phase_step + 3'd1;
-              if (phase_step == 3'd7) state <= SELECT;
-              else state <= COARSE_MOVE;
-            end
+            if (sweep_code == 7'd127) state <= DRAIN;
+            else sweep_code <= sweep_code + 7'd1;
+          end
+        end
+        DRAIN: begin
+          if (phase_end) begin
+            phase_step <= phase_step + 3'd1;
+            if (phase_step == 3'd7) state <= SELECT;
+            else state <= COARSE_MOVE;
+          end else if (timer_now >= 16'd32) begin
+            fail_cause <= CAUSE_MOVE;
+            state <= FAIL;
           end
         end
 
@@ -344,13 +382,13 @@ module rx_sequencer #(
           end
         end
         RELOCK, CHECK_LOCK, SLOT_LOCK: begin
-          if (&locked && timer > {8'd0, settle_words}) begin
+          if (&locked && timer_now > {8'd0, settle_words}) begin
             case (state)
               RELOCK: state <= REFINE;
               CHECK_LOCK: state <= CHECK;
               default: state <= SLOT_REFINE;
             endcase
-          end else if (timer >= timeout_words) begin
+          end else if (timer_now >= timeout_words) begin
             fail_cause <= CAUSE_LOCK;
             state <= FAIL;
           end
@@ -373,7 +411,7 @@ module rx_sequencer #(
               after_ack <= ENTER_DATA;
               state <= REQUEST_SEND;
             end
-          end else if (timer >= timeout_words) begin
+          end else if (timer_now >= timeout_words) begin
             fail_cause <= CAUSE_REFINE;
             state <= FAIL;
           end
@@ -387,7 +425,7 @@ module rx_sequencer #(
             sb_pattern <= PATTERN_MARKER;
             after_ack <= MARKER_WAIT;
             state <= REQUEST_SEND;
-          end else if (timer >= timeout_words) begin
+          end else if (timer_now >= timeout_words) begin
             fail_cause <= CAUSE_ALIGN;
             state <= FAIL;
           end
@@ -405,7 +443,7 @@ module rx_sequencer #(
               after_ack <= CHECK_LOCK;
               state <= REQUEST_SEND;
             end
-          end else if (timer >= timeout_words) begin
+          end else if (timer_now >= timeout_words) begin
             fail_cause <= CAUSE_MARKER;
             state <= FAIL;
           end
@@ -416,7 +454,7 @@ module rx_sequencer #(
           if (|has_errors || !(&locked)) begin
             fail_cause <= CAUSE_CHECK;
             state <= FAIL;
-          end else if (timer >= check_words) begin
+          end else if (timer_now >= check_words) begin
             sb_pattern <= PATTERN_DATA;
             watch_enter <= 1'b1;
             after_ack <= ENTER_DATA;
@@ -428,7 +466,7 @@ module rx_sequencer #(
             trained <= 1'b1;
             track_count <= '0;
             state <= ACTIVE;
-          end else if (timer >= timeout_words) begin
+          end else if (timer_now >= timeout_words) begin
             fail_cause <= CAUSE_DATA;
             state <= FAIL;
           end

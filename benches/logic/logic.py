@@ -18,6 +18,7 @@ LANES = 16
 UI_PS = 62.5
 WORD_PS = 1000
 RESULT = re.compile(r"^result mode (\S+) (.*)$")
+FAIL_CASES = ("calibration_failure", "calibration_failure_first")
 
 
 class BenchError(Exception):
@@ -53,10 +54,13 @@ def cases():
 
     # Calibration that cannot succeed: one slicer, then two in an order where the first is the odd one
     items.append(("calibration_failure", ["+mode=fail", "+offset_even5=500", "+expect_lane=5", "+expect_slicer=0"],
-                  {"flagged": 1}))
+                  {"flagged": ("==", 1)}))
     items.append(("calibration_failure_first", ["+mode=fail", "+offset_even9=450", "+offset_odd3=-500",
-                                                "+expect_lane=3", "+expect_slicer=1"], {"flagged": 1}))
+                                                "+expect_lane=3", "+expect_slicer=1"], {"flagged": ("==", 1)}))
     items.append(("idle_resume", ["+mode=idle", "+idle_ns=10000"], {}))
+
+    # R12: tracking slots in ACTIVE behind the TX ready signal, no word lost
+    items.append(("r12_tracking_slots", ["+mode=data", "+data_words=3000", "+track_interval=500"], {"slots": (">=", 3)}))
 
     # R1: every start shift of the word boundary
     for shift in range(16):
@@ -118,17 +122,39 @@ def run_case(binary, folder, params, item):
     misses = []
     if figures["failures"] != 0:
         misses.append(f"{figures['failures']} failed checks")
-    for key, value in expect.items():
-        if figures.get(key) != value:
-            misses.append(f"{key} = {figures.get(key)}, expected {value}")
+    for key, (relation, value) in expect.items():
+        seen = figures.get(key)
+        if seen is None or (seen != value if relation == "==" else seen < value):
+            misses.append(f"{key} = {seen}, expected {relation} {value}")
     return name, figures, misses
+
+
+def summarise(results, planned, failures, unknown):
+    """The bench's figures from each case's figures; a case that did not run counts against its figure."""
+    flagged = [results.get(name, {}).get("flagged", 0) for name in FAIL_CASES]
+    idle = results.get("idle_resume")
+    full = results.get("bring_up_data_prbs", {})
+    missing = planned - len(results)
+    return {
+        "failures": max(failures, missing),
+        "cases": len(results),
+        "calibration_failure_flagged": 1 if all(flagged) else 0,
+        "idle_resume_errors": idle["idle_resume_errors"] if idle else 1,
+        "unknown_outputs": unknown,
+        "bring_up_word_clocks": full.get("bring_up_words", -1),
+        "wake_word_clocks": idle["wake_words"] if idle else -1,
+        "prbs_errors": full.get("prbs_errors", -1),
+        "data_words_checked": sum(figures["data_words"] for figures in results.values()),
+        "r11_short_spacing_restarts": sum(figures.get("restarts_short", 0) for name, figures in results.items()
+                                          if name.startswith("s1_")),
+    }
 
 
 # builds
 
 def build_verilator(folder):
     obj = folder / "obj"
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    command = ["verilator", "--binary", "--timing", "--assert", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "logic_tb", "-Mdir", str(obj), "-o", "logic_tb"]
     command += [str(path) for path in rtl_files()] + [str(ROOT / path) for path in MODEL]
     command += [str(ROOT / "benches" / "logic" / "logic_tb.sv")]
@@ -194,24 +220,11 @@ def main():
                   f"{figures['data_words']} data words, {figures['data_errors']} wrong)", flush=True)
 
     # Sum the figures
-    flagged = [results.get(name, {}).get("flagged", 0) for name in ("calibration_failure", "calibration_failure_first")]
-    idle = results.get("idle_resume")
-    idle_errors = idle["idle_resume_errors"] if idle else 1
-    wake = idle["wake_words"] if idle else -1
-    short = sum(figures.get("restarts_short", 0) for name, figures in results.items() if name.startswith("s1_"))
-    full = results.get("bring_up_data_prbs", {})
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = summarise(results, len(items), failures, unknown)
     print(f"cases run: {len(items)}, wall time {time.time() - started:.0f} s")
-    print(f"failures = {failures}")
-    print(f"cases = {len(results)}")
-    print(f"calibration_failure_flagged = {1 if all(flagged) else 0}")
-    print(f"idle_resume_errors = {idle_errors}")
-    print(f"unknown_outputs = {unknown}")
-    print(f"bring_up_word_clocks = {full.get('bring_up_words', -1)}")
-    print(f"wake_word_clocks = {wake}")
-    print(f"prbs_errors = {full.get('prbs_errors', -1)}")
-    print(f"data_words_checked = {sum(figures['data_words'] for figures in results.values())}")
-    print(f"r11_short_spacing_restarts = {short}")
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.0f}")
     return 0
 

@@ -58,6 +58,7 @@ module logic_tb;
   int bring_up_words = -1;
   int flagged = 0;
   int deskew_jumps = 0;
+  int slots = 0;
 
   // Count a failed check
   task automatic fail(input string what);
@@ -230,6 +231,7 @@ module logic_tb;
     #20000;
     reset = 1'b0;
     tx_user_valid = 1'b1;
+    repeat (8) @(posedge rx_word_clock);
     if (track_interval != 0) rx_write(8'h04, {16'(track_interval), 16'd64});
 
     bring_up();
@@ -290,11 +292,16 @@ module logic_tb;
         if (data_errors != 0) fail($sformatf("%0d of %0d data words wrong", data_errors, data_checked));
       end
     end
+    begin
+      logic [31:0] status;
+      rx_read(8'h01, status);
+      slots = int'(status[31:16]);
+    end
     if (deskew_jumps != 0) fail($sformatf("%0d deskew code jumps", deskew_jumps));
 
-    $display("result mode %s failures %0d bring_up_words %0d data_words %0d data_errors %0d prbs_errors %0d flagged %0d idle_resume_errors %0d wake_words %0d restarts %0d restarts_short %0d restarts_moved %0d",
+    $display("result mode %s failures %0d bring_up_words %0d data_words %0d data_errors %0d prbs_errors %0d flagged %0d idle_resume_errors %0d wake_words %0d restarts %0d restarts_short %0d restarts_moved %0d slots %0d",
              mode, failures, bring_up_words, data_checked, data_errors, prbs_errors, flagged, idle_resume_errors, wake_words,
-             restarts, restarts_short, restarts_moved);
+             restarts, restarts_short, restarts_moved, slots);
     $finish;
   end
 

@@ -1,0 +1,131 @@
+# coulane logic
+
+The logic is split into a TX half (`rtl/coulane_tx.sv`) and an RX half (`rtl/coulane_rx.sv`), because the transmitter and the receiver of one direction sit on different chiplets. The RX half runs the bring-up and tells the TX half what to send over an 8-bit sideband. Both halves run on their own 1 GHz word clock and 2 GHz clock, and each RX lane also writes its FIFO on its own 2 GHz lane clock. Reset is asserted asynchronously and released by a two-flop synchroniser in every clock domain.
+
+Bit 0 of every byte and word is sent first and received first. Bit 0 of every received byte comes from the even slicer (CK), bit 1 from the odd slicer (CKB).
+
+## Data path
+
+The TX half registers one 16-bit word a lane on the word clock. The 2 GHz stage sends the low byte from the 2 GHz edge in the middle of the word and the high byte from the next one. It finds the middle edge by sampling the word clock on the falling edge of the 2 GHz clock, where the word clock never moves.
+
+Each RX lane writes its deserialiser byte into a two-entry FIFO on the rising edge of its lane clock. The RX half reads it on the common 2 GHz clock and keeps the last four bytes as a 32-bit window, which the word clock takes in the middle of each word. The aligned word is the 16 bits of the window at the chosen offset, delayed by one word where the lane arrives early. Offset 16 (the newest two bytes) and offset 15 (one bit of the older byte, the one-bit shift) are the fastest. Offsets 8 and 7 cost half a word clock and are taken where the lane's bytes fall that way.
+
+The FIFO restart samples the write pointer on both edges of the read clock. A write seen between the two samples was made 0 to 250 ps before the rising edge. The read pointer is then set so that 250 to 750 ps separate each write from its read. A restart moves the read pointer only where the spacing had left that window, and every such move relocks the lane's PRBS checkers.
+
+## Bring-up
+
+The sequencer in the RX half steps through the states below. Every waiting state has a time-out, and a time-out ends in FAIL with its cause in the status register.
+
+1. The RX asks for PRBS7 on every lane. Each lane has its own seed.
+2. For each of eight coarse deskew codes (8, 24, ... 120, visited from the middle of the range outwards), every lane walks to the code one step per word clock, and its FIFO is restarted after every step. Each slicer's PRBS checker then locks, stepping that slicer's reference by 8 codes until it does. Both references of every slicer then sweep all 128 codes, and each slicer records its longest run of error-free codes. The coarse phase whose lower window of the two slicers is tallest is kept for each lane. Among equal windows the phase visited first, nearest the middle, is kept.
+3. Each reference is set to the centre of its window at the kept phase. A window that is empty or touches code 0 or code 127 ends bring-up in FAIL with that lane and slicer flagged.
+4. Each lane walks its deskew code down and up from the kept phase until errors appear, and centres the code in the error-free range. Where the range ends at code 0 or code 127, the lane goes on to the neighbouring eye and centres on that one. A lane whose range still touches an end ends in FAIL.
+5. The RX asks for the framing word 0x00FF. Each lane slips its divider until the word starts at bit 0 or bit 7 of a byte (at most three slips), restarting its FIFO after every slip, and takes the latest offset that holds the word.
+6. The RX asks for one marker word (0x5CA3) on all lanes in one word clock. Lanes that see it one word early are delayed by one word. A lane two or more words early ends in FAIL.
+7. The RX asks for PRBS7 again and checks it on the aligned words for 64 word clocks. Any error ends in FAIL.
+8. The RX asks for data, and the link is ACTIVE.
+
+Each slicer has its own checker. The bits of one slicer are every other bit of the stream, which is the same PRBS shifted, so a checker that locks on two clean words and then runs free attributes every error exactly to its slicer.
+
+With the default settings the sweep takes 8 x 128 x 4 word clocks, and bring-up on the model takes about 6,500 word clocks (see the logic bench's `bring_up_word_clocks`).
+
+A FIFO restart follows every slip and every deskew move up to the word alignment, and never follows it, so a chosen framing is never moved.
+
+### Requests over the sideband
+
+Every request changes the pattern, idle and slot bits first and toggles the request bit one word clock later. The TX half acts on a toggle seen through its two-flop synchroniser and acknowledges by copying the request bit back once the new pattern goes out. The RX half arms its marker detectors when it sends a request, so a marker that arrives before the acknowledge is not lost. After each acknowledge it discards five word clocks of words before it counts errors.
+
+The TX sends one marker word on every change into or out of data. The RX delivers words from the one after the marker that starts data up to the one before the marker that ends it, so no word is lost or repeated whatever the sideband delay. The TX half drops `user_ready` one word clock before that marker.
+
+| Signal | Bit | Direction | Meaning |
+|---|---|---|---|
+| pattern | sideband_out[2:0] of RX | RX to TX | 0 data, 1 PRBS7, 2 PRBS31, 3 framing 0x00FF, 4 one marker word then framing, 5 zeros |
+| idle | sideband_out[3] of RX | RX to TX | high asks for idle, low for wake |
+| slot | sideband_out[4] of RX | RX to TX | high during a tracking slot |
+| request | sideband_out[7] of RX | RX to TX | toggles once for each request |
+| acknowledge | sideband_out[0] of TX | TX to RX | equals request once the request has been served |
+| gated | sideband_out[1] of TX | TX to RX | high while the lane clocks are gated |
+
+## ACTIVE, tracking slots and test patterns
+
+In ACTIVE the TX accepts a word in every word clock with `user_valid` and `user_ready` high, and the RX delivers each word with `user_valid` high, one word a lane from the same TX word clock.
+
+When the tracking interval is set, the RX asks for a slot each time the interval has passed. The TX drops `user_ready`, sends a marker and then PRBS7. The RX relocks its checkers and walks each deskew code one step per word clock to both edges of its error-free range and back to the centre. It then asks for data again. No FIFO restart and no change of eye happens in ACTIVE, so a range that touches an end of the code range ends in FAIL.
+
+Writing a PRBS pattern into the RX control register runs that pattern in place of data and counts each slicer's errors. Writing 0 returns to data.
+
+## Idle and wake
+
+When `idle_request` rises in ACTIVE, the RX asks for idle. The TX sends a marker and then zero words until zeros have reached every driver (4 words by default), then drops every `lane_clock_enable` on a word boundary and acknowledges. The RX then drops `slicer_enable`. The dividers keep running, so the alignment survives, and every code register holds its value.
+
+When `idle_request` falls, the RX raises `slicer_enable` and asks for data. The TX raises the clock enables on a word boundary, sends zero words for 12 word clocks while the selector bias settles, then a marker, then data.
+
+## TX registers
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [7:0] | 4 | zero words sent before the lane clocks are gated |
+| | | [15:8] | 12 | zero words sent after wake before the marker |
+| 0x01 | STATUS | [2:0] | | pattern being sent |
+| | | [5:3] | | state: 0 run, 1 marker, 2 flush, 3 gated, 4 wake |
+| | | [6] | | user_ready |
+| | | [7] | | lane clocks gated |
+| 0x02 | ACCEPTED | [31:0] | 0 | words accepted from the user interface |
+| 0x03 | SIDEBAND | [7:0] | | sideband in, after the synchroniser |
+| | | [15:8] | | sideband out |
+
+## RX registers
+
+Lane registers take the lane number in the low four address bits.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [0] | 0 | write 1 to restart bring-up |
+| | | [3:1] | 0 | test pattern in ACTIVE (0 data, 1 PRBS7, 2 PRBS31) |
+| 0x01 | STATUS | [4:0] | | sequencer state (17 ACTIVE, 20 IDLE, 21 test, 22 FAIL) |
+| | | [5] | | link_active |
+| | | [6] | | link_failed |
+| | | [10:7] | | failed lane |
+| | | [11] | | failed slicer (0 even, 1 odd) |
+| | | [15:12] | | failure cause (see below) |
+| | | [31:16] | | tracking slots taken |
+| 0x02 | SEARCH | [6:0] | 40 | first reference code tried for lock |
+| | | [15:8] | 6 | settling words after a code change, and the sweep's checker lag |
+| | | [23:16] | 4 | words for each code |
+| | | [31:24] | 4 | words between lock steps |
+| 0x03 | TIMING | [7:0] | 5 | words discarded after an acknowledge |
+| | | [31:16] | 4096 | time-out of every waiting state, in word clocks |
+| 0x04 | CHECK | [15:0] | 64 | words of the PRBS check before data |
+| | | [31:16] | 0 | tracking interval in word clocks (0 turns tracking off) |
+| 0x05 | BRING_UP | [31:0] | | word clocks from reset to the first ACTIVE |
+| 0x10 + lane | LANE_CODES | [6:0] | | deskew code |
+| | | [14:8] | | even reference code |
+| | | [22:16] | | odd reference code |
+| | | [26:24] | | kept coarse phase |
+| | | [28:27] | | slips taken |
+| | | [29] | | one-word lane delay |
+| 0x20 + lane | LANE_ERRORS | [15:0] | | even slicer PRBS errors in the last check or test |
+| | | [31:16] | | odd slicer PRBS errors |
+| 0x30 + lane | LANE_RANGE | [6:0] | | low end of the error-free deskew range |
+| | | [14:8] | | high end |
+| | | [20:16] | | word offset in the window |
+
+The failure causes are 1 acknowledge time-out, 2 deskew walk or sweep time-out, 3 reference window empty or clipped, 4 checker lock time-out, 5 refine time-out, 6 deskew range touches an end, 7 word alignment time-out, 8 marker time-out, 9 lane more than one word early, 10 PRBS check error and 11 no marker at the start of data.
+
+Register reads return the data one word clock after the address. Writes take effect on the word clock with `reg_write` high.
+
+## Testbenches
+
+`benches/logic/logic.py` builds `benches/logic/logic_tb.sv` around `model/coulane_model.sv` with Verilator and runs every case from the model's committed parameter file at tt. It also builds `benches/logic/reset_tb.sv` with Icarus, runs both halves from reset with the clocks running, and counts every output that shows an unknown bit. The bench prints `failures`, `cases`, `calibration_failure_flagged`, `idle_resume_errors` and `unknown_outputs`, and exits non-zero when a simulation cannot run.
+
+| Case | What it shows |
+|---|---|
+| bring_up_data_prbs | bring-up of sixteen lanes, data words, PRBS7 and PRBS31 with zero errors, data again |
+| calibration_failure | a slicer offset of +500 mV ends in FAIL with lane 5, even slicer flagged |
+| calibration_failure_first | two failing slicers (lane 9 even, lane 3 odd) flag the first, lane 3 odd |
+| idle_resume | 10 us idle, drivers rest low, wake, codes unchanged and no word wrong |
+| r12_tracking_slots | tracking slots every 500 word clocks with no word lost or wrong |
+| r1_shift0 to r1_shift15 | every start shift of the word boundary, data words checked |
+| s1_phase0 to s1_phase7 | every common divider phase, every lane divider phase and spread lane skews, data words checked after the marker |
+| s3_sideband_* | sideband delays of 0 to 8 word clocks each way |
+| s5_lanes_seed* | lanes at random lags up to 0.9 word and random lane divider phases |
