@@ -86,6 +86,8 @@ module logic_tb;
 
   // Offer a new random word in every TX word clock and remember the accepted ones
   logic [255:0] sent [$];
+  realtime sent_time [$];
+  realtime latency_max = 0;
   logic [31:0] random_state = 32'h1234_5678;
   function automatic logic [31:0] next_random(input logic [31:0] value);
     logic [31:0] x = value;
@@ -96,7 +98,10 @@ module logic_tb;
   endfunction
   always @(posedge tx_word_clock) begin
     if (!reset) begin
-      if (tx_user_valid && tx_user_ready) sent.push_back(tx_user_data);
+      if (tx_user_valid && tx_user_ready) begin
+        sent.push_back(tx_user_data);
+        sent_time.push_back($realtime);
+      end
       for (int i = 0; i < 8; i++) begin
         random_state = next_random(random_state);
         tx_user_data[32*i +: 32] <= random_state;
@@ -111,7 +116,9 @@ module logic_tb;
         data_errors++;
       end else begin
         if (sent[0] !== rx_user_data) data_errors++;
+        if ($realtime - sent_time[0] > latency_max) latency_max = $realtime - sent_time[0];
         void'(sent.pop_front());
+        void'(sent_time.pop_front());
       end
       data_checked++;
     end
@@ -299,9 +306,9 @@ module logic_tb;
     end
     if (deskew_jumps != 0) fail($sformatf("%0d deskew code jumps", deskew_jumps));
 
-    $display("result mode %s failures %0d bring_up_words %0d data_words %0d data_errors %0d prbs_errors %0d flagged %0d idle_resume_errors %0d wake_words %0d restarts %0d restarts_short %0d restarts_moved %0d slots %0d",
+    $display("result mode %s failures %0d bring_up_words %0d data_words %0d data_errors %0d prbs_errors %0d flagged %0d idle_resume_errors %0d wake_words %0d restarts %0d restarts_short %0d restarts_moved %0d slots %0d latency_ps %0d",
              mode, failures, bring_up_words, data_checked, data_errors, prbs_errors, flagged, idle_resume_errors, wake_words,
-             restarts, restarts_short, restarts_moved, slots);
+             restarts, restarts_short, restarts_moved, slots, int'(latency_max));
     $finish;
   end
 

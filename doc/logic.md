@@ -27,7 +27,7 @@ The sequencer in the RX half steps through the states below. Every waiting state
 
 Each slicer has its own checker. The bits of one slicer are every other bit of the stream, which is the same PRBS shifted, so a checker that locks on two clean words and then runs free attributes every error exactly to its slicer.
 
-With the default settings the sweep takes 8 x 128 x 4 word clocks, and bring-up on the model takes about 6,500 word clocks (see the logic bench's `bring_up_word_clocks`).
+With the default settings the sweep takes 8 x 128 x 4 word clocks. The logic bench prints the whole bring-up time as `bring_up_word_clocks`.
 
 A FIFO restart follows every slip and every deskew move up to the word alignment, and never follows it, so a chosen framing is never moved.
 
