@@ -63,6 +63,13 @@ def test_idle_and_short_restarts_summed():
     assert summary["data_words_checked"] == 1200
 
 
+def test_latency_takes_the_worst_in_either_order():
+    results = {"a": case_figures(latency_ps=4010), "b": case_figures(latency_ps=5010)}
+    assert logic.summarise(results, 2, 0, 0)["word_latency_ps_max"] == 5010
+    results = {"a": case_figures(latency_ps=5010), "b": case_figures(latency_ps=4010)}
+    assert logic.summarise(results, 2, 0, 0)["word_latency_ps_max"] == 5010
+
+
 def test_every_start_shift_is_a_case():
     names = [name for name, _, _ in logic.cases()]
     assert [name for name in names if name.startswith("r1_shift")] == [f"r1_shift{k}" for k in range(16)]

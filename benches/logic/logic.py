@@ -145,6 +145,7 @@ def summarise(results, planned, failures, unknown):
         "wake_word_clocks": idle["wake_words"] if idle else -1,
         "prbs_errors": full.get("prbs_errors", -1),
         "data_words_checked": sum(figures["data_words"] for figures in results.values()),
+        "word_latency_ps_max": max((figures.get("latency_ps", -1) for figures in results.values()), default=-1),
         "r11_short_spacing_restarts": sum(figures.get("restarts_short", 0) for name, figures in results.items()
                                           if name.startswith("s1_")),
     }
