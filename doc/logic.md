@@ -17,7 +17,7 @@ The FIFO restart samples the write pointer on both edges of the read clock. A wr
 The sequencer in the RX half steps through the states below. Every waiting state has a time-out, and a time-out ends in FAIL with its cause in the status register.
 
 1. The RX asks for PRBS7 on every lane. Each lane has its own seed.
-2. For each of eight coarse deskew codes (8, 24, ... 120, visited from the middle of the range outwards), every lane walks to the code one step per word clock, and its FIFO is restarted after every step. Each slicer's PRBS checker then locks, stepping that slicer's reference by 8 codes until it does. Both references of every slicer then sweep all 128 codes, and each slicer records its longest run of error-free codes. The coarse phase whose lower window of the two slicers is tallest is kept for each lane. Among equal windows the phase visited first, nearest the middle, is kept.
+2. For each of eight coarse deskew codes (8, 24, ... 120, visited from the middle of the range outwards, and spread over the whole code range because the logic does not know how many codes make one UI at the corner), every lane walks to the code one step per word clock, and its FIFO is restarted after every step. Each slicer's PRBS checker then locks, stepping that slicer's reference by 8 codes until it does. Both references of every slicer then sweep all 128 codes, and each slicer records its longest run of error-free codes. The coarse phase whose lower window of the two slicers is tallest is kept for each lane. Among equal windows the phase visited first, nearest the middle, is kept.
 3. Each reference is set to the centre of its window at the kept phase. A window that is empty or touches code 0 or code 127 ends bring-up in FAIL with that lane and slicer flagged.
 4. Each lane walks its deskew code down and up from the kept phase until errors appear, and centres the code in the error-free range. Where the range ends at code 0 or code 127, the lane goes on to the neighbouring eye and centres on that one. A lane whose range still touches an end ends in FAIL.
 5. The RX asks for the framing word 0x00FF. Each lane slips its divider until the word starts at bit 0 or bit 7 of a byte (at most three slips), restarting its FIFO after every slip, and takes the latest offset that holds the word.
@@ -50,7 +50,7 @@ The TX sends one marker word on every change into or out of data. The RX deliver
 
 In ACTIVE the TX accepts a word in every word clock with `user_valid` and `user_ready` high, and the RX delivers each word with `user_valid` high, one word a lane from the same TX word clock.
 
-When the tracking interval is set, the RX asks for a slot each time the interval has passed. The TX drops `user_ready`, sends a marker and then PRBS7. The RX relocks its checkers and walks each deskew code one step per word clock to both edges of its error-free range and back to the centre. It then asks for data again. No FIFO restart and no change of eye happens in ACTIVE, so a range that touches an end of the code range ends in FAIL.
+When the tracking interval is set, the RX asks for a slot each time the interval has passed. The TX drops `user_ready`, sends a marker and then PRBS7. The RX relocks its checkers and walks each deskew code one step per word clock to both edges of its error-free range and back to the centre. It then asks for data again. No FIFO restart and no change of eye happens in ACTIVE, so a range that touches an end of the code range ends in FAIL. Each step of the walk settles and dwells as in bring-up (10 word clocks with the default settings), so a slot lasts about 20 word clocks for every code of the eye's width.
 
 Writing a PRBS pattern into the RX control register runs that pattern in place of data and counts each slicer's errors. Writing 0 returns to data.
 
