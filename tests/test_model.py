@@ -293,11 +293,12 @@ def scoreboard_binary(tmp_path_factory):
 
 
 SCOREBOARD_CASES = [
-    ("four", [], {"worst_latency_ps": 4300, "good": 20, "wrong": 0, "pending": 0, "extra": 0}),
+    ("four", [], {"worst_latency_ps": 4300, "good": 20, "wrong": 0, "pending": 0, "overdue": 0, "extra": 0}),
     ("two", ["+delay_words=2"], {"worst_latency_ps": 2300, "good": 20}),
     ("slow_first", ["+slow_first=5"], {"worst_latency_ps": 5300, "good": 20}),
     ("slow_last", ["+slow_after=15"], {"worst_latency_ps": 5300, "good": 20}),
-    ("dropped", ["+drop=5"], {"pending": 1, "delivered": 19}),
+    ("dropped", ["+drop=5"], {"pending": 1, "overdue": 1, "delivered": 19}),
+    ("late", ["+delay_words=9"], {"overdue": 0, "worst_latency_ps": 9300}),
     ("corrupted", ["+corrupt=9"], {"wrong": 1, "good": 19}),
     ("duplicated", ["+duplicate=19"], {"extra": 1, "good": 20}),
 ]

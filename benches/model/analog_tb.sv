@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 
 module analog_tb;
-  logic         reset = 1;
+  logic         reset = 0;
   logic         tx_word_clock, tx_clock_2g, rx_word_clock, rx_clock_2g;
   logic [127:0] tx_lane_byte = '0;
   logic [15:0]  tx_lane_clock_enable = '1;
@@ -88,6 +88,7 @@ module analog_tb;
 
   initial begin
     int total, bits, high;
+    #1 reset = 1;
     #2000 reset = 0;
     wait (tx_words == words);
     total = 0;

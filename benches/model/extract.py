@@ -24,8 +24,8 @@ UI = 62.5e-12
 PERIOD = 125e-12
 WARMUP_WORDS = 3
 # Runs of 8 and 9 equal bits put a rising and a falling edge on an even bit and on an odd bit.
-PATTERN = [1] * 8 + [0] * 9 + [1] * 8 + [0] * 9
-PATTERN_REPEATS = 2
+PATTERN = [0] * 8 + [1] * 8 + [0] * 9 + [1] * 8 + [0] * 8
+PATTERN_REPEATS = 1
 TAIL_WORDS = 3
 STEP_DT = 1e-12
 STEP_POINTS = 360
@@ -34,6 +34,9 @@ DESKEW_CODES = 128
 DESKEW_BITS = [0] + [1 << bit for bit in range(7)]
 DESKEW_CHECKS = [31, 63, 85, 96, 127]
 OFFSET_SEEDS = [1, 2, 3, 4]
+# The duty bench settles its loop over 60 ns, about 33 CPU s a ns; the loop settled within 14 ns at ff, and
+# the bench's own drift check still fails a record that ends before the loop has settled.
+DUTY_SETTLE_STOP = 24e-9
 PLAN_OFFSET_SIGMA_MV = 15.0
 DAC_CODES = 128
 EXTRA_LEVELS = ["rx_clock", "rx_data_lane", "rx_deserialiser"]
@@ -453,7 +456,11 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
             _, setup = channel_deck(views, vdd)
             return measure_channel(folder / "channel", setup, vdd), None
         if duty is not None:
-            state = duty.settled_state(corner, folder / "duty", 0)
+            duty.SETTLE_STOP = DUTY_SETTLE_STOP
+            try:
+                state = duty.settled_state(corner, folder / "duty", 0)
+            except Exception as error:
+                raise ExtractError(f"duty bench: {error}") from None
             initial, duty_high = dict(state.nodes), float(state.ck_high_ps)
         deck, setup = channel_deck(views, vdd, initial=initial)
         log = sim.run(deck, folder / "channel", "steps", corner, None, 3600)

@@ -50,12 +50,13 @@ def logic_sources():
 
 
 def verilate(folder, top, sources, name):
+    folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--timescale", "1ps/1fs", "--top-module", top, "-Mdir", str(folder / name)]
     command += [str(f) for f in sources]
     result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    binary = folder / name / f"V{top}"
+    binary = (folder / name / f"V{top}").resolve()
     if result.returncode != 0 or not binary.exists():
         raise ModelError(f"Verilator failed on {top}, see {folder / (name + '.log')}")
     return binary
@@ -93,7 +94,7 @@ def run_model(binary, folder, params_file, plusargs, name):
     """Run one model case; return its figures; a crash, a time-out or a missing end fails."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    command = [str(binary), f"+params={params_file}"] + plusargs
+    command = [str(binary), f"+params={pathlib.Path(params_file).resolve()}"] + plusargs
     started = time.process_time()
     wall = time.time()
     try:
@@ -251,9 +252,9 @@ def logic_runs(binary, folder, draw_file, jobs):
     return results
 
 
-def bench(corner, folder, jobs):
+def bench(corner, folder, jobs, reuse=False):
     folder = pathlib.Path(folder)
-    params, sources = extract.extract(corner, folder / "extract", jobs)
+    params, sources = extract.extract(corner, folder / "extract", jobs, reuse=reuse)
     extract_cpu = params.pop("cpu_s")
     params_file = extract.write_params(folder / f"{corner}.txt", params, f"benches/model/extract.py at {corner}")
     for name, source in sources.items():
@@ -341,10 +342,11 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "model" / "bench")))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="measure extraction decks that already ran again")
     args = parser.parse_args()
     started = time.time()
     try:
-        figures = bench(args.corner, args.dir, args.jobs)
+        figures = bench(args.corner, args.dir, args.jobs, args.reuse)
     except (ModelError, extract.ExtractError, lanemeasure.MeasureError, RuntimeError, KeyError,
             subprocess.TimeoutExpired) as error:
         print(f"model: FAILED: {error}", flush=True)

@@ -14,8 +14,10 @@ module model_scoreboard (
   output int           wrong,
   output int           extra,
   output int           pending,
+  output int           overdue,
   output int           worst_latency_ps
 );
+  parameter real OVERDUE_PS = 8000.0;
   logic [255:0] sent_word [$];
   real          sent_time [$];
   real          latency;
@@ -27,6 +29,7 @@ module model_scoreboard (
     wrong = 0;
     extra = 0;
     pending = 0;
+    overdue = 0;
     worst_latency_ps = 0;
   end
 
@@ -56,5 +59,9 @@ module model_scoreboard (
         pending--;
       end
     end
+
+    // Count the words still queued long after their acceptance.
+    overdue = 0;
+    for (int n = 0; n < sent_time.size(); n++) if ($realtime - sent_time[n] > OVERDUE_PS) overdue++;
   end
 endmodule

@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 
 module model_tb;
-  logic         reset = 1;
+  logic         reset = 0;
   logic [255:0] tx_user_data = '0;
   logic         tx_user_valid = 0;
   logic         tx_user_ready;
@@ -45,11 +45,11 @@ module model_tb;
 
   // scoreboard of accepted words
   bit offering = 0;
-  int accepted, delivered, good, wrong, extra, pending, worst_latency_ps;
+  int accepted, delivered, good, wrong, extra, pending, overdue, worst_latency_ps;
   model_scoreboard scoreboard (
-    .tx_clock(tx_word_clock), .tx_data(tx_user_data), .tx_accept(offering && tx_user_valid && tx_user_ready),
-    .rx_clock(rx_word_clock), .rx_data(rx_user_data), .rx_valid(rx_user_valid && rx_link_active),
-    .accepted, .delivered, .good, .wrong, .extra, .pending, .worst_latency_ps);
+    .tx_clock(tx_word_clock), .tx_data(tx_user_data), .tx_accept(tx_user_valid && tx_user_ready),
+    .rx_clock(rx_word_clock), .rx_data(rx_user_data), .rx_valid(rx_user_valid),
+    .accepted, .delivered, .good, .wrong, .extra, .pending, .overdue, .worst_latency_ps);
 
   always @(posedge tx_word_clock) begin
     if (offering && (!tx_user_valid || tx_user_ready)) tx_user_data <= next_word();
@@ -102,12 +102,10 @@ module model_tb;
                      rx_deskew_high[7 * lane +: 7]);
   endfunction
 
-  // data phase: offer words and wait until every accepted word has arrived
+  // Words are offered in every word clock from reset on; a phase waits for its count of accepted words.
   task automatic send_words(input int count);
     int start = accepted;
-    offering = 1;
     wait (accepted >= start + count);
-    offering = 0;
     repeat (12) @(posedge rx_word_clock);
   endtask
 
@@ -115,8 +113,10 @@ module model_tb;
     int start_words, failures;
     failures = 0;
 
-    // bring-up
+    // Raise reset after time 0, because Verilator sees no edge on a variable that starts high.
+    #1 reset = 1;
     #5000 reset = 0;
+    offering = 1;
     start_words = rx_words;
     if (track_interval > 0) write_rx(8'h04, {16'(track_interval), 16'd64});
     while (!rx_link_active && !rx_link_failed && rx_words - start_words < bringup_limit) @(posedge rx_word_clock);
@@ -161,7 +161,6 @@ module model_tb;
       rx_idle_request = 0;
       wake_start = rx_words;
       good_before = good;
-      offering = 1;
       while (good == good_before && rx_words - wake_start < 2000) @(posedge rx_word_clock);
       $display("model_tb: wake_word_clocks = %0d", good > good_before ? rx_words - wake_start : -1);
       if (good == good_before) failures++;
@@ -175,23 +174,22 @@ module model_tb;
       $display("model_tb: idle_checked_words = %0d", idle_checked);
       $display("model_tb: idle_driver_high_words = %0d", idle_high);
       if (idle_checked == 0 || idle_high > 0) failures++;
-      offering = 0;
       send_words(data_words);
     end
 
     // long run for a parameter ramp
     if (ramp_words > 0) send_words(ramp_words);
 
-    // Words still queued this long after the last offer were lost.
-    repeat (20) @(posedge rx_word_clock);
+    // A word still queued 8 word clocks after its acceptance counts as lost.
+    repeat (10) @(posedge rx_word_clock);
     $display("model_tb: accepted_words = %0d", accepted);
     $display("model_tb: delivered_words = %0d", delivered);
     $display("model_tb: wrong_words = %0d", wrong);
-    $display("model_tb: lost_words = %0d", pending);
+    $display("model_tb: lost_words = %0d", overdue);
     $display("model_tb: extra_words = %0d", extra);
     $display("model_tb: latency_word_clocks = %.3f", worst_latency_ps / 1000.0);
     $display("model_tb: lane 7 %s", codes_line(7));
-    failures += wrong + pending + extra + int'(worst_latency_ps > late_limit_ps) + int'(delivered == 0);
+    failures += wrong + overdue + extra + int'(worst_latency_ps > late_limit_ps) + int'(delivered == 0);
     $display("model_tb: failures = %0d", failures);
     $display("model_tb: done");
     $finish;

@@ -4,7 +4,7 @@
 module model_scoreboard_tb;
   logic tx_clock = 0, rx_clock = 0, tx_accept = 0, rx_valid = 0;
   logic [255:0] tx_data = '0, rx_data = '0;
-  int accepted, delivered, good, wrong, extra, pending, worst_latency_ps;
+  int accepted, delivered, good, wrong, extra, pending, overdue, worst_latency_ps;
   int delay_words = 4, drop = -1, corrupt = -1, duplicate = -1, slow_first = 0, slow_after = 1000, words = 20;
 
   model_scoreboard scoreboard (.*);
@@ -76,6 +76,7 @@ module model_scoreboard_tb;
     $display("wrong = %0d", wrong);
     $display("extra = %0d", extra);
     $display("pending = %0d", pending);
+    $display("overdue = %0d", overdue);
     $display("worst_latency_ps = %0d", worst_latency_ps);
     $finish;
   end

@@ -26,14 +26,14 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 
 | Parameter | Unit | Source |
 |---|---|---|
-| `high_level`, `low_level` | V | step deck: settled slicer input after eight or nine equal bits |
+| `high_level`, `low_level` | V | step deck: slicer input in the last bit of a run of eight or nine equal bits |
 | `rise_step[k]`, `fall_step[k]` | V | step deck: mean even-bit edge at the slicer input, `step_dt_ps` apart, from 40 ps before its mid-level crossing |
 | `couple_low_*`, `couple_high_*` | V | step deck: far-end response of each quiet neighbour trace to the victim's edges |
 | `tx_divider_ps` | ps | step deck: 8 GHz source to the TX 2 GHz clock |
 | `tx_latency_ps` | ps | step deck: TX 2 GHz edge to the first bit's step origin at the slicer input |
 | `odd_shift_ps` | ps | step deck: odd-bit edges against even-bit edges at the slicer input |
 | `selector_to_slicer_ps` | ps | step deck: selector output to slicer input |
-| `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0, starting from the duty bench's settled loop where the lane has one |
+| `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 24 ns from zero charge |
 | `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, and the divider delay from the clock receiver output |
 | `deskew_delay_ps[code]` | ps | deskew deck: code 0, each code bit alone and five check codes (31, 63, 85, 96, 127); every code is the sum of its bits' steps |
 | `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
