@@ -50,7 +50,7 @@ The TX sends one marker word on every change into or out of data. The RX deliver
 
 In ACTIVE the TX accepts a word in every word clock with `user_valid` and `user_ready` high, and the RX delivers each word with `user_valid` high, one word a lane from the same TX word clock.
 
-When the tracking interval is set, the RX asks for a slot each time the interval has passed. The TX drops `user_ready`, sends a marker and then PRBS7. The RX relocks its checkers and walks each deskew code one step per word clock to both edges of its error-free range and back to the centre. It then asks for data again. No FIFO restart and no change of eye happens in ACTIVE, so a range that touches an end of the code range ends in FAIL. Each step of the walk settles and dwells as in bring-up (10 word clocks with the default settings), so a slot lasts about 20 word clocks for every code of the eye's width.
+When the tracking interval is set, the RX asks for a slot each time the interval has passed. The TX drops `user_ready`, sends a marker and then PRBS7. The RX relocks its checkers and walks each deskew code one step per word clock to both edges of its error-free range and back to the centre. It then asks for data again. No FIFO restart and no change of eye happens in ACTIVE, so a range that touches an end of the code range ends in FAIL. Each step of the walk settles and dwells as in bring-up (10 word clocks with the default settings), so a slot lasts about 11 word clocks for every code of the eye's width.
 
 Writing a PRBS pattern into the RX control register runs that pattern in place of data and counts each slicer's errors. Writing 0 returns to data.
 
