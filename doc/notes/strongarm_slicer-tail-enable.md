@@ -21,3 +21,5 @@ The series switch is now nfin=32, four times the tail. The clock pin sees the sa
 | ff | 29.1 ps | 30.3 ps | 24.0 ps | 25.1 ps | 45.8 uW | 8.6 uW | 4.3 mV |
 
 In idle the bench swings the input 20 mV either side of the reference for eight cycles, and q keeps the last decision while qb stays within 1.4 mV of vss, so the slicer does not fire.
+
+The offset with nominal devices did not move. The offset bench's ramp at 0.5 mV a cycle, both slicers at code 41 at tt, gave -0.04 mV (even) and +0.19 mV (odd) before the enable and -0.05 mV and +0.19 mV after it.
