@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 .SECONDEXPANSION:
-.PHONY: all netlist channel test lane tx signoff clean
+.PHONY: all netlist channel test lane tx bench signoff clean
 all: $(VENV)/done netlist channel
 
 # install the Python packages the scripts import
@@ -35,6 +35,12 @@ lane: all
 
 tx: all
 	$(PYTHON) benches/tx/tx.py --corner $(or $(CORNER),tt)
+
+# benchmark the lane bench's CPU cost at the typical corner
+bench: all
+	@mkdir -p build/bench
+	set -o pipefail; $(PYTHON) benches/lane/lane.py --corner tt --dir build/bench/lane | tee build/bench/lane.log
+	@grep -E '^(cpu_s|bits_simulated|bits_compared|cpu_s_per_compared_bit) =' build/bench/lane.log
 
 signoff: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/coulane.toml

@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
@@ -29,13 +30,24 @@ GENERATED = {"package_channel": ROOT / "spice" / "package_channel.spice",
 STANDINS = ROOT / "benches" / "lane" / "standins.spice"
 RESET_END = 1.0e-9
 CLOCK_DELAY = 20e-12
-WARMUP_WORDS = 6
-MAX_LAG = 56
+# Two start-up words are enough because the references are preset, and the slicer clock is within 1 ps of
+# its settled phase when the first compared bit reaches the slicers (2.8 ns at tt).
+WARMUP_WORDS = 2
+MAX_LAG = 40
 
 # Clock load of one other data lane on CK and on CKB: 8.5 fF of clock pins for a data lane and the clock
 # lane together at tt (benches/lane/clock_load.spice), so about 5 fF a data lane, plus 7 fF of local route.
 TX_LANE_CLOCK_LOAD = "12f"
 LATENCY_WORDS = 5
+CALIBRATION_WORDS = 8
+
+MAX_STEP = "1.5p"
+RELTOL = "3e-3"
+ANALOG = ["v(xslice.xrx_data.slicer_in)", "v(xslice.xrx_data.ck)", "v(tx_pad)", "v(xslice.xrx_data.reference_even)",
+          "v(tx_word_clock)"]
+
+# Bit times of every lane deck run, start-up included
+SIMULATED = []
 
 
 class BenchError(Exception):
@@ -112,6 +124,23 @@ def tx_word_edges(count):
     return first_ck + 40e-12 + WORD * numpy.arange(count)
 
 
+def bench_source(name, node, waveform, scale=""):
+    """One bench source, a PWL waveform written as a B-source.
+
+    A PWL voltage source sets a breakpoint at every corner, and ngspice cuts the step to a tenth and the
+    order to one after each, so PRBS edges on a dozen sources cost a quarter of the time points. The
+    B-source sets none, and the step limit still places a point near every corner. Its pwl carries the
+    last slope on past the last point, so a flat point at 1 s ends it.
+    """
+    if not waveform.startswith("pwl("):
+        return f"V{name} {node} 0 {waveform}"
+    values = waveform[4:-1].split()
+    if not values or len(values) % 2:
+        raise BenchError(f"source {name}: a PWL needs time and value pairs, not {waveform!r}")
+    values += ["1", values[-1]]
+    return f"B{name} {node} 0 v={scale}pwl(time, {', '.join(values)})"
+
+
 # deck
 
 def deck(setup, views, record_analog):
@@ -125,22 +154,25 @@ def deck(setup, views, record_analog):
     for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]:
         lines.append(f"V{group} vdd_{group} 0 {{vdd}}")
 
-    # clock source behind 100 ohm, 15 ps edges
+    # Clock source behind 100 ohm, 15 ps edges. It stays a pulse source, whose breakpoints place its corners
+    # exactly, because as a B-source its corners fell anywhere in a step and moved the slicer clock
+    # crossings by up to 0.7 ps more.
     lines.append(f"Vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY} 15p 15p 47.5p 125p)")
     lines.append("Rclock clock_source clock_in 100")
-    lines.append(f"Vreset reset_source 0 pwl(0 {{vdd}} {RESET_END} {{vdd}} {RESET_END + 20e-12} 0)")
+    lines.append(bench_source("reset", "reset_source", pwl([(0, 1), (RESET_END, 1), (RESET_END + 20e-12, 0)]),
+                              "{vdd}*"))
     lines.append("Rreset reset_source reset 1k")
 
     # data from the RTL's output flops: 500 ohm, 15 ps edges, 250 ps after each 2 GHz edge
     starts = tx_word_edges(words) + 250e-12
     for lane in range(8):
         lane_bits = bits[lane::8][:words]
-        lines.append(f"Vdata{lane} data{lane}_source 0 {bit_pwl(lane_bits, starts, 15e-12, vdd)}")
+        lines.append(bench_source(f"data{lane}", f"data{lane}_source", bit_pwl(lane_bits, starts, 15e-12, vdd)))
         lines.append(f"Rdata{lane} data{lane}_source data{lane} 500")
 
     # aggressors at the victim's swing and edge rate, each with its own PRBS
     for name, aggressor in setup["aggressors"].items():
-        lines.append(f"V{name} {name}_source 0 {aggressor}")
+        lines.append(bench_source(name, f"{name}_source", aggressor))
         lines.append(f"R{name} {name}_source {name}_tx {setup['aggressor_ohm']}")
         lines.append(f"R{name}_end {name}_rx 0 50")
 
@@ -162,22 +194,27 @@ def deck(setup, views, record_analog):
     lines.append(f".ic v(xslice.xrx_data.reference_even)={setup['even_code'] * step:.5f}"
                  f" v(xslice.xrx_data.reference_odd)={setup['odd_code'] * step:.5f}")
 
-    # A 2 ps step limit gave the same eye and crossings within 0.2 ps as 1 ps, in half the time.
+    # A 1.5 ps step limit keeps the slicer clock crossings within 0.5 ps of a 1 ps limit, and 2 ps does not.
     stop = setup["stop"]
     start = setup["measure_from"]
-    lines.append(f".tran 1p {stop:.4e} 0 2p uic")
+    lines.append(f".options reltol={RELTOL}")
+    lines.append(f".tran 1p {stop:.4e} 0 {MAX_STEP} uic")
     for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]:
         lines.append(f".meas tran current_{group} avg i(V{group}) from={start:.4e} to={stop:.4e}")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append("set numdgt=12")
+
+    # keep only the vectors read back, not every node of the slice
+    digital = " ".join(f"v(rx_data{lane})" for lane in range(8)) + " v(rx_clock_2g)"
+    analog = " ".join(ANALOG)
+    currents = " ".join(f"i(V{group})" for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"])
+    lines.append(f"save {digital} {analog if record_analog else ''} {currents}")
     lines.append("run")
-    digital = " ".join(f"v(rx_data{lane})" for lane in range(8))
-    lines.append(f"wrdata rx.txt {digital} v(rx_clock_2g)")
+    lines.append(f"wrdata rx.txt {digital}")
     if record_analog:
-        lines.append("wrdata analog.txt v(xslice.xrx_data.slicer_in) v(xslice.xrx_data.ck) v(tx_pad)"
-                     " v(xslice.xrx_data.reference_even) v(tx_word_clock)")
+        lines.append(f"wrdata analog.txt {analog}")
     lines.append("echo lane_run_complete")
     lines.append("quit")
     lines.append(".endc")
@@ -185,9 +222,27 @@ def deck(setup, views, record_analog):
     return "\n".join(lines) + "\n"
 
 
+def child_cpu():
+    """User and system CPU seconds of every child process waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cost_figures(cpu_s, bits_simulated, bits_compared):
+    """CPU seconds, simulated bit times and CPU seconds per compared bit of one bench run."""
+    for name, value in [("cpu_s", cpu_s), ("bits_simulated", bits_simulated), ("bits_compared", bits_compared)]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not numpy.isfinite(value) or value <= 0:
+            raise BenchError(f"{name} must be a positive number, not {value!r}")
+    if bits_compared > bits_simulated:
+        raise BenchError(f"{bits_compared} bits compared but only {bits_simulated:.0f} simulated")
+    return {"cpu_s": round(cpu_s, 1), "bits_simulated": int(round(bits_simulated)),
+            "cpu_s_per_compared_bit": round(cpu_s / bits_compared, 3)}
+
+
 def run_deck(setup, views, folder, corner, record_analog=True):
     text = deck(setup, views, record_analog)
     started = time.time()
+    SIMULATED.append(setup["stop"] / UI)
     log = sim.run(text, folder, "lane", corner, timeout=5400, cells=setup["mode"] != "standins")
     if "lane_run_complete" not in log:
         raise BenchError(f"run {setup['name']} ended early, see {folder}/lane.log")
@@ -196,7 +251,7 @@ def run_deck(setup, views, folder, corner, record_analog=True):
         figures[match.group(1)] = float(match.group(2))
     if len(figures) != 5:
         raise BenchError(f"run {setup['name']}: supply currents missing from {folder}/lane.log")
-    figures["cpu_s"] = time.time() - started
+    figures["wall_s"] = time.time() - started
     return figures
 
 
@@ -252,7 +307,7 @@ def arguments(name, runs, words, jobs):
 
 
 def main():
-    args, folder, vdd = arguments("lane", runs=4, words=31, jobs=4)
+    args, folder, vdd = arguments("lane", runs=2, words=64, jobs=2)
     started = time.time()
 
     try:
@@ -269,40 +324,62 @@ def main():
         print(f"{name} = {value}")
 
 
-def bench(args, folder, views, vdd):
-    """Calibrate the codes on a short run, then compare PRBS bits over the parallel runs."""
-    load = TX_LANE_CLOCK_LOAD
+def choose_codes(args, folder, views, vdd):
+    """Return the codes and the victim's edge timing as a dictionary.
 
-    # calibration run: deskew and references at mid code, aggressors quiet
-    calibration_words = 8
-    total = WARMUP_WORDS + calibration_words
-    setup = {"name": "calibration", "mode": args.views, "corner": args.corner, "words": total, "vdd": vdd, "tx_lane_clock_load": load,
-             "bits": prbs_stream(0x5A, 8 * total), "even_code": 37, "odd_code": 37, "deskew_code": 64,
+    The keys even_code, odd_code and deskew_code hold the codes, and victim_edge_s (the victim's rising edge
+    at the TX pad, modulo one UI), edge_s (its 0 to 100 % edge time) and aggressor_open_v (the aggressors'
+    open-circuit swing) place the aggressors. The codes come from a calibration run of the lane itself with
+    quiet aggressors.
+    """
+    total = WARMUP_WORDS + CALIBRATION_WORDS
+    setup = {"name": "calibration", "mode": args.views, "corner": args.corner, "words": total, "vdd": vdd,
+             "tx_lane_clock_load": TX_LANE_CLOCK_LOAD, "bits": prbs_stream(0x5A, 8 * total),
+             "even_code": 37, "odd_code": 37, "deskew_code": 64,
              "aggressors": quiet_aggressors(), "aggressor_ohm": 40,
-             "stop": tx_word_edges(total)[-1] + 2e-9, "measure_from": word_edge(WARMUP_WORDS)}
+             "stop": word_edge(total + 2), "measure_from": word_edge(WARMUP_WORDS)}
     print("lane: calibration run", flush=True)
     run_deck(setup, views, folder / "calibration", args.corner)
-    calibration = calibrate(folder / "calibration", setup, vdd)
-    print("lane: calibration " + ", ".join(f"{k} {v}" for k, v in calibration.items()), flush=True)
+    codes = calibrate(folder / "calibration", setup, vdd)
+    print("lane: calibration " + ", ".join(f"{k} {v}" for k, v in codes.items()), flush=True)
+    return codes
+
+
+def run_length(words):
+    """Words sent and stop time of a run that compares the given words after the start-up words.
+
+    The run goes on until every lag that the comparison searches has its bits, plus one word for the RX
+    word clock's phase.
+    """
+    total = WARMUP_WORDS + words + MAX_LAG // 8 + 1
+    return total, word_edge(total)
+
+
+def bench(args, folder, views, vdd):
+    """Choose the codes, then compare PRBS bits over the parallel runs."""
+    cpu_before = child_cpu()
+    SIMULATED.clear()
+    codes = choose_codes(args, folder, views, vdd)
+    codes_cpu = child_cpu() - cpu_before
+    print(f"lane: codes chosen in {codes_cpu:.0f} CPU s", flush=True)
 
     # main runs, half of them with aggressor edges half a UI from the victim's, half aligned
     setups = []
     for index in range(args.runs):
-        total = WARMUP_WORDS + args.words + LATENCY_WORDS
+        total, stop = run_length(args.words)
         phase = 0.5 if index % 2 == 0 else 0.0
-        first_edge = calibration["victim_edge_s"] + phase * UI
+        first_edge = codes["victim_edge_s"] + phase * UI
         aggressors = {}
         for number, name in enumerate(["aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"]):
             aggressors[name] = aggressor_pwl(17 + 8 * index + number, 8 * total, first_edge,
-                                             calibration["edge_s"], calibration["aggressor_open_v"])
-        setups.append({"name": f"run{index}", "mode": args.views, "words": total, "vdd": vdd, "tx_lane_clock_load": load,
-                       "bits": prbs_stream(3 + 11 * index, 8 * total),
-                       "even_code": calibration["even_code"], "odd_code": calibration["odd_code"],
-                       "deskew_code": calibration["deskew_code"], "aggressors": aggressors,
+                                             codes["edge_s"], codes["aggressor_open_v"])
+        setups.append({"name": f"run{index}", "mode": args.views, "words": total, "vdd": vdd,
+                       "tx_lane_clock_load": TX_LANE_CLOCK_LOAD, "bits": prbs_stream(3 + 11 * index, 8 * total),
+                       "even_code": codes["even_code"], "odd_code": codes["odd_code"],
+                       "deskew_code": codes["deskew_code"], "aggressors": aggressors,
                        "aggressor_ohm": 40, "aggressor_phase_ui": phase,
-                       "stop": tx_word_edges(total)[-1] + 2.0e-9,
-                       "measure_from": word_edge(WARMUP_WORDS)})
-    print(f"lane: {len(setups)} runs in parallel", flush=True)
+                       "stop": stop, "measure_from": word_edge(WARMUP_WORDS)})
+    print(f"lane: {len(setups)} runs, {args.jobs} at a time", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_deck, s, views, folder / s["name"], args.corner) for s in setups]
         runs = [future.result() for future in futures]
@@ -312,13 +389,13 @@ def bench(args, folder, views, vdd):
     for setup, figures in zip(setups, runs):
         run_folder = folder / setup["name"]
         received, _ = received_bits(run_folder, setup["measure_from"])
-        sent = setup["bits"][8 * WARMUP_WORDS:]
+        sent = setup["bits"][8 * WARMUP_WORDS:8 * (WARMUP_WORDS + args.words)]
         run_errors, run_compared, lag = compare_runs(sent, received, setup["name"])
         eye, t_first = slicer_eye(run_folder, setup)
         print(f"lane: {setup['name']} aggressor phase {setup['aggressor_phase_ui']} UI: "
               f"{run_errors} errors in {run_compared} bits, lag {lag}, eye {eye.height_v * 1e3:.1f} mV "
               f"{eye.width_ui:.3f} UI centred at {t_first + eye.best_phase_ui * UI:.4e} s, "
-              f"{figures['cpu_s']:.0f} s", flush=True)
+              f"{figures['wall_s']:.0f} s wall", flush=True)
         errors += run_errors
         compared += run_compared
         heights.append(eye.height_v)
@@ -330,6 +407,9 @@ def bench(args, folder, views, vdd):
     data_lane = power["tx_data"] + power["rx_data"]
     clock_lane = power["tx_clock"] + power["rx_clock"]
     shared = power["tx_shared"]
+
+    # CPU of every ngspice run, code choice included
+    cost = cost_figures(child_cpu() - cpu_before, sum(SIMULATED), compared)
     return {"bit_errors": errors, "bits_compared": compared,
             "eye_height_mv": round(min(heights) * 1e3, 2), "eye_width_ui": round(min(widths), 4),
             "energy_pj_per_bit": round(lanemeasure.energy_per_bit(data_lane, clock_lane, shared) * 1e12, 4),
@@ -337,9 +417,18 @@ def bench(args, folder, views, vdd):
                 lanemeasure.energy_per_bit_charged(data_lane, clock_lane, shared) * 1e12, 4),
             "data_lane_mw": round(data_lane * 1e3, 3), "clock_lane_mw": round(clock_lane * 1e3, 3),
             "shared_clock_mw": round(shared * 1e3, 3),
-            "even_code": setups[0]["even_code"], "odd_code": setups[0]["odd_code"],
-            "deskew_code": setups[0]["deskew_code"], "eye_threshold_mv": round(calibration["threshold_v"] * 1e3, 1),
-            "tx_high_mv": round(calibration["tx_high_v"] * 1e3, 1)}
+            "even_code": codes["even_code"], "odd_code": codes["odd_code"], "deskew_code": codes["deskew_code"],
+            **calibration_figures(codes), **cost, "codes_cpu_s": round(codes_cpu, 1)}
+
+
+def calibration_figures(codes):
+    """Threshold and TX high level, where the codes came from a calibration run."""
+    figures = {}
+    if "threshold_v" in codes:
+        figures["eye_threshold_mv"] = round(codes["threshold_v"] * 1e3, 1)
+    if "tx_high_v" in codes:
+        figures["tx_high_mv"] = round(codes["tx_high_v"] * 1e3, 1)
+    return figures
 
 
 def compare_runs(sent, received, name):

@@ -140,7 +140,8 @@ X1 in ck vdd vss sb_buffer
 X2 in ckb vdd vss sb_inverter
 .ends phase_splitter
 
-.subckt strongarm_slicer in reference clock q qb vdd vss
+* enable is held high in the lane
+.subckt strongarm_slicer in reference clock enable q qb vdd vss
 B1 sign vss V = V(vdd,vss) * 0.5 * (1 + tanh(500 * (V(in,vss) - V(reference,vss))))
 X1 sign clock q vdd vss sb_flop
 X2 q qb vdd vss sb_inverter

@@ -1,0 +1,74 @@
+"""Lane bench CPU figures"""
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lane"))
+import lane  # noqa: E402
+
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "lane_cost.toml").read_text())
+
+
+@pytest.mark.parametrize("case", CASES["cost"], ids=[case["name"] for case in CASES["cost"]])
+def test_cost_known_answer(case):
+    print(f"cost: {case['name']}")
+    figures = lane.cost_figures(case["cpu_s"], case["bits_simulated"], case["bits_compared"])
+    assert figures["cpu_s_per_compared_bit"] == pytest.approx(case["per_bit"], abs=1e-3)
+    assert figures["bits_simulated"] == round(case["bits_simulated"])
+    assert figures["cpu_s"] == pytest.approx(case["cpu_s"], abs=0.05)
+
+
+def test_cost_divides_by_compared_bits():
+    # Swap the two bit counts: the figure must follow the compared count alone
+    print("cost: simulated and compared counts in both orders")
+    start_up = lane.cost_figures(3000.0, 1500.0, 1000)["cpu_s_per_compared_bit"]
+    assert start_up == pytest.approx(3.0)
+    with pytest.raises(lane.BenchError):
+        lane.cost_figures(3000.0, 1000.0, 1500)
+
+
+@pytest.mark.parametrize("case", CASES["bad"], ids=[case["name"] for case in CASES["bad"]])
+def test_cost_refuses_bad_input(case):
+    print(f"cost: refuses {case['name']}")
+    with pytest.raises(lane.BenchError):
+        lane.cost_figures(case["cpu_s"], case["bits_simulated"], case["bits_compared"])
+
+
+def test_child_cpu_counts_cpu_not_wall_time():
+    # Spin one child and idle another: only the spinning one may add CPU seconds
+    print("cost: CPU of a spinning and of a sleeping child")
+    before = lane.child_cpu()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                    "while time.process_time() < end: pass"], check=True)
+    spun = lane.child_cpu() - before
+    before = lane.child_cpu()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.6)"], check=True)
+    slept = lane.child_cpu() - before
+    assert 0.35 <= spun < 1.5
+    assert slept < 0.25
+
+
+@pytest.mark.parametrize("words", [8, 32, 64])
+@pytest.mark.parametrize("offset", [0.05e-9, 0.14e-9, 0.45e-9])
+def test_run_length_leaves_every_lag_its_bits(words, offset):
+    # Place the RX word clock's rising edges at a range of offsets after the first compared word
+    print(f"cost: {words} words, RX word clock {offset * 1e12:.0f} ps after the first compared word")
+    total, stop = lane.run_length(words)
+    start = lane.word_edge(lane.WARMUP_WORDS)
+    edges = start + offset + lane.WORD * numpy.arange(total + 4)
+    received = 8 * numpy.count_nonzero(edges < stop)
+    assert total == lane.WARMUP_WORDS + words + lane.MAX_LAG // 8 + 1
+    assert min(8 * words, received - lane.MAX_LAG) == 8 * words
+    assert stop - start == pytest.approx((words + lane.MAX_LAG // 8 + 1) * lane.WORD)
+
+
+def test_run_length_known_answer():
+    print("cost: 64 words stop 35 ns after the first compared word")
+    total, stop = lane.run_length(64)
+    assert total == 72
+    assert stop == pytest.approx(lane.word_edge(2) + 35e-9)
