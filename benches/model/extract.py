@@ -22,7 +22,7 @@ import tx  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 125e-12
-WARMUP_WORDS = 3
+WARMUP_WORDS = 7
 # Runs of 8 and 9 equal bits put a rising and a falling edge on an even bit and on an odd bit.
 PATTERN = [0] * 8 + [1] * 8 + [0] * 9 + [1] * 8 + [0] * 8
 PATTERN_REPEATS = 1
@@ -111,7 +111,9 @@ def channel_deck(views, vdd, reference_code=37, initial=None):
     step = 0.0035 * vdd / 0.7
     presets = [f"v(xrx_data.reference_even)={reference_code * step:.5f}",
                f"v(xrx_data.reference_odd)={reference_code * step:.5f}"]
-    presets += [f"v(xrx_data.{node})={value:.6f}" for node, value in (initial or {}).items()]
+    if initial:
+        presets.append(f"v(vdd)={vdd}")
+    presets += [f"v({node})={value:.6f}" for node, value in (initial or {}).items()]
     text = text.replace(".tran ", ".ic " + " ".join(presets) + "\n.tran ", 1)
     text = re.sub(r"^wrdata tx\.txt .*$", "wrdata steps.txt " + " ".join(RECORD), text, flags=re.M)
     title, _, body = text.partition("\n")
@@ -307,7 +309,9 @@ def measure_channel(folder, setup, vdd):
                         ("receiver", receiver)]:
         if found.size < 2:
             raise ExtractError(f"the {name} clock does not toggle in the record")
-    ck_high = float(numpy.median([ckb[ckb > t][0] - t for t in ck if (ckb > t).any()]))
+    highs = numpy.array([ckb[ckb > t][0] - t for t in ck if (ckb > t).any()])
+    ck_high = float(numpy.median(highs[len(highs) // 2:]))
+    drift = float(numpy.median(highs[len(highs) // 2:]) - numpy.median(highs[:len(highs) // 2]))
     if not 0 < ck_high < PERIOD:
         raise ExtractError(f"CK high time {ck_high * 1e12:.1f} ps is outside one period")
 
@@ -322,8 +326,9 @@ def measure_channel(folder, setup, vdd):
         "tx_latency_ps": (t_bit0 + steps["origin"] - word_edge) * 1e12,
         "odd_shift_ps": steps["odd_shift"] * 1e12,
         "selector_to_slicer_ps": (t_first - t_selector) * 1e12,
-        "rx_ck_ps": periodic_phase(ck, master) * 1e12,
+        "rx_ck_ps": periodic_phase(ck[len(ck) // 2:], master) * 1e12,
         "ck_high_ps": ck_high * 1e12,
+        "ck_high_drift_ps": drift * 1e12,
         "rx_common_ps": periodic_phase(rx_2g, master) * 1e12,
         "lane_divider_ps": delay_mod(float(numpy.median(rx_2g % PERIOD)),
                                      float(numpy.median(receiver % PERIOD))) * 1e12,
@@ -384,6 +389,28 @@ def bench_module(name):
         return None
     sys.path.insert(0, str(path.parent))
     return __import__(name)
+
+
+def duty_nodes(path, vdd, window=16 * PERIOD):
+    """The duty bench's slow nodes, averaged over its last window, and its CK high time there.
+
+    The supply node joins them, because the loop's integrator has a capacitor to vdd and a deck that starts
+    with uic would otherwise kick it at time 0.
+    """
+    time_axis, columns = lanemeasure.read_wave(path)
+    last = time_axis >= time_axis[-1] - window
+    nodes = {}
+    for name, values in columns.items():
+        match = re.fullmatch(r"v\((xrx_data\.xduty\.\w+|xrx_clock\.xreceiver\.bias)\)", name)
+        if match:
+            nodes[match.group(1)] = float(numpy.mean(values[last]))
+    if not any(name.startswith("xrx_data.xduty") for name in nodes):
+        raise ExtractError(f"{path}: no duty loop nodes in the record")
+    ck = columns["v(xrx_data.ck)"]
+    rises = edges(time_axis, ck, vdd / 2, after=time_axis[-1] - window)
+    falls = edges(time_axis, ck, vdd / 2, rising=False, after=time_axis[-1] - window)
+    highs = [falls[falls > t][0] - t for t in rises if (falls > t).any()]
+    return nodes, float(numpy.median(highs)) * 1e12
 
 
 def lane_has_duty_loop():
@@ -457,11 +484,12 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
             return measure_channel(folder / "channel", setup, vdd), None
         if duty is not None:
             duty.SETTLE_STOP = DUTY_SETTLE_STOP
-            try:
-                state = duty.settled_state(corner, folder / "duty", 0)
-            except Exception as error:
-                raise ExtractError(f"duty bench: {error}") from None
-            initial, duty_high = dict(state.nodes), float(state.ck_high_ps)
+            if not (reuse and finished(folder / "duty", "duty", "duty_run_complete")):
+                try:
+                    duty.settled_state(corner, folder / "duty", 0)
+                except Exception as error:
+                    raise ExtractError(f"duty bench: {error}") from None
+            initial, duty_high = duty_nodes(folder / "duty" / "duty.txt", vdd)
         deck, setup = channel_deck(views, vdd, initial=initial)
         log = sim.run(deck, folder / "channel", "steps", corner, None, 3600)
         if "tx_run_complete" not in log:
@@ -519,6 +547,9 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     else:
         params["offset_sigma_mv"] = sigma
         sources["offset"] = f"offset bench slicer_offsets, {2 * len(offset_seeds)} slicers, rms {sigma:.1f} mV"
+
+    drift = params.pop("ck_high_drift_ps")
+    sources["ck"] = f"CKB follows CK by {params['ck_high_ps']:.1f} ps, {drift:+.2f} ps from the record's first half"
 
     # The slicer clocks keep running in idle, so CK at wake is the settled CK.
     params["ck_high_wake_ps"] = params["ck_high_ps"]
