@@ -35,6 +35,6 @@ Xrx_data rx_pad lane_clock
 + even_code0 even_code1 even_code2 even_code3 even_code4 even_code5 even_code6
 + odd_code0 odd_code1 odd_code2 odd_code3 odd_code4 odd_code5 odd_code6
 + deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6
-+ slip reset rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_clock_2g
++ slip reset vdd_rx_data rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_clock_2g
 + vdd_rx_data vss rx_data_lane
 .ends lane_slice
