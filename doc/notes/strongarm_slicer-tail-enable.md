@@ -22,4 +22,10 @@ The series switch is now nfin=32, four times the tail. The clock pin sees the sa
 
 In idle the bench swings the input 20 mV either side of the reference for eight cycles, and q keeps the last decision while qb stays within 1.4 mV of vss, so the slicer does not fire.
 
-The offset with nominal devices did not move. The offset bench's ramp at 0.5 mV a cycle, both slicers at code 41 at tt, gave -0.04 mV (even) and +0.19 mV (odd) before the enable and -0.05 mV and +0.19 mV after it.
+The offset with nominal devices did not move by more than the ramp's resolution. The offset bench's untrimmed ramp at 0.5 mV a cycle, both slicers at code 41, gave these trip points less the reference.
+
+| Corner | Even, before | Even, after | Odd, before | Odd, after |
+|---|---|---|---|---|
+| tt | -0.04 mV | -0.05 mV | +0.19 mV | +0.19 mV |
+| ss | -0.11 mV | -0.10 mV | +0.08 mV | +0.08 mV |
+| ff | -0.49 mV | +0.01 mV | +0.24 mV | +0.25 mV |
