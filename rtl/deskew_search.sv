@@ -39,6 +39,8 @@ module deskew_search (
   logic [7:0] wait_words;
   logic extend;
   logic [1:0] clean_run;
+  logic [6:0] first_width;
+  logic [6:0] new_width;
   logic [7:0] sum;
   logic [6:0] centre;
 
@@ -50,6 +52,7 @@ module deskew_search (
   assign wait_words = (want_error && !extend) ? settle_words : settle_words + 8'd4;
   assign sum = {1'b0, low} + {1'b0, high};
   assign centre = 7'(sum >> 1);
+  assign new_width = stage == NEXT_HIGH_UP ? target - 7'd1 - low : high - target - 7'd1;
 
   // Move the code one step a word clock, and refine from where it stands
   always_ff @(posedge clock or posedge reset) begin
@@ -63,6 +66,7 @@ module deskew_search (
       failed <= 1'b0;
       extend <= 1'b0;
       clean_run <= '0;
+      first_width <= '0;
       upward <= 1'b0;
       want_error <= 1'b1;
       at_end <= 1'b0;
@@ -83,7 +87,8 @@ module deskew_search (
             target <= code;
             clipped <= 1'b0;
             low_clipped <= 1'b0;
-                  stage <= FIND_LOW;
+            clean_run <= '0;
+            stage <= FIND_LOW;
             upward <= 1'b0;
             want_error <= 1'b1;
             state <= STEP;
@@ -142,10 +147,12 @@ module deskew_search (
               high <= at_end ? 7'd127 : target - 7'd1;
               // Look for the neighbouring eye only in training, where a restart and word alignment follow
               if (hop && low_clipped && !at_end) begin
+                first_width <= target - 7'd1;
                 stage <= NEXT_LOW_UP;
                 want_error <= 1'b0;
                 state <= STEP;
               end else if (hop && at_end && !low_clipped) begin
+                first_width <= 7'd127 - low;
                 target <= low == 0 ? 7'd0 : low - 7'd1;
                 stage <= NEXT_HIGH_DOWN;
                 upward <= 1'b0;
@@ -168,10 +175,18 @@ module deskew_search (
                 state <= STEP;
               end
             end
+            // Scan on where the new eye is less than half as wide as the clipped one, because
+            // an edge code that failed once inside the clipped eye can start a false one.
             NEXT_HIGH_UP: begin
               high <= at_end ? 7'd127 : target - 7'd1;
-              clipped <= at_end;
-              state <= CENTRE;
+              if (!at_end && new_width < (first_width >> 1)) begin
+                stage <= NEXT_LOW_UP;
+                want_error <= 1'b0;
+                state <= STEP;
+              end else begin
+                clipped <= at_end;
+                state <= CENTRE;
+              end
             end
             NEXT_HIGH_DOWN: begin
               if (at_end) begin
@@ -186,8 +201,14 @@ module deskew_search (
             end
             default: begin
               low <= at_end ? 7'd0 : target + 7'd1;
-              clipped <= at_end;
-              state <= CENTRE;
+              if (!at_end && new_width < (first_width >> 1)) begin
+                stage <= NEXT_HIGH_DOWN;
+                want_error <= 1'b0;
+                state <= STEP;
+              end else begin
+                clipped <= at_end;
+                state <= CENTRE;
+              end
             end
           endcase
         end

@@ -19,7 +19,7 @@ The sequencer in the RX half steps through the states below. Every waiting state
 1. The RX asks for PRBS7 on every lane. Each lane has its own seed.
 2. For each of eight coarse deskew codes (8, 24, ... 120, visited from the middle of the range outwards, and spread over the whole code range because the logic does not know how many codes make one UI at the corner), every lane walks to the code one step per word clock, and its FIFO is restarted after every step. Each slicer's PRBS checker then locks, stepping that slicer's reference by 8 codes until it does. Both references of every slicer then sweep all 128 codes, and each slicer records its longest run of error-free codes. The coarse phase whose lower window of the two slicers is tallest is kept for each lane. Among equal windows the phase visited first, nearest the middle, is kept.
 3. Each reference is set to the centre of its window at the kept phase. A window that is empty or touches code 0 or code 127 ends bring-up in FAIL with that lane and slicer flagged.
-4. Each lane walks its deskew code down and up from the kept phase until errors appear, and centres the code in the error-free range. Where the range ends at code 0 or code 127, the lane goes on to the neighbouring eye and centres on that one. A lane whose range still touches an end ends in FAIL.
+4. Each lane walks its deskew code down and up from the kept phase until errors appear, and centres the code in the error-free range. Where the range ends at code 0 or code 127, the lane goes on to the neighbouring eye, takes its edge after four clean codes in a row, and centres on that eye. A neighbouring eye less than half as wide as the clipped one is passed over. A lane whose range still touches an end ends in FAIL.
 5. The RX asks for the framing word 0x00FF. Each lane slips its divider until the word starts at bit 0 or bit 7 of a byte (at most three slips), restarting its FIFO after every slip, and takes the latest offset that holds the word.
 6. The RX asks for one marker word (0x5CA3) on all lanes in one word clock. Lanes that see it one word early are delayed by one word. A lane two or more words early ends in FAIL.
 7. The RX asks for PRBS7 again and checks it on the aligned words for 64 word clocks. Any error ends in FAIL.
