@@ -108,21 +108,29 @@ def test_steps_reject_inverted_record():
 
 # deskew table
 
+def line_delay(code, weights, code0, bend):
+    """A line whose bits add their weights, plus a bend that grows with the top bits together."""
+    delay = code0 + sum(weights[bit] for bit in range(7) if (code >> bit) & 1)
+    return delay + bend * (code >> 5) ** 2
+
+
 def test_deskew_table(report):
     case = STEPS["deskew"]
     weights = np.array(case["weights"]) * 1e-12
     code0 = case["code0"] * 1e-12
-    delays = {0: code0}
-    for bit in range(7):
-        delays[1 << bit] = code0 + weights[bit]
-    for code in extract.DESKEW_CHECKS:
-        delays[code] = code0 + sum(weights[bit] for bit in range(7) if (code >> bit) & 1)
-    delays[127] += case["check_extra"] * 1e-12
+    bend = case["bend"] * 1e-12
+    codes = extract.DESKEW_GRID + extract.DESKEW_BITS + extract.DESKEW_CHECKS
+    delays = {code: line_delay(code, weights, code0, bend) for code in codes}
     table, error = extract.deskew_table(delays)
-    report(f"code 127 {table[127] * 1e12:.2f} ps, check error {error * 1e12:.2f} ps")
+    report(f"code 127 {table[127] * 1e12:.2f} ps, check error {error * 1e12:.3f} ps")
     assert table[0] == 0.0
-    assert table[5] == pytest.approx(weights[0] + weights[2])
-    assert table[127] == pytest.approx(weights.sum())
+    for code in (5, 63, 98, 127):
+        assert table[code] == pytest.approx(line_delay(code, weights, code0, bend) - code0, abs=1e-15)
+    assert error == pytest.approx(0.0, abs=1e-15)
+
+    # A check code off the rule shows as the error.
+    delays[85] += case["check_extra"] * 1e-12
+    _, error = extract.deskew_table(delays)
     assert error == pytest.approx(case["check_extra"] * 1e-12)
 
 

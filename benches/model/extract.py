@@ -31,8 +31,11 @@ STEP_DT = 1e-12
 STEP_POINTS = 360
 STEP_LEAD = 40e-12
 DESKEW_CODES = 128
-DESKEW_BITS = [0] + [1 << bit for bit in range(7)]
-DESKEW_CHECKS = [31, 63, 85, 96, 127]
+# Every fourth code and code 127 are measured, and the two low bits' own steps fill in between; the bits
+# alone summed gave up to 12 ps of error at ss, where the switched loads interact.
+DESKEW_GRID = list(range(0, DESKEW_CODES, 4)) + [127]
+DESKEW_BITS = [1, 2]
+DESKEW_CHECKS = [31, 63, 85, 98]
 OFFSET_SEEDS = [1, 2, 3, 4]
 # The duty bench settles its loop over 60 ns, about 33 CPU s a ns; the loop settled within 14 ns at ff, and
 # the bench's own drift check still fails a record that ends before the loop has settled.
@@ -126,7 +129,7 @@ def deskew_deck(views):
     lines.append("Vsupply vdd 0 {vdd}")
     lines.append("Vclock clock_source 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)")
     lines.append("Rclock clock_source clock_in {100*res_scale}")
-    for code in DESKEW_BITS + DESKEW_CHECKS:
+    for code in DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS:
         pins = " ".join(("vdd" if (code >> bit) & 1 else "0") for bit in range(7))
         # nfin 8 inverter: the receiver-like driver of the deskew bench, one per line
         lines.append(f"Ndrivep{code} drive{code} clock_in vdd vdd pmos_lvt l=21n nfin=8")
@@ -139,7 +142,8 @@ def deskew_deck(views):
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append("run")
-    lines.append("wrdata deskew.txt v(clock_in) " + " ".join(f"v(out{code})" for code in DESKEW_BITS + DESKEW_CHECKS))
+    lines.append("wrdata deskew.txt v(clock_in) " + " ".join(f"v(out{code})" for code in
+                                                          DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS))
     lines.append("echo deskew_run_complete")
     lines.append(".endc")
     lines.append(".end")
@@ -355,16 +359,25 @@ def line_delays(time_axis, columns, codes, vdd):
 
 
 def deskew_table(delays, checks=DESKEW_CHECKS):
-    """Delay of every code relative to code 0 as the sum of its bits' own steps, and the worst check error."""
-    weights = [delays[1 << bit] - delays[0] for bit in range(7)]
-    table = numpy.array([sum(weights[bit] for bit in range(7) if (code >> bit) & 1) for code in range(DESKEW_CODES)])
+    """Delay of every code relative to code 0, and the worst error at the check codes.
+
+    A code takes the delay of the grid code at or below it plus the low bits' own steps from code 0.
+    """
+    low = {0: 0.0, 1: delays[1] - delays[0], 2: delays[2] - delays[0]}
+    low[3] = low[1] + low[2]
+    table = []
+    for code in range(DESKEW_CODES):
+        base = code - code % 4
+        table.append(delays[base] - delays[0] + low[code % 4])
+    table = numpy.array(table)
+    table[127] = delays[127] - delays[0]
     errors = [delays[code] - delays[0] - table[code] for code in checks]
     return table, float(max(abs(e) for e in errors)) if errors else 0.0
 
 
 def measure_deskew(folder, vdd):
     time_axis, columns = lanemeasure.read_wave(folder / "deskew.txt")
-    delays = line_delays(time_axis, columns, DESKEW_BITS + DESKEW_CHECKS, vdd)
+    delays = line_delays(time_axis, columns, DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS, vdd)
     table, error = deskew_table(delays)
     if table[-1] <= 0:
         raise ExtractError(f"the deskew line's delay does not grow with the code ({table[-1] * 1e12:.1f} ps)")
@@ -481,7 +494,8 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         initial, duty_high = None, None
         if reuse and finished(folder / "channel", "steps", "tx_run_complete"):
             _, setup = channel_deck(views, vdd)
-            return measure_channel(folder / "channel", setup, vdd), None
+            high = duty_nodes(folder / "duty" / "duty.txt", vdd)[1] if duty is not None else None
+            return measure_channel(folder / "channel", setup, vdd), high
         if duty is not None:
             duty.SETTLE_STOP = DUTY_SETTLE_STOP
             if not (reuse and finished(folder / "duty", "duty", "duty_run_complete")):
@@ -539,7 +553,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     params["deskew_delay_ps"] = table
     params["dac_level"] = levels
     sources["channel"] = "step deck (tx_data_lane, channel, rx_data_lane, rx_clock)"
-    sources["deskew"] = f"deskew bit-weight deck, worst error at the check codes {error:.2f} ps"
+    sources["deskew"] = f"deskew grid deck, worst error at the check codes {error:.2f} ps"
     sources["dac"] = "offset bench dac_levels" if offset else "reference deck"
     if sigma is None:
         params["offset_sigma_mv"] = PLAN_OFFSET_SIGMA_MV

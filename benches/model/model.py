@@ -51,7 +51,7 @@ def logic_sources():
 
 def verilate(folder, top, sources, name):
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--timescale", "1ps/1fs", "--top-module", top, "-Mdir", str(folder / name)]
     command += [str(f) for f in sources]
     result = subprocess.run(command, capture_output=True, text=True, timeout=1800)

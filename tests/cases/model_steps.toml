@@ -16,9 +16,11 @@ tolerance_v = 0.002
 tolerance_s = 0.3e-12
 
 [deskew]
-# per-bit steps in ps and code 0's delay; code 127 runs 0.5 ps longer than the bits' sum
+# per-bit steps in ps and code 0's delay, a bend in ps times the square of the top two bits' value,
+# and a check code moved off the rule by check_extra ps
 weights = [1.0, 2.1, 4.0, 8.2, 16.0, 31.5, 64.4]
 code0 = 180.0
+bend = 1.5
 check_extra = 0.5
 
 [eye]

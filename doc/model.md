@@ -35,7 +35,7 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 | `selector_to_slicer_ps` | ps | step deck: selector output to slicer input |
 | `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 24 ns from zero charge |
 | `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, and the divider delay from the clock receiver output |
-| `deskew_delay_ps[code]` | ps | deskew deck: code 0, each code bit alone and five check codes (31, 63, 85, 96, 127); every code is the sum of its bits' steps |
+| `deskew_delay_ps[code]` | ps | deskew deck: every fourth code, code 127, codes 1 and 2 and four check codes; a code between grid codes adds the two low bits' own steps |
 | `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
 | `offset_sigma_mv` | mV | offset bench `slicer_offsets` over four seeds, or 15 mV without it |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
