@@ -10,4 +10,4 @@ The kit's BSIM-CMG devices in the DAC lose Newton convergence from any nearby so
 
 ## Fix
 
-The offset bench solves each code as its own operating point, with the seven code pins on static sources behind 1 kohm that are altered between the points. Every point then converges through dynamic gmin stepping. Both DACs of a draw are solved together, which takes about 34 s of CPU time for 128 codes at tt. The bench checks that every DAC is monotonic and that no step exceeds twice the median, so a point that converges to a wrong solution stops the run.
+The offset bench solves each code as its own operating point, with the seven code pins on static sources behind 1 kohm that are altered between the points. Every point then converges through dynamic gmin stepping. Because the plain Newton attempt fails at every point, the bench sets `noopiter` so that each point starts with gmin stepping. Both DACs of a draw are solved together, 128 codes in 34 s of CPU time at tt without `noopiter` and in 19 s with it. The levels agree to 10 nV, and the offset bench's figures at tt did not change. The bench checks that every DAC is monotonic and that no step exceeds twice the median, so a point that converges to a wrong solution stops the run.
