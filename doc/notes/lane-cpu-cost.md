@@ -1,0 +1,86 @@
+# Lane bench CPU cost
+
+## Where the time goes
+
+The lane deck holds 1326 BSIM-CMG transistors, 565 resistors, 1284 capacitors and 304 inductors on 1194 nodes, which ngspice solves as 4246 equations once the transistors' internal nodes are added. The blocks split as follows (the generated deck of commit 5be025c, flattened).
+
+| Block | Transistors | Nodes |
+|---|---|---|
+| tx_clocking (clock buffer, three dividers) | 254 | 92 |
+| tx_data_lane (serialiser, selector, pre-driver, driver) | 218 | 125 |
+| tx_clock_lane | 16 | 15 |
+| package_channel, two of them | 0 | 492 |
+| rx_clock (receiver, spine, three common dividers) | 230 | 93 |
+| rx_data_lane (deskew line, splitter, two slicers, two DACs, deserialiser) | 608 | 361 |
+
+The deserialiser alone holds 380 transistors and the five clock dividers 370. The two channels are linear and add most of the nodes but little of the time.
+
+ngspice spends 86 % of a lane run in the device load, that is in evaluating the transistors once per Newton iteration. On the tt run `base` (12.56 ns, 2 ps step limit, PWL and pulse sources) the run took 623 CPU s for 9101 time points, 254 of them rejected, and 32667 iterations. Load took 565 s, factoring 44 s and solving 14 s. The cost of a run is therefore the count of iterations, which is the count of time points times about 3.6.
+
+Three things set the count of time points:
+
+1. The 2 ps step limit, which alone needs 6280 points for 12.56 ns.
+2. Breakpoints. A PWL or pulse voltage source sets a breakpoint at every corner, and after each ngspice cuts the next step to a tenth and the order to one. The clock, eight data inputs and four PRBS aggressors set about 66 breakpoints a nanosecond. Written as B-sources the same deck needed 6815 points instead of 9101 (`bsrcA`).
+3. Newton iterations per point, which `reltol` sets.
+
+The bench's structure added its own cost. A run of 42 words compared 256 bits in 377 bit times: the reset took 1.06 ns, six start-up words 3 ns, and the tail after the compared bits 3.5 ns. The comparison searched 56 lags, while the received bits lag the sent ones by 22 at tt. The calibration run (14 words and a 2 ns tail, 153 bit times) came on top of the four runs, so the bench simulated 1661 bit times for 1024 compared bits. The per-run figure that the bench printed as `cpu_s` was the wall time of the run.
+
+A start-up of six words is not needed. On the run `base` every received bit from the first word after reset matches the sent PRBS, the 48-bit eye at the slicer input from the first word on is as open as later ones, the references are preset, and CK at the slicers reaches a 60 to 62 ps high time and its settled phase within 1 ps by 2.75 ns.
+
+## Changes
+
+The bench now simulates 1299 bit times for 1024 compared bits, against 1661 before.
+
+| Change | Effect |
+|---|---|
+| Two start-up words instead of six | 2 ns less a run |
+| The run ends one word after the last lag that the comparison searches (40 lags instead of 56) | 0.5 ns less a run, and exactly 8 compared bits a word |
+| Two runs of 64 words (one for each aggressor phase) instead of four of 32 | two start-ups and tails fewer |
+| Calibration with two start-up words and a 1 ns tail | 2.5 ns less |
+| `save` of the 19 vectors that the bench reads back | less memory, no change in any figure |
+| Data, reset and aggressor sources as B-sources, which set no breakpoints | fewer time points (see below) |
+| `.options reltol=3e-3` | 9 % fewer iterations, no change in eye or crossings |
+| Step limit 1.5 ps instead of 2 ps | 20 % more iterations, and the crossings within 0.5 ps of a 1 ps limit |
+
+The clock source stays a pulse voltage source. As a B-source its corners fall anywhere inside a step, and the crossings at the slicers then spread by up to 1.1 ps against a 1 ps limit, where the pulse source keeps them within 0.46 ps at the same step.
+
+A B-source's `pwl` carries the slope of its last segment on past its last point, so the bench ends every one with a flat point at 1 s. Without it the data and reset sources ran away after their last edge (`tests/test_lane_sources.py` checks this).
+
+The bench prints `cpu_s` (user and system CPU of every process it waited for, from `getrusage`), `bits_simulated` (every lane deck's simulated time in UI, the calibration run included), `bits_compared`, `cpu_s_per_compared_bit` and `codes_cpu_s` (the calibration and the deskew step deck). `make bench` runs it at tt. The codes come from `choose_codes()`, which returns the three codes and the victim's edge timing for the aggressors, so the model's training can take its place.
+
+## Accuracy
+
+Every change of a setting was run on the same 12.56 ns tt deck, the bench's own deck with 20 words, codes 37, 37 and 64, aggressors half a UI from the victim and six start-up words (tree of commit 5be025c), and compared with the same deck at a 1 ps step limit with the original sources (`ref1pA`, 903 CPU s, 15130 time points). The eye is measured at the slicer input over the same bits, and the crossings of CK at the slicers at VDD/2 are compared one for one over the 68 clock periods after the start-up.
+
+The iteration count is the cost that the machine's load does not change. CPU seconds per iteration ranged from 16 to 20 ms between these runs because other simulations shared the cores.
+
+| Run | Step limit | Sources | reltol | Iterations | CPU s | Eye height | Eye width | CK crossings, mean and largest shift |
+|---|---|---|---|---|---|---|---|---|
+| `ref1pA` | 1 ps | PWL and pulse | 1e-3 | 46846 | 903 | 182.16 mV | 0.7729 UI | reference |
+| `base` | 2 ps | PWL and pulse | 1e-3 | 32667 | 623 | -0.35 % | -0.58 % | +0.87 ps, 1.01 ps |
+| `bsrcA` | 2 ps | all B | 1e-3 | 26510 | 499 | -0.37 % | -0.07 % | +1.16 ps, 1.72 ps |
+| `bsrc_rtA` | 2 ps | all B | 3e-3 | 24218 | 475 | -0.32 % | -0.12 % | +1.16 ps, 1.69 ps |
+| `bclk2_rtA` | 2 ps | pulse clock, B others | 3e-3 | 27364 | 437 | -0.40 % | -0.48 % | +1.01 ps, 1.04 ps |
+| `b15_rtA` | 1.5 ps | all B | 3e-3 | 28691 | 561 | -0.15 % | 0.00 % | +0.52 ps, 1.11 ps |
+| `bclk15_rtA` | 1.5 ps | pulse clock, B others | 3e-3 | 32528 | 637 | -0.14 % | -0.01 % | +0.43 ps, 0.46 ps |
+
+`base` ran on the tree just before commit 5be025c, whose slicer enable switch had 16 fins instead of 32, and is compared with `ref1p`, the same deck at 1 ps on that tree (182.16 mV, 0.7728 UI). Every other run is on commit 5be025c.
+
+The 2 ps step limit that the bench used before moves the slicer clock crossings by 0.87 ps against 1 ps on this tree, so it does not meet the 0.5 ps rule. The data crossings at the slicer input move by 0.26 ps with it, so CK against the data moves by about 0.6 ps. Only `bclk15_rtA` meets both rules, and it is the bench's setting now. Its crossings at the slicer input move by 0.13 ps and at the TX pad by 0.09 ps. At 1.5 ps the deck needs as many iterations a nanosecond as the old 2 ps deck did, so the saving comes from the bench's structure.
+
+## Result
+
+The whole bench at tt (`final_tt`, tree of commit 3be33ac whose circuit is that of 5be025c, without the duty loop that was not yet committed) ran the calibration, the deskew step deck and two runs of 64 words side by side, on a machine that ran other simulations at a load near 10 on 8 cores.
+
+| Figure | Value |
+|---|---|
+| Bits compared | 1024, 0 errors |
+| Bit times simulated | 1299 |
+| CPU seconds, every ngspice process | 3831 |
+| CPU seconds per compared bit | 3.74 |
+| Eye at the slicer input, worst run | 175.4 mV, 0.720 UI |
+| Energy per bit | 0.244 pJ |
+
+The figure misses the target of 2.0 CPU seconds per compared bit. Under the same load the old bench would have taken about 5240 CPU s (105.6 ns of deck at the 49.6 CPU s a nanosecond of `base`), or 5.1 s a compared bit, so the new bench costs 0.73 of the old. Applied to the 3.3 s a compared bit that the old bench took on a lighter load, that is about 2.4 s.
+
+Two steps remain. When the codes come from the logic on the model, the calibration run goes, which removes 113 of the 1299 bit times. The other is the step limit: at 2 ps (`bclk2_rtA`) the deck needs 16 % fewer iterations than at 1.5 ps, but its crossings move by 1.0 ps against a 1 ps limit.
