@@ -135,6 +135,11 @@ C1 slow vss 40f
 X1 slow clock_out vdd vss sb_buffer
 .ends deskew_line
 
+* the duty loop's correction is left out
+.subckt duty_corrector in ck_sense ckb_sense out vdd vss
+X1 in out vdd vss sb_buffer
+.ends duty_corrector
+
 .subckt phase_splitter in ck ckb vdd vss
 X1 in ck vdd vss sb_buffer
 X2 in ckb vdd vss sb_inverter
