@@ -123,7 +123,7 @@ def channel_deck(views, vdd, reference_code=37, initial=None):
     return f"{title}\n" + "\n".join(extra) + "\n" + body, setup
 
 
-def deskew_deck(views):
+def deskew_deck(views, gear=False):
     """Code 0, each code bit alone, and a few check codes, each line behind its own buffer from one clock."""
     lines = ["deskew code table", views]
     lines.append("Vsupply vdd 0 {vdd}")
@@ -137,6 +137,8 @@ def deskew_deck(views):
         lines.append(f"Xline{code} drive{code} {pins} out{code} vdd 0 deskew_line")
         lines.append(f"Nload{code}p load{code} out{code} vdd vdd pmos_lvt l=21n nfin=4")
         lines.append(f"Nload{code}n load{code} out{code} 0 0 nmos_lvt l=21n nfin=2")
+    if gear:
+        lines.append(".option method=gear")
     lines.append(".tran 1p 1.0n 0 2p")
     lines.append(".control")
     lines.append("set wr_singlescale")
@@ -512,7 +514,12 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
 
     def deskew_and_references():
         if not (reuse and finished(folder / "deskew", "deskew", "deskew_run_complete")):
-            log = sim.run(deskew_deck(views), folder / "deskew", "deskew", corner, None, 1800)
+            # Retry once with gear integration, because the trapezoidal run stalled on a line node at ff.
+            try:
+                log = sim.run(deskew_deck(views), folder / "deskew", "deskew", corner, None, 1800)
+            except RuntimeError as error:
+                print(f"extract: deskew deck failed ({error}); running it again with gear integration", flush=True)
+                log = sim.run(deskew_deck(views, gear=True), folder / "deskew", "deskew", corner, None, 1800)
             if "deskew_run_complete" not in log:
                 raise ExtractError(f"the deskew deck ended early, see {folder / 'deskew'}")
         table, error = measure_deskew(folder / "deskew", vdd)
@@ -553,7 +560,9 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     params["deskew_delay_ps"] = table
     params["dac_level"] = levels
     sources["channel"] = "step deck (tx_data_lane, channel, rx_data_lane, rx_clock)"
-    sources["deskew"] = f"deskew grid deck, worst error at the check codes {error:.2f} ps"
+    gear = ".option method=gear" in (folder / "deskew" / "deskew.spice").read_text()
+    sources["deskew"] = (f"deskew grid deck{' with gear integration' if gear else ''}, worst error at the check "
+                         f"codes {error:.2f} ps")
     sources["dac"] = "offset bench dac_levels" if offset else "reference deck"
     if sigma is None:
         params["offset_sigma_mv"] = PLAN_OFFSET_SIGMA_MV

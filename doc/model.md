@@ -70,3 +70,21 @@ The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and
 Latency is the time from the TX word clock edge that accepts a word to the RX word clock edge that delivers it, in word clocks (`benches/model/model_scoreboard.sv`). The bench prints `latency_word_clocks`, `wake_word_clocks`, `wake_codes_changed`, `bringup_word_clocks`, `failures`, the slice lane's codes and the model's eye at lane 7. `train(corner, folder, lane)` in the same file gives the lane bench the codes that the logic finds for one lane with zero offsets, and the model's eye there.
 
 `benches/model/analog_tb.sv` drives the analog model alone with fixed codes and PRBS7 on every lane, and serves the known-answer tests in `tests/test_model.py`.
+
+## Results
+
+The figures below come from the model with the real logic, each from `benches/model/model.py` at its corner with the extraction decks of that corner, on the commit that adds this section. The eye is the model's slicer input at lane 7 over 634 bits of the fixed-code run, measured as the lane bench measures the transistors' (at tt the transistor lane gives 175.1 mV and 0.721 UI).
+
+| Figure | Limit | tt | ss |
+|---|---|---|---|
+| Bring-up of 32 slicers with drawn offsets (word clocks) | | 5902 | 5988 |
+| Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 5.303 | 5.329 |
+| Latency, best offset (word clocks) | | 4.428 | 4.454 |
+| Wake from 10 us idle (word clocks) | at most 64 | 24 | 24 |
+| Codes changed by idle and wake | 0 | 0 | 0 |
+| Word clocks in idle with a driver high | 0 | 0 of 9990 | 0 of 9990 |
+| Fixed-code PRBS7 errors over 16 lanes | 0 | 0 of 253,312 | 0 of 253,440 |
+| Eye height at lane 7's slicer input (mV) | | 180.6 | 157.3 |
+| Eye width at lane 7's slicer input (UI) | | 0.783 | 0.819 |
+
+The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. The ff parameters and the ramp from ff to ss are not in this table yet.
