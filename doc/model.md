@@ -73,7 +73,7 @@ Latency is the time from the TX word clock edge that accepts a word to the RX wo
 
 ## Results
 
-The figures below come from the model with the real logic, each from `benches/model/model.py` at its corner with the extraction decks of that corner, on the commit that adds this section. The eye is the model's slicer input at lane 7 over 634 bits of the fixed-code run, measured as the lane bench measures the transistors' (at tt the transistor lane gives 175.1 mV and 0.721 UI).
+The figures below come from the model with the real logic, each from `benches/model/model.py` at its corner with the extraction decks of that corner, on the commit that adds this section. The eye is the model's slicer input at lane 7 over 634 bits of the fixed-code run, measured as the lane bench measures the transistors' (the transistor lane gives 175.1 mV and 0.721 UI at tt, 156.9 mV and 0.747 UI at ss).
 
 | Figure | Limit | tt | ss |
 |---|---|---|---|
