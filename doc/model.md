@@ -87,4 +87,4 @@ The figures below come from the model with the real logic, each from `benches/mo
 | Eye height at lane 7's slicer input (mV) | | 180.6 | 157.3 |
 | Eye width at lane 7's slicer input (UI) | | 0.783 | 0.819 |
 
-The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. The ff parameters and the ramp from ff to ss are not in this table yet.
+The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. At ss the CK high time still moved by 4.9 ps between the two halves of the step deck's record, so the duty loop had not settled there and `ck_high_ps` at ss carries a few ps of doubt. The extraction fails at ff, because its deskew deck stalls there (`doc/notes/model-deskew-deck-at-ff.md`), so the model has no ff parameters and the ramp from ff to ss has not run.
