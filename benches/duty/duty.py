@@ -54,6 +54,12 @@ class BenchError(Exception):
     pass
 
 
+def say(text):
+    """Print one progress line whole, so the worker threads' lines do not interleave."""
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
 # deck
 
 def corner_value(corner, key):
@@ -151,8 +157,7 @@ def simulate(name, corner, folder, code, enable_rise, stop, start=None):
     """Run one deck; return the record and the CK cycles in it."""
     folder = pathlib.Path(folder)
     origin = "a settled state" if start else "zero charge"
-    print(f"duty: {name} at {corner}, deskew code {code}, {stop * 1e9:.2f} ns from {origin}, in {folder}",
-          flush=True)
+    say(f"duty: {name} at {corner}, deskew code {code}, {stop * 1e9:.2f} ns from {origin}, in {folder}")
     log = sim.run(deck(name, corner, code, enable_rise, stop, start), folder, "duty", corner, timeout=3600)
     if "duty_run_complete" not in log:
         raise BenchError(f"{name} ended early, see {folder}/duty.log")
@@ -238,8 +243,8 @@ def main():
             drifts = {}
             for code, future in futures.items():
                 highs[code], drifts[code] = future.result()
-                print(f"duty: code {code}: CK high {highs[code] * 1e12:.2f} ps, drifting"
-                      f" {drifts[code] * 1e12:.2f} ps over the last window", flush=True)
+                say(f"duty: code {code}: CK high {highs[code] * 1e12:.2f} ps, drifting"
+                    f" {drifts[code] * 1e12:.2f} ps over the last window")
     except (BenchError, RuntimeError, dutymeasure.DutyError, lanemeasure.MeasureError) as error:
         for future in futures.values() if "futures" in locals() else []:
             future.cancel()
