@@ -127,15 +127,13 @@ def deskew_deck(views, gear=False):
     """Code 0, each code bit alone, and a few check codes, each line behind its own buffer from one clock."""
     lines = ["deskew code table", views]
     lines.append("Vsupply vdd 0 {vdd}")
-    # Give each line its own source, because one source loaded by every driver stalled the run at ff.
-    lines.append("Vclock clock_in 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)")
+    lines.append("Vclock clock_source 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)")
+    lines.append("Rclock clock_source clock_in {100*res_scale}")
     for code in DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS:
         pins = " ".join(("vdd" if (code >> bit) & 1 else "0") for bit in range(7))
-        lines.append(f"Vclock{code} source{code} 0 pulse(0 {{vdd}} 20p 15p 15p 47.5p 125p)")
-        lines.append(f"Rclock{code} source{code} clock{code} {{100*res_scale}}")
         # nfin 8 inverter: the receiver-like driver of the deskew bench, one per line
-        lines.append(f"Ndrivep{code} drive{code} clock{code} vdd vdd pmos_lvt l=21n nfin=8")
-        lines.append(f"Ndriven{code} drive{code} clock{code} 0 0 nmos_lvt l=21n nfin=8")
+        lines.append(f"Ndrivep{code} drive{code} clock_in vdd vdd pmos_lvt l=21n nfin=8")
+        lines.append(f"Ndriven{code} drive{code} clock_in 0 0 nmos_lvt l=21n nfin=8")
         lines.append(f"Xline{code} drive{code} {pins} out{code} vdd 0 deskew_line")
         lines.append(f"Nload{code}p load{code} out{code} vdd vdd pmos_lvt l=21n nfin=4")
         lines.append(f"Nload{code}n load{code} out{code} 0 0 nmos_lvt l=21n nfin=2")
