@@ -239,3 +239,112 @@ def test_mismatch_sigma():
     print(f"{len(draws)} draws, sigma {1000 * sigma:.2f} mV")
     assert sigma == pytest.approx(offset.SIGMA, rel=0.15)
     assert abs(numpy.mean(draws)) < 0.2 * offset.SIGMA
+
+
+# window by bisection
+
+BISECT = TRIM["bisect"]
+
+
+def solver(tables, log=None):
+    """A stand-in for the DAC decks that reads the levels of each side from a table."""
+    def solve(pairs, round_number):
+        if log is not None:
+            log.append(pairs)
+        return {side: [tables[side][pair[index]] for pair in pairs] for index, side in enumerate(offset.SLICERS)}
+    return solve
+
+
+@pytest.mark.parametrize("case", TRIM["case"], ids=[c["name"] for c in TRIM["case"]])
+def test_window_search_on_a_full_dac_matches_the_rule(case):
+    levels = ideal_levels()
+    known = dict(enumerate(levels))
+    result, needed = offset.window_search(known, case["offset"], case["low"], case["high"])
+    print(f"{case['name']}: {result}")
+    assert needed == []
+    assert result == offset.trim(levels, case["offset"], case["low"], case["high"])
+
+
+@pytest.mark.parametrize("shift", ["small_shift", "large_shift"])
+@pytest.mark.parametrize("case", TRIM["case"], ids=[c["name"] for c in TRIM["case"]])
+def test_bisection_matches_the_full_sweep(case, shift):
+    drawn = ideal_levels() + 0.0001 * numpy.sin(numpy.arange(offset.CODES))
+    nominal = drawn + BISECT[shift]
+    tables = {"even": drawn, "odd": drawn - 2e-6}
+    offsets = {"even": case["offset"], "odd": -0.5 * case["offset"]}
+    windows, solved = offset.search_windows(solver(tables), nominal, offsets, case["low"], case["high"])
+    print(f"{case['name']}, nominal {1000 * BISECT[shift]:.3f} mV off: {windows}, {solved} codes solved")
+    for side in offset.SLICERS:
+        assert windows[side] == offset.trim(tables[side], offsets[side], case["low"], case["high"])
+        assert solved[side] <= BISECT["most_points"]
+    if shift == "small_shift" and "window" in case:
+        assert max(solved.values()) <= BISECT["warm_points"]
+
+
+def test_bisection_pairs_the_two_dacs():
+    log = []
+    tables = {"even": ideal_levels(), "odd": ideal_levels() + 0.0035 * 9}
+    offsets = {"even": 0.014, "odd": -0.014}
+    windows, _ = offset.search_windows(solver(tables, log), ideal_levels(), offsets, 0.060, 0.2095)
+    print(f"pairs {log}, windows {windows}")
+    assert windows["even"][1] == (14, 55)
+    assert windows["odd"][1] == (13, 54)
+    assert all(len(pair) == 2 for pairs in log for pair in pairs)
+    assert log[0][0] == (13, 21)
+
+
+def test_bisection_fails_on_a_non_monotonic_dac():
+    drawn = ideal_levels()
+    drawn[17], drawn[18] = drawn[18], drawn[17]
+    tables = {"even": drawn, "odd": ideal_levels()}
+    with pytest.raises(offset.BenchError):
+        offset.search_windows(solver(tables), ideal_levels(), {"even": 0.0, "odd": 0.0}, 0.060, 0.2095)
+    known = {10: 0.05, 20: 0.04}
+    with pytest.raises(offset.BenchError):
+        offset.edge(known, lambda level: level > 0.045)
+
+
+def test_bisection_fails_on_garbled_levels():
+    drawn = ideal_levels()
+    drawn[18] = numpy.nan
+    tables = {"even": drawn, "odd": ideal_levels()}
+    with pytest.raises(offset.BenchError):
+        offset.search_windows(solver(tables), ideal_levels(), {"even": 0.0, "odd": 0.0}, 0.060, 0.2095)
+    with pytest.raises(offset.BenchError):
+        offset.edge({130: 0.4}, lambda level: level > 0.1)
+    with pytest.raises(offset.BenchError):
+        offset.window_search(dict(enumerate(ideal_levels())), 0.0, 0.2095, 0.060)
+
+
+def test_bisection_fails_on_a_short_answer():
+    def solve(pairs, round_number):
+        return {"even": [0.1] * (len(pairs) - 1), "odd": [0.1] * len(pairs)}
+    with pytest.raises(offset.BenchError):
+        offset.search_windows(solve, ideal_levels(), {"even": 0.0, "odd": 0.0}, 0.060, 0.2095)
+
+
+def test_bisection_fails_when_it_does_not_settle():
+    with pytest.raises(offset.BenchError):
+        offset.search_windows(solver({"even": ideal_levels(), "odd": ideal_levels()}), ideal_levels() + 0.1,
+                              {"even": 0.0, "odd": 0.0}, 0.060, 0.2095, rounds=2)
+
+
+def test_edge_at_both_ends():
+    known = {0: 0.01, 127: 0.45}
+    assert offset.edge(known, lambda level: level > 0.0) == (0, None)
+    assert offset.edge(known, lambda level: level > 1.0) == (128, None)
+    assert offset.edge(known, lambda level: level > 0.2) == (None, 63)
+    assert offset.edge({}, lambda level: level > 0.2) == (None, 63)
+
+
+def test_dac_levels_file_of_one_side(tmp_path):
+    path = tmp_path / "levels.txt"
+    rows = [f"{code}\t{0.0035 * code:.9e}" for code in range(offset.CODES)]
+    path.write_text("Index   level_even\n" + "\n".join(rows) + "\n")
+    levels = offset.read_levels(path, sides=("even",))
+    assert list(levels) == ["even"]
+    assert levels["even"][37] == pytest.approx(0.1295)
+    with pytest.raises(offset.BenchError):
+        offset.read_levels(path)
+    with pytest.raises(offset.BenchError):
+        offset.read_levels(path, count=4, sides=("even",))

@@ -29,12 +29,15 @@ EYE_LEVELS = {"tt": (0.060, 0.230), "ss": (0.060, 0.210), "ff": (0.060, 0.240)}
 
 # Slow ramps at the slicer input, each a span either side and a step a clock cycle. The untrimmed
 # ramp covers about four sigma of offset, and the trimmed one twice what the trim leaves. A trip
-# point at a ramp's end runs that ramp again with four times the span.
+# point at a ramp's end runs that ramp again with four times the span. A ramp stops three cycles
+# after both slicers have read 1. A later decision adds the same count of errors to every earlier
+# split of the decisions, so it cannot move the trip point.
 UNTRIMMED_SPAN = 0.064
 UNTRIMMED_STEP = 0.004
 TRIMMED_SPAN = 0.006
 TRIMMED_STEP = 0.0005
 LEAD_CYCLES = 3
+TAIL_CYCLES = 3
 
 
 class BenchError(Exception):
@@ -70,6 +73,51 @@ def trim(levels, offset, low, high):
     centre = (first + last) // 2
     failed = first == 0 or last == CODES - 1 or len(runs) > 1
     return centre, (first, last), failed
+
+
+def edge(known, above):
+    """Lowest code at which the predicate on the level holds, or the code to solve next.
+
+    The DAC is monotonic, so the predicate turns from false to true once. Returns (edge, None) when the
+    solved codes pin the edge down, and (None, code) for the next bisection step otherwise.
+    """
+    codes = sorted(known)
+    values = numpy.array([known[code] for code in codes], dtype=float)
+    if any(not 0 <= code < CODES for code in codes) or not numpy.all(numpy.isfinite(values)):
+        raise BenchError(f"solved DAC levels are garbled at codes {codes}")
+    if numpy.any(numpy.diff(values) <= 0):
+        raise BenchError(f"solved DAC levels are not monotonic at codes {codes}")
+    below = max((code for code in codes if not above(known[code])), default=-1)
+    over = min((code for code in codes if above(known[code])), default=CODES)
+    if over < below:
+        raise BenchError(f"the predicate on the DAC levels turns more than once at codes {codes}")
+    if over - below == 1:
+        return over, None
+    return None, (below + over) // 2
+
+
+def window_search(known, offset, low, high):
+    """The window rule on a partly solved DAC: (code, window, failed) when settled, else codes to solve."""
+    if not high > low:
+        raise BenchError(f"high level {high} is not above low level {low}")
+    first, need_first = edge(known, lambda level: low < level + offset)
+    beyond, need_last = edge(known, lambda level: not level + offset < high)
+    needed = [code for code in (need_first, need_last) if code is not None]
+    if needed:
+        return None, sorted(set(needed))
+    last = beyond - 1
+    if first > last:
+        return (None, (None, None), True), []
+    return ((first + last) // 2, (first, last), first == 0 or last == CODES - 1), []
+
+
+def first_guess(levels, offset, low, high):
+    """Codes either side of both window edges that a DAC with these levels would give."""
+    codes = error_free_codes(levels, offset, low, high)
+    if not codes:
+        return [0, CODES - 1]
+    guesses = {codes[0] - 1, codes[0], codes[-1], codes[-1] + 1}
+    return sorted(code for code in guesses if 0 <= code < CODES)
 
 
 def worst(values):
@@ -108,23 +156,23 @@ def read_record(path, columns):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def read_levels(path):
-    """Read the DAC levels that ngspice printed as an index and two columns, one row a code."""
+def read_levels(path, count=CODES, sides=SLICERS):
+    """Read the DAC levels that ngspice printed as an index and a column a side, one row a point."""
     path = pathlib.Path(path)
     if not path.exists():
         raise BenchError(f"DAC levels {path} are missing")
     rows = {}
     for line in path.read_text().splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[0].isdigit():
+        if len(fields) == 1 + len(sides) and fields[0].isdigit():
             try:
-                rows[int(fields[0])] = [float(fields[1]), float(fields[2])]
+                rows[int(fields[0])] = [float(field) for field in fields[1:]]
             except ValueError:
                 raise BenchError(f"DAC levels {path}: line does not parse: {line[:60]}") from None
-    if sorted(rows) != list(range(CODES)):
-        raise BenchError(f"DAC levels {path} hold {len(rows)} codes, not 0 to {CODES - 1}")
-    data = numpy.array([rows[code] for code in range(CODES)])
-    return {"even": data[:, 0], "odd": data[:, 1]}
+    if sorted(rows) != list(range(count)):
+        raise BenchError(f"DAC levels {path} hold {len(rows)} points, not 0 to {count - 1}")
+    data = numpy.array([rows[index] for index in range(count)])
+    return {side: data[:, index] for index, side in enumerate(sides)}
 
 
 def rising_edges(time, wave, threshold):
@@ -262,57 +310,106 @@ def finished(log, folder, name):
         raise BenchError(f"ngspice did not reach the end of {folder}/{name}.log")
 
 
-def dac_sweep(corner, folder, seed=None):
-    """Levels of every code of both DACs by operating points, in V."""
+def dac_points(corner, folder, seed, pairs, name, sides=SLICERS):
+    """Levels of the DACs at each pair of codes (even, odd) by operating points, in V."""
     folder = pathlib.Path(folder)
     _, suffix = cell_text(seed)
+    pairs = [tuple(int(code) for code in pair) for pair in pairs]
+    if not pairs or any(len(pair) != len(sides) or not 0 <= code < CODES for pair in pairs for code in pair):
+        raise BenchError(f"{folder}: DAC codes {pairs} out of range")
     # Only the DACs, since the slicer inputs they drive draw no current at DC. Every code is its own
     # operating point from static bit sources: DC sweeps of a decoded code, in binary or in Gray order
     # and with the changing bit ramped in small steps, lost Newton convergence in the DAC. Every point
     # needs gmin stepping, so noopiter goes straight to it, which saves 40 % of the CPU time and moves
     # no level by more than 10 nV.
     bits = "\n".join(f"v{side}{i} {side}_bit{i} 0 0\nr{side}{i} {side}_bit{i} {side}_code{i} {{1k*res_scale}}"
-                     for side in SLICERS for i in range(7))
-    values = "\n".join(f"  let value{i} = supply * (floor(code / {2**i}) - 2 * floor(code / {2**(i + 1)}))"
-                       for i in range(7))
-    alters = "\n".join(f"  alter v{side}{i} dc = $&value{i}" for side in SLICERS for i in range(7))
+                     for side in sides for i in range(7))
+    values = "\n".join(f"  let value_{side}{i} = supply * (floor(code_{side} / {2**i}) "
+                       f"- 2 * floor(code_{side} / {2**(i + 1)}))"
+                       for side in sides for i in range(7))
+    alters = "\n".join(f"  alter v{side}{i} dc = $&value_{side}{i}" for side in sides for i in range(7))
+    lists = "\n".join(f"compose codes_{side} values {' '.join(str(pair[index]) for pair in pairs)}"
+                      for index, side in enumerate(sides))
+    vectors = "\n".join(f"let level_{side} = vector({len(pairs)})" for side in sides)
+    fetch = "\n".join(f"  let code_{side} = codes_{side}[point]" for side in sides)
+    store = "\n".join(f"  let level_{side}[point] = v(reference_{side})" for side in sides)
+    dacs = "\n".join(f"xdac_{side} {' '.join(f'{side}_code{i}' for i in range(7))} reference_{side} vdd 0 "
+                     f"reference_dac{suffix[side]}" for side in sides)
     body = f"""
 vsup vdd 0 {{vdd}}
 {bits}
-xdac_even {' '.join(f'even_code{i}' for i in range(7))} reference_even vdd 0 reference_dac{suffix['even']}
-xdac_odd {' '.join(f'odd_code{i}' for i in range(7))} reference_odd vdd 0 reference_dac{suffix['odd']}
+{dacs}
 
 .control
 set noaskquit
 option numdgt=9 noopiter
 let supply = @vsup[dc]
-let level_even = vector({CODES})
-let level_odd = vector({CODES})
-let code = 0
-while code < {CODES}
+{lists}
+{vectors}
+let point = 0
+while point < {len(pairs)}
+{fetch}
 {values}
 {alters}
   op
-  let level_even[code] = v(reference_even)
-  let level_odd[code] = v(reference_odd)
-  let code = code + 1
+{store}
+  let point = point + 1
 end
-print level_even level_odd > levels.txt
+print {" ".join(f"level_{side}" for side in sides)} > {name}.txt
 echo "offset deck done"
 .endc
 .end
 """
-    log = run_deck("offset dac levels", body, corner, folder, "levels", seed)
-    finished(log, folder, "levels")
-    levels = read_levels(folder / "levels.txt")
+    log = run_deck(f"offset dac levels {name}", body, corner, folder, name, seed)
+    finished(log, folder, name)
+    return read_levels(folder / f"{name}.txt", len(pairs), sides)
+
+
+def dac_sweep(corner, folder, seed=None, sides=SLICERS):
+    """Levels of every code of the DACs, in V, checked for monotonic steps."""
+    levels = dac_points(corner, folder, seed, [(code,) * len(sides) for code in range(CODES)], "levels", sides)
     for side, values in levels.items():
-        if len(values) != CODES:
-            raise BenchError(f"{folder}: {len(values)} DAC levels for {side}, not {CODES}")
         step = numpy.diff(values)
         if step.min() <= 0 or step.max() > 2 * numpy.median(step):
             raise BenchError(f"{folder}: DAC {side} is not monotonic or has a step over twice its median "
                              f"({1000 * step.min():.2f} to {1000 * step.max():.2f} mV), a wrong operating point")
     return levels
+
+
+def search_windows(solve, nominal, offsets, low, high, rounds=16):
+    """The window rule for both slicers from the DAC codes about the window edges, found by bisection.
+
+    The first points are the codes either side of the edges that the nominal DAC gives, since mismatch
+    moves the levels by microvolts. Bisection from there takes over where they do not bracket an edge.
+    solve takes (even code, odd code) pairs and a round number and returns both DACs' levels at them.
+    Returns the (code, window, failed) of each slicer and the count of codes solved for it.
+    """
+    known = {side: {} for side in SLICERS}
+    needed = {side: first_guess(nominal, offsets[side], low, high) for side in SLICERS}
+    for round_number in range(rounds):
+        # pair the codes of the two DACs, repeating a side's last code where it needs fewer
+        count = max(len(codes) for codes in needed.values())
+        pairs = [tuple(needed[side][min(index, len(needed[side]) - 1)] if needed[side] else 0
+                       for side in SLICERS)
+                 for index in range(count)]
+        levels = solve(pairs, round_number)
+        for position, side in enumerate(SLICERS):
+            if len(levels[side]) != len(pairs):
+                raise BenchError(f"{len(levels[side])} {side} DAC levels for {len(pairs)} codes")
+            for pair, level in zip(pairs, levels[side]):
+                known[side].setdefault(pair[position], float(level))
+        results = {side: window_search(known[side], offsets[side], low, high) for side in SLICERS}
+        needed = {side: codes for side, (_, codes) in results.items()}
+        if not any(needed.values()):
+            return {side: results[side][0] for side in SLICERS}, {side: len(known[side]) for side in SLICERS}
+    raise BenchError(f"the window edges did not settle in {rounds} rounds of bisection")
+
+
+def dac_window(corner, folder, seed, nominal, offsets, low, high):
+    """The window rule for both slicers, solving the DAC codes that bisection asks for."""
+    def solve(pairs, round_number):
+        return dac_points(corner, folder, seed, pairs, f"levels{round_number}")
+    return search_windows(solve, nominal, offsets, low, high)
 
 
 def ramp(centre, span, step):
@@ -329,6 +426,8 @@ def trip_run(corner, folder, seed, codes, centre, span, step, name):
     folder = pathlib.Path(folder)
     _, suffix = cell_text(seed)
     source, stop = ramp(centre, span, step)
+    start = 2 * (centre - span)
+    half = supply_volts(corner) / 2
     body = lane_front(suffix, source) + f"""
 {code_sources('even', codes['even'] + 0.5)}
 {code_sources('odd', codes['odd'] + 0.5)}
@@ -338,7 +437,19 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* stop a few cycles after both slicers first read 1 on the ramp
+* The stops watch the ramp's source rather than time, because a stop on time adds a breakpoint that
+* changes the time steps, and a decision near the trip point can then turn over.
+stop when v(source) > {start + 2 * step:.6f} when v(even) > {half:.4f} when v(odd) > {half:.4f}
 tran 1p {stop:.4e} 0 2p
+let last = length(time) - 1
+if time[last] < {stop - PERIOD / 2:.4e}
+  let until = v(source)[last] + {2 * step * TAIL_CYCLES:.6f}
+  delete all
+  stop when v(source) > $&until
+  resume
+end
 wrdata {name}.txt v(slicer_in) v(reference_even) v(reference_odd) v(ck) v(ckb) v(even) v(odd)
 echo "offset deck done"
 .endc
@@ -364,7 +475,8 @@ def supply_volts(corner):
 
 def dac_levels(corner, folder):
     """Levels of the 128 codes with nominal devices, in V."""
-    return [float(v) for v in dac_sweep(corner, pathlib.Path(folder) / "nominal")["even"]]
+    # solve one DAC, since both are the same without mismatch
+    return [float(v) for v in dac_sweep(corner, pathlib.Path(folder) / "nominal", sides=("even",))["even"]]
 
 
 def nominal_code(levels, low, high):
@@ -409,20 +521,28 @@ def trimmed_offset(level, highs, middle, span):
 
 
 # The trim runs as a characterisation rather than as the logic's search in a transient. Every DAC
-# level comes from an operating point, and each slicer's trip point from a slow ramp at one code. The
-# decision rule is the logic's: a code is error-free when low < level + offset < high, the window is
-# the run of error-free codes, the chosen code is its centre (rounded down), and a window that is
-# empty or touches code 0 or 127 is a trim failure.
-def one_seed(corner, folder, seed, code, centre, low, high):
+# level that decides the window comes from an operating point, and each slicer's trip point from a
+# slow ramp at one code. The decision rule is the logic's: a code is error-free when
+# low < level + offset < high, the window is the run of error-free codes, the chosen code is its
+# centre (rounded down), and a window that is empty or touches code 0 or 127 is a trim failure.
+def one_seed(corner, folder, seed, code, nominal, low, high, full=False):
     """Untrimmed offsets, the trim by the window rule, and the trip points after trim."""
     folder = pathlib.Path(folder)
-    levels = dac_sweep(corner, folder, seed)
-    offsets = untrimmed(corner, folder, seed, code, centre)
+    offsets = untrimmed(corner, folder, seed, code, nominal[code])
+    trims, solved = dac_window(corner, folder, seed, nominal, offsets, low, high)
     chosen, windows, failed = {}, {}, {}
     for side in SLICERS:
-        centre_code, window, flag = trim(levels[side], offsets[side], low, high)
+        centre_code, window, flag = trims[side]
         chosen[side] = code if centre_code is None else centre_code
         windows[side], failed[side] = window, flag
+
+    # check the bisection against the full sweep of this draw
+    if full:
+        levels = dac_sweep(corner, folder, seed)
+        for side in SLICERS:
+            swept = trim(levels[side], offsets[side], low, high)
+            if swept != trims[side]:
+                raise BenchError(f"{folder}: {side} window {trims[side]} by bisection, {swept} by full sweep")
     middle = 0.5 * (low + high)
     after = {}
     for span, name in ((TRIMMED_SPAN, "trimmed"), (4 * TRIMMED_SPAN, "trimmed_wide")):
@@ -433,7 +553,7 @@ def one_seed(corner, folder, seed, code, centre, low, high):
     if None in after.values():
         raise BenchError(f"{folder}: a trip point after trim lies beyond the wide ramp")
     return {"seed": seed, "offsets": offsets, "chosen": chosen, "windows": windows, "failed": failed,
-            "after": after}
+            "after": after, "solved": solved, "full": full}
 
 
 def main():
@@ -455,8 +575,8 @@ def main():
         print(f"offset: nominal DAC top {1000 * nominal[-1]:.1f} mV, untrimmed ramps at code {code}", flush=True)
         results = []
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            futures = [pool.submit(one_seed, corner, folder / f"seed{seed:02d}", seed, code, nominal[code],
-                                   low, high)
+            futures = [pool.submit(one_seed, corner, folder / f"seed{seed:02d}", seed, code, nominal,
+                                   low, high, seed == seeds[0])
                        for seed in seeds]
             for future in futures:
                 result = future.result()
@@ -466,6 +586,8 @@ def main():
                     print(f"seed {result['seed']:2d} {side:4s}: untrimmed {1000 * result['offsets'][side]:+7.2f} mV, "
                           f"window {first} to {last}, code {result['chosen'][side]}, "
                           f"after trim {1000 * result['after'][side]:+6.2f} mV"
+                          + f", {result['solved'][side]} DAC codes solved"
+                          + (", agrees with the full sweep" if result["full"] else "")
                           + (" TRIM FAILURE" if result["failed"][side] else ""), flush=True)
     except (BenchError, RuntimeError) as error:
         sys.exit(f"offset: {error}")

@@ -60,3 +60,12 @@ failed = true
 # the value of largest magnitude, with its sign, in both orders
 values = [0.0015, -0.0025, 0.0007]
 answer = -0.0025
+
+[bisect]
+# distance of the nominal DAC from the drawn one: what mismatch gave, and far beyond it
+small_shift = 3e-6
+large_shift = 0.010
+# codes solved a slicer: both edges bracketed at once from the nominal guess, and seven
+# bisection steps an edge plus the guess otherwise
+warm_points = 4
+most_points = 18
