@@ -7,15 +7,15 @@ Each of the 20 seeds ran three decks: the operating points of both DACs at all 1
 | Deck | Before | After |
 |---|---|---|
 | DAC levels of one seed | 19.2 to 21.9 s (128 codes, both DACs) | 0.6 s (4 codes, both DACs) |
-| Untrimmed ramp | 18.1 to 19.1 s (37 cycles) | 12.1 s (stopped after 25 cycles) |
-| Trimmed ramp | 14.4 s (29 cycles) | 9.1 s (stopped after 20 cycles) |
+| Untrimmed ramp | 18.1 to 19.1 s (37 cycles) | 12.1 s (stopped after 26 cycles) |
+| Trimmed ramp | 14.4 s (29 cycles) | 9.1 s (stopped after 19 cycles) |
 | Nominal DAC sweep, once a corner | 19.2 s (both DACs) | 9.9 s (one DAC) |
 
 The "after" ramps stopped four cycles after both slicers read 1, the setting of the run `tt`. The bench now stops three cycles after (run `tt3`).
 
 ## Changes
 
-The window rule needs the DAC levels at the two window edges only, because the DAC is monotonic. The bench therefore sweeps all 128 codes once a corner with nominal devices, checks that every step is positive and below twice the median, and predicts each slicer's window from those levels and the slicer's untrimmed offset. It then solves the drawn DACs at the codes either side of both predicted edges, four operating points that serve both DACs together. Where these codes do not bracket an edge, bisection between the solved codes continues, which needs at most seven more points an edge. Mismatch moved the levels of seed 1 at tt by 3.0 uV at most, so at tt and ff every slicer of every seed needed exactly the four points. The four points of seed 1 equal the full sweep's levels at the same codes to the last printed digit. The solved levels must rise with the code, and a garbled or falling level stops the run. For seed 1 the bench also sweeps both drawn DACs over all 128 codes and stops if the window rule on that sweep gives a different window, code or flag. The progress output says so for seed 1.
+The window rule needs the DAC levels at the two window edges only, because the DAC is monotonic. The bench therefore sweeps all 128 codes once a corner with nominal devices, checks that every step is positive and below twice the median, and predicts each slicer's window from those levels and the slicer's untrimmed offset. It then solves the drawn DACs at the codes either side of both predicted edges, four operating points that serve both DACs together. Where these codes do not bracket an edge, bisection between the solved codes continues, which needs at most seven more points an edge. Mismatch moved the levels of seed 1 at tt by 3.0 uV at most, so at tt, ss and ff every slicer of every seed needed exactly the four points. The four points of seed 1 equal the full sweep's levels at the same codes to the last printed digit. The solved levels must rise with the code, and a garbled or falling level stops the run. For seed 1 the bench also sweeps both drawn DACs over all 128 codes and stops if the window rule on that sweep gives a different window, code or flag. The progress output says so for seed 1.
 
 Each ramp now stops three cycles after both slicers have read 1 (`stop` and `resume` in the deck's control section). The decisions after that point are all 1 for a working slicer and cannot move the best split, so the trip points are unchanged. The stops watch the ramp's source node rather than time. A stop on time adds a breakpoint, which changed the time steps from that point on (the reference moved by 0.6 uV and the outputs by 80 uV in seed 18). Watching the source, the record up to the stop is identical to the full ramp's record in every printed value (seed 18 at tt).
 
