@@ -291,3 +291,61 @@ def test_energy_rejects(case, report):
         with pytest.raises(lm.MeasureError):
             lm.energy_per_bit_charged(*powers, bit_rate=bit_rate)
     report(f"energy {case['name']}: rejected")
+
+
+# model agreement, worst pick and CK high time at the start
+
+def start_cases(kind):
+    return tomllib.loads((CASES / "measure_start.toml").read_text())[kind]
+
+
+@pytest.mark.parametrize("case", start_cases("error"), ids=ids(start_cases("error")))
+def test_relative_error(case, report):
+    assert lm.relative_error_pct(case["value"], case["reference"]) == pytest.approx(case["pct"], rel=1e-9)
+    report(f"error {case['name']}: {case['pct']:.3f} %")
+
+
+@pytest.mark.parametrize("bad", [(1.0, 0.0), (1.0, -2.0), ("x", 1.0), (1.0, float("nan")), (None, 1.0)])
+def test_relative_error_rejects(bad):
+    with pytest.raises(lm.MeasureError):
+        lm.relative_error_pct(*bad)
+
+
+@pytest.mark.parametrize("case", start_cases("worst"), ids=ids(start_cases("worst")))
+def test_farthest(case, report):
+    assert lm.farthest(case["values"], case["target"]) == case["farthest"]
+    report(f"farthest {case['name']}: {case['farthest']}")
+
+
+@pytest.mark.parametrize("bad", [[], [1.0, float("nan")], "garbled", [[1.0, 2.0]]])
+def test_farthest_rejects(bad):
+    with pytest.raises(lm.MeasureError):
+        lm.farthest(bad, 62.5)
+
+
+def clock_edges(case):
+    rising = np.arange(case["cycles"]) * case["period"]
+    return rising, rising + case["high"]
+
+
+@pytest.mark.parametrize("case", start_cases("clock"), ids=ids(start_cases("clock")))
+def test_high_time_before(case, report):
+    rising, falling = clock_edges(case)
+    high = lm.high_time_before(rising, falling, case["instant"], case["count"])
+    assert high == pytest.approx(case["expected"], abs=1e-15)
+    swapped = lm.high_time_before(falling, rising, case["instant"], case["count"])
+    assert swapped == pytest.approx(case["swapped"], abs=1e-15)
+    report(f"high time {case['name']}: {high * 1e12:.1f} ps, swapped {swapped * 1e12:.1f} ps")
+
+
+def test_high_time_before_needs_cycles():
+    case = start_cases("clock")[0]
+    rising, falling = clock_edges(case)
+    with pytest.raises(lm.MeasureError):
+        lm.high_time_before(rising, falling, 2 * case["period"], case["count"])
+    with pytest.raises(lm.MeasureError):
+        lm.high_time_before(rising[::-1], falling, case["instant"], case["count"])
+    with pytest.raises(lm.MeasureError):
+        lm.high_time_before([], falling, case["instant"], case["count"])
+    with pytest.raises(lm.MeasureError):
+        lm.high_time_before(rising, falling, "garbled", case["count"])

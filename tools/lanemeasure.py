@@ -306,3 +306,39 @@ def energy_per_bit(data_lane_w, clock_lane_w, shared_w, lanes=16, bit_rate=16e9)
 def energy_per_bit_charged(data_lane_w, clock_lane_w, shared_w, bit_rate=16e9):
     """Return the energy per bit in joules with the whole clock path charged to one data lane."""
     return energy_per_bit(data_lane_w, clock_lane_w, shared_w, lanes=1, bit_rate=bit_rate)
+
+
+def relative_error_pct(value, reference):
+    """Error of a value against a reference, in percent of the reference, unsigned."""
+    value = _number("value", value)
+    reference = _number("reference", reference)
+    if reference <= 0:
+        raise MeasureError(f"reference must be positive, not {reference}")
+    return abs(value - reference) / reference * 100
+
+
+def farthest(values, target):
+    """The value farthest from target; the first of equals wins."""
+    array = _finite_array("values", values)
+    target = _number("target", target)
+    return float(array[int(np.argmax(np.abs(array - target)))])
+
+
+def high_time_before(rising, falling, instant, count):
+    """Mean high time of the last count whole cycles that end before an instant.
+
+    A cycle is a rising crossing and the first falling crossing after it.
+    """
+    rising = _finite_array("rising", rising)
+    falling = _finite_array("falling", falling)
+    instant = _number("instant", instant)
+    if np.any(np.diff(rising) <= 0) or np.any(np.diff(falling) <= 0):
+        raise MeasureError("crossing times must increase")
+    highs = []
+    for rise in rising:
+        later = falling[falling > rise]
+        if later.size and later[0] <= instant:
+            highs.append(later[0] - rise)
+    if len(highs) < count:
+        raise MeasureError(f"{len(highs)} whole cycles before {instant:.4e} s, {count} needed")
+    return float(np.mean(highs[-count:]))

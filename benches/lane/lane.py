@@ -38,8 +38,12 @@ MAX_LAG = 40
 # Clock load of one other data lane on CK and on CKB: 8.5 fF of clock pins for a data lane and the clock
 # lane together at tt (benches/lane/clock_load.spice), so about 5 fF a data lane, plus 7 fF of local route.
 TX_LANE_CLOCK_LOAD = "12f"
+
+# slice's lane in the model, which has two neighbours as the slice has two aggressors
+LANE = 7
+EYE_ONLY_WORDS = 16
+START_CYCLES = 4
 LATENCY_WORDS = 5
-CALIBRATION_WORDS = 8
 
 MAX_STEP = "1.5p"
 RELTOL = "3e-3"
@@ -194,6 +198,13 @@ def deck(setup, views, record_analog):
     lines.append(f".ic v(xslice.xrx_data.reference_even)={setup['even_code'] * step:.5f}"
                  f" v(xslice.xrx_data.reference_odd)={setup['odd_code'] * step:.5f}")
 
+    # Start the duty loop from its settled nodes. The supply node needs its value too, because the loop's
+    # integrator has a capacitor to vdd that would otherwise start uncharged and kick the control node.
+    settled = setup.get("settled_nodes", {})
+    if settled:
+        lines.append(".ic v(vdd_rx_data)={vdd} " + " ".join(
+            f"v(xslice.xrx_data.{node})={value:.6f}" for node, value in sorted(settled.items())))
+
     # A 1.5 ps step limit keeps the slicer clock crossings within 0.5 ps of a 1 ps limit, and 2 ps does not.
     stop = setup["stop"]
     start = setup["measure_from"]
@@ -325,23 +336,39 @@ def main():
 
 
 def choose_codes(args, folder, views, vdd):
-    """Return the codes and the victim's edge timing as a dictionary.
+    """Return the codes, the loop's settled nodes and the victim's edge timing as a dictionary.
 
-    The keys even_code, odd_code and deskew_code hold the codes, and victim_edge_s (the victim's rising edge
-    at the TX pad, modulo one UI), edge_s (its 0 to 100 % edge time) and aggressor_open_v (the aggressors'
-    open-circuit swing) place the aggressors. The codes come from a calibration run of the lane itself with
-    quiet aggressors.
+    The codes are the ones the logic finds on the model at this corner for the slice's lane, whose slicers
+    are nominal. The model's extraction also gives the victim's timing at the TX pad, which places the
+    aggressors: victim_edge_s (its mid-level crossings modulo one UI), edge_s (its 0 to 100 % edge time) and
+    tx_high_v. The duty loop's slow nodes then come from the duty bench's settle deck at the trained code.
     """
-    total = WARMUP_WORDS + CALIBRATION_WORDS
-    setup = {"name": "calibration", "mode": args.views, "corner": args.corner, "words": total, "vdd": vdd,
-             "tx_lane_clock_load": TX_LANE_CLOCK_LOAD, "bits": prbs_stream(0x5A, 8 * total),
-             "even_code": 37, "odd_code": 37, "deskew_code": 64,
-             "aggressors": quiet_aggressors(), "aggressor_ohm": 40,
-             "stop": word_edge(total + 2), "measure_from": word_edge(WARMUP_WORDS)}
-    print("lane: calibration run", flush=True)
-    run_deck(setup, views, folder / "calibration", args.corner)
-    codes = calibrate(folder / "calibration", setup, vdd)
-    print("lane: calibration " + ", ".join(f"{k} {v}" for k, v in codes.items()), flush=True)
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    sys.path.insert(0, str(ROOT / "benches" / "duty"))
+    import duty  # noqa: E402
+    import model  # noqa: E402
+
+    print(f"lane: training on the model at {args.corner}", flush=True)
+    found = model.train(args.corner, folder / "model", LANE)
+    codes = {name: int(found[name]) for name in ("even_code", "odd_code", "deskew_code")}
+    for name in ("victim_edge_s", "edge_s", "tx_high_v"):
+        if name not in found:
+            raise BenchError(f"the model's extraction gave no {name}")
+        codes[name] = float(found[name])
+    codes["aggressor_open_v"] = round(codes["tx_high_v"] * (50 + 40) / 50, 4)
+    codes["codes_from_logic"] = int(found["codes_from"] == "the logic on the model")
+    codes["model_eye_height_mv"] = float(found["model_eye_height_mv"])
+    codes["model_eye_width_ui"] = float(found["model_eye_width_ui"])
+    print(f"lane: codes from {found['codes_from']}: deskew {codes['deskew_code']}, even {codes['even_code']},"
+          f" odd {codes['odd_code']}; model eye {codes['model_eye_height_mv']:.1f} mV"
+          f" {codes['model_eye_width_ui']:.3f} UI", flush=True)
+
+    print(f"lane: settling the duty loop at deskew code {codes['deskew_code']}", flush=True)
+    settled = duty.settled_state(args.corner, folder / "duty", codes["deskew_code"])
+    codes["settled_nodes"] = dict(settled.nodes)
+    codes["settled_ck_high_ps"] = float(settled.ck_high_ps)
+    print(f"lane: duty loop settled in {settled.settle_ns:.1f} ns with CK high {settled.ck_high_ps:.2f} ps",
+          flush=True)
     return codes
 
 
@@ -356,17 +383,24 @@ def run_length(words):
 
 
 def bench(args, folder, views, vdd):
-    """Choose the codes, then compare PRBS bits over the parallel runs."""
+    """Take the codes from the logic on the model, then compare PRBS bits over the parallel runs."""
     cpu_before = child_cpu()
     SIMULATED.clear()
     codes = choose_codes(args, folder, views, vdd)
     codes_cpu = child_cpu() - cpu_before
-    print(f"lane: codes chosen in {codes_cpu:.0f} CPU s", flush=True)
+    print(f"lane: codes and settled loop in {codes_cpu:.0f} CPU s", flush=True)
+
+    # With doubled wire loads only the eye is read, so one shorter run serves.
+    runs, words = args.runs, args.words
+    wire_scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
+    if wire_scale != 1.0:
+        runs, words = 1, EYE_ONLY_WORDS
+        print(f"lane: wire_scale {wire_scale}, so one run of {words} words for the eye", flush=True)
 
     # main runs, half of them with aggressor edges half a UI from the victim's, half aligned
     setups = []
-    for index in range(args.runs):
-        total, stop = run_length(args.words)
+    for index in range(runs):
+        total, stop = run_length(words)
         phase = 0.5 if index % 2 == 0 else 0.0
         first_edge = codes["victim_edge_s"] + phase * UI
         aggressors = {}
@@ -376,59 +410,76 @@ def bench(args, folder, views, vdd):
         setups.append({"name": f"run{index}", "mode": args.views, "words": total, "vdd": vdd,
                        "tx_lane_clock_load": TX_LANE_CLOCK_LOAD, "bits": prbs_stream(3 + 11 * index, 8 * total),
                        "even_code": codes["even_code"], "odd_code": codes["odd_code"],
-                       "deskew_code": codes["deskew_code"], "aggressors": aggressors,
-                       "aggressor_ohm": 40, "aggressor_phase_ui": phase,
+                       "deskew_code": codes["deskew_code"], "settled_nodes": codes["settled_nodes"],
+                       "aggressors": aggressors, "aggressor_ohm": 40, "aggressor_phase_ui": phase,
                        "stop": stop, "measure_from": word_edge(WARMUP_WORDS)})
     print(f"lane: {len(setups)} runs, {args.jobs} at a time", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_deck, s, views, folder / s["name"], args.corner) for s in setups]
-        runs = [future.result() for future in futures]
+        results = [future.result() for future in futures]
 
     errors = compared = 0
-    heights, widths = [], []
-    for setup, figures in zip(setups, runs):
+    heights, widths, start_highs = [], [], []
+    for setup, figures in zip(setups, results):
         run_folder = folder / setup["name"]
         received, _ = received_bits(run_folder, setup["measure_from"])
-        sent = setup["bits"][8 * WARMUP_WORDS:8 * (WARMUP_WORDS + args.words)]
+        sent = setup["bits"][8 * WARMUP_WORDS:8 * (WARMUP_WORDS + words)]
         run_errors, run_compared, lag = compare_runs(sent, received, setup["name"])
         eye, t_first = slicer_eye(run_folder, setup)
+        start_high = ck_high_at_start(run_folder, t_first, vdd)
         print(f"lane: {setup['name']} aggressor phase {setup['aggressor_phase_ui']} UI: "
               f"{run_errors} errors in {run_compared} bits, lag {lag}, eye {eye.height_v * 1e3:.1f} mV "
               f"{eye.width_ui:.3f} UI centred at {t_first + eye.best_phase_ui * UI:.4e} s, "
+              f"CK high {start_high * 1e12:.2f} ps before the first compared bit, "
               f"{figures['wall_s']:.0f} s wall", flush=True)
         errors += run_errors
         compared += run_compared
         heights.append(eye.height_v)
         widths.append(eye.width_ui)
+        start_highs.append(start_high)
 
     # energy of the link: the data lane plus a sixteenth of the clock lane and shared clock path
-    power = {group: -numpy.mean([r[f"current_{group}"] for r in runs]) * vdd
+    power = {group: -numpy.mean([r[f"current_{group}"] for r in results]) * vdd
              for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]}
     data_lane = power["tx_data"] + power["rx_data"]
     clock_lane = power["tx_clock"] + power["rx_clock"]
     shared = power["tx_shared"]
 
-    # CPU of every ngspice run, code choice included
+    # model against transistors on the eye at the slicer input
+    height_mv = min(heights) * 1e3
+    width_ui = min(widths)
+    height_error = lanemeasure.relative_error_pct(codes["model_eye_height_mv"], height_mv)
+    width_error = lanemeasure.relative_error_pct(codes["model_eye_width_ui"], width_ui)
+    worst_start = lanemeasure.farthest(start_highs, UI)
+
+    # CPU of every ngspice run, training and settling included
     cost = cost_figures(child_cpu() - cpu_before, sum(SIMULATED), compared)
     return {"bit_errors": errors, "bits_compared": compared,
-            "eye_height_mv": round(min(heights) * 1e3, 2), "eye_width_ui": round(min(widths), 4),
+            "eye_height_mv": round(height_mv, 2), "eye_width_ui": round(width_ui, 4),
             "energy_pj_per_bit": round(lanemeasure.energy_per_bit(data_lane, clock_lane, shared) * 1e12, 4),
             "energy_charged_pj_per_bit": round(
                 lanemeasure.energy_per_bit_charged(data_lane, clock_lane, shared) * 1e12, 4),
             "data_lane_mw": round(data_lane * 1e3, 3), "clock_lane_mw": round(clock_lane * 1e3, 3),
             "shared_clock_mw": round(shared * 1e3, 3),
             "even_code": codes["even_code"], "odd_code": codes["odd_code"], "deskew_code": codes["deskew_code"],
-            **calibration_figures(codes), **cost, "codes_cpu_s": round(codes_cpu, 1)}
+            "codes_from_logic": codes["codes_from_logic"],
+            "model_eye_height_mv": round(codes["model_eye_height_mv"], 2),
+            "model_eye_width_ui": round(codes["model_eye_width_ui"], 4),
+            "model_height_error_pct": round(height_error, 2), "model_width_error_pct": round(width_error, 2),
+            "settled_ck_high_ps": round(codes["settled_ck_high_ps"], 2),
+            "ck_high_at_first_bit_ps": round(worst_start * 1e12, 2),
+            "ck_high_error_at_first_bit_ps": round(abs(worst_start - UI) * 1e12, 2),
+            "tx_high_mv": round(codes["tx_high_v"] * 1e3, 1),
+            **cost, "codes_cpu_s": round(codes_cpu, 1)}
 
 
-def calibration_figures(codes):
-    """Threshold and TX high level, where the codes came from a calibration run."""
-    figures = {}
-    if "threshold_v" in codes:
-        figures["eye_threshold_mv"] = round(codes["threshold_v"] * 1e3, 1)
-    if "tx_high_v" in codes:
-        figures["tx_high_mv"] = round(codes["tx_high_v"] * 1e3, 1)
-    return figures
+def ck_high_at_start(folder, t_first, vdd):
+    """Mean CK high time at the slicer pins over the cycles just before the first compared bit."""
+    time_axis, columns = lanemeasure.read_wave(folder / "analog.txt")
+    clock = columns["v(xslice.xrx_data.ck)"]
+    rising = bitalign.crossings(time_axis, clock, vdd / 2, rising=True)
+    falling = bitalign.crossings(time_axis, clock, vdd / 2, rising=False)
+    return lanemeasure.high_time_before(rising, falling, t_first, START_CYCLES)
 
 
 def compare_runs(sent, received, name):
@@ -445,10 +496,6 @@ def compare_runs(sent, received, name):
     return min(counts), compared, None
 
 
-def quiet_aggressors():
-    return {name: "dc 0" for name in ["aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"]}
-
-
 def slicer_eye(folder, setup):
     """Known-data eye at the slicer input over the compared window."""
     time_axis, columns = lanemeasure.read_wave(folder / "analog.txt")
@@ -463,75 +510,6 @@ def window_eye(time_axis, values, setup):
     t_first = bitalign.locate(time_axis, values, bits, UI, start, start + LATENCY_WORDS * WORD)
     count = min(len(bits), int((time_axis[-1] - 0.1e-9 - t_first) / UI))
     return lanemeasure.eye(time_axis, values, bits[:count], t_first, UI), t_first
-
-
-def calibrate(folder, setup, vdd):
-    """Pick the deskew and reference codes from the calibration run."""
-    time_axis, columns = lanemeasure.read_wave(folder / "analog.txt")
-    start = setup["measure_from"]
-    slicer_in = columns["v(xslice.xrx_data.slicer_in)"]
-    eye, t_first = window_eye(time_axis, slicer_in, setup)
-    if eye.height_v <= 0:
-        raise BenchError(f"calibration: the eye at the slicer input is closed ({eye.height_v * 1e3:.1f} mV)")
-    best = (t_first + eye.best_phase_ui * UI) % UI
-
-    # slicer clock edges against the eye centre
-    clock = columns["v(xslice.xrx_data.ck)"]
-    rising = bitalign.crossings(time_axis, clock, vdd / 2, rising=True)
-    rising = rising[rising > start]
-    if len(rising) < 8:
-        raise BenchError("calibration: the slicer clock does not toggle")
-    clock_phase = float(numpy.median(rising % UI))
-    shift = (best - clock_phase + UI / 2) % UI - UI / 2
-    step = deskew_step(folder.parent, setup)
-    deskew_code = int(numpy.clip(round(64 + shift / step), 0, 127))
-
-    # reference at the middle of the opening
-    dac_step = 0.0035 * vdd / 0.7
-    reference_code = int(numpy.clip(round(eye.threshold_v / dac_step), 0, 127))
-
-    # victim edges at the TX pad, for the aggressors
-    pad = columns["v(tx_pad)"]
-    high = float(numpy.percentile(pad[time_axis > start], 98))
-    low = float(numpy.percentile(pad[time_axis > start], 2))
-    middle = (high + low) / 2
-    edges = bitalign.crossings(time_axis, pad, middle, rising=True)
-    edges = edges[edges > start]
-    if len(edges) < 4:
-        raise BenchError("calibration: the TX pad does not toggle")
-    victim_edge = float(numpy.median(edges % UI))
-    rise = bitalign.edge_time(time_axis, pad, low, high, start)
-    return {"deskew_code": deskew_code, "even_code": reference_code, "odd_code": reference_code,
-            "threshold_v": round(eye.threshold_v, 4), "victim_edge_s": victim_edge,
-            "edge_s": rise / 0.6, "tx_high_v": high,
-            "aggressor_open_v": round((high - low) * (50 + 40) / 50, 4),
-            "deskew_step_s": step, "shift_s": shift}
-
-
-def deskew_step(folder, setup):
-    """Mean delay step of the deskew line at this corner, from one settled edge at codes 0 and 127."""
-    text = ["deskew step"]
-    text.append("Vsupply supply 0 {vdd}")
-    text.append("Vclock source 0 pulse(0 {vdd} 200p 15p 15p 500p 1.2n)")
-    text.append("Rclock source clock_in 100")
-    for code in (0, 127):
-        pins = " ".join(("supply" if (code >> bit) & 1 else "0") for bit in range(7))
-        text.append(f"Xline{code} clock_in {pins} out{code} supply 0 deskew_line")
-        text.append(f"Cload{code} out{code} 0 4f")
-    text.append(".tran 1p 1.2n 0 2p")
-    text.append(".meas tran delay0 trig v(clock_in) val={vdd/2} rise=1 targ v(out0) val={vdd/2} rise=1")
-    text.append(".meas tran delay127 trig v(clock_in) val={vdd/2} rise=1 targ v(out127) val={vdd/2} rise=1")
-    text.append(".end")
-    views, _ = choose_views(setup["mode"])
-    corner = os.environ.get("SIGNOFF_CORNER", setup["corner"])
-    log = sim.run("\n".join([text[0], views] + text[1:]) + "\n", folder / "deskew_step", "deskew", corner,
-                  cells=setup["mode"] != "standins")
-    delays = {}
-    for match in re.finditer(r"^(delay\d+)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        delays[match.group(1)] = float(match.group(2))
-    if len(delays) != 2 or delays["delay127"] <= delays["delay0"]:
-        raise BenchError(f"deskew step: delays not measured or not increasing: {delays}")
-    return (delays["delay127"] - delays["delay0"]) / 127
 
 
 if __name__ == "__main__":
