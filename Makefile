@@ -54,3 +54,8 @@ build/netlist/%.spice: cells/$$*/$$*.sch xschemrc tools/finish_netlist.py $(VENV
 
 clean:
 	rm -rf build $(VENV)
+
+# walk the deskew code one step per word clock and count the slicer clock pulses (too long for CI)
+.PHONY: deskew-walk
+deskew-walk: all
+	$(PYTHON) benches/deskew_walk/deskew_walk.py --corner $(or $(CORNER),ss) --dir build/walk/$(or $(CORNER),ss) $(if $(WALKS),--walks $(WALKS))
