@@ -55,7 +55,7 @@ module coulane_tx (
 
   // Split each word into two bytes at 2 GHz
   word_phase phase (.clock_2g(clock_2g), .word_clock(word_clock), .reset(fast_reset), .middle(middle));
-  tx_gearbox gearbox (.clock_2g(clock_2g), .reset(fast_reset), .middle(middle), .word(word), .lane_byte(lane_byte));
+  tx_gearbox gearbox (.clock_2g(clock_2g), .reset(fast_reset), .word_edge(!middle), .word(word), .lane_byte(lane_byte));
 
   tx_registers registers (
     .word_clock(word_clock),

@@ -49,6 +49,11 @@ module rx_lane_fifo (
   assign start_pointer = (pair_fall != pair_rise) ? pair_rise : ~pair_rise;
   assign read_byte = read_pointer ? entry1 : entry0;
 
+  // Offer the byte being read with the three before it.
+  // The word clock takes this window on its own edge, which coincides with a read; a window register
+  // in the middle of the word would hold every word back half a word clock.
+  assign window = {read_byte, history};
+
   // Read on the common clock, restarting in the middle of a word
   always_ff @(posedge clock_2g or posedge reset) begin
     if (reset) begin
@@ -56,7 +61,6 @@ module rx_lane_fifo (
       pair_rise <= 1'b0;
       read_pointer <= 1'b0;
       history <= '0;
-      window <= '0;
       moved <= 1'b0;
     end else begin
       pair_fall <= pointer_fall;
@@ -68,7 +72,6 @@ module rx_lane_fifo (
         read_pointer <= ~read_pointer;
       end
       history <= {read_byte, history[23:8]};
-      if (middle) window <= {read_byte, history};
     end
   end
 

@@ -56,6 +56,24 @@ module tx_control #(
     );
   end
 
+  // Choose the word sent from this word clock edge.
+  // It is not registered here, because the gearbox takes its low byte on the 2 GHz edge that coincides
+  // with the word clock edge; a word register would hold every word back half a word clock.
+  always_comb begin
+    case (state)
+      RUN: begin
+        case (pattern)
+          PATTERN_DATA: word = (user_valid && user_ready) ? user_data : '0;
+          PATTERN_PRBS7, PATTERN_PRBS31: word = prbs_word;
+          PATTERN_FRAMING: word = {LANES{FRAMING_WORD}};
+          default: word = '0;
+        endcase
+      end
+      MARK: word = {LANES{MARKER_WORD}};
+      default: word = '0;
+    endcase
+  end
+
   // Step the pattern state; a marker word goes out on every entry to or exit from data
   always_ff @(posedge word_clock or posedge reset) begin
     if (reset) begin
@@ -67,25 +85,10 @@ module tx_control #(
       acknowledge <= 1'b0;
       gated <= 1'b0;
       count <= '0;
-      word <= '0;
       user_ready <= 1'b0;
       lane_clock_enable <= '1;
       accepted_words <= '0;
     end else begin
-
-      // Load the word for the next two 2 GHz cycles
-      case (state)
-        RUN: begin
-          case (pattern)
-            PATTERN_DATA: word <= (user_valid && user_ready) ? user_data : '0;
-            PATTERN_PRBS7, PATTERN_PRBS31: word <= prbs_word;
-            PATTERN_FRAMING: word <= {LANES{FRAMING_WORD}};
-            default: word <= '0;
-          endcase
-        end
-        MARK: word <= {LANES{MARKER_WORD}};
-        default: word <= '0;
-      endcase
       if (user_valid && user_ready) accepted_words <= accepted_words + 1;
 
       // Follow the sideband requests

@@ -6,9 +6,11 @@ Bit 0 of every byte and word is sent first and received first. Bit 0 of every re
 
 ## Data path
 
-The TX half registers one 16-bit word a lane on the word clock. The 2 GHz stage sends the low byte from the 2 GHz edge in the middle of the word and the high byte from the next one. It finds the middle edge by sampling the word clock on the falling edge of the 2 GHz clock, where the word clock never moves.
+The TX half chooses one 16-bit word a lane in every word clock. The 2 GHz stage takes the low byte on the 2 GHz edge that coincides with the word clock edge and sends the high byte from the edge in the middle of the word. It finds the middle edge by sampling the word clock on the falling edge of the 2 GHz clock, where the word clock never moves. The word is not registered on the word clock before the 2 GHz stage, because that register would hold every word back half a word clock. The path from the user interface and the word clock flops to the 2 GHz flops is an ordinary path of one word clock, because both clocks come from one divider and their rising edges coincide.
 
-Each RX lane writes its deserialiser byte into a two-entry FIFO on the rising edge of its lane clock. The RX half reads it on the common 2 GHz clock and keeps the last four bytes as a 32-bit window, which the word clock takes in the middle of each word. The aligned word is the 16 bits of the window at the chosen offset, delayed by one word where the lane arrives early. Offset 16 (the newest two bytes) and offset 15 (one bit of the older byte, the one-bit shift) are the fastest. Offsets 8 and 7 cost half a word clock and are taken where the lane's bytes fall that way.
+Each RX lane writes its deserialiser byte into a two-entry FIFO on the rising edge of its lane clock. The RX half reads it on the common 2 GHz clock. The byte being read and the three read before it form a 32-bit window, which the word clock takes on its own edge, so the RX output register takes a word on the word clock edge at which its last byte is read. The aligned word is the 16 bits of the window at the chosen offset, delayed by one word where the lane arrives early. Offset 16 (the newest two bytes) and offset 15 (one bit of the older byte, the one-bit shift) are the fastest. Offsets 8 and 7 are taken where the word's last byte is read in the middle of a word, and that word waits half a word clock for the word clock edge.
+
+Latency is counted from the TX word clock edge that accepts a word to the RX word clock edge at which `user_valid` is first seen high with it. A word can only leave on an RX word clock edge, and the phase of the RX word clock against the TX's is arbitrary, so the latency of one link can differ from that of another by up to one word clock. The model bench gives the worst over the eight TX divider phases.
 
 The FIFO restart samples the write pointer on both edges of the read clock. A write seen between the two samples was made 0 to 250 ps before the rising edge. The read pointer is then set so that 250 to 750 ps separate each write from its read. A restart moves the read pointer only where the spacing had left that window, and every such move relocks the lane's PRBS checkers.
 
