@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each row below is a case
 they showed failing, its severity, the fix taken into the plan, and the test or run that covers it. Rows
 whose test is marked *not built yet* stand in ``signoff/pending`` under a key without a colon until the
-part they guard lands.
+part they guard lands. Rows R11 to R15 come from the review of the plan as it was revised after the
+first transistor lane.
 
 .. list-table::
    :header-rows: 1
@@ -21,27 +22,30 @@ part they guard lands.
      - Blocks latency and the logic bench
      - The TX sends 0x00FF during alignment, whose 16 rotations differ, and the RX takes the one shift
        that reproduces it.
-     - Logic bench, a case for each of the 16 start shifts (not built yet)
+     - Logic bench (``benches/logic``), cases ``r1_shift0`` to ``r1_shift15``, which check the data
+       words after alignment.
    * - R2
      - A 6-bit reference DAC ended at 220 mV, below the lowest 1 at ff, so most slicers ended bring-up in
        FAIL.
      - Blocks PRBS at every corner
      - A 7-bit DAC from 0 to 445 mV in 3.5 mV steps, and the clipped-window test only at the kept phase.
-     - ``benches/reference_dac`` prints the step and top level at every corner. The model bench training
-       all 32 slicers is not built yet.
+     - ``benches/offset`` prints the DAC's largest step and top level at every corner. The model bench
+       (``benches/model``) trains all 32 slicers of a mismatch draw (seed 2026) without FAIL.
    * - R3
      - A 70 ps deskew range at ff holds no whole eye, so the refined phase centres early.
      - Degrades margin
      - At least 110 ps at ff with a 7-bit code, and refinement on a range that touches neither end.
-     - ``benches/deskew_line`` prints range and step at every corner. The model assertion is not built
-       yet.
+     - ``benches/deskew_line`` prints range and step at every corner. The model bench asserts that every
+       refined deskew range touches neither code 0 nor code 127.
    * - R4
      - A deskew jump of about 40 codes removes more delay than half a clock period, so a pulse is
        swallowed and the lane divider slips.
      - Blocks bring-up
      - The code moves one step per word clock, and the FIFO absorbs any lane divider phase.
-     - Logic assertion on every code change (not built yet). Deskew walk run with pulse count (not built
-       yet).
+     - An assertion on every deskew code change in ``rtl/deskew_search.sv``, and a jump count in every
+       logic bench case. The transistor walk (``benches/deskew_walk``, ``make deskew-walk``) across the
+       three upper code-bit carries loses 24 clock pulses at ss and none at ff, so one step per word clock
+       alone does not keep the lane divider in step at ss. This stays open on the deskew line.
    * - R5
      - The eye-height budget did not add up, and the follower's high level was taken at 0.7 V.
      - Blocks the slicer eye height
@@ -60,16 +64,18 @@ part they guard lands.
    * - R7
      - 500 planned lane bits against the 1000 that the limits require.
      - Blocks the bit count row
-     - At least 1016 compared bits per corner in four parallel runs with their own seeds, start-up bits
+     - 1024 compared bits per corner in two parallel runs of 512 with their own seeds, start-up bits
        not counted.
-     - The ``lane`` bench prints ``bits_compared`` and its wall time.
+     - The ``lane`` bench prints ``bits_compared``, ``bits_simulated``, ``cpu_s`` and
+       ``cpu_s_per_compared_bit``. ``make bench`` runs it at tt.
    * - R8
      - Deserialiser data met the common 2 GHz edge with 30 ps of hold, and latency was not counted
        stage by stage.
      - Blocks latency
      - A two-entry FIFO per lane with pointers started half apart, and alignment by divider slip, FIFO
        pairing and a one-bit shift.
-     - Model latency over all alignment offsets and divider phases (not built yet).
+     - The model bench prints ``latency_word_clocks``, the worst over the 16 alignment offsets, which
+       cover every TX and RX divider phase.
    * - R9
      - The TX clock distribution was left out of the energy budget, and one data lane charged with the
        whole clock path reaches 1.5 pJ/bit.
@@ -82,37 +88,77 @@ part they guard lands.
      - One zero word before idle does not reach the driver, so a driver can rest high through idle.
      - Idle power only
      - Zero words are sent until zeros reach every driver.
-     - Model idle case (not built yet).
+     - The logic bench's ``idle_resume`` case and the model bench's idle case check that every driver
+       rests low while the lane clocks are gated.
    * - S1
      - Three divider slips and a 60 ps deskew move eat the two-entry FIFO's margin, and the framing word
        hides it because each entry is rewritten with the same byte.
      - Blocks latency and the logic bench
      - After the last slip, measure the write-to-read phase and restart the pointers half a period apart.
-     - Logic bench over every divider start phase and slip count with real delays (not built yet).
+     - Logic bench cases ``s1_phase0`` to ``s1_phase7``: every common divider phase, all four lane
+       divider phases and slip counts of 0 to 3, with the model's delays.
    * - S2
      - The clock path to the slicers carries about 200 ps of CMOS delay that the data path lacks, so
        training cold at high supply and running hot at low supply moves the sampling point out of the
        eye, and nothing in ACTIVE corrects it.
      - Blocks error-free operation over supply and temperature
      - Re-centre the deskew code by single steps in ACTIVE during scheduled PRBS slots.
-     - Model case that trains at ff and runs at ss (not built yet).
+     - Model bench ramp case, which trains on the ff parameters and moves every delay to the ss ones in
+       ACTIVE. It needs the ff parameters.
    * - S3
      - The bring-up sequencer has no way to tell the transmitter on the other chiplet to change pattern,
        idle or wake.
      - Blocks bring-up between two chiplets
      - Split the sequencer into TX and RX halves joined by defined sideband signals, synchronised into
        each word clock.
-     - Logic bench with two instances and delayed sidebands (not built yet).
+     - Logic bench cases ``s3_sideband_0_0``, ``0_8``, ``8_0``, ``8_8`` and ``3_6``, with the TX and RX
+       halves as separate instances and the sideband delayed by that many word clocks each way.
    * - S4
      - Aggressor edges half a UI from the victim's hide crosstalk at the victim's crossings, where
        aligned aggressors take about 0.1 UI from the eye width.
      - Degrades the eye width row
      - Half of the lane runs use aligned aggressor edges, and the lane reports the smallest height and
        width over both phases. The clock trace's neighbours are driven the same way.
-     - The ``lane`` bench (runs 0 and 2 at half a UI, runs 1 and 3 aligned).
+     - The ``lane`` bench (run 0 at half a UI, run 1 aligned).
    * - S5
      - Lanes can enter ACTIVE one word clock apart, and a per-lane PRBS check accepts any delay.
      - Blocks lane-to-lane alignment
      - After word alignment, send one marker word on all lanes in the same word clock and delay the
        early lanes by one word.
-     - Logic bench over all divider start phases, checking the latest lane's latency (not built yet).
+     - Logic bench cases ``s5_lanes_seed11``, ``23`` and ``37``, with lane lags of up to 0.9 word and
+       random lane divider phases, checking the data words of every lane.
+   * - R11
+     - Writes and reads both come every 500 ps, so a FIFO restart after the framing was chosen moves the
+       reads by a whole entry and joins halves of two words.
+     - Blocks bring-up
+     - Restart the pointers after every slip and every deskew move during training, and choose the entry
+       pairs and the one-bit shift only after the last restart.
+     - Logic bench cases ``s1_phase0`` to ``s1_phase7``, which make 288 restarts whose spacing before the
+       restart was 0 to 250 ps, and check the data words after the marker.
+   * - R12
+     - A tracking slot stopped user data for 70 to 150 word clocks, so words were lost or late.
+     - Blocks latency in ACTIVE
+     - The TX half drops ``user_ready`` for the slot, so no word is accepted during it.
+     - Logic bench case ``r12_tracking_slots`` (at least three slots, no word lost). The model's ramp
+       from ff to ss delays needs the ff parameters.
+   * - R13
+     - Acting on the sideband acknowledge fails at one end of the delay range.
+     - Blocks bring-up
+     - Arm the framing and marker detectors at the request, and discard five word clocks after each
+       acknowledge.
+     - Logic bench cases ``s3_sideband_*``, sideband delays of 0 to 8 word clocks each way.
+   * - R14
+     - The idle gate stopped the slicer clock pins that the duty loop senses, so wake started from the
+       uncorrected duty.
+     - Blocks wake
+     - The slicer clock pins keep running in idle, and each slicer is gated by an enable device in its
+       tail.
+     - The ``duty`` bench prints CK high time settled with the slicer enable low and over the first
+       cycles after it rises. The model's wake case takes the CK high time from the duty loop.
+   * - R15
+     - The duty loop's settling would add thousands of bit times of start-up to every lane run.
+     - Blocks CI time
+     - Each lane run starts from the loop's settled nodes, taken from the duty bench's settle deck at the
+       same corner and deskew code in the same command.
+     - The ``lane`` bench prints ``ck_high_at_first_bit_ps`` (project row ``lane_ck_high_at_start``),
+       ``bits_simulated`` and ``bits_compared``.
