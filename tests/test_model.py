@@ -108,6 +108,86 @@ def test_steps_reject_inverted_record():
 
 # deskew table
 
+# victim timing at the TX pad
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pad_timing(swap, report):
+    case = STEPS["pad"]
+    rise, fall = (case["fall_ramp"], case["rise_ramp"]) if swap else (case["rise_ramp"], case["fall_ramp"])
+    bits = pattern_bits()
+    time, values = ramp_wave(bits, case["t_bit0"], 62.5e-12, case["low"], case["high"], rise, fall,
+                             case["edge_delay"])
+    found = extract.pad_timing(time, values, bits, case["t_bit0"])
+    report(f"crossings at {found['victim_edge_s'] * 1e12:.2f} ps, edge {found['edge_s'] * 1e12:.2f} ps, "
+           f"high {found['tx_high_v'] * 1e3:.1f} mV")
+    assert found["victim_edge_s"] == pytest.approx(case["victim_edge"], abs=case["tolerance_s"])
+    assert found["edge_s"] == pytest.approx(case["edge"], abs=case["tolerance_s"])
+    assert found["tx_high_v"] == pytest.approx(case["high"], abs=1e-4)
+    assert found["tx_low_v"] == pytest.approx(case["low"], abs=1e-4)
+
+
+def test_pad_timing_wraps_at_the_ui(report):
+    case = STEPS["pad"]
+    bits = pattern_bits()
+    time, values = ramp_wave(bits, case["t_bit0"], 62.5e-12, case["low"], case["high"], case["rise_ramp"],
+                             case["fall_ramp"], case["wrap_delay"])
+    found = extract.pad_timing(time, values, bits, case["t_bit0"])
+    report(f"crossings at {found['victim_edge_s'] * 1e12:.2f} ps across the UI boundary")
+    assert found["victim_edge_s"] == pytest.approx(case["wrap_edge"], abs=case["tolerance_s"])
+
+
+def test_pad_timing_rejects_flat_and_inverted():
+    case = STEPS["pad"]
+    bits = pattern_bits()
+    time, values = ramp_wave(bits, case["t_bit0"], 62.5e-12, case["low"], case["high"], case["rise_ramp"],
+                             case["fall_ramp"], case["edge_delay"])
+    with pytest.raises(extract.ExtractError):
+        extract.pad_timing(time, -values, bits, case["t_bit0"])
+    with pytest.raises(extract.ExtractError):
+        extract.pad_timing(time, np.full(time.size, case["high"]), bits, case["t_bit0"])
+
+
+# deskew table
+
+def clock_records(delays, period, first_edge, ramp, stop=1000e-12, dt=0.5e-12):
+    """Each code's input clock and an output that follows every input rising edge after its delay."""
+    time = np.arange(0.0, stop, dt)
+    phase = (time - first_edge + period / 4) % period
+    clock = np.clip(np.where(phase < period / 2, phase, period - phase) / ramp, 0.0, 1.0) * 0.7
+    records = {}
+    for code, delay in delays.items():
+        shifted = (time - first_edge - delay + period / 4) % period
+        output = np.clip(np.where(shifted < period / 2, shifted, period - shifted) / ramp, 0.0, 1.0) * 0.7
+        output[time < first_edge + delay - period / 4] = 0.0
+        records[code] = (time, {"v(clock_in)": clock, "v(clock_out)": output})
+    return records
+
+
+def test_line_delays_past_two_periods(report):
+    case = STEPS["deskew_records"]
+    delays = {int(code): value * 1e-12 for code, value in case["delays"].items()}
+    records = clock_records(delays, case["period"], case["first_edge"], case["ramp"])
+    found = extract.line_delays(records, 0.7)
+    report("delays " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in found.items()))
+    for code, delay in delays.items():
+        assert found[code] == pytest.approx(delay, abs=0.1e-12)
+
+
+def test_line_delays_missing_output():
+    case = STEPS["deskew_records"]
+    delays = {int(code): value * 1e-12 for code, value in case["delays"].items()}
+    records = clock_records(delays, case["period"], case["first_edge"], case["ramp"])
+    time, columns = records[2]
+    records[2] = (time, {"v(clock_in)": columns["v(clock_in)"], "v(clock_out)": np.zeros(time.size)})
+    with pytest.raises(extract.ExtractError):
+        extract.line_delays(records, 0.7)
+
+
+def test_measure_deskew_missing_record(tmp_path):
+    with pytest.raises(extract.ExtractError):
+        extract.measure_deskew(tmp_path, [0, 4], 0.7)
+
+
 def line_delay(code, weights, code0, bend):
     """A line whose bits add their weights, plus a bend that grows with the top bits together."""
     delay = code0 + sum(weights[bit] for bit in range(7) if (code >> bit) & 1)
@@ -320,3 +400,37 @@ def test_scoreboard(scoreboard_binary, name, plusargs, answer, report):
     report(f"{name}: " + ", ".join(f"{k} {v}" for k, v in figures.items()))
     for key, value in answer.items():
         assert figures[key] == value, key
+
+
+# training result for the lane bench
+
+def fake_training(monkeypatch, timing):
+    """Stand in for the extraction and the model runs, so train() returns after the fixed-code codes."""
+    eye = type("Eye", (), {"height_v": 0.18, "width_ui": 0.78})()
+    monkeypatch.setattr(model.extract, "extract", lambda corner, folder, jobs: ({"ui_ps": 62.5}, {}, dict(timing)))
+    monkeypatch.setattr(model, "fixed_code_run", lambda params, path, folder, lane: {
+        "deskew_code": 70, "reference_code": 37, "eye": eye, "eye_bits": 600})
+
+    def no_build(folder):
+        raise model.ModelError("no logic build in this test")
+    monkeypatch.setattr(model, "build", no_build)
+
+
+def test_train_returns_victim_timing(monkeypatch, tmp_path, report):
+    timing = {"victim_edge_s": 41.5e-12, "edge_s": 28.0e-12, "tx_high_v": 0.301, "tx_low_v": 0.002,
+              "cpu_s": 400.0, "wall_s": 250.0}
+    fake_training(monkeypatch, timing)
+    found = model.train("tt", tmp_path, 7)
+    report(f"victim edge {found['victim_edge_s'] * 1e12:.1f} ps, edge {found['edge_s'] * 1e12:.1f} ps, "
+           f"high {found['tx_high_v'] * 1e3:.0f} mV, codes from {found['codes_from']}")
+    assert found["victim_edge_s"] == timing["victim_edge_s"]
+    assert found["edge_s"] == timing["edge_s"]
+    assert found["tx_high_v"] == timing["tx_high_v"]
+    assert found["deskew_code"] == 70 and found["even_code"] == 37
+    assert "cpu_s" not in found
+
+
+def test_train_needs_victim_timing(monkeypatch, tmp_path):
+    fake_training(monkeypatch, {"victim_edge_s": 41.5e-12, "tx_high_v": 0.301})
+    with pytest.raises(KeyError):
+        model.train("tt", tmp_path, 7)

@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
@@ -22,11 +23,15 @@ import tx  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 125e-12
-WARMUP_WORDS = 7
+# The selector's clock bias settles within 2.2 ns of time 0, before the first pattern word is launched.
+WARMUP_WORDS = 4
 # Runs of 8 and 9 equal bits put a rising and a falling edge on an even bit and on an odd bit.
 PATTERN = [0] * 8 + [1] * 8 + [0] * 9 + [1] * 8 + [0] * 8
 PATTERN_REPEATS = 1
-TAIL_WORDS = 3
+TAIL_WORDS = 1
+# The last step response and level sample end 3.3 ns after the first pattern word's launch.
+STOP_AFTER_TAIL = 1e-9
+STEP_MAX = 2e-12
 STEP_DT = 1e-12
 STEP_POINTS = 360
 STEP_LEAD = 40e-12
@@ -36,16 +41,19 @@ DESKEW_CODES = 128
 DESKEW_GRID = list(range(0, DESKEW_CODES, 4)) + [127]
 DESKEW_BITS = [1, 2]
 DESKEW_CHECKS = [31, 63, 85, 98]
+DESKEW_STEP = 1e-12
+DESKEW_MEASURED = sorted(set(DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS))
 OFFSET_SEEDS = [1, 2, 3, 4]
-# The duty bench settles its loop over 60 ns, about 33 CPU s a ns; the loop settled within 14 ns at ff, and
-# the bench's own drift check still fails a record that ends before the loop has settled.
-DUTY_SETTLE_STOP = 24e-9
+# Settle the duty loop for 12 ns only: the step deck runs the loop on for its own 7 ns, takes CK timing from
+# the second half of its record and reports the drift against the first half.
+DUTY_SETTLE_STOP = 12e-9
 PLAN_OFFSET_SIGMA_MV = 15.0
 DAC_CODES = 128
+VICTIM_TIMING = ["victim_edge_s", "edge_s", "tx_high_v", "tx_low_v"]
 EXTRA_LEVELS = ["rx_clock", "rx_data_lane", "rx_deserialiser"]
 RECORD = ["v(xrx_data.slicer_in)", "v(channel_a1rx)", "v(channel_a2rx)", "v(clock_in)", "v(clock_2g)",
           "v(xtx.out)", "v(xtx.outb)", "v(xrx_data.ck)", "v(xrx_data.ckb)", "v(rx_clock_2g)",
-          "v(rx_word_clock)", "v(xrx_clock.clock_out)"]
+          "v(rx_word_clock)", "v(xrx_clock.clock_out)", "v(tx_pad)"]
 
 
 class ExtractError(Exception):
@@ -98,13 +106,16 @@ def rx_lane_instance(reference_code):
     return "Xrx_data " + " ".join(pins) + " rx_data_lane"
 
 
-def channel_deck(views, vdd, reference_code=37, initial=None):
+def channel_deck(views, vdd, reference_code=37, initial=None, max_step=STEP_MAX):
     """The TX bench's deck with the step pattern, and the RX clock path and data lane at deskew code 0."""
     bits = step_bits()
     words = len(bits) // 8
     setup = {"name": "steps", "words": words, "bits": bits, "vdd": vdd,
-             "stop": lane.tx_word_edges(words)[-1] + 2e-9}
+             "stop": lane.tx_word_edges(words)[-1] + STOP_AFTER_TAIL}
     text = tx.transient_deck(setup, views)
+    if " 0 2p uic" not in text:
+        raise ExtractError("the TX bench's deck no longer ends its .tran line with a 2 ps step and uic")
+    text = text.replace(" 0 2p uic", f" 0 {max_step * 1e12:g}p uic")
 
     # RX clock receiver, spine and common dividers, and the data lane, in place of the bare terminations
     text = text.replace("Xclock_termination rx_clock_pad vdd 0 rx_termination",
@@ -123,29 +134,43 @@ def channel_deck(views, vdd, reference_code=37, initial=None):
     return f"{title}\n" + "\n".join(extra) + "\n" + body, setup
 
 
-def deskew_deck(views, gear=False):
-    """Code 0, each code bit alone, and a few check codes, each line behind its own buffer from one clock."""
-    lines = ["deskew code table", views]
-    lines.append("Vsupply vdd 0 {vdd}")
-    lines.append("Vclock clock_source 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)")
-    lines.append("Rclock clock_source clock_in {100*res_scale}")
-    for code in DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS:
-        pins = " ".join(("vdd" if (code >> bit) & 1 else "0") for bit in range(7))
-        # nfin 8 inverter: the receiver-like driver of the deskew bench, one per line
-        lines.append(f"Ndrivep{code} drive{code} clock_in vdd vdd pmos_lvt l=21n nfin=8")
-        lines.append(f"Ndriven{code} drive{code} clock_in 0 0 nmos_lvt l=21n nfin=8")
-        lines.append(f"Xline{code} drive{code} {pins} out{code} vdd 0 deskew_line")
-        lines.append(f"Nload{code}p load{code} out{code} vdd vdd pmos_lvt l=21n nfin=4")
-        lines.append(f"Nload{code}n load{code} out{code} 0 0 nmos_lvt l=21n nfin=2")
-    if gear:
-        lines.append(".option method=gear")
-    lines.append(".tran 1p 1.0n 0 2p")
+def deskew_deck(codes, vdd, max_step=DESKEW_STEP):
+    """One line driven and loaded as in the deskew bench, each code in its own transient from its operating
+    point."""
+    lines = ["deskew code table"]
+    lines.append("vsup vdd 0 {vdd}")
+    lines.append("vdeskew vdd_deskew 0 {vdd}")
+
+    # 8 GHz clock through a receiver-like inverter
+    lines.append("vclock clock_source 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)")
+    lines.append("rclock clock_source clock_drive {100*res_scale}")
+    lines.append("Ndrivep clock_in clock_drive vdd vdd pmos_lvt l=21n nfin=8")
+    lines.append("Ndriven clock_in clock_drive 0 0 nmos_lvt l=21n nfin=8")
+
+    # code pins from static register outputs
+    for bit in range(7):
+        lines.append(f"vc{bit} code{bit}_source 0 dc 0")
+        lines.append(f"rc{bit} code{bit}_source code{bit} {{1k*res_scale}}")
+    lines.append("xdut clock_in code0 code1 code2 code3 code4 code5 code6 clock_out vdd_deskew 0 deskew_line")
+    lines.append("xsplit clock_out ck ckb vdd 0 phase_splitter")
+
+    # slicer clock inverters on both phases, the deserialiser on ck
+    lines.append("Nslicer0p slicer0 ck vdd vdd pmos_lvt l=21n nfin=4")
+    lines.append("Nslicer0n slicer0 ck 0 0 nmos_lvt l=21n nfin=2")
+    lines.append("Nslicer1p slicer1 ckb vdd vdd pmos_lvt l=21n nfin=4")
+    lines.append("Nslicer1n slicer1 ckb 0 0 nmos_lvt l=21n nfin=2")
+    lines.append("cdeserialiser ck 0 {2f*cap_scale}")
+
+    lines.append(".option noinit")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
-    lines.append("run")
-    lines.append("wrdata deskew.txt v(clock_in) " + " ".join(f"v(out{code})" for code in
-                                                          DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS))
+    lines.append("save v(clock_in) v(clock_out)")
+    for code in codes:
+        lines += [f"alter vc{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
+        lines.append(f"tran {max_step * 1e12:g}p 1000p")
+        lines.append(f"wrdata deskew_{code}.txt v(clock_in) v(clock_out)")
+        lines.append("destroy all")
     lines.append("echo deskew_run_complete")
     lines.append(".endc")
     lines.append(".end")
@@ -186,9 +211,10 @@ def step_responses(time_axis, values, bits, t_bit0, dt=STEP_DT, points=STEP_POIN
     changes = transitions(bits)
     if not changes:
         raise ExtractError("the bit stream has no transitions")
-    high = float(numpy.median([lanemeasure.sample(time_axis, values, [t_bit0 + (k + 7.5) * UI])[0]
+    # Take the levels a bit before the run's end, because the next edge starts at the last bit's centre.
+    high = float(numpy.median([lanemeasure.sample(time_axis, values, [t_bit0 + (k + 6.5) * UI])[0]
                                for k, d in changes if d > 0]))
-    low = float(numpy.median([lanemeasure.sample(time_axis, values, [t_bit0 + (k + 7.5) * UI])[0]
+    low = float(numpy.median([lanemeasure.sample(time_axis, values, [t_bit0 + (k + 6.5) * UI])[0]
                               for k, d in changes if d < 0]))
     if high - low <= 0:
         raise ExtractError(f"the high level {high * 1e3:.1f} mV is not above the low level {low * 1e3:.1f} mV")
@@ -269,10 +295,59 @@ def periodic_phase(edge_times, reference_times, period=PERIOD):
     edge_times = numpy.asarray(edge_times)
     reference = float(numpy.median(numpy.asarray(reference_times) % period))
     phases = (edge_times - reference) % period
-    # unwrap around the median so a phase near the period boundary is not split
-    centre = float(numpy.median(phases))
+    # Unwrap around the circular mean, so phases on both sides of the period boundary are not split.
+    angle = 2 * numpy.pi * phases / period
+    centre = float(numpy.arctan2(numpy.mean(numpy.sin(angle)), numpy.mean(numpy.cos(angle))))
+    centre *= period / (2 * numpy.pi)
     phases = (phases - centre + period / 2) % period + centre - period / 2
     return float(numpy.median(phases)) % period
+
+
+def pad_timing(time_axis, pad, bits, t_bit0):
+    """Victim timing at the TX pad: mid-level crossings modulo one UI, edge time and high level.
+
+    t_bit0 is the boundary of bit 0 of the pattern at the pad. The levels are the pad's in the next to last
+    bit of each run of equal bits, the edge time is the mean of the median 20 to 80 % rise and fall times
+    over 0.6, and the crossing phase is taken from time 0 of the record.
+    """
+    time_axis, pad = lanemeasure._record(time_axis, pad)
+    changes = transitions(numpy.asarray(bits))
+    if not changes:
+        raise ExtractError("the bit stream has no transitions")
+    ends = [k for k, _ in changes[1:]] + [len(bits)]
+
+    # levels in the next to last bit before the next change, at most eight bits on
+    levels = {1: [], -1: []}
+    for (k, direction), end in zip(changes, ends):
+        last = min(end, k + 8)
+        levels[direction].append(lanemeasure.sample(time_axis, pad, [t_bit0 + (last - 1.5) * UI])[0])
+    if not levels[1] or not levels[-1]:
+        raise ExtractError("the pad record needs a rising and a falling edge")
+    high, low = float(numpy.median(levels[1])), float(numpy.median(levels[-1]))
+    if high - low <= 0:
+        raise ExtractError(f"the pad's high level {high * 1e3:.1f} mV is not above its low level "
+                           f"{low * 1e3:.1f} mV")
+    middle = (high + low) / 2
+
+    # one mid-level crossing within a UI of each nominal boundary
+    crossings = []
+    for k, direction in changes:
+        nominal = t_bit0 + k * UI
+        found = edges(time_axis, pad, middle, rising=direction > 0, after=nominal - UI)
+        found = found[found < nominal + UI]
+        if not found.size:
+            raise ExtractError(f"no {'rising' if direction > 0 else 'falling'} pad crossing near bit {k}")
+        crossings.append(float(found[0]))
+    victim_edge = periodic_phase(crossings, [0.0], UI)
+
+    after = t_bit0 - UI
+    try:
+        rise = bitalign.edge_time(time_axis, pad, low, high, after)
+        fall = bitalign.edge_time(time_axis, -pad, -high, -low, after)
+    except bitalign.AlignError as error:
+        raise ExtractError(f"pad edge time: {error}") from None
+    return {"victim_edge_s": victim_edge, "edge_s": (rise + fall) / 2 / 0.6, "tx_high_v": high,
+            "tx_low_v": low}
 
 
 def measure_channel(folder, setup, vdd):
@@ -300,6 +375,11 @@ def measure_channel(folder, setup, vdd):
     steps = step_responses(time_axis, slicer_in, bits, t_bit0)
     neighbour1 = coupled_steps(time_axis, columns["v(channel_a1rx)"], bits, t_bit0, steps["origin"])
     neighbour2 = coupled_steps(time_axis, columns["v(channel_a2rx)"], bits, t_bit0, steps["origin"])
+
+    # victim timing at the TX pad
+    pad = columns["v(tx_pad)"]
+    t_pad = bitalign.locate(time_axis, pad, bits, UI, launch, launch + 4 * lane.WORD)
+    victim = pad_timing(time_axis, pad, bits, t_pad)
 
     # selector output crossing to slicer-input crossing, for the idle gate
     selector = columns["v(xtx.out)"] - columns["v(xtx.outb)"]
@@ -338,25 +418,35 @@ def measure_channel(folder, setup, vdd):
         "rx_common_ps": periodic_phase(rx_2g, master) * 1e12,
         "lane_divider_ps": delay_mod(float(numpy.median(rx_2g % PERIOD)),
                                      float(numpy.median(receiver % PERIOD))) * 1e12,
-    }
+    } | victim
 
 
-def line_delays(time_axis, columns, codes, vdd):
-    """Delay of each measured code from the first rising clock edge to the line's first rising output edge.
+def line_delays(records, vdd, lead=40e-12):
+    """Delay from the clock input to the line's output, rising edges, for each code's record.
 
-    The lines start from their operating point, so the first output edge is the first input edge's, and the
-    delay keeps its whole periods.
+    Code 0 counts from the first input edge after the operating point. Every later code, in ascending
+    order, takes the first output edge no earlier than the previous code's delay less the lead after the
+    third input edge, because the delay exceeds two clock periods at ss.
     """
     half = vdd / 2
-    inputs = edges(time_axis, columns["v(clock_in)"], half)
-    if inputs.size < 2:
-        raise ExtractError("the deskew deck's clock does not toggle")
     delays = {}
-    for code in codes:
-        outputs = edges(time_axis, columns[f"v(out{code})"], half, after=inputs[0])
-        if outputs.size < 2:
-            raise ExtractError(f"deskew code {code} gives no output edges")
-        delays[code] = float(outputs[0] - inputs[0])
+    previous = None
+    for code in sorted(records):
+        time_axis, columns = records[code]
+        inputs = edges(time_axis, columns["v(clock_in)"], half)
+        outputs = edges(time_axis, columns["v(clock_out)"], half)
+        if inputs.size < 3:
+            raise ExtractError(f"deskew code {code}: the clock does not toggle")
+        if previous is None:
+            start = float(inputs[0])
+            found = outputs[outputs > start]
+        else:
+            start = float(inputs[2])
+            found = outputs[outputs >= start + previous - lead]
+        if not found.size:
+            raise ExtractError(f"deskew code {code} gives no output edge")
+        delays[code] = float(found[0]) - start
+        previous = delays[code]
     return delays
 
 
@@ -377,9 +467,14 @@ def deskew_table(delays, checks=DESKEW_CHECKS):
     return table, float(max(abs(e) for e in errors)) if errors else 0.0
 
 
-def measure_deskew(folder, vdd):
-    time_axis, columns = lanemeasure.read_wave(folder / "deskew.txt")
-    delays = line_delays(time_axis, columns, DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS, vdd)
+def measure_deskew(folder, codes, vdd):
+    records = {}
+    for code in codes:
+        path = pathlib.Path(folder) / f"deskew_{code}.txt"
+        if not path.exists():
+            raise ExtractError(f"the deskew deck wrote no record for code {code}, see {folder}")
+        records[code] = lanemeasure.read_wave(path)
+    delays = line_delays(records, vdd)
     table, error = deskew_table(delays)
     if table[-1] <= 0:
         raise ExtractError(f"the deskew line's delay does not grow with the code ({table[-1] * 1e12:.1f} ps)")
@@ -478,18 +573,22 @@ def finished(folder, stem, marker):
 
 
 def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
-    """Run the extraction decks at the corner, two workers, and return the parameters and their sources.
+    """Run the extraction decks at the corner, two workers; return the parameters, their sources and results.
 
-    With reuse, a step or deskew deck that already ran to its end in the folder is measured again, not rerun.
+    The results hold the victim's timing at the TX pad (victim_edge_s, edge_s, tx_high_v, tx_low_v), which
+    the parameter file does not take, and the CPU and wall seconds of the decks. With reuse, a step or deskew
+    deck that already ran to its end in the folder is measured again, not rerun.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", sim.corner_values(corner)["vdd"]))
     views, _ = lane.choose_views("transistors")
     started = time.time()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     duty = bench_module("duty") if lane_has_duty_loop() else None
     offset = bench_module("offset")
     sources = {}
+    duty_note = []
 
     # Settle the duty loop first where the lane has one, then start the step deck from its nodes.
     def clock_and_steps():
@@ -501,10 +600,14 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         if duty is not None:
             duty.SETTLE_STOP = DUTY_SETTLE_STOP
             if not (reuse and finished(folder / "duty", "duty", "duty_run_complete")):
+                # A loop still moving at the end of the short settle is carried on by the step deck, whose
+                # drift figure shows what is left; a deck that did not run to its end fails.
                 try:
                     duty.settled_state(corner, folder / "duty", 0)
                 except Exception as error:
-                    raise ExtractError(f"duty bench: {error}") from None
+                    if not finished(folder / "duty", "duty", "duty_run_complete"):
+                        raise ExtractError(f"duty bench: {error}") from None
+                    duty_note.append(str(error))
             initial, duty_high = duty_nodes(folder / "duty" / "duty.txt", vdd)
         deck, setup = channel_deck(views, vdd, initial=initial)
         log = sim.run(deck, folder / "channel", "steps", corner, None, 3600)
@@ -514,15 +617,12 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
 
     def deskew_and_references():
         if not (reuse and finished(folder / "deskew", "deskew", "deskew_run_complete")):
-            # Retry once with gear integration, because the trapezoidal run stalled on a line node at ff.
-            try:
-                log = sim.run(deskew_deck(views), folder / "deskew", "deskew", corner, None, 1800)
-            except RuntimeError as error:
-                print(f"extract: deskew deck failed ({error}); running it again with gear integration", flush=True)
-                log = sim.run(deskew_deck(views, gear=True), folder / "deskew", "deskew", corner, None, 1800)
+            for old in (folder / "deskew").glob("deskew_*.txt"):
+                old.unlink()
+            log = sim.run(deskew_deck(DESKEW_MEASURED, vdd), folder / "deskew", "deskew", corner, None, 1800)
             if "deskew_run_complete" not in log:
                 raise ExtractError(f"the deskew deck ended early, see {folder / 'deskew'}")
-        table, error = measure_deskew(folder / "deskew", vdd)
+        table, error = measure_deskew(folder / "deskew", DESKEW_MEASURED, vdd)
         saved = folder / "references.txt"
         if reuse and saved.exists():
             stored = read_params(saved)
@@ -560,8 +660,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     params["deskew_delay_ps"] = table
     params["dac_level"] = levels
     sources["channel"] = "step deck (tx_data_lane, channel, rx_data_lane, rx_clock)"
-    gear = ".option method=gear" in (folder / "deskew" / "deskew.spice").read_text()
-    sources["deskew"] = (f"deskew grid deck{' with gear integration' if gear else ''}, worst error at the check "
+    sources["deskew"] = (f"deskew deck, one line at {len(DESKEW_MEASURED)} codes, worst error at the check "
                          f"codes {error:.2f} ps")
     sources["dac"] = "offset bench dac_levels" if offset else "reference deck"
     if sigma is None:
@@ -578,12 +677,17 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     params["ck_high_wake_ps"] = params["ck_high_ps"]
     sources["duty"] = "step deck" + (f" from the duty bench's settled nodes (its own CK high {duty_high:.1f} ps)"
                                      if duty_high is not None else ", no duty loop")
+    if duty_note:
+        sources["duty"] += f"; the duty deck's own check: {duty_note[0]}"
     params["selector_settle_ps"] = settle
     sources["selector"] = f"tx_selector transient deck, clock bias settles in {settle / 1e3:.2f} ns"
     params["offset_even"] = numpy.zeros(16)
     params["offset_odd"] = numpy.zeros(16)
-    params["cpu_s"] = time.time() - started
-    return params, sources
+    results = {name: params.pop(name) for name in VICTIM_TIMING}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["cpu_s"] = after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime
+    results["wall_s"] = time.time() - started
+    return params, sources, results
 
 
 def main():
@@ -596,18 +700,19 @@ def main():
     args = parser.parse_args()
     folder = pathlib.Path(args.dir)
     try:
-        params, sources = extract(args.corner, folder, args.jobs, reuse=args.reuse)
+        params, sources, results = extract(args.corner, folder, args.jobs, reuse=args.reuse)
     except (ExtractError, lanemeasure.MeasureError, bitalign.AlignError, RuntimeError) as error:
         print(f"extract: FAILED: {error}", flush=True)
         sys.exit(1)
     out = pathlib.Path(args.out) if args.out else folder / f"{args.corner}.txt"
-    params.pop("cpu_s")
     write_params(out, params, f"benches/model/extract.py at {args.corner}")
     for name, source in sources.items():
         print(f"extract: {name} from {source}")
     for name, value in params.items():
         if not isinstance(value, numpy.ndarray):
             print(f"extract: {name} = {value:.4g}")
+    for name, value in results.items():
+        print(f"extract: {name} = {value:.4g}")
     print(f"extract: wrote {out}")
 
 

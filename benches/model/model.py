@@ -254,12 +254,12 @@ def logic_runs(binary, folder, draw_file, jobs):
 
 def bench(corner, folder, jobs, reuse=False):
     folder = pathlib.Path(folder)
-    params, sources = extract.extract(corner, folder / "extract", jobs, reuse=reuse)
-    extract_cpu = params.pop("cpu_s")
+    params, sources, results = extract.extract(corner, folder / "extract", jobs, reuse=reuse)
     params_file = extract.write_params(folder / f"{corner}.txt", params, f"benches/model/extract.py at {corner}")
     for name, source in sources.items():
         print(f"model: {name} from {source}", flush=True)
-    print(f"model: extraction took {extract_cpu:.0f} s; tx latency {params['tx_latency_ps']:.1f} ps, "
+    print(f"model: extraction took {results['cpu_s']:.0f} CPU s in {results['wall_s']:.0f} s; "
+          f"tx latency {params['tx_latency_ps']:.1f} ps, "
           f"high {params['high_level'] * 1e3:.1f} mV, CK high {params['ck_high_ps']:.1f} ps, deskew range "
           f"{params['deskew_delay_ps'][-1]:.1f} ps", flush=True)
 
@@ -310,16 +310,18 @@ def train(corner, folder, lane=SLICE_LANE):
     """Codes the logic finds on the model for one lane with nominal slicers, and the model's eye there.
 
     Where the logic does not train, the codes come from the model's own eye instead, and codes_from says so.
+    The extraction's victim timing at the TX pad (victim_edge_s, edge_s, tx_high_v) is passed on for the
+    lane bench's aggressors.
     """
     folder = pathlib.Path(folder)
-    params, _ = extract.extract(corner, folder / "extract", 2)
-    params.pop("cpu_s")
+    params, _, timing = extract.extract(corner, folder / "extract", 2)
+    timing = {name: timing[name] for name in ("victim_edge_s", "edge_s", "tx_high_v")}
     params_file = extract.write_params(folder / f"{corner}.txt", params, f"benches/model/extract.py at {corner}")
     fixed = fixed_code_run(params, params_file, folder / "fixed_codes", lane)
     result = {"deskew_code": fixed["deskew_code"], "even_code": fixed["reference_code"],
               "odd_code": fixed["reference_code"], "model_eye_height_mv": fixed["eye"].height_v * 1e3,
               "model_eye_width_ui": fixed["eye"].width_ui, "model_eye_bits": fixed["eye_bits"],
-              "codes_from": "the model's own eye (the logic did not train)"}
+              "codes_from": "the model's own eye (the logic did not train)"} | timing
     try:
         binary = build(folder)
         plusargs = [f"+data_words={DATA_WORDS}", "+eye_file=eye.txt", "+eye_bits=eye_bits.txt",
@@ -334,7 +336,7 @@ def train(corner, folder, lane=SLICE_LANE):
     eye, bits = model_eye(folder / "train" / "eye.txt", folder / "train" / "eye_bits.txt")
     return {"deskew_code": codes["deskew_code"], "even_code": codes["even_code"], "odd_code": codes["odd_code"],
             "model_eye_height_mv": eye.height_v * 1e3, "model_eye_width_ui": eye.width_ui, "model_eye_bits": bits,
-            "codes_from": "the logic on the model"}
+            "codes_from": "the logic on the model"} | timing
 
 
 def main():

@@ -15,6 +15,31 @@ odd_shift = 3e-12
 tolerance_v = 0.002
 tolerance_s = 0.3e-12
 
+[pad]
+# the TX pad: levels, linear 0 to 100 % edges and the crossing phase they give from time 0
+low = 0.010
+high = 0.300
+rise_ramp = 40e-12
+fall_ramp = 20e-12
+t_bit0 = 1.2e-9
+edge_delay = 10e-12
+# t_bit0 + edge_delay + (rise_ramp + fall_ramp) / 4, modulo 62.5 ps
+victim_edge = 37.5e-12
+# the edges' mean 20 to 80 % time over 0.6
+edge = 30e-12
+# an edge delay that puts the rising crossings 6 ps after a UI boundary and the falling ones 4 ps before
+wrap_delay = 36e-12
+wrap_edge = 1.0e-12
+tolerance_s = 0.3e-12
+
+[deskew_records]
+# code: delay in ps; the delays pass two clock periods (250 ps) as at ss
+delays = { 0 = 240.0, 1 = 243.0, 2 = 251.5, 4 = 262.0 }
+period = 125e-12
+# the first input edge crosses mid-level here, and each output edge takes 12 ps from 0 to 100 %
+first_edge = 27.5e-12
+ramp = 12e-12
+
 [deskew]
 # per-bit steps in ps and code 0's delay, a bend in ps times the square of the top two bits' value,
 # and a check code moved off the rule by check_extra ps

@@ -26,23 +26,32 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 
 | Parameter | Unit | Source |
 |---|---|---|
-| `high_level`, `low_level` | V | step deck: slicer input in the last bit of a run of eight or nine equal bits |
+| `high_level`, `low_level` | V | step deck: slicer input in the next to last bit of a run of eight or nine equal bits, before the next edge starts |
 | `rise_step[k]`, `fall_step[k]` | V | step deck: mean even-bit edge at the slicer input, `step_dt_ps` apart, from 40 ps before its mid-level crossing |
 | `couple_low_*`, `couple_high_*` | V | step deck: far-end response of each quiet neighbour trace to the victim's edges |
 | `tx_divider_ps` | ps | step deck: 8 GHz source to the TX 2 GHz clock |
 | `tx_latency_ps` | ps | step deck: TX 2 GHz edge to the first bit's step origin at the slicer input |
 | `odd_shift_ps` | ps | step deck: odd-bit edges against even-bit edges at the slicer input |
 | `selector_to_slicer_ps` | ps | step deck: selector output to slicer input |
-| `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 24 ns from zero charge |
+| `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0 over the second half of the record, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 12 ns from zero charge |
 | `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, and the divider delay from the clock receiver output |
-| `deskew_delay_ps[code]` | ps | deskew deck: every fourth code, code 127, codes 1 and 2 and four check codes; a code between grid codes adds the two low bits' own steps |
+| `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every fourth code, code 127, codes 1 and 2 and four check codes; a code between grid codes adds the two low bits' own steps |
 | `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
-| `offset_sigma_mv` | mV | offset bench `slicer_offsets` over four seeds, or 15 mV without it |
+| `offset_sigma_mv` | mV | offset bench `slicer_offsets`, rms over four seeds (eight slicers), or 15 mV without it |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
 | `ck_high_wake_ps` | ps | equal to `ck_high_ps`, because the slicer clocks keep running in idle |
 | `selector_settle_ps` | ps | the tx_selector transient deck (`benches/tx_selector`), the time its clock bias takes to settle |
 
-The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace.
+The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits after four warm-up words, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace. It runs 7 ns with a 2 ps step limit. The deskew deck runs each code in its own 1 ns transient with a 1 ps step limit, because a 2 ps limit stalls at ff (`doc/notes/model-deskew-deck-at-ff.md`).
+
+The extraction also returns the victim's timing at the TX pad, which the lane bench needs to place its aggressors and which the parameter file does not take. The step deck's clock and data sources are the lane bench's, so its time 0 is the lane bench's.
+
+| Result | Unit | Definition |
+|---|---|---|
+| `victim_edge_s` | s | median phase of the pad's mid-level crossings, rising and falling, modulo one UI from time 0 |
+| `edge_s` | s | mean of the pad's median 20 to 80 % rise and fall times, divided by 0.6 |
+| `tx_high_v`, `tx_low_v` | V | the pad's level in the last bit of each run of equal bits |
+| `cpu_s`, `wall_s` | s | CPU time of the extraction's ngspice runs, from the children's resource usage, and its wall time |
 
 ## Plusargs
 
@@ -67,7 +76,7 @@ The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and
 | alignment0 to alignment15 | the 16 bit offsets between TX word and RX lane (TX divider phase and a one-UI lane skew), each lane at its own divider phase; zero errors and the latency |
 | ramp | trained on the ff file, every delay moved to the ss file over 20 us in ACTIVE with tracking on; no accepted word lost, corrupted or later than 5 word clocks |
 
-Latency is the time from the TX word clock edge that accepts a word to the RX word clock edge that delivers it, in word clocks (`benches/model/model_scoreboard.sv`). The bench prints `latency_word_clocks`, `wake_word_clocks`, `wake_codes_changed`, `bringup_word_clocks`, `failures`, the slice lane's codes and the model's eye at lane 7. `train(corner, folder, lane)` in the same file gives the lane bench the codes that the logic finds for one lane with zero offsets, and the model's eye there.
+Latency is the time from the TX word clock edge that accepts a word to the RX word clock edge that delivers it, in word clocks (`benches/model/model_scoreboard.sv`). The bench prints `latency_word_clocks`, `wake_word_clocks`, `wake_codes_changed`, `bringup_word_clocks`, `failures`, the slice lane's codes and the model's eye at lane 7. `train(corner, folder, lane)` in the same file gives the lane bench the codes that the logic finds for one lane with zero offsets, the model's eye there, and `victim_edge_s`, `edge_s` and `tx_high_v` from the extraction.
 
 `benches/model/analog_tb.sv` drives the analog model alone with fixed codes and PRBS7 on every lane, and serves the known-answer tests in `tests/test_model.py`.
 
@@ -87,4 +96,6 @@ The figures below come from the model with the real logic, each from `benches/mo
 | Eye height at lane 7's slicer input (mV) | | 180.6 | 157.3 |
 | Eye width at lane 7's slicer input (UI) | | 0.783 | 0.819 |
 
-The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. At ss the CK high time still moved by 4.9 ps between the two halves of the step deck's record, so the duty loop had not settled there and `ck_high_ps` at ss carries a few ps of doubt. The extraction fails at ff, because its deskew deck stalls there (`doc/notes/model-deskew-deck-at-ff.md`), so the model has no ff parameters and the ramp from ff to ss has not run.
+The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. At ss the CK high time still moved by 4.9 ps between the two halves of the step deck's record, so the duty loop had not settled there and `ck_high_ps` at ss carries a few ps of doubt. The tt and ss columns predate the present extraction, which settles the duty loop for 12 ns instead of 24 ns (`doc/notes/model-extraction-cost.md`), so its `ck_high_ps` is 60.69 ps at tt and 54.32 ps at ss against 62.06 ps and 59.13 ps before. Its levels and step responses at tt also differ from the older ones (`doc/notes/model-level-sampling.md`).
+
+At ff the extraction now runs (`doc/notes/model-deskew-deck-at-ff.md`). One model bench run at ff (`benches/model/model.py --corner ff --reuse`, run `build/extract/bench_ff`, measuring again the decks of the extraction run `build/extract/ff`) gave 0 errors in 253,312 fixed-code PRBS7 bits over 16 lanes and an eye of 192.4 mV and 0.760 UI over 634 bits at lane 7. Bring-up ended in FAIL in the bring-up case and in all 16 alignment cases, after 6895 to 6944 word clocks, with cause 6 (a deskew range touches an end) on lane 0's even slicer. The deskew line spans 74.8 ps at ff, only 1.2 UI, which leaves little room for a whole eye inside the code range. The cause has not been traced further. The ramp from ff to ss counted 21,837 failures, and the latency, wake and idle figures were not measured at ff.
