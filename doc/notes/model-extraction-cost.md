@@ -11,7 +11,7 @@ The model bench and the lane bench both run the extraction at their corner, so i
 | Deskew table | 39 lines in one deck, 1 ns | one line, 39 codes, each its own 1 ns transient |
 | Offsets | offset bench, four seeds | offset bench, four seeds (its own runs are now cheaper) |
 
-The TX selector's clock bias settles within 1.25 to 2.1 ns over the corners, so the first pattern word, launched 3.1 ns after time 0, meets a settled TX. The step responses need 3.3 ns after that launch, and the record now ends 0.7 ns later.
+The TX selector's clock bias settles within 1.25 to 2.1 ns over the corners, so the first pattern word, launched 3.3 ns after time 0, meets a settled TX. The last step response and level sample end about 3.3 ns after that launch, and the record ends at 7.1 ns, about 0.5 ns later.
 
 The duty loop is settled for 12 ns only. The step deck runs the loop on for its own 7.1 ns, takes CK timing from the second half of its record and reports the change from the first half. A duty deck that ends before its own drift check passes is accepted and the check's message goes into the sources, but a deck that did not run to its end fails the extraction. The CK high time in the duty deck at tt moved from 64.2 ps at 10 ns to 62.6 ps at 12 ns, and at ff from 63.1 ps to 62.5 ps. At tt the step deck then gave `ck_high_ps` 60.69 ps with a change of -0.24 ps from the first half of its record, against 62.06 ps from the 24 ns settle of the earlier extraction. The loop overshoots before it settles, so a small change between the halves does not prove it settled, and `ck_high_ps` carries about 1.4 ps of doubt at tt from the shorter settle. At ss the duty deck's own check failed (the high time still drifted by -2.92 ps a window at 12 ns), and the step deck gave 54.32 ps with -2.66 ps from its first half, against 59.13 ps with +4.94 ps after the earlier 24 ns settle. Neither settle reaches the loop's settled value at ss, where the loop's last picosecond takes 6 to 8 ns more (`rx_clock-duty-loop-error-at-ss.md`), so `ck_high_ps` at ss stays in doubt by several ps until the loop settles faster or `DUTY_SETTLE_STOP` in `benches/model/extract.py` grows.
 
