@@ -168,9 +168,24 @@ def test_deck_pad_level(corner, pad_high, res_scale, report):
 
 def test_deck_from_settled_state():
     import duty
-    text = duty.deck("check", "ss", 0, 0.0, 7e-9, {"xrx_data.xduty.control": 0.4})
+    text = duty.deck("check", "ss", 0, 0.0, 7e-9, {"xrx_data.xduty.control": 0.4, duty.PAD: 0.1305})
     assert ".ic v(xrx_data.xduty.control)=0.40000" in text
+    assert ".ic v(clock_pad)=0.13050" in text
+    assert "v(clock_pad)" in [line for line in text.splitlines() if line.startswith("save ")][0]
     assert ".ic v(vdd_rx_data)=0.6650 v(vdd_rx_clock)=0.6650" in text
     assert text.count(".tran") == 1
     with pytest.raises(duty.BenchError):
         duty.deck("check", "nokit", 0, 0.0, 7e-9)
+
+
+def test_deck_data_and_step(report):
+    import duty
+    quiet = duty.deck("check", "ss", 64, 0.0, 4e-9)
+    busy = duty.deck("check", "ss", 64, 0.0, 4e-9, data=True, max_step=2e-12)
+    held = [line for line in quiet.splitlines() if line.startswith("Vdata")]
+    assert len(held) == 1 and "pwl" not in held[0]
+    assert float(held[0].split()[-1]) == pytest.approx(0.261 * (50 + 57.5) / 57.5, abs=1e-3)
+    assert [line for line in busy.splitlines() if line.startswith("Vdata")][0].count("pwl(") == 1
+    assert ".tran 1p 4.0000e-09 0 4.000e-12 uic" in quiet
+    assert ".tran 1p 4.0000e-09 0 2.000e-12 uic" in busy
+    report("deck: data pad held high with 4 ps steps, PRBS7 with 2 ps steps")

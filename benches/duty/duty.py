@@ -32,20 +32,28 @@ PAD_HIGH = {"tt": 0.284, "ss": 0.261, "ff": 0.301}
 PAD_EDGE = 31e-12
 SOURCE_OHM = 50.0
 
-# The settle and idle runs start from zero charge, so their settling includes the clock receiver's own
-# start. The idle run gives code 64 from its cycles after wake, and each other code starts from the idle
-# run's settled nodes and settles again.
-SETTLE_STOP = 20e-9
-IDLE_STOP = 20e-9
+# The idle run starts from zero charge, so its settling includes the clock receiver's own start. It gives
+# code 64 from its cycles after wake, and each other code starts from its settled nodes and settles again.
+SETTLE_STOP = 12e-9
+IDLE_STOP = 10e-9
 WAKE_SPAN = 1.25e-9
-CODE_STOP = 10e-9
+CODE_STOP = 9e-9
 WINDOW_CYCLES = 12
 WAKE_CYCLES = 8
 SETTLE_TOLERANCE = 1e-12
+CODE_TOLERANCE = 0.5e-12
+
+# The bench deck holds the data pad high and takes steps of up to 4 ps. Against PRBS7 data and 2 ps steps
+# this moved the settled CK high time by 0.1 ps at ss (check_deck.py), for about 60 % of the CPU time.
+BENCH_DATA = False
+BENCH_STEP = 4e-12
 
 # Slow nodes of the loop, named inside rx_data_lane
-SLOW_NODES = ["xduty.ck_average", "xduty.ckb_average", "xduty.control"]
+SLOW_NODES = ["xduty.ck_average", "xduty.ckb_average", "xduty.control", "xduty.first_stage", "xduty.miller"]
 RECEIVER_BIAS = "xrx_clock.xreceiver.bias"
+# The receiver's coupling capacitor holds the pad's mean, so a code run starts the pad there too. Otherwise
+# the receiver misses clock edges for about 2 ns and the loop is thrown off before the run can settle.
+PAD = "clock_pad"
 
 Settled = collections.namedtuple("Settled", "nodes ck_high_ps settle_ns")
 
@@ -74,7 +82,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v:.5g}" for t, v in points) + ")"
 
 
-def deck(name, corner, code, enable_rise, stop, start=None):
+def deck(name, corner, code, enable_rise, stop, start=None, data=BENCH_DATA, max_step=BENCH_STEP):
     """Settle deck: the RX clock path and one data lane, clock at the pad, enable rising at enable_rise."""
     process = os.environ.get("SIGNOFF_PROCESS", corner)
     if process not in PAD_HIGH:
@@ -97,14 +105,18 @@ def deck(name, corner, code, enable_rise, stop, start=None):
     lines.append(f"Rclock clock_source clock_pad {SOURCE_OHM:g}")
     lines.append("Cclock_pad clock_pad 0 {150f*cap_scale}")
 
-    # data pad: PRBS7 at 16 Gb/s at the same level, behind 50 ohm
-    bits = lanemeasure.prbs(7, int(stop / TARGET) + 2, seed=1)
-    points = [(0.0, 0.0)]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            edge_start = 40e-12 + k * TARGET
-            points += [(edge_start, source_high * bits[k - 1]), (edge_start + PAD_EDGE, source_high * bits[k])]
-    lines.append(f"Vdata data_source 0 {pwl(points)}")
+    # data pad: PRBS7 at 16 Gb/s at the same level, or held high, behind 50 ohm
+    if data:
+        bits = lanemeasure.prbs(7, int(stop / TARGET) + 2, seed=1)
+        points = [(0.0, 0.0)]
+        for k in range(1, len(bits)):
+            if bits[k] != bits[k - 1]:
+                edge_start = 40e-12 + k * TARGET
+                points += [(edge_start, source_high * bits[k - 1]),
+                           (edge_start + PAD_EDGE, source_high * bits[k])]
+        lines.append(f"Vdata data_source 0 {pwl(points)}")
+    else:
+        lines.append(f"Vdata data_source 0 {source_high:.4f}")
     lines.append(f"Rdata data_source data_pad {SOURCE_OHM:g}")
     lines.append("Cdata_pad data_pad 0 {150f*cap_scale}")
 
@@ -136,13 +148,13 @@ def deck(name, corner, code, enable_rise, stop, start=None):
         lines.append(f".ic v(vdd_rx_data)={vdd:.4f} v(vdd_rx_clock)={vdd:.4f}")
     for node, value in (start or {}).items():
         lines.append(f".ic v({node})={value:.5f}")
-    lines.append(f".tran 1p {stop:.4e} 0 2p uic")
+    lines.append(f".tran 1p {stop:.4e} 0 {max_step:.3e} uic")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append("set numdgt=12")
     probes = ["v(xrx_data.ck)", "v(xrx_data.ckb)"] + [f"v(xrx_data.{node})" for node in SLOW_NODES]
-    probes += ["v(slicer_enable)", f"v({RECEIVER_BIAS})"]
+    probes += ["v(slicer_enable)", f"v({RECEIVER_BIAS})", f"v({PAD})"]
     lines.append("save " + " ".join(probes))
     lines.append("run")
     lines.append("wrdata duty.txt " + " ".join(probes))
@@ -153,12 +165,13 @@ def deck(name, corner, code, enable_rise, stop, start=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, corner, folder, code, enable_rise, stop, start=None):
+def simulate(name, corner, folder, code, enable_rise, stop, start=None, data=BENCH_DATA, max_step=BENCH_STEP):
     """Run one deck; return the record and the CK cycles in it."""
     folder = pathlib.Path(folder)
     origin = "a settled state" if start else "zero charge"
     say(f"duty: {name} at {corner}, deskew code {code}, {stop * 1e9:.2f} ns from {origin}, in {folder}")
-    log = sim.run(deck(name, corner, code, enable_rise, stop, start), folder, "duty", corner, timeout=3600)
+    log = sim.run(deck(name, corner, code, enable_rise, stop, start, data, max_step), folder, "duty", corner,
+                  timeout=3600)
     if "duty_run_complete" not in log:
         raise BenchError(f"{name} ended early, see {folder}/duty.log")
     time_axis, columns = lanemeasure.read_wave(folder / "duty.txt")
@@ -204,15 +217,26 @@ def idle_and_wake(corner, folder):
     settle = dutymeasure.settle_time(idle, before, SETTLE_TOLERANCE, WINDOW_CYCLES)
     after = dutymeasure.first_after(cycles, IDLE_STOP, WAKE_CYCLES)
     _, worst_after = dutymeasure.worst_error(after.highs, TARGET)
-    nodes = [f"xrx_data.{node}" for node in SLOW_NODES] + [RECEIVER_BIAS]
+    nodes = [f"xrx_data.{node}" for node in SLOW_NODES] + [RECEIVER_BIAS, PAD]
     state = node_means(time_axis, columns, nodes, idle.rises[-WINDOW_CYCLES], IDLE_STOP)
     return before, worst_after, float(numpy.mean(after.highs)), settle, state
 
 
 def code_run(corner, folder, code, start):
-    """From a settled state, settle again at one code with the slicers enabled; CK high time at its end."""
+    """From a settled state, settle again at one code with the slicers enabled.
+
+    Returns CK high time over the last window, its drift from the window before, and the time the high
+    time takes to stay within the code tolerance of its last window.
+    """
     _, _, cycles = simulate(f"code_{code}", corner, folder, code, 0.0, CODE_STOP, start)
-    return dutymeasure.settled_high(cycles, WINDOW_CYCLES)
+    high, drift = dutymeasure.settled_high(cycles, WINDOW_CYCLES)
+
+    # Give no settling time for a run that ends still moving; the drift check then fails the bench.
+    try:
+        settle = dutymeasure.settle_time(cycles, high, CODE_TOLERANCE, WINDOW_CYCLES)
+    except dutymeasure.DutyError:
+        settle = float("nan")
+    return high, drift, settle
 
 
 def arguments():
@@ -241,10 +265,19 @@ def main():
             futures = {code: pool.submit(code_run, args.corner, folder / f"code{code}", code, state)
                        for code in codes if code != IDLE_CODE}
             drifts = {}
+            settles = {}
+            failed = {}
             for code, future in futures.items():
-                highs[code], drifts[code] = future.result()
+                # Record a code whose run fails and carry on, so the other codes still report.
+                try:
+                    highs[code], drifts[code], settles[code] = future.result()
+                except (BenchError, RuntimeError, dutymeasure.DutyError, lanemeasure.MeasureError) as error:
+                    failed[code] = str(error)
+                    say(f"duty: code {code} failed: {error}")
+                    continue
                 say(f"duty: code {code}: CK high {highs[code] * 1e12:.2f} ps, drifting"
-                    f" {drifts[code] * 1e12:.2f} ps over the last window")
+                    f" {drifts[code] * 1e12:.2f} ps over the last window, within"
+                    f" {CODE_TOLERANCE * 1e12:.1f} ps after {settles[code] * 1e9:.2f} ns")
     except (BenchError, RuntimeError, dutymeasure.DutyError, lanemeasure.MeasureError) as error:
         for future in futures.values() if "futures" in locals() else []:
             future.cancel()
@@ -252,15 +285,22 @@ def main():
 
     error, _ = dutymeasure.worst_error(list(highs.values()), TARGET)
     for code in codes:
-        print(f"ck_high_code{code}_ps = {highs[code] * 1e12:.3f}")
-    print(f"ck_high_error_ps = {error * 1e12:.3f}")
+        if code in highs:
+            print(f"ck_high_code{code}_ps = {highs[code] * 1e12:.3f}")
+    if not failed:
+        print(f"ck_high_error_ps = {error * 1e12:.3f}")
     print(f"ck_high_min_ps = {min(highs.values()) * 1e12:.3f}")
     print(f"ck_high_max_ps = {max(highs.values()) * 1e12:.3f}")
     print(f"ck_high_before_idle_ps = {before * 1e12:.3f}")
     print(f"ck_high_after_idle_ps = {after * 1e12:.3f}")
     print(f"settle_ns = {settle * 1e9:.2f}")
+    if settles and all(numpy.isfinite(list(settles.values()))):
+        print(f"code_settle_ns = {max(settles.values()) * 1e9:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"duty_bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+
+    if failed:
+        sys.exit(f"duty: no figure for codes {sorted(failed)}, so no worst error")
 
     # A code whose high time still moves has not settled, so its figure stands for nothing.
     moving = [code for code, drift in drifts.items() if abs(drift) > SETTLE_TOLERANCE / 4]

@@ -79,3 +79,15 @@ tolerance = 1.0
 window = 16
 # first k with 12 * 0.8^k <= 1 is 12
 expect_settle = 1500.0
+
+[[settle]]
+name = "code_step"
+period = 125.0
+final = 62.5
+step = -27.0
+ratio = 0.95
+cycles = 160
+tolerance = 0.5
+window = 12
+# the last window's mean is 62.4896, and 27 * 0.95^k is within 0.5 of it from k = 78 on
+expect_settle = 9750.0
