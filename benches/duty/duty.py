@@ -35,7 +35,7 @@ SOURCE_OHM = 50.0
 # The idle run starts from zero charge, so its settling includes the clock receiver's own start. It gives
 # code 64 from its cycles after wake, and each other code starts from its settled nodes and settles again.
 SETTLE_STOP = 12e-9
-IDLE_STOP = 10e-9
+IDLE_STOP = 12e-9
 WAKE_SPAN = 1.25e-9
 CODE_STOP = 9e-9
 WINDOW_CYCLES = 12
