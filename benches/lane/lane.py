@@ -454,7 +454,13 @@ def bench(args, folder, views, vdd):
 
     # CPU of every ngspice run, training and settling included
     cost = cost_figures(child_cpu() - cpu_before, sum(SIMULATED), compared)
-    return {"bit_errors": errors, "bits_compared": compared,
+
+    # Report the errors under their own name when the logic did not train, so no PRBS row can pass on codes
+    # that the logic did not find.
+    errors_name = "bit_errors" if codes["codes_from_logic"] else "bit_errors_with_model_eye_codes"
+    if not codes["codes_from_logic"]:
+        print("lane: the logic did not train on the model, so bit_errors is not reported", flush=True)
+    return {errors_name: errors, "bits_compared": compared,
             "eye_height_mv": round(height_mv, 2), "eye_width_ui": round(width_ui, 4),
             "energy_pj_per_bit": round(lanemeasure.energy_per_bit(data_lane, clock_lane, shared) * 1e12, 4),
             "energy_charged_pj_per_bit": round(
