@@ -14,4 +14,8 @@ The loop settles slowly because the two 50 kohm, 10 fF sections of each average 
 
 ## Fix
 
-Not done. Trial decks (the cell with its deskew line, splitter and slicers only) showed that a stacked mirror and a stacked input pair, or rvt mirror devices with 25 kohm filter sections, leave the ss offset between 10 and 15 mV. The offset needs an amplifier whose output does not depend on its own level. A folded or cascoded load, or a second gain stage, are the candidates. The filter sections should go to 25 kohm for a faster slow pole (about 2 mV of ripple remains), and the bench's code runs need 15 ns each until the loop is faster.
+The amplifier now has a second stage, so the first stage's output sits at its mirror's voltage in balance at any level of `control`. In a DC trial of the cell alone at ss (`build/duty2/amp`, schematic), the input that holds `control` at 0.384 V is 1.1 mV, where the settled loop of the first cut needed 18.6 mV. The integration moved to a 40 fF Miller capacitor around the second stage, with 30 kohm in series for a zero near the crossover. The filter sections went to 25 kohm and 5 fF, which cut their delay to a quarter and leaves about 10 mV of 8 GHz ripple, well inside the pair's linear range. The integrator keeps the ripple off `control`.
+
+The bench's code runs were also thrown off by the clock receiver's restart. A run started from the loop's settled nodes but with the pad at zero, so the receiver's coupling capacitor held the wrong charge and the receiver missed edges for about 2 ns. In a trial at ss at code 32 with a 60 fF integrator, CK high time fell to 45 ps and was still 1.8 ps short after 8 ns (`build/duty2/trial/T1_c32`). Starting the pad at its mean as well, the same run stayed within 0.5 ps of its end value from 3.6 ns on (`build/duty2/trial/T4_c32`).
+
+The waveform-shape term remains, because the loop still senses the means. At ss it leaves CK high time about 0.8 ps short of 62.5 ps. The figures are in `rx_clock-duty-loop.md`.

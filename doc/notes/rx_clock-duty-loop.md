@@ -6,7 +6,7 @@ The first transistor lane failed at ss because CK reached the slicers high for o
 
 ## Loop
 
-Each data lane now closes a duty loop around its own slicer clock pins. The `duty_corrector` cell sits between the deskew line and the phase splitter:
+Each data lane closes a duty loop around its own slicer clock pins. The `duty_corrector` cell sits between the deskew line and the phase splitter:
 
 ```
 clock_in -> deskew_line -> duty_corrector (in, out) -> phase_splitter -> CK, CKB -> slicers, deserialiser
@@ -15,47 +15,71 @@ clock_in -> deskew_line -> duty_corrector (in, out) -> phase_splitter -> CK, CKB
 
 | Part | Circuit | Purpose |
 |---|---|---|
-| Averages | two RC sections of 50 kohm and 10 fF on each of CK and CKB | the mean of each clock, with about 2 mV of 8 GHz ripple |
-| Amplifier | PMOS slvt pair with an NMOS mirror load and a 100 kohm tail, about 2 uA | integrates the difference of the two means onto `control` |
-| Integrator | 60 fF from `control` to each rail | sets the loop's time constant, and starts `control` near mid-supply at power-up |
+| Averages | two RC sections of 25 kohm and 5 fF on each of CK and CKB | the mean of each clock, with about 10 mV of 8 GHz ripple and 0.25 ns of delay |
+| First stage | PMOS slvt pair with an NMOS mirror load and a 50 kohm tail, about 3 uA at ss | compares the two means |
+| Second stage | NMOS of four mirror fins with a PMOS source of four fins, biased by a diode and 300 kohm | drives `control`, and holds the first stage's output at the mirror's voltage |
+| Integrator | 40 fF with 30 kohm in series, from `control` back to the first stage's output | sets the loop's time constant, and its zero stops the overshoot after a slew |
+| Start-up | 10 fF from `control` to each rail | starts `control` near mid-supply at power-up |
 | Adjustable stage | inverter whose pull-up and pull-down are starved by `control`, with a weak rvt keeper each, and 0.7 fF on its output | a higher `control` slows the rise and speeds the fall of the internal node, which lengthens CK high |
 | Output | inverter, nfin 4 | drives the splitter input |
 
-The loop sets the means of CK and CKB equal, which is a CK high time of half the period whatever the receiver, spine, deskew code and splitter do. Opened at `control`, the stage moved CK high time from 15 to 83 ps at ss (58 ps high at the deskew input), 48 to 78 ps at tt (60 ps) and 59 to 77 ps at ff (66 ps), in trial decks with a 100 ohm pulse source ahead of the deskew line at code 64. It therefore covers the 23 ps that ss needed with room to spare.
+The loop sets the means of CK and CKB equal, which is a CK high time of half the period whatever the receiver, spine, deskew code and splitter do. Opened at `control`, the stage moved CK high time from 15 to 83 ps at ss, 48 to 78 ps at tt and 59 to 77 ps at ff, so it covers the 23 ps that ss needs with room to spare. The slope is between about 140 and 240 ps/V at ss and about 80 ps/V at ff.
 
-The first cut had no keepers. Its stage stopped switching at either end of `control` and moved CK high time by up to 1100 ps/V near the middle, so a few millivolts of ripple on `control` would have moved the high time by picoseconds. The rvt keepers bound the starving and keep a running clock at any `control`, and the 0.7 fF on the internal node sets the range. The slope is now about 240 ps/V at ss and 80 ps/V at ff.
+The amplifier has two stages so that its balance does not depend on the level of `control`. The second stage's NMOS is four copies of the mirror device, and its PMOS source carries about four mirror currents. In balance the first stage's output therefore sits at the mirror's own voltage, and both halves of the first stage see the same drain voltages at any `control`. The single-stage amplifier of the first cut had its output at `control` itself, and at ss that cost an offset of 18.6 mV (1.75 ps). In a DC trial of the cell alone (`build/duty2/amp`, schematic), the input that holds `control` at 0.28 to 0.42 V is between -0.6 and -1.3 mV at ss, -0.1 and -0.5 mV at tt and +0.3 and -0.2 mV at ff.
 
-The integrator is split between the two rails, so `control` powers up near half the supply, where the stage is close to its settled point. A deck that starts from the loop's settled nodes with `uic` must therefore give the supply node its voltage in `.ic` as well. Otherwise the capacitor to vdd starts with no charge and, by the same coupling that starts `control` at half the supply from zero charge, lifts `control` about half the supply above its initial condition at the first step.
+The integration is a Miller capacitor around the second stage, so the loop slews at the tail current over 40 fF (about 75 mV/ns of `control`) and keeps the 8 GHz ripple off `control`. The 30 kohm resistor in series puts a zero near the loop's crossover. Without it, a trial at ss with 60 fF and 12 kohm overshot by 13 ps after the slew from power-up (`build/duty2/trial/mB_ss`). With 100 fF or 60 fF the loop settled too slowly after a code change, and with 30 fF it rang (`build/duty2/trial`, runs T1 to T4, b1 and b2). The two 10 fF capacitors to the rails are small beside the Miller capacitor, so the second stage's pole stays fast, and they start `control` near half the supply from zero charge.
 
-The cell draws 14 uW at ss and 19 uW at ff (trial deck with the cell on its own supply, deskew line, splitter and both slicers, 16 ns).
+A deck that starts from the loop's settled nodes with `uic` must give the supply node its voltage in `.ic` as well. Otherwise the capacitor to vdd starts with no charge and lifts `control` at the first step. The first stage's output and the node between the Miller capacitor and its resistor are slow nodes too, and they belong in the settled state.
+
+The cell draws about 10 uA at ss, 11 uA at tt and 12 uA at ff from its supply with its input held low (the same DC trial). The first cut drew 14 uW at ss.
 
 The slicers are gated for idle by their own tail enable (`slicer_enable` on `rx_data_lane`), and their clock pins keep running. The loop therefore senses the same clock in idle as in operation, and wake finds it settled. `lane_slice` ties `slicer_enable` to the RX data supply.
 
+## Remaining error
+
+The loop settles CK high time about 0.8 ps short of 62.5 ps at ss, 0.5 to 0.6 ps short at tt and about 0.4 ps short at ff. The amplifier's offset accounts for about 0.1 ps of it. The rest comes from the waveforms' shape. The means of CK and CKB add up to slightly less than the supply because the two clocks overlap low at their crossings, so equal means do not put the crossings of CK exactly at half the period. A loop that senses the crossings instead of the means would remove this term. It has not been built, because the residual is well inside the 3 ps that the specification allows.
+
+## Bench
+
+`benches/duty/duty.py` runs the RX clock path (`rx_clock`, with its receiver, spine and dividers) and one `rx_data_lane`, so CK and CKB carry the real loads of both slicers' clock pins and the deserialiser's lane divider. The RX clock pad is fed from a pulse source behind 50 ohm with 25 ps edges (10 to 90 %) and a high level of 284, 261 and 301 mV at tt, ss and ff, which are the levels the lane bench's clock channel delivers. The data pad is held at its high level, and the transient takes steps of at most 4 ps.
+
+| Run | Start | Length | Gives |
+|---|---|---|---|
+| Idle | zero charge, code 64, slicer enable low | 12 ns, then 1.25 ns after the enable rises | CK high time before idle and in the first 8 cycles after wake, settling from zero charge, the settled nodes |
+| Codes 0, 32, 96 and 127 | the idle run's settled nodes and the pad's mean, enable high | 9 ns each, two in parallel | CK high time over the last 12 cycles, its drift, and the time it takes to stay within 0.5 ps |
+
+Code 64's figure is the mean of the first eight cycles after wake. A code run starts the pad at its mean because the clock receiver's coupling capacitor holds it. Without that, the receiver missed edges for about 2 ns and the loop was thrown off by up to 17 ps at code 32 at ss (`build/duty2/trial/T1_c32`). The bench exits non-zero if any code's high time still drifts by more than 0.25 ps between its last two windows, or if a run fails or has no clock. A failed code is reported and the other codes still give their figures, but the worst error is then not printed.
+
+A step sequence in one deck (64, 0, 32, 96, 127) was not used, because the logic moves the deskew code by one step per word clock, and a jump of 64 codes is a harder test than silicon sees. The code runs are separate runs from code 64's settled state.
+
+`benches/duty/check_deck.py` shows that the quiet data pad and the 4 ps steps do not move the figure. At ss, code 64, settled from zero charge in 12 ns, the bench's deck gave 61.648 ps and the deck with PRBS7 data and 2 ps steps 61.547 ps, 0.10 ps apart (`build/duty2/final/check_deck_ss`, schematic, 435 CPU s for both). That run used an earlier integrator (100 fF and 20 kohm), and was not repeated with the final one. In trial runs of 14 ns at ss with the first cut's cell, the PRBS deck took 21 CPU s per simulated ns and the bench's deck 13 s (`build/duty2/trial/full_ss`, `cheap_ss`).
+
 ## Figures
 
-All figures come from `benches/duty/duty.py` on the schematics (ngspice, estimated wire loads). The bench feeds the RX clock pad from a pulse source behind 50 ohm with 25 ps edges (10 to 90 %) and a high level of 284, 261 and 301 mV at tt, ss and ff, which are the levels the lane bench's clock channel delivers. The load is the real `rx_data_lane`, with both slicers, both DACs and the deserialiser, and the data pad carries PRBS7.
-
-The table gives CK high time at the slicer pins in ps, with the drift of the last 1.5 ns window against the one before in parentheses. Code 64 is the mean of the first eight cycles after wake in the idle run, which settles from zero charge. Every other code starts from the idle run's settled nodes and runs 10 ns. The ff and tt columns come from the bench's runs in `build/duty/bench_ff` (1664 CPU s) and `build/duty/bench_tt` (1550 CPU s). At ss the bench was stopped after the idle run and code 0 (`build/duty/bench_ss`, 840 CPU s), when code 0 showed that 10 ns do not settle the loop there.
+All figures come from `benches/duty/duty.py` on the schematics (ngspice, estimated wire loads), run once per corner with the final cell. The table gives CK high time at the slicer pins in ps. Code 64 is the mean of the first eight cycles after wake, and every other code is the mean of the last 12 cycles of its 9 ns run. The tt column comes from `build/duty2/final/bench4_tt`, ss from `bench4_ss` and ff from `bench4_ff`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Code 0 | 60.83 (+0.41) | 57.95 (-0.18, still moving) | 61.90 (+0.14) |
-| Code 32 | 59.67 (+0.95) | not run | 61.08 (+0.39) |
-| Code 64, after wake | 61.84 | 59.80 | 62.14 |
-| Code 96 | 59.41 (+0.84) | not run | 61.00 (+0.24) |
-| Code 127 | 60.79 (+0.41) | not run | 61.87 (-0.02) |
-| Before idle, code 64 | 61.67 | 59.63 | 61.98 |
-| Farthest from 62.5 ps in the first 8 cycles after wake | 61.61 | 59.59 | 61.95 |
-| Settling from zero charge to within 1 ps (ns) | 9.6 | 14.7 | 7.6 |
+| Code 0 | 61.98 | 61.75 | 62.11 |
+| Code 32 | 61.91 | 61.69 | not run to the end |
+| Code 64, after wake | 61.98 | 61.75 | 62.12 |
+| Code 96 | 61.91 | no clock | not run to the end |
+| Code 127 | 61.97 | no clock | not run to the end |
+| Worst error from 62.5 ps | 0.59 | 0.81 over codes 0 to 64 | not run to the end |
+| Before idle, code 64 | 61.96 | 61.81 | 62.10 |
+| Farthest from 62.5 ps in the first 8 cycles after wake | 61.88 | 61.61 | 62.06 |
+| Settling from zero charge to within 1 ps (ns) | 4.85 | 7.66 | 3.23 |
+| Longest settling after a code change to within 0.5 ps (ns) | 4.67 | 5.55 | not run to the end |
+| Bench CPU time (s) | 724 | 445 for three codes | not run to the end |
 
-The loop holds CK within 3 ps of 62.5 ps wherever it has settled, at ff over every code and at tt and ss at code 64. It has not met the row at every code. At tt and at ss the code runs end while the high time still moves toward its settled value, and at ss the settled value at code 64 is already 2.87 ps short. The causes and the open fix are in `rx_clock-duty-loop-error-at-ss.md`. The bench exits non-zero at every corner because a code's high time still drifts by more than 0.25 ps a window at the end of its run.
+The ss run was limited to codes 0, 32 and 64, because codes 96 and 127 lose the clock at ss. This was found in a run of the same cell at code 96 from zero charge and from code 64's settled state (`build/duty2/trial/b2_c96zero`, `b2_c96`), and at codes 96 and 127 with a 60 fF integrator (`build/duty2/final/bench2_ss`). The cause and the open fix are in `rx_clock-duty-loop-clock-loss-at-ss.md`. The settling times after a code change include about 1 ns in which the clock path restarts, because a code run starts only the loop's slow nodes, the receiver bias and the pad from their settled values.
 
-The lane bench at ss (`benches/lane/lane.py --runs 1 --words 8`, `build/duty/lane_ss`) still simulates with the loop in place. It started the loop from zero charge, without the settled nodes, so CK high time moved between 19 and 73 ps during its 9 ns run, and it compared 32 bits with 10 errors. This shows that the slice still simulates and nothing about the loop's settled state.
+The whole bench cost 724 CPU s (12 minutes) at tt and would cost about the same at ss (445 s for the idle run and two codes, and about 135 s for each further code), which is over the 10 minutes aimed for. Most of it is the clock path itself. The first cut cost 26 to 28 CPU minutes a corner.
 
 ## Idle and wake
 
-ngspice cannot afford 10 us of an 8 GHz clock, so the bench shows wake another way. One run holds the slicer enable low from zero charge for 20 ns, which is longer than the loop takes to settle, and then raises it. The state at the end of that idle is the state after any longer idle, 10 us included, because nothing in the lane changes in idle once the loop has settled. The bench prints CK high time over the last 1.5 ns of idle and the high time farthest from 62.5 ps among the first eight cycles after the enable rises. Only 21.25 ns were simulated in that run.
+ngspice cannot afford 10 us of an 8 GHz clock, so the bench shows wake another way. The idle run holds the slicer enable low from zero charge for 12 ns, which is longer than the loop takes to settle, and then raises it. The state at the end of that idle is the state after any longer idle, 10 us included, because nothing in the lane changes in idle once the loop has settled. The bench prints CK high time over the last 1.5 ns of idle and the high time farthest from 62.5 ps among the first eight cycles after the enable rises.
 
 ## Settled state for the lane bench
 
-`settled_state(corner, folder, code)` in `benches/duty/duty.py` settles the loop from zero charge at one corner and deskew code in 20 ns and returns the mean voltage of `xduty.ck_average`, `xduty.ckb_average` and `xduty.control` over the last 1.5 ns, with the CK high time. The lane bench writes them as initial conditions of `xslice.xrx_data`, so its runs start with the loop settled.
+`settled_state(corner, folder, code)` in `benches/duty/duty.py` settles the loop from zero charge at one corner and deskew code in 12 ns, in the bench's deck, and returns the mean voltage of the loop's slow nodes over the last 1.5 ns, named inside `rx_data_lane` (`xduty.ck_average`, `xduty.ckb_average`, `xduty.control`, `xduty.first_stage`, `xduty.miller`), with the CK high time and the settling time. The lane bench writes them as initial conditions of `xslice.xrx_data`, so its runs start with the loop settled.
