@@ -61,20 +61,20 @@ All figures come from `benches/duty/duty.py` on the schematics (ngspice, estimat
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code 0 | 61.98 | 61.75 | 62.11 |
-| Code 32 | 61.91 | 61.69 | not run to the end |
+| Code 32 | 61.91 | 61.69 | 62.07 |
 | Code 64, after wake | 61.98 | 61.75 | 62.12 |
-| Code 96 | 61.91 | no clock | not run to the end |
-| Code 127 | 61.97 | no clock | not run to the end |
-| Worst error from 62.5 ps | 0.59 | 0.81 over codes 0 to 64 | not run to the end |
+| Code 96 | 61.91 | no clock | 62.10 |
+| Code 127 | 61.97 | no clock | 62.15 |
+| Worst error from 62.5 ps | 0.59 | 0.81 over codes 0 to 64 | 0.43 |
 | Before idle, code 64 | 61.96 | 61.81 | 62.10 |
 | Farthest from 62.5 ps in the first 8 cycles after wake | 61.88 | 61.61 | 62.06 |
 | Settling from zero charge to within 1 ps (ns) | 4.85 | 7.66 | 3.23 |
-| Longest settling after a code change to within 0.5 ps (ns) | 4.67 | 5.55 | not run to the end |
-| Bench CPU time (s) | 724 | 445 for three codes | not run to the end |
+| Longest settling after a code change to within 0.5 ps (ns) | 4.67 | 5.55 | 3.89 |
+| Bench CPU time (s) | 724 | 445 for three codes | 728 |
 
 The ss run was limited to codes 0, 32 and 64, because codes 96 and 127 lose the clock at ss. This was found in a run of the same cell at code 96 from zero charge and from code 64's settled state (`build/duty2/trial/b2_c96zero`, `b2_c96`), and at codes 96 and 127 with a 60 fF integrator (`build/duty2/final/bench2_ss`). The cause and the open fix are in `rx_clock-duty-loop-clock-loss-at-ss.md`. The settling times after a code change include about 1 ns in which the clock path restarts, because a code run starts only the loop's slow nodes, the receiver bias and the pad from their settled values.
 
-The whole bench cost 724 CPU s (12 minutes) at tt and would cost about the same at ss (445 s for the idle run and two codes, and about 135 s for each further code), which is over the 10 minutes aimed for. Most of it is the clock path itself. The first cut cost 26 to 28 CPU minutes a corner.
+The whole bench cost 724 CPU s at tt and 728 s at ff (12 minutes each) and would cost about the same at ss (445 s for the idle run and two codes, and about 135 s for each further code), which is over the 10 minutes aimed for. Most of it is the clock path itself. The first cut cost 26 to 28 CPU minutes a corner.
 
 ## Idle and wake
 
