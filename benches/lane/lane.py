@@ -363,8 +363,14 @@ def choose_codes(args, folder, views, vdd):
           f" odd {codes['odd_code']}; model eye {codes['model_eye_height_mv']:.1f} mV"
           f" {codes['model_eye_width_ui']:.3f} UI", flush=True)
 
+    # A loop that does not settle leaves the runs to start it from zero charge, so the eye is still measured.
     print(f"lane: settling the duty loop at deskew code {codes['deskew_code']}", flush=True)
-    settled = duty.settled_state(args.corner, folder / "duty", codes["deskew_code"])
+    try:
+        settled = duty.settled_state(args.corner, folder / "duty", codes["deskew_code"])
+    except (duty.BenchError, duty.dutymeasure.DutyError, RuntimeError) as error:
+        print(f"lane: the duty loop did not settle ({error}), so the runs start it from zero charge", flush=True)
+        codes["settled_nodes"] = {}
+        return codes
     codes["settled_nodes"] = dict(settled.nodes)
     codes["settled_ck_high_ps"] = float(settled.ck_high_ps)
     print(f"lane: duty loop settled in {settled.settle_ns:.1f} ns with CK high {settled.ck_high_ps:.2f} ps",
@@ -418,25 +424,31 @@ def bench(args, folder, views, vdd):
         futures = [pool.submit(run_deck, s, views, folder / s["name"], args.corner) for s in setups]
         results = [future.result() for future in futures]
 
+    # A run whose RX clock or bytes fail still gives its eye at the slicer input, which needs no clock.
     errors = compared = 0
-    heights, widths, start_highs = [], [], []
+    heights, widths, start_highs, failed = [], [], [], []
     for setup, figures in zip(setups, results):
         run_folder = folder / setup["name"]
-        received, _ = received_bits(run_folder, setup["measure_from"])
-        sent = setup["bits"][8 * WARMUP_WORDS:8 * (WARMUP_WORDS + words)]
-        run_errors, run_compared, lag = compare_runs(sent, received, setup["name"])
         eye, t_first = slicer_eye(run_folder, setup)
-        start_high = ck_high_at_start(run_folder, t_first, vdd)
-        print(f"lane: {setup['name']} aggressor phase {setup['aggressor_phase_ui']} UI: "
-              f"{run_errors} errors in {run_compared} bits, lag {lag}, eye {eye.height_v * 1e3:.1f} mV "
-              f"{eye.width_ui:.3f} UI centred at {t_first + eye.best_phase_ui * UI:.4e} s, "
-              f"CK high {start_high * 1e12:.2f} ps before the first compared bit, "
-              f"{figures['wall_s']:.0f} s wall", flush=True)
-        errors += run_errors
-        compared += run_compared
         heights.append(eye.height_v)
         widths.append(eye.width_ui)
-        start_highs.append(start_high)
+        print(f"lane: {setup['name']} aggressor phase {setup['aggressor_phase_ui']} UI: eye "
+              f"{eye.height_v * 1e3:.1f} mV {eye.width_ui:.3f} UI centred at "
+              f"{t_first + eye.best_phase_ui * UI:.4e} s, {figures['wall_s']:.0f} s wall", flush=True)
+        try:
+            start_high = ck_high_at_start(run_folder, t_first, vdd)
+            start_highs.append(start_high)
+            received, _ = received_bits(run_folder, setup["measure_from"])
+            sent = setup["bits"][8 * WARMUP_WORDS:8 * (WARMUP_WORDS + words)]
+            run_errors, run_compared, lag = compare_runs(sent, received, setup["name"])
+        except (BenchError, lanemeasure.MeasureError) as error:
+            print(f"lane: {setup['name']}: FAILED to receive: {error}", flush=True)
+            failed.append(setup["name"])
+            continue
+        print(f"lane: {setup['name']}: {run_errors} errors in {run_compared} bits, lag {lag}, "
+              f"CK high {start_high * 1e12:.2f} ps before the first compared bit", flush=True)
+        errors += run_errors
+        compared += run_compared
 
     # energy of the link: the data lane plus a sixteenth of the clock lane and shared clock path
     power = {group: -numpy.mean([r[f"current_{group}"] for r in results]) * vdd
@@ -450,17 +462,33 @@ def bench(args, folder, views, vdd):
     width_ui = min(widths)
     height_error = lanemeasure.relative_error_pct(codes["model_eye_height_mv"], height_mv)
     width_error = lanemeasure.relative_error_pct(codes["model_eye_width_ui"], width_ui)
-    worst_start = lanemeasure.farthest(start_highs, UI)
-
-    # CPU of every ngspice run, training and settling included
-    cost = cost_figures(child_cpu() - cpu_before, sum(SIMULATED), compared)
 
     # Report the errors under their own name when the logic did not train, so no PRBS row can pass on codes
-    # that the logic did not find.
-    errors_name = "bit_errors" if codes["codes_from_logic"] else "bit_errors_with_model_eye_codes"
-    if not codes["codes_from_logic"]:
-        print("lane: the logic did not train on the model, so bit_errors is not reported", flush=True)
-    return {errors_name: errors, "bits_compared": compared,
+    # that the logic did not find, and none at all when a run could not be received.
+    figures = {}
+    if failed:
+        print(f"lane: {len(failed)} runs not received ({', '.join(failed)}), so no errors are reported", flush=True)
+        figures["runs_not_received"] = len(failed)
+    else:
+        errors_name = "bit_errors" if codes["codes_from_logic"] else "bit_errors_with_model_eye_codes"
+        if not codes["codes_from_logic"]:
+            print("lane: the logic did not train on the model, so bit_errors is not reported", flush=True)
+        figures[errors_name] = errors
+        figures["bits_compared"] = compared
+    if len(start_highs) == len(setups):
+        worst_start = lanemeasure.farthest(start_highs, UI)
+        figures["ck_high_at_first_bit_ps"] = round(worst_start * 1e12, 2)
+        figures["ck_high_error_at_first_bit_ps"] = round(abs(worst_start - UI) * 1e12, 2)
+    if "settled_ck_high_ps" in codes:
+        figures["settled_ck_high_ps"] = round(codes["settled_ck_high_ps"], 2)
+
+    # CPU of every ngspice run, training and settling included
+    cpu_s = child_cpu() - cpu_before
+    if compared:
+        figures.update(cost_figures(cpu_s, sum(SIMULATED), compared))
+    else:
+        figures.update({"cpu_s": round(cpu_s, 1), "bits_simulated": int(round(sum(SIMULATED)))})
+    return {**figures,
             "eye_height_mv": round(height_mv, 2), "eye_width_ui": round(width_ui, 4),
             "energy_pj_per_bit": round(lanemeasure.energy_per_bit(data_lane, clock_lane, shared) * 1e12, 4),
             "energy_charged_pj_per_bit": round(
@@ -472,11 +500,7 @@ def bench(args, folder, views, vdd):
             "model_eye_height_mv": round(codes["model_eye_height_mv"], 2),
             "model_eye_width_ui": round(codes["model_eye_width_ui"], 4),
             "model_height_error_pct": round(height_error, 2), "model_width_error_pct": round(width_error, 2),
-            "settled_ck_high_ps": round(codes["settled_ck_high_ps"], 2),
-            "ck_high_at_first_bit_ps": round(worst_start * 1e12, 2),
-            "ck_high_error_at_first_bit_ps": round(abs(worst_start - UI) * 1e12, 2),
-            "tx_high_mv": round(codes["tx_high_v"] * 1e3, 1),
-            **cost, "codes_cpu_s": round(codes_cpu, 1)}
+            "tx_high_mv": round(codes["tx_high_v"] * 1e3, 1), "codes_cpu_s": round(codes_cpu, 1)}
 
 
 def ck_high_at_start(folder, t_first, vdd):
