@@ -2,83 +2,90 @@
 
 coulane is a 16 Gb/s single-ended die-to-die lane for chiplets that sit side by side on an organic package. Sixteen data lanes and one forwarded 8 GHz half-rate clock cross a 15 mm, 50 ohm package trace. Each data lane moves one 16-bit word per 1 GHz word clock, and low latency is its first goal. It is designed on the ASAP7 predictive FinFET models at 0.7 V and simulated in ngspice. It is a pre-layout design: no analog block is drawn, and wire loads are estimated on every net.
 
-The transistor slice is one data lane and the whole clock lane, both ends, with the shared clock buffers driving the loads of all seventeen lanes. The bring-up logic and the real-number model of all sixteen lanes are not built yet.
-
 ```
-TX word (16 b, 1 GHz) -> RTL 16:8 (not built yet, bench sources stand in at its output flops)
+TX word (16 b, 1 GHz) -> rtl/coulane_tx: pattern select, 16:8 (2 GHz), idle gating
   -> tx_serialiser: CMOS latch-mux 8:4 (2 GHz), 4:2 (4 GHz), retimer (8 GHz)
   -> tx_selector: tail-less CML 2:1 with internal peaking (8 GHz clock pair on coupling capacitors)
   -> tx_predriver (two inverters a side) -> tx_driver (N-over-N)
   -> pad 150 fF -> package_channel, 15 mm, two coupled aggressors -> pad 150 fF -> rx_termination 50 ohm
-  -> two PMOS-input strongarm_slicer (CK, CKB), each against its own reference_dac
-  -> rx_deserialiser 2:8 (lane divide by 2 and 4, slip) -> RTL 8:16 (not built yet)
+  -> two PMOS-input strongarm_slicer with tail enable (CK, CKB), each against its own reference_dac
+  -> rx_deserialiser 2:8 (lane divide by 2 and 4, slip) -> rtl/coulane_rx: FIFO, 8:16, alignment, training
 
 tx_clocking (tx_clock_buffer, clock_divider x3) -> tx_clock_spine to 17 lanes
   -> tx_clock_lane: replica tx_selector sending 1010, tx_predriver, tx_driver
   -> identical channel -> rx_clock: rx_termination, clock_receiver, spine to 16 lanes, clock_divider x3
-  -> per lane: deskew_line (7-bit code) -> phase_splitter -> CK, CKB
-```
+  -> per lane: deskew_line (7-bit code) -> duty_corrector (loop around CK, CKB) -> phase_splitter -> CK, CKB
 
-The selector is the technique that sets the design apart. It follows Lee, Ding and Cheng, "A 20-Gb/s 2-to-1 MUX and a 40-GHz VCO in 0.18-um CMOS Technology", section II: no tail source, a clock pair switched class-AB through coupling capacitors onto a resistor bias, and a series inductor between each clock transistor and its data pair, sized from the simulated resistance and capacitance of that node. The even/odd pulse-width distortion that a half-rate selector is known for (Zhang et al., "Design of a 10-Gb/s 0.18 um CMOS multiplexer with the integrated clock generation circuit", section 4) is measured at the driver output over PRBS.
+rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknowledge -> rtl/coulane_tx (TX chiplet)
+```
 
 ## Results
 
-Every figure below comes from ngspice on the schematics, with estimated wire loads and junction areas. None comes from a layout or from a model. The lane rows come from `benches/lane/lane.py` as `signoff run` ran it in CI on a clean clone, with all four parallel runs at each corner (two with aggressor edges half a UI from the victim's, two aligned): 1024 bits compared at tt and at ff. The TX rows come from `benches/tx/tx.py` (two PRBS7 runs of 160 bits each at every corner), and the deskew rows from `benches/deskew_line/deskew_line.spice` (all 128 codes), both in the same sign-off run.
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | runs not received | 0 of 1024, codes from the model's eye | lane |
+| Eye height at the slicer input (mV) | at least 60 at ss | 180.4 | 159.9 | 189.5 | lane |
+| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.726 | 0.753 | 0.716 | lane |
+| Model against transistors, eye height and width (%) | at most 20 | 5.9, 2.1 | 7.6, 3.2 | 1.6, 6.3 | lane |
+| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 71.0 | not measured | 63.9 | lane |
+| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.244 | 0.191 | 0.303 | lane |
+| Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.994 | 0.995 | 0.994 | tx |
+| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.37 | 0.57 | 0.40 | tx |
+| High level at the RX end of the channel (mV) | | 284 | 261 | 301 | tx |
+| Driver source impedance (ohm) | | 20.5 | 28.7 | 14.8 | tx |
+| Deskew range (ps) | at least 62.5 | 132 | 213 | 73 | deskew |
+| Largest deskew step (ps) | at most 4 | 1.40 | 2.71 | 0.77 | deskew |
+| Slicer offset after trim, worst of 40 (mV) | at most 8 | 5.30 | 3.27 | 3.84 | offset |
+| CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.59 | no clock at codes 96 and 127 | 0.43 | duty |
+| Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.303 | 4.329 | bring-up fails | model |
+| Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | bring-up fails | model |
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| PRBS bit errors through pads and channel | 0 | 0 of 1024 | 179 of 456 | 0 of 1024 |
-| Eye height at the slicer input (mV) | at least 60 at ss | 175.1 | 156.9 | 182.5 |
-| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.721 | 0.747 | 0.706 |
-| Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.994 | 0.995 | 0.994 |
-| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.37 | 0.57 | 0.40 |
-| Deskew range (ps) | at least 62.5 | 132 | 213 | 73 |
-| Largest deskew step (ps) | at most 4 | 1.40 | 2.71 | 0.77 |
-| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.24 | 0.20 | 0.30 |
-| Energy per bit, whole clock path on one lane (pJ/bit) | | 0.85 | 0.72 | 1.03 |
-| High level at the RX end of the channel (mV) | | 284 | 261 | 301 |
-| Driver source impedance (ohm) | | 20.5 | 28.7 | 14.8 |
+Every figure above comes from the clean-clone sign-off run of commit d79b750 on the schematics, with estimated wire loads and junction areas, except the latency and wake rows, which come from the real-number model with the real logic. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model at the tt parameters) passed all 37 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
-At ss the eye at the slicer input is open and the deskew centres CK on it, but the RX clock reaches the slicers with a high time of 39 ps of its 125 ps period, so the odd slicer samples at the edge of the eye and the lane divider misses pulses (`doc/notes/rx_clock-duty-at-ss.md`). The PRBS row at every corner therefore stays pending. The slicer offset after trim, latency, wake, and the model's agreement with the transistors need the logic and the model, which are not built yet. `signoff/pending` lists every open row with its reason.
+At tt the lane carried 1024 PRBS7 bits with no error on the codes that the logic found on the model (deskew 30, references 39 and 37). At ss the logic trained to deskew code 80, but the duty loop's settle deck still drifted by 0.52 ps a window at its end, so the lane started the loop from zero charge, CK had run only one whole cycle before the first compared bit, and the bench counted both runs as not received (`doc/notes/lane-duty-settle-at-ss.md`). The CK high time before the first compared bit is 71 ps at tt, although the settle deck ended at 61.9 ps, because only the loop's nodes start settled and the RX clock receiver starts from zero charge. With doubled wire loads at ss the model's extraction found the TX 2 GHz clock not toggling after reset, so the stretch row measured nothing.
 
-At tt the lane's data lane draws 3.2 mW at both ends, the clock lane 3.7 mW and the shared TX clock path 6.8 mW. One lane run of 42 words (23 ns) takes about 25 minutes of one core when the machine is loaded, and the lane bench at one corner (a calibration run, then four runs in parallel) took 35 minutes of wall time in CI, where four corner settings ran side by side.
+The duty loop in each RX lane (`duty_corrector`) holds CK high at the slicer pins within 0.6 ps of half the period at tt and ff, where the first lane had 39 ps at ss. At ss the slicer clock stops at deskew codes 96 and 127, because the loop's adjustable stage cannot pass the deskew line's narrowest pulses there (`doc/notes/rx_clock-duty-loop-clock-loss-at-ss.md`). At ff the logic's bring-up on the model ends in FAIL, because the deskew line spans only 74.8 ps (1.2 UI) and a refined range touches its end, so the ff lane runs on codes from the model's own eye and reports no `bit_errors`. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 24 clock pulses at ss and none at ff (`make deskew-walk`, `doc/notes/deskew_line-code-walk.md`). `signoff/pending` lists every open row with its reason and best figure.
+
+The lane bench at tt cost 5021 CPU seconds for 1024 compared bits (4.9 CPU s a bit, 1299 bit times simulated, training and duty settle included) and 57 minutes of wall time in that run, on an 8-core machine loaded by the whole sign-off. The lane at ss took 4364 CPU seconds in the same run. The whole `.ci/run` took 78 minutes of wall time and 7.3 CPU hours (user and system of every process it waited for) on 8 cores, ending SIGNOFF OPEN with 17 of 29 items passed, so on 2 cores it would not fit in 120 minutes. Both are listed in `signoff/pending`.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool installed on the development machines. Its configuration is `signoff/coulane.toml`, which includes the specification's locked limits in `signoff/coulane.limits.toml`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which also lists every part of the specification not built yet. CI prints that list.
+The project is judged by `signoff`, the sign-off tool installed on the development machines. Its configuration is `signoff/coulane.toml`, which includes the specification's locked limits in `signoff/coulane.limits.toml` and adds the project's own rows for the duty loop. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which also lists every part of the specification not built yet. CI prints that list.
 
 ## Getting started
 
-You need ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 with numpy, and `signoff`. Then:
+You need ngspice 45 with OSDI, xschem, Verilator 5, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and `signoff`. Then:
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest
-make lane        # netlists every cell, then runs the lane at the typical corner (about 25 minutes on 8 cores)
-make test        # netlists every cell, checks the channel fit, and runs the known-answer tests
+make lane        # installs the Python packages into .venv, netlists every cell, trains the logic on the model, runs the lane at tt
+make test        # the same set-up, then the channel fit check and the known-answer tests
 ```
 
-`make lane CORNER=ss` runs another corner, `make tx` runs the TX bench, and `make signoff` runs the whole sign-off (36 to 40 minutes on 8 cores in CI, most of it the lane at four corner settings). `.ci/run` installs what it needs and runs `make test` and the whole sign-off.
+`make lane CORNER=ss` runs another corner. `make bench` runs the lane at tt and prints its CPU seconds per compared bit. `make tx` runs the TX bench, `make deskew-walk CORNER=ss` the deskew code walk (too long for CI), and `make signoff` the whole sign-off. `.ci/run` runs `make test` and the whole sign-off, and prints the run's wall and CPU time.
 
 ## How the lane bench works
 
-`benches/lane/lane.py` builds the lane deck from `spice/lane_slice.spice` and every leaf-cell netlist. The 8 GHz clock comes from a pulse source with 15 ps edges behind 100 ohm. The eight 2 Gb/s inputs come from PWL sources with 15 ps edges behind 500 ohm, changing 250 ps after each 2 GHz edge, which stands in for the RTL's output flops. The aggressors on both sides of the data trace and of the clock trace are PWL sources at the victim's own swing and 20 to 80 % edge time, behind 40 ohm, each with its own PRBS7 seed. The slice starts from zero charge with both references preset, and reset is held for the first nanosecond.
+`benches/lane/lane.py` builds the lane deck from `spice/lane_slice.spice` and every leaf-cell netlist. Before the transistor runs it does three things at the corner, all in the same command:
 
-The reference and deskew codes are not yet the logic's. The bench finds them with a procedure of its own:
+1. It runs the model's parameter extraction (`benches/model/extract.py`), a set of short transistor decks, and trains the real logic on the real-number model of sixteen lanes. The deskew and reference codes that the logic finds for lane 7, whose slicers are nominal, become the slice's codes. Where the logic does not reach ACTIVE, the bench takes codes from the model's own eye and reports its errors as `bit_errors_with_model_eye_codes`, so no PRBS row can pass on them.
+2. It settles the duty loop at the trained deskew code with the duty bench's settle deck (`benches/duty/duty.py`) and starts every lane run from the loop's settled nodes.
+3. It takes the victim's edge phase, edge time and high level at the TX pad from the extraction, to place the aggressors.
 
-1. A calibration run sends PRBS7 with both references at code 37 and the deskew at code 64, with quiet aggressors.
-2. The known-data eye at the slicer input gives the sampling instant and the threshold at its centre.
-3. Two edges of the deskew line alone, at codes 0 and 127, give its mean step at the corner.
-4. The deskew code moves the slicer clock's rising edge onto the eye centre (modulo one UI), and both references take the code nearest the threshold.
+The 8 GHz clock comes from a pulse source with 15 ps edges behind 100 ohm. The eight 2 Gb/s inputs come from PWL sources with 15 ps edges behind 500 ohm, changing 250 ps after each 2 GHz edge, which stands in for the RTL's output flops. The aggressors on both sides of the data trace and of the clock trace are PWL sources at the victim's swing and 20 to 80 % edge time, behind 40 ohm, each with its own PRBS7 seed. The data, reset and aggressor PWL sources are written as B-sources, which set no breakpoints and so save a quarter of the time points (`doc/notes/lane-cpu-cost.md`). They are bench stimulus behind their source resistors, and none stands between the IP's blocks.
 
-Four runs with their own PRBS7 seeds then run in parallel. Runs 0 and 2 place the aggressor edges half a UI from the victim's (the worst phase for height), and runs 1 and 3 align them (the worst phase for the crossings). Each compares 256 bits after six start-up words, 1024 in all, and the bench reports the errors, the smallest eye height and width at the slicer input over all runs, and the energy per bit. The measurements are defined in [doc/measurements.md](doc/measurements.md).
+Two runs with their own PRBS7 seeds run in parallel. Run 0 places the aggressor edges half a UI from the victim's (the worst phase for height), and run 1 aligns them (the worst phase for the crossings). Each compares 512 bits after two start-up words, 1024 in all, with a 1.5 ps step limit and `reltol=3e-3`, which keep the slicer clock crossings within 0.5 ps and the eye within 1 % of a 1 ps step limit. The bench reports the errors, the smallest eye height and width at the slicer input over both runs, the model's eye at lane 7 and the error of each against the transistors, the CK high time over the four cycles before the first compared bit, the energy per bit, and the CPU cost. With doubled wire loads (`wire_scale = 2`) it runs one run of 16 words, because the stretch row reads only the eye. The measurements are defined in [doc/measurements.md](doc/measurements.md).
 
 Energy per bit is the link's: the data lane at both ends plus one sixteenth of the clock lane, the TX clock buffer, dividers and spine, and the RX clock receiver, spine and common dividers, over 16 Gb/s. The bench also prints the figure with the whole clock path charged to this one lane.
 
-![Eye at the slicer input at tt](doc/plots/eye_tt.png)
+A short run proves no low error rate. ngspice's devices are noiseless in a transient, so the lane bench's zero errors show a working data path over the bits it compared, and nothing about a bit-error ratio. The model leaves out noise and jitter too.
 
-The plot is the slicer input of run 0 of the lane bench at tt (272 bits, aggressor edges half a UI away), made by `benches/lane/plot_eye.py`. The channel's loss and coupling are in `doc/plots/channel_loss.png`, made by `channel/plot_channel.py`.
+## Logic and model
 
-A short run proves no low error rate. ngspice's devices are noiseless in a transient, so the lane bench's zero errors show a working data path over the bits it compared, and nothing about a bit-error ratio.
+The logic is synthesisable SystemVerilog in `rtl/`, split into a TX half and an RX half that talk over a sideband of a few slow package wires. [doc/logic.md](doc/logic.md) gives the bring-up sequence, the sideband signals, idle and wake, and the register map of each half. The real-number model in `model/` wraps the real logic with the analog parts of all sixteen lanes, whose parameters come from transistor decks at the same corner ([doc/model.md](doc/model.md)). The `logic` bench (`benches/logic/logic.py`) closes both loops around the model in Verilator over its cases and runs the Icarus reset test. The `model` bench (`benches/model/model.py`) extracts the parameters at each corner and measures bring-up, latency, wake and the drift case.
+
+![Bring-up of one lane on the model](doc/plots/training_tt.png)
+
+The plot shows lane 7's deskew and reference codes through one bring-up on the model at tt with the real logic, made by `benches/training/plot_training.py` from the committed `model/params/tt.txt`: the reference sweep at eight coarse deskew codes, the kept phase, the deskew refinement, and the word alignment.
 
 ## Layout of the repository
 
@@ -87,8 +94,10 @@ A short run proves no low error rate. ngspice's devices are noiseless in a trans
 | `cells/` | xschem leaf cells and the project's nfet and pfet symbols |
 | `spice/` | hand-written SPICE levels above the leaf cells, and the generated channel |
 | `channel/` | channel fit and plot scripts |
-| `benches/` | ngspice benches, one folder a block, and the lane and TX benches |
+| `rtl/` | the logic's TX and RX halves |
+| `model/` | the real-number model and its generated parameter files |
+| `benches/` | ngspice benches, one folder a block, the lane, TX, duty, offset, model and logic benches |
 | `tools/` | netlisting, the ngspice runner and the measurement code |
 | `tests/` | known-answer tests, with their inputs in `tests/cases/` |
-| `doc/` | design review, measurement definitions, design notes and plots |
+| `doc/` | design review, logic and model guides, measurement definitions, datasheet, design notes and plots |
 | `signoff/` | sign-off configuration, locked limits and the pending list |

@@ -14,18 +14,18 @@ In these models hot is slower than cold at 0.665 V, and the source follower's hi
 
 ## Lane
 
-From `python3 benches/lane/lane.py --corner C --runs 2`: the whole slice as transistors, one run with aggressor edges half a UI from the victim's and one aligned.
+From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit d79b750 (schematic): the whole slice as transistors, codes from the logic on the model, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS bit errors | 0 of 544 | 179 of 456 (four runs) | 0 of 512 |
-| Eye height at the slicer input, smaller of the two runs (mV) | 174.8 | 157.1 | 182.5 |
-| Eye width at the slicer input, smaller of the two runs (UI) | 0.721 | 0.747 | 0.706 |
-| Eye threshold (mV) and reference code | 141.0, 40 | 130.4, 39 | 150.6, 41 |
-| Deskew code | 63 | 66 | 57 |
-| Energy per bit of the link (pJ/bit) | 0.24 | 0.20 (four runs) | 0.30 |
-| Energy per bit, clock path on one lane (pJ/bit) | 0.85 | 0.72 (four runs) | 1.03 |
-| Data lane, clock lane, shared TX clock (mW) | 3.19, 3.70, 6.76 | 2.58, 2.92, 6.10 (four runs) | 4.03, 4.62, 7.89 |
+| Codes (deskew, even, odd) and their source | 30, 39, 37, logic | 80, 38, 36, logic | 20, 41, 41, model's eye (logic FAIL) |
+| PRBS bit errors | 0 of 1024 | runs not received | 0 of 1024 |
+| Eye height at the slicer input, smaller of the two runs (mV) | 180.4 | 159.9 | 189.5 |
+| Eye width at the slicer input, smaller of the two runs (UI) | 0.726 | 0.753 | 0.716 |
+| Model against transistors, height and width (%) | 5.9, 2.1 | 7.6, 3.2 | 1.6, 6.3 |
+| CK high time before the first compared bit (ps) | 71.0 | not measured | 63.9 |
+| Energy per bit of the link (pJ/bit) | 0.244 | 0.191 | 0.303 |
+| CPU seconds per compared bit, training and settle included | 4.90 | | 5.41 |
 
 ## TX half
 
