@@ -29,6 +29,8 @@ IDLE_NS = 10000
 RAMP_SPAN_PS = 20e6
 RAMP_WORDS = 24000
 TRACK_INTERVAL = 256
+# The ff to ss ramp is the same case at every corner, so it runs once, where the ss parameters are fresh.
+RAMP_CORNER = "ss"
 SIM_TIMEOUT = 1800
 MODEL_SOURCES = [ROOT / "model" / "coulane_analog.sv", ROOT / "model" / "coulane_model.sv",
                  ROOT / "benches" / "model" / "model_scoreboard.sv", ROOT / "benches" / "model" / "model_tb.sv"]
@@ -52,7 +54,7 @@ def logic_sources():
 def verilate(folder, top, sources, name):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--timescale", "1ps/1fs", "--top-module", top, "-Mdir", str(folder / name)]
+               "--timescale", "1ps/1fs", "--top-module", top, "-Mdir", str(folder / name), f"-I{ROOT / 'model'}"]
     command += [str(f) for f in sources]
     result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -230,9 +232,9 @@ def fixed_code_run(params, params_file, folder, lane=SLICE_LANE):
             "bits": int(run["bits"]), "eye": eye, "eye_bits": count}
 
 
-def logic_runs(binary, folder, draw_file, jobs):
-    ramp = ramp_pair(folder)
-    if ramp is None:
+def logic_runs(binary, folder, draw_file, jobs, with_ramp):
+    ramp = ramp_pair(folder) if with_ramp else None
+    if with_ramp and ramp is None:
         print("model: no ff and ss parameter files, so the ramp case is not run", flush=True)
     todo = cases(draw_file, ramp)
     print(f"model: {len(todo)} model runs with the logic, {jobs} at a time", flush=True)
@@ -283,8 +285,8 @@ def bench(corner, folder, jobs, reuse=False):
         print(f"model: FAILED: {error}; no case with the logic ran", flush=True)
         figures["failures"] = failures + 1
         return figures
-    results = logic_runs(binary, folder, draw_file, jobs)
-    failures += sum(int(r["failures"]) for r in results.values())
+    results = logic_runs(binary, folder, draw_file, jobs, corner == RAMP_CORNER)
+    failures += sum(int(r["failures"]) for name, r in results.items() if name != "ramp")
 
     # figures of the cases that reached ACTIVE
     first = results["bringup"]
@@ -300,8 +302,12 @@ def bench(corner, folder, jobs, reuse=False):
     figures["latency_offsets_measured"] = len(latencies)
     if len(latencies) == ALIGNMENT_OFFSETS:
         figures["latency_word_clocks"] = round(max(latencies), 3)
+    # The ramp case has a row of its own, so its failures do not hide the other cases' figures.
     if "ramp" in results:
         figures["ramp_failures"] = int(results["ramp"]["failures"])
+    elif corner == RAMP_CORNER:
+        print("model: FAILED: the ramp case did not run", flush=True)
+        failures += 1
     figures["failures"] = failures
     return figures
 
