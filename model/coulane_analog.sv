@@ -44,6 +44,8 @@ module coulane_analog (
   int  table_length [TABLES];
   bit  loaded = 0;
   int  parameter_sets = 1;
+  bit  absolute_clocks [2] = '{0, 0};
+  bit  ramp_refused = 0;
   real ramp_start = 0.0;
   real ramp_span = 0.0;
 
@@ -101,6 +103,12 @@ module coulane_analog (
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
       count = $sscanf(line, "%s %f", name, value);
       if (count != 2) $fatal(1, "coulane_analog: %s:%0d: cannot parse '%s'", file, line_number, line);
+
+      // Take the flag of absolute clock delays apart, because files with folded delays leave it out.
+      if (name == "clock_delays_absolute") begin
+        absolute_clocks[set] = value == 1.0;
+        continue;
+      end
 
       // split name[index]
       bracket = -1;
@@ -249,6 +257,14 @@ module coulane_analog (
       parameter_sets = 2;
       if (!$value$plusargs("ramp_start_ps=%f", ramp_start)) $fatal(1, "coulane_analog: no +ramp_start_ps");
       if (!$value$plusargs("ramp_span_ps=%f", ramp_span)) $fatal(1, "coulane_analog: no +ramp_span_ps");
+
+      // Refuse the ramp where a clock delay may be folded into one period, since it would then move by its
+      // folded change, not its true one. The testbench counts the refusal as a failure.
+      if (!absolute_clocks[0] || !absolute_clocks[1]) begin
+        $display("coulane_analog: ramp refused: it needs clock_delays_absolute 1 in both parameter files");
+        ramp_refused = 1;
+        parameter_sets = 1;
+      end
     end
     void'($value$plusargs("tx_phase=%d", tx_phase));
     void'($value$plusargs("rx_phase=%d", rx_phase));

@@ -434,3 +434,115 @@ def test_train_needs_victim_timing(monkeypatch, tmp_path):
     fake_training(monkeypatch, {"victim_edge_s": 41.5e-12, "tx_high_v": 0.301})
     with pytest.raises(KeyError):
         model.train("tt", tmp_path, 7)
+
+
+# absolute clock delays
+
+CLOCK = STEPS["clock_path"]
+TAPS = {"tx_buffer": "v(ck)", "tx_pad": "v(tx_clock_pad)", "rx_pad": "v(rx_clock_pad)",
+        "receiver": "v(xrx_clock.clock_out)", "spine_tap": "v(lane_clock)", "line_in": "v(xrx_data.delayed)",
+        "line_out": "v(xrx_data.deskewed)", "tx_4g": "v(clock_4g)", "rx_4g": "v(xrx_clock.clock_4g)"}
+
+
+@pytest.fixture(params=["fixed delay", "no fixed delay"])
+def taps(request, monkeypatch):
+    """The clock taps with a fixed delay before the deskew line, or with the line on the spine tap."""
+    found = dict(TAPS)
+    if request.param == "no fixed delay":
+        found["line_in"] = found["spine_tap"]
+    monkeypatch.setattr(extract, "CLOCK_TAPS", found)
+    return found
+
+
+def clock_columns(segments, period=CLOCK["period"], stop=3e-9, dt=0.25e-12, flat=None):
+    """Square clocks at every tap, each its path's delay after the source; the 2 and 4 GHz taps divide."""
+    time = np.arange(0.0, stop, dt)
+
+    def square(delay, divide=1):
+        return np.where(((time - 20e-12 - delay) % (period * divide)) < period * divide / 2, 0.7, 0.0)
+
+    ps = {name: value * 1e-12 for name, value in segments.items()}
+    separate = extract.CLOCK_TAPS["line_in"] != extract.CLOCK_TAPS["spine_tap"]
+    ps["line_in"] = ps.get("line_in", 0.0) if separate else 0.0
+    at = {"tx_buffer": ps["tx_buffer"]}
+    for first, second in [("tx_buffer", "tx_spine"), ("tx_spine", "tx_pad"), ("tx_pad", "rx_pad"),
+                          ("rx_pad", "receiver"), ("receiver", "spine_tap"), ("spine_tap", "line_in"),
+                          ("line_in", "line_out"),
+                          ("line_out", "ck"), ("tx_buffer", "tx_4g"), ("tx_4g", "tx_2g"), ("receiver", "rx_4g"),
+                          ("rx_4g", "rx_2g")]:
+        at[second] = at[first] + ps[second]
+    divide = {"tx_4g": 2, "rx_4g": 2, "tx_2g": 4, "rx_2g": 4}
+    nodes = dict(extract.CLOCK_TAPS) | {"ck": "v(xrx_data.ck)", "tx_2g": "v(clock_2g)", "rx_2g": "v(rx_clock_2g)"}
+    columns = {node: square(at[tap], divide.get(tap, 1)) for tap, node in nodes.items()}
+    if flat:
+        columns[nodes[flat]] = np.zeros(time.size)
+    master = extract.edges(time, square(0.0), 0.35)
+    truth = {"rx_ck": at["ck"], "tx_divider": at["tx_2g"], "rx_common": at["rx_2g"]}
+    return time, columns, master, truth
+
+
+def test_clock_delays_sum_the_segments(taps, report):
+    time, columns, master, truth = clock_columns(CLOCK["segments"])
+    found = extract.clock_delays(time, columns, master, 0.5e-9, CLOCK["channel"] * 1e-12, CLOCK["line"] * 1e-12)
+    report(", ".join(f"{name} {value * 1e12:.2f} ps (true {truth[name] * 1e12:.2f})" for name, value in found.items()))
+    for name, value in truth.items():
+        assert found[name] == pytest.approx(value, abs=0.5e-12)
+
+
+def test_clock_delays_place_the_line_by_the_deck(taps):
+    time, columns, master, truth = clock_columns(CLOCK["segments"])
+    line = CLOCK["line"] * 1e-12 - 125e-12
+    early = extract.clock_delays(time, columns, master, 0.5e-9, CLOCK["channel"] * 1e-12, line)
+    assert early["rx_ck"] == pytest.approx(truth["rx_ck"] - 125e-12, abs=0.5e-12)
+    assert early["rx_common"] == pytest.approx(truth["rx_common"], abs=0.5e-12)
+
+
+@pytest.mark.parametrize("flat", ["receiver", "line_out", "tx_4g"])
+def test_clock_delays_need_every_tap(taps, flat):
+    time, columns, master, _ = clock_columns(CLOCK["segments"], flat=flat)
+    with pytest.raises(extract.ExtractError):
+        extract.clock_delays(time, columns, master, 0.5e-9, CLOCK["channel"] * 1e-12, CLOCK["line"] * 1e-12)
+
+
+@pytest.mark.parametrize("segment, delay", [("receiver", 122.0), ("tx_2g", 3.0)])
+def test_clock_segment_near_the_period_end_fails(taps, segment, delay):
+    segments = dict(CLOCK["segments"], **{segment: delay})
+    time, columns, master, _ = clock_columns(segments)
+    with pytest.raises(extract.ExtractError):
+        extract.clock_delays(time, columns, master, 0.5e-9, CLOCK["channel"] * 1e-12, CLOCK["line"] * 1e-12)
+
+
+@pytest.mark.parametrize("phase, total, answer", [(67.7, 318.0, 317.7), (107.0, -17.9, -18.0), (20.0, 21.5, 20.0)])
+def test_unwrapped_takes_the_sum_copy(phase, total, answer):
+    found = extract.unwrapped(phase * 1e-12, total * 1e-12, "rx_ck_ps")
+    assert found == pytest.approx(answer * 1e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("total", [330.0, 305.0])
+def test_unwrapped_rejects_a_sum_off_the_phase(total):
+    with pytest.raises(extract.ExtractError):
+        extract.unwrapped(67.7e-12, total * 1e-12, "rx_ck_ps")
+
+
+def test_line_code0_delay_missing_record(tmp_path):
+    with pytest.raises(extract.ExtractError):
+        extract.line_code0_delay(tmp_path, 0.7)
+
+
+@pytest.mark.parametrize("flags", [(1, 0), (0, 1)])
+def test_sv_model_ramp_needs_absolute_clocks(analog_binary, tmp_path, flags):
+    params = linear_params(0.25, 0.01, 20, 40, 40)
+    mid = round(0.135 / 0.0035)
+    paths = []
+    for index, flag in enumerate(flags):
+        marked = dict(params, clock_delays_absolute=1) if flag else params
+        paths.append(extract.write_params(tmp_path / f"end{index}.txt", marked, "tests/test_model.py"))
+    ramp = [f"+params_end={paths[1]}", "+ramp_start_ps=0", "+ramp_span_ps=10000", f"+even={mid}", f"+odd={mid}"]
+    result = run_analog(analog_binary, tmp_path, dict(params, clock_delays_absolute=flags[0]), ramp)
+    assert "ramp refused" in result.stdout
+    both = dict(params, clock_delays_absolute=1)
+    extract.write_params(tmp_path / "end1.txt", both, "tests/test_model.py")
+    result = run_analog(analog_binary, tmp_path, both, ramp)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ramp refused" not in result.stdout
+    assert int(re.search(r"errors = (\d+)", result.stdout).group(1)) == 0

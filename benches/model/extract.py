@@ -56,6 +56,26 @@ RECORD = ["v(xrx_data.slicer_in)", "v(channel_a1rx)", "v(channel_a2rx)", "v(cloc
           "v(rx_word_clock)", "v(xrx_clock.clock_out)", "v(tx_pad)"]
 
 
+def deskew_nets():
+    """Input and output nets of the deskew line inside the RX data lane."""
+    text = (ROOT / "spice" / "rx_data_lane.spice").read_text().replace("\n+", " ")
+    match = re.search(r"^Xdeskew\s+(.*)\s+deskew_line\s*$", text, re.M)
+    if not match or len(match.group(1).split()) != 11:
+        raise ExtractError("no deskew line instance with eleven pins in spice/rx_data_lane.spice")
+    pins = match.group(1).split()
+    return pins[0], pins[8]
+
+
+# Clock path taps for the absolute clock delays, in path order; the lane's clock_in port is the spine tap.
+CLOCK_TAPS = {"tx_buffer": "v(ck)", "tx_pad": "v(tx_clock_pad)", "rx_pad": "v(rx_clock_pad)",
+              "receiver": "v(xrx_clock.clock_out)", "spine_tap": "v(lane_clock)",
+              "line_in": "v(lane_clock)" if deskew_nets()[0] == "clock_in" else f"v(xrx_data.{deskew_nets()[0]})",
+              "line_out": f"v(xrx_data.{deskew_nets()[1]})", "tx_4g": "v(clock_4g)", "rx_4g": "v(xrx_clock.clock_4g)"}
+RECORD += sorted(set(CLOCK_TAPS.values()) - set(RECORD))
+# A segment's phase this close to either end of the period could be its neighbour's copy, so it fails.
+SEGMENT_GUARD = 6e-12
+
+
 class ExtractError(Exception):
     pass
 
@@ -350,8 +370,83 @@ def pad_timing(time_axis, pad, bits, t_bit0):
             "tx_low_v": low}
 
 
+def mid_edges(time_axis, values, after):
+    """Rising crossings of a node's own mid-level after a time."""
+    settled = values[time_axis > after]
+    level = (numpy.percentile(settled, 5) + numpy.percentile(settled, 95)) / 2
+    return edges(time_axis, values, level, after=after)
+
+
+def segment_phase(outputs, inputs, name, near=None, period=PERIOD, guard=SEGMENT_GUARD):
+    """Delay of one clock path segment from its rising edges, shorter than one period.
+
+    With near, the delay is the copy of the phase nearest that absolute estimate; without it, a phase
+    within the guard of either end of the period fails.
+    """
+    phase = periodic_phase(outputs, inputs, period)
+    if near is not None:
+        return phase + period * round((near - phase) / period)
+    if not guard <= phase <= period - guard:
+        raise ExtractError(f"clock segment {name}: phase {phase * 1e12:.1f} ps lies within {guard * 1e12:.0f} ps of "
+                           f"the period's end, so its whole periods cannot be told")
+    return phase
+
+
+def clock_delays(time_axis, columns, master, after, channel, line):
+    """Absolute delays from the 8 GHz source to CK at the slicers, to the TX 2 GHz clock and to the RX common
+    2 GHz clock, each the sum of segments that are shorter than one period.
+
+    channel is the data channel's own delay, which places the clock channel's copy, and line the deskew line's
+    code 0 delay from the deskew deck, which places the line's copy.
+    """
+    taps = {name: mid_edges(time_axis, columns[node], after) for name, node in CLOCK_TAPS.items()}
+    taps["source"] = master
+    taps["ck"] = mid_edges(time_axis, columns["v(xrx_data.ck)"], after)
+    taps["tx_2g"] = mid_edges(time_axis, columns["v(clock_2g)"], after)
+    taps["rx_2g"] = mid_edges(time_axis, columns["v(rx_clock_2g)"], after)
+    for name, found in taps.items():
+        if found.size < 4:
+            raise ExtractError(f"the clock tap {name} does not toggle in the record")
+
+    def chain(names, near=None):
+        total = 0.0
+        for first, second in zip(names, names[1:]):
+            total += segment_phase(taps[second], taps[first], f"{first} to {second}", (near or {}).get(second))
+        return total
+
+    # Keep every gate segment well clear of both ends of the period; the short spines ride with a gate.
+    to_pad = chain(["source", "tx_buffer", "tx_pad", "rx_pad"], {"rx_pad": channel})
+    segments = ["rx_pad", "spine_tap", "line_in", "line_out", "ck"]
+    if CLOCK_TAPS["line_in"] == CLOCK_TAPS["spine_tap"]:
+        segments.remove("line_in")
+    return {"rx_ck": to_pad + chain(segments, {"line_out": line}),
+            "tx_divider": chain(["source", "tx_buffer", "tx_4g", "tx_2g"]),
+            "rx_common": to_pad + chain(["rx_pad", "receiver", "rx_4g", "rx_2g"])}
+
+
+def unwrapped(phase, total, name, period=PERIOD, tolerance=5e-12):
+    """The whole-period copy of a folded phase that the segment sum gives; a sum that disagrees fails."""
+    miss = (total - phase + period / 2) % period - period / 2
+    if abs(miss) > tolerance:
+        raise ExtractError(f"{name}: the segments sum to {total * 1e12:.1f} ps, {miss * 1e12:+.1f} ps off the folded "
+                           f"phase {phase * 1e12:.1f} ps")
+    return phase + period * round((total - phase) / period)
+
+
+def line_code0_delay(folder, vdd):
+    """The deskew line's code 0 delay from the deskew deck's record in the extraction folder."""
+    path = pathlib.Path(folder) / "deskew_0.txt"
+    if not path.exists():
+        raise ExtractError(f"no deskew deck record {path} for the line's code 0 delay")
+    return line_delays({0: lanemeasure.read_wave(path)}, vdd)[0]
+
+
 def measure_channel(folder, setup, vdd):
-    """Every parameter that the step deck gives."""
+    """Every parameter that the step deck gives.
+
+    The clock delays are absolute, so a ramp between corners moves them by their true change. The deskew
+    deck's code 0 record in the extraction's deskew folder places the deskew line's whole periods.
+    """
     time_axis, columns = lanemeasure.read_wave(folder / "steps.txt")
     half = vdd / 2
     settled = lane.word_edge(WARMUP_WORDS) - 2e-9
@@ -401,6 +496,13 @@ def measure_channel(folder, setup, vdd):
     if not 0 < ck_high < PERIOD:
         raise ExtractError(f"CK high time {ck_high * 1e12:.1f} ps is outside one period")
 
+    # absolute clock delays, each on the folded phase's own copy
+    line = line_code0_delay(pathlib.Path(folder).parent / "deskew", vdd)
+    sums = clock_delays(time_axis, columns, master, settled, t_first - t_pad, line)
+    rx_ck = unwrapped(periodic_phase(ck[len(ck) // 2:], master), sums["rx_ck"], "rx_ck_ps")
+    tx_divider = unwrapped(periodic_phase(clock_2g, master), sums["tx_divider"], "tx_divider_ps")
+    rx_common = unwrapped(periodic_phase(rx_2g, master), sums["rx_common"], "rx_common_ps")
+
     return {
         "ui_ps": UI * 1e12,
         "high_level": steps["high"], "low_level": steps["low"],
@@ -408,14 +510,15 @@ def measure_channel(folder, setup, vdd):
         "rise_step": steps["rise"], "fall_step": steps["fall"],
         "couple_low_rise": neighbour1[0], "couple_low_fall": neighbour1[1],
         "couple_high_rise": neighbour2[0], "couple_high_fall": neighbour2[1],
-        "tx_divider_ps": periodic_phase(clock_2g, master) * 1e12,
+        "tx_divider_ps": tx_divider * 1e12,
         "tx_latency_ps": (t_bit0 + steps["origin"] - word_edge) * 1e12,
         "odd_shift_ps": steps["odd_shift"] * 1e12,
         "selector_to_slicer_ps": (t_first - t_selector) * 1e12,
-        "rx_ck_ps": periodic_phase(ck[len(ck) // 2:], master) * 1e12,
+        "rx_ck_ps": rx_ck * 1e12,
         "ck_high_ps": ck_high * 1e12,
         "ck_high_drift_ps": drift * 1e12,
-        "rx_common_ps": periodic_phase(rx_2g, master) * 1e12,
+        "rx_common_ps": rx_common * 1e12,
+        "clock_delays_absolute": 1,
         "lane_divider_ps": delay_mod(float(numpy.median(rx_2g % PERIOD)),
                                      float(numpy.median(receiver % PERIOD))) * 1e12,
     } | victim

@@ -7,7 +7,10 @@ module model_tb;
   // settings
   int  bringup_limit = 400000, data_words = 1000, idle_ns = 0, track_interval = 0, ramp_words = 0;
   int  late_limit_ps = 5000;
+  real ramp_start_ps = 0.0, ramp_span_ps = 0.0;
   initial begin
+    void'($value$plusargs("ramp_start_ps=%f", ramp_start_ps));
+    void'($value$plusargs("ramp_span_ps=%f", ramp_span_ps));
     void'($value$plusargs("bringup_limit=%d", bringup_limit));
     void'($value$plusargs("data_words=%d", data_words));
     void'($value$plusargs("idle_ns=%d", idle_ns));
@@ -101,8 +104,16 @@ module model_tb;
     // Raise reset after time 0, because Verilator sees no edge on a variable that starts high.
     #1 reset = 1;
     #5000 reset = 0;
+    if (model.analog.ramp_refused) begin
+      $display("model_tb: ramp_refused = 1");
+      $display("model_tb: failures = 1");
+      $display("model_tb: done");
+      $finish;
+    end
     offering = 1;
     start_words = rx_words;
+    // Write the tracking interval once the RX word clock domain has left reset, or the write is lost.
+    repeat (8) @(posedge rx_word_clock);
     if (track_interval > 0) write_rx(8'h04, {16'(track_interval), 16'd64});
     while (!rx_link_active && !rx_link_failed && rx_words - start_words < bringup_limit) @(posedge rx_word_clock);
     $display("model_tb: bringup_word_clocks = %0d", rx_words - start_words);
@@ -127,6 +138,12 @@ module model_tb;
     $display("model_tb: link_failed = 0");
     for (int i = 0; i < 16; i++) $display("model_tb: lane %0d %s", i, codes_line(i));
     check_codes(code_failures);
+
+    // The logic must train before the ramp starts, and the run must outlast the ramp.
+    if (ramp_words > 0 && $realtime > ramp_start_ps) begin
+      $display("model_tb: ACTIVE at %.1f ns, after the ramp started", $realtime / 1000.0);
+      failures++;
+    end
     $display("model_tb: code_failures = %0d", code_failures);
     failures += code_failures;
 
@@ -163,7 +180,13 @@ module model_tb;
     end
 
     // long run for a parameter ramp
-    if (ramp_words > 0) send_words(ramp_words);
+    if (ramp_words > 0) begin
+      send_words(ramp_words);
+      if ($realtime < ramp_start_ps + ramp_span_ps) begin
+        $display("model_tb: the run ended at %.1f ns, before the ramp did", $realtime / 1000.0);
+        failures++;
+      end
+    end
 
     // A word still queued 8 word clocks after its acceptance counts as lost.
     repeat (10) @(posedge rx_word_clock);
@@ -174,6 +197,15 @@ module model_tb;
     $display("model_tb: extra_words = %0d", extra);
     $display("model_tb: latency_word_clocks = %.3f", worst_latency_ps / 1000.0);
     $display("model_tb: lane 7 %s", codes_line(7));
+
+    // tracking slots and the slots that moved a lane to the neighbouring eye
+    rx_reg_address = 8'h06;
+    repeat (3) @(posedge rx_word_clock);
+    $display("model_tb: wraps = %0d", rx_reg_read_data[15:0]);
+    rx_reg_address = 8'h01;
+    repeat (3) @(posedge rx_word_clock);
+    $display("model_tb: slots = %0d", rx_reg_read_data[31:16]);
+    $display("model_tb: link_active_end = %0d", rx_link_active);
     failures += wrong + overdue + extra + int'(worst_latency_ps > late_limit_ps) + int'(delivered == 0);
     $display("model_tb: failures = %0d", failures);
     $display("model_tb: done");

@@ -60,3 +60,13 @@ lead = 40e-12
 width_ui = 0.84
 tolerance_ui = 0.02
 tolerance_v = 0.001
+
+[clock_path]
+# delay of each clock path segment in ps, in path order from the 8 GHz source; the deskew line passes
+# three periods and the channel nearly one, as at ss
+# (line_in is the fixed delay before the line, where the lane has one)
+segments = { tx_buffer = 42.0, tx_spine = 18.0, tx_pad = 31.0, rx_pad = 97.0, receiver = 58.0, spine_tap = 14.0, line_in = 85.0, line_out = 374.0, ck = 47.0, tx_4g = 36.0, tx_2g = 39.0, rx_4g = 33.0, rx_2g = 41.0 }
+# the data channel and the deskew deck's code 0, each within a few ps of its clock segment
+channel = 92.0
+line = 369.0
+period = 125e-12

@@ -29,18 +29,28 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 | `high_level`, `low_level` | V | step deck: slicer input in the next to last bit of a run of eight or nine equal bits, before the next edge starts |
 | `rise_step[k]`, `fall_step[k]` | V | step deck: mean even-bit edge at the slicer input, `step_dt_ps` apart, from 40 ps before its mid-level crossing |
 | `couple_low_*`, `couple_high_*` | V | step deck: far-end response of each quiet neighbour trace to the victim's edges |
-| `tx_divider_ps` | ps | step deck: 8 GHz source to the TX 2 GHz clock |
+| `tx_divider_ps` | ps | step deck: 8 GHz source to the TX 2 GHz clock, absolute (see below) |
 | `tx_latency_ps` | ps | step deck: TX 2 GHz edge to the first bit's step origin at the slicer input |
 | `odd_shift_ps` | ps | step deck: odd-bit edges against even-bit edges at the slicer input |
 | `selector_to_slicer_ps` | ps | step deck: selector output to slicer input |
-| `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0 over the second half of the record, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 12 ns from zero charge |
-| `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, and the divider delay from the clock receiver output |
+| `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0 over the second half of the record, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 12 ns from zero charge; `rx_ck_ps` is absolute (see below) |
+| `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, absolute (see below), and the divider delay from the clock receiver output |
 | `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every fourth code, code 127, codes 1 and 2 and four check codes; a code between grid codes adds the two low bits' own steps |
 | `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
 | `offset_sigma_mv` | mV | offset bench `slicer_offsets`, rms over four seeds (eight slicers), or 15 mV without it |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
 | `ck_high_wake_ps` | ps | equal to `ck_high_ps`, because the slicer clocks keep running in idle |
 | `selector_settle_ps` | ps | the tx_selector transient deck (`benches/tx_selector`), the time its clock bias takes to settle |
+
+The three clock delays `rx_ck_ps`, `tx_divider_ps` and `rx_common_ps` are absolute, not folded into one 125 ps period, so that the ramp between two corners moves each by its true change. The clock path to the slicers carries about 200 ps more CMOS delay than the data path, and that difference alone changes by more than a period between ff and ss. Each delay is the sum of the delays of its segments, and each segment's delay is the phase of its rising edges at its own mid-level against those of its input:
+
+| Delay | Segments |
+|---|---|
+| `rx_ck_ps` | 8 GHz source, TX clock buffer, TX clock pad, RX clock pad, spine tap, deskew line input, deskew line output (code 0), CK at the slicers |
+| `tx_divider_ps` | 8 GHz source, TX clock buffer, TX 4 GHz clock, TX 2 GHz clock |
+| `rx_common_ps` | 8 GHz source to the RX clock pad as for `rx_ck_ps`, clock receiver output, RX 4 GHz clock, RX 2 GHz clock |
+
+A gate segment whose phase lies within 6 ps of either end of the period fails the extraction, because its whole periods cannot be told. The short spines are therefore measured together with the gates that drive them. The deskew line input is the spine tap where the lane has no fixed delay before the line. Two segments are longer than a period or close to one and take the copy nearest an absolute estimate. The clock channel takes the copy nearest the data channel's delay (bit 0 at the TX pad to bit 0 at the slicer input, found by the bit pattern), and the deskew line takes the copy nearest the deskew deck's code 0 delay. The sum must agree with the folded phase of the whole path within 5 ps, and the folded phase then takes the sum's whole periods. The model's clock edges at one corner are thus the same as with the folded phases, and only the ramp sees the difference.
 
 The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits after four warm-up words, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace. It runs 7 ns with a 2 ps step limit. The deskew deck runs each code in its own 1 ns transient with a 1 ps step limit, because a 2 ps limit stalls at ff (`doc/notes/model-deskew-deck-at-ff.md`).
 
@@ -58,7 +68,7 @@ The extraction also returns the victim's timing at the TX pad, which the lane be
 | Plusarg | Effect |
 |---|---|
 | `+params=FILE` | parameter file, required |
-| `+params_end=FILE`, `+ramp_start_ps=`, `+ramp_span_ps=` | move every delay linearly from the first file to the second over the span |
+| `+params_end=FILE`, `+ramp_start_ps=`, `+ramp_span_ps=` | move every delay linearly from the first file to the second over the span; the clock delays must be absolute in both files |
 | `+tx_phase=`, `+rx_phase=` | start phase (0 to 7) of the TX and RX common dividers |
 | `+lane_phase=`, `+lane_phaseI=` | start phase (0 to 3) of every lane divider, or of lane I |
 | `+skew_psI=` | extra data delay of lane I |
@@ -74,7 +84,7 @@ The extraction also returns the victim's timing at the TX pad, which the lane be
 |---|---|
 | bringup | bring-up without FAIL, every refined deskew range clear of codes 0 and 127, 400 data words, 10 us idle with every driver low, wake within 64 word clocks with no code changed |
 | alignment0 to alignment15 | the 16 bit offsets between TX word and RX lane (TX divider phase and a one-UI lane skew), each lane at its own divider phase; zero errors and the latency |
-| ramp | trained on the ff file, every delay moved to the ss file over 20 us in ACTIVE with tracking on; no accepted word lost, corrupted or later than 5 word clocks |
+| ramp | trained on the ff file, then every delay moved to the ss file over 20 us from 10 us, in ACTIVE with a tracking slot every 256 word clocks; no accepted word lost, corrupted or later than 5 word clocks, ACTIVE before the ramp starts and the run past its end |
 
 Latency is the time from the TX word clock edge that accepts a word to the RX word clock edge that delivers it, in word clocks (`benches/model/model_scoreboard.sv`). The bench prints `latency_word_clocks`, `wake_word_clocks`, `wake_codes_changed`, `bringup_word_clocks`, `failures`, the slice lane's codes and the model's eye at lane 7. `train(corner, folder, lane)` in the same file gives the lane bench the codes that the logic finds for one lane with zero offsets, the model's eye there, and `victim_edge_s`, `edge_s` and `tx_high_v` from the extraction.
 
@@ -95,6 +105,8 @@ The figures below come from the model with the real logic, each from `benches/mo
 | Fixed-code PRBS7 errors over 16 lanes | 0 | 0 of 253,312 | 0 of 253,440 |
 | Eye height at lane 7's slicer input (mV) | | 180.6 | 157.3 |
 | Eye width at lane 7's slicer input (UI) | | 0.783 | 0.819 |
+
+The ramp case runs at ss only, with the ss file of the same run and the ff file `model/params/ff.txt` (or `ff.txt` in the run folder, where there is one). Both files must carry `clock_delays_absolute 1`, or the model refuses the ramp and the case counts one failure. One run (`benches/model/model.py --corner ss --reuse`, run `build/tracking/model_ss`, model) used an ff file from the extraction run `build/tracking/ff/extract` with `rx_ck_ps` moved 37 ps later, because the lane without a fixed clock delay before its deskew line does not train at ff. The logic trained in 6373 word clocks, took 52 tracking slots, 6 of which wrapped, and delivered 14,137 words with none wrong, lost or extra. The worst latency over the ramp was 4.079 word clocks. The same ramp with the ss file's `rx_ck_ps` also moved 85 ps later (run `build/tracking/dev`) took 5 wraps with no failure and the same worst latency. The bring-up, alignment, fixed-code and wake figures of that run are the same as with folded clock delays (run `build/tracking/model_ss_before`): bring-up 6063 word clocks, worst latency 4.329 word clocks, wake 23 word clocks, no code changed, no fixed-code error in 253,440 bits.
 
 The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. At ss the CK high time still moved by 4.9 ps between the two halves of the step deck's record, so the duty loop had not settled there and `ck_high_ps` at ss carries a few ps of doubt. The tt and ss columns predate the present extraction, which settles the duty loop for 12 ns instead of 24 ns (`doc/notes/model-extraction-cost.md`), so its `ck_high_ps` is 60.69 ps at tt and 54.32 ps at ss against 62.06 ps and 59.13 ps before. Its levels and step responses at tt also differ from the older ones (`doc/notes/model-level-sampling.md`).
 
