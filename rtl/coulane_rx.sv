@@ -67,6 +67,8 @@ module coulane_rx (
   logic go;
   logic [7*LANES-1:0] go_code;
   logic refine;
+  logic slot_hop;
+  logic slot_restart;
   logic align_search;
   logic set_delay;
   logic [LANES-1:0] delay_value;
@@ -77,6 +79,7 @@ module coulane_rx (
   logic [4:0] state_code;
   logic [31:0] bring_up_words;
   logic [15:0] slots;
+  logic [15:0] wraps;
 
   // Lanes
   logic [2*LANES-1:0] locked;
@@ -87,6 +90,7 @@ module coulane_rx (
   logic [LANES-1:0] at_target;
   logic [LANES-1:0] refine_done;
   logic [LANES-1:0] clipped;
+  logic [LANES-1:0] hopped;
   logic [LANES-1:0] aligned;
   logic [LANES-1:0] marker_now;
   logic [LANES-1:0] lane_delay;
@@ -154,7 +158,8 @@ module coulane_rx (
       .slips(slip_count[2*i +: 2])
     );
 
-    // Restart the FIFO after every deskew move in training, and relock after any restart that moved it
+    // Restart the FIFO after every deskew move in training and after a slot that changed eye, and relock
+    // after any restart that moved it
     always_ff @(posedge word_clock or posedge word_reset) begin
       if (word_reset) begin
         last_code <= 7'd64;
@@ -170,7 +175,7 @@ module coulane_rx (
         check_parity <= offset[5*i];
       end
     end
-    assign restart = align_restart || (training && code_changed);
+    assign restart = align_restart || (training && code_changed) || slot_restart;
     assign lane_unlock = unlock || relock || (moved != last_moved);
     assign marker_now[i] = lane_word[16*i +: 16] == marker_word;
 
@@ -231,7 +236,7 @@ module coulane_rx (
       .go(go),
       .go_code(go_code[7*i +: 7]),
       .refine(refine),
-      .hop(training),
+      .hop(training || slot_hop),
       .lane_error(|has_errors[2*i +: 2] || !(&locked[2*i +: 2])),
       .restarted(moved != last_moved),
       .settle_words(settle_words),
@@ -242,6 +247,7 @@ module coulane_rx (
       .low(deskew_low[7*i +: 7]),
       .high(deskew_high[7*i +: 7]),
       .clipped(clipped[i]),
+      .hopped(hopped[i]),
       .relock(relock)
     );
   end
@@ -268,6 +274,7 @@ module coulane_rx (
     .at_target(at_target),
     .refine_done(refine_done),
     .clipped(clipped),
+    .hopped(hopped),
     .aligned(aligned),
     .marker_now(marker_now),
     .training(training),
@@ -287,6 +294,8 @@ module coulane_rx (
     .go(go),
     .go_code(go_code),
     .refine(refine),
+    .slot_hop(slot_hop),
+    .slot_restart(slot_restart),
     .align_search(align_search),
     .set_delay(set_delay),
     .delay_value(delay_value),
@@ -301,7 +310,8 @@ module coulane_rx (
     .fail_cause(fail_cause),
     .state_code(state_code),
     .bring_up_words(bring_up_words),
-    .slots(slots)
+    .slots(slots),
+    .wraps(wraps)
   );
 
   // Hand out the aligned words
@@ -334,6 +344,7 @@ module coulane_rx (
     .failed_slicer(failed_slicer),
     .fail_cause(fail_cause),
     .slots(slots),
+    .wraps(wraps),
     .bring_up_words(bring_up_words),
     .deskew_code(deskew_code),
     .even_code(even_code),

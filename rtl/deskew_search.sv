@@ -18,6 +18,7 @@ module deskew_search (
   output logic [6:0] low,
   output logic [6:0] high,
   output logic       clipped,
+  output logic       hopped,
   output logic       relock
 );
 
@@ -75,6 +76,7 @@ module deskew_search (
       low <= '0;
       high <= 7'd127;
       clipped <= 1'b0;
+      hopped <= 1'b0;
     end else begin
       if (code < target) code <= code + 7'd1;
       else if (code > target) code <= code - 7'd1;
@@ -86,6 +88,7 @@ module deskew_search (
             origin <= code;
             target <= code;
             clipped <= 1'b0;
+            hopped <= 1'b0;
             low_clipped <= 1'b0;
             clean_run <= '0;
             stage <= FIND_LOW;
@@ -145,14 +148,16 @@ module deskew_search (
             end
             FIND_HIGH: begin
               high <= at_end ? 7'd127 : target - 7'd1;
-              // Look for the neighbouring eye only in training, where a restart and word alignment follow
+              // Look for the neighbouring eye only where a FIFO restart and word alignment follow
               if (hop && low_clipped && !at_end) begin
                 first_width <= target - 7'd1;
+                hopped <= 1'b1;
                 stage <= NEXT_LOW_UP;
                 want_error <= 1'b0;
                 state <= STEP;
               end else if (hop && at_end && !low_clipped) begin
                 first_width <= 7'd127 - low;
+                hopped <= 1'b1;
                 target <= low == 0 ? 7'd0 : low - 7'd1;
                 stage <= NEXT_HIGH_DOWN;
                 upward <= 1'b0;

@@ -115,8 +115,12 @@ module rx_lane_align (
             state <= LOOK;
           end
         end
+        // Drop aligned with the search, so a later search is not taken as done before it starts
         DONE: begin
-          if (!search) state <= IDLE;
+          if (!search) begin
+            aligned <= 1'b0;
+            state <= IDLE;
+          end
         end
         default: state <= IDLE;
       endcase

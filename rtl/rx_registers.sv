@@ -31,6 +31,7 @@ module rx_registers #(
   input  logic               failed_slicer,
   input  logic [3:0]         fail_cause,
   input  logic [15:0]        slots,
+  input  logic [15:0]        wraps,
   input  logic [31:0]        bring_up_words,
   input  logic [7*LANES-1:0] deskew_code,
   input  logic [7*LANES-1:0] even_code,
@@ -53,6 +54,7 @@ module rx_registers #(
   localparam logic [7:0] TIMING = 8'h03;
   localparam logic [7:0] CHECK = 8'h04;
   localparam logic [7:0] BRING_UP = 8'h05;
+  localparam logic [7:0] WRAPS = 8'h06;
   localparam logic [3:0] LANE_CODES = 4'h1;
   localparam logic [3:0] LANE_ERRORS = 4'h2;
   localparam logic [3:0] LANE_RANGE = 4'h3;
@@ -131,6 +133,7 @@ module rx_registers #(
             TIMING: reg_read_data <= {timeout_words, 8'd0, discard_words};
             CHECK: reg_read_data <= {track_interval, check_words};
             BRING_UP: reg_read_data <= bring_up_words;
+            WRAPS: reg_read_data <= {16'd0, wraps};
             default: ;
           endcase
         end

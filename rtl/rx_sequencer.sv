@@ -29,6 +29,7 @@ module rx_sequencer #(
   input  logic [LANES-1:0]     at_target,
   input  logic [LANES-1:0]     refine_done,
   input  logic [LANES-1:0]     clipped,
+  input  logic [LANES-1:0]     hopped,
   input  logic [LANES-1:0]     aligned,
   input  logic [LANES-1:0]     marker_now,
 
@@ -50,6 +51,8 @@ module rx_sequencer #(
   output logic                 go,
   output logic [7*LANES-1:0]   go_code,
   output logic                 refine,
+  output logic                 slot_hop,
+  output logic                 slot_restart,
   output logic                 align_search,
   output logic                 set_delay,
   output logic [LANES-1:0]     delay_value,
@@ -66,7 +69,8 @@ module rx_sequencer #(
   output logic [3:0]           fail_cause,
   output logic [4:0]           state_code,
   output logic [31:0]          bring_up_words,
-  output logic [15:0]          slots
+  output logic [15:0]          slots,
+  output logic [15:0]          wraps
 );
 
   import coulane_pkg::*;
@@ -74,7 +78,7 @@ module rx_sequencer #(
   typedef enum logic [4:0] {
     BOOT, REQUEST_SEND, WAIT_ACK, DISCARD, COARSE_MOVE, LOCK_SEARCH, SWEEP, SELECT, SELECT_CHECK,
     KEPT_MOVE, RELOCK, REFINE, ALIGN, MARKER_WAIT, CHECK_LOCK, CHECK, ENTER_DATA, ACTIVE,
-    SLOT_LOCK, SLOT_REFINE, IDLE, TEST, FAIL, DRAIN
+    SLOT_LOCK, SLOT_REFINE, IDLE, TEST, FAIL, DRAIN, SLOT_RESTART
   } state_t;
 
   // Failure causes
@@ -188,6 +192,8 @@ module rx_sequencer #(
       go_code[7*i +: 7] = 7'd8 + 7'd16 * (state == COARSE_MOVE ? {4'd0, phase_index} : {4'd0, kept_phase[3*i +: 3]});
     end
     refine = state == REFINE || state == SLOT_REFINE;
+    slot_hop = state == SLOT_REFINE;
+    slot_restart = state == SLOT_RESTART && count_now == 16'd0;
     align_search = state == ALIGN;
     count_errors = state == CHECK || state == TEST;
     clear_errors = entering && (state == CHECK || state == TEST);
@@ -288,6 +294,7 @@ module rx_sequencer #(
       fail_cause <= CAUSE_NONE;
       bring_up_words <= '0;
       slots <= '0;
+      wraps <= '0;
     end else begin
       set_delay <= 1'b0;
       if (state != FAIL) begin
@@ -404,6 +411,9 @@ module rx_sequencer #(
               sb_pattern <= PATTERN_FRAMING;
               after_ack <= ALIGN;
               state <= REQUEST_SEND;
+            end else if (|hopped) begin
+              wraps <= wraps + 16'd1;
+              state <= SLOT_RESTART;
             end else begin
               sb_pattern <= PATTERN_DATA;
               sb_slot <= 1'b0;
@@ -414,6 +424,16 @@ module rx_sequencer #(
           end else if (timer_now >= timeout_words) begin
             fail_cause <= CAUSE_REFINE;
             state <= FAIL;
+          end
+        end
+
+        // Restart every FIFO after a lane moved to the neighbouring eye in a slot, then align again.
+        // The slot goes on through word and lane alignment and the PRBS check, so the TX holds user_ready low.
+        SLOT_RESTART: begin
+          if (count_now >= {8'd0, settle_words}) begin
+            sb_pattern <= PATTERN_FRAMING;
+            after_ack <= ALIGN;
+            state <= REQUEST_SEND;
           end
         end
 
@@ -456,6 +476,7 @@ module rx_sequencer #(
             state <= FAIL;
           end else if (timer_now >= check_words) begin
             sb_pattern <= PATTERN_DATA;
+            sb_slot <= 1'b0;
             watch_enter <= 1'b1;
             after_ack <= ENTER_DATA;
             state <= REQUEST_SEND;

@@ -76,3 +76,35 @@ def test_every_start_shift_is_a_case():
     skews = {name: args for name, args, _ in logic.cases()}
     assert "+skew_ps15=937.5" in skews["r1_shift15"]
     assert "+skew_ps0=62.5" in skews["r1_shift1"]
+
+
+@pytest.mark.parametrize("shift", [110.0, -110.0])
+def test_drift_file_moves_only_the_clock_delay(tmp_path, shift):
+    source = tmp_path / "tt.txt"
+    source.write_text("# header\nrx_ck_ps 61.645\ntx_divider_ps 77.5\ndeskew_delay_ps[0] 0\n")
+    lines = logic.drift_file(source, tmp_path / "drift.txt", shift).read_text().splitlines()
+    start = (tmp_path / "drift.start.txt").read_text().splitlines()
+    assert lines[1] == f"rx_ck_ps {61.645 + shift:.6g}"
+    assert start[1] == "rx_ck_ps 61.645"
+    for found in (lines, start):
+        assert found[0] == "# header" and found[2:] == ["tx_divider_ps 77.5", "deskew_delay_ps[0] 0",
+                                                        "clock_delays_absolute 1"]
+
+
+@pytest.mark.parametrize("text", ["tx_divider_ps 77.5\n", "rx_ck_ps 1\nrx_ck_ps 2\n", "rx_ck_ps fast\n"])
+def test_drift_file_needs_one_clock_delay(tmp_path, text):
+    source = tmp_path / "tt.txt"
+    source.write_text(text)
+    with pytest.raises(logic.BenchError):
+        logic.drift_file(source, tmp_path / "drift.txt", 110.0)
+
+
+def test_wrap_cases_drift_both_ways_and_must_wrap(tmp_path):
+    found = {name: (args, expect) for name, args, expect in logic.cases(tmp_path)}
+    assert set(logic.WRAP_DRIFTS_PS) <= set(found)
+    assert sorted(logic.WRAP_DRIFTS_PS.values())[0] < 0 < sorted(logic.WRAP_DRIFTS_PS.values())[-1]
+    for name in logic.WRAP_DRIFTS_PS:
+        args, expect = found[name]
+        assert f"+params_end={tmp_path / (name + '.txt')}" in args
+        assert f"+params={tmp_path / (name + '.start.txt')}" in args
+        assert expect == {"wraps": (">=", 1)}

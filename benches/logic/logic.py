@@ -19,6 +19,12 @@ UI_PS = 62.5
 WORD_PS = 1000
 RESULT = re.compile(r"^result mode (\S+) (.*)$")
 FAIL_CASES = ("calibration_failure", "calibration_failure_first")
+# RX clock drifts for the wrap cases, from after bring-up over most of the run
+WRAP_DRIFTS_PS = {"r12_tracking_wrap_later": 110.0, "r12_tracking_wrap_earlier": -110.0}
+WRAP_RAMP_START_PS = 9e6
+WRAP_RAMP_SPAN_PS = 24e6
+WRAP_DATA_WORDS = 11000
+WRAP_TRACK_INTERVAL = 300
 
 
 class BenchError(Exception):
@@ -48,8 +54,33 @@ def lane_args(name, values):
     return [f"+{name}{i}={value}" for i, value in enumerate(values)]
 
 
-def cases():
-    """Every case: its name, plusargs and what it must show."""
+def drift_file(params, path, shift_ps):
+    """Both ends of a drift: a copy of a parameter file, and one with the RX clock delay moved.
+
+    Both are marked as having absolute clock delays, since only the set shift separates them, whether or
+    not the source's delays are folded into one period. A file without exactly one RX clock delay fails.
+    """
+    lines = [line for line in pathlib.Path(params).read_text().splitlines()
+             if not line.startswith("clock_delays_absolute")] + ["clock_delays_absolute 1"]
+    pathlib.Path(path).with_suffix(".start.txt").write_text("\n".join(lines) + "\n")
+    found = 0
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "rx_ck_ps":
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise BenchError(f"{params}: cannot parse {line!r}") from None
+            lines[number] = f"rx_ck_ps {value + shift_ps:.6g}"
+            found += 1
+    if found != 1:
+        raise BenchError(f"{params}: {found} rx_ck_ps lines, expected one")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return pathlib.Path(path)
+
+
+def cases(folder=pathlib.Path(".")):
+    """Every case: its name, plusargs and what it must show; the wrap cases' drift files lie in the folder."""
     items = [("bring_up_data_prbs", ["+mode=full"], {})]
 
     # Calibration that cannot succeed: one slicer, then two in an order where the first is the odd one
@@ -61,6 +92,14 @@ def cases():
 
     # R12: tracking slots in ACTIVE behind the TX ready signal, no word lost
     items.append(("r12_tracking_slots", ["+mode=data", "+data_words=3000", "+track_interval=500"], {"slots": (">=", 3)}))
+
+    # S2 and R12: the RX clock drifts by almost two UI in ACTIVE, so a slot must move to the neighbouring eye
+    for name in WRAP_DRIFTS_PS:
+        items.append((name, ["+mode=data", f"+data_words={WRAP_DATA_WORDS}", f"+track_interval={WRAP_TRACK_INTERVAL}",
+                             f"+params={pathlib.Path(folder) / (name + '.start.txt')}",
+                             f"+params_end={pathlib.Path(folder) / (name + '.txt')}",
+                             f"+ramp_start_ps={WRAP_RAMP_START_PS:.0f}", f"+ramp_span_ps={WRAP_RAMP_SPAN_PS:.0f}"],
+                      {"wraps": (">=", 1)}))
 
     # R1: every start shift of the word boundary
     for shift in range(16):
@@ -117,7 +156,8 @@ def run_case(binary, folder, params, item):
     name, plusargs, expect = item
     case_folder = folder / name
     case_folder.mkdir(parents=True, exist_ok=True)
-    text = run([str(binary), f"+params={params}"] + plusargs, case_folder, "case.log", 600)
+    own = any(arg.startswith("+params=") for arg in plusargs)
+    text = run([str(binary)] + ([] if own else [f"+params={params}"]) + plusargs, case_folder, "case.log", 600)
     figures = parse_result(text)
     misses = []
     if figures["failures"] != 0:
@@ -155,7 +195,7 @@ def summarise(results, planned, failures, unknown):
 
 def build_verilator(folder):
     obj = folder / "obj"
-    command = ["verilator", "--binary", "--timing", "--assert", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    command = ["verilator", "--binary", "--timing", "--assert", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "logic_tb", "-Mdir", str(obj), "-o", "logic_tb"]
     command += [str(path) for path in rtl_files()] + [str(ROOT / path) for path in MODEL]
     command += [str(ROOT / "benches" / "logic" / "logic_tb.sv")]
@@ -201,7 +241,9 @@ def main():
     # Build and run the cases, two at a time
     print("building the testbench with Verilator", flush=True)
     binary = build_verilator(folder)
-    items = [item for item in cases() if item[0].startswith(args.only)]
+    items = [item for item in cases(folder) if item[0].startswith(args.only)]
+    for name, shift in WRAP_DRIFTS_PS.items():
+        drift_file(params, folder / f"{name}.txt", shift)
     failures = 0
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -59,6 +59,7 @@ module logic_tb;
   int flagged = 0;
   int deskew_jumps = 0;
   int slots = 0;
+  int wraps = 0;
 
   // Count a failed check
   task automatic fail(input string what);
@@ -158,12 +159,16 @@ module logic_tb;
   end
 
   // Wait for delivered words
+  // Report every tracking slot that wraps, and a FAIL in ACTIVE
+  always @(model.rx.sequencer.wraps) if (!reset) $display("slot wrap %0d at %0.1f ns", model.rx.sequencer.wraps, $realtime / 1000.0);
+  always @(posedge rx_link_failed) $display("link failed at %0.1f ns, cause %0d", $realtime / 1000.0, model.rx.sequencer.fail_cause);
+
   task automatic wait_data(input int words, input int limit);
     int start;
     int waited;
     start = data_checked;
     waited = 0;
-    while (data_checked < start + words && waited < limit) begin
+    while (data_checked < start + words && waited < limit && !rx_link_failed) begin
       @(posedge rx_word_clock);
       waited++;
     end
@@ -303,12 +308,14 @@ module logic_tb;
       logic [31:0] status;
       rx_read(8'h01, status);
       slots = int'(status[31:16]);
+      rx_read(8'h06, status);
+      wraps = int'(status[15:0]);
     end
     if (deskew_jumps != 0) fail($sformatf("%0d deskew code jumps", deskew_jumps));
 
-    $display("result mode %s failures %0d bring_up_words %0d data_words %0d data_errors %0d prbs_errors %0d flagged %0d idle_resume_errors %0d wake_words %0d restarts %0d restarts_short %0d restarts_moved %0d slots %0d latency_ps %0d",
+    $display("result mode %s failures %0d bring_up_words %0d data_words %0d data_errors %0d prbs_errors %0d flagged %0d idle_resume_errors %0d wake_words %0d restarts %0d restarts_short %0d restarts_moved %0d slots %0d wraps %0d latency_ps %0d",
              mode, failures, bring_up_words, data_checked, data_errors, prbs_errors, flagged, idle_resume_errors, wake_words,
-             restarts, restarts_short, restarts_moved, slots, int'(latency_max));
+             restarts, restarts_short, restarts_moved, slots, wraps, int'(latency_max));
     $finish;
   end
 

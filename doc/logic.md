@@ -31,7 +31,7 @@ Each slicer has its own checker. The bits of one slicer are every other bit of t
 
 With the default settings the sweep takes 8 x 128 x 4 word clocks. The logic bench prints the whole bring-up time as `bring_up_word_clocks`.
 
-A FIFO restart follows every slip and every deskew move up to the word alignment, and never follows it, so a chosen framing is never moved.
+A FIFO restart follows every slip and every deskew move up to the word alignment. After it, only a slot that wraps restarts the FIFOs, and that slot aligns the words and lanes again, so a chosen framing is never moved without a new alignment.
 
 ### Requests over the sideband
 
@@ -52,7 +52,16 @@ The TX sends one marker word on every change into or out of data. The RX deliver
 
 In ACTIVE the TX accepts a word in every word clock with `user_valid` and `user_ready` high, and the RX delivers each word with `user_valid` high, one word a lane from the same TX word clock.
 
-When the tracking interval is set, the RX asks for a slot each time the interval has passed. The TX drops `user_ready`, sends a marker and then PRBS7. The RX relocks its checkers and walks each deskew code one step per word clock to both edges of its error-free range and back to the centre. It then asks for data again. No FIFO restart and no change of eye happens in ACTIVE, so a range that touches an end of the code range ends in FAIL. Each step of the walk settles and dwells as in bring-up (10 word clocks with the default settings), so a slot lasts about 11 word clocks for every code of the eye's width.
+When the tracking interval is set, the RX asks for a slot each time the interval has passed. The TX drops `user_ready`, sends a marker and then PRBS7. The RX relocks its checkers and walks each deskew code one step per word clock to both edges of its error-free range and back to the centre. It then asks for data again. Each step of the walk settles and dwells as in bring-up (10 word clocks with the default settings), so a slot lasts about 11 word clocks for every code of the eye's width.
+
+The clock path to the slicers is longer than the data path, so a slow drift of supply or temperature moves the eye against CK by more than the deskew line covers. A slot therefore wraps. Where a lane's error-free range touches code 0 or code 127, the lane scans on, one step per word clock, to the neighbouring copy of the eye (one UI away) and centres on it, exactly as step 4 of bring-up does. The slicers then sample the stream one bit earlier or later. Where any lane has changed eye, the slot goes on inside the same request for PRBS7 and `user_ready` stays low:
+
+1. Every FIFO is restarted, and the RX waits the settling words.
+2. The RX asks for the framing word and every lane aligns its word again (step 5 of bring-up).
+3. The RX asks for one marker and aligns the lanes (step 6).
+4. The RX asks for PRBS7, checks it for 64 word clocks (step 7) and then asks for data.
+
+No accepted word is lost, because the TX accepts no word between the marker that ends data and the marker that starts it again. The latency can change by up to one UI at each wrap. A wrapping slot lasts a few hundred word clocks longer than a plain one. A lane whose new eye is clipped at the other end of the code range, or an error in the check, ends in FAIL. The WRAPS register counts the slots that wrapped.
 
 Writing a PRBS pattern into the RX control register runs that pattern in place of data and counts each slicer's errors. Writing 0 returns to data.
 
@@ -100,6 +109,7 @@ Lane registers take the lane number in the low four address bits.
 | 0x04 | CHECK | [15:0] | 64 | words of the PRBS check before data |
 | | | [31:16] | 0 | tracking interval in word clocks (0 turns tracking off) |
 | 0x05 | BRING_UP | [31:0] | | word clocks from reset to the first ACTIVE |
+| 0x06 | WRAPS | [15:0] | 0 | tracking slots in which a lane moved to the neighbouring eye |
 | 0x10 + lane | LANE_CODES | [6:0] | | deskew code |
 | | | [14:8] | | even reference code |
 | | | [22:16] | | odd reference code |
@@ -127,6 +137,7 @@ Register reads return the data one word clock after the address. Writes take eff
 | calibration_failure_first | two failing slicers (lane 9 even, lane 3 odd) flag the first, lane 3 odd |
 | idle_resume | 10 us idle, drivers rest low, wake, codes unchanged and no word wrong |
 | r12_tracking_slots | tracking slots every 500 word clocks with no word lost or wrong |
+| r12_tracking_wrap_later, r12_tracking_wrap_earlier | the RX clock delay moves by +110 ps or -110 ps over 24 us in ACTIVE, slots every 300 word clocks; at least one slot wraps, no word lost or wrong, no deskew code jump |
 | r1_shift0 to r1_shift15 | every start shift of the word boundary, data words checked |
 | s1_phase0 to s1_phase7 | every common divider phase, every lane divider phase and spread lane skews, data words checked after the marker |
 | s3_sideband_* | sideband delays of 0 to 8 word clocks each way |
