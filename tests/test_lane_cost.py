@@ -10,6 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import lane  # noqa: E402
+import lanemeasure  # noqa: E402
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "lane_cost.toml").read_text())
 
@@ -62,13 +63,29 @@ def test_run_length_leaves_every_lag_its_bits(words, offset):
     start = lane.word_edge(lane.WARMUP_WORDS)
     edges = start + offset + lane.WORD * numpy.arange(total + 4)
     received = 8 * numpy.count_nonzero(edges < stop)
-    assert total == lane.WARMUP_WORDS + words + lane.MAX_LAG // 8 + 1
-    assert min(8 * words, received - lane.MAX_LAG) == 8 * words
-    assert stop - start == pytest.approx((words + lane.MAX_LAG // 8 + 1) * lane.WORD)
+    assert total == lane.WARMUP_WORDS + words + lane.TAIL_WORDS
+    assert stop - start == pytest.approx((words + lane.TAIL_WORDS) * lane.WORD)
+
+    # every compared bit at the lag seen at tt and at the tail's own limit, one bit short past it
+    for lag in (22, 8 * lane.TAIL_WORDS):
+        assert min(8 * words, received - lag) == 8 * words
+    assert min(8 * words, received - 8 * lane.TAIL_WORDS - 1) == 8 * words - 1
+    assert received - lane.MAX_LAG >= lanemeasure.MIN_OVERLAP
 
 
 def test_run_length_known_answer():
-    print("cost: 64 words stop 35 ns after the first compared word")
+    print("cost: 64 words stop 34 ns after the first compared word")
     total, stop = lane.run_length(64)
-    assert total == 72
-    assert stop == pytest.approx(lane.word_edge(2) + 35e-9)
+    assert total == 70
+    assert stop == pytest.approx(lane.word_edge(2) + 34e-9)
+
+
+def test_compare_runs_counts_the_tail():
+    # Lag 22 and a four-word tail: the lag search covers 504 bits, the count all 512
+    print("cost: 512 sent bits at lag 22 with one error in the last word")
+    sent = lanemeasure.prbs(7, 512, seed=3)
+    received = numpy.concatenate([lanemeasure.prbs(7, 22, seed=9), sent, lanemeasure.prbs(7, 10, seed=5)])
+    received[22 + 510] ^= 1
+    assert len(received) == 8 * (64 + lane.TAIL_WORDS)
+    assert lane.compare_runs(sent, received, "run0") == (1, 512, 22)
+    assert lanemeasure.compare_bits(sent, received, lane.MAX_LAG) == (0, 504, 22)

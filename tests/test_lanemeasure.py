@@ -154,6 +154,22 @@ def test_compare_bits_rejects(case, report):
     report(f"compare {case['name']}: rejected")
 
 
+@pytest.mark.parametrize("case", load("lag")["case"], ids=ids(load("lag")["case"]))
+def test_compare_at_lag(case, report):
+    sent, received = compare_inputs(case)
+    found = lm.compare_at_lag(sent, received, case["max_lag"])
+    assert found == (case["errors"], case["compared"], case["lag"])
+    report(f"compare at lag {case['name']}: {found[0]} errors in {found[1]} bits at lag {found[2]}")
+
+
+@pytest.mark.parametrize("case", load("compare")["bad"], ids=ids(load("compare")["bad"]))
+def test_compare_at_lag_rejects(case, report):
+    sent, received = compare_inputs(case)
+    with pytest.raises(lm.MeasureError):
+        lm.compare_at_lag(sent, received, case["max_lag"])
+    report(f"compare at lag {case['name']}: rejected")
+
+
 # Eye
 
 def eye_inputs(case):

@@ -178,6 +178,19 @@ def compare_bits(sent, received, max_lag):
     return int(errors[best]), int(compared), best
 
 
+def compare_at_lag(sent, received, max_lag):
+    """Return (errors, compared, lag): the lag that compare_bits finds, then every sent bit received at it.
+
+    The lag is judged over the bits that every lag up to max_lag covers, so each lag is scored on the same
+    count, and the errors are then counted over every sent bit that the received bits hold at that lag.
+    """
+    sent = _bit_array("sent", sent)
+    received = _bit_array("received", received)
+    _, _, lag = compare_bits(sent, received, max_lag)
+    compared = min(sent.size, received.size - lag)
+    return int(np.count_nonzero(sent[:compared] != received[lag:lag + compared])), int(compared), lag
+
+
 def _opening(time, values, bits, t_first, ui, offsets):
     """Return lowest one and highest zero at each offset, NaN where a column lacks either."""
     starts = t_first + np.arange(bits.size) * ui

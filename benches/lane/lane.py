@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """coulane lane bench"""
 import argparse
+import collections
 import concurrent.futures
 import os
 import pathlib
@@ -30,10 +31,15 @@ GENERATED = {"package_channel": ROOT / "spice" / "package_channel.spice",
 STANDINS = ROOT / "benches" / "lane" / "standins.spice"
 RESET_END = 1.0e-9
 CLOCK_DELAY = 20e-12
-# Two start-up words are enough because the references are preset, and the slicer clock is within 1 ps of
-# its settled phase when the first compared bit reaches the slicers (2.8 ns at tt).
+# Two start-up words, because the references are preset and the clock path's slow nodes start settled, but the
+# duty loop is still thrown off while the first clock edges travel from the TX to CK (0.6 ns at tt).
 WARMUP_WORDS = 2
+
+# The lag is found over the bits that every lag up to MAX_LAG covers, and the errors are then counted over every
+# bit received at that lag. Four words after the last compared one leave every bit to a lag of up to 32 bits,
+# where the received bits lag the sent ones by 22 at tt.
 MAX_LAG = 40
+TAIL_WORDS = 4
 
 # Clock load of one other data lane on CK and on CKB: 8.5 fF of clock pins for a data lane and the clock
 # lane together at tt (benches/lane/clock_load.spice), so about 5 fF a data lane, plus 7 fF of local route.
@@ -43,15 +49,31 @@ TX_LANE_CLOCK_LOAD = "12f"
 LANE = 7
 EYE_ONLY_WORDS = 16
 START_CYCLES = 4
+END_CYCLES = 16
 LATENCY_WORDS = 5
 
+# Settle deck length by process. The loop's last 0.5 ps takes up to 5.6 ns at ss, and its drift needs two windows
+# after that.
+SETTLE_STOP = {"ss": 16e-9}
+SETTLE_STOP_OTHERS = 10e-9
+# CK high time tolerance of the lane's start, from 62.5 ps
+CK_TOLERANCE = 3e-12
+# The duty loop's nodes besides the duty bench's own slow nodes: the first filter sections and the second
+# stage's bias, which start at zero charge otherwise and pull the averages and the integrator at the first step.
+LOOP_NODES = ["xduty.ck_filter", "xduty.ckb_filter", "xduty.bias"]
+
 MAX_STEP = "1.5p"
-RELTOL = "3e-3"
+# reltol 5e-3 and vntol 0.1 mV save 10 % of the Newton iterations of reltol 3e-3 alone, and the eye and the slicer
+# clock crossings stay within 0.2 % and 0.48 ps of a 1 ps step limit (doc/notes/lane-cpu-cost.md).
+OPTIONS = "reltol=5e-3 vntol=1e-4"
 ANALOG = ["v(xslice.xrx_data.slicer_in)", "v(xslice.xrx_data.ck)", "v(tx_pad)", "v(xslice.xrx_data.reference_even)",
           "v(tx_word_clock)"]
 
 # Bit times of every lane deck run, start-up included
 SIMULATED = []
+
+
+Start = collections.namedtuple("Start", "nodes ck_high_ps drift_ps")
 
 
 class BenchError(Exception):
@@ -198,17 +220,19 @@ def deck(setup, views, record_analog):
     lines.append(f".ic v(xslice.xrx_data.reference_even)={setup['even_code'] * step:.5f}"
                  f" v(xslice.xrx_data.reference_odd)={setup['odd_code'] * step:.5f}")
 
-    # Start the duty loop from its settled nodes. The supply node needs its value too, because the loop's
+    # Start the RX clock path's slow nodes settled. The supply nodes need their value too, because the loop's
     # integrator has a capacitor to vdd that would otherwise start uncharged and kick the control node.
     settled = setup.get("settled_nodes", {})
     if settled:
-        lines.append(".ic v(vdd_rx_data)={vdd} " + " ".join(
-            f"v(xslice.xrx_data.{node})={value:.6f}" for node, value in sorted(settled.items())))
+        lines.append(".ic v(vdd_rx_data)={vdd} v(vdd_rx_clock)={vdd}")
+        names = sorted(settled)
+        for first in range(0, len(names), 8):
+            lines.append(".ic " + " ".join(f"v({node})={settled[node]:.6f}" for node in names[first:first + 8]))
 
     # A 1.5 ps step limit keeps the slicer clock crossings within 0.5 ps of a 1 ps limit, and 2 ps does not.
     stop = setup["stop"]
     start = setup["measure_from"]
-    lines.append(f".options reltol={RELTOL}")
+    lines.append(f".options {OPTIONS}")
     lines.append(f".tran 1p {stop:.4e} 0 {MAX_STEP} uic")
     for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]:
         lines.append(f".meas tran current_{group} avg i(V{group}) from={start:.4e} to={stop:.4e}")
@@ -335,21 +359,103 @@ def main():
         print(f"{name} = {value}")
 
 
+def duty_bench():
+    sys.path.insert(0, str(ROOT / "benches" / "duty"))
+    import duty  # noqa: E402
+    return duty
+
+
+def lane_node(name):
+    """A node of the duty bench's deck as the lane deck names it."""
+    duty = duty_bench()
+    if name == duty.PAD:
+        return "rx_clock_pad"
+    if name.startswith(("xrx_data.", "xrx_clock.")):
+        return "xslice." + name
+    raise BenchError(f"no lane name for the settle deck's node {name}")
+
+
+def subcircuit(netlist, name):
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends\b", netlist, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def deskew_plates(netlist=None, lane_text=None):
+    """The deskew line's load plates, named inside the RX data lane.
+
+    A plate is a node of the line held at vdd through a resistor, whose capacitor to the chain settles through it.
+    """
+    if lane_text is None:
+        lane_text = (ROOT / "spice" / "rx_data_lane.spice").read_text()
+    instance = re.search(r"^(X\w+)\s.*\sdeskew_line\s*$", lane_text.replace("\n+", " "), re.M)
+    if not instance:
+        raise BenchError("no deskew line instance in the RX data lane")
+    line = subcircuit(sim.cell_netlists() if netlist is None else netlist, "deskew_line")
+    ports = line.splitlines()[0].split()[2:]
+    plates = set()
+    for fields in (text.split() for text in line.splitlines()):
+        if fields and fields[0][0] in "Rr" and "vdd" in fields[1:3]:
+            other = fields[1] if fields[2] == "vdd" else fields[2]
+            if other not in ports:
+                plates.add(other)
+    if not plates:
+        raise BenchError("the deskew line has no plates held at vdd")
+    return [f"{instance.group(1).lower()}.{plate}" for plate in sorted(plates)]
+
+
+def settle_clock_path(corner, folder, code, vdd):
+    """Settle the RX clock path at the code in the duty bench's deck; return its slow nodes as the lane names them.
+
+    The slow nodes are the duty loop's (both filter sections, the amplifier and the integrator), the clock
+    receiver's self-bias with the pad that holds the other plate of its coupling capacitor, and the deskew line's
+    load plates, which settle through 1 Mohm. Each takes its mean over the deck's last window.
+    """
+    duty = duty_bench()
+    loop = duty.SLOW_NODES + [node for node in LOOP_NODES if node not in duty.SLOW_NODES]
+    nodes = [f"xrx_data.{node}" for node in loop + deskew_plates()] + [duty.RECEIVER_BIAS, duty.PAD]
+
+    # the duty bench's settle deck, recording every slow node
+    stop = SETTLE_STOP.get(os.environ.get("SIGNOFF_PROCESS", corner), SETTLE_STOP_OTHERS)
+    text = duty.deck(f"settle_{code}", corner, code, 0.0, stop)
+    for command in ("save", "wrdata duty.txt"):
+        found = re.findall(rf"^{command} (.*)$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the duty bench's deck has {len(found)} '{command}' lines, not one")
+        extra = [f"v({node})" for node in nodes if f"v({node})" not in found[0].split()]
+        text = re.sub(rf"^{command} .*$", lambda match: match.group(0) + " " + " ".join(extra), text, flags=re.M)
+    print(f"lane: settle deck at deskew code {code}, {stop * 1e9:.0f} ns from zero charge, in {folder}", flush=True)
+    log = sim.run(text, folder, "duty", corner, timeout=3600)
+    if "duty_run_complete" not in log:
+        raise BenchError(f"the settle deck ended early, see {folder}/duty.log")
+
+    # CK high time and drift over the last windows, and the nodes' means over the last one
+    time_axis, columns = lanemeasure.read_wave(pathlib.Path(folder) / "duty.txt")
+    cycles = duty.dutymeasure.high_times(time_axis, duty.dutymeasure.column(columns, "v(xrx_data.ck)"), vdd / 2)
+    high, drift = duty.dutymeasure.settled_high(cycles, duty.WINDOW_CYCLES)
+    means = duty.node_means(time_axis, columns, nodes, cycles.rises[-duty.WINDOW_CYCLES], time_axis[-1])
+    return Start({lane_node(name): value for name, value in means.items()}, high * 1e12, drift * 1e12)
+
+
+def usable(start):
+    """Whether a settle deck's state may start the runs: its CK high time within the tolerance, drifting or not."""
+    return abs(start.ck_high_ps * 1e-12 - UI) <= CK_TOLERANCE
+
+
 def choose_codes(args, folder, views, vdd):
-    """Return the codes, the loop's settled nodes and the victim's edge timing as a dictionary.
+    """Return the codes, the clock path's settled nodes and the victim's edge timing as a dictionary.
 
     The codes are the ones the logic finds on the model at this corner for the slice's lane, whose slicers
     are nominal. The model's extraction also gives the victim's timing at the TX pad, which places the
     aggressors: victim_edge_s (its mid-level crossings modulo one UI), edge_s (its 0 to 100 % edge time) and
-    tx_high_v. The duty loop's slow nodes then come from the duty bench's settle deck at the trained code.
+    tx_high_v. The RX clock path's slow nodes then come from the duty bench's settle deck at the trained code.
     """
     sys.path.insert(0, str(ROOT / "benches" / "model"))
-    sys.path.insert(0, str(ROOT / "benches" / "duty"))
-    import duty  # noqa: E402
     import model  # noqa: E402
 
     print(f"lane: training on the model at {args.corner}", flush=True)
-    found = model.train(args.corner, folder / "model", LANE)
+    found = model.train(args.corner, folder / "model", LANE, offset_spread=False)
     codes = {name: int(found[name]) for name in ("even_code", "odd_code", "deskew_code")}
     for name in ("victim_edge_s", "edge_s", "tx_high_v"):
         if name not in found:
@@ -363,28 +469,34 @@ def choose_codes(args, folder, views, vdd):
           f" odd {codes['odd_code']}; model eye {codes['model_eye_height_mv']:.1f} mV"
           f" {codes['model_eye_width_ui']:.3f} UI", flush=True)
 
-    # A loop that does not settle leaves the runs to start it from zero charge, so the eye is still measured.
-    print(f"lane: settling the duty loop at deskew code {codes['deskew_code']}", flush=True)
+    # A settle deck that fails or ends outside the tolerance leaves the runs to start from zero charge, so the
+    # eye is still measured. One that still drifts but ends inside it starts them from its last nodes.
+    codes["settled_nodes"] = {}
     try:
-        settled = duty.settled_state(args.corner, folder / "duty", codes["deskew_code"])
-    except (duty.BenchError, duty.dutymeasure.DutyError, RuntimeError) as error:
-        print(f"lane: the duty loop did not settle ({error}), so the runs start it from zero charge", flush=True)
-        codes["settled_nodes"] = {}
+        start = settle_clock_path(args.corner, folder / "duty", codes["deskew_code"], vdd)
+    except (BenchError, RuntimeError, lanemeasure.MeasureError, duty_bench().dutymeasure.DutyError) as error:
+        print(f"lane: the settle deck gave no state ({error}), so the runs start from zero charge", flush=True)
         return codes
-    codes["settled_nodes"] = dict(settled.nodes)
-    codes["settled_ck_high_ps"] = float(settled.ck_high_ps)
-    print(f"lane: duty loop settled in {settled.settle_ns:.1f} ns with CK high {settled.ck_high_ps:.2f} ps",
-          flush=True)
+    codes["settled_ck_high_ps"] = start.ck_high_ps
+    codes["settle_drift_ps"] = start.drift_ps
+    print(f"lane: settle deck ends with CK high {start.ck_high_ps:.2f} ps, drifting {start.drift_ps:+.2f} ps over"
+          f" its last window of {duty_bench().WINDOW_CYCLES} cycles", flush=True)
+    if not usable(start):
+        print(f"lane: that is more than {CK_TOLERANCE * 1e12:.0f} ps from {UI * 1e12} ps, so the runs start from"
+              " zero charge", flush=True)
+        return codes
+    codes["settled_nodes"] = start.nodes
+    print(f"lane: the runs start {len(start.nodes)} slow nodes of the RX clock path from the settle deck", flush=True)
     return codes
 
 
 def run_length(words):
     """Words sent and stop time of a run that compares the given words after the start-up words.
 
-    The run goes on until every lag that the comparison searches has its bits, plus one word for the RX
-    word clock's phase.
+    The run goes on for TAIL_WORDS words after the last compared one, which leaves every compared bit its
+    received bit at a lag of up to 8 * TAIL_WORDS bits, whatever the RX word clock's phase.
     """
-    total = WARMUP_WORDS + words + MAX_LAG // 8 + 1
+    total = WARMUP_WORDS + words + TAIL_WORDS
     return total, word_edge(total)
 
 
@@ -424,7 +536,8 @@ def bench(args, folder, views, vdd):
         futures = [pool.submit(run_deck, s, views, folder / s["name"], args.corner) for s in setups]
         results = [future.result() for future in futures]
 
-    # A run whose RX clock or bytes fail still gives its eye at the slicer input, which needs no clock.
+    # A run whose RX clock or bytes fail still gives its eye at the slicer input, which needs no clock, and the
+    # CK high time is taken apart from the bytes, so a late clock fails only its own figure.
     errors = compared = 0
     heights, widths, start_highs, failed = [], [], [], []
     for setup, figures in zip(setups, results):
@@ -437,7 +550,18 @@ def bench(args, folder, views, vdd):
               f"{t_first + eye.best_phase_ui * UI:.4e} s, {figures['wall_s']:.0f} s wall", flush=True)
         try:
             start_high = ck_high_at_start(run_folder, t_first, vdd)
+        except (BenchError, lanemeasure.MeasureError) as error:
+            print(f"lane: {setup['name']}: no CK high time before the first compared bit: {error}", flush=True)
+        else:
             start_highs.append(start_high)
+            print(f"lane: {setup['name']}: CK high {start_high * 1e12:.2f} ps over the {START_CYCLES} cycles before"
+                  f" the first compared bit at {t_first:.4e} s", flush=True)
+        try:
+            print(f"lane: {setup['name']}: CK high {ck_high_at_end(run_folder, vdd) * 1e12:.2f} ps over the run's"
+                  f" last {END_CYCLES} cycles", flush=True)
+        except lanemeasure.MeasureError as error:
+            print(f"lane: {setup['name']}: no CK high time at the run's end: {error}", flush=True)
+        try:
             received, _ = received_bits(run_folder, setup["measure_from"])
             sent = setup["bits"][8 * WARMUP_WORDS:8 * (WARMUP_WORDS + words)]
             run_errors, run_compared, lag = compare_runs(sent, received, setup["name"])
@@ -445,8 +569,7 @@ def bench(args, folder, views, vdd):
             print(f"lane: {setup['name']}: FAILED to receive: {error}", flush=True)
             failed.append(setup["name"])
             continue
-        print(f"lane: {setup['name']}: {run_errors} errors in {run_compared} bits, lag {lag}, "
-              f"CK high {start_high * 1e12:.2f} ps before the first compared bit", flush=True)
+        print(f"lane: {setup['name']}: {run_errors} errors in {run_compared} bits, lag {lag}", flush=True)
         errors += run_errors
         compared += run_compared
 
@@ -481,6 +604,8 @@ def bench(args, folder, views, vdd):
         figures["ck_high_error_at_first_bit_ps"] = round(abs(worst_start - UI) * 1e12, 2)
     if "settled_ck_high_ps" in codes:
         figures["settled_ck_high_ps"] = round(codes["settled_ck_high_ps"], 2)
+        figures["settle_drift_ps"] = round(codes["settle_drift_ps"], 3)
+    figures["settled_start_nodes"] = len(codes["settled_nodes"])
 
     # CPU of every ngspice run, training and settling included
     cpu_s = child_cpu() - cpu_before
@@ -503,19 +628,30 @@ def bench(args, folder, views, vdd):
             "tx_high_mv": round(codes["tx_high_v"] * 1e3, 1), "codes_cpu_s": round(codes_cpu, 1)}
 
 
-def ck_high_at_start(folder, t_first, vdd):
-    """Mean CK high time at the slicer pins over the cycles just before the first compared bit."""
+def ck_crossings(folder, vdd):
     time_axis, columns = lanemeasure.read_wave(folder / "analog.txt")
     clock = columns["v(xslice.xrx_data.ck)"]
     rising = bitalign.crossings(time_axis, clock, vdd / 2, rising=True)
     falling = bitalign.crossings(time_axis, clock, vdd / 2, rising=False)
+    return rising, falling, time_axis[-1]
+
+
+def ck_high_at_start(folder, t_first, vdd):
+    """Mean CK high time at the slicer pins over the cycles just before the first compared bit."""
+    rising, falling, _ = ck_crossings(folder, vdd)
     return lanemeasure.high_time_before(rising, falling, t_first, START_CYCLES)
+
+
+def ck_high_at_end(folder, vdd):
+    """Mean CK high time at the slicer pins over the run's last whole cycles."""
+    rising, falling, end = ck_crossings(folder, vdd)
+    return lanemeasure.high_time_before(rising, falling, end, END_CYCLES)
 
 
 def compare_runs(sent, received, name):
     """Compare at the unique best lag, or report the fewest errors at any lag when no lag is unique."""
     try:
-        return lanemeasure.compare_bits(sent, received, MAX_LAG)
+        return lanemeasure.compare_at_lag(sent, received, MAX_LAG)
     except lanemeasure.MeasureError as error:
         if "tie" not in str(error):
             raise

@@ -312,32 +312,37 @@ def bench(corner, folder, jobs, reuse=False):
     return figures
 
 
-def train(corner, folder, lane=SLICE_LANE):
+def train(corner, folder, lane=SLICE_LANE, offset_spread=True):
     """Codes the logic finds on the model for one lane with nominal slicers, and the model's eye there.
 
     Where the logic does not train, the codes come from the model's own eye instead, and codes_from says so.
     The extraction's victim timing at the TX pad (victim_edge_s, edge_s, tx_high_v) is passed on for the
-    lane bench's aggressors.
+    lane bench's aggressors. Without offset_spread the extraction skips the slicer offset decks, because a
+    run with nominal slicers never reads their spread.
     """
     folder = pathlib.Path(folder)
-    params, _, timing = extract.extract(corner, folder / "extract", 2)
+    options = {} if offset_spread else {"offset_seeds": ()}
+    params, _, timing = extract.extract(corner, folder / "extract", 2, **options)
     timing = {name: timing[name] for name in ("victim_edge_s", "edge_s", "tx_high_v")}
     params_file = extract.write_params(folder / f"{corner}.txt", params, f"benches/model/extract.py at {corner}")
-    fixed = fixed_code_run(params, params_file, folder / "fixed_codes", lane)
-    result = {"deskew_code": fixed["deskew_code"], "even_code": fixed["reference_code"],
-              "odd_code": fixed["reference_code"], "model_eye_height_mv": fixed["eye"].height_v * 1e3,
-              "model_eye_width_ui": fixed["eye"].width_ui, "model_eye_bits": fixed["eye_bits"],
-              "codes_from": "the model's own eye (the logic did not train)"} | timing
+
+    # Run the fixed-code case only where the logic gives no codes, since it costs a model build of its own.
+    def own_eye(reason):
+        fixed = fixed_code_run(params, params_file, folder / "fixed_codes", lane)
+        return {"deskew_code": fixed["deskew_code"], "even_code": fixed["reference_code"],
+                "odd_code": fixed["reference_code"], "model_eye_height_mv": fixed["eye"].height_v * 1e3,
+                "model_eye_width_ui": fixed["eye"].width_ui, "model_eye_bits": fixed["eye_bits"],
+                "codes_from": f"the model's own eye ({reason})"} | timing
+
     try:
         binary = build(folder)
         plusargs = [f"+data_words={DATA_WORDS}", "+eye_file=eye.txt", "+eye_bits=eye_bits.txt",
                     f"+eye_lane={lane}", "+eye_span_ps=100000"]
         figures = run_model(binary, folder / "train", params_file, plusargs, "train")
     except ModelError as error:
-        result["codes_from"] = f"the model's own eye ({error})"
-        return result
+        return own_eye(str(error))
     if int(figures.get("link_failed", 1)):
-        return result
+        return own_eye("the logic did not train")
     codes = lane_codes(figures["log"], lane)
     eye, bits = model_eye(folder / "train" / "eye.txt", folder / "train" / "eye_bits.txt")
     return {"deskew_code": codes["deskew_code"], "even_code": codes["even_code"], "odd_code": codes["odd_code"],

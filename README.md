@@ -46,7 +46,7 @@ At tt the lane carried 1024 PRBS7 bits with no error on the codes that the logic
 
 The duty loop in each RX lane (`duty_corrector`) holds CK high at the slicer pins within 0.6 ps of half the period at tt and ff, where the first lane had 39 ps at ss. At ss the slicer clock stops at deskew codes 96 and 127, because the loop's adjustable stage cannot pass the deskew line's narrowest pulses there (`doc/notes/rx_clock-duty-loop-clock-loss-at-ss.md`). At ff the logic's bring-up on the model ends in FAIL, because the deskew line spans only 74.8 ps (1.2 UI) and a refined range touches its end, so the ff lane runs on codes from the model's own eye and reports no `bit_errors`. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 24 clock pulses at ss and none at ff (`make deskew-walk`, `doc/notes/deskew_line-code-walk.md`). `signoff/pending` lists every open row with its reason and best figure.
 
-The lane bench at tt cost 5021 CPU seconds for 1024 compared bits (4.9 CPU s a bit, 1299 bit times simulated, training and duty settle included) and 57 minutes of wall time in that run, on an 8-core machine loaded by the whole sign-off. The lane at ss took 4364 CPU seconds in the same run. The whole `.ci/run` took 78 minutes of wall time and 7.3 CPU hours (user and system of every process it waited for) on 8 cores, ending SIGNOFF OPEN with 17 of 29 items passed, so on 2 cores it would not fit in 120 minutes. Both are listed in `signoff/pending`.
+The lane bench at tt cost 5021 CPU seconds for 1024 compared bits (4.9 CPU s a bit, 1299 bit times simulated, training and duty settle included) and 57 minutes of wall time in that run, on an 8-core machine loaded by the whole sign-off. The lane at ss took 4364 CPU seconds in the same run. The whole `.ci/run` took 78 minutes of wall time and 7.3 CPU hours (user and system of every process it waited for) on 8 cores, ending SIGNOFF OPEN with 17 of 29 items passed, so on 2 cores it would not fit in 120 minutes. Both are listed in `signoff/pending`. Since that run the lane bench skips the model's slicer offset decks and its fixed-code case, runs a shorter settle deck and tail, and takes `reltol=5e-3 vntol=1e-4`. It then cost 4158 CPU seconds at tt for 1024 compared bits, 4.06 CPU s a bit (`benches/lane/lane.py --corner tt --jobs 3`, run folder `build/lanebench/a4_tt`, schematic, on a machine at a load near 6). The lane runs alone take 3.1 CPU s a compared bit, so the target of 2.0 needs a cheaper simulation of the deck itself (`doc/notes/lane-cpu-cost.md`).
 
 ## Sign-off
 

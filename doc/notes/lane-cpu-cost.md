@@ -84,3 +84,67 @@ The whole bench at tt (`final_tt`, tree of commit 3be33ac whose circuit is that 
 The figure misses the target of 2.0 CPU seconds per compared bit. Under the same load the old bench would have taken about 5240 CPU s (105.6 ns of deck at the 49.6 CPU s a nanosecond of `base`), or 5.1 s a compared bit, so the new bench costs 0.73 of the old. Applied to the 3.3 s a compared bit that the old bench took on a lighter load, that is about 2.4 s.
 
 Two steps remain. When the codes come from the logic on the model, the calibration run goes, which removes 113 of the 1299 bit times. The other is the step limit: at 2 ps (`bclk2_rtA`) the deck needs 16 % fewer iterations than at 1.5 ps, but its crossings move by 1.0 ps against a 1 ps limit.
+
+## Third attempt
+
+### Where the time went
+
+The bench at tt cost 5021 CPU s for 1024 compared bits (4.90 s a bit) in the clean-clone sign-off run of commit d79b750, against a target of 2.0 s a bit with the start-up included and an aim of 1.2. The bench's own run `build/lanebench/base_tt` (schematic, tree of commit 5e4e559, 3 ngspice runs at a time on a machine at a load near 4) gave 4924 CPU s, split by deck as below. Each figure is the user and system CPU of that deck's processes. Its logic build failed on a file committed during the run, so its codes came from the model's own eye, and the logic's build and training are taken from `build/lanebench/a3_tt`.
+
+| Deck | Simulated | CPU s |
+|---|---|---|
+| Extraction: duty settle deck at code 0 | 12 ns | 174 |
+| Extraction: step deck | 7.06 ns | 314 |
+| Extraction: deskew table deck | 39 codes of 1 ns | 189 |
+| Extraction: reference DAC levels | | 19 |
+| Extraction: slicer offset decks, four seeds | | 53 |
+| Extraction: TX selector deck | | 20 |
+| Model: fixed-code build and runs | | 57 |
+| Model: logic build and training (`a3_tt`) | | 89 |
+| Duty settle deck at the trained code | 12 ns | 186 |
+| Lane run 0 | 37.06 ns | 1949 |
+| Lane run 1 | 37.06 ns | 1946 |
+
+At the runs' mean rate of 52.6 CPU s a simulated nanosecond, each run spent about 56 s in the 1.06 ns of reset, 53 s in the two start-up words, 1683 s in the 64 compared words and 158 s in the six words of tail. The compared words alone therefore cost 3.3 s a bit, more than the target, whatever the start-up costs.
+
+### Changes
+
+| Change | Saving at tt |
+|---|---|
+| The lane's training skips the extraction's slicer offset decks (`model.train(..., offset_spread=False)`), because the model with nominal slicers never reads their spread | 53 s |
+| The fixed-code model case runs only where the logic gives no codes | 57 s |
+| The settle deck runs 10 ns at tt and ff instead of 12 (16 ns at ss) | 43 s (143 against 186) |
+| The comparison finds the lag over the bits that every lag covers and then counts every bit received at that lag (`lanemeasure.compare_at_lag`), so the tail is 4 words instead of 6 | 2 ns a run, about 200 s |
+| `.options reltol=5e-3 vntol=1e-4` instead of `reltol=3e-3` | 10 % of the runs' Newton iterations |
+
+The two start-up words stay, because CK needs about 1.75 ns at tt to recover from the start of the clock (`lane-clock-start.md`). One run of 128 words would save one reset, start-up and tail, about 4 ns or 190 CPU s, but it would double the runs' wall time to about 55 minutes, so the two runs stay in parallel.
+
+The accuracy settings were compared on one 7.06 ns deck at tt (14 words, codes 36, 41 and 41, aggressors half a UI from the victim, slow nodes from the settle deck, tree of commit 8c007a3) against the same deck at a 1 ps step limit and `reltol=1e-3` (`build/lanebench/acc/ref1p`). The eye is measured at the slicer input over the bits from the third word on, and the 86 crossings of CK at the slicers after 2.5 ns at VDD/2 are compared one for one. The CPU seconds depend on the machine's load, so the iteration counts give the cost.
+
+| Run | Step limit | Options | Iterations | Time points | Eye height | Eye width | CK crossings, mean and largest shift |
+|---|---|---|---|---|---|---|---|
+| `ref1p` | 1 ps | reltol=1e-3 | 28741 | 9217 | 191.02 mV | 0.7657 UI | reference |
+| `b15` | 1.5 ps | reltol=3e-3 | 20940 | 6328 | -0.18 % | +0.03 % | +0.44 ps, 0.47 ps |
+| `b15_vn` | 1.5 ps | reltol=3e-3 vntol=1e-4 | 19427 | 6336 | -0.18 % | +0.02 % | +0.44 ps, 0.48 ps |
+| `b15_vnab` | 1.5 ps | reltol=3e-3 vntol=1e-4 abstol=1e-9 | 19274 | 6335 | -0.18 % | +0.01 % | +0.44 ps, 0.48 ps |
+| `b15_rt5vn` | 1.5 ps | reltol=5e-3 vntol=1e-4 | 18903 | 6223 | -0.18 % | +0.01 % | +0.45 ps, 0.48 ps |
+| `b15_rt10vn` | 1.5 ps | reltol=1e-2 vntol=1e-4 | 18602 | 6206 | -0.18 % | +0.01 % | +0.45 ps, 0.49 ps |
+
+The bench takes `b15_rt5vn`. Its crossings stay 0.02 ps inside the 0.5 ps rule, and `reltol=1e-2` saves only 1.6 % more. The step limit sets almost all of the shift, so no setting of the tolerances buys a longer step.
+
+### Result
+
+`build/lanebench/a4_tt` ran the whole bench at tt (schematic, tree of commit 5b0296f with these changes, 3 ngspice runs at a time on a machine at a load near 6).
+
+| Figure | Value |
+|---|---|
+| Bits compared | 1024, 0 errors, codes from the logic (deskew 30, references 39 and 37) |
+| Bit times simulated | 1154 |
+| CPU seconds, every process | 4158 |
+| CPU seconds per compared bit | 4.06 |
+| Codes, settle deck and model | 993 s (extraction 744, logic build and training 90, settle deck 143) |
+| Lane runs | 1594 and 1571 s for 36.06 ns each |
+
+The same changes with `reltol=3e-3` (`build/lanebench/a3_tt`, tree of commit 8c007a3, same codes, load near 4) cost 4291 CPU s, 4.19 s a bit, with runs of 1679 and 1645 s. The runs of `a4_tt` saved only 5 % against the 10 % fewer iterations, because the machine was more heavily loaded.
+
+The figure misses the target of 2.0 by 2.06 s a bit. The runs alone cost 3.09 s a compared bit, about 44 CPU s a simulated nanosecond, and the codes about 1000 s. With the codes at that, 2.0 needs the runs at about 1050 CPU s, which is 15 CPU s a simulated nanosecond, three times fewer device evaluations than the 1.5 ps step and the deck's BSIM-CMG devices take now, where the device load is 87 % of the time. The tolerances hardly move the crossings, and the 2 ps step limit of the first attempt moved them by 0.87 ps, so that needs a cheaper device evaluation or fewer transistors in the deck, not a setting. The aim of 1.2 needs the codes cut as well.
