@@ -26,8 +26,11 @@ MISMATCH_SEED = 2026
 ALIGNMENT_OFFSETS = 16
 DATA_WORDS = 400
 IDLE_NS = 10000
+# Start the ramp after bring-up at ff (about 7 us), so the logic trains on the ff parameters alone.
+RAMP_START_PS = 10e6
 RAMP_SPAN_PS = 20e6
-RAMP_WORDS = 24000
+# Slots take half the word clocks or more, so 14000 words outlast the ramp; the testbench checks that.
+RAMP_WORDS = 14000
 TRACK_INTERVAL = 256
 # The ff to ss ramp is the same case at every corner, so it runs once, where the ss parameters are fresh.
 RAMP_CORNER = "ss"
@@ -189,9 +192,9 @@ def cases(params_file, ramp_files):
         found.append((f"alignment{offset}", plusargs, params_file))
     if ramp_files:
         start, end = ramp_files
-        found.append(("ramp", [f"+params_end={end}", "+ramp_start_ps=0", f"+ramp_span_ps={RAMP_SPAN_PS:.0f}",
-                               f"+track_interval={TRACK_INTERVAL}", f"+ramp_words={RAMP_WORDS}",
-                               "+data_words=100"], start))
+        found.append(("ramp", [f"+params_end={end}", f"+ramp_start_ps={RAMP_START_PS:.0f}",
+                               f"+ramp_span_ps={RAMP_SPAN_PS:.0f}", f"+track_interval={TRACK_INTERVAL}",
+                               f"+ramp_words={RAMP_WORDS}", "+data_words=100"], start))
     return found
 
 
