@@ -11,7 +11,9 @@ Xtermination pad vdd vss rx_termination
 Rroute pad slicer_in {2*res_scale}
 Croute slicer_in vss {6f*wire_scale}
 
-Xdeskew clock_in deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6
+* fixed delay that centres the eye in the deskew range at ff, and regenerates the spine's clock
+Xdelay clock_in delayed vdd vss clock_delay
+Xdeskew delayed deskew_code0 deskew_code1 deskew_code2 deskew_code3 deskew_code4 deskew_code5 deskew_code6
 + deskewed vdd vss deskew_line
 
 * duty loop around the slicer clock pins

@@ -25,7 +25,7 @@ REFERENCE_CODE = 37
 LEVELS = ["rx_deserialiser", "rx_data_lane"]
 
 # The duty loop's slow nodes start near their settled values, so the settle before the walk can be short.
-SLOW_START = {"xlane.xduty.ck_average": 0.47, "xlane.xduty.ckb_average": 0.47, "xlane.xduty.control": 0.57}
+SLOW_START = {"xlane.xduty.ck_average": 0.49, "xlane.xduty.ckb_average": 0.49, "xlane.xduty.control": 0.50}
 SETTLE = 8e-9
 
 # A whole walk costs 65 to 82 CPU minutes a corner, so the default walks cross the three upper carries.

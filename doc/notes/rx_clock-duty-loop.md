@@ -9,9 +9,11 @@ The first transistor lane failed at ss because CK reached the slicers high for o
 Each data lane closes a duty loop around its own slicer clock pins. The `duty_corrector` cell sits between the deskew line and the phase splitter:
 
 ```
-clock_in -> deskew_line -> duty_corrector (in, out) -> phase_splitter -> CK, CKB -> slicers, deserialiser
-                               ^ ck_sense, ckb_sense <------------------- CK, CKB at the slicer pins
+clock_in -> clock_delay -> deskew_line -> duty_corrector (in, out) -> phase_splitter -> CK, CKB -> slicers, deserialiser
+                                              ^ ck_sense, ckb_sense <------------------- CK, CKB at the slicer pins
 ```
+
+The fixed delay ahead of the deskew line (`clock_delay-eye-centre-at-ff.md`) brings the spine's clock to the rail, and the deskew line keeps a duty error near half the period within a factor of about 2 at every code (`deskew_line-duty-gain-at-ss.md`). The stage therefore always receives pulses that it can pass. The loop is not placed ahead of the line, because the line's delay of up to 0.6 ns and its duty gain would then sit inside the loop, and a trial of that order rang at every code at ss.
 
 | Part | Circuit | Purpose |
 |---|---|---|
