@@ -38,10 +38,12 @@ Each corner was run with `benches/model/model.py --corner C --jobs 2` on the mod
 | Corner | Run | Line range (ps) | Lane 7 code | Lane 7 refined range | Codes over 16 lanes | Bring-up |
 |---|---|---|---|---|---|---|
 | tt | `build/clockpath/model_tt` | 137.2 | 56 (58.7 ps) | 33 to 79 | 54 to 56 | no failure |
-| ss | `build/clockpath/model_ss` | | | | | |
+| ss | `build/clockpath/model_ss` | 233.2 | 23 (41.5 ps) | 10 to 37 | 22 and 23, 57 and 58 | no failure |
 | ff | `build/clockpath/model_ff` | 77.9 | 54 (32.4 ps) | 15 to 93 | 52 to 54 | no failure |
 
-At ff every lane's refined range stays at least 13 codes from code 0 and 34 codes from code 127.
+At ff every lane's refined range stays at least 13 codes from code 0 and 34 codes from code 127. At ss two lanes kept the next copy of the eye, one UI further on. The worst latency over the 16 alignment offsets is 4.303 word clocks at tt, 4.329 at ss and 4.284 at ff, and wake takes 23, 23 and 24 word clocks with no code changed.
+
+The ramp case, which trains on the ff parameters and then moves every delay to the ss ones in ACTIVE, ended with no failure, no wrong or lost word, 5 wraps to a neighbouring eye and 52 tracking slots (`build/clockpath/model_ss/runs/ramp/ramp_abs.log`). The model bench itself could not run that case from this folder, because it hands the ss parameter file to the model by a path relative to the project while the model runs in its own folder. The case was therefore run again by hand with the same binary and arguments and absolute paths.
 
 ## Alternatives
 

@@ -44,6 +44,18 @@ The cause is not settled. A second run of the walk from 62 to 64 and back at ss 
 
 A patched copy of the deskew line with 50 kohm and 4 fF on each bit's switch gates (`build/walk/diag_slow`, a trial and not the design) kept every CK pulse on the step from 63 to 64, but still lost two CK pulses on the step from 64 to 63 and slipped the lane divider twice, 7 pulses in all. The fast edge of the plates being set is therefore not the whole cause.
 
+## With the 48-stage line
+
+The deskew line was rebuilt so that it no longer widens duty errors at ss (`deskew_line-duty-gain-at-ss.md`), and a fixed delay now drives its input (`clock_delay-eye-centre-at-ff.md`). The same default walks at ss (`build/clockpath/walk_ss`, schematic, 924 CPU s) lost no pulse at the line's output, CK or CKB. The lane divider still slipped:
+
+| Walk at ss | Deskew line output | CK | CKB | Lane divider |
+|---|---|---|---|---|
+| 31 to 32 and back | 0 | 0 | 0 | 1 |
+| 63 to 64 and back | 0 | 0 | 0 | 6 |
+| 95 to 96 and back | 0 | 0 | 0 | 5 |
+
+`pulses_lost` is 12, against 24 before. CK high time ranged from 37.0 to 86.5 ps during the walk, with a largest change of 32.3 ps from one cycle to the next, against 28.1 to 77.8 ps and 45.2 ps before. CK high was 61.45 ps before each walk. The walk was not run at ff again.
+
 ## Fix
 
-Not done. A one-step walk does not protect the lane divider, because a single step across a carry already loses pulses at ss. The deskew line needs a load switching scheme whose transient after a carry keeps every node's high and low times within what the duty corrector and the lane divider pass at ss, and this walk must then show no lost pulse at ss.
+Not done. A one-step walk does not protect the lane divider, because a single step across a carry still narrows CK high to about 37 ps at ss and the divider misses such pulses. The deskew line needs a load switching scheme whose transient after a carry keeps every node's high and low times within what the duty corrector and the lane divider pass at ss, and this walk must then show no lost pulse at ss.

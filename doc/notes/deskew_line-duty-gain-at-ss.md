@@ -2,7 +2,7 @@
 
 ## Symptom
 
-At ss the duty loop lost the slicer clock at deskew codes 96 and 127 (`rx_clock-duty-loop-clock-loss-at-ss.md`). Trial decks of the line alone showed that the 32-stage line itself could barely carry a clock there. Each deck drove the line from an 8 GHz source through two inverters, as the deskew bench does, and loaded it with the phase splitter and both slicer clock inputs (`build/clockpath/char`, `transfer.py`, schematic). The table gives the line's output high time for each input high time, in ps.
+At ss the duty loop lost the slicer clock at deskew codes 96 and 127 (`rx_clock-duty-loop-clock-loss-at-ss.md`). Trial decks of the line alone showed that the 32-stage line itself could barely carry a clock there. Each deck drove the line from an 8 GHz source through two inverters (nfin=8 and 4) and loaded it with the phase splitter and both slicer clock inputs (`build/clockpath/char`, `transfer.py`, schematic). The table gives the line's output high time for each input high time, in ps.
 
 | Input high | ss code 0 | ss code 64 | ss code 96 | ss code 127 |
 |---|---|---|---|---|
@@ -15,7 +15,7 @@ At ss the duty loop lost the slicer clock at deskew codes 96 and 127 (`rx_clock-
 | 70.3 | | 76.1 | lost | lost |
 | 85.3 | 91.3 | | | |
 
-At code 127 a duty error of 1 ps at the input became 10 ps at the output, and an error of 4 ps stopped the clock. The clock that the line received from the spine was 5 to 13 ps short of half the period at ss, so at codes 96 and 127 the line's output pulses were too narrow for the duty corrector to pass, whatever its control did.
+At code 127 a duty error of 1 ps at the input became 10 ps at the output, and an error of 4 ps stopped the clock. At ss the clock at the far spine tap is high for 57.0 ps in the duty bench's deck (`build/clockpath/trial/runs/cd_ss`) and 13 ps short of half the period in the clock receiver's own bench, so at codes 96 and 127 the line's output pulses were too narrow for the duty corrector to pass, whatever its control did.
 
 ## Cause
 
@@ -53,11 +53,16 @@ Near half the period a duty error grows by a factor of about 1.4 at code 96 and 
 
 ## Cost
 
-| Figure | Old line | New line | Run |
-|---|---|---|---|
-| Range at ss (ps) | 213 | 229.7 | `signoff sim ... deskew --corner ss`, `build/clockpath/signoff_deskew_ss` |
-| Largest step at ss (ps) | 2.71 | 3.26 | same |
-| Delay at code 0, ss (ps) | about 378 | 383.7 | same |
-| Power at code 64, ss (mW) | not recorded | 0.334 | same |
+The deskew bench (`signoff sim signoff/coulane.toml deskew --corner C`, schematic) gives the new line's figures. The old line's range and step are the datasheet's, from the same bench.
 
-The largest steps come where bit 3 or bit 4 turns on and bits 0 to 2 turn off at codes above 64. There the upper bits add more delay than at low codes, because the slower edges of a heavily loaded line give each load more time. The delay at code 0 grew by only a few ps, because the faster stages make up for the 16 added ones. At ss the longest delay (about 615 ps at code 127) stays inside the deskew bench's 1 ns window, which needs the output edge within about 660 ps of the third input edge.
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Range, old line (ps) | 132 | 213 | 73 | datasheet |
+| Range, new line (ps) | 135.5 | 229.7 | 77.0 | `build/clockpath/signoff_deskew_C` |
+| Largest step, old line (ps) | 1.40 | 2.71 | 0.77 | datasheet |
+| Largest step, new line (ps) | 1.81 | 3.26 | 0.99 | as the range |
+| Smallest step, new line (ps) | 0.43 | 0.55 | 0.37 | as the range |
+| Delay at code 0, new line (ps) | 279.0 | 383.7 | 209.4 | as the range |
+| Power at code 64, new line (mW) | 0.356 | 0.334 | 0.395 | as the range |
+
+The largest steps come where bit 3 or bit 4 turns on and bits 0 to 2 turn off at codes above 64. There the upper bits add more delay than at low codes, because the edges of a heavily loaded line are slower and give each load more time. The largest step at ss is within the specification's 4 ps but further from the plan's 2.5 ps than before. In the same trial deck at ss, the old line's delay at code 0 was 378 ps and the new line's 386 ps (`build/clockpath/char/t2_orig_ss`, `t2_final_ss`), so the faster stages make up for the 16 added ones. The longest delay at ss, about 615 ps at code 127, stays inside the deskew bench's 1 ns window, which needs the output edge within about 660 ps of the third input edge.

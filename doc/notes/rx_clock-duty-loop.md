@@ -58,25 +58,25 @@ A step sequence in one deck (64, 0, 32, 96, 127) was not used, because the logic
 
 ## Figures
 
-All figures come from `benches/duty/duty.py` on the schematics (ngspice, estimated wire loads), run once per corner with the final cell. The table gives CK high time at the slicer pins in ps. Code 64 is the mean of the first eight cycles after wake, and every other code is the mean of the last 12 cycles of its 9 ns run. The tt column comes from `build/duty2/final/bench4_tt`, ss from `bench4_ss` and ff from `bench4_ff`.
+All figures come from `benches/duty/duty.py --corner C --dir build/clockpath/duty_C` on the schematics (ngspice, estimated wire loads), with the fixed delay and the 48-stage deskew line. The table gives CK high time at the slicer pins in ps. Code 64 is the mean of the first eight cycles after wake, and every other code is the mean of the last 12 cycles of its 9 ns run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Code 0 | 61.98 | 61.75 | 62.11 |
-| Code 32 | 61.91 | 61.69 | 62.07 |
-| Code 64, after wake | 61.98 | 61.75 | 62.12 |
-| Code 96 | 61.91 | no clock | 62.10 |
-| Code 127 | 61.97 | no clock | 62.15 |
-| Worst error from 62.5 ps | 0.59 | 0.81 over codes 0 to 64 | 0.43 |
-| Before idle, code 64 | 61.96 | 61.81 | 62.10 |
-| Farthest from 62.5 ps in the first 8 cycles after wake | 61.88 | 61.61 | 62.06 |
-| Settling from zero charge to within 1 ps (ns) | 4.85 | 7.66 | 3.23 |
-| Longest settling after a code change to within 0.5 ps (ns) | 4.67 | 5.55 | 3.89 |
-| Bench CPU time (s) | 724 | 445 for three codes | 728 |
+| Code 0 | 61.98 | 61.75 | 62.14 |
+| Code 32 | 61.90 | 61.63 | 62.09 |
+| Code 64, after wake | 61.95 | 61.68 | 62.16 |
+| Code 96 | 61.93 | 61.69 | 62.11 |
+| Code 127 | 61.93 | 61.74 | 62.16 |
+| Worst error from 62.5 ps | 0.60 | 0.87 | 0.41 |
+| Before idle, code 64 | 61.98 | 61.74 | 62.14 |
+| Farthest from 62.5 ps in the first 8 cycles after wake | 61.76 | 61.43 | 61.84 |
+| Settling from zero charge to within 1 ps (ns) | 4.64 | 6.58 | 3.27 |
+| Longest settling after a code change to within 0.5 ps (ns) | 4.46 | 5.09 | 3.98 |
+| Bench CPU time (s) | 808 | 781 | 1048 |
 
-The ss run was limited to codes 0, 32 and 64, because codes 96 and 127 lose the clock at ss. This was found in a run of the same cell at code 96 from zero charge and from code 64's settled state (`build/duty2/trial/b2_c96zero`, `b2_c96`), and at codes 96 and 127 with a 60 fF integrator (`build/duty2/final/bench2_ss`). The cause and the open fix are in `rx_clock-duty-loop-clock-loss-at-ss.md`. The settling times after a code change include about 1 ns in which the clock path restarts, because a code run starts only the loop's slow nodes, the receiver bias and the pad from their settled values.
+Codes 96 and 127 lost the clock at ss before the deskew line was rebuilt (`rx_clock-duty-loop-clock-loss-at-ss.md`). The settling times after a code change include about 1 ns in which the clock path restarts, because a code run starts only the loop's slow nodes, the receiver bias and the pad from their settled values.
 
-The whole bench cost 724 CPU s at tt and 728 s at ff (12 minutes each) and would cost about the same at ss (445 s for the idle run and two codes, and about 135 s for each further code), which is over the 10 minutes aimed for. Most of it is the clock path itself. The first cut cost 26 to 28 CPU minutes a corner.
+The bench costs 13 to 17 CPU minutes a corner on the loaded machine, which is over the 10 minutes aimed for. Most of it is the clock path itself. The first cut cost 26 to 28 CPU minutes a corner.
 
 ## Idle and wake
 
