@@ -36,7 +36,9 @@ first transistor lane.
      - Degrades margin
      - At least 110 ps at ff with a 7-bit code, and refinement on a range that touches neither end.
      - ``benches/deskew_line`` prints range and step at every corner. The model bench asserts that every
-       refined deskew range touches neither code 0 nor code 127.
+       refined deskew range touches neither code 0 nor code 127. The line reaches 77 ps at ff, short of
+       110 ps, because a longer line breaks the 4 ps step at ss, so a fixed clock delay ahead of the line
+       (``clock_delay``) puts the eye centre near the middle of the ff range instead.
    * - R4
      - A deskew jump of about 40 codes removes more delay than half a clock period, so a pulse is
        swallowed and the lane divider slips.
@@ -44,8 +46,8 @@ first transistor lane.
      - The code moves one step per word clock, and the FIFO absorbs any lane divider phase.
      - An assertion on every deskew code change in ``rtl/deskew_search.sv``, and a jump count in every
        logic bench case. The transistor walk (``benches/deskew_walk``, ``make deskew-walk``) across the
-       three upper code-bit carries loses 24 clock pulses at ss and none at ff, so one step per word clock
-       alone does not keep the lane divider in step at ss. This stays open on the deskew line.
+       three upper code-bit carries lost 24 clock pulses at ss and none at ff on the 32-stage line. The
+       48-stage line that replaced it has not been walked yet, so this stays open.
    * - R5
      - The eye-height budget did not add up, and the follower's high level was taken at 0.7 V.
      - Blocks the slicer eye height
@@ -103,8 +105,11 @@ first transistor lane.
        eye, and nothing in ACTIVE corrects it.
      - Blocks error-free operation over supply and temperature
      - Re-centre the deskew code by single steps in ACTIVE during scheduled PRBS slots.
-     - Model bench ramp case, which trains on the ff parameters and moves every delay to the ss ones in
-       ACTIVE. It needs the ff parameters.
+     - Model bench ramp case at ss (project row ``model_ramp_failures``), which trains on the ff
+       parameters and then moves every delay to the ss ones in ACTIVE. The clock delays are absolute, so
+       the ramp carries the clock path's whole drift, and the tracking wraps to the neighbouring eye
+       inside a slot when the line runs out. Logic bench cases ``r12_tracking_wrap_later`` and
+       ``r12_tracking_wrap_earlier`` drift the RX clock by 110 ps each way.
    * - S3
      - The bring-up sequencer has no way to tell the transmitter on the other chiplet to change pattern,
        idle or wake.
@@ -139,8 +144,9 @@ first transistor lane.
      - A tracking slot stopped user data for 70 to 150 word clocks, so words were lost or late.
      - Blocks latency in ACTIVE
      - The TX half drops ``user_ready`` for the slot, so no word is accepted during it.
-     - Logic bench case ``r12_tracking_slots`` (at least three slots, no word lost). The model's ramp
-       from ff to ss delays needs the ff parameters.
+     - Logic bench case ``r12_tracking_slots`` (at least three slots, no word lost), and the model's ramp
+       from ff to ss delays (row ``model_ramp_failures``), which checks every accepted word for loss,
+       corruption and a latency over 5 word clocks.
    * - R13
      - Acting on the sideband acknowledge fails at one end of the delay range.
      - Blocks bring-up
@@ -158,7 +164,8 @@ first transistor lane.
    * - R15
      - The duty loop's settling would add thousands of bit times of start-up to every lane run.
      - Blocks CI time
-     - Each lane run starts from the loop's settled nodes, taken from the duty bench's settle deck at the
-       same corner and deskew code in the same command.
+     - Each lane run starts every slow node of the RX clock path (the loop, the receiver's bias and
+       coupling, the clock path's own nodes) from the duty bench's settle deck at the same corner and
+       deskew code in the same command.
      - The ``lane`` bench prints ``ck_high_at_first_bit_ps`` (project row ``lane_ck_high_at_start``),
        ``bits_simulated`` and ``bits_compared``.

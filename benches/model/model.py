@@ -192,7 +192,9 @@ def cases(params_file, ramp_files):
         found.append((f"alignment{offset}", plusargs, params_file))
     if ramp_files:
         start, end = ramp_files
-        found.append(("ramp", [f"+params_end={end}", f"+ramp_start_ps={RAMP_START_PS:.0f}",
+        # Give the end file as an absolute path, because the model runs in its own folder.
+        found.append(("ramp", [f"+params_end={pathlib.Path(end).resolve()}",
+                               f"+ramp_start_ps={RAMP_START_PS:.0f}",
                                f"+ramp_span_ps={RAMP_SPAN_PS:.0f}", f"+track_interval={TRACK_INTERVAL}",
                                f"+ramp_words={RAMP_WORDS}", "+data_words=100"], start))
     return found
