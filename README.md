@@ -14,7 +14,8 @@ TX word (16 b, 1 GHz) -> rtl/coulane_tx: pattern select, 16:8 (2 GHz), idle gati
 tx_clocking (tx_clock_buffer, clock_divider x3) -> tx_clock_spine to 17 lanes
   -> tx_clock_lane: replica tx_selector sending 1010, tx_predriver, tx_driver
   -> identical channel -> rx_clock: rx_termination, clock_receiver, spine to 16 lanes, clock_divider x3
-  -> per lane: deskew_line (7-bit code) -> duty_corrector (loop around CK, CKB) -> phase_splitter -> CK, CKB
+  -> per lane: clock_delay -> deskew_line (48 stages, 7-bit code) -> duty_corrector (loop around CK, CKB)
+  -> phase_splitter -> CK, CKB
 
 rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknowledge -> rtl/coulane_tx (TX chiplet)
 ```
@@ -23,30 +24,29 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | runs not received | 0 of 1024, codes from the model's eye | lane |
-| Eye height at the slicer input (mV) | at least 60 at ss | 180.4 | 159.9 | 189.5 | lane |
-| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.726 | 0.753 | 0.716 | lane |
-| Model against transistors, eye height and width (%) | at most 20 | 5.9, 2.1 | 7.6, 3.2 | 1.6, 6.3 | lane |
-| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 71.0 | not measured | 63.9 | lane |
-| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.244 | 0.191 | 0.303 | lane |
+| PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | 189 in 932 | FF_ERRORS | lane |
+| Eye height at the slicer input (mV) | at least 60 at ss | 180.4 | 159.9 | FF_HEIGHT | lane |
+| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.726 | 0.752 | FF_WIDTH | lane |
+| Model against transistors, eye height and width (%) | at most 20 | 5.9, 1.8 | 7.5, 3.1 | FF_AGREE | lane |
+| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 60.9 | 57.7 | FF_CK | lane |
+| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.257 | 0.210 | FF_ENERGY | lane |
 | Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.994 | 0.995 | 0.994 | tx |
 | Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.37 | 0.57 | 0.40 | tx |
-| High level at the RX end of the channel (mV) | | 284 | 261 | 301 | tx |
-| Driver source impedance (ohm) | | 20.5 | 28.7 | 14.8 | tx |
-| Deskew range (ps) | at least 62.5 | 132 | 213 | 73 | deskew |
-| Largest deskew step (ps) | at most 4 | 1.40 | 2.71 | 0.77 | deskew |
+| Deskew range (ps) | at least 62.5 | 135.5 | 229.7 | 77.0 | deskew |
+| Largest deskew step (ps) | at most 4 | 1.81 | 3.26 | 0.99 | deskew |
 | Slicer offset after trim, worst of 40 (mV) | at most 8 | 5.30 | 3.27 | 3.84 | offset |
-| CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.59 | no clock at codes 96 and 127 | 0.43 | duty |
-| Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.303 | 4.329 | bring-up fails | model |
-| Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | bring-up fails | model |
+| CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.60 | 0.87 | 0.41 | duty |
+| Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.303 | 4.329 | 4.284 | model |
+| Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | 24, 0 | model |
+| Failed checks while the delays move from ff to ss in ACTIVE | 0 (project row, at ss) | | 0 | | model |
 
-Every figure above comes from the clean-clone sign-off run of commit d79b750 on the schematics, with estimated wire loads and junction areas, except the latency and wake rows, which come from the real-number model with the real logic. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model at the tt parameters) passed all 37 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
+Every figure above comes from the clean-clone sign-off run of commit 2381fd8 on the schematics, with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where both are received. The logic bench (`benches/logic/logic.py`, model at the tt parameters) passed all 39 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
-At tt the lane carried 1024 PRBS7 bits with no error on the codes that the logic found on the model (deskew 30, references 39 and 37). At ss the logic trained to deskew code 80, but the duty loop's settle deck still drifted by 0.52 ps a window at its end, so the lane started the loop from zero charge, CK had run only one whole cycle before the first compared bit, and the bench counted both runs as not received (`doc/notes/lane-duty-settle-at-ss.md`). The CK high time before the first compared bit is 71 ps at tt, although the settle deck ended at 61.9 ps, because only the loop's nodes start settled and the RX clock receiver starts from zero charge. With doubled wire loads at ss the model's extraction found the TX 2 GHz clock not toggling after reset, so the stretch row measured nothing.
+The logic trains on the model at every corner. A fixed clock delay (`clock_delay`) ahead of each RX lane's deskew line puts the eye centre near the middle of the deskew range at ff, where the line spans only 77 ps (`doc/notes/clock_delay-eye-centre-at-ff.md`). The deskew line was rebuilt with 48 stages, so it no longer amplifies a duty error at its input into a lost clock at ss, and the duty loop now holds CK at every code and corner (`doc/notes/deskew_line-duty-gain-at-ss.md`). The model's clock delays are absolute, and its ramp from ff to ss delays in ACTIVE passes because a tracking slot wraps to the neighbouring eye where the line runs out.
 
-The duty loop in each RX lane (`duty_corrector`) holds CK high at the slicer pins within 0.6 ps of half the period at tt and ff, where the first lane had 39 ps at ss. At ss the slicer clock stops at deskew codes 96 and 127, because the loop's adjustable stage cannot pass the deskew line's narrowest pulses there (`doc/notes/rx_clock-duty-loop-clock-loss-at-ss.md`). At ff the logic's bring-up on the model ends in FAIL, because the deskew line spans only 74.8 ps (1.2 UI) and a refined range touches its end, so the ff lane runs on codes from the model's own eye and reports no `bit_errors`. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 24 clock pulses at ss and none at ff (`make deskew-walk`, `doc/notes/deskew_line-code-walk.md`). `signoff/pending` lists every open row with its reason and best figure.
+At tt the lane carried 1024 PRBS7 bits with no error on the logic's codes (deskew 56, references 39 and 39), with CK within 1.6 ps of half the period before the first compared bit. At ss the run with aligned aggressors carried 512 bits with no error (codes 23, 39 and 40), but in the run with aggressor edges half a UI from the victim's the deserialiser's lane divider swallowed CK pulses through the whole run and 189 of 420 bits were wrong (`doc/notes/lane-divider-slip-at-ss.md`). CK was 4.8 ps short of half the period before the first compared bit at ss. With doubled wire loads at ss the model's extraction still finds the TX 2 GHz clock not toggling after reset, so the stretch row measures nothing. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 12 lane divider pulses at ss on the 48-stage line (`make deskew-walk`). `signoff/pending` lists every open row with its reason and best figure.
 
-The lane bench at tt cost 5021 CPU seconds for 1024 compared bits (4.9 CPU s a bit, 1299 bit times simulated, training and duty settle included) and 57 minutes of wall time in that run, on an 8-core machine loaded by the whole sign-off. The lane at ss took 4364 CPU seconds in the same run. The whole `.ci/run` took 78 minutes of wall time and 7.3 CPU hours (user and system of every process it waited for) on 8 cores, ending SIGNOFF OPEN with 17 of 29 items passed, so on 2 cores it would not fit in 120 minutes. Both are listed in `signoff/pending`. Since that run the lane bench skips the model's slicer offset decks and its fixed-code case, runs a shorter settle deck and tail, and takes `reltol=5e-3 vntol=1e-4`. It then cost 4158 CPU seconds at tt for 1024 compared bits, 4.06 CPU s a bit (`benches/lane/lane.py --corner tt --jobs 3`, run folder `build/lanebench/a4_tt`, schematic, on a machine at a load near 6). The lane runs alone take 3.1 CPU s a compared bit, so the target of 2.0 needs a cheaper simulation of the deck itself (`doc/notes/lane-cpu-cost.md`).
+The lane bench at tt cost 4519 CPU seconds for 1024 compared bits in the sign-off run (4.41 CPU s a bit, 1154 bit times simulated, 1157 s of it extraction, training and settle deck) and 59 minutes of wall time, on an 8-core machine loaded by the whole sign-off. On a lighter load and on the circuit before the fixed clock delay, the same bench took 4.06 CPU s a bit (`doc/notes/lane-cpu-cost.md`, third attempt). The whole `.ci/run` took CI_WALL minutes of wall time and CI_CPU CPU hours on 8 cores, so on 2 cores it would not fit in 120 minutes. Both are listed in `signoff/pending`.
 
 ## Sign-off
 

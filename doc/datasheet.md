@@ -14,22 +14,24 @@ In these models hot is slower than cold at 0.665 V, and the source follower's hi
 
 ## Lane
 
-From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit d79b750 (schematic): the whole slice as transistors, codes from the logic on the model, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each.
+From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit 2381fd8 (schematic): the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Codes (deskew, even, odd) and their source | 30, 39, 37, logic | 80, 38, 36, logic | 20, 41, 41, model's eye (logic FAIL) |
-| PRBS bit errors | 0 of 1024 | runs not received | 0 of 1024 |
-| Eye height at the slicer input, smaller of the two runs (mV) | 180.4 | 159.9 | 189.5 |
-| Eye width at the slicer input, smaller of the two runs (UI) | 0.726 | 0.753 | 0.716 |
-| Model against transistors, height and width (%) | 5.9, 2.1 | 7.6, 3.2 | 1.6, 6.3 |
-| CK high time before the first compared bit (ps) | 71.0 | not measured | 63.9 |
-| Energy per bit of the link (pJ/bit) | 0.244 | 0.191 | 0.303 |
-| CPU seconds per compared bit, training and settle included | 4.90 | | 5.41 |
+| Codes (deskew, even, odd) from the logic | 56, 39, 39 | 23, 39, 40 | FF_CODES |
+| PRBS bit errors | 0 of 1024 | 189 in 932 (0 of 512 with aligned aggressors) | FF_ERRORS |
+| Eye height at the slicer input, smaller of the two runs (mV) | 180.4 | 159.9 | FF_HEIGHT |
+| Eye width at the slicer input, smaller of the two runs (UI) | 0.726 | 0.752 | FF_WIDTH |
+| Model against transistors, height and width (%) | 5.9, 1.8 | 7.5, 3.1 | FF_AGREE |
+| CK high time before the first compared bit, farther of the two runs (ps) | 60.9 | 57.7 | FF_CK |
+| Energy per bit of the link (pJ/bit) | 0.257 | 0.210 | FF_ENERGY |
+| CPU seconds per compared bit, training and settle included | 4.41 | 4.65 | FF_CPU |
+
+At ss the deserialiser's lane divider swallowed CK pulses through the run with aggressor edges half a UI from the victim's, so its bytes were sampled at the wrong times (`doc/notes/lane-divider-slip-at-ss.md`).
 
 ## TX half
 
-From `python3 benches/tx/tx.py --corner C` (two PRBS7 runs of 160 measured bits each, the whole TX path as transistors into the channel and a 50 ohm termination).
+From the `tx` bench (`benches/tx/tx.py`) in the clean-clone sign-off run of commit 2381fd8 (schematic, two PRBS7 runs of 160 measured bits each, the whole TX path as transistors into the channel and a 50 ohm termination).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -54,8 +56,10 @@ From `python3 benches/tx/tx.py --corner C` (two PRBS7 runs of 160 measured bits 
 | strongarm_slicer | power (uW) | 40 | 36 | 46 | same |
 | reference_dac | largest step (mV) | 3.50 | see note | 3.68 | `benches/reference_dac/reference_dac_tb.spice` |
 | reference_dac | top of range (mV) | 444 | 422 | 467 | same |
-| deskew_line | range (ps) | 132 | 213 | 73 | `benches/deskew_line/deskew_line.spice` |
-| deskew_line | largest step (ps) | 1.40 | 2.71 | 0.77 | same |
+| clock_delay | delay, rising / falling edge, in the duty bench's deck at code 64 (ps) | 26.1 / 27.6 | 35.9 / 37.2 | 20.1 / 22.0 | `benches/duty/duty.py` deck, runs `build/clockpath/trial/runs/cd_C` |
+| deskew_line | range (ps) | 135.5 | 229.7 | 77.0 | `benches/deskew_line/deskew_line.spice`, sign-off run of 2381fd8 |
+| deskew_line | largest step (ps) | 1.81 | 3.26 | 0.99 | same |
+| deskew_line | delay at code 0 (ps) | 279 | 384 | 209 | same |
 | phase_splitter | CK to CKB skew (ps) | 1.08 | 1.18 | 1.14 | `benches/phase_splitter/phase_splitter.spice` |
 | clock_receiver | duty error at the far spine tap (ps) | 0.02 | -13.0 | 3.6 | `benches/clock_receiver/clock_receiver.spice` |
 | tx_clocking | CK duty error, worse of root and far lane (ps) | 0.94 | -1.38 | 0.62 | `benches/tx_clocking/tx_clocking_tb.spice` |
@@ -69,21 +73,21 @@ The reference DAC's sweep at ss met a wrong operating point at one code, so its 
 
 ## RX clock duty loop
 
-From `python3 benches/duty/duty.py --corner C` (schematic): the RX clock path and the whole `rx_data_lane`, the clock pad driven by a pulse behind 50 ohm with 25 ps edges (10 to 90 %) at the clock channel's high level, each code run 9 ns from code 64's settled state. The loop holds CK high at the slicer pins at half the period whatever the receiver, spine, deskew code and splitter do.
+From the `duty` bench (`benches/duty/duty.py`) in the clean-clone sign-off run of commit 2381fd8 (schematic): the RX clock path and the whole `rx_data_lane`, the clock pad driven by a pulse behind 50 ohm with 25 ps edges (10 to 90 %) at the clock channel's high level, each code run 9 ns from code 64's settled state. The loop holds CK high at the slicer pins at half the period whatever the receiver, spine, fixed delay, deskew code and splitter do.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CK high time at codes 0, 32, 64 (ps) | 61.98, 61.91, 61.98 | 61.75, 61.69, 61.75 | 62.11, 62.07, 62.12 |
-| CK high time at codes 96, 127 (ps) | 61.91, 61.97 | no clock | 62.10, 62.15 |
-| Worst error from 62.5 ps (ps), limit 3 | 0.59 | 0.81 over codes 0 to 64 | 0.43 |
-| CK high settled in idle, and worst of 8 cycles after wake (ps) | 61.96, 61.88 | 61.81, 61.61 | 62.10, 62.06 |
-| Settling from zero charge to 1 ps (ns) | 4.85 | 7.66 | 3.23 |
+| CK high time at codes 0, 32, 64 (ps) | 61.98, 61.90, 61.95 | 61.75, 61.63, 61.68 | 62.14, 62.09, 62.16 |
+| CK high time at codes 96, 127 (ps) | 61.93, 61.93 | 61.69, 61.74 | 62.11, 62.16 |
+| Worst error from 62.5 ps (ps), limit 3 | 0.60 | 0.87 | 0.41 |
+| CK high settled in idle, and mean of 8 cycles after wake (ps) | 61.98, 61.76 | 61.74, 61.43 | 62.14, 61.84 |
+| Settling from zero charge to 1 ps (ns) | 4.64 | 6.58 | 3.27 |
 
-At ss the slicer clock stops at codes 96 and 127 (`doc/notes/rx_clock-duty-loop-clock-loss-at-ss.md`). Before the loop, CK reached the slicers high for 39 ps at ss.
+Before the loop, CK reached the slicers high for 39 ps at ss. The first 32-stage deskew line multiplied a duty error at its input by about 10 at code 127 at ss, so the loop lost the clock there. The 48-stage line multiplies it by about 1.9 (`doc/notes/deskew_line-duty-gain-at-ss.md`).
 
 ## Slicer offset after trim
 
-From `python3 benches/offset/offset.py --corner C` (schematic): both slicers of one lane with their DACs, `delvtrand` of 10 mV sigma on every device, 20 fixed seeds (40 slicers), each trimmed by the logic's window rule and measured again on transistors at its code. The eye levels are stated parameters (60 mV and 230, 210 and 240 mV at tt, ss and ff).
+From the `offset` bench (`benches/offset/offset.py`) in the clean-clone sign-off run of commit 2381fd8 (schematic): both slicers of one lane with their DACs, `delvtrand` of 10 mV sigma on every device, 20 fixed seeds (40 slicers), each trimmed by the logic's window rule and measured again on transistors at its code. The eye levels are stated parameters (60 mV and 230, 210 and 240 mV at tt, ss and ff).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -94,21 +98,22 @@ From `python3 benches/offset/offset.py --corner C` (schematic): both slicers of 
 
 ## Logic
 
-From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit d79b750 (model with the real logic at the committed tt parameters, Verilator; reset test in Icarus): 37 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, and 0 unknown outputs after reset. Bring-up takes about 5,900 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
+From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 2381fd8 (model with the real logic at the committed tt parameters, Verilator; reset test in Icarus): 39 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 37,056 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost. Bring-up takes about 6,500 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
 
 ## Model
 
-From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off run of commit d79b750: the model with the real logic, its parameters extracted from transistor decks at the corner ([model.md](model.md)).
+From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off run of commit 2381fd8: the model with the real logic, its parameters extracted from transistor decks at the corner ([model.md](model.md)).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bring-up of 16 lanes with a mismatch draw (word clocks) | 5940 | 6063 | FAIL after 6896 |
-| Latency, worst over 16 alignment offsets (word clocks), limit 5 | 4.303 | 4.329 | not measured |
-| Wake from 10 us idle (word clocks), limit 64 | 23 | 23 | not measured |
-| Codes changed by idle and wake | 0 | 0 | not measured |
-| Eye at lane 7 with fixed codes (mV, UI) | 180.1, 0.778 | 157.3, 0.814 | 192.6, 0.760 |
+| Bring-up of 16 lanes with a mismatch draw (word clocks) | 6560 | 5674 | 6373 |
+| Deskew code of lane 7 | 56 | 23 | 54 |
+| Latency, worst over 16 alignment offsets (word clocks), limit 5 | 4.303 | 4.329 | 4.284 |
+| Wake from 10 us idle (word clocks), limit 64 | 23 | 23 | 24 |
+| Codes changed by idle and wake | 0 | 0 | 0 |
+| Eye at lane 7 with fixed codes (mV, UI) | 180.0, 0.778 | 157.2, 0.811 | 192.3, 0.755 |
 
-At ff bring-up ends in FAIL because a refined deskew range touches an end of the line, which spans only 74.8 ps (1.2 UI) there. The bench's drift case trains on the ff parameters, so it fails at every corner, and the bench exits non-zero at every corner.
+The ramp case runs at ss. It trains on the ff parameters and then moves every delay to the ss ones in 20 us while the link carries data. Its clock delays are absolute, so it carries the clock path's whole drift against the data, more than the line can follow from the code trained at ff, and the tracking wraps to the neighbouring eye inside a slot where the line runs out. It delivered 14,137 words with no failure, in 52 tracking slots of which 5 wrapped, with a worst latency of 4.079 word clocks over the ramp.
 
 ## Ports
 

@@ -19,8 +19,10 @@ Signals are CMOS levels unless the table says otherwise. A data 1 is a high pad.
 | package_channel | SPICE (generated) | tx rx aggressor1_tx aggressor1_rx aggressor2_tx aggressor2_rx vss | victim and two coupled aggressors, 150 fF pad at each end |
 | rx_termination | leaf | pad vdd vss | 50 ohm to ground |
 | clock_receiver | leaf | pad clock_out vdd vss | drives the 16-lane spine |
+| clock_delay | leaf | in out vdd vss | four inverters between the spine tap and the deskew line; centres the eye in the deskew range at ff |
 | deskew_line | leaf | clock_in code0 .. code6 clock_out vdd vss | `code0` is the least significant bit |
+| duty_corrector | leaf | in ck_sense ckb_sense out vdd vss | loop that holds `ck_sense` high for half the period; `out` drives the phase splitter |
 | phase_splitter | leaf | in ck ckb vdd vss | CK and CKB for the two slicers |
-| strongarm_slicer | leaf | in reference clock q qb vdd vss | decides on the rising edge of `clock`; `q` high when `in` is above `reference` |
+| strongarm_slicer | leaf | in reference clock enable q qb vdd vss | decides on the rising edge of `clock` while `enable` is high; `q` high when `in` is above `reference` |
 | reference_dac | leaf | code0 .. code6 out vdd vss | `code0` is the least significant bit |
 | rx_deserialiser | SPICE | even odd lane_clock slip reset data0 .. data7 clock_2g vdd vss | `even` and `odd` are the two slicers' `q`; `lane_clock` is the slicers' CK |
