@@ -24,12 +24,12 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | 189 in 932 | FF_ERRORS | lane |
-| Eye height at the slicer input (mV) | at least 60 at ss | 180.4 | 159.9 | FF_HEIGHT | lane |
-| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.726 | 0.752 | FF_WIDTH | lane |
-| Model against transistors, eye height and width (%) | at most 20 | 5.9, 1.8 | 7.5, 3.1 | FF_AGREE | lane |
-| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 60.9 | 57.7 | FF_CK | lane |
-| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.257 | 0.210 | FF_ENERGY | lane |
+| PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | 189 in 932 | 0 of 1024 | lane |
+| Eye height at the slicer input (mV) | at least 60 at ss | 180.4 | 159.9 | 189.4 | lane |
+| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.726 | 0.752 | 0.716 | lane |
+| Model against transistors, eye height and width (%) | at most 20 | 5.9, 1.8 | 7.5, 3.1 | 6.1, 1.2 | lane |
+| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 60.9 | 57.7 | 62.0 | lane |
+| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.257 | 0.210 | 0.317 | lane |
 | Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.994 | 0.995 | 0.994 | tx |
 | Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.37 | 0.57 | 0.40 | tx |
 | Deskew range (ps) | at least 62.5 | 135.5 | 229.7 | 77.0 | deskew |
@@ -44,9 +44,9 @@ Every figure above comes from the clean-clone sign-off run of commit 2381fd8 on 
 
 The logic trains on the model at every corner. A fixed clock delay (`clock_delay`) ahead of each RX lane's deskew line puts the eye centre near the middle of the deskew range at ff, where the line spans only 77 ps (`doc/notes/clock_delay-eye-centre-at-ff.md`). The deskew line was rebuilt with 48 stages, so it no longer amplifies a duty error at its input into a lost clock at ss, and the duty loop now holds CK at every code and corner (`doc/notes/deskew_line-duty-gain-at-ss.md`). The model's clock delays are absolute, and its ramp from ff to ss delays in ACTIVE passes because a tracking slot wraps to the neighbouring eye where the line runs out.
 
-At tt the lane carried 1024 PRBS7 bits with no error on the logic's codes (deskew 56, references 39 and 39), with CK within 1.6 ps of half the period before the first compared bit. At ss the run with aligned aggressors carried 512 bits with no error (codes 23, 39 and 40), but in the run with aggressor edges half a UI from the victim's the deserialiser's lane divider swallowed CK pulses through the whole run and 189 of 420 bits were wrong (`doc/notes/lane-divider-slip-at-ss.md`). CK was 4.8 ps short of half the period before the first compared bit at ss. With doubled wire loads at ss the model's extraction still finds the TX 2 GHz clock not toggling after reset, so the stretch row measures nothing. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 12 lane divider pulses at ss on the 48-stage line (`make deskew-walk`). `signoff/pending` lists every open row with its reason and best figure.
+At tt and ff the lane carried 1024 PRBS7 bits each with no error on the logic's codes (deskew 56 and 53), with CK within 1.6 ps of half the period before the first compared bit. At ss the run with aligned aggressors carried 512 bits with no error (codes 23, 39 and 40), but in the run with aggressor edges half a UI from the victim's the deserialiser's lane divider swallowed CK pulses through the whole run and 189 of 420 bits were wrong (`doc/notes/lane-divider-slip-at-ss.md`). CK was 4.8 ps short of half the period before the first compared bit at ss. With doubled wire loads at ss the model's extraction still finds the TX 2 GHz clock not toggling after reset, so the stretch row measures nothing. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 12 lane divider pulses at ss on the 48-stage line (`make deskew-walk`). `signoff/pending` lists every open row with its reason and best figure.
 
-The lane bench at tt cost 4519 CPU seconds for 1024 compared bits in the sign-off run (4.41 CPU s a bit, 1154 bit times simulated, 1157 s of it extraction, training and settle deck) and 59 minutes of wall time, on an 8-core machine loaded by the whole sign-off. On a lighter load and on the circuit before the fixed clock delay, the same bench took 4.06 CPU s a bit (`doc/notes/lane-cpu-cost.md`, third attempt). The whole `.ci/run` took CI_WALL minutes of wall time and CI_CPU CPU hours on 8 cores, so on 2 cores it would not fit in 120 minutes. Both are listed in `signoff/pending`.
+The lane bench at tt cost 4519 CPU seconds for 1024 compared bits in the sign-off run (4.41 CPU s a bit, 1154 bit times simulated, 1157 s of it extraction, training and settle deck) and 59 minutes of wall time, on an 8-core machine loaded by the whole sign-off. On a lighter load and on the circuit before the fixed clock delay, the same bench took 4.06 CPU s a bit (`doc/notes/lane-cpu-cost.md`, third attempt). The whole `.ci/run` of that commit took 86 minutes of wall time and 7.5 CPU hours (user and system of every process it waited for) on 8 cores, which other simulations shared, so on 2 cores it would not fit in 120 minutes. That run ended SIGNOFF FAIL, because its pending list did not yet hold the three ss lane rows above; every other failure was on the list, and the list now holds those rows with their figures. Both are listed in `signoff/pending`.
 
 ## Sign-off
 

@@ -18,14 +18,14 @@ From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run o
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Codes (deskew, even, odd) from the logic | 56, 39, 39 | 23, 39, 40 | FF_CODES |
-| PRBS bit errors | 0 of 1024 | 189 in 932 (0 of 512 with aligned aggressors) | FF_ERRORS |
-| Eye height at the slicer input, smaller of the two runs (mV) | 180.4 | 159.9 | FF_HEIGHT |
-| Eye width at the slicer input, smaller of the two runs (UI) | 0.726 | 0.752 | FF_WIDTH |
-| Model against transistors, height and width (%) | 5.9, 1.8 | 7.5, 3.1 | FF_AGREE |
-| CK high time before the first compared bit, farther of the two runs (ps) | 60.9 | 57.7 | FF_CK |
-| Energy per bit of the link (pJ/bit) | 0.257 | 0.210 | FF_ENERGY |
-| CPU seconds per compared bit, training and settle included | 4.41 | 4.65 | FF_CPU |
+| Codes (deskew, even, odd) from the logic | 56, 39, 39 | 23, 39, 40 | 53, 41, 41 |
+| PRBS bit errors | 0 of 1024 | 189 in 932 (0 of 512 with aligned aggressors) | 0 of 1024 |
+| Eye height at the slicer input, smaller of the two runs (mV) | 180.4 | 159.9 | 189.4 |
+| Eye width at the slicer input, smaller of the two runs (UI) | 0.726 | 0.752 | 0.716 |
+| Model against transistors, height and width (%) | 5.9, 1.8 | 7.5, 3.1 | 6.1, 1.2 |
+| CK high time before the first compared bit, farther of the two runs (ps) | 60.9 | 57.7 | 62.0 |
+| Energy per bit of the link (pJ/bit) | 0.257 | 0.210 | 0.317 |
+| CPU seconds per compared bit, training and settle included | 4.41 | 4.65 | 4.20 |
 
 At ss the deserialiser's lane divider swallowed CK pulses through the run with aggressor edges half a UI from the victim's, so its bytes were sampled at the wrong times (`doc/notes/lane-divider-slip-at-ss.md`).
 
