@@ -44,7 +44,7 @@ Every figure above comes from the clean-clone sign-off run of commit 2381fd8 on 
 
 The logic trains on the model at every corner. A fixed clock delay (`clock_delay`) ahead of each RX lane's deskew line puts the eye centre near the middle of the deskew range at ff, where the line spans only 77 ps (`doc/notes/clock_delay-eye-centre-at-ff.md`). The deskew line was rebuilt with 48 stages, so it no longer amplifies a duty error at its input into a lost clock at ss, and the duty loop now holds CK at every code and corner (`doc/notes/deskew_line-duty-gain-at-ss.md`). The model's clock delays are absolute, and its ramp from ff to ss delays in ACTIVE passes because a tracking slot wraps to the neighbouring eye where the line runs out.
 
-At tt and ff the lane carried 1024 PRBS7 bits each with no error on the logic's codes (deskew 56 and 53), with CK within 1.6 ps of half the period before the first compared bit. At ss the run with aligned aggressors carried 512 bits with no error (codes 23, 39 and 40), but in the run with aggressor edges half a UI from the victim's the deserialiser's lane divider swallowed CK pulses through the whole run and 189 of 420 bits were wrong (`doc/notes/lane-divider-slip-at-ss.md`). CK was 4.8 ps short of half the period before the first compared bit at ss. With doubled wire loads at ss the model's extraction still finds the TX 2 GHz clock not toggling after reset, so the stretch row measures nothing. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 12 lane divider pulses at ss on the 48-stage line (`make deskew-walk`). `signoff/pending` lists every open row with its reason and best figure.
+At tt and ff the lane carried 1024 PRBS7 bits each with no error on the logic's codes (deskew 56 and 53), with CK within 1.6 ps of half the period before the first compared bit. At ss the run with aligned aggressors carried 512 bits with no error (codes 23, 39 and 40), but in the run with aggressor edges half a UI from the victim's the deserialiser's lane divider swallowed CK pulses through the whole run and 189 of 420 bits were wrong (`doc/notes/lane-divider-slip-at-ss.md`). CK was 4.8 ps short of half the period before the first compared bit at ss. The eye at ss of the run with aligned aggressors is in `doc/plots/eye_ss.png`, drawn by `benches/lane/plot_eye.py` from that sign-off run's record (265 traces). With doubled wire loads at ss the model's extraction still finds the TX 2 GHz clock not toggling after reset, so the stretch row measures nothing. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 12 lane divider pulses at ss on the 48-stage line (`make deskew-walk`). `signoff/pending` lists every open row with its reason and best figure.
 
 The lane bench at tt cost 4519 CPU seconds for 1024 compared bits in the sign-off run (4.41 CPU s a bit, 1154 bit times simulated, 1157 s of it extraction, training and settle deck) and 59 minutes of wall time, on an 8-core machine loaded by the whole sign-off. On a lighter load and on the circuit before the fixed clock delay, the same bench took 4.06 CPU s a bit (`doc/notes/lane-cpu-cost.md`, third attempt). The whole `.ci/run` of that commit took 86 minutes of wall time and 7.5 CPU hours (user and system of every process it waited for) on 8 cores, which other simulations shared, so on 2 cores it would not fit in 120 minutes. That run ended SIGNOFF FAIL, because its pending list did not yet hold the three ss lane rows above; every other failure was on the list, and the list now holds those rows with their figures. Both are listed in `signoff/pending`.
 
