@@ -54,16 +54,17 @@ def test_child_cpu_counts_cpu_not_wall_time():
     assert slept < 0.25
 
 
+@pytest.mark.parametrize("warmup", [2, 6])
 @pytest.mark.parametrize("words", [8, 32, 64])
 @pytest.mark.parametrize("offset", [0.05e-9, 0.14e-9, 0.45e-9])
-def test_run_length_leaves_every_lag_its_bits(words, offset):
+def test_run_length_leaves_every_lag_its_bits(words, offset, warmup):
     # Place the RX word clock's rising edges at a range of offsets after the first compared word
-    print(f"cost: {words} words, RX word clock {offset * 1e12:.0f} ps after the first compared word")
-    total, stop = lane.run_length(words)
-    start = lane.word_edge(lane.WARMUP_WORDS)
+    print(f"cost: {words} words after {warmup}, RX word clock {offset * 1e12:.0f} ps after the first compared word")
+    total, stop = lane.run_length(words, warmup)
+    start = lane.word_edge(warmup)
     edges = start + offset + lane.WORD * numpy.arange(total + 4)
     received = 8 * numpy.count_nonzero(edges < stop)
-    assert total == lane.WARMUP_WORDS + words + lane.TAIL_WORDS
+    assert total == warmup + words + lane.TAIL_WORDS
     assert stop - start == pytest.approx((words + lane.TAIL_WORDS) * lane.WORD)
 
     # every compared bit at the lag seen at tt and at the tail's own limit, one bit short past it
@@ -75,9 +76,24 @@ def test_run_length_leaves_every_lag_its_bits(words, offset):
 
 def test_run_length_known_answer():
     print("cost: 64 words stop 34 ns after the first compared word")
-    total, stop = lane.run_length(64)
+    total, stop = lane.run_length(64, 2)
     assert total == 70
     assert stop == pytest.approx(lane.word_edge(2) + 34e-9)
+    total, stop = lane.run_length(64, 6)
+    assert total == 74
+    assert stop == pytest.approx(lane.word_edge(6) + 34e-9)
+
+
+@pytest.mark.parametrize("corner,process,expected", [("tt", None, 2), ("ff", None, 2), ("ss", None, 6),
+                                                     ("ss_wire2x", "ss", 6), ("tt_hot", "tt", 2)])
+def test_warmup_words_by_process(monkeypatch, corner, process, expected):
+    # The sign-off process name wins over the corner's own name
+    print(f"cost: {expected} start-up words at {corner}")
+    if process is None:
+        monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    assert lane.warmup_words(corner) == expected
 
 
 def test_compare_runs_counts_the_tail():

@@ -31,9 +31,11 @@ GENERATED = {"package_channel": ROOT / "spice" / "package_channel.spice",
 STANDINS = ROOT / "benches" / "lane" / "standins.spice"
 RESET_END = 1.0e-9
 CLOCK_DELAY = 20e-12
-# Two start-up words, because the references are preset and the clock path's slow nodes start settled, but the
-# duty loop is still thrown off while the first clock edges travel from the TX to CK (0.6 ns at tt).
-WARMUP_WORDS = 2
+# Start-up words by process, because the references are preset and the clock path's slow nodes start settled, but
+# the duty loop is still thrown off while the first clock edges travel from the TX to CK (0.6 ns at tt). At ss CK
+# high rings from 43 to 68 ps until about 4.5 ns, so ss takes four more words.
+WARMUP_WORDS = {"ss": 6}
+WARMUP_WORDS_OTHERS = 2
 
 # The lag is found over the bits that every lag up to MAX_LAG covers, and the errors are then counted over every
 # bit received at that lag. Four words after the last compared one leave every bit to a lag of up to 32 bits,
@@ -490,13 +492,18 @@ def choose_codes(args, folder, views, vdd):
     return codes
 
 
-def run_length(words):
+def warmup_words(corner):
+    """Start-up words ahead of the first compared one at the corner's process."""
+    return WARMUP_WORDS.get(os.environ.get("SIGNOFF_PROCESS", corner), WARMUP_WORDS_OTHERS)
+
+
+def run_length(words, warmup):
     """Words sent and stop time of a run that compares the given words after the start-up words.
 
     The run goes on for TAIL_WORDS words after the last compared one, which leaves every compared bit its
     received bit at a lag of up to 8 * TAIL_WORDS bits, whatever the RX word clock's phase.
     """
-    total = WARMUP_WORDS + words + TAIL_WORDS
+    total = warmup + words + TAIL_WORDS
     return total, word_edge(total)
 
 
@@ -516,9 +523,10 @@ def bench(args, folder, views, vdd):
         print(f"lane: wire_scale {wire_scale}, so one run of {words} words for the eye", flush=True)
 
     # main runs, half of them with aggressor edges half a UI from the victim's, half aligned
+    warmup = warmup_words(args.corner)
     setups = []
     for index in range(runs):
-        total, stop = run_length(words)
+        total, stop = run_length(words, warmup)
         phase = 0.5 if index % 2 == 0 else 0.0
         first_edge = codes["victim_edge_s"] + phase * UI
         aggressors = {}
@@ -530,7 +538,7 @@ def bench(args, folder, views, vdd):
                        "even_code": codes["even_code"], "odd_code": codes["odd_code"],
                        "deskew_code": codes["deskew_code"], "settled_nodes": codes["settled_nodes"],
                        "aggressors": aggressors, "aggressor_ohm": 40, "aggressor_phase_ui": phase,
-                       "stop": stop, "measure_from": word_edge(WARMUP_WORDS)})
+                       "stop": stop, "warmup_words": warmup, "measure_from": word_edge(warmup)})
     print(f"lane: {len(setups)} runs, {args.jobs} at a time", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_deck, s, views, folder / s["name"], args.corner) for s in setups]
@@ -563,7 +571,7 @@ def bench(args, folder, views, vdd):
             print(f"lane: {setup['name']}: no CK high time at the run's end: {error}", flush=True)
         try:
             received, _ = received_bits(run_folder, setup["measure_from"])
-            sent = setup["bits"][8 * WARMUP_WORDS:8 * (WARMUP_WORDS + words)]
+            sent = setup["bits"][8 * warmup:8 * (warmup + words)]
             run_errors, run_compared, lag = compare_runs(sent, received, setup["name"])
         except (BenchError, lanemeasure.MeasureError) as error:
             print(f"lane: {setup['name']}: FAILED to receive: {error}", flush=True)
@@ -672,7 +680,7 @@ def slicer_eye(folder, setup):
 def window_eye(time_axis, values, setup):
     """Eye over the bits sent from the first measured word on, wherever the latency puts them."""
     start = setup["measure_from"]
-    bits = setup["bits"][8 * WARMUP_WORDS:]
+    bits = setup["bits"][8 * setup["warmup_words"]:]
     t_first = bitalign.locate(time_axis, values, bits, UI, start, start + LATENCY_WORDS * WORD)
     count = min(len(bits), int((time_axis[-1] - 0.1e-9 - t_first) / UI))
     return lanemeasure.eye(time_axis, values, bits[:count], t_first, UI), t_first

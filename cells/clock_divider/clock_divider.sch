@@ -244,13 +244,13 @@ C {devices/lab_pin.sym} 2220 1300 0 1 {name=l168 lab=vss}
 C {symbols/nfet.sym} 100 1500 0 0 {name=Nrunn model=nmos_lvt nfin=2}
 C {devices/lab_pin.sym} 80 1500 0 0 {name=l169 lab=holdb}
 C {devices/lab_pin.sym} 120 1470 0 1 {name=l170 lab=toggle_d}
-C {devices/lab_pin.sym} 120 1530 0 1 {name=l171 lab=toggle_slave}
+C {devices/lab_pin.sym} 120 1530 0 1 {name=l171 lab=toggle_slave_fb}
 C {devices/lab_pin.sym} 120 1500 0 1 {name=l172 lab=vss}
-T {nfin=2: toggle path, feeds the master input} 210 1460 0 0 0.2 0.2 {}
+T {nfin=2: toggle path from the slave's driven copy, so the master never loads the slave node} 210 1460 0 0 0.2 0.2 {}
 C {symbols/pfet.sym} 520 1500 0 0 {name=Nrunp model=pmos_lvt nfin=2}
 C {devices/lab_pin.sym} 500 1500 0 0 {name=l173 lab=hold}
 C {devices/lab_pin.sym} 540 1530 0 1 {name=l174 lab=toggle_d}
-C {devices/lab_pin.sym} 540 1470 0 1 {name=l175 lab=toggle_slave}
+C {devices/lab_pin.sym} 540 1470 0 1 {name=l175 lab=toggle_slave_fb}
 C {devices/lab_pin.sym} 540 1500 0 1 {name=l176 lab=vdd}
 C {symbols/nfet.sym} 940 1500 0 0 {name=Nholdn model=nmos_lvt nfin=1}
 C {devices/lab_pin.sym} 920 1500 0 0 {name=l177 lab=hold}
@@ -339,23 +339,23 @@ C {devices/lab_pin.sym} 2180 1900 0 0 {name=l237 lab=toggle_slave}
 C {devices/lab_pin.sym} 2220 1870 0 1 {name=l238 lab=toggle_q}
 C {devices/lab_pin.sym} 2220 1930 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 2220 1900 0 1 {name=l240 lab=vss}
-C {symbols/pfet.sym} 100 2100 0 0 {name=Ntoggle_g4pa model=pmos_lvt nfin=1}
+C {symbols/pfet.sym} 100 2100 0 0 {name=Ntoggle_g4pa model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 80 2100 0 0 {name=l241 lab=toggle_q}
 C {devices/lab_pin.sym} 120 2130 0 1 {name=l242 lab=toggle_g4_mid}
 C {devices/lab_pin.sym} 120 2070 0 1 {name=l243 lab=vdd}
 C {devices/lab_pin.sym} 120 2100 0 1 {name=l244 lab=vdd}
-T {nfin=1: slave keeper with reset, holds slave low} 210 2060 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 520 2100 0 0 {name=Ntoggle_g4pb model=pmos_lvt nfin=1}
+T {pfin=3, nfin=2: slave keeper with reset, also drives the master input through the toggle path} 210 2060 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 520 2100 0 0 {name=Ntoggle_g4pb model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 500 2100 0 0 {name=l245 lab=reset}
 C {devices/lab_pin.sym} 540 2130 0 1 {name=l246 lab=toggle_slave_fb}
 C {devices/lab_pin.sym} 540 2070 0 1 {name=l247 lab=toggle_g4_mid}
 C {devices/lab_pin.sym} 540 2100 0 1 {name=l248 lab=vdd}
-C {symbols/nfet.sym} 940 2100 0 0 {name=Ntoggle_g4na model=nmos_lvt nfin=1}
+C {symbols/nfet.sym} 940 2100 0 0 {name=Ntoggle_g4na model=nmos_lvt nfin=2}
 C {devices/lab_pin.sym} 920 2100 0 0 {name=l249 lab=toggle_q}
 C {devices/lab_pin.sym} 960 2070 0 1 {name=l250 lab=toggle_slave_fb}
 C {devices/lab_pin.sym} 960 2130 0 1 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 960 2100 0 1 {name=l252 lab=vss}
-C {symbols/nfet.sym} 1360 2100 0 0 {name=Ntoggle_g4nb model=nmos_lvt nfin=1}
+C {symbols/nfet.sym} 1360 2100 0 0 {name=Ntoggle_g4nb model=nmos_lvt nfin=2}
 C {devices/lab_pin.sym} 1340 2100 0 0 {name=l253 lab=reset}
 C {devices/lab_pin.sym} 1380 2070 0 1 {name=l254 lab=toggle_slave_fb}
 C {devices/lab_pin.sym} 1380 2130 0 1 {name=l255 lab=vss}
