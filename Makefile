@@ -59,3 +59,9 @@ clean:
 .PHONY: deskew-walk
 deskew-walk: all
 	$(PYTHON) benches/deskew_walk/deskew_walk.py --corner $(or $(CORNER),ss) --dir build/walk/$(or $(CORNER),ss) $(if $(WALKS),--walks $(WALKS))
+
+# run every sign-off bench at tt and ss with doubled wire loads and write doc/wire-load.md (hours, outside CI)
+.PHONY: wire2x
+wire2x: all
+	$(PYTHON) tools/wire2x.py $(if $(BENCHES),--bench $(BENCHES)) $(if $(REFERENCE),--reference $(REFERENCE)) \
+		$(if $(REFERENCE_NAME),--reference-name "$(REFERENCE_NAME)") $(if $(REPORT_ONLY),--report-only)

@@ -1,8 +1,8 @@
 * TX clock spine to seventeen lanes
 
 * 800 um of 2 um wide upper metal in four sections. The slice's data lane and clock lane sit at the far end, and the other fifteen
-* data lanes' clock inputs hang along the spine, each tx_lane_clock_load on CK and on CKB.
-.subckt tx_clock_spine ck ckb lane_ck lane_ckb vss
+* data lanes' clock inputs hang along the spine, each with lane_pins of clock pins and lane_route of local route on CK and on CKB.
+.subckt tx_clock_spine ck ckb lane_ck lane_ckb vss lane_pins=5f lane_route=7f
 Rck1 ck ck1 {10*res_scale}
 Cck1 ck1 vss {50f*wire_scale}
 Rck2 ck1 ck2 {10*res_scale}
@@ -21,12 +21,12 @@ Rckb4 ckb3 lane_ckb {10*res_scale}
 Cckb4 lane_ckb vss {50f*wire_scale}
 
 * the other fifteen data lanes
-Cothers1 ck1 vss {4*tx_lane_clock_load}
-Cothers2 ck2 vss {4*tx_lane_clock_load}
-Cothers3 ck3 vss {4*tx_lane_clock_load}
-Cothers4 lane_ck vss {3*tx_lane_clock_load}
-Cothersb1 ckb1 vss {4*tx_lane_clock_load}
-Cothersb2 ckb2 vss {4*tx_lane_clock_load}
-Cothersb3 ckb3 vss {4*tx_lane_clock_load}
-Cothersb4 lane_ckb vss {3*tx_lane_clock_load}
+Cothers1 ck1 vss {4*(lane_pins + lane_route*wire_scale)}
+Cothers2 ck2 vss {4*(lane_pins + lane_route*wire_scale)}
+Cothers3 ck3 vss {4*(lane_pins + lane_route*wire_scale)}
+Cothers4 lane_ck vss {3*(lane_pins + lane_route*wire_scale)}
+Cothersb1 ckb1 vss {4*(lane_pins + lane_route*wire_scale)}
+Cothersb2 ckb2 vss {4*(lane_pins + lane_route*wire_scale)}
+Cothersb3 ckb3 vss {4*(lane_pins + lane_route*wire_scale)}
+Cothersb4 lane_ckb vss {3*(lane_pins + lane_route*wire_scale)}
 .ends tx_clock_spine

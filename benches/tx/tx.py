@@ -22,7 +22,6 @@ LEVELS = ["tx_clock_spine", "tx_data_lane", "tx_clock_lane"]
 CELLS = ["tx_clock_buffer", "clock_divider", "cmos_latch", "cmos_mux2", "tx_selector", "tx_predriver",
          "tx_driver", "rx_termination"]
 GENERATED = {name: lane.GENERATED[name] for name in ["package_channel", "tx_serialiser", "tx_clocking"]}
-LANE_CLOCK_LOAD = lane.TX_LANE_CLOCK_LOAD
 WARMUP_WORDS = 3
 LATENCY_WORDS = 3
 SHORTEST_RUN = 4
@@ -69,7 +68,6 @@ def transient_deck(setup, views):
     bits = setup["bits"]
     vdd = setup["vdd"]
     lines = [f"coulane tx half {setup['name']}", views]
-    lines.append(f".param tx_lane_clock_load={LANE_CLOCK_LOAD}")
     lines.append("Vsupply vdd 0 {vdd}")
 
     # clock source behind 100 ohm, 15 ps edges, and reset

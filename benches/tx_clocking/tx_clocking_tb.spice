@@ -7,21 +7,21 @@ tx clocking testbench
 * spine arm of 8 lanes, 100 fF and 30 ohm of wide upper metal, one lane load at each tap
 .subckt spine_arm root far vss
 r1 root t1 {3.75*res_scale}
-c1 t1 vss {(12.5f + lane_load)*cap_scale}
+c1 t1 vss {12.5f*wire_scale + lane_load*cap_scale}
 r2 t1 t2 {3.75*res_scale}
-c2 t2 vss {(12.5f + lane_load)*cap_scale}
+c2 t2 vss {12.5f*wire_scale + lane_load*cap_scale}
 r3 t2 t3 {3.75*res_scale}
-c3 t3 vss {(12.5f + lane_load)*cap_scale}
+c3 t3 vss {12.5f*wire_scale + lane_load*cap_scale}
 r4 t3 t4 {3.75*res_scale}
-c4 t4 vss {(12.5f + lane_load)*cap_scale}
+c4 t4 vss {12.5f*wire_scale + lane_load*cap_scale}
 r5 t4 t5 {3.75*res_scale}
-c5 t5 vss {(12.5f + lane_load)*cap_scale}
+c5 t5 vss {12.5f*wire_scale + lane_load*cap_scale}
 r6 t5 t6 {3.75*res_scale}
-c6 t6 vss {(12.5f + lane_load)*cap_scale}
+c6 t6 vss {12.5f*wire_scale + lane_load*cap_scale}
 r7 t6 t7 {3.75*res_scale}
-c7 t7 vss {(12.5f + lane_load)*cap_scale}
+c7 t7 vss {12.5f*wire_scale + lane_load*cap_scale}
 r8 t7 far {3.75*res_scale}
-c8 far vss {(12.5f + lane_load)*cap_scale}
+c8 far vss {12.5f*wire_scale + lane_load*cap_scale}
 .ends
 
 * supplies
