@@ -62,7 +62,13 @@ first transistor lane.
      - Distortion is the mean even minus mean odd bit width over PRBS with both polarities, the clock
        buffer's duty error is at most 1 ps, and the up chain is skewed.
      - Known-answer tests of ``lanemeasure.pwd`` (``tests/test_lanemeasure.py``). The ``tx`` bench
-       measures it at every corner. The mismatch run per seed is not built yet.
+       measures it at every corner. The per-seed test is the ``tx_mismatch`` bench
+       (``benches/tx_mismatch``, known-answer tests in ``tests/test_tx_mismatch.py``), with 10 mV sigma
+       on every device from the clock buffer and retimer to the pad over 20 fixed seeds. Its worst
+       distortion is 5.90 ps at tt (sigma 1.90 ps) and 8.11 ps at ss (sigma 2.48 ps), above the 4 ps
+       limit (runs ``build/mismatch/tt`` and ``build/mismatch/ss``, schematic), so this stays open. The
+       threshold difference of the selector's two clock switches sets most of it, as the design note
+       *TX selector: clock switch mismatch sets the distortion* shows.
    * - R7
      - 500 planned lane bits against the 1000 that the limits require.
      - Blocks the bit count row
