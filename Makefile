@@ -60,6 +60,11 @@ clean:
 deskew-walk: all
 	$(PYTHON) benches/deskew_walk/deskew_walk.py --corner $(or $(CORNER),ss) --dir build/walk/$(or $(CORNER),ss) $(if $(WALKS),--walks $(WALKS))
 
+# run each block's shortest bench at the crossed corners, two ngspice runs at once (too long for CI)
+.PHONY: crossings
+crossings: all
+	$(PYTHON) tools/crossings.py --dir build/crossings
+
 # run every sign-off bench at tt and ss with doubled wire loads and write doc/wire-load.md (hours, outside CI)
 .PHONY: wire2x
 wire2x: all

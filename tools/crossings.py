@@ -33,6 +33,15 @@ CROSSINGS = {
                         "params": {"res_scale": 0.85, "cap_scale": 0.85, "ind_scale": 0.90, "wire_scale": 1.0}},
 }
 
+
+
+def corners():
+    """The crossings, and the locked corners for reference runs."""
+    locked = {corner["name"]: {key: corner[key] for key in ("process", "vdd", "temp", "params")}
+              for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    return {**CROSSINGS, **locked}
+
+
 # Benches: a command (script and arguments), or a deck with an optional check script on its folder.
 # Slots are the ngspice runs that a bench keeps going at once.
 BENCHES = {
@@ -58,6 +67,31 @@ BENCHES = {
 }
 
 
+# Figures that the summary shows besides those with a limit
+SHOW = {
+    "offset": ["worst_mv", "samples", "trim_failures", "offset_sigma_mv"],
+    "strongarm_slicer": ["slicer_errors", "slicer_clk_to_q_2mv_ps", "slicer_clk_to_q_20mv_ps", "kickback_mv",
+                         "slicer_power_uw"],
+    "reference_dac": ["dac_monotonic", "dac_step_min_mv", "dac_step_max_mv", "dac_top_mv", "dac_settle_ns"],
+    "clock_divider": ["divider_max_ok", "out_period_ps", "out_outb_skew_ps", "slip_short_shift_ps",
+                      "slip_long_shift_ps"],
+    "clock_gate": ["runt_pulses", "full_pulses", "min_pulse_ps", "disabled_out_max_v"],
+    "clock_receiver": ["pad_swing_mv", "clock_duty_error_ps", "clock_out_duty_error_ps", "clock_receiver_settle_ns",
+                       "small_swing_duty_error_ps"],
+    "phase_splitter": ["splitter_skew_ps", "splitter_duty_change_ps", "splitter_delay_ps"],
+    "tx_driver": ["tx_high_mv", "tx_low_mv", "pad_pwd_ps", "edge_match_ps"],
+    "tx_selector_peaking": ["bias_gate_v", "peaking_branch_ma", "bias_time_constant_ns"],
+    "tx_selector_tran": ["selector_bit_errors", "selector_eye_width_ui", "selector_swing_mv",
+                         "clock_pair_crossing_share", "bias_settle_ns"],
+    "tx_clocking": ["clock_duty_error_ps", "ck_skew_ps", "spine_delay_ps"],
+    "rx_deserialiser": ["deserialiser_errors", "bytes_checked", "slip_shift_bits", "valid_window_ps"],
+    "package_channel": ["s21_db_8g", "fext_db_8g", "next_db_8g"],
+    "tx_serialiser": ["serialiser_errors", "d_window_violations"],
+    "deskew": ["range_ps", "max_step_ps", "deskew_duty_shift_ps", "deskew_min_swing_mv"],
+    "duty": ["ck_high_error_ps", "ck_high_min_ps", "ck_high_max_ps", "settle_ns"],
+    "tx": ["selector_eye_width_ui", "pwd_ps", "source_ohm", "tx_high_mv", "tx_low_mv"],
+}
+
 # The benches' own function checks, judged beside the rows
 FUNCTION = {
     "strongarm_slicer": {"slicer_errors": {"max": 0}},
@@ -70,8 +104,12 @@ FUNCTION = {
     "offset": {"trim_failures": {"max": 0}},
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s*$|\s+(?:targ|at|from)\b)")
-PROBLEM = re.compile(r"\berror\b|aborted|timestep too small|doanalyses|singular matrix", re.I)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                    r"(?=\s*$|\s+(?:targ|at|from)\b)")
+PROBLEM = re.compile(r"\berror\b|aborted|timestep too small|doanalyses", re.I)
+
+# A singular matrix that gmin stepping then gets past is kept as a warning; the run must still reach its end.
+WARNING = re.compile(r"singular matrix", re.I)
 
 
 class CrossingError(Exception):
@@ -111,7 +149,7 @@ def environment(name, corner, folder):
 # limits
 
 def limits():
-    """Rows with a figure of a bench, from the locked limits and the project's configuration, then the function checks."""
+    """Rows with a bench figure from the locked limits and the project's configuration, and the function checks."""
     rows = []
     for path in (LIMITS, CONFIG):
         for row in tomllib.loads(path.read_text()).get("spec", []):
@@ -185,6 +223,10 @@ def problems(text):
     return [line.strip() for line in text.splitlines() if PROBLEM.search(line) and " = " not in line]
 
 
+def warnings(text):
+    return [line.strip() for line in text.splitlines() if WARNING.search(line)]
+
+
 def check_deck_log(deck, text, needs=()):
     """Raise where the log shows an error or lacks a figure or the deck's closing message."""
     found = problems(text)
@@ -233,6 +275,7 @@ def run_deck(bench, spec, name, corner, folder):
         raise CrossingError(f"ngspice exited with {code}")
     check_deck_log(deck, text, spec.get("needs", ()))
     figures = read_figures(text)
+    noted = warnings(text)
     if spec.get("check"):
         code, check_text, check_cpu = spawn([sys.executable, str(ROOT / spec["check"]), str(folder)], folder,
                                             "check.log", cwd=ROOT)
@@ -240,7 +283,7 @@ def run_deck(bench, spec, name, corner, folder):
         if code != 0:
             raise CrossingError(f"{spec['check']} exited with {code}: {check_text.strip().splitlines()[-1:]}")
         figures.update(read_figures(check_text))
-    return figures, cpu
+    return figures, cpu, noted
 
 
 def run_command(bench, spec, name, corner, folder):
@@ -258,13 +301,13 @@ def run_command(bench, spec, name, corner, folder):
     figures = read_figures(text)
     if not figures:
         raise CrossingError("the command printed no figure")
-    return figures, cpu
+    return figures, cpu, warnings(text)
 
 
 def run_one(bench, name, folder, rows):
     """Run one bench at one crossing and write its result; a failure is recorded, never raised."""
     spec = BENCHES[bench]
-    corner = CROSSINGS[name]
+    corner = corners()[name]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(name, corner))
     (folder / "cells.spice").write_text((folder.parent / "cells.spice").read_text())
@@ -273,8 +316,8 @@ def run_one(bench, name, folder, rows):
               else str(folder)}
     try:
         runner = run_deck if "deck" in spec else run_command
-        figures, cpu = runner(bench, spec, name, corner, folder)
-        result.update(status="ran", figures=figures, cpu_s=round(cpu, 1))
+        figures, cpu, noted = runner(bench, spec, name, corner, folder)
+        result.update(status="ran", figures=figures, cpu_s=round(cpu, 1), warnings=noted)
     except (CrossingError, OSError, UnicodeDecodeError) as error:
         result.update(status="failed", reason=str(error), figures={})
     result["wall_s"] = round(time.time() - started, 1)
@@ -287,11 +330,53 @@ def describe(result):
     lines = [f"{result['crossing']} {result['bench']}: {result['status']}"
              + (f" ({result['reason']})" if result["status"] == "failed" else "")
              + f", {result['wall_s']:.0f} s wall" + (f", {result['cpu_s']:.0f} CPU s" if "cpu_s" in result else "")]
+    lines += [f"  warning: {line}" for line in result.get("warnings", [])]
     for row in result["rows"]:
         bound = " and ".join(f"{key} {row[key]:g}" for key in ("min", "max") if row[key] is not None)
         value = "none" if row["value"] is None else f"{row['value']:g}"
         lines.append(f"  {row['row']}: {row['figure']} = {value} {row['unit']} against {bound}: {row['verdict']}")
     return "\n".join(lines)
+
+
+# summary
+
+def bound(row):
+    return " and ".join(f"{'at least' if key == 'min' else 'at most'} {row[key]:g}"
+                        for key in ("min", "max") if row.get(key) is not None)
+
+
+def value_text(value):
+    return "none" if value is None else f"{value:.4g}"
+
+
+def summary(top, names):
+    """A Markdown table a crossing of every bench run, from the results in the run folders."""
+    text = []
+    for name in names:
+        folder = top / name
+        shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        text += [f"### {name}", "", f"Run folders `{shown}/BENCH`, schematic.", "",
+                 "| Bench | Figure | Value | Limit | Result |", "|---|---|---|---|---|"]
+        for bench in BENCHES:
+            path = top / name / bench / "result.json"
+            if not path.exists():
+                text.append(f"| {bench} | | | | not run |")
+                continue
+            result = json.loads(path.read_text())
+            if result["status"] != "ran":
+                text.append(f"| {bench} | | | | failed: {result['reason']} |")
+            for line in result.get("warnings", []):
+                text.append(f"| {bench} | | | | ran past: {line} |")
+            judged = {row["figure"]: row for row in result["rows"]}
+            for figure in list(judged) + [f for f in SHOW.get(bench, []) if f not in judged]:
+                row = judged.get(figure)
+                value = row["value"] if row else result["figures"].get(figure)
+                if row is None and value is None:
+                    continue
+                verdict = row["verdict"] if row else ""
+                text.append(f"| {bench} | {figure} | {value_text(value)} | {bound(row) if row else ''} | {verdict} |")
+        text.append("")
+    return "\n".join(text)
 
 
 # schedule
@@ -315,22 +400,28 @@ class Slots:
 def main():
     parser = argparse.ArgumentParser(description="run each block's shortest bench at the crossed corners")
     parser.add_argument("--dir", default=str(ROOT / "build" / "crossings"))
-    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS), help="default: all")
+    parser.add_argument("--crossing", action="append", choices=list(corners()),
+                        help="default: every crossing; a locked corner runs as a reference")
     parser.add_argument("--bench", action="append", choices=list(BENCHES), help="default: all")
     parser.add_argument("--slots", type=int, default=SLOTS, help="ngspice runs at once")
+    parser.add_argument("--summary", action="store_true", help="print the tables of the runs already made")
     args = parser.parse_args()
     top = pathlib.Path(args.dir).resolve()
     names = args.crossing or list(CROSSINGS)
     benches = args.bench or list(BENCHES)
     rows = limits()
+    if args.summary:
+        print(summary(top, names))
+        return
 
     # write each crossing's header and a copy of the cell netlists
     for name in names:
         (top / name).mkdir(parents=True, exist_ok=True)
-        (top / name / "header.spice").write_text(header(name, CROSSINGS[name]))
+        corner = corners()[name]
+        (top / name / "header.spice").write_text(header(name, corner))
         (top / name / "cells.spice").write_text(sim.cell_netlists())
-        print(f"crossings: {name}: {CROSSINGS[name]['process']}, {CROSSINGS[name]['vdd']} V, "
-              f"{CROSSINGS[name]['temp']} C, {CROSSINGS[name]['params']}", flush=True)
+        print(f"crossings: {name}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, {corner['params']}",
+              flush=True)
 
     # run bench by bench across the crossings, at most the given ngspice runs at once
     slots = Slots(args.slots)
@@ -358,6 +449,7 @@ def main():
     for thread in threads:
         thread.join()
 
+    print(summary(top, names), flush=True)
     failed = [r for r in results if r["status"] != "ran" or any(row["verdict"] != "pass" for row in r["rows"])]
     cpu = sum(r.get("cpu_s", 0) for r in results)
     print(f"crossings: {len(results)} runs, {len(failed)} with a failure, {cpu:.0f} CPU s", flush=True)
