@@ -134,6 +134,10 @@ module coulane_analog (
     // check that nothing is missing
     for (int k = 0; k < SCALARS; k++)
       if (!scalar_seen[k]) $fatal(1, "coulane_analog: %s: scalar parameter %0d is missing", file, k);
+    // Refuse a second file whose steps have another length or time step, because both share one table length.
+    if (set > 0 && (scalar_value[set][S_POINTS] != scalar_value[0][S_POINTS]
+                    || scalar_value[set][S_DT] != scalar_value[0][S_DT]))
+      $fatal(1, "coulane_analog: %s: step_points and step_dt_ps must equal the first file's", file);
     table_length[T_RISE] = int'(scalar_value[set][S_POINTS]);
     if (table_length[T_RISE] < 2 || table_length[T_RISE] > MAX_TABLE)
       $fatal(1, "coulane_analog: %s: step_points %0d out of range", file, table_length[T_RISE]);
@@ -162,10 +166,17 @@ module coulane_analog (
     return scalar_value[0][kind] + weight * (scalar_value[1][kind] - scalar_value[0][kind]);
   endfunction
 
+  function automatic real table_at(int kind, int index, real weight);
+    if (weight == 0.0) return table_value[0][kind][index];
+    return table_value[0][kind][index] + weight * (table_value[1][kind][index] - table_value[0][kind][index]);
+  endfunction
+
   function automatic real deskew_delay(int code, real now);
-    real weight = ramp_weight(now);
-    return table_value[0][T_DESKEW][code]
-           + weight * (table_value[1][T_DESKEW][code] - table_value[0][T_DESKEW][code]);
+    return table_at(T_DESKEW, code, ramp_weight(now));
+  endfunction
+
+  function automatic real dac_level(int code, real now);
+    return table_at(T_DAC, code, ramp_weight(now));
   endfunction
 
   function automatic real master_edge(int index);
@@ -173,16 +184,16 @@ module coulane_analog (
   endfunction
 
   // step table lookup with linear interpolation, held at its last value
-  function automatic real step_value(int kind, real age);
-    real position;
+  function automatic real step_value(int kind, real age, real weight);
+    real position, lower;
     int below, last;
     last = table_length[kind] - 1;
     position = age / scalar_value[0][S_DT];
     if (position <= 0.0) return 0.0;
-    if (position >= real'(last)) return table_value[0][kind][last];
+    if (position >= real'(last)) return table_at(kind, last, weight);
     below = int'($floor(position));
-    return table_value[0][kind][below]
-           + (position - real'(below)) * (table_value[0][kind][below + 1] - table_value[0][kind][below]);
+    lower = table_at(kind, below, weight);
+    return lower + (position - real'(below)) * (table_at(kind, below + 1, weight) - lower);
   endfunction
 
   // launched bits of every lane: step origin at the slicer input and value
@@ -197,11 +208,14 @@ module coulane_analog (
 
   // Sum the lane's own steps and, for a neighbour, its coupled steps, at one instant.
   function automatic real lane_response(int lane, real now, int coupling);
-    real total, age, window;
+    real total, age, window, weight, high, low;
     int first, n;
     bit found, value, previous;
     int rise_kind, fall_kind, slot;
     total = 0.0;
+    weight = ramp_weight(now);
+    high = delay(S_HIGH, now);
+    low = delay(S_LOW, now);
     found = 0;
     window = scalar_value[0][S_DT] * real'(table_length[T_RISE] - 1);
     rise_kind = coupling == 0 ? T_RISE : (coupling < 0 ? T_LOW_RISE : T_HIGH_RISE);
@@ -213,18 +227,18 @@ module coulane_analog (
       age = now - bit_time[lane][slot];
       value = bit_value[lane][slot];
       if (!found && coupling == 0)
-        total += value ? scalar_value[0][S_HIGH] : scalar_value[0][S_LOW];
+        total += value ? high : low;
       found = 1;
       if (age >= window || n == first) break;
       previous = bit_value[lane][int'((n - 1) % RING)];
       if (value == previous) continue;
       if (coupling == 0)
-        total += value ? step_value(T_RISE, age) - table_value[0][T_RISE][table_length[T_RISE] - 1]
-                       : step_value(T_FALL, age) - table_value[0][T_FALL][table_length[T_FALL] - 1];
+        total += value ? step_value(T_RISE, age, weight) - table_at(T_RISE, table_length[T_RISE] - 1, weight)
+                       : step_value(T_FALL, age, weight) - table_at(T_FALL, table_length[T_FALL] - 1, weight);
       else
-        total += value ? step_value(rise_kind, age) : step_value(fall_kind, age);
+        total += value ? step_value(rise_kind, age, weight) : step_value(fall_kind, age, weight);
     end
-    if (!found && coupling == 0) total = scalar_value[0][S_LOW];
+    if (!found && coupling == 0) total = low;
     return total;
   endfunction
 
@@ -455,7 +469,7 @@ module coulane_analog (
         // even slicer at CK rising
         if (rx_slicer_enable[i]) begin
           level = slicer_input(i, $realtime);
-          reference = table_value[0][T_DAC][int'(rx_even_code[7 * i +: 7])] + offset_even[i];
+          reference = dac_level(int'(rx_even_code[7 * i +: 7]), $realtime) + offset_even[i];
           even_bit[i] = level > reference;
         end
         history = {even_bit[i], history[7:1]};
@@ -466,7 +480,7 @@ module coulane_analog (
         #(high_time);
         if (rx_slicer_enable[i]) begin
           level = slicer_input(i, $realtime);
-          reference = table_value[0][T_DAC][int'(rx_odd_code[7 * i +: 7])] + offset_odd[i];
+          reference = dac_level(int'(rx_odd_code[7 * i +: 7]), $realtime) + offset_odd[i];
           odd_bit[i] = level > reference;
         end
         history = {odd_bit[i], history[7:1]};

@@ -68,7 +68,7 @@ The extraction also returns the victim's timing at the TX pad, which the lane be
 | Plusarg | Effect |
 |---|---|
 | `+params=FILE` | parameter file, required |
-| `+params_end=FILE`, `+ramp_start_ps=`, `+ramp_span_ps=` | move every delay linearly from the first file to the second over the span; the clock delays must be absolute in both files |
+| `+params_end=FILE`, `+ramp_start_ps=`, `+ramp_span_ps=` | move every delay, the high and low levels, the step responses, the deskew table and the DAC levels linearly from the first file to the second over the span; the clock delays must be absolute in both files, and both files must have the same step length and time step |
 | `+tx_phase=`, `+rx_phase=` | start phase (0 to 7) of the TX and RX common dividers |
 | `+lane_phase=`, `+lane_phaseI=` | start phase (0 to 3) of every lane divider, or of lane I |
 | `+skew_psI=` | extra data delay of lane I |
@@ -84,7 +84,7 @@ The extraction also returns the victim's timing at the TX pad, which the lane be
 |---|---|
 | bringup | bring-up without FAIL, every refined deskew range clear of codes 0 and 127, 400 data words, 10 us idle with every driver low, wake within 64 word clocks with no code changed |
 | alignment0 to alignment15 | the 16 bit offsets between TX word and RX lane (TX divider phase and a one-UI lane skew), each lane at its own divider phase; zero errors and the latency |
-| ramp | trained on the ff file, then every delay moved to the ss file over 20 us from 10 us, in ACTIVE with a tracking slot every 256 word clocks; no accepted word lost, corrupted or later than 5 word clocks, ACTIVE before the ramp starts and the run past its end |
+| ramp | trained on the ff file, then every delay, level, step response and DAC level moved to the ss file over 20 us from 10 us, in ACTIVE with a tracking slot every 256 word clocks; no accepted word lost, corrupted or later than 5 word clocks, ACTIVE before the ramp starts and the run past its end |
 
 Latency is the time from the TX word clock edge that accepts a word to the RX word clock edge that delivers it, in word clocks (`benches/model/model_scoreboard.sv`). The bench prints `latency_word_clocks`, `wake_word_clocks`, `wake_codes_changed`, `bringup_word_clocks`, `failures`, the slice lane's codes and the model's eye at lane 7. `train(corner, folder, lane)` in the same file gives the lane bench the codes that the logic finds for one lane with zero offsets, the model's eye there, and `victim_edge_s`, `edge_s` and `tx_high_v` from the extraction.
 
