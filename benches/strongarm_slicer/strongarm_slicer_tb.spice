@@ -32,9 +32,13 @@ renable enable_source enable {1k*res_scale}
 
 xslicer in_pin reference clock enable q qb vdd_slicer 0 strongarm_slicer
 
-* load: the deserialiser latch input, an inverter of nfin=2/2 on q
-Nloadp q_load q vdd vdd pmos_lvt l=21n nfin=2
-Nloadn q_load q 0 0 nmos_lvt l=21n nfin=2
+* load: the deserialiser's retime latch, open while the clock is low, and a second latch input as on the odd slicer
+Nclockbp clockb clock vdd vdd pmos_lvt l=21n nfin=2
+Nclockbn clockb clock 0 0 nmos_lvt l=21n nfin=2
+xlate q clockb clock late vdd 0 cmos_latch
+xsplit q vdd 0 split vdd 0 cmos_latch
+Clate late 0 {1f*cap_scale}
+Csplit split 0 {1f*cap_scale}
 
 .control
 set noaskquit

@@ -18,7 +18,13 @@ over the overdrives dV of 0.1 to 5 mV of both signs (`tools/plan_costs.py slicer
 
 The 20 mV decisions are faster than the log law predicts, because the integration phase sets most of their delay. They are left out of the fit.
 
-The slicer bench gives 60.4 ps for 2 mV at ss, 3 ps less than this sweep, because it loads q with one inverter of nfin=2/2. The deserialiser puts one slvt nfin=4/4 latch input on the even q and two on the odd q.
+The slicer bench gave 60.4 ps for 2 mV at ss, 3 ps less than this sweep, because it loaded q with one inverter of nfin=2/2. The deserialiser puts one slvt nfin=4/4 latch input on the even q and two on the odd q. The bench now carries the sweep's load, and its figures moved as follows (`tools/sim.py benches/strongarm_slicer/strongarm_slicer_tb.spice --corner C`, runs `build/planfig/bench_old_C` and `build/planfig/bench_C`, schematic).
+
+| Corner | 2 mV clock to q, old / new load (ps) | 20 mV clock to q, old / new load (ps) | Slicer power, old / new load (uW) | Errors |
+|---|---|---|---|---|
+| tt | 41.5 / 44.1 | 34.2 / 36.4 | 39.2 / 40.7 | 0 of 18 |
+| ss | 60.4 / 63.5 | 49.0 / 51.9 | 34.9 / 36.1 | 0 of 18 |
+| ff | 30.3 / 32.4 | 25.1 / 26.8 | 45.8 / 47.7 | 0 of 18 |
 
 ## Time the decision has
 
