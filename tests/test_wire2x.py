@@ -161,3 +161,29 @@ def test_missing_corner_after_a_run_is_a_failure(tmp_path):
     results = wire2x.collect(benches, reference, out)
     assert results[("tx", "tt")]["2x"]["failure"].startswith("no log")
     assert results[("tx", "ss")]["2x"]["failure"] is None
+
+
+def test_refused_bench_gives_the_sign_off_error(tmp_path):
+    print("wire2x: a bench that signoff refused carries signoff's words")
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "tx.log").write_text("SIGNOFF ERROR: the deck of bench tx never uses {wire_scale}\n")
+    benches = wire2x.bench_list(CASES / "wire2x_config.toml")
+    results = wire2x.collect(benches, tmp_path / "reference", out)
+    assert results[("tx", "ss")]["2x"]["failure"] == "SIGNOFF ERROR: the deck of bench tx never uses {wire_scale}"
+    assert results[("tx", "tt")]["1x"]["failure"].startswith("no log")
+
+
+def test_failed_corner_gives_the_sign_off_reason(tmp_path):
+    print("wire2x: a corner whose command exited non-zero carries signoff's reason, the other corner is kept")
+    out = tmp_path / "out"
+    run(tmp_path, out / "tx" / "spec", "tx", "tt", True, "wire2x_good.log")
+    run(tmp_path, out / "tx" / "spec", "tx", "ss", True, "wire2x_silent.log")
+    (out / "tx.log").write_text(
+        "tx tt wire_scale=2.0: pwd_ps=0.571, pwd_error_ps=0.2, tx_high_mv=261.1\n"
+        "tx ss wire_scale=2.0: the command of bench tx exited with 1: tx: too few cycles; see command.log\n")
+    benches = wire2x.bench_list(CASES / "wire2x_config.toml")
+    results = wire2x.collect(benches, tmp_path / "reference", out)
+    assert results[("tx", "ss")]["2x"]["failure"].startswith("the command of bench tx exited with 1: tx: too few")
+    assert results[("tx", "tt")]["2x"]["failure"] is None
+    assert results[("tx", "tt")]["2x"]["figures"]["pwd_ps"] == pytest.approx(0.571)

@@ -233,9 +233,23 @@ def collect(benches, reference, out):
             scaled = run_folder(out / bench / "spec", bench, corner, True)
             if not scaled.exists() and not attempted:
                 continue
-            results[(bench, corner)] = {"1x": read_run(run_folder(reference, bench, corner, False)),
-                                        "2x": read_run(scaled)}
+            pair = {"1x": read_run(run_folder(reference, bench, corner, False)), "2x": read_run(scaled)}
+            pair["2x"]["failure"] = sign_off_error(out / f"{bench}.log", bench, corner) or pair["2x"]["failure"]
+            results[(bench, corner)] = pair
     return results
+
+
+def sign_off_error(path, bench, corner):
+    """Why signoff refused the bench or found its run at this corner failed, from its own output."""
+    if not path.exists():
+        return None
+    prefix = f"{bench} {corner} wire_scale={WIRE_SCALE}: "
+    for line in path.read_text(errors="replace").splitlines():
+        if "SIGNOFF ERROR" in line:
+            return line.strip()
+        if line.startswith(prefix) and re.search(r"exited with|\bfailed\b|\berror\b", line, re.I):
+            return line[len(prefix):].strip()
+    return None
 
 
 def main():
