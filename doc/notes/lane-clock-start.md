@@ -28,3 +28,14 @@ Starting the receiver and the deskew plates settled removes the 8 ps error. With
 The CK high time is now measured apart from the received bytes. A late clock fails only `ck_high_error_at_first_bit_ps`, and the runs' bits are still compared. The bench also prints CK high over each run's last 16 cycles.
 
 With the fix the bench at tt (`build/lanebench/a3_tt`, schematic, tree of commit 8c007a3 with this change) measured CK high 62.55 and 63.76 ps before the first compared bit, an error of 1.26 ps, with the settle deck at 61.99 ps and the runs' last 16 cycles at 61.73 and 61.95 ps. The start gap still lengthens CK high to about 76 ps in the first nanosecond, and the loop recovers by about 1.75 ns.
+
+## At ss
+
+In the clean-clone sign-off run of commit 2381fd8 the lane bench at ss measured CK high 57.74 and 59.98 ps over the four cycles before the first compared bit at 2.87 ns, 4.76 ps off, although the settle deck had ended at 61.66 ps. The first edge reaches CK later at ss, and the loop takes longer to recover from the start gap. In those runs' CK records, the mean CK high over four cycles was 43 to 44 ps at 2.33 ns and rang up to 66.6 and 68.1 ps near 3.3 and 3.8 ns, and it came within 1.5 ps of 62.5 ps only from about 4.8 ns on.
+
+The lane therefore sends six start-up words at ss and two at tt and ff (`warmup_words()` in `benches/lane/lane.py`, taken from `SIGNOFF_PROCESS` where signoff sets it). The first compared bit falls at 4.87 ns at ss, and tt and ff cost what they did before. At ss the runs simulate 1218 bits in place of 1154.
+
+With this change the lane bench at ss (`signoff sim signoff/coulane.toml lane --corner ss`, run folder `build/sslane/signoff/lane_ss/spec/lane/ss`, schematic) measured CK high 61.03 and 63.92 ps before the first compared bit, an error of 1.47 ps, with the settle deck at 61.66 ps and the runs' last 16 cycles at 62.00 and 62.18 ps. The bench cost 3848 CPU s, 3.76 CPU s a compared bit.
+
+Note that at ss CK's high time also changes from one cycle to the next once the loop has settled. Over the sign-off runs of 2381fd8 after 8 ns, the single cycles had a standard deviation of 4.2 ps with aggressor edges half a UI from the victim's and 2.6 ps with aligned aggressors. The mean over four cycles ran from 55.2 to 67.1 ps and from 58.4 to 64.1 ps, while the mean over 16 cycles stayed within 60.2 to 63.2 ps. The figure before the first compared bit can therefore move by several ps with the bit's position, even with the loop settled.
+
