@@ -187,3 +187,12 @@ def test_failed_corner_gives_the_sign_off_reason(tmp_path):
     assert results[("tx", "ss")]["2x"]["failure"].startswith("the command of bench tx exited with 1: tx: too few")
     assert results[("tx", "tt")]["2x"]["failure"] is None
     assert results[("tx", "tt")]["2x"]["figures"]["pwd_ps"] == pytest.approx(0.571)
+
+
+def test_rows_from_both_files():
+    print("wire2x: rows come from the limits and from the project's own configuration")
+    rows = wire2x.limit_rows([CASES / "wire2x_limits.toml", CASES / "wire2x_config.toml"])
+    assert set(rows) == {("lane", "eye_height_mv"), ("tx", "pwd_ps")}
+    rows = wire2x.limit_rows()
+    assert ("duty", "ck_high_error_ps") in rows
+    assert ("lane", "eye_height_mv") in rows

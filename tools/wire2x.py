@@ -32,10 +32,12 @@ def bench_list(config=CONFIG):
     return [(bench["name"], bench.get("no_corners")) for bench in data.get("bench", [])]
 
 
-def limit_rows(limits=LIMITS):
-    """Rows with a figure and a bar, keyed by bench and figure name."""
+def limit_rows(files=(LIMITS, CONFIG)):
+    """Rows with a figure and a bar from the limits and the project's own rows, keyed by bench and figure name."""
     rows = {}
-    for row in tomllib.loads(pathlib.Path(limits).read_text()).get("spec", []):
+    files = [files] if isinstance(files, (str, pathlib.Path)) else files
+    specs = [row for path in files for row in tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])]
+    for row in specs:
         if "figure" not in row or ("min" not in row and "max" not in row):
             continue
         bench, _, name = row["figure"].partition(".")
