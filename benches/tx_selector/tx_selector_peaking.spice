@@ -33,8 +33,7 @@ echo "bias_time_constant_ns = $&tau_ns"
 * input capacitance each data and clock pin presents
 let cdata = 1e15*(@n.x1.n1[cgg] + @c.x1.cwire_d0[capacitance])
 let cdata_off = 1e15*(@n.x1.n2[cgg] + @c.x1.cwire_d0b[capacitance])
-let cgate = @n.x1.n6[cgg] + @c.x1.cwire_bias1[capacitance]
-let cclock = 1e15*(@c.x1.c2[capacitance]*cgate/(@c.x1.c2[capacitance] + cgate) + @c.x1.cwire_ckb[capacitance])
+let cclock = 1e15*(@n.x1.n13[cgg] + @n.x1.n14[cgg] + @c.x1.cwire_ckb[capacitance])
 echo "input_data_on_ff = $&cdata"
 echo "input_data_off_ff = $&cdata_off"
 echo "input_clock_ff = $&cclock" 

@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 200 250 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 200 220 0 1 {name=l36 lab=vss}
 T {nfin=40 lvt: no tail; a triode switch at the 0.83 V coupled gate peak, off below 0.3 V} 250 180 0 0 0.2 0.2 {}
 C {devices/capa.sym} -700 220 0 0 {name=C1 value="\{14f*cap_scale\}"}
-C {devices/lab_pin.sym} -700 190 0 1 {name=l37 lab=ck}
+C {devices/lab_pin.sym} -700 190 0 1 {name=l37 lab=ck_buf}
 C {devices/lab_pin.sym} -700 250 0 1 {name=l38 lab=bias0}
 T {14 fF: 5 times the 2.7 fF gate, so 0.58 V of the 0.7 V clock reaches the gate} -670 210 0 0 0.2 0.2 {}
 C {devices/res.sym} -600 380 0 0 {name=R5 value="\{25.9k*res_scale\}"}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} -600 450 0 1 {name=l41 lab=bias0}
 C {devices/lab_pin.sym} -600 510 0 1 {name=l42 lab=vss}
 T {87.5k: sets the rest level with the upper resistor} -570 470 0 0 0.2 0.2 {}
 C {devices/capa.sym} -100 220 0 0 {name=C2 value="\{14f*cap_scale\}"}
-C {devices/lab_pin.sym} -100 190 0 1 {name=l43 lab=ckb}
+C {devices/lab_pin.sym} -100 190 0 1 {name=l43 lab=ckb_buf}
 C {devices/lab_pin.sym} -100 250 0 1 {name=l44 lab=bias1}
 T {14 fF: 5 times the 2.7 fF gate, so 0.58 V of the 0.7 V clock reaches the gate} -70 210 0 0 0.2 0.2 {}
 C {devices/res.sym} 0 380 0 0 {name=R7 value="\{25.9k*res_scale\}"}
@@ -98,3 +98,51 @@ C {devices/res.sym} 0 480 0 0 {name=R8 value="\{87.5k*res_scale\}"}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l47 lab=bias1}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l48 lab=vss}
 T {87.5k: sets the rest level with the upper resistor} 30 470 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} -1300 220 0 0 {name=N9 model=pmos_lvt nfin=3}
+C {devices/lab_pin.sym} -1280 250 0 1 {name=l49 lab=ck_mid}
+C {devices/lab_pin.sym} -1280 190 0 1 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} -1320 220 0 0 {name=l51 lab=ck}
+C {devices/lab_pin.sym} -1280 220 0 1 {name=l52 lab=vdd}
+T {nfin=3: first buffer stage, light load on the CK pin} -1230 180 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} -1300 320 0 0 {name=N10 model=nmos_lvt nfin=3}
+C {devices/lab_pin.sym} -1280 290 0 1 {name=l53 lab=ck_mid}
+C {devices/lab_pin.sym} -1320 320 0 0 {name=l54 lab=ck}
+C {devices/lab_pin.sym} -1280 350 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} -1280 320 0 1 {name=l56 lab=vss}
+T {nfin=3: first buffer stage, light load on the CK pin} -1230 280 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} -1000 220 0 0 {name=N11 model=pmos_lvt nfin=8}
+C {devices/lab_pin.sym} -980 250 0 1 {name=l57 lab=ck_buf}
+C {devices/lab_pin.sym} -980 190 0 1 {name=l58 lab=vdd}
+C {devices/lab_pin.sym} -1020 220 0 0 {name=l59 lab=ck_mid}
+C {devices/lab_pin.sym} -980 220 0 1 {name=l60 lab=vdd}
+T {nfin=8: drives the coupling capacitor, so the switch gate slews about three times faster than the lane clock} -930 180 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} -1000 320 0 0 {name=N12 model=nmos_lvt nfin=8}
+C {devices/lab_pin.sym} -980 290 0 1 {name=l61 lab=ck_buf}
+C {devices/lab_pin.sym} -1020 320 0 0 {name=l62 lab=ck_mid}
+C {devices/lab_pin.sym} -980 350 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} -980 320 0 1 {name=l64 lab=vss}
+T {nfin=8: drives the coupling capacitor, so the switch gate slews about three times faster than the lane clock} -930 280 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} -1300 520 0 0 {name=N13 model=pmos_lvt nfin=3}
+C {devices/lab_pin.sym} -1280 550 0 1 {name=l65 lab=ckb_mid}
+C {devices/lab_pin.sym} -1280 490 0 1 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} -1320 520 0 0 {name=l67 lab=ckb}
+C {devices/lab_pin.sym} -1280 520 0 1 {name=l68 lab=vdd}
+T {nfin=3: first buffer stage, light load on the CK pin} -1230 480 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} -1300 620 0 0 {name=N14 model=nmos_lvt nfin=3}
+C {devices/lab_pin.sym} -1280 590 0 1 {name=l69 lab=ckb_mid}
+C {devices/lab_pin.sym} -1320 620 0 0 {name=l70 lab=ckb}
+C {devices/lab_pin.sym} -1280 650 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} -1280 620 0 1 {name=l72 lab=vss}
+T {nfin=3: first buffer stage, light load on the CK pin} -1230 580 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} -1000 520 0 0 {name=N15 model=pmos_lvt nfin=8}
+C {devices/lab_pin.sym} -980 550 0 1 {name=l73 lab=ckb_buf}
+C {devices/lab_pin.sym} -980 490 0 1 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} -1020 520 0 0 {name=l75 lab=ckb_mid}
+C {devices/lab_pin.sym} -980 520 0 1 {name=l76 lab=vdd}
+T {nfin=8: drives the coupling capacitor, so the switch gate slews about three times faster than the lane clock} -930 480 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} -1000 620 0 0 {name=N16 model=nmos_lvt nfin=8}
+C {devices/lab_pin.sym} -980 590 0 1 {name=l77 lab=ckb_buf}
+C {devices/lab_pin.sym} -1020 620 0 0 {name=l78 lab=ckb_mid}
+C {devices/lab_pin.sym} -980 650 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} -980 620 0 1 {name=l80 lab=vss}
+T {nfin=8: drives the coupling capacitor, so the switch gate slews about three times faster than the lane clock} -930 580 0 0 0.2 0.2 {}
