@@ -23,7 +23,17 @@ The RX clock path now loses most. At ss with doubled wire loads the duty testben
 
 The deskew line's delay at code 0 grows from 384 to 500 ps at ss. The extraction's deskew deck records only 1 ns, so at code 96 the expected output edge falls after the end of the record, and the lane stops in its extraction before its runs. In a trial with that record lengthened to 1.4 ns (a wrapper in `build/wire2x/lane_long_deskew.py`, not part of the project), the lane at ss with doubled wire loads trained to deskew code 50 and measured a slicer-input eye of 149.0 mV and 0.689 UI, against 159.9 mV and 0.752 UI at 1x in the sign-off run of 2381fd8 (run folder `build/wire2x/lane_ss_2x_long_deskew`, schematic). CK high before the first compared bit was 50.3 ps in that run, and only 32 bits were compared, with no unique alignment and 10 errors, so the trial gives no error count. The shared clock's power rose from 6.1 to 7.6 mW, and the lane's energy stayed at 0.21 pJ/bit.
 
-The deskew testbench deck, run at 2x through the project's own runner (`tools/sim.py` with a 2x header, run folder `build/wire2x/deskew_ss_2x`), fails at ss in the same way as the extraction. The line still passes the clock at every code, and its falling-edge delay runs from 504 ps at code 0 to 708 ps at code 127, but from code 96 on the rising output edge that the deck looks for lies beyond its 1 ns record, so ngspice reports a failed measurement and the deck gives no figures.
+The deskew testbench deck, run at 2x through the project's own runner (`tools/sim.py` with a 2x header, run folder `build/wire2x/deskew_ss_2x`), fails at ss in the same way as the extraction. The line still passes the clock at every code, and its falling-edge delay runs from 504 ps at code 0 to 708 ps at code 127, but from code 96 on the rising output edge that the deck looks for lies beyond its 1 ns record, so ngspice reports a failed measurement and the deck gives no figures. At tt the same deck runs through (run folder `build/wire2x/deskew_tt_2x`).
+
+| Deskew figure at tt | 1x | 2x |
+|---|---|---|
+| range (ps) | 135.5 | 121.5 |
+| largest step (ps) | 1.81 | 1.95 |
+| delay at code 0 (ps) | 279.0 | 359.0 |
+| power (mW) | 0.356 | 0.424 |
+| smallest output swing (mV) | 719 | 715 |
+
+The range keeps 59 ps above the 62.5 ps limit at tt, against 73 ps at 1x.
 
 The offset figures move within about half a DAC step, because the wire loads at the slicer inputs are small beside the devices, and the worst seed after trim changes. The duty loop at tt holds CK high within 0.77 ps of half the period (0.60 ps at 1x) and settles 0.85 ns later.
 
