@@ -34,3 +34,6 @@ The deserialiser bench's clock window at ss (`clock_window.py`, schematic, 3 ns 
 The divider's own bench (`benches/clock_divider/clock_divider_tb.spice`, run folders `build/sslane/divbench/new_ss`, `new_tt`, `new_ff`, schematic) keeps the divide ratio, the reset and both slips at every corner. Clock to out is now 69.5 / 70.8 ps rising / falling at ss (68.1 / 86.5 ps before, `build/sslane/divbench/base_ss`), 47.9 / 49.8 ps at tt and 33.0 / 34.5 ps at ff, and the skew between `out` and `outb` fell from 9.9 ps to 1.3 ps at ss. The power at 8 GHz rose from 0.062 to 0.066 mW at ss.
 
 With the new cell the lane bench at ss (`signoff sim signoff/coulane.toml lane --corner ss`, run folder `build/sslane/signoff/lane_ss/spec/lane/ss`, schematic, working tree at commit 2b3feb3) trained to the same codes 23, 39 and 40 and compared 1024 bits with no error. Both runs found their bytes at a lag of 19, and the eye at the slicer input was 159.9 mV and 0.752 UI.
+
+The deskew code walk at ss (`benches/deskew_walk/deskew_walk.py --corner ss`, run folder `build/sslane/walk_ss`, schematic, 799 CPU s) now loses one lane divider pulse, on the walk from 62 to 65 and back, against 12 with the old cell. CK itself is unchanged there and still ranges from 37.0 to 86.4 ps high during the walk, which reaches the new cell's upper limit (83.9 ps kept and 88.9 ps lost with a steady clock).
+
