@@ -91,9 +91,18 @@ module model_tb;
   endfunction
 
   // Words are offered in every word clock from reset on; a phase waits for its count of accepted words.
+  // Give up after four word clocks a word, so a link that stops accepting words ends the run as a failure.
+  int stalled = 0;
   task automatic send_words(input int count);
-    int start = accepted;
-    wait (accepted >= start + count);
+    int start = accepted, waited = 0;
+    while (accepted < start + count && waited < 4 * count + 1000) begin
+      @(posedge rx_word_clock);
+      waited++;
+    end
+    if (accepted < start + count) begin
+      $display("model_tb: %0d of %0d words accepted in %0d word clocks", accepted - start, count, waited);
+      stalled++;
+    end
     repeat (12) @(posedge rx_word_clock);
   endtask
 
@@ -206,7 +215,8 @@ module model_tb;
     repeat (3) @(posedge rx_word_clock);
     $display("model_tb: slots = %0d", rx_reg_read_data[31:16]);
     $display("model_tb: link_active_end = %0d", rx_link_active);
-    failures += wrong + overdue + extra + int'(worst_latency_ps > late_limit_ps) + int'(delivered == 0);
+    $display("model_tb: stalled_phases = %0d", stalled);
+    failures += wrong + overdue + extra + stalled + int'(worst_latency_ps > late_limit_ps) + int'(delivered == 0);
     $display("model_tb: failures = %0d", failures);
     $display("model_tb: done");
     $finish;

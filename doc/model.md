@@ -86,6 +86,8 @@ The extraction also returns the victim's timing at the TX pad, which the lane be
 | alignment0 to alignment15 | the 16 bit offsets between TX word and RX lane (TX divider phase and a one-UI lane skew), each lane at its own divider phase; zero errors and the latency |
 | ramp | trained on the ff file, then every delay, level, step response and DAC level moved to the ss file over 20 us from 10 us, in ACTIVE with a tracking slot every 256 word clocks; no accepted word lost, corrupted or later than 5 word clocks, ACTIVE before the ramp starts and the run past its end |
 
+Each phase of a case waits for its count of accepted words for at most four word clocks a word and 1000 more. A link that stops accepting words, for example one that has left ACTIVE, ends the phase there, prints `stalled_phases` and counts one failure, so the case still reports its words and codes.
+
 Latency is the time from the TX word clock edge that accepts a word to the RX word clock edge that delivers it, in word clocks (`benches/model/model_scoreboard.sv`). The bench prints `latency_word_clocks`, `wake_word_clocks`, `wake_codes_changed`, `bringup_word_clocks`, `failures`, the slice lane's codes and the model's eye at lane 7. `train(corner, folder, lane)` in the same file gives the lane bench the codes that the logic finds for one lane with zero offsets, the model's eye there, and `victim_edge_s`, `edge_s` and `tx_high_v` from the extraction.
 
 `benches/model/analog_tb.sv` drives the analog model alone with fixed codes and PRBS7 on every lane, and serves the known-answer tests in `tests/test_model.py`.
