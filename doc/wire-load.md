@@ -17,7 +17,7 @@ A bench that fails, or that signoff refuses to run, is listed with the reason si
 
 ## Which block loses most
 
-Before the clock divider's change in commit 2b3feb3, the TX clocking lost most. Its 4 GHz divider stopped at ss, so neither the TX testbench nor the lane could run (see the design note on the TX clocking divider at doubled wire loads). With the current divider the TX still works at 2x. Its selector eye keeps its width, and it loses 16 % of its height at ss (800 to 671 mV), because the far lane's clock swing drops from 0.65 to 0.56 V. The driver's even/odd distortion doubles to 1.16 ps at ss, which still leaves 2.8 ps to the 4 ps limit. The TX clocking draws 14.3 mW at tt and 12.2 mW at ss for 17 lanes, against 13.1 and 11.6 mW at 1x, and its CK duty error at ss grows from -1.2 to -2.2 ps (tx_clocking testbench, run folders `build/wire2x/clocking_now_*`).
+Before the clock divider's change in commit 2b3feb3, the TX clocking lost most. Its 4 GHz divider stopped at ss, so neither the TX testbench nor the lane could run (see the design note on the TX clocking divider at doubled wire loads). With the current divider the TX still works at 2x. With the selector as it was before commit 972935a, the selector eye kept its width and lost 16 % of its height at ss (800 to 671 mV), because the far lane's clock swing dropped from 0.65 to 0.56 V, and the driver's even/odd distortion doubled to 1.16 ps (run folder `build/wire2x/signoff_tx_before_972935a`). The selector now drives its coupling capacitors from two local inverters, and with it the TX at 2x gives a selector eye of 0.926 UI and 831 mV and a distortion of 0.93 ps at ss, and 0.946 UI, 953 mV and 0.50 ps at tt (run folder `build/wire2x/signoff/tx`). These stay inside the 0.8 UI and 4 ps limits, but the tables compare them with 1x figures of the earlier selector, so their changes include the selector's change. The TX clocking draws 14.3 mW at tt and 12.2 mW at ss for 17 lanes, against 13.1 and 11.6 mW at 1x, and its CK duty error at ss grows from -1.2 to -2.2 ps (tx_clocking testbench, run folders `build/wire2x/clocking_now_*`).
 
 The RX clock path now loses most. At ss with doubled wire loads the duty testbench's idle run, which starts from zero charge at deskew code 64, never gets a clock to the slicer pins (CK stays at 0 V and CKB at 0.665 V for 13.25 ns), so the bench stops with too few cycles. In the lane's model extraction at the same setting (run folder `build/wire2x/signoff/lane`), the clock receiver's output swings 0.36 V against 0.49 V at 1x, and after the RX clock spine the data lane's tap swings only 0.25 V (0.17 to 0.42 V) against 0.43 V. The spine's four sections of 20 ohm and 50 fF each load the receiver and filter its small swing. With their capacitance doubled the receiver's swing falls by a quarter and the spine passes 69 % of it instead of 88 %, so the lane gets 40 % less swing. The small swing at the spine tap is the likely reason why the duty testbench loses CK, but the stage where CK stops there was not probed.
 
@@ -39,7 +39,7 @@ The offset figures move within about half a DAC step, because the wire loads at 
 
 ## Figures
 
-The tables are written by `make wire2x`. The 1x figures come from the sign-off run of 2381fd8, which still had the earlier clock divider. The TX testbench at 1x with the current divider gives the same figures within 0.002 ps and 0.1 mV at tt, ss and ff (run folders `build/wire2x/tx_*_1x`), so the TX changes come from the wire loads. The duty testbench's 1x figures were not rerun with the current divider. The offset testbench uses no clock divider. The deskew testbench deck does not name `wire_scale` itself, so signoff refuses to run it at 2x, although the line's netlist carries the parameter on every net.
+The tables are written by `make wire2x`. The 1x figures come from the sign-off run of 2381fd8, which still had the earlier clock divider. The TX testbench at 1x with the current divider and the earlier selector gives the same figures within 0.002 ps and 0.1 mV at tt, ss and ff (run folders `build/wire2x/tx_*_1x`). The TX at 1x was not rerun with the selector of commit 972935a. The duty testbench's 1x figures were not rerun with the current divider. The offset testbench uses no clock divider. The deskew testbench deck does not name `wire_scale` itself, so signoff refuses to run it at 2x, although the line's netlist carries the parameter on every net.
 
 <!-- wire2x tables start -->
 The 1x figures come from the clean-clone sign-off run of 2381fd8, and the 2x figures from `make wire2x` in build/wire2x/signoff. Both are schematic runs.
@@ -62,12 +62,12 @@ The 1x figures come from the clean-clone sign-off run of 2381fd8, and the 2x fig
 | duty_ck_high_error | ss | max 3 | 2.128 | no figure | ps |
 | lane_ck_high_at_start | ss | max 3 | -1.76 | no figure | ps |
 | slicer_offset | ss | max 8 | 4.73 | 3.003 | mV |
-| driver_pwd | ss | max 4 | 3.429 | 2.843 | ps |
-| driver_pwd | tt | max 4 | 3.634 | 3.269 | ps |
+| driver_pwd | ss | max 4 | 3.429 | 3.074 | ps |
 | duty_ck_high_error | tt | max 3 | 2.402 | 2.234 | ps |
+| driver_pwd | tt | max 4 | 3.634 | 3.496 | ps |
+| selector_eye_width | ss | min 0.8 | 0.1949 | 0.1264 | UI |
 | offset_samples | tt | min 40 | 0 | 0 |  |
 | offset_samples | ss | min 40 | 0 | 0 |  |
-| selector_eye_width | ss | min 0.8 | 0.1949 | 0.1959 | UI |
 | slicer_offset | tt | max 8 | 2.704 | 4.287 | mV |
 
 ### lane
@@ -112,29 +112,29 @@ At ss the 2x run failed: extract.ExtractError: deskew code 96 gives no output ed
 
 | Figure at tt | 1x | 2x | Change | Change (%) |
 |---|---|---|---|---|
-| selector_eye_width_ui | 0.9942 | 0.9942 | +0 | +0.0 |
-| selector_eye_height_mv | 939.6 | 881 | -58.62 | -6.2 |
-| pwd_ps | 0.366 | 0.731 | +0.365 | +99.7 |
-| pwd_signed_ps | 0.366 | 0.731 | +0.365 | +99.7 |
-| tx_high_mv | 283.8 | 278.9 | -4.9 | -1.7 |
-| tx_low_mv | 5 | 4.6 | -0.4 | -8.0 |
+| selector_eye_width_ui | 0.9942 | 0.946 | -0.0482 | -4.8 |
+| selector_eye_height_mv | 939.6 | 952.6 | +13.02 | +1.4 |
+| pwd_ps | 0.366 | 0.504 | +0.138 | +37.7 |
+| pwd_signed_ps | 0.366 | -0.504 | -0.87 | -237.7 |
+| tx_high_mv | 283.8 | 285.2 | +1.4 | +0.5 |
+| tx_low_mv | 5 | 5.2 | +0.2 | +4.0 |
 | source_ohm | 20.51 | 20.51 | +0 | +0.0 |
 | tx_bits | 320 | 320 | +0 | +0.0 |
 | standin_blocks | 0 | 0 | +0 |  |
-| tx_wall_s | 671.9 | 168.2 | -503.7 | -75.0 |
+| tx_wall_s | 671.9 | 236.8 | -435.1 | -64.8 |
 
 | Figure at ss | 1x | 2x | Change | Change (%) |
 |---|---|---|---|---|
-| selector_eye_width_ui | 0.9949 | 0.9959 | +0.001 | +0.1 |
-| selector_eye_height_mv | 800.3 | 671.2 | -129.1 | -16.1 |
-| pwd_ps | 0.571 | 1.157 | +0.586 | +102.6 |
-| pwd_signed_ps | 0.571 | 1.157 | +0.586 | +102.6 |
-| tx_high_mv | 261.1 | 258.8 | -2.3 | -0.9 |
-| tx_low_mv | 4.1 | 3.2 | -0.9 | -22.0 |
+| selector_eye_width_ui | 0.9949 | 0.9264 | -0.0685 | -6.9 |
+| selector_eye_height_mv | 800.3 | 831.2 | +30.9 | +3.9 |
+| pwd_ps | 0.571 | 0.926 | +0.355 | +62.2 |
+| pwd_signed_ps | 0.571 | -0.926 | -1.497 | -262.2 |
+| tx_high_mv | 261.1 | 263.6 | +2.5 | +1.0 |
+| tx_low_mv | 4.1 | 5 | +0.9 | +22.0 |
 | source_ohm | 28.7 | 28.7 | +0 | +0.0 |
 | tx_bits | 320 | 320 | +0 | +0.0 |
 | standin_blocks | 0 | 0 | +0 |  |
-| tx_wall_s | 633.8 | 170.2 | -463.6 | -73.1 |
+| tx_wall_s | 633.8 | 203.4 | -430.4 | -67.9 |
 
 ### deskew
 
