@@ -46,8 +46,11 @@ first transistor lane.
      - The code moves one step per word clock, and the FIFO absorbs any lane divider phase.
      - An assertion on every deskew code change in ``rtl/deskew_search.sv``, and a jump count in every
        logic bench case. The transistor walk (``benches/deskew_walk``, ``make deskew-walk``) across the
-       three upper code-bit carries lost 24 clock pulses at ss and none at ff on the 32-stage line. The
-       48-stage line that replaced it has not been walked yet, so this stays open.
+       three upper code-bit carries lost 24 clock pulses at ss and none at ff on the 32-stage line, and
+       12 at ss on the 48-stage line. With the clock divider of commit 2b3feb3, which keeps every pulse
+       for CK high times of 28.8 to 83.9 ps at ss, the walk at ss loses 1 pulse, at the carry from
+       code 63 to 64 where CK stays high for up to 86.4 ps (run ``build/sslane/walk_ss``, schematic),
+       so this stays open.
    * - R5
      - The eye-height budget did not add up, and the follower's high level was taken at 0.7 V.
      - Blocks the slicer eye height
@@ -65,10 +68,13 @@ first transistor lane.
        measures it at every corner. The per-seed test is the ``tx_mismatch`` bench
        (``benches/tx_mismatch``, known-answer tests in ``tests/test_tx_mismatch.py``), with 10 mV sigma
        on every device from the clock buffer and retimer to the pad over 20 fixed seeds. Its worst
-       distortion is 5.90 ps at tt (sigma 1.90 ps) and 8.11 ps at ss (sigma 2.48 ps), above the 4 ps
-       limit (runs ``build/mismatch/tt`` and ``build/mismatch/ss``, schematic), so this stays open. The
-       threshold difference of the selector's two clock switches sets most of it, as the design note
-       *TX selector: clock switch mismatch sets the distortion* shows.
+       distortion was 5.90 ps at tt (sigma 1.90 ps) and 8.11 ps at ss (sigma 2.48 ps), set mostly by
+       the threshold difference of the selector's two clock switches (runs ``build/mismatch/tt`` and
+       ``build/mismatch/ss``, schematic). With two local inverters ahead of the selector's coupling
+       capacitors it is 4.06 ps at tt (sigma 1.63 ps) and 6.07 ps at ss (sigma 2.37 ps), still above
+       the 4 ps limit of the project's row ``driver_pwd_mismatch`` (runs ``build/selector/a3_mm_tt``
+       and ``a3_mm_ss``), so this stays open, as the design note *TX selector: clock switch mismatch
+       sets the distortion* shows.
    * - R7
      - 500 planned lane bits against the 1000 that the limits require.
      - Blocks the bit count row

@@ -2,7 +2,8 @@
 
 * 800 um of 2 um wide upper metal in four sections. The slice's data lane and clock lane sit at the far end, and the other fifteen
 * data lanes' clock inputs hang along the spine, each with lane_pins of clock pins and lane_route of local route on CK and on CKB.
-.subckt tx_clock_spine ck ckb lane_ck lane_ckb vss lane_pins=5f lane_route=7f
+* lane_pins: 3.9 fF on CK for one data lane at tt (benches/lane/clock_load.spice without the clock lane).
+.subckt tx_clock_spine ck ckb lane_ck lane_ckb vss lane_pins=3.9f lane_route=7f
 Rck1 ck ck1 {10*res_scale}
 Cck1 ck1 vss {50f*wire_scale}
 Rck2 ck1 ck2 {10*res_scale}

@@ -72,7 +72,7 @@ def test_deck_starts_the_settled_nodes():
     print("start: .ic lines of a deck with settled nodes")
     settled = {f"xslice.xrx_data.xdeskew.x6_{k}": 0.7 for k in range(1, 11)}
     settled |= {"rx_clock_pad": 0.142, "xslice.xrx_data.xduty.control": 0.2892}
-    setup = {"name": "run0", "words": 4, "bits": [1, 0] * 16, "vdd": 0.7, "tx_lane_clock_load": "12f",
+    setup = {"name": "run0", "words": 4, "bits": [1, 0] * 16, "vdd": 0.7,
              "aggressors": {}, "aggressor_ohm": 40, "even_code": 41, "odd_code": 41, "deskew_code": 36,
              "settled_nodes": settled, "stop": 3e-9, "measure_from": 2e-9}
     text = lane.deck(setup, "", False)

@@ -43,10 +43,6 @@ WARMUP_WORDS_OTHERS = 2
 MAX_LAG = 40
 TAIL_WORDS = 4
 
-# Clock load of one other data lane on CK and on CKB: 8.5 fF of clock pins for a data lane and the clock
-# lane together at tt (benches/lane/clock_load.spice), so about 5 fF a data lane, plus 7 fF of local route.
-TX_LANE_CLOCK_LOAD = "12f"
-
 # slice's lane in the model, which has two neighbours as the slice has two aggressors
 LANE = 7
 EYE_ONLY_WORDS = 16
@@ -176,7 +172,6 @@ def deck(setup, views, record_analog):
     bits = setup["bits"]
     vdd = setup["vdd"]
     lines = [f"coulane lane slice {setup['name']}", views]
-    lines.append(f".param tx_lane_clock_load={setup['tx_lane_clock_load']}")
 
     # supplies, one a group
     for group in ["tx_data", "tx_clock", "tx_shared", "rx_data", "rx_clock"]:
@@ -534,7 +529,7 @@ def bench(args, folder, views, vdd):
             aggressors[name] = aggressor_pwl(17 + 8 * index + number, 8 * total, first_edge,
                                              codes["edge_s"], codes["aggressor_open_v"])
         setups.append({"name": f"run{index}", "mode": args.views, "words": total, "vdd": vdd,
-                       "tx_lane_clock_load": TX_LANE_CLOCK_LOAD, "bits": prbs_stream(3 + 11 * index, 8 * total),
+                       "bits": prbs_stream(3 + 11 * index, 8 * total),
                        "even_code": codes["even_code"], "odd_code": codes["odd_code"],
                        "deskew_code": codes["deskew_code"], "settled_nodes": codes["settled_nodes"],
                        "aggressors": aggressors, "aggressor_ohm": 40, "aggressor_phase_ui": phase,

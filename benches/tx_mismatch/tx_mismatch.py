@@ -241,8 +241,6 @@ def deck(seed, vdd, bits, only=None):
     label = "nominal" if seed is None else f"seed {seed}"
     lines = [f"coulane tx mismatch {label}", netlist, derived, levels["tx_clock_lane"],
              levels["tx_clock_spine"], levels["package_channel"], copies]
-    if "tx_lane_clock_load" in levels["tx_clock_spine"]:
-        lines.append(f".param tx_lane_clock_load={lane.TX_LANE_CLOCK_LOAD}")
     lines.append("Vsupply vdd 0 {vdd}")
 
     # clock source behind 100 ohm, 15 ps edges, and the divider's start phase

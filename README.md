@@ -5,7 +5,7 @@ coulane is a 16 Gb/s single-ended die-to-die lane for chiplets that sit side by 
 ```
 TX word (16 b, 1 GHz) -> rtl/coulane_tx: pattern select, 16:8 (2 GHz), idle gating
   -> tx_serialiser: CMOS latch-mux 8:4 (2 GHz), 4:2 (4 GHz), retimer (8 GHz)
-  -> tx_selector: tail-less CML 2:1 with internal peaking (8 GHz clock pair on coupling capacitors)
+  -> tx_selector: tail-less CML 2:1 with internal peaking (8 GHz clock pair from local inverters on coupling capacitors)
   -> tx_predriver (two inverters a side) -> tx_driver (N-over-N)
   -> pad 150 fF -> package_channel, 15 mm, two coupled aggressors -> pad 150 fF -> rx_termination 50 ohm
   -> two PMOS-input strongarm_slicer with tail enable (CK, CKB), each against its own reference_dac
@@ -24,29 +24,32 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | 189 in 932 | 0 of 1024 | lane |
+| PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | 0 of 1024 | 0 of 1024 | lane |
 | Eye height at the slicer input (mV) | at least 60 at ss | 180.4 | 159.9 | 189.4 | lane |
 | Eye width at the slicer input (UI) | at least 0.5 at ss | 0.726 | 0.752 | 0.716 | lane |
 | Model against transistors, eye height and width (%) | at most 20 | 5.9, 1.8 | 7.5, 3.1 | 6.1, 1.2 | lane |
-| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 60.9 | 57.7 | 62.0 | lane |
+| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 60.9 | 61.0 | 62.0 | lane |
 | Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.257 | 0.210 | 0.317 | lane |
-| Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.994 | 0.995 | 0.994 | tx |
-| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.37 | 0.57 | 0.40 | tx |
+| Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.960 | 0.943 | 0.968 | tx |
+| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.49 | 0.79 | 0.67 | tx |
+| The same, worst of 20 mismatch seeds at 10 mV per device (ps) | at most 4 (project row) | 4.06 | 6.07 | | tx_mismatch |
 | Deskew range (ps) | at least 62.5 | 135.5 | 229.7 | 77.0 | deskew |
 | Largest deskew step (ps) | at most 4 | 1.81 | 3.26 | 0.99 | deskew |
 | Slicer offset after trim, worst of 40 (mV) | at most 8 | 5.30 | 3.27 | 3.84 | offset |
 | CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.60 | 0.87 | 0.41 | duty |
 | Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.303 | 4.329 | 4.284 | model |
 | Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | 24, 0 | model |
-| Failed checks while the delays move from ff to ss in ACTIVE | 0 (project row, at ss) | | 0 | | model |
+| Failed checks while the delays, levels and DAC move from ff to ss in ACTIVE | 0 (project row, at ss) | | 0 | | model |
 
-Every figure above comes from the clean-clone sign-off run of commit 2381fd8 on the schematics, with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where both are received. The logic bench (`benches/logic/logic.py`, model at the tt parameters) passed all 39 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
+The tt and ff columns of the lane rows, and the deskew, offset, duty, latency and wake rows, come from the clean-clone sign-off run of commit 2381fd8. The ss column of the lane rows comes from `signoff sim signoff/coulane.toml lane --corner ss` on the clock divider of commit 2b3feb3 (run `build/sslane/signoff/lane_ss`). The tx rows come from `signoff sim` of the `tx` bench on the selector of commit 972935a (runs `build/selector/a3_tx_tt`, `_ss`, `_ff`), the mismatch row from the `tx_mismatch` bench on the same selector (runs `build/selector/a3_mm_tt`, `_ss`), and the ramp row from the model bench at ss on the tree of commit 3c44ce5. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model at the tt parameters) passed all 39 of its cases in the 2381fd8 run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
-The logic trains on the model at every corner. A fixed clock delay (`clock_delay`) ahead of each RX lane's deskew line puts the eye centre near the middle of the deskew range at ff, where the line spans only 77 ps (`doc/notes/clock_delay-eye-centre-at-ff.md`). The deskew line was rebuilt with 48 stages, so it no longer amplifies a duty error at its input into a lost clock at ss, and the duty loop now holds CK at every code and corner (`doc/notes/deskew_line-duty-gain-at-ss.md`). The model's clock delays are absolute, and its ramp from ff to ss delays in ACTIVE passes because a tracking slot wraps to the neighbouring eye where the line runs out.
+The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. Its toggle flip-flop now feeds the master from the slave keeper's driven output, which keeps every pulse for CK high times of 28.8 to 83.9 ps at ss (`doc/notes/lane-divider-slip-at-ss.md`). The lane also sends four more start-up words at ss, so the duty loop has recovered from the runs' clockless start by the first compared bit (`doc/notes/lane-clock-start.md`).
 
-At tt and ff the lane carried 1024 PRBS7 bits each with no error on the logic's codes (deskew 56 and 53), with CK within 1.6 ps of half the period before the first compared bit. At ss the run with aligned aggressors carried 512 bits with no error (codes 23, 39 and 40), but in the run with aggressor edges half a UI from the victim's the deserialiser's lane divider swallowed CK pulses through the whole run and 189 of 420 bits were wrong (`doc/notes/lane-divider-slip-at-ss.md`). CK was 4.8 ps short of half the period before the first compared bit at ss. The eye at ss of the run with aligned aggressors is in `doc/plots/eye_ss.png`, drawn by `benches/lane/plot_eye.py` from that sign-off run's record (265 traces). With doubled wire loads at ss the model's extraction still finds the TX 2 GHz clock not toggling after reset, so the stretch row measures nothing. A transistor walk of the deskew code one step per word clock across the upper code-bit carries loses 12 lane divider pulses at ss on the 48-stage line (`make deskew-walk`). `signoff/pending` lists every open row with its reason and best figure.
+The TX selector now drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster. That cut the even/odd distortion over 20 mismatch seeds from 5.90 to 4.06 ps at tt and from 8.11 to 6.07 ps at ss, still above the 4 ps of the project's row, where the TX clock buffer's own mismatch now takes the largest share (`doc/notes/tx_selector-clock-switch-mismatch.md`).
 
-The lane bench at tt cost 4519 CPU seconds for 1024 compared bits in the sign-off run (4.41 CPU s a bit, 1154 bit times simulated, 1157 s of it extraction, training and settle deck) and 59 minutes of wall time, on an 8-core machine loaded by the whole sign-off. On a lighter load and on the circuit before the fixed clock delay, the same bench took 4.06 CPU s a bit (`doc/notes/lane-cpu-cost.md`, third attempt). The whole `.ci/run` of that commit took 86 minutes of wall time and 7.5 CPU hours (user and system of every process it waited for) on 8 cores, which other simulations shared, so on 2 cores it would not fit in 120 minutes. That run ended SIGNOFF FAIL, because its pending list did not yet hold the three ss lane rows above; every other failure was on the list, and the list now holds those rows with their figures. Both are listed in `signoff/pending`.
+With doubled wire loads at ss the TX runs again, but the lane stops in the model's extraction, whose deskew deck records 1 ns while the line's code-0 delay grows from 384 to 500 ps, and the duty bench gets no CK to the slicer pins in its idle run. The RX clock path loses most, because the RX clock spine passes only 0.25 V of swing to the lane ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Two circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half tail at half its width, which the `tx` bench catches on the distortion row, and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall and which the model's ramp catches. `signoff/pending` lists every open row with its reason and best figure.
+
+The lane bench at tt cost 4519 CPU seconds for 1024 compared bits in the sign-off run of 2381fd8 (4.41 CPU s a bit, 1154 bit times simulated, 1157 s of it extraction, training and settle deck) and 59 minutes of wall time, on an 8-core machine loaded by the whole sign-off. On a lighter load the same bench took 4.06 CPU s a bit (`doc/notes/lane-cpu-cost.md`, third attempt), and the lane at ss with six start-up words took 3.76 CPU s a bit (run `build/sslane/signoff/lane_ss`). The whole `.ci/run` of 2381fd8 took 86 minutes of wall time and 7.5 CPU hours (user and system of every process it waited for) on 8 cores, which other simulations shared, so on 2 cores it would not fit in 120 minutes. Both figures are listed in `signoff/pending`.
 
 ## Sign-off
 

@@ -11,3 +11,5 @@ The spine carried 60 fF on CK and on CKB for each of the fifteen other data lane
 ## Fix
 
 The clock pins of a data lane and the clock lane together load CK with 8.5 fF at tt (`benches/lane/clock_load.spice`). The spine now carries 12 fF for each other lane, which is about 5 fF of pins and 7 fF of local route, and its resistance is that of a 2 um wide upper-metal route (10 ohm in each of four 200 um sections). CK now swings from rail to rail at the far lane with a 15 ps edge, and the TX bench measures a selector eye of 0.99 UI at tt, ss and ff.
+
+Since the selector drives its coupling capacitors from two local inverters (commit 972935a), its clock pins load CK with 0.42 fF at tt instead of 2.39 fF. The same deck without the clock lane now gives 3.85 fF for one data lane at tt (run `build/faultexp/clock_load_data_tt`), so the spine carries 3.9 fF of pins and 7 fF of local route (`{7f*wire_scale}`) for each other lane.
