@@ -102,7 +102,7 @@ def deck(name, corner, code, enable_rise, stop, start=None, data=BENCH_DATA, max
     width = TARGET - PAD_EDGE
     lines.append(f"Vclock clock_source 0 pulse(0 {source_high:.4f} 20p {PAD_EDGE:.3e} {PAD_EDGE:.3e}"
                  f" {width:.4e} {PERIOD:.4e})")
-    lines.append(f"Rclock clock_source clock_pad {SOURCE_OHM:g}")
+    lines.append(f"Rclock clock_source clock_pad {{{SOURCE_OHM:g}*res_scale}}")
     lines.append("Cclock_pad clock_pad 0 {150f*cap_scale}")
 
     # data pad: PRBS7 at 16 Gb/s at the same level, or held high, behind 50 ohm
@@ -117,17 +117,17 @@ def deck(name, corner, code, enable_rise, stop, start=None, data=BENCH_DATA, max
         lines.append(f"Vdata data_source 0 {pwl(points)}")
     else:
         lines.append(f"Vdata data_source 0 {source_high:.4f}")
-    lines.append(f"Rdata data_source data_pad {SOURCE_OHM:g}")
+    lines.append(f"Rdata data_source data_pad {{{SOURCE_OHM:g}*res_scale}}")
     lines.append("Cdata_pad data_pad 0 {150f*cap_scale}")
 
     # reset for the dividers and the deserialiser, slicer enable, both behind 1 kohm
     lines.append(f"Vreset reset_source 0 pwl(0 {vdd} {RESET_END:.4e} {vdd} {RESET_END + 20e-12:.4e} 0)")
-    lines.append("Rreset reset_source reset 1k")
+    lines.append("Rreset reset_source reset {1k*res_scale}")
     if enable_rise <= 0:
         lines.append(f"Venable enable_source 0 {vdd}")
     else:
         lines.append(f"Venable enable_source 0 pwl(0 0 {enable_rise:.5e} 0 {enable_rise + 20e-12:.5e} {vdd})")
-    lines.append("Renable enable_source slicer_enable 1k")
+    lines.append("Renable enable_source slicer_enable {1k*res_scale}")
 
     # RX clock path and data lane
     codes = []

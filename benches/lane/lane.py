@@ -181,23 +181,23 @@ def deck(setup, views, record_analog):
     # exactly, because as a B-source its corners fell anywhere in a step and moved the slicer clock
     # crossings by up to 0.7 ps more.
     lines.append(f"Vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY} 15p 15p 47.5p 125p)")
-    lines.append("Rclock clock_source clock_in 100")
+    lines.append("Rclock clock_source clock_in {100*res_scale}")
     lines.append(bench_source("reset", "reset_source", pwl([(0, 1), (RESET_END, 1), (RESET_END + 20e-12, 0)]),
                               "{vdd}*"))
-    lines.append("Rreset reset_source reset 1k")
+    lines.append("Rreset reset_source reset {1k*res_scale}")
 
     # data from the RTL's output flops: 500 ohm, 15 ps edges, 250 ps after each 2 GHz edge
     starts = tx_word_edges(words) + 250e-12
     for lane in range(8):
         lane_bits = bits[lane::8][:words]
         lines.append(bench_source(f"data{lane}", f"data{lane}_source", bit_pwl(lane_bits, starts, 15e-12, vdd)))
-        lines.append(f"Rdata{lane} data{lane}_source data{lane} 500")
+        lines.append(f"Rdata{lane} data{lane}_source data{lane} {{500*res_scale}}")
 
     # aggressors at the victim's swing and edge rate, each with its own PRBS
     for name, aggressor in setup["aggressors"].items():
         lines.append(bench_source(name, f"{name}_source", aggressor))
-        lines.append(f"R{name} {name}_source {name}_tx {setup['aggressor_ohm']}")
-        lines.append(f"R{name}_end {name}_rx 0 50")
+        lines.append(f"R{name} {name}_source {name}_tx {{{setup['aggressor_ohm']}*res_scale}}")
+        lines.append(f"R{name}_end {name}_rx 0 {{50*res_scale}}")
 
     codes = []
     for prefix, code in [("even_code", setup["even_code"]), ("odd_code", setup["odd_code"]),

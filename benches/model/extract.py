@@ -188,7 +188,9 @@ def deskew_deck(codes, vdd, max_step=DESKEW_STEP):
     lines.append("save v(clock_in) v(clock_out)")
     for code in codes:
         lines += [f"alter vc{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
-        lines.append(f"tran {max_step * 1e12:g}p 1000p")
+        # Record 1.4 ns, because the line's code-0 delay reaches 500 ps at ss with doubled wire loads, which puts
+        # the output edge of the upper codes past 1 ns.
+        lines.append(f"tran {max_step * 1e12:g}p 1400p")
         lines.append(f"wrdata deskew_{code}.txt v(clock_in) v(clock_out)")
         lines.append("destroy all")
     lines.append("echo deskew_run_complete")

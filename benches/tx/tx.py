@@ -72,16 +72,16 @@ def transient_deck(setup, views):
 
     # clock source behind 100 ohm, 15 ps edges, and reset
     lines.append(f"Vclock clock_source 0 pulse(0 {{vdd}} {lane.CLOCK_DELAY} 15p 15p 47.5p 125p)")
-    lines.append("Rclock clock_source clock_in 100")
+    lines.append("Rclock clock_source clock_in {100*res_scale}")
     lines.append(f"Vreset reset_source 0 pwl(0 {{vdd}} {lane.RESET_END} {{vdd}} {lane.RESET_END + 20e-12} 0)")
-    lines.append("Rreset reset_source reset 1k")
+    lines.append("Rreset reset_source reset {1k*res_scale}")
 
     # data from the RTL's output flops: 500 ohm, 15 ps edges, 250 ps after each 2 GHz edge
     starts = lane.tx_word_edges(words) + 250e-12
     for index in range(8):
         lane_bits = bits[index::8][:words]
         lines.append(f"Vdata{index} data{index}_source 0 {lane.bit_pwl(lane_bits, starts, 15e-12, vdd)}")
-        lines.append(f"Rdata{index} data{index}_source data{index} 500")
+        lines.append(f"Rdata{index} data{index}_source data{index} {{500*res_scale}}")
 
     # TX clocking, spine, data lane and clock lane
     lines.append("Xclocking clock_in reset ck ckb clock_4g clock_4gb clock_2g clock_2gb word_clock vdd 0 tx_clocking")

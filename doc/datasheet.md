@@ -114,7 +114,7 @@ Charged to one lane alone, the whole clock path would bring the figure to 0.87 p
 
 Every wire load is written with `wire_scale`, and `make wire2x` runs the sign-off benches at twice the estimated loads at tt and ss. The table of every figure at 1x and 2x is in [wire-load.md](wire-load.md). At 2x the TX keeps its rows (selector eye 0.926 UI and distortion 0.93 ps at ss), and the RX clock path loses most: its spine passes 0.25 V of swing to the lane at ss against 0.43 V, the duty bench gets no clock to the slicer pins in its idle run at ss, and the lane stops in the model's extraction because its deskew deck's 1 ns record is shorter than the line's delay at code 96.
 
-Each block's shortest bench was also run once, outside CI, at four crossings of the specification's ranges: ss transistors at -40 C, ff transistors at 125 C and 0.665 V, passives +15 % against ff transistors and -15 % against ss transistors. No row and no function check failed ([crossed-corners.md](crossed-corners.md), on the circuit of commit 0978a66).
+Each block's shortest bench was also run once, outside CI, at four crossings of the specification's ranges: ss transistors at -40 C, ff transistors at 125 C and 0.665 V, passives +15 % against ff transistors and -15 % against ss transistors. No binding row, project row or function check failed ([crossed-corners.md](crossed-corners.md), on the circuit of commit 0978a66). Three figures of the plan fall short there: the selector swing is 368 mV at ss with passives -15 % against 0.4 V, the high level at the RX end is 233 mV there and 257 mV at ss and -40 C against 260 mV, and the TX pad eye narrows to 0.616 UI at ff with passives +15 %. The lane and the model were not run at the crossings.
 
 ## RX clock duty loop
 
