@@ -133,5 +133,7 @@ echo "deskew_power_mw = $&deskew_power_mw"
 let deskew_min_swing_mv = 1e3*min_swing
 echo "deskew_min_swing_mv = $&deskew_min_swing_mv"
 echo "deskew sweep done"
+* report the analysis time for the sign-off time table
+rusage time
 .endc
 .end
