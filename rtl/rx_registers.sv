@@ -4,47 +4,40 @@
 module rx_registers #(
   parameter int LANES = 16
 ) (
-  input  logic               word_clock,
-  input  logic               reset,
-  input  logic [7:0]         reg_address,
-  input  logic               reg_write,
-  input  logic [31:0]        reg_write_data,
-  output logic [31:0]        reg_read_data,
+  input  logic                word_clock,
+  input  logic                reset,
+  input  logic [7:0]          reg_address,
+  input  logic                reg_write,
+  input  logic [31:0]         reg_write_data,
+  output logic [31:0]         reg_read_data,
 
   // Settings
-  output logic               retrain,
-  output logic [2:0]         test_pattern,
-  output logic [6:0]         lock_start_code,
-  output logic [7:0]         settle_words,
-  output logic [7:0]         dwell_words,
-  output logic [7:0]         lock_step_words,
-  output logic [7:0]         discard_words,
-  output logic [15:0]        timeout_words,
-  output logic [15:0]        check_words,
-  output logic [15:0]        track_interval,
+  output logic                retrain,
+  output logic [2:0]          test_pattern,
+  output logic [6:0]          lock_start_code,
+  output logic [7:0]          settle_words,
+  output logic [7:0]          dwell_words,
+  output logic [7:0]          lock_step_words,
+  output logic [7:0]          discard_words,
+  output logic [15:0]         timeout_words,
+  output logic [15:0]         check_words,
+  output logic [15:0]         track_interval,
 
   // Status
-  input  logic [4:0]         state_code,
-  input  logic               link_active,
-  input  logic               link_failed,
-  input  logic [3:0]         failed_lane,
-  input  logic               failed_slicer,
-  input  logic [3:0]         fail_cause,
-  input  logic [15:0]        slots,
-  input  logic [15:0]        wraps,
-  input  logic [31:0]        bring_up_words,
-  input  logic [7*LANES-1:0] deskew_code,
-  input  logic [7*LANES-1:0] even_code,
-  input  logic [7*LANES-1:0] odd_code,
-  input  logic [3*LANES-1:0] kept_phase,
-  input  logic [2*LANES-1:0] slip_count,
-  input  logic [LANES-1:0]   lane_delay,
-  input  logic [5*LANES-1:0] offset,
-  input  logic [7*LANES-1:0] deskew_low,
-  input  logic [7*LANES-1:0] deskew_high,
-  input  logic               count_errors,
-  input  logic               clear_errors,
-  input  logic [8*LANES-1:0] errors
+  input  logic [4:0]          state_code,
+  input  logic                link_active,
+  input  logic                link_failed,
+  input  logic [3:0]          failed_lane,
+  input  logic                failed_slicer,
+  input  logic [3:0]          fail_cause,
+  input  logic [15:0]         slots,
+  input  logic [15:0]         wraps,
+  input  logic [31:0]         bring_up_words,
+
+  // Lane registers
+  output logic [LANES-1:0]    read_select,
+  output logic [1:0]          read_field,
+  input  logic [32*LANES-1:0] lane_read_data
 );
 
   // Register addresses; the lane registers take the lane number in their low four bits
@@ -59,10 +52,19 @@ module rx_registers #(
   localparam logic [3:0] LANE_ERRORS = 4'h2;
   localparam logic [3:0] LANE_RANGE = 4'h3;
 
-  logic [15:0] error_count [2*LANES];
-  logic [3:0] lane;
+  logic [31:0] lane_data;
 
-  assign lane = reg_address[3:0];
+  // Select one lane, which drives its register and leaves the others at zero
+  always_comb begin
+    read_select = '0;
+    if (reg_address[7:6] == 2'd0 && reg_address[5:4] != 2'd0) read_select[reg_address[3:0]] = 1'b1;
+  end
+  assign read_field = reg_address[5:4];
+
+  always_comb begin
+    lane_data = '0;
+    for (int i = 0; i < LANES; i++) lane_data |= lane_read_data[32*i +: 32];
+  end
 
   // Write the settings; retrain is a one-clock pulse
   always_ff @(posedge word_clock or posedge reset) begin
@@ -105,19 +107,6 @@ module rx_registers #(
     end
   end
 
-  // Count each slicer's PRBS errors, saturating
-  always_ff @(posedge word_clock or posedge reset) begin
-    if (reset) begin
-      for (int s = 0; s < 2 * LANES; s++) error_count[s] <= '0;
-    end else if (clear_errors) begin
-      for (int s = 0; s < 2 * LANES; s++) error_count[s] <= '0;
-    end else if (count_errors) begin
-      for (int s = 0; s < 2 * LANES; s++) begin
-        if (error_count[s] < 16'hFFF0) error_count[s] <= error_count[s] + {12'd0, errors[4*s +: 4]};
-      end
-    end
-  end
-
   // Read one clock after the address
   always_ff @(posedge word_clock or posedge reset) begin
     if (reset) begin
@@ -137,10 +126,7 @@ module rx_registers #(
             default: ;
           endcase
         end
-        LANE_CODES: reg_read_data <= {2'd0, lane_delay[lane], slip_count[2*lane +: 2], kept_phase[3*lane +: 3],
-                                      1'b0, odd_code[7*lane +: 7], 1'b0, even_code[7*lane +: 7], 1'b0, deskew_code[7*lane +: 7]};
-        LANE_ERRORS: reg_read_data <= {error_count[2*lane + 1], error_count[2*lane]};
-        LANE_RANGE: reg_read_data <= {11'd0, offset[5*lane +: 5], 1'b0, deskew_high[7*lane +: 7], 1'b0, deskew_low[7*lane +: 7]};
+        LANE_CODES, LANE_ERRORS, LANE_RANGE: reg_read_data <= lane_data;
         default: ;
       endcase
     end

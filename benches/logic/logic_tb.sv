@@ -146,22 +146,22 @@ module logic_tb;
   int restarts_moved = 0;
   for (genvar i = 0; i < 16; i++) begin : spacing
     realtime written [2];
-    always @(posedge model.rx_lane_clock_2g[i]) written[model.rx.lane[i].fifo.write_pointer] = $realtime;
+    always @(posedge model.rx_lane_clock_2g[i]) written[model.rx.lane[i].block.fifo.write_pointer] = $realtime;
     always @(posedge model.rx.clock_2g) begin
-      if (!reset && model.rx.middle && model.rx.lane[i].restart) begin
+      if (!reset && model.rx.middle && model.rx.lane[i].block.restart) begin
         realtime spacing;
-        spacing = $realtime - written[model.rx.lane[i].fifo.read_pointer];
+        spacing = $realtime - written[model.rx.lane[i].block.fifo.read_pointer];
         restarts++;
         if (spacing >= 0 && spacing < 250) restarts_short++;
-        if (model.rx.lane[i].fifo.start_pointer != !model.rx.lane[i].fifo.read_pointer) restarts_moved++;
+        if (model.rx.lane[i].block.fifo.start_pointer != !model.rx.lane[i].block.fifo.read_pointer) restarts_moved++;
       end
     end
   end
 
   // Wait for delivered words
   // Report every tracking slot that wraps, and a FAIL in ACTIVE
-  always @(model.rx.sequencer.wraps) if (!reset) $display("slot wrap %0d at %0.1f ns", model.rx.sequencer.wraps, $realtime / 1000.0);
-  always @(posedge rx_link_failed) $display("link failed at %0.1f ns, cause %0d", $realtime / 1000.0, model.rx.sequencer.fail_cause);
+  always @(model.rx.common.sequencer.wraps) if (!reset) $display("slot wrap %0d at %0.1f ns", model.rx.common.sequencer.wraps, $realtime / 1000.0);
+  always @(posedge rx_link_failed) $display("link failed at %0.1f ns, cause %0d", $realtime / 1000.0, model.rx.common.sequencer.fail_cause);
 
   task automatic wait_data(input int words, input int limit);
     int start;
