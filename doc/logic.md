@@ -87,7 +87,7 @@ When `idle_request` falls, the RX raises `slicer_enable` and asks for data. The 
 
 ## RX registers
 
-Lane registers take the lane number in the low four address bits.
+Lane registers take the lane number in the low four address bits. Each lane block holds its own lane registers and error counters. The common block raises `read_select` of the addressed lane, which drives the register chosen by address bits [5:4] onto `read_data` while every other lane drives zero. The common block registers the OR of the sixteen words.
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
@@ -125,6 +125,40 @@ Lane registers take the lane number in the low four address bits.
 The failure causes are 1 acknowledge time-out, 2 deskew walk or sweep time-out, 3 reference window empty or clipped, 4 checker lock time-out, 5 refine time-out, 6 deskew range touches an end, 7 word alignment time-out, 8 marker time-out, 9 lane more than one word early, 10 PRBS check error and 11 no marker at the start of data.
 
 Register reads return the data one word clock after the address. Writes take effect on the word clock with `reg_write` high.
+
+## Blocks for place and route
+
+The RX half is built from one common block (`rx_common`) and sixteen lane blocks (`rx_lane`), and the RX top (`coulane_rx`) contains nothing but these instances and their connections. Every lane block is the same module and does not know its own lane number, so one run of the flow serves all sixteen.
+
+| Block | Module | Contains |
+|---|---|---|
+| TX half | coulane_tx | gearbox, PRBS generators, TX control and registers |
+| RX lane | rx_lane | lane reset synchroniser, FIFO, word alignment, two PRBS checkers, reference and deskew searches, error counters, output word register, lane register read |
+| RX common | rx_common | reset synchronisers, word phase, sideband synchroniser, sequencer, settings and link registers |
+
+Most ports of both RX blocks belong to the word clock. The exceptions are listed below.
+
+| Block | Ports | Timing |
+|---|---|---|
+| rx_lane | lane_clock_2g, lane_byte | lane clock (the FIFO write side) |
+| rx_lane | clock_2g, middle | 2 GHz clock, with `middle` launched on its falling edge |
+| rx_lane | reset | asynchronous, released through the lane's own synchroniser |
+| rx_lane | word_reset, fast_reset | asynchronous assertion from the common block's synchronisers |
+| rx_lane | read_select, read_field to read_data | combinational |
+| rx_common | clock_2g, middle, fast_reset | 2 GHz clock |
+| rx_common | sideband_in | asynchronous, taken by a two-flop synchroniser |
+
+The register read path leaves the common block on `read_select` and `read_field`, passes through one lane block and returns on `read_data` to the read register, all within one word clock. The budget of each of the three parts must therefore be set in the block constraints.
+
+`tools/synth_blocks.py` maps each block with Yosys to the RVT TT libraries of the asap7 platform (SIMPLE, INVBUF, AO, OA and SEQ) and prints its cell count. The flow time is estimated from OpenROAD on asap7 with 8 cores, which routes 5,000 cells in 3 to 15 minutes and 20,000 cells in 8 to 40 minutes. The estimate is interpolated between these two points and takes the 5,000-cell time for smaller blocks. A block must stay below about 10,000 cells.
+
+| Block | Cells | Flip-flops | Estimated flow time (min) |
+|---|---|---|---|
+| TX half | 4,374 | 988 | 3 to 15 |
+| RX lane | 3,066 | 424 | 3 to 15 |
+| RX common | 3,429 | 522 | 3 to 15 |
+
+The RX half flattened maps to 51,717 cells, close to the 52,485 of sixteen lane blocks and one common block mapped apart. In the common block the sequencer takes 2,632 cells and the register block 868, because the lane registers and error counters sit in the lane blocks.
 
 ## Testbenches
 
