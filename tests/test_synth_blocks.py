@@ -41,3 +41,13 @@ def test_one_library_per_group(tmp_path):
     (tmp_path / "asap7sc7p5t_AO_RVT_TT_nldm_220122.lib").write_bytes(b"")
     with pytest.raises(synth_blocks.SynthError):
         synth_blocks.libraries(tmp_path)
+
+
+def test_top_holds_only_blocks():
+    assert synth_blocks.top_instances(CASES["top_good"]) == {"rx_lane": 16, "rx_common": 1}
+
+
+@pytest.mark.parametrize("name", ["top_with_logic", "top_lane_missing", "good", "garbled"])
+def test_top_with_other_cells_fails(name):
+    with pytest.raises(synth_blocks.SynthError):
+        synth_blocks.top_instances(CASES[name])

@@ -16,6 +16,8 @@ LIBRARY_GROUPS = ["SIMPLE", "INVBUF", "AO", "OA", "SEQ"]
 # OpenROAD on asap7, 8 cores: (cells, fastest minutes, slowest minutes)
 FLOW_POINTS = [(5000, 3, 15), (20000, 8, 40)]
 FLOW_LIMIT = 10000
+RX_TOP = "coulane_rx"
+RX_BLOCKS = {"rx_lane": 16, "rx_common": 1}
 
 
 class SynthError(Exception):
@@ -102,6 +104,32 @@ def cell_count(text, top):
     return count
 
 
+def top_script(sources):
+    """Yosys script that keeps the RX blocks as black boxes and writes what else the RX top holds."""
+    boxes = " ".join(f"--blackboxed-module {block}" for block in RX_BLOCKS)
+    return "\n".join([
+        f"read_slang {' '.join(map(str, sources))} --top {RX_TOP} {boxes}",
+        f"hierarchy -check -top {RX_TOP}",
+        f"synth -top {RX_TOP}",
+        "tee -q -o stat.json stat -json",
+        "",
+    ])
+
+
+def top_instances(text):
+    """Instances of each RX block in the RX top; any other cell there is logic outside the blocks."""
+    try:
+        kinds = json.loads(text)["modules"]["\\" + RX_TOP]["num_cells_by_type"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise SynthError(f"no statistics of {RX_TOP}: {error}") from None
+    other = sorted(kind for kind in kinds if kind not in RX_BLOCKS)
+    if other:
+        raise SynthError(f"{RX_TOP} holds cells outside its blocks: {', '.join(other[:5])}")
+    if kinds != RX_BLOCKS:
+        raise SynthError(f"{RX_TOP} instances {kinds}, expected {RX_BLOCKS}")
+    return kinds
+
+
 def flow_minutes(cells):
     """Flow time range, linear in cells between the two measured points; a block below the smaller point
     is given that point's time, an upper estimate."""
@@ -110,21 +138,26 @@ def flow_minutes(cells):
     return fast0 + (fast1 - fast0) * share, slow0 + (slow1 - slow0) * share
 
 
-def synthesise(block, folder, libs, timeout):
-    """Map one block in its own folder and return its cell count."""
-    top = BLOCKS[block]
+def run_yosys(folder, text, name, timeout):
+    """Run one Yosys script in its own folder and return the statistics it wrote."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stat.json").unlink(missing_ok=True)
-    (folder / "synth.ys").write_text(script(top, rtl_files(), libs))
+    (folder / "synth.ys").write_text(text)
     environment = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "dumb")
     with open(folder / "yosys.log", "w") as log:
         result = subprocess.run(["yosys", "-q", "-l", "yosys.full.log", "synth.ys"], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     if result.returncode != 0:
-        raise SynthError(f"yosys failed on {block} with exit code {result.returncode}, see {folder / 'yosys.full.log'}")
+        raise SynthError(f"yosys failed on {name} with exit code {result.returncode}, see {folder / 'yosys.full.log'}")
     if not (folder / "stat.json").is_file():
-        raise SynthError(f"yosys wrote no statistics for {block}")
-    return cell_count((folder / "stat.json").read_text(), top)
+        raise SynthError(f"yosys wrote no statistics for {name}")
+    return (folder / "stat.json").read_text()
+
+
+def synthesise(block, folder, libs, timeout):
+    """Map one block and return its cell count."""
+    top = BLOCKS[block]
+    return cell_count(run_yosys(folder, script(top, rtl_files(), libs), block, timeout), top)
 
 
 def main():
@@ -159,6 +192,17 @@ def main():
                 continue
             print(f"  {block}: {counts[block]} cells", flush=True)
 
+    # Check that the RX top holds nothing but its blocks
+    print(f"reading {RX_TOP} with its blocks as black boxes", flush=True)
+    try:
+        top_instances(run_yosys(folder / "rx_top", top_script(rtl_files()), RX_TOP, args.timeout))
+        outside = 0
+        print(f"  {RX_TOP}: only " + ", ".join(f"{count} {block}" for block, count in RX_BLOCKS.items()), flush=True)
+    except (SynthError, subprocess.TimeoutExpired) as error:
+        outside = 1
+        failures += 1
+        print(f"  {RX_TOP}: {error}", flush=True)
+
     # Print the counts and the flow estimate
     for block in args.blocks:
         if block in counts:
@@ -168,6 +212,7 @@ def main():
             print(f"{block}_flow_minutes_max = {slow:.0f}")
     over = [block for block, count in counts.items() if count > FLOW_LIMIT]
     print(f"blocks_over_{FLOW_LIMIT} = {len(over)}")
+    print(f"rx_top_logic_outside_blocks = {outside}")
     print(f"failures = {failures}")
     return 1 if failures else 0
 

@@ -66,3 +66,36 @@ Found gzip magic in file `SIMPLE.lib.gz', decompressing using zlib.
 {
    "modules": {
 """
+
+top_good = """
+{
+   "modules": {
+      "\\\\coulane_rx": {
+         "num_cells": 17,
+         "num_cells_by_type": {"rx_common": 1, "rx_lane": 16}
+      }
+   }
+}
+"""
+
+top_with_logic = """
+{
+   "modules": {
+      "\\\\coulane_rx": {
+         "num_cells": 18,
+         "num_cells_by_type": {"$_DFF_PP0_": 1, "rx_common": 1, "rx_lane": 16}
+      }
+   }
+}
+"""
+
+top_lane_missing = """
+{
+   "modules": {
+      "\\\\coulane_rx": {
+         "num_cells": 16,
+         "num_cells_by_type": {"rx_common": 1, "rx_lane": 15}
+      }
+   }
+}
+"""

@@ -150,7 +150,7 @@ Most ports of both RX blocks belong to the word clock. The exceptions are listed
 
 The register read path leaves the common block on `read_select` and `read_field`, passes through one lane block and returns on `read_data` to the read register, all within one word clock. The budget of each of the three parts must therefore be set in the block constraints.
 
-`tools/synth_blocks.py` maps each block with Yosys to the RVT TT libraries of the asap7 platform (SIMPLE, INVBUF, AO, OA and SEQ) and prints its cell count. The flow time is estimated from OpenROAD on asap7 with 8 cores, which routes 5,000 cells in 3 to 15 minutes and 20,000 cells in 8 to 40 minutes. The estimate is interpolated between these two points and takes the 5,000-cell time for smaller blocks. A block must stay below about 10,000 cells.
+`tools/synth_blocks.py` maps each block with Yosys to the RVT TT libraries of the asap7 platform (SIMPLE, INVBUF, AO, OA and SEQ) and prints its cell count. It also reads the RX top with both RX blocks as black boxes and fails where the top holds any other cell. The flow time is estimated from OpenROAD on asap7 with 8 cores, which routes 5,000 cells in 3 to 15 minutes and 20,000 cells in 8 to 40 minutes. The estimate is interpolated between these two points and takes the 5,000-cell time for smaller blocks. A block must stay below about 10,000 cells.
 
 | Block | Cells | Flip-flops | Estimated flow time (min) |
 |---|---|---|---|
