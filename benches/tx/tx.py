@@ -27,7 +27,9 @@ LATENCY_WORDS = 3
 SHORTEST_RUN = 4
 SEEDS = [0x5A, 0x21, 0x4D, 0x13]
 RECORD = ["v(xtx.out)", "v(xtx.outb)", "v(xtx.driver_out)", "v(tx_pad)", "v(rx_pad)", "v(clock_2g)",
-          "v(lane_ck)"]
+          "v(lane_ck)", "v(xtx.xserialiser.even)", "v(xtx.xserialiser.odd)"]
+RETIMER_INPUTS = ["v(xtx.xserialiser.even)", "v(xtx.xserialiser.odd)"]
+SHORTEST_MARGIN_RECORD = 8
 
 
 # views
@@ -213,6 +215,23 @@ def launch_offset(time_axis, clock, setup):
     return min(offsets), max(offsets)
 
 
+def retimer_margins(time_axis, clock, inputs, level, start):
+    """Worst time from an input crossing to the next rising clock edge (setup) and from an edge to the next
+    input crossing (hold), over the clock edges after start that have input crossings on both sides."""
+    edges = bitalign.crossings(time_axis, clock, level, rising=True)
+    edges = edges[edges >= start]
+    changes = numpy.sort(numpy.concatenate(
+        [numpy.concatenate([bitalign.crossings(time_axis, values, level, rising=True),
+                            bitalign.crossings(time_axis, values, level, rising=False)]) for values in inputs]))
+    changes = changes[changes >= start]
+    edges = edges[(edges > changes[0]) & (edges < changes[-1])] if changes.size else edges[:0]
+    if edges.size < SHORTEST_MARGIN_RECORD:
+        raise BenchError(f"only {edges.size} clock edges at the retimer lie between its input changes")
+    before = changes[numpy.searchsorted(changes, edges, side="left") - 1]
+    after = changes[numpy.searchsorted(changes, edges, side="right")]
+    return float(numpy.min(edges - before)), float(numpy.min(after - edges))
+
+
 def window_eye(time_axis, values, setup):
     """Known-data eye over the bits sent from the first measured word on, and the bit count inside the record."""
     start = setup["measure_from"]
@@ -233,6 +252,11 @@ def measure_run(folder, setup):
     result = {"launch_ps": (earliest * 1e12, latest * 1e12), "problems": []}
     clock = columns["v(lane_ck)"][time_axis >= setup["measure_from"]]
     result["clock_v"] = (float(clock.min()), float(clock.max()))
+
+    # retimer flip-flop window at the lane's CK
+    result["retimer_s"] = retimer_margins(time_axis, columns["v(lane_ck)"],
+                                          [columns[name] for name in RETIMER_INPUTS], setup["vdd"] / 2,
+                                          setup["measure_from"])
 
     # selector eye, differential
     selector = columns["v(xtx.out)"] - columns["v(xtx.outb)"]
@@ -287,7 +311,8 @@ def bench(args, folder, views, vdd):
         eye, pad_eye = result["eye"], result["pad_eye"]
         distortion = f"{result['pwd_s'] * 1e12:+.2f} ps" if "pwd_s" in result else "not measured"
         print(f"tx: {setup['name']}: {elapsed:.0f} s, launch {result['launch_ps'][0]:.0f} to "
-              f"{result['launch_ps'][1]:.0f} ps after clock_2g, lane ck {result['clock_v'][0]:.3f} to "
+              f"{result['launch_ps'][1]:.0f} ps after clock_2g, retimer setup {result['retimer_s'][0] * 1e12:.1f} "
+              f"ps hold {result['retimer_s'][1] * 1e12:.1f} ps, lane ck {result['clock_v'][0]:.3f} to "
               f"{result['clock_v'][1]:.3f} V, selector eye {eye.height_v * 1e3:.1f} mV "
               f"{eye.width_ui:.3f} UI over {result['bits']} bits, pad eye {pad_eye.height_v * 1e3:.1f} mV "
               f"{pad_eye.width_ui:.3f} UI, pad {result['pad_levels'][1] * 1e3:.1f} to "
@@ -311,6 +336,8 @@ def bench(args, folder, views, vdd):
         worst = max(results, key=lambda r: abs(r["pwd_s"]))
         figures["pwd_ps"] = round(abs(worst["pwd_s"]) * 1e12, 3)
         figures["pwd_signed_ps"] = round(worst["pwd_s"] * 1e12, 3)
+    figures["retimer_setup_ps"] = round(min(r["retimer_s"][0] for r in results) * 1e12, 2)
+    figures["retimer_hold_ps"] = round(min(r["retimer_s"][1] for r in results) * 1e12, 2)
     figures["tx_high_mv"] = round(min(r["far_levels"][0] for r in results) * 1e3, 1)
     figures["tx_low_mv"] = round(max(r["far_levels"][1] for r in results) * 1e3, 1)
     figures["source_ohm"] = round(ohm, 2)
