@@ -12,15 +12,18 @@
 + tx_pad rx_pad tx_clock_pad rx_clock_pad tx_word_clock rx_word_clock
 + vdd_tx_data vdd_tx_clock vdd_tx_shared vdd_rx_data vdd_rx_clock vss
 
-* TX clock buffer and dividers, shared by all seventeen lanes
+* TX clock buffer, dividers and divided clock buffers, shared by all lanes
 Xclocking clock_in reset ck ckb clock_4g clock_4gb clock_2g clock_2gb tx_word_clock vdd_tx_shared vss
 + tx_clocking
 
 * TX clock spine to seventeen lanes
 Xspine ck ckb lane_ck lane_ckb vss tx_clock_spine
 
+* TX divided clock spine to sixteen data lanes
+Xdivided_spine clock_4g clock_4gb clock_2g clock_2gb lane_4g lane_4gb lane_2g lane_2gb vss tx_divided_clock_spine
+
 * TX data lane and clock lane
-Xtx_data data0 data1 data2 data3 data4 data5 data6 data7 clock_2g clock_2gb clock_4g clock_4gb lane_ck lane_ckb
+Xtx_data data0 data1 data2 data3 data4 data5 data6 data7 lane_2g lane_2gb lane_4g lane_4gb lane_ck lane_ckb
 + tx_pad vdd_tx_data vss tx_data_lane
 Xtx_clock lane_ck lane_ckb tx_clock_pad vdd_tx_clock vss tx_clock_lane
 

@@ -18,7 +18,7 @@ import lanemeasure  # noqa: E402
 import sim  # noqa: E402
 from lane import UI, BenchError  # noqa: E402
 
-LEVELS = ["tx_clock_spine", "tx_data_lane", "tx_clock_lane"]
+LEVELS = ["tx_clock_spine", "tx_divided_clock_spine", "tx_data_lane", "tx_clock_lane"]
 CELLS = ["tx_clock_buffer", "clock_divider", "cmos_latch", "cmos_mux2", "tx_selector", "tx_predriver",
          "tx_driver", "rx_termination"]
 GENERATED = {name: lane.GENERATED[name] for name in ["package_channel", "tx_serialiser", "tx_clocking"]}
@@ -27,7 +27,7 @@ LATENCY_WORDS = 3
 SHORTEST_RUN = 4
 SEEDS = [0x5A, 0x21, 0x4D, 0x13]
 RECORD = ["v(xtx.out)", "v(xtx.outb)", "v(xtx.driver_out)", "v(tx_pad)", "v(rx_pad)", "v(clock_2g)",
-          "v(lane_ck)", "v(xtx.xserialiser.even)", "v(xtx.xserialiser.odd)"]
+          "v(lane_ck)", "v(lane_4g)", "v(lane_2g)", "v(xtx.xserialiser.even)", "v(xtx.xserialiser.odd)"]
 RETIMER_INPUTS = ["v(xtx.xserialiser.even)", "v(xtx.xserialiser.odd)"]
 SHORTEST_MARGIN_RECORD = 8
 
@@ -85,10 +85,12 @@ def transient_deck(setup, views):
         lines.append(f"Vdata{index} data{index}_source 0 {lane.bit_pwl(lane_bits, starts, 15e-12, vdd)}")
         lines.append(f"Rdata{index} data{index}_source data{index} {{500*res_scale}}")
 
-    # TX clocking, spine, data lane and clock lane
+    # TX clocking, spines, data lane and clock lane
     lines.append("Xclocking clock_in reset ck ckb clock_4g clock_4gb clock_2g clock_2gb word_clock vdd 0 tx_clocking")
     lines.append("Xspine ck ckb lane_ck lane_ckb 0 tx_clock_spine")
-    lines.append("Xtx data0 data1 data2 data3 data4 data5 data6 data7 clock_2g clock_2gb clock_4g clock_4gb")
+    lines.append("Xdivided_spine clock_4g clock_4gb clock_2g clock_2gb lane_4g lane_4gb lane_2g lane_2gb 0 "
+                 "tx_divided_clock_spine")
+    lines.append("Xtx data0 data1 data2 data3 data4 data5 data6 data7 lane_2g lane_2gb lane_4g lane_4gb")
     lines.append("+ lane_ck lane_ckb tx_pad vdd 0 tx_data_lane")
     lines.append("Xtx_clock lane_ck lane_ckb tx_clock_pad vdd 0 tx_clock_lane")
 
@@ -252,6 +254,9 @@ def measure_run(folder, setup):
     result = {"launch_ps": (earliest * 1e12, latest * 1e12), "problems": []}
     clock = columns["v(lane_ck)"][time_axis >= setup["measure_from"]]
     result["clock_v"] = (float(clock.min()), float(clock.max()))
+    for name in ("4g", "2g"):
+        divided = columns[f"v(lane_{name})"][time_axis >= setup["measure_from"]]
+        result[f"clock_{name}_v"] = (float(divided.min()), float(divided.max()))
 
     # retimer flip-flop window at the lane's CK
     result["retimer_s"] = retimer_margins(time_axis, columns["v(lane_ck)"],
@@ -313,7 +318,9 @@ def bench(args, folder, views, vdd):
         print(f"tx: {setup['name']}: {elapsed:.0f} s, launch {result['launch_ps'][0]:.0f} to "
               f"{result['launch_ps'][1]:.0f} ps after clock_2g, retimer setup {result['retimer_s'][0] * 1e12:.1f} "
               f"ps hold {result['retimer_s'][1] * 1e12:.1f} ps, lane ck {result['clock_v'][0]:.3f} to "
-              f"{result['clock_v'][1]:.3f} V, selector eye {eye.height_v * 1e3:.1f} mV "
+              f"{result['clock_v'][1]:.3f} V, lane 4g {result['clock_4g_v'][0]:.3f} to "
+              f"{result['clock_4g_v'][1]:.3f} V, lane 2g {result['clock_2g_v'][0]:.3f} to "
+              f"{result['clock_2g_v'][1]:.3f} V, selector eye {eye.height_v * 1e3:.1f} mV "
               f"{eye.width_ui:.3f} UI over {result['bits']} bits, pad eye {pad_eye.height_v * 1e3:.1f} mV "
               f"{pad_eye.width_ui:.3f} UI, pad {result['pad_levels'][1] * 1e3:.1f} to "
               f"{result['pad_levels'][0] * 1e3:.1f} mV, pwd {distortion}, rx end "
