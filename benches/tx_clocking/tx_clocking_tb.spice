@@ -3,6 +3,7 @@ tx clocking testbench
 .param lane_load=62.5f
 
 .include $ROOT/spice/tx_clocking.spice
+.include $ROOT/spice/tx_divided_clock_spine.spice
 
 * spine arm of 8 lanes, 100 fF and 30 ohm of wide upper metal, one lane load at each tap
 .subckt spine_arm root far vss
@@ -49,11 +50,12 @@ cckb ckb 0 {lane_load*cap_scale}
 xckb_left ckb ckb_far 0 spine_arm
 xckb_right ckb ckb_right 0 spine_arm
 
-* load the divided clocks with estimated serialiser latch clocks and the RTL clock tree
-c4g clock_4g 0 {8f*cap_scale}
-c4gb clock_4gb 0 {8f*cap_scale}
-c2g clock_2g 0 {8f*cap_scale}
-c2gb clock_2gb 0 {8f*cap_scale}
+* load the divided clocks with their spines to sixteen data lanes, the far lane's pins, and the RTL clock tree
+xdivided_spine clock_4g clock_4gb clock_2g clock_2gb lane_4g lane_4gb lane_2g lane_2gb 0 tx_divided_clock_spine
+c4g lane_4g 0 {1.5f*cap_scale}
+c4gb lane_4gb 0 {1.5f*cap_scale}
+c2g lane_2g 0 {3.2f*cap_scale}
+c2gb lane_2gb 0 {3.2f*cap_scale}
 c1g clock_1g 0 {5f*cap_scale}
 
 * start from zero charge, because the operating point fails at some corners
@@ -95,7 +97,7 @@ c1g clock_1g 0 {5f*cap_scale}
 .meas tran far_rise_time_ps trig v(ck_far) val={0.2*vdd} rise=1 td=3n targ v(ck_far) val={0.8*vdd} rise=1 td=3n
 .meas tran root_rise_time_ps trig v(ck) val={0.2*vdd} rise=1 td=3n targ v(ck) val={0.8*vdd} rise=1 td=3n
 
-* delay of each divided clock after the ck rising edge that caused it
+* delay of each divided clock after the ck rising edge before it
 .meas tran rise_4g when v(clock_4g)={vdd/2} rise=1 td=3n
 .meas tran rise_2g when v(clock_2g)={vdd/2} rise=1 td=3n
 .meas tran rise_1g when v(clock_1g)={vdd/2} rise=1 td=3n
@@ -105,6 +107,12 @@ c1g clock_1g 0 {5f*cap_scale}
 .meas tran clock_4g_delay_ps param='1e12*delay_4g'
 .meas tran clock_2g_delay_ps param='1e12*delay_2g'
 .meas tran clock_1g_delay_ps param='1e12*delay_1g'
+
+* divided clock swing at the far lane
+.meas tran lane_4g_low min v(lane_4g) from=3n to=4n
+.meas tran lane_4g_high max v(lane_4g) from=3n to=4n
+.meas tran lane_2g_low min v(lane_2g) from=3n to=4n
+.meas tran lane_2g_high max v(lane_2g) from=3n to=4n
 
 * input capacitance of clock_in from the charge of one rising edge
 .meas tran input_charge integ i(vsense) from=3050p to=3140p

@@ -249,9 +249,9 @@ def deck(seed, vdd, bits, only=None):
     lines.append("Vreset reset_source 0 pwl(0 {vdd} 100p {vdd} 120p 0)")
     lines.append("Rreset reset_source reset {1k*res_scale}")
 
-    # clock buffer, its 4 GHz divider load, and the spine to the lanes
+    # clock buffer, the 4 GHz divider on its input, and the spine to the lanes
     lines.append(f"Xbuffer clock_in ck ckb vdd 0 {names['xbuffer']}")
-    lines.append(f"Xdivide4 ck reset 0 clock_4g clock_4gb vdd 0 {names['xdivide4']}")
+    lines.append(f"Xdivide4 clock_in reset 0 clock_4g clock_4gb vdd 0 {names['xdivide4']}")
     lines.append("Xspine ck ckb lane_ck lane_ckb 0 tx_clock_spine")
 
     # even and odd bits of each slot from the 4:2 mux outputs, 1 kohm and 15 ps edges
