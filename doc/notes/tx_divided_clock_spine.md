@@ -54,7 +54,12 @@ The before column is the tx bench on commit f8ceb3f with the window measurement 
 
 Before the change the divided clocks drove only the slice's serialiser, so the before column has no sixteen-lane load. The 2 GHz clock reaches the rail at every corner.
 
-The TX shared clock path draws 3.9 mA more at tt (9.44 to 13.39 mA) and 3.8 mA more at ss (9.00 to 12.76 mA). These figures come from copies of the tx bench's run0 deck with `tx_clocking` on its own supply, averaged from 4 to 12 ns (runs `build/txclocks/shared_before_*` and `shared_after_*`, schematic). A short lane run at tt, one run of eight measured words (`benches/lane/lane.py --corner tt --runs 1 --words 8`, schematic), charges 9.36 mW to `vdd_tx_shared` against 6.61 mW before, and its energy per bit rises from 0.2695 to 0.2803 pJ/bit. Its eye at the slicer input (187.1 mV, 0.742 UI) and its 0 errors in 64 bits do not change (runs `build/txclocks/lane_after_tt` and `lane_before_tt`).
+The TX shared clock path draws 3.9 mA more at tt (9.44 to 13.39 mA) and 3.8 mA more at ss (9.00 to 12.76 mA). These figures come from copies of the tx bench's run0 deck with `tx_clocking` on its own supply, averaged from 4 to 12 ns (runs `build/txclocks/shared_before_*` and `shared_after_*`, schematic). Short lane runs of eight measured words (`benches/lane/lane.py --runs 1 --words 8`, schematic) charge `vdd_tx_shared` as follows. Their eyes at the slicer input (187.1 mV and 0.742 UI at tt, 160.7 mV and 0.733 UI at ss) and their 0 errors in 64 bits do not change (runs `build/txclocks/lane_before_*` and `lane_after_*`).
+
+| Corner | TX shared clock path before (mW) | After (mW) | Energy per bit before (pJ/bit) | After (pJ/bit) |
+|---|---|---|---|---|
+| tt | 6.61 | 9.36 | 0.2695 | 0.2803 |
+| ss | 5.98 | 8.49 | 0.2146 | 0.2244 |
 
 The tx_clocking testbench, whose divided clocks now drive the same spines, gives 15.84, 14.06 and 17.01 mW at tt, ss and ff against 13.12, 11.59 and 13.91 mW before. Its CK duty error moves from 0.94 to 1.05 ps at tt, from -1.22 to -1.30 ps at ss and from 0.62 to 0.81 ps at ff, because the divider's input now loads `clock_in` (runs `build/txclocks/clk_before_*` and `clk_after_*`, schematic).
 
