@@ -11,7 +11,7 @@ The pins of one data lane were measured at the clock's mid level with its comple
 | clock_2g | 3.14 | 2.94 |
 | clock_2gb | 2.29 | 2.18 |
 
-Each net of the 4 GHz pair carries about 330 fF at tt and each net of the 2 GHz pair about 356 fF. With doubled wire loads the pairs carry about 630 and 660 fF. The divider's own output inverter could not drive this load to the rail.
+Each net of the 4 GHz pair carries about 330 fF at tt and each net of the 2 GHz pair about 356 fF. With doubled wire loads the pairs carry about 630 and 660 fF. That is far more than the divider's own output inverter (nfin=5 over nfin=4) is sized for.
 
 ## Buffer
 
@@ -41,7 +41,7 @@ The tx bench reports the window as `retimer_setup_ps` and `retimer_hold_ps`. The
 | ss, wire_scale 2 | 47.52 | 64.61 | 30.20 | 80.88 |
 | ff | 92.49 | 30.40 | 88.89 | 32.93 |
 
-The before column is the tx bench on commit f8ceb3f with the window measurement added (runs `build/txclocks/tx_before_margin_*`), and the after column is the same bench with the spine and buffer (runs `build/txclocks/tx_after_*`). All are schematic figures from `signoff sim signoff/coulane.toml tx`. The smallest margin over the four cases moves from 30.4 ps (hold at ff) to 30.2 ps (setup at ss with doubled wire loads), because the divided clocks' route doubles with `wire_scale` while the CK buffer's delay grows less.
+The before column is the tx bench on commit f8ceb3f with the window measurement added (runs `build/txclocks/tx_before_margin_*`), and the after column is the same bench with the spine and buffer (runs `build/txclocks/tx_after_*`). All are schematic figures from `signoff sim signoff/coulane.toml tx`. The smallest margin over the four cases moves from 30.4 ps (hold at ff) to 30.2 ps (setup at ss with doubled wire loads), because with doubled wire loads the divided clocks' path slows by more than CK's does.
 
 ## Results
 
