@@ -43,6 +43,11 @@ X1 clock_in ck vdd vss sb_buffer
 X2 clock_in ckb vdd vss sb_inverter
 .ends tx_clock_buffer
 
+.subckt tx_divided_clock_buffer in inb out outb vdd vss
+X1 in out vdd vss sb_buffer
+X2 inb outb vdd vss sb_buffer
+.ends tx_divided_clock_buffer
+
 .subckt clock_divider clock reset slip out outb vdd vss
 B1 next vss V = V(reset,vss) > V(vdd,vss) / 2 ? 0 : V(outb,vss)
 X1 next clock out vdd vss sb_flop
