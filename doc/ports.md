@@ -9,6 +9,7 @@ Signals are CMOS levels unless the table says otherwise. A data 1 is a high pad.
 | tx_clock_buffer | leaf | clock_in ck ckb vdd vss | drives CK and CKB of all 17 TX lanes |
 | clock_divider | leaf | clock reset slip out outb vdd vss | divide by 2; `reset` high forces `out` low; a `slip` pulse swallows one input cycle |
 | clock_gate | leaf | clock enable out vdd vss | glitch-free; `out` low while disabled |
+| tx_divided_clock_buffer | leaf | in inb out outb vdd vss | drives one divided clock pair onto its spine; `out` follows `in` |
 | tx_clocking | SPICE | clock_in reset ck ckb clock_4g clock_4gb clock_2g clock_2gb clock_1g vdd vss | clock buffer, the free-running TX dividers (the first one on `clock_in`) and the buffers that drive the 4 and 2 GHz spines |
 | cmos_latch | leaf | d clock clockb q vdd vss | serialiser latch |
 | cmos_mux2 | leaf | a b select selectb y vdd vss | serialiser 2:1 |

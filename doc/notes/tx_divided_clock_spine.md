@@ -15,7 +15,7 @@ Each net of the 4 GHz pair carries about 330 fF at tt and each net of the 2 GHz 
 
 ## Buffer
 
-Each pair has its own buffer of four inverters a side (`tx_divided_clock_buffer` in `spice/tx_clocking.spice`), with pmos_slvt over nmos_lvt of equal fins as in the CK buffer. It is hand-written SPICE in the level, so no new leaf cell is added.
+Each pair has its own buffer of four inverters a side, the leaf cell `tx_divided_clock_buffer`, with pmos_slvt over nmos_lvt of equal fins as in the CK buffer. Its schematic is written by `cells/tx_divided_clock_buffer/make_schematic.py`, and `tx_clocking` places two of them.
 
 | Stage | Fins (p and n each) | Reason |
 |---|---|---|
