@@ -26,7 +26,7 @@ LEVEL_PROBES = ["v(lane_clock)", "v(clock_2g)"]
 # Source low times of the inverting clock driver, so CK at the divider pin is high for roughly these times
 # less the driver's skew. The second set moves each period by the given amount, one cycle short and the next long,
 # as the aggressors beside the clock trace moved CK's period at ss in the lane bench.
-SOURCE_HIGHS = [30, 35, 40, 45, 50, 55, 60, 62.5, 65, 70, 75, 80, 85, 90]
+SOURCE_HIGHS = [30, 35, 40, 45, 50, 55, 60, 62.5, 65, 70, 75, 80, 85, 90, 95]
 SWING_HIGHS = [55, 62.5, 75]
 PERIOD_SWING = 5e-12
 
