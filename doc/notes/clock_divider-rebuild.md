@@ -1,0 +1,69 @@
+# Clock divider: rebuild with 46 devices
+
+The divider is a master-slave toggle on dynamic nodes. The master (`toggle_master`) takes `out` through a transmission gate while the clock is low. While the clock is high, two slave gates copy the NOR of the master (`toggle_masterb`) onto `toggle_slave_a` and its inverse (`toggle_master_copy`) onto `toggle_slave_b`, and `outb` and `out` each come from one inverter on one of these nodes. Both slave nodes are written from driven nodes that settled during the low phase, through equal gates in the same clock phase, so `out` and `outb` start switching at the same time. The input clock sees one inverter of 3 fins, as before.
+
+You can use the cell exactly as the old one. Its ports and their order are unchanged.
+
+| Port | Direction | Use |
+|---|---|---|
+| clock | in | input clock, divided on its rising edge |
+| reset | in | high holds `out` low and `outb` high |
+| slip | in | a rising edge swallows one input cycle |
+| out, outb | out | complementary half-rate clock |
+| vdd, vss | supply | |
+
+## Reset
+
+Reset acts after the master, as in the old cell. The NOR holds `toggle_masterb` low, so the slave gates write `out` low. While the clock is high, a PMOS stack on `resetb` sets the master, so a release during the high phase changes nothing until the master has taken `out` in the next low phase. A release during the low phase lets the NOR rise at once. The first rise of `out` therefore comes at the first input rise after the release, as in the old cell. With no input clock, as in every divider behind another divider, `Nreset_slave_a` and `Nreset_slave_b` hold the slave nodes, so `out` is low under reset from an all-zero start.
+
+## Slip
+
+A slip is taken as in the old cell. Two flip-flops on the local clock (`sync_*`, `delay_*`) sample `slip` at each rising edge. For one low phase after the rise that first sees `slip` high, `sync_q` is high and `delay_q` is still low, and the four hold gates in series with the master input are off. The master then keeps its value, so the next rising edge leaves `out` unchanged and one input cycle is swallowed. A pulse of any length swallows exactly one cycle. Note that the sampled level has half a clock cycle to settle before it may close the master, where the old cell's hold multiplexer gave it nearly a full cycle. Swallowed and kept edges fall on the same input edges as with the old cell (`edge_after_short` and `edge_after_long` agree within 5 ps at every corner).
+
+## Device count
+
+The synchroniser and the hold gates take 20 of the 46 devices, the toggle with its reset 22 and the local clock 4. A cell of about 25 devices is possible only without the second flip-flop of the slip path, and then a slip edge close to a clock edge can give zero or two swallows, so that path was kept. Every instance carries it, although only the deserialiser's 4 GHz divider uses `slip`. A separate cell without the slip path (26 devices) for the other seven instances would bring the lane slice to 1049 transistors. That change needs the cell lists of the Makefile and of the sign-off configuration, and it was not made.
+
+The lane slice, flattened through `spice/lane_slice.spice` and its levels, holds eight dividers (three in `tx_clocking`, three in `rx_clock`, two in `rx_deserialiser`).
+
+| | Old cell | New cell |
+|---|---|---|
+| Devices in one divider | 74 | 46 |
+| Transistors of the eight dividers | 592 | 368 |
+| Transistors of the lane slice | 1413 | 1189 |
+
+## Results
+
+Every figure comes from the schematic with estimated wire loads and junction areas. The block figures come from `benches/clock_divider/clock_divider_tb.spice`, run with `tools/sim.py --corner C`, the old cell of commit f8ceb3f given through `SIGNOFF_NETLIST`. The bench loads `out` with 12 latch clock pins and the next divider and `outb` with 12 latch clock pins, which is the deserialiser's 2 GHz divider with the next divider added. Skew is `out` rising less `outb` falling, then `out` falling less `outb` rising.
+
+| Figure | Old tt | New tt | Old ss | New ss | Old ff | New ff |
+|---|---|---|---|---|---|---|
+| Skew out rise, outb fall (ps) | -1.71 | 1.26 | -2.42 | 0.84 | -1.50 | 1.10 |
+| Skew out fall, outb rise (ps) | 0.10 | 0.06 | 2.57 | 0.19 | -0.29 | 0.19 |
+| Clock to out, rise / fall (ps) | 34.8 / 35.8 | 31.8 / 31.9 | 46.7 / 49.9 | 42.0 / 43.3 | 26.8 / 27.4 | 24.6 / 24.5 |
+| Clock to outb, rise / fall (ps) | 35.7 / 36.6 | 31.9 / 30.5 | 47.3 / 49.2 | 43.2 / 41.2 | 27.7 / 28.3 | 24.3 / 23.5 |
+| First out rise after release (input rise) | 1 | 1 | 1 | 1 | 1 | 1 |
+| First out2 rise of the next divider | 1 | 1 | 1 | 1 | 1 | 1 |
+| Slip shift, short and long pulse (ps) | 125.0, 125.0 | 125.0, 125.0 | 125.0, 125.0 | 125.0, 125.0 | 125.0, 125.0 | 125.0, 125.0 |
+| Power at 8 GHz with its loads (mW) | 0.0493 | 0.0406 | 0.0427 | 0.0349 | 0.0590 | 0.0486 |
+
+The run folders are `build/divider/bench_old_tt`, `_ss`, `_ff` and `build/divider/news1d_tt`, `_ss`, `_ff`. The power is the divider's own supply over 1 to 2.5 ns, which includes charging the latch clock pins. The supply current at 8 GHz at tt is therefore 70 uA for the old cell and 58 uA for the new one.
+
+Under reset `out` stays at or below 52 mV at every corner, against 1 mV for the old cell. The master is set while the clock is high, and its charge reaches `out` through the master gate when the clock falls. The bump grew with the width of the set stack in the sizing runs.
+
+The clock window at ss (`benches/rx_deserialiser/clock_window.py --corner ss --jobs 2`, run folders `build/divider/window_ss_old` and `build/divider/window_ss_s1d`) was extended by a case at 95 ps of source high time. The old cell keeps every pulse from 28.8 to 83.9 ps of CK high time and loses all 16 at 88.9 and 93.9 ps. The new cell keeps every pulse over the whole sweep, 28.8 to 93.9 ps, and in the three cases whose period moves by 5 ps each cycle.
+
+## Downstream benches at ss
+
+| Bench | Old cell | New cell |
+|---|---|---|
+| Deserialiser: errors, bytes, slip shift (bits), byte offset after reset | 0, 18, 2, 2 | 0, 18, 2, 2 |
+| Deserialiser valid window (ps) | 393.8 | 390.5 |
+| TX serialiser: errors over 304 bits, first 2 GHz rise after reset (ps) | 0, 1081.5 | 0, 1070.4 |
+| TX serialiser: 4 GHz and 2 GHz divider delays (ps) | 44.5, 45.8 | 40.7, 41.7 |
+
+The deserialiser rows come from `tools/sim.py benches/rx_deserialiser/rx_deserialiser_tb.spice --corner ss` and `check_bytes.py` (run folders `build/divider/deser_ss_old` and `deser_ss_new`), the serialiser rows from `benches/tx_serialiser/run.py --clocking --corner ss` (`build/divider/txser_ss_old` and `txser_ss_new`). With the new cell, `signoff sim signoff/coulane.toml tx --corner ss` gave a selector eye width of 0.9445 UI and an even/odd distortion of 0.776 ps (run folder `build/divider/signoff_tx_ss`).
+
+## Reset release close to a clock edge
+
+A reset release is sampled by the first rising edge of the clock. The block bench was run at ss with the 15 ps release ramp moved in steps towards the clock edge at 470 ps. The old cell still gives its first rise at that edge for a ramp that starts up to 466 ps, and the new cell for one that starts up to 482 ps, with a late first rise (run folders `build/divider/rel_old_ss_*` and `rel_fin_ss_*`). A release whose ramp starts between 3 ps before and 12 ps after a clock edge therefore starts the new cell one input cycle earlier than the old one. The block benches and the TX dividers of the lane and TX benches start their release ramps at least 40 ps before an edge. The RX dividers of the lane deck get their clocks at a phase that the channel and the deskew code set, so there a release inside this window is possible.
