@@ -53,6 +53,17 @@ Under reset `out` stays at or below 52 mV at every corner, against 1 mV for the 
 
 The clock window at ss (`benches/rx_deserialiser/clock_window.py --corner ss --jobs 2`, run folders `build/divider/window_ss_old` and `build/divider/window_ss_s1d`) was extended by a case at 95 ps of source high time. The old cell keeps every pulse from 28.8 to 83.9 ps of CK high time and loses all 16 at 88.9 and 93.9 ps. The new cell keeps every pulse over the whole sweep, 28.8 to 93.9 ps, and in the three cases whose period moves by 5 ps each cycle.
 
+## Simulation cost
+
+Two block decks at ss were timed side by side, each run in turn with the old and the new cell, on the fast ngspice build with one thread. The figures are medians of the CPU seconds of whole runs.
+
+| Deck | Dividers | Old cell (s) | New cell (s) | New over old |
+|---|---|---|---|---|
+| `benches/tx_clocking/tx_clocking_tb.spice`, 5 pairs | 3 | 10.99 | 7.49 | 0.64 (0.55 to 0.79) |
+| `benches/rx_deserialiser/rx_deserialiser_tb.spice`, 3 pairs | 2 | 42.13 | 38.49 | 0.91 (0.85 to 0.97) |
+
+The decks are those of the run folders `build/divider/txclk_ss_old`, `txclk_ss_new`, `deser_ss_old` and `deser_ss_new`. The lane deck was not timed. Its transistor count falls by 16 %, which at 87 % of its CPU in device evaluation would save about 14 % of a lane run, an estimate that no run has checked.
+
 ## Downstream benches at ss
 
 | Bench | Old cell | New cell |
@@ -61,8 +72,9 @@ The clock window at ss (`benches/rx_deserialiser/clock_window.py --corner ss --j
 | Deserialiser valid window (ps) | 393.8 | 390.5 |
 | TX serialiser: errors over 304 bits, first 2 GHz rise after reset (ps) | 0, 1081.5 | 0, 1070.4 |
 | TX serialiser: 4 GHz and 2 GHz divider delays (ps) | 44.5, 45.8 | 40.7, 41.7 |
+| TX clocking: 4, 2 and 1 GHz clocks after ck (ps) | 72.3, 149.8, 214.6 | 63.2, 130.1, 186.7 |
 
-The deserialiser rows come from `tools/sim.py benches/rx_deserialiser/rx_deserialiser_tb.spice --corner ss` and `check_bytes.py` (run folders `build/divider/deser_ss_old` and `deser_ss_new`), the serialiser rows from `benches/tx_serialiser/run.py --clocking --corner ss` (`build/divider/txser_ss_old` and `txser_ss_new`). With the new cell, `signoff sim signoff/coulane.toml tx --corner ss` gave a selector eye width of 0.9445 UI and an even/odd distortion of 0.776 ps (run folder `build/divider/signoff_tx_ss`).
+The deserialiser rows come from `tools/sim.py benches/rx_deserialiser/rx_deserialiser_tb.spice --corner ss` and `check_bytes.py` (run folders `build/divider/deser_ss_old` and `deser_ss_new`), the serialiser rows from `benches/tx_serialiser/run.py --clocking --corner ss` (`build/divider/txser_ss_old` and `txser_ss_new`), the clocking row from `tools/sim.py benches/tx_clocking/tx_clocking_tb.spice --corner ss` (`build/divider/txclk_ss_old` and `txclk_ss_new`), whose clock buffer and spine figures did not move. With the new cell, `signoff sim signoff/coulane.toml tx --corner ss` gave a selector eye width of 0.9445 UI and an even/odd distortion of 0.776 ps (run folder `build/divider/signoff_tx_ss`).
 
 ## Reset release close to a clock edge
 
