@@ -18,7 +18,7 @@ Reset acts after the master, as in the old cell. The NOR holds `toggle_masterb` 
 
 ## Slip
 
-A slip is taken as in the old cell. Two flip-flops on the local clock (`sync_*`, `delay_*`) sample `slip` at each rising edge. For one low phase after the rise that first sees `slip` high, `sync_q` is high and `delay_q` is still low, and the four hold gates in series with the master input are off. The master then keeps its value, so the next rising edge leaves `out` unchanged and one input cycle is swallowed. A pulse of any length swallows exactly one cycle. Note that the sampled level has half a clock cycle to settle before it may close the master, where the old cell's hold multiplexer gave it nearly a full cycle. Swallowed and kept edges fall on the same input edges as with the old cell (`edge_after_short` and `edge_after_long` agree within 5 ps at every corner).
+A slip is taken as in the old cell. Two flip-flops on the local clock (`sync_*`, `delay_*`) sample `slip` at each rising edge. For one low phase after the rise that first sees `slip` high, `sync_q` is high and `delay_q` is still low, and the four hold gates in series with the master input are off. The master then keeps its value, so the next rising edge leaves `out` unchanged and one input cycle is swallowed. A pulse of any length swallows exactly one cycle. Note that the sampled level has half a clock cycle to settle before it may close the master, where the old cell's hold multiplexer gave it nearly a full cycle. Swallowed and kept edges fall on the same input edges as with the old cell (`edge_after_short` and `edge_after_long` agree within 5 ps at every corner). With the 125 ps slip pulse moved in 10 ps steps over one input period at ss, both cells swallow the input cycle after the rise at 2.72 ns for a pulse that starts up to 2590 ps, and the one after the rise at 2.845 ns for a later start, and every later edge of the two cells lies within 5 ps (run folders `build/divider/slip_old_ss_*` and `slip_new_ss_*`).
 
 ## Device count
 
@@ -74,7 +74,7 @@ The decks are those of the run folders `build/divider/txclk_ss_old`, `txclk_ss_n
 | TX serialiser: 4 GHz and 2 GHz divider delays (ps) | 44.5, 45.8 | 40.7, 41.7 |
 | TX clocking: 4, 2 and 1 GHz clocks after ck (ps) | 72.3, 149.8, 214.6 | 63.2, 130.1, 186.7 |
 
-The deserialiser rows come from `tools/sim.py benches/rx_deserialiser/rx_deserialiser_tb.spice --corner ss` and `check_bytes.py` (run folders `build/divider/deser_ss_old` and `deser_ss_new`), the serialiser rows from `benches/tx_serialiser/run.py --clocking --corner ss` (`build/divider/txser_ss_old` and `txser_ss_new`), the clocking row from `tools/sim.py benches/tx_clocking/tx_clocking_tb.spice --corner ss` (`build/divider/txclk_ss_old` and `txclk_ss_new`), whose clock buffer and spine figures did not move. With the new cell, `signoff sim signoff/coulane.toml tx --corner ss` gave a selector eye width of 0.9445 UI and an even/odd distortion of 0.776 ps (run folder `build/divider/signoff_tx_ss`).
+The deserialiser rows come from `tools/sim.py benches/rx_deserialiser/rx_deserialiser_tb.spice --corner ss` and `check_bytes.py` (run folders `build/divider/deser_ss_old` and `deser_ss_new`), the serialiser rows from `benches/tx_serialiser/run.py --clocking --corner ss` (`build/divider/txser_ss_old` and `txser_ss_new`), the clocking row from `tools/sim.py benches/tx_clocking/tx_clocking_tb.spice --corner ss` (`build/divider/txclk_ss_old` and `txclk_ss_new`), whose clock buffer and spine figures did not move. The deskew code walk at ss (`benches/deskew_walk/deskew_walk.py --corner ss`, run folder `build/divider/walk_ss`) walks across the three upper code-bit carries with CK high from 37.0 to 86.5 ps, and the new cell loses no lane divider pulse there, where the old one lost 1 on the walk from 62 to 65. With the new cell, `signoff sim signoff/coulane.toml tx --corner ss` gave a selector eye width of 0.9445 UI and an even/odd distortion of 0.776 ps (run folder `build/divider/signoff_tx_ss`).
 
 ## Reset release close to a clock edge
 
