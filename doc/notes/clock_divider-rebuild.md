@@ -74,7 +74,7 @@ The decks are those of the run folders `build/divider/txclk_ss_old`, `txclk_ss_n
 | TX serialiser: 4 GHz and 2 GHz divider delays (ps) | 44.5, 45.8 | 40.7, 41.7 |
 | TX clocking: 4, 2 and 1 GHz clocks after ck (ps) | 72.3, 149.8, 214.6 | 63.2, 130.1, 186.7 |
 
-The deserialiser rows come from `tools/sim.py benches/rx_deserialiser/rx_deserialiser_tb.spice --corner ss` and `check_bytes.py` (run folders `build/divider/deser_ss_old` and `deser_ss_new`), the serialiser rows from `benches/tx_serialiser/run.py --clocking --corner ss` (`build/divider/txser_ss_old` and `txser_ss_new`), the clocking row from `tools/sim.py benches/tx_clocking/tx_clocking_tb.spice --corner ss` (`build/divider/txclk_ss_old` and `txclk_ss_new`), whose clock buffer and spine figures did not move. The deskew code walk at ss (`benches/deskew_walk/deskew_walk.py --corner ss`, run folder `build/divider/walk_ss`) walks across the three upper code-bit carries with CK high from 37.0 to 86.5 ps, and the new cell loses no lane divider pulse there, where the old one lost 1 on the walk from 62 to 65. With the new cell, `signoff sim signoff/coulane.toml tx --corner ss` gave a selector eye width of 0.9445 UI and an even/odd distortion of 0.776 ps (run folder `build/divider/signoff_tx_ss`).
+The deserialiser rows come from `tools/sim.py benches/rx_deserialiser/rx_deserialiser_tb.spice --corner ss` and `check_bytes.py` (run folders `build/divider/deser_ss_old` and `deser_ss_new`), the serialiser rows from `benches/tx_serialiser/run.py --clocking --corner ss` (`build/divider/txser_ss_old` and `txser_ss_new`), the clocking row from `tools/sim.py benches/tx_clocking/tx_clocking_tb.spice --corner ss` (`build/divider/txclk_ss_old` and `txclk_ss_new`), whose clock buffer and spine figures did not move. The deskew code walk at ss (`benches/deskew_walk/deskew_walk.py --corner ss`, run folders `build/divider/walk_ss_old` and `walk_ss`) walks across the three upper code-bit carries with CK high from 37.0 to 86.4 ps. The old cell loses 1 lane divider pulse on the walk from 62 to 65, and the new cell loses none. With the new cell, `signoff sim signoff/coulane.toml tx --corner ss` gave a selector eye width of 0.9445 UI and an even/odd distortion of 0.776 ps (run folder `build/divider/signoff_tx_ss`).
 
 ## Reset release close to a clock edge
 
