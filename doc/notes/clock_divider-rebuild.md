@@ -78,4 +78,4 @@ The deserialiser rows come from `tools/sim.py benches/rx_deserialiser/rx_deseria
 
 ## Reset release close to a clock edge
 
-A reset release is sampled by the first rising edge of the clock. The block bench was run at ss with the 15 ps release ramp moved in steps towards the clock edge at 470 ps. The old cell still gives its first rise at that edge for a ramp that starts up to 466 ps, and the new cell for one that starts up to 482 ps, with a late first rise (run folders `build/divider/rel_old_ss_*` and `rel_fin_ss_*`). A release whose ramp starts between 3 ps before and 12 ps after a clock edge therefore starts the new cell one input cycle earlier than the old one. The divider bench starts its release ramp 70 ps and the deserialiser bench about 45 ps before a clock edge at the divider, and both cells start at the same edge there. The TX serialiser, lane and TX benches start theirs 20 ps before an edge of the clock source, ahead of the TX clock buffer. The edge at the divider pin was not measured in those benches, but in the TX serialiser bench both cells gave their first 2 GHz rise after the same input edge. The RX dividers of the lane deck get their clocks at a phase that the channel and the deskew code set, so there a release inside this window is possible.
+A reset release is sampled by the first rising edge of the clock. The block bench was run at ss with the 15 ps release ramp moved in steps towards the clock edge at 470 ps. The old cell still gives its first rise at that edge for a ramp that starts up to 466 ps, and the new cell for one that starts up to 482 ps, with a late first rise (run folders `build/divider/rel_old_ss_*` and `rel_fin_ss_*`). A release whose ramp starts between 3 ps before and 12 ps after a clock edge therefore starts the new cell one input cycle earlier than the old one. In 4 ps steps the old cell's limit lies between 462 and 466 ps at tt and at ff, and the new cell's between 478 and 482 ps at tt and between 474 and 478 ps at ff, with the clock edge at 469 ps (run folders `build/divider/rel_oldtt_tt_*`, `rel_fintt_tt_*`, `rel_oldff_ff_*` and `rel_finff_ff_*`). The divider bench starts its release ramp 70 ps and the deserialiser bench about 45 ps before a clock edge at the divider, and both cells start at the same edge there. The TX serialiser, lane and TX benches start theirs 20 ps before an edge of the clock source, ahead of the TX clock buffer. The edge at the divider pin was not measured in those benches, but in the TX serialiser bench both cells gave their first 2 GHz rise after the same input edge. The RX dividers of the lane deck get their clocks at a phase that the channel and the deskew code set, so there a release inside this window is possible.
