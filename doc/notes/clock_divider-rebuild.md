@@ -14,7 +14,7 @@ You can use the cell exactly as the old one. Its ports and their order are uncha
 
 ## Reset
 
-Reset acts after the master, as in the old cell. The NOR holds `toggle_masterb` low, so the slave gates write `out` low. While the clock is high, a PMOS stack on `resetb` sets the master, so a release during the high phase changes nothing until the master has taken `out` in the next low phase. A release during the low phase lets the NOR rise at once. The first rise of `out` therefore comes at the first input rise after the release, as in the old cell. With no input clock, as in every divider behind another divider, `Nreset_slave_a` and `Nreset_slave_b` hold the slave nodes, so `out` is low under reset from an all-zero start. The synchroniser is not reset, so such a divider passes `out` into its master through the PMOS half of the master gate alone until its first clock pulse writes `sync_slave`. From an all-zero start the master then sits near the PMOS threshold, and the first edge is still the right one on every bench. From a random start with a held hold gate, a divider without an input clock can start one cycle late, in the old cell as in the new one.
+Reset acts after the master, as in the old cell. The NOR holds `toggle_masterb` low, so the slave gates write `out` low. While the clock is high, a PMOS stack on `resetb` sets the master, so a release during the high phase changes nothing until the master has taken `out` in the next low phase. A release during the low phase lets the NOR rise at once. The first rise of `out` therefore comes at the first input rise after the release, as in the old cell. With no input clock, as in every divider behind another divider, `Nreset_slave_a` and `Nreset_slave_b` hold the slave nodes, so `out` is low under reset from an all-zero start. The synchroniser is not reset, so such a divider passes `out` into its master through the PMOS half of the master gate alone until its first clock pulse writes `sync_slave`. From an all-zero start the master then sits near the PMOS threshold, and the first edge was still the right one on every bench run for this note. From a random start with a held hold gate, a divider without an input clock can start one cycle late, in the old cell as in the new one.
 
 ## Slip
 
