@@ -22,13 +22,15 @@ def test_cost_known_answer(case):
     assert figures["cpu_s_per_compared_bit"] == pytest.approx(case["per_bit"], abs=1e-3)
     assert figures["bits_simulated"] == round(case["bits_simulated"])
     assert figures["cpu_s"] == pytest.approx(case["cpu_s"], abs=0.05)
+    assert figures["simulated_per_compared_bit"] == pytest.approx(case["ratio"], abs=1e-4)
 
 
 def test_cost_divides_by_compared_bits():
     # Swap the two bit counts: the figure must follow the compared count alone
     print("cost: simulated and compared counts in both orders")
-    start_up = lane.cost_figures(3000.0, 1500.0, 1000)["cpu_s_per_compared_bit"]
-    assert start_up == pytest.approx(3.0)
+    start_up = lane.cost_figures(3000.0, 1500.0, 1000)
+    assert start_up["cpu_s_per_compared_bit"] == pytest.approx(3.0)
+    assert start_up["simulated_per_compared_bit"] == pytest.approx(1.5)
     with pytest.raises(lane.BenchError):
         lane.cost_figures(3000.0, 1000.0, 1500)
 
@@ -54,7 +56,7 @@ def test_child_cpu_counts_cpu_not_wall_time():
     assert slept < 0.25
 
 
-@pytest.mark.parametrize("warmup", [2, 6])
+@pytest.mark.parametrize("warmup", [2, 3, 6])
 @pytest.mark.parametrize("words", [8, 32, 64])
 @pytest.mark.parametrize("offset", [0.05e-9, 0.14e-9, 0.45e-9])
 def test_run_length_leaves_every_lag_its_bits(words, offset, warmup):
@@ -105,3 +107,25 @@ def test_compare_runs_counts_the_tail():
     assert len(received) == 8 * (64 + lane.TAIL_WORDS)
     assert lane.compare_runs(sent, received, "run0") == (1, 512, 22)
     assert lanemeasure.compare_bits(sent, received, lane.MAX_LAG) == (0, 504, 22)
+
+
+@pytest.mark.parametrize("stop", [3e-9, 2.2e-9, 10.3e-9])
+def test_cost_deck_stops_at_its_length(stop):
+    # The deck sends words past its stop, starts from zero charge and stops exactly at the length asked
+    print(f"cost: cost deck of {stop * 1e9:.2f} ns")
+    setup = lane.cost_setup(stop, "standins", 0.7)
+    assert setup["stop"] == stop
+    assert lane.word_edge(setup["words"] - 1) >= stop > lane.word_edge(setup["words"] - 2)
+    assert setup["settled_nodes"] == {}
+    assert (setup["deskew_code"], setup["even_code"], setup["odd_code"]) == (
+        lane.COST_CODES["deskew_code"], lane.COST_CODES["even_code"], lane.COST_CODES["odd_code"])
+    text = lane.deck(setup, "", True)
+    assert f".tran 1p {stop:.4e} 0 {lane.MAX_STEP} uic" in text
+    assert ".ic v(vdd_rx_data)" not in text
+
+
+@pytest.mark.parametrize("stop", [1.5e-9, lane.word_edge(1), float("nan"), True, "3e-9"])
+def test_cost_deck_refuses_bad_length(stop):
+    print(f"cost: refuses a cost deck of {stop!r}")
+    with pytest.raises(lane.BenchError):
+        lane.cost_setup(stop, "standins", 0.7)

@@ -60,6 +60,11 @@ CK_TOLERANCE = 3e-12
 # stage's bias, which start at zero charge otherwise and pull the averages and the integrator at the first step.
 LOOP_NODES = ["xduty.ck_filter", "xduty.ckb_filter", "xduty.bias"]
 
+# Cost deck's codes and victim timing, as the logic and the extraction gave them at tt on the circuit of f8ceb3f
+# (build/lane/after_tt). They are fixed so that two trees run the same deck without training or settling.
+COST_CODES = {"deskew_code": 52, "even_code": 40, "odd_code": 41,
+              "victim_edge_s": 3.88e-12, "edge_s": 17.98e-12, "tx_high_v": 0.346}
+
 MAX_STEP = "1.5p"
 # reltol 5e-3 and vntol 0.1 mV save 10 % of the Newton iterations of reltol 3e-3 alone, and the eye and the slicer
 # clock crossings stay within 0.2 % and 0.48 ps of a 1 ps step limit (doc/notes/lane-cpu-cost.md).
@@ -261,13 +266,14 @@ def child_cpu():
 
 
 def cost_figures(cpu_s, bits_simulated, bits_compared):
-    """CPU seconds, simulated bit times and CPU seconds per compared bit of one bench run."""
+    """CPU seconds and simulated bit times of one bench run, and each per compared bit."""
     for name, value in [("cpu_s", cpu_s), ("bits_simulated", bits_simulated), ("bits_compared", bits_compared)]:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not numpy.isfinite(value) or value <= 0:
             raise BenchError(f"{name} must be a positive number, not {value!r}")
     if bits_compared > bits_simulated:
         raise BenchError(f"{bits_compared} bits compared but only {bits_simulated:.0f} simulated")
     return {"cpu_s": round(cpu_s, 1), "bits_simulated": int(round(bits_simulated)),
+            "simulated_per_compared_bit": round(bits_simulated / bits_compared, 4),
             "cpu_s_per_compared_bit": round(cpu_s / bits_compared, 3)}
 
 
@@ -321,7 +327,7 @@ def received_bits(folder, measure_from):
     return numpy.array(bits).T.reshape(-1).astype(numpy.uint8), edges
 
 
-def arguments(name, runs, words, jobs):
+def arguments(name, runs, words, jobs, cost=False):
     """Command line shared by the lane and TX benches."""
     parser = argparse.ArgumentParser(description=f"coulane {name} bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -331,6 +337,9 @@ def arguments(name, runs, words, jobs):
     parser.add_argument("--jobs", type=int, default=jobs)
     parser.add_argument("--views", choices=["transistors", "fill", "standins"], default="transistors",
                         help="fill and standins put behavioural blocks in the lane; they never count as a pass")
+    if cost:
+        parser.add_argument("--cost-ns", type=float,
+                            help="only run the first lane run's deck for this long at fixed codes, to time it")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
@@ -339,13 +348,16 @@ def arguments(name, runs, words, jobs):
 
 
 def main():
-    args, folder, vdd = arguments("lane", runs=2, words=64, jobs=2)
+    args, folder, vdd = arguments("lane", runs=2, words=64, jobs=2, cost=True)
     started = time.time()
 
     try:
         views, standins = choose_views(args.views)
         print(f"lane: corner {args.corner}, vdd {vdd}, stand-ins: {', '.join(standins) or 'none'}", flush=True)
-        result = bench(args, folder, views, vdd)
+        if args.cost_ns is None:
+            result = bench(args, folder, views, vdd)
+        else:
+            result = cost_deck(args, folder, views, vdd)
     except (BenchError, lanemeasure.MeasureError, RuntimeError, bitalign.AlignError) as error:
         print(f"lane: FAILED: {error}", flush=True)
         sys.exit(1)
@@ -435,6 +447,11 @@ def settle_clock_path(corner, folder, code, vdd):
     return Start({lane_node(name): value for name, value in means.items()}, high * 1e12, drift * 1e12)
 
 
+def aggressor_open(tx_high_v):
+    """Open-circuit level of an aggressor source whose 40 ohm into the 50 ohm trace gives the victim's high level."""
+    return round(tx_high_v * (50 + 40) / 50, 4)
+
+
 def usable(start):
     """Whether a settle deck's state may start the runs: its CK high time within the tolerance, drifting or not."""
     return abs(start.ck_high_ps * 1e-12 - UI) <= CK_TOLERANCE
@@ -458,7 +475,7 @@ def choose_codes(args, folder, views, vdd):
         if name not in found:
             raise BenchError(f"the model's extraction gave no {name}")
         codes[name] = float(found[name])
-    codes["aggressor_open_v"] = round(codes["tx_high_v"] * (50 + 40) / 50, 4)
+    codes["aggressor_open_v"] = aggressor_open(codes["tx_high_v"])
     codes["codes_from_logic"] = int(found["codes_from"] == "the logic on the model")
     codes["model_eye_height_mv"] = float(found["model_eye_height_mv"])
     codes["model_eye_width_ui"] = float(found["model_eye_width_ui"])
@@ -502,6 +519,26 @@ def run_length(words, warmup):
     return total, word_edge(total)
 
 
+def run_setup(index, mode, codes, vdd, total, stop, warmup):
+    """Setup of lane run index, which sends total words and compares those after the start-up words.
+
+    Even runs place the aggressor edges half a UI from the victim's and odd runs align them, each run with
+    its own PRBS seeds.
+    """
+    phase = 0.5 if index % 2 == 0 else 0.0
+    first_edge = codes["victim_edge_s"] + phase * UI
+    aggressors = {}
+    for number, name in enumerate(["aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"]):
+        aggressors[name] = aggressor_pwl(17 + 8 * index + number, 8 * total, first_edge,
+                                         codes["edge_s"], codes["aggressor_open_v"])
+    return {"name": f"run{index}", "mode": mode, "words": total, "vdd": vdd,
+            "bits": prbs_stream(3 + 11 * index, 8 * total),
+            "even_code": codes["even_code"], "odd_code": codes["odd_code"],
+            "deskew_code": codes["deskew_code"], "settled_nodes": codes["settled_nodes"],
+            "aggressors": aggressors, "aggressor_ohm": 40, "aggressor_phase_ui": phase,
+            "stop": stop, "warmup_words": warmup, "measure_from": word_edge(warmup)}
+
+
 def bench(args, folder, views, vdd):
     """Take the codes from the logic on the model, then compare PRBS bits over the parallel runs."""
     cpu_before = child_cpu()
@@ -519,21 +556,8 @@ def bench(args, folder, views, vdd):
 
     # main runs, half of them with aggressor edges half a UI from the victim's, half aligned
     warmup = warmup_words(args.corner)
-    setups = []
-    for index in range(runs):
-        total, stop = run_length(words, warmup)
-        phase = 0.5 if index % 2 == 0 else 0.0
-        first_edge = codes["victim_edge_s"] + phase * UI
-        aggressors = {}
-        for number, name in enumerate(["aggressor1", "aggressor2", "clock_aggressor1", "clock_aggressor2"]):
-            aggressors[name] = aggressor_pwl(17 + 8 * index + number, 8 * total, first_edge,
-                                             codes["edge_s"], codes["aggressor_open_v"])
-        setups.append({"name": f"run{index}", "mode": args.views, "words": total, "vdd": vdd,
-                       "bits": prbs_stream(3 + 11 * index, 8 * total),
-                       "even_code": codes["even_code"], "odd_code": codes["odd_code"],
-                       "deskew_code": codes["deskew_code"], "settled_nodes": codes["settled_nodes"],
-                       "aggressors": aggressors, "aggressor_ohm": 40, "aggressor_phase_ui": phase,
-                       "stop": stop, "warmup_words": warmup, "measure_from": word_edge(warmup)})
+    total, stop = run_length(words, warmup)
+    setups = [run_setup(index, args.views, codes, vdd, total, stop, warmup) for index in range(runs)]
     print(f"lane: {len(setups)} runs, {args.jobs} at a time", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_deck, s, views, folder / s["name"], args.corner) for s in setups]
@@ -629,6 +653,32 @@ def bench(args, folder, views, vdd):
             "model_eye_width_ui": round(codes["model_eye_width_ui"], 4),
             "model_height_error_pct": round(height_error, 2), "model_width_error_pct": round(width_error, 2),
             "tx_high_mv": round(codes["tx_high_v"] * 1e3, 1), "codes_cpu_s": round(codes_cpu, 1)}
+
+
+def cost_setup(stop, mode, vdd):
+    """Setup of the cost deck: the first lane run, stopped at stop, at the fixed codes and from zero charge."""
+    if isinstance(stop, bool) or not isinstance(stop, (int, float)) or not numpy.isfinite(stop):
+        raise BenchError(f"the cost deck's length must be a number, not {stop!r}")
+    if stop <= word_edge(1):
+        raise BenchError(f"the cost deck needs more than {word_edge(1) * 1e9:.2f} ns, not {stop * 1e9:.2f} ns")
+    codes = {**COST_CODES, "aggressor_open_v": aggressor_open(COST_CODES["tx_high_v"]), "settled_nodes": {}}
+    total = int(numpy.ceil((stop - word_edge(0)) / WORD)) + 1
+    setup = run_setup(0, mode, codes, vdd, total, stop, 0)
+    setup["name"] = "cost"
+    return setup
+
+
+def cost_deck(args, folder, views, vdd):
+    """Run the cost deck for args.cost_ns; return its CPU figures."""
+    stop = args.cost_ns * 1e-9
+    setup = cost_setup(stop, args.views, vdd)
+    print(f"lane: cost deck of {stop * 1e9:.2f} ns at {args.corner}, deskew {setup['deskew_code']}, even"
+          f" {setup['even_code']}, odd {setup['odd_code']}, no settled nodes, in {folder / 'cost'}", flush=True)
+    cpu_before = child_cpu()
+    figures = run_deck(setup, views, folder / "cost", args.corner)
+    cpu_s = child_cpu() - cpu_before
+    return {"cost_cpu_s": round(cpu_s, 2), "cost_simulated_ns": round(stop * 1e9, 3),
+            "cost_cpu_s_per_ns": round(cpu_s / (stop * 1e9), 3), "cost_wall_s": round(figures["wall_s"], 1)}
 
 
 def ck_crossings(folder, vdd):

@@ -6,6 +6,7 @@ cpu_s = 1200.0
 bits_simulated = 1200.0
 bits_compared = 1000
 per_bit = 1.2
+ratio = 1.2
 
 [[cost]]
 name = "start-up heavy"
@@ -13,6 +14,7 @@ cpu_s = 3300.0
 bits_simulated = 1510.4
 bits_compared = 1024
 per_bit = 3.223
+ratio = 1.475
 
 [[cost]]
 name = "half the bits"
@@ -20,6 +22,15 @@ cpu_s = 1200.0
 bits_simulated = 1200.0
 bits_compared = 500
 per_bit = 2.4
+ratio = 2.4
+
+[[cost]]
+name = "two runs of 64 words after six at ss"
+cpu_s = 3848.0
+bits_simulated = 1217.92
+bits_compared = 1024
+per_bit = 3.758
+ratio = 1.1894
 
 [[bad]]
 name = "no bits compared"
