@@ -86,8 +86,8 @@ def test_run_length_known_answer():
     assert stop == pytest.approx(lane.word_edge(6) + 34e-9)
 
 
-@pytest.mark.parametrize("corner,process,expected", [("tt", None, 2), ("ff", None, 2), ("ss", None, 6),
-                                                     ("ss_wire2x", "ss", 6), ("tt_hot", "tt", 2)])
+@pytest.mark.parametrize("corner,process,expected", [("tt", None, 2), ("ff", None, 2), ("ss", None, 3),
+                                                     ("ss_wire2x", "ss", 3), ("tt_hot", "tt", 2)])
 def test_warmup_words_by_process(monkeypatch, corner, process, expected):
     # The sign-off process name wins over the corner's own name
     print(f"cost: {expected} start-up words at {corner}")
@@ -107,6 +107,21 @@ def test_compare_runs_counts_the_tail():
     assert len(received) == 8 * (64 + lane.TAIL_WORDS)
     assert lane.compare_runs(sent, received, "run0") == (1, 512, 22)
     assert lanemeasure.compare_bits(sent, received, lane.MAX_LAG) == (0, 504, 22)
+
+
+@pytest.mark.parametrize("corner,process,ratio", [("tt", None, 1.1269), ("ff", None, 1.1269), ("ss", None, 1.1425),
+                                                  ("ss_wire2x", "ss", 1.1425)])
+def test_simulated_per_compared_bit_by_process(monkeypatch, corner, process, ratio):
+    # Two runs of 64 compared words with the process's start-up words
+    print(f"cost: simulated bit times per compared bit at {corner}")
+    if process is None:
+        monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    _, stop = lane.run_length(64, lane.warmup_words(corner))
+    figures = lane.cost_figures(1000.0, 2 * stop / lane.UI, 1024)
+    assert figures["simulated_per_compared_bit"] == pytest.approx(ratio, abs=1e-4)
+    assert figures["simulated_per_compared_bit"] <= 1.15
 
 
 @pytest.mark.parametrize("stop", [3e-9, 2.2e-9, 10.3e-9])

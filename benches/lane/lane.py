@@ -32,9 +32,10 @@ STANDINS = ROOT / "benches" / "lane" / "standins.spice"
 RESET_END = 1.0e-9
 CLOCK_DELAY = 20e-12
 # Start-up words by process, because the references are preset and the clock path's slow nodes start settled, but
-# the duty loop is still thrown off while the first clock edges travel from the TX to CK (0.6 ns at tt). At ss CK
-# high rings from 43 to 68 ps until about 4.5 ns, so ss takes four more words.
-WARMUP_WORDS = {"ss": 6}
+# the duty loop is still thrown off while the first clock edges travel from the TX to CK. At ss the TX clock lane and
+# the clock channel start from zero charge, the duty corrector swallows the short low halves of the receiver's first
+# cycles, and CK high dips to 46 ps at 2 ns and comes back within 3 ps by 2.75 ns, so ss takes one more word.
+WARMUP_WORDS = {"ss": 3}
 WARMUP_WORDS_OTHERS = 2
 
 # The lag is found over the bits that every lag up to MAX_LAG covers, and the errors are then counted over every

@@ -39,3 +39,31 @@ With this change the lane bench at ss (`signoff sim signoff/coulane.toml lane --
 
 Note that at ss CK's high time also changes from one cycle to the next once the loop has settled. Over the sign-off runs of 2381fd8 after 8 ns, the single cycles had a standard deviation of 4.2 ps with aggressor edges half a UI from the victim's and 2.6 ps with aligned aggressors. The mean over four cycles ran from 55.2 to 67.1 ps and from 58.4 to 64.1 ps, while the mean over 16 cycles stayed within 60.2 to 63.2 ps. The figure before the first compared bit can therefore move by several ps with the bit's position, even with the loop settled.
 
+
+## Three start-up words at ss
+
+On the tree of commit f8ceb3f the logic trains the lane at ss to deskew code 20, and CK at the slicers comes back from the start well before the sixth word. A 3 ns run at ss that also records the clock path (`build/lane/explore_ss/base`, schematic, the bench's run 0 deck with the settle deck's 62 nodes) shows where the first edges go.
+
+| Node | First regular rising edge | First cycles |
+|---|---|---|
+| TX clock pad | 0.03 ns | |
+| RX clock pad | 0.13 ns | |
+| Clock receiver output | 0.20 ns | high for 42, 73, 83 and 75 ps |
+| Deskew line output | 0.67 ns | the same four cycles, 0.47 ns later |
+| CK at the slicers | 1.19 ns | high for 324 ps from 0.85 ns before it |
+
+The TX clock lane and the clock channel start from zero charge, so the RX pad falls from its settled mean of 122 mV to almost 0 V before the first wave arrives, and the receiver's coupling capacitor pulls its self-bias from 324 down to 210 mV. The receiver's first four cycles therefore come out with high times from 42 to 83 ps. The duty corrector cannot pass their 41 ps low halves, so CK stays high for 324 ps. CK's average rises to 0.42 V and CKB's falls to 0.24 V, and `control` falls from 0.33 to 0.25 V by 1.5 ns. CK high then dips to 46 ps at 2 ns and comes back within 3 ps of 62.5 ps by 2.75 ns in both runs of the bench.
+
+After that, the four-cycle mean follows the clock trace's aggressors rather than the start. Read from the runs of `build/lane/before_ss` (schematic, six start-up words), the CK high time over the four cycles before the first compared bit would have been as follows for each count of start-up words, because the runs are identical up to that bit.
+
+| Start-up words | First compared bit | Run 0 | Run 1 | Error |
+|---|---|---|---|---|
+| 2 | 2.886 ns | 57.79 ps | 58.78 ps | 4.71 ps |
+| 3 | 3.386 ns | 63.98 ps | 63.42 ps | 1.48 ps |
+| 4 | 3.886 ns | 64.77 ps | 62.11 ps | 2.27 ps |
+| 5 | 4.386 ns | 58.71 ps | 60.17 ps | 3.79 ps |
+| 6 | 4.886 ns | 60.34 ps | 62.49 ps | 2.16 ps |
+
+Run 0, whose aggressor edges fall half a UI from the victim's, leaves the 3 ps band as late as 36.2 ns, while run 1 stays inside it from 2.72 ns. A sixth word therefore buys no margin over a third, and the lane now sends three start-up words at ss, which brings the simulated bit times per compared bit from 1.189 to 1.143. The lane bench at ss with three words (`build/lane/after_ss`, `.venv/bin/python benches/lane/lane.py --corner ss --dir build/lane/after_ss`, schematic, fast build) measured CK high 63.98 and 63.42 ps before the first compared bit, an error of 1.48 ps, with 0 errors in 1024 bits at lags 19 and 21.
+
+Note that the figure at ss can change by several ps whenever the design or the seeds move the aggressors' pattern against the clock, as the five-word line shows. Starting the TX clock lane and the clock channel settled might shorten the start's dip, which was not tried, but it would not remove this spread.
