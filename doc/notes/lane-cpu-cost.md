@@ -148,3 +148,40 @@ The bench takes `b15_rt5vn`. Its crossings stay 0.02 ps inside the 0.5 ps rule, 
 The same changes with `reltol=3e-3` (`build/lanebench/a3_tt`, tree of commit 8c007a3, same codes, load near 4) cost 4291 CPU s, 4.19 s a bit, with runs of 1679 and 1645 s. The runs of `a4_tt` saved only 5 % against the 10 % fewer iterations, because the machine was more heavily loaded.
 
 The figure misses the target of 2.0 by 2.06 s a bit. The runs alone cost 3.09 s a compared bit, about 44 CPU s a simulated nanosecond, and the codes about 1000 s. With the codes at that, 2.0 needs the runs at about 1050 CPU s, which is 15 CPU s a simulated nanosecond, three times fewer device evaluations than the 1.5 ps step and the deck's BSIM-CMG devices take now, where the device load is 87 % of the time. The tolerances hardly move the crossings, and the 2 ps step limit of the first attempt moved them by 0.87 ps, so that needs a cheaper device evaluation or fewer transistors in the deck, not a setting. The aim of 1.2 needs the codes cut as well.
+
+## Simulated bits and the cost deck
+
+### Simulated bits per compared bit
+
+The bench prints `simulated_per_compared_bit`, the lane decks' simulated time in UI over the bits compared, beside `bits_simulated`. Each run simulates the reset (1.06 ns to the first word), the start-up words, 64 compared words and 4 tail words, and compares 512 bits. The calibration run is gone, and the settle deck is the duty bench's deck, so neither counts.
+
+The ratios below follow from the run lengths, and ff was not run.
+
+| Corner | Start-up words | Bit times a run | Simulated per compared bit |
+|---|---|---|---|
+| tt, ff | 2 | 576.96 | 1.127 |
+| ss, before | 6 | 608.96 | 1.189 |
+| ss, now | 3 | 584.96 | 1.143 |
+
+Three start-up words are enough at ss because CK high is back within 3 ps of 62.5 ps by 2.75 ns there, and the first compared bit then falls at 3.39 ns (see the design note *Lane bench: slicer clock at the first compared bit*, section "Three start-up words at ss"). The tail stays at four words. The runs' lags were 19 and 21 at ss and 23 at tt, and a tail of three words would leave room for a lag of 24 bits only.
+
+Four runs of 256 bits would each carry the same reset, start-up and tail, so they would simulate 320.96 bit times a run at tt (1.254 a compared bit) and 328.96 at ss (1.285). Only two runs of 512 meet 1.15. With two ngspice runs at a time, four runs would also take two rounds of 20.06 ns of deck at tt against one round of 36.06 ns, so two runs also give the lower wall time.
+
+| Run | Corner | Errors | Bits compared | Bit times | Per compared bit | CK high at first bit | Eye | CPU s, fast build |
+|---|---|---|---|---|---|---|---|---|
+| `build/lane/before_ss` | ss | 0 | 1024 | 1218 | 1.189 | 60.34 and 62.49 ps, error 2.16 ps | 156.51 mV, 0.6866 UI | 882.4 |
+| `build/lane/after_ss` | ss | 0 | 1024 | 1170 | 1.143 | 63.98 and 63.42 ps, error 1.48 ps | 156.51 mV, 0.6866 UI | 827.4 |
+| `build/lane/before_tt` | tt | 0 | 1024 | 1154 | 1.127 | 62.59 and 62.06 ps, error 0.44 ps | 182.81 mV, 0.7361 UI | 727.1 |
+| `build/lane/after_tt` | tt | 0 | 1024 | 1154 | 1.127 | 62.59 and 62.06 ps, error 0.44 ps | 182.81 mV, 0.7361 UI | 873.9 |
+
+Every run is of the schematic with the fast ngspice build, two lane runs at a time, on the circuit of commit f8ceb3f (`.venv/bin/python benches/lane/lane.py --corner ss --dir build/lane/after_ss`, and likewise). The `before` runs used the bench of f8ceb3f, which printed no ratio, so the ratio is computed from `bits_simulated` there. The two tt runs simulated the same circuit and stimulus and gave the same figures, and their CPU differs by 20 % only because other simulations shared the machine.
+
+### Cost deck
+
+`python3 benches/lane/lane.py --cost-ns 3 --dir DIR` writes and runs one lane deck and nothing else: the bench's run 0 deck from its own `deck()`, with aggressor edges half a UI from the victim's, stopped after 3 ns. The codes and the victim's timing are fixed at those that the bench found at tt (deskew 52, references 40 and 41, `COST_CODES` in the bench), and the deck starts from zero charge with only the references preset, so no extraction, training or settle deck runs. It prints `cost_cpu_s`, the CPU seconds of the ngspice run, and `cost_cpu_s_per_ns`. The deck is rebuilt from the netlists of the tree it runs in, so the same command in two trees, run one after the other with the same build, compares their lane decks.
+
+On the circuit of commit f8ceb3f at tt, with the fast build (`build/lane/cost_fast`, schematic, three runs after one warm-up), the ngspice run took a median of 18.99 CPU s (16.54 to 19.88), 6.33 CPU s a simulated ns, and the whole process 19.58 CPU s with Python's start and the deck's assembly.
+
+With the stock build (`FARM_NGSPICE=0`, `build/lane/cost_stock`, schematic, three runs), the ngspice run took a median of 99.46 CPU s (90.07 to 102.81), 33.15 CPU s a simulated ns, and the whole process 100.07 CPU s.
+
+The CPU figures are medians, because other simulations shared the machine. Note that the deck's first nanosecond is the reset from zero charge, where the bench's runs start the clock path settled, so its cost per ns is a yardstick for comparing trees rather than a prediction of a lane run. The two tt lane runs of `build/lane/after_tt` cost about 7.4 CPU s a simulated ns with the fast build (873.9 CPU s less the 343 s of codes and settle deck, over 72.12 ns).
