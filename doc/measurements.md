@@ -41,3 +41,7 @@ The measurement fails when either parity lacks a rising or a falling crossing (a
 ## Energy per bit
 
 The energy per bit is the link's: the data lane's power plus one sixteenth of the clock lane and the shared clock path (TX clock buffer and distribution, clock receiver and spine, common dividers), divided by 16 Gb/s. With a data lane of 8.5 mW, a clock lane of 6 mW and a shared path of 12 mW this gives (8.5 + 18/16) mW / 16 Gb/s = 0.6016 pJ/bit. The charged figure puts the whole clock lane and shared path on one data lane, 1.656 pJ/bit for the same powers. A negative or non-finite power is an error.
+
+## Cost figures
+
+The lane bench counts the simulated time of every lane deck in UI as `bits_simulated`, with the reset, start-up and tail included. `simulated_per_compared_bit` divides it by the bits compared, and `cpu_s_per_compared_bit` divides the CPU seconds of every process that the bench waited for by the same count. Two runs of 70 words after a 1.06 ns reset, each comparing 512 bits, give 2 x 576.96 / 1024 = 1.127. A count that is not a positive number, or more bits compared than simulated, is an error.
