@@ -155,7 +155,7 @@ The figure misses the target of 2.0 by 2.06 s a bit. The runs alone cost 3.09 s 
 
 The bench prints `simulated_per_compared_bit`, the lane decks' simulated time in UI over the bits compared, beside `bits_simulated`. Each run simulates the reset (1.06 ns to the first word), the start-up words, 64 compared words and 4 tail words, and compares 512 bits. The calibration run is gone, and the settle deck is the duty bench's deck, so neither counts.
 
-The ratios below follow from the run lengths, and ff was not run.
+The ratios below follow from the run lengths.
 
 | Corner | Start-up words | Bit times a run | Simulated per compared bit |
 |---|---|---|---|
@@ -163,7 +163,7 @@ The ratios below follow from the run lengths, and ff was not run.
 | ss, before | 6 | 608.96 | 1.189 |
 | ss, now | 3 | 584.96 | 1.143 |
 
-Three start-up words are enough at ss because CK high is back within 3 ps of 62.5 ps by 2.75 ns there, and the first compared bit then falls at 3.39 ns (see the design note *Lane bench: slicer clock at the first compared bit*, section "Three start-up words at ss"). The tail stays at four words. The runs' lags were 19 and 21 at ss and 23 at tt, and a tail of three words would leave room for a lag of 24 bits only.
+Three start-up words are enough at ss because CK high is back within 3 ps of 62.5 ps by 2.75 ns there, and the first compared bit then falls at 3.39 ns (see the design note *Lane bench: slicer clock at the first compared bit*, section "Three start-up words at ss"). The tail stays at four words. The runs' lags were 19 and 21 at ss and 23 at tt and ff, and a tail of three words would leave room for a lag of 24 bits only.
 
 Four runs of 256 bits would each carry the same reset, start-up and tail, so they would simulate 320.96 bit times a run at tt (1.254 a compared bit) and 328.96 at ss (1.285). Only two runs of 512 meet 1.15. With two ngspice runs at a time, four runs would also take two rounds of 20.06 ns of deck at tt against one round of 36.06 ns, so two runs also give the lower wall time.
 
@@ -173,8 +173,9 @@ Four runs of 256 bits would each carry the same reset, start-up and tail, so the
 | `build/lane/after_ss` | ss | 0 | 1024 | 1170 | 1.143 | 63.98 and 63.42 ps, error 1.48 ps | 156.51 mV, 0.6866 UI | 827.4 |
 | `build/lane/before_tt` | tt | 0 | 1024 | 1154 | 1.127 | 62.59 and 62.06 ps, error 0.44 ps | 182.81 mV, 0.7361 UI | 727.1 |
 | `build/lane/after_tt` | tt | 0 | 1024 | 1154 | 1.127 | 62.59 and 62.06 ps, error 0.44 ps | 182.81 mV, 0.7361 UI | 873.9 |
+| `build/lane/after_ff` | ff | 0 | 1024 | 1154 | 1.127 | 62.65 and 62.63 ps, error 0.15 ps | 190.78 mV, 0.7571 UI | 810.6 |
 
-Every run is of the schematic with the fast ngspice build, two lane runs at a time, on the circuit of commit f8ceb3f (`.venv/bin/python benches/lane/lane.py --corner ss --dir build/lane/after_ss`, and likewise). The `before` runs used the bench of f8ceb3f, which printed no ratio, so the ratio is computed from `bits_simulated` there. The two tt runs simulated the same circuit and stimulus and gave the same figures, and their CPU differs by 20 % only because other simulations shared the machine.
+Every run is of the schematic with the fast ngspice build, two lane runs at a time, on the circuit of commit f8ceb3f (`.venv/bin/python benches/lane/lane.py --corner ss --dir build/lane/after_ss`, and likewise). The `before` runs used the bench of f8ceb3f, which printed no ratio, so the ratio is computed from `bits_simulated` there. At ff only the present bench was run, whose decks at ff are those of f8ceb3f. The two tt runs simulated the same circuit and stimulus and gave the same figures, and their CPU differs by 20 % only because other simulations shared the machine.
 
 ### Cost deck
 
