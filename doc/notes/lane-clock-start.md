@@ -64,6 +64,6 @@ After that, the four-cycle mean follows the clock trace's aggressors rather than
 | 5 | 4.386 ns | 58.71 ps | 60.17 ps | 3.79 ps |
 | 6 | 4.886 ns | 60.34 ps | 62.49 ps | 2.16 ps |
 
-Run 0, whose aggressor edges fall half a UI from the victim's, leaves the 3 ps band as late as 36.2 ns, while run 1 stays inside it from 2.72 ns. A sixth word therefore buys no margin over a third, and the lane now sends three start-up words at ss, which brings the simulated bit times per compared bit from 1.189 to 1.143. The lane bench at ss with three words (`build/lane/after_ss`, `.venv/bin/python benches/lane/lane.py --corner ss --dir build/lane/after_ss`, schematic, fast build) measured CK high 63.98 and 63.42 ps before the first compared bit, an error of 1.48 ps, with 0 errors in 1024 bits at lags 19 and 21.
+Run 0, whose aggressor edges fall half a UI from the victim's, leaves the 3 ps band as late as 36.2 ns, while run 1 stays inside it from 2.72 ns. A sixth word therefore buys no margin over a third, and the lane now sends three start-up words at ss, which brings the simulated bit times per compared bit from 1.189 to 1.143. The lane bench at ss with three words (`build/lane/after_ss`, `.venv/bin/python benches/lane/lane.py --corner ss --dir build/lane/after_ss`, schematic, fast build) measured CK high 63.98 and 63.42 ps before the first compared bit, an error of 1.48 ps, with 0 errors in 1024 bits at lags 19 and 21. `signoff sim signoff/coulane.toml lane --corner ss --out build/lane/signoff_ss` gave the same figures and met every lane row at ss, `lane_ck_high_at_start` included.
 
 Note that the figure at ss can change by several ps whenever the design or the seeds move the aggressors' pattern against the clock, as the five-word line shows. Starting the TX clock lane and the clock channel settled might shorten the start's dip, which was not tried, but it would not remove this spread.
