@@ -47,10 +47,11 @@ first transistor lane.
      - An assertion on every deskew code change in ``rtl/deskew_search.sv``, and a jump count in every
        logic bench case. The transistor walk (``benches/deskew_walk``, ``make deskew-walk``) across the
        three upper code-bit carries lost 24 clock pulses at ss and none at ff on the 32-stage line, and
-       12 at ss on the 48-stage line. With the clock divider of commit 2b3feb3, which keeps every pulse
-       for CK high times of 28.8 to 83.9 ps at ss, the walk at ss loses 1 pulse, at the carry from
-       code 63 to 64 where CK stays high for up to 86.4 ps (run ``build/sslane/walk_ss``, schematic),
-       so this stays open.
+       12 at ss on the 48-stage line. With the clock divider rebuilt in commit f3b2500, which keeps every
+       pulse for CK high times of 28.8 to 93.9 ps at ss, the walk at ss loses no pulse while CK stays
+       high for up to 86.4 ps (run ``build/divider/walk_ss``, schematic; one pulse with the divider
+       before it). The walk still drives the lane from a clean pulse through an inverter rather than
+       through ``rx_clock``, so this stays open.
    * - R5
      - The eye-height budget did not add up, and the follower's high level was taken at 0.7 V.
      - Blocks the slicer eye height
@@ -80,8 +81,8 @@ first transistor lane.
      - Blocks the bit count row
      - 1024 compared bits per corner in two parallel runs of 512 with their own seeds, start-up bits
        not counted.
-     - The ``lane`` bench prints ``bits_compared``, ``bits_simulated``, ``cpu_s`` and
-       ``cpu_s_per_compared_bit``. ``make bench`` runs it at tt.
+     - The ``lane`` bench prints ``bits_compared``, ``bits_simulated``, ``simulated_per_compared_bit``,
+       ``cpu_s`` and ``cpu_s_per_compared_bit``. ``make bench`` runs it at tt.
    * - R8
      - Deserialiser data met the common 2 GHz edge with 30 ps of hold, and latency was not counted
        stage by stage.
@@ -95,7 +96,8 @@ first transistor lane.
        whole clock path reaches 1.5 pJ/bit.
      - Blocks energy
      - Energy per bit is the link's: the data lane plus one sixteenth of the clock lane and shared clock
-       path, whose blocks drive the loads of all seventeen lanes.
+       path, whose blocks drive the loads of all seventeen lanes, the TX 4 and 2 GHz clocks those of
+       the sixteen data lanes on their own spines.
      - The ``lane`` bench prints ``energy_pj_per_bit`` and the fully charged figure.
        ``tests/test_lanemeasure.py`` checks the sum against a hand-computed answer.
    * - R10
@@ -180,4 +182,4 @@ first transistor lane.
        coupling, the clock path's own nodes) from the duty bench's settle deck at the same corner and
        deskew code in the same command.
      - The ``lane`` bench prints ``ck_high_at_first_bit_ps`` (project row ``lane_ck_high_at_start``),
-       ``bits_simulated`` and ``bits_compared``.
+       ``bits_simulated``, ``simulated_per_compared_bit`` and ``bits_compared``.
