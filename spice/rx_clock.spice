@@ -22,7 +22,7 @@ Cspine4 lane_clock vss {50f*wire_scale}
 Ctaps4 lane_clock vss {3*1.5f}
 
 * common dividers for the RX 4, 2 and 1 GHz clocks, taken before deskew
-Xdivide2 clock_out reset vss clock_4g clock_4gb vdd vss clock_divider
-Xdivide4 clock_4g reset vss clock_2g clock_2gb vdd vss clock_divider
-Xdivide8 clock_2g reset vss clock_1g clock_1gb vdd vss clock_divider
+Xdivide2 clock_out reset clock_4g clock_4gb vdd vss clock_divider_free
+Xdivide4 clock_4g reset clock_2g clock_2gb vdd vss clock_divider_free
+Xdivide8 clock_2g reset clock_1g clock_1gb vdd vss clock_divider_free
 .ends rx_clock

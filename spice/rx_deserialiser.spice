@@ -9,7 +9,7 @@ Nclockn lane_clockb lane_clock vss vss nmos_lvt l=21n nfin=2
 
 * divide the lane clock by 2 and 4; a slip moves the byte by one even/odd pair
 xdivide4 lane_clock reset slip clock_4g clock_4gb vdd vss clock_divider
-xdivide2 clock_4g reset vss clock_2g clock_2gb vdd vss clock_divider
+xdivide2 clock_4g reset clock_2g clock_2gb vdd vss clock_divider_free
 
 * retime even onto the odd window
 * The latch opens at the falling edge and closes at the next rising edge, so even

@@ -54,6 +54,12 @@ X1 next clock out vdd vss sb_flop
 X2 out outb vdd vss sb_inverter
 .ends clock_divider
 
+.subckt clock_divider_free clock reset out outb vdd vss
+B1 next vss V = V(reset,vss) > V(vdd,vss) / 2 ? 0 : V(outb,vss)
+X1 next clock out vdd vss sb_flop
+X2 out outb vdd vss sb_inverter
+.ends clock_divider_free
+
 .subckt clock_gate clock enable out vdd vss
 B1 raw vss V = V(enable,vss) > V(vdd,vss) / 2 ? V(clock,vss) : 0
 X1 raw out vdd vss sb_buffer
@@ -216,7 +222,7 @@ C6 aggressor2_rx vss 150f
 
 .subckt tx_clocking clock_in reset ck ckb clock_4g clock_4gb clock_2g clock_2gb clock_1g vdd vss
 X1 clock_in ck ckb vdd vss tx_clock_buffer
-X2 ck reset vss clock_4g clock_4gb vdd vss clock_divider
-X3 clock_4g reset vss clock_2g clock_2gb vdd vss clock_divider
-X4 clock_2g reset vss clock_1g clock_1gb vdd vss clock_divider
+X2 ck reset clock_4g clock_4gb vdd vss clock_divider_free
+X3 clock_4g reset clock_2g clock_2gb vdd vss clock_divider_free
+X4 clock_2g reset clock_1g clock_1gb vdd vss clock_divider_free
 .ends tx_clocking

@@ -19,8 +19,8 @@ import sim  # noqa: E402
 from lane import UI, BenchError  # noqa: E402
 
 LEVELS = ["tx_clock_spine", "tx_divided_clock_spine", "tx_data_lane", "tx_clock_lane"]
-CELLS = ["tx_clock_buffer", "tx_divided_clock_buffer", "clock_divider", "cmos_latch", "cmos_mux2", "tx_selector",
-         "tx_predriver", "tx_driver", "rx_termination"]
+CELLS = ["tx_clock_buffer", "tx_divided_clock_buffer", "clock_divider", "clock_divider_free", "cmos_latch", "cmos_mux2",
+         "tx_selector", "tx_predriver", "tx_driver", "rx_termination"]
 GENERATED = {name: lane.GENERATED[name] for name in ["package_channel", "tx_serialiser", "tx_clocking"]}
 WARMUP_WORDS = 3
 LATENCY_WORDS = 3

@@ -234,7 +234,7 @@ def deck(seed, vdd, bits, only=None):
     derived = retimed_lane(levels["tx_serialiser"], levels["tx_data_lane"])
     library = netlist + derived + levels["tx_clock_lane"] + levels["tx_clock_spine"] + levels["package_channel"]
     cells = subcircuits(library)
-    tops = [("xbuffer", "tx_clock_buffer"), ("xdivide4", "clock_divider"), ("xtx", "tx_retimed_lane"),
+    tops = [("xbuffer", "tx_clock_buffer"), ("xdivide4", "clock_divider_free"), ("xtx", "tx_retimed_lane"),
             ("xtx_clock", "tx_clock_lane")]
     copies, names, devices = mismatch_copies(cells, tops, seed, only=only)
 
@@ -251,7 +251,7 @@ def deck(seed, vdd, bits, only=None):
 
     # clock buffer, the 4 GHz divider on its input, and the spine to the lanes
     lines.append(f"Xbuffer clock_in ck ckb vdd 0 {names['xbuffer']}")
-    lines.append(f"Xdivide4 clock_in reset 0 clock_4g clock_4gb vdd 0 {names['xdivide4']}")
+    lines.append(f"Xdivide4 clock_in reset clock_4g clock_4gb vdd 0 {names['xdivide4']}")
     lines.append("Xspine ck ckb lane_ck lane_ckb 0 tx_clock_spine")
 
     # even and odd bits of each slot from the 4:2 mux outputs, 1 kohm and 15 ps edges
