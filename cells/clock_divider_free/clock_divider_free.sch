@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 80 100 0 0 {name=l1 lab=clock}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l3 lab=local_clockb}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=vdd}
-T {nfin=2: 4 fins on the input clock, sized with the local clock load so clock to out matches the slip cell} 210 60 0 0 0.2 0.2 {}
+T {nfin=2: 4 fins on the input clock, so clock to out matches the slip cell without its synchroniser load} 210 60 0 0 0.2 0.2 {}
 C {symbols/nfet.sym} 520 100 0 0 {name=Nclock_in_n model=nmos_lvt nfin=2}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l5 lab=clock}
 C {devices/lab_pin.sym} 540 70 0 1 {name=l6 lab=local_clockb}
@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 960 70 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 960 130 0 1 {name=l11 lab=local_clock}
 C {devices/lab_pin.sym} 960 100 0 1 {name=l12 lab=vdd}
 T {nfin=3: opens the slave gates, as in the slip cell} 1050 60 0 0 0.2 0.2 {}
-C {symbols/nfet.sym} 1360 100 0 0 {name=Nclock_buffer_n model=nmos_lvt nfin=2}
+C {symbols/nfet.sym} 1360 100 0 0 {name=Nclock_buffer_n model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1340 100 0 0 {name=l13 lab=local_clockb}
 C {devices/lab_pin.sym} 1380 70 0 1 {name=l14 lab=local_clock}
 C {devices/lab_pin.sym} 1380 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1380 100 0 1 {name=l16 lab=vss}
-T {nfin=2: opens the master gate, one fin less load on local_clockb} 1470 60 0 0 0.2 0.2 {}
+T {nfin=3: pairs with Nclock_buffer_p, 2 fins gave clock to outb 1.3 ps early at ss} 1470 60 0 0 0.2 0.2 {}
 C {symbols/pfet.sym} 1780 100 0 0 {name=Nreset_in_p model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 1760 100 0 0 {name=l17 lab=reset}
 C {devices/lab_pin.sym} 1800 70 0 1 {name=l18 lab=vdd}
@@ -58,18 +58,18 @@ C {devices/lab_pin.sym} 540 270 0 1 {name=l30 lab=out}
 C {devices/lab_pin.sym} 540 330 0 1 {name=l31 lab=toggle_master}
 C {devices/lab_pin.sym} 540 300 0 1 {name=l32 lab=vdd}
 T {nfin=2: pairs with Ntoggle_tg1n} 630 260 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 940 300 0 0 {name=Nmaster_set_clock model=pmos_lvt nfin=2}
+C {symbols/pfet.sym} 940 300 0 0 {name=Nmaster_set_clock model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l33 lab=local_clockb}
 C {devices/lab_pin.sym} 960 270 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 960 330 0 1 {name=l35 lab=master_set_mid}
 C {devices/lab_pin.sym} 960 300 0 1 {name=l36 lab=vdd}
-T {nfin=2: sets the master while clock high under reset} 1050 260 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 1360 300 0 0 {name=Nmaster_set model=pmos_lvt nfin=2}
+T {nfin=1: sets the master while clock high under reset, with 2 fins the release window closed 8 ps early} 1050 260 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 1360 300 0 0 {name=Nmaster_set model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 1340 300 0 0 {name=l37 lab=resetb}
 C {devices/lab_pin.sym} 1380 270 0 1 {name=l38 lab=master_set_mid}
 C {devices/lab_pin.sym} 1380 330 0 1 {name=l39 lab=toggle_master}
 C {devices/lab_pin.sym} 1380 300 0 1 {name=l40 lab=vdd}
-T {nfin=2: in series with Nmaster_set_clock} 1470 260 0 0 0.2 0.2 {}
+T {nfin=1: in series with Nmaster_set_clock} 1470 260 0 0 0.2 0.2 {}
 C {symbols/pfet.sym} 1780 300 0 0 {name=Ntoggle_norpa model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1760 300 0 0 {name=l41 lab=toggle_master}
 C {devices/lab_pin.sym} 1800 270 0 1 {name=l42 lab=vdd}
