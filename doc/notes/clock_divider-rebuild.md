@@ -22,7 +22,7 @@ A slip is taken as in the old cell. Two flip-flops on the local clock (`sync_*`,
 
 ## Device count
 
-The synchroniser and the hold gates take 20 of the 46 devices, the toggle with its reset 22 and the local clock 4. A cell of about 25 devices is possible only without the second flip-flop of the slip path, and then a slip edge close to a clock edge can give zero or two swallows, so that path was kept. Every instance carries it, although only the deserialiser's 4 GHz divider uses `slip`. A separate cell without the slip path (26 devices) for the other seven instances would bring the lane slice to 1049 transistors. That change needs the cell lists of the Makefile and of the sign-off configuration, and it was not made.
+The synchroniser and the hold gates take 20 of the 46 devices, the toggle with its reset 22 and the local clock 4. A cell of about 25 devices is possible only without the second flip-flop of the slip path, and then a slip edge close to a clock edge can give zero or two swallows, so that path was kept. Only the deserialiser's 4 GHz divider uses `slip`, so the other seven instances are now `clock_divider_free`, the same divider without the slip path (free clock divider note).
 
 The lane slice, flattened through `spice/lane_slice.spice` and its levels, holds eight dividers (three in `tx_clocking`, three in `rx_clock`, two in `rx_deserialiser`).
 
