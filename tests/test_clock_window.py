@@ -116,3 +116,55 @@ def test_measure_missing_file(tmp_path):
     print("clock_window: a missing record fails")
     with pytest.raises(lm.MeasureError):
         cw.measure(tmp_path / "absent.txt", VDD)
+
+
+def test_slicer_sources_follow_ck():
+    # Even follows each CK rise and odd each CK fall by the slicer's clock to q
+    print("clock_window: slicer outputs timed from a 40 ps source high")
+    even, odd = cw.slicer_sources(40 * PS, 0.0)
+    serial = cw.stimulus.prbs7(2 * len(cw.source_falls(0.0, cw.STOP)))
+    rise = 20 * PS + cw.EDGE / 2 + cw.DRIVER_DELAY
+    first_even = serial[0::2].index(1)
+    first_odd = serial[1::2].index(1)
+    even_times = [float(value) for value in even[len("pwl("):-1].split()[0::2]]
+    odd_times = [float(value) for value in odd[len("pwl("):-1].split()[0::2]]
+    clock_to_q = cw.stimulus.CLOCK_TO_Q
+    assert (even_times[1] + even_times[2]) / 2 == pytest.approx(rise + first_even * cw.PERIOD + clock_to_q)
+    assert (odd_times[1] + odd_times[2]) / 2 == pytest.approx(rise + first_odd * cw.PERIOD + 40 * PS + clock_to_q)
+
+
+def write_bytes(path, serial, offset, flips=()):
+    """Record with clock_2g every 500 ps from 0.6 ns and data0..7 carrying serial from offset."""
+    time = np.arange(0, cw.STOP, 1 * PS)
+    rises = np.arange(0.6e-9, cw.STOP, 4 * cw.PERIOD)
+    clock = square(time, rises, 2 * cw.PERIOD)
+    columns = [time, np.zeros_like(time), clock]
+    for bit in range(8):
+        values = np.zeros_like(time)
+        for k, rise in enumerate(rises):
+            index = offset + 8 * k + bit
+            value = serial[index] if index < len(serial) else 0
+            if (k, bit) in flips:
+                value ^= 1
+            values[(time >= rise - 250 * PS) & (time < rise + 250 * PS)] = VDD * value
+        columns.append(values)
+    names = " ".join(["time"] + cw.LEVEL_PROBES + cw.DATA_PROBES)
+    path.write_text(names + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in zip(*columns)) + "\n")
+
+
+@pytest.mark.parametrize("flips,wrong", [((), 0), (((3, 2),), 1), (((2, 0), (5, 7)), 2)])
+def test_byte_errors_known_answer(tmp_path, flips, wrong):
+    print(f"clock_window: bytes with {wrong} wrong bits")
+    serial = cw.stimulus.prbs7(64)
+    write_bytes(tmp_path / "window.txt", serial, 3, flips)
+    assert cw.byte_errors(tmp_path / "window.txt", VDD, serial) == wrong
+
+
+def test_byte_errors_missing_data(tmp_path):
+    print("clock_window: a record without data7 fails")
+    serial = cw.stimulus.prbs7(64)
+    path = tmp_path / "window.txt"
+    write_bytes(path, serial, 3)
+    path.write_text(path.read_text().replace("v(data7)", "v(data8)", 1))
+    with pytest.raises(cw.WindowError):
+        cw.byte_errors(path, VDD, serial)

@@ -12,16 +12,21 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches" / "deskew_walk"))
+sys.path.insert(0, str(ROOT / "benches" / "rx_deserialiser"))
+import check_bytes  # noqa: E402
 import lanemeasure  # noqa: E402
 import sim  # noqa: E402
+import stimulus  # noqa: E402
 import walkmeasure  # noqa: E402
 
 PERIOD = 125e-12
 EDGE = 15e-12
 RESET_END = 300e-12
 COUNT_FROM = 1e-9
-STOP = 3e-9
+STOP = 4e-9
 LEVEL_PROBES = ["v(lane_clock)", "v(clock_2g)"]
+DATA_PROBES = [f"v(data{bit})" for bit in range(8)]
+DRIVER_DELAY = 10e-12
 
 # Source low times of the inverting clock driver, so CK at the divider pin is high for roughly these times
 # less the driver's skew. The second set moves each period by the given amount, one cycle short and the next long,
@@ -35,19 +40,49 @@ class WindowError(Exception):
     pass
 
 
-def clock_pwl(source_high, swing, stop):
-    """Inverted clock source: low for source_high in every period, periods alternately short and long."""
-    points, start, cycle = ["0 {vdd}"], 20e-12, 0
+def source_falls(swing, stop):
+    """Falling edges of the inverted clock source, periods alternately short and long."""
+    falls, start, cycle = [], 20e-12, 0
     while start < stop:
-        points += [f"{start:.4e} {{vdd}}", f"{start + EDGE:.4e} 0",
-                   f"{start + source_high:.4e} 0", f"{start + source_high + EDGE:.4e} {{vdd}}"]
+        falls.append(start)
         start += PERIOD - swing if cycle % 2 == 0 else PERIOD + swing
         cycle += 1
+    return falls
+
+
+def clock_pwl(source_high, swing, stop):
+    """Inverted clock source: low for source_high in every period, periods alternately short and long."""
+    points = ["0 {vdd}"]
+    for start in source_falls(swing, stop):
+        points += [f"{start:.4e} {{vdd}}", f"{start + EDGE:.4e} 0",
+                   f"{start + source_high:.4e} 0", f"{start + source_high + EDGE:.4e} {{vdd}}"]
     return "pwl(" + " ".join(points) + ")"
 
 
+def data_pwl(values, decisions):
+    """Slicer output changing to values[k] the slicer's clock to q after decisions[k]."""
+    points, level = ["0 0"], 0
+    for value, decision in zip(values, decisions):
+        if value == level:
+            continue
+        middle = decision + stimulus.CLOCK_TO_Q
+        points += [f"{middle - EDGE / 2:.4e} {{{level}*vdd}}", f"{middle + EDGE / 2:.4e} {{{value}*vdd}}"]
+        level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def slicer_sources(source_high, swing):
+    """Even bits decided at each CK rise and odd bits at each CK fall, as the slicers give them."""
+    falls = source_falls(swing, STOP)
+    serial = stimulus.prbs7(2 * len(falls))
+    rises = [fall + EDGE / 2 + DRIVER_DELAY for fall in falls]
+    return (data_pwl(serial[0::2], rises),
+            data_pwl(serial[1::2], [rise + source_high for rise in rises]))
+
+
 def deck(source_high, swing):
-    """Deserialiser deck with the lane clock from an inverter and the slicer outputs held low."""
+    """Deserialiser deck with the lane clock from an inverter and PRBS7 slicer outputs timed from its edges."""
+    even, odd = slicer_sources(source_high, swing)
     lines = [f"lane divider clock window, source high {source_high * 1e12:.1f} ps, period swing {swing * 1e12:.1f} ps",
              f".include {ROOT / 'spice' / 'rx_deserialiser.spice'}",
              "Vsupply vdd 0 {vdd}",
@@ -55,8 +90,10 @@ def deck(source_high, swing):
              f"Vclock clock_source 0 {clock_pwl(source_high, swing, STOP)}",
              "Ndrivep lane_clock clock_source vdd vdd pmos_lvt l=21n nfin=4",
              "Ndriven lane_clock clock_source 0 0 nmos_lvt l=21n nfin=4",
-             "Reven 0 even {500*res_scale}",
-             "Rodd 0 odd {500*res_scale}",
+             f"Veven even_source 0 {even}",
+             "Reven even_source even {500*res_scale}",
+             f"Vodd odd_source 0 {odd}",
+             "Rodd odd_source odd {500*res_scale}",
              f"Vreset reset_source 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + EDGE:.4e} 0)",
              "Rreset reset_source reset {500*res_scale}",
              "Rslip 0 slip {500*res_scale}",
@@ -69,7 +106,8 @@ def deck(source_high, swing):
               ".option rshunt=1e12",
               f".tran 1p {STOP:.4e} 0 1p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-              "save " + " ".join(LEVEL_PROBES), "run", "wrdata window.txt " + " ".join(LEVEL_PROBES),
+              "save " + " ".join(LEVEL_PROBES + DATA_PROBES), "run",
+              "wrdata window.txt " + " ".join(LEVEL_PROBES + DATA_PROBES),
               "echo window_run_complete", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -93,17 +131,35 @@ def measure(path, vdd):
     return {"high_min": float(highs.min()), "high_max": float(highs.max()), "lost": lost, "added": added}
 
 
+def byte_errors(path, vdd, serial):
+    """Wrong bits in the bytes taken at clock_2g's rising edges over the counted span, at their best offset."""
+    time_axis, columns = lanemeasure.read_wave(path)
+    missing = [name for name in LEVEL_PROBES + DATA_PROBES if name not in columns]
+    if missing:
+        raise WindowError(f"{path} lacks {', '.join(missing)}")
+    level = vdd / 2
+    edges = walkmeasure.rising_edges(time_axis, columns["v(clock_2g)"], level)
+    edges = edges[(edges >= COUNT_FROM) & (edges <= time_axis[-1] - 0.3e-9)]
+
+    # A divider that stopped loses every bit of the span
+    if len(edges) < 2:
+        return 8 * int((time_axis[-1] - 0.3e-9 - COUNT_FROM) / (4 * PERIOD))
+    taken = [[int(numpy.interp(edge, time_axis, columns[name]) > level) for name in DATA_PROBES] for edge in edges]
+    return check_bytes.alignment(taken, serial)[1]
+
+
 def window(cases):
     """CK high range of the cases kept around the nominal one, from the last failure below to the first above.
 
-    cases: (mean CK high, pulses lost or added) for each case. Returns (lowest kept, highest kept, failed count).
+    cases: (mean CK high, pulses lost or added and bits wrong) for each case.
+    Returns (lowest kept, highest kept, failed count).
     """
     if not cases:
         raise WindowError("no cases")
     ordered = sorted(cases)
     nominal = min(range(len(ordered)), key=lambda index: abs(ordered[index][0] - PERIOD / 2))
     if ordered[nominal][1]:
-        raise WindowError(f"the case nearest half the period ({ordered[nominal][0] * 1e12:.1f} ps) loses pulses")
+        raise WindowError(f"the case nearest half the period ({ordered[nominal][0] * 1e12:.1f} ps) fails")
     low = high = nominal
     while low > 0 and not ordered[low - 1][1]:
         low -= 1
@@ -116,7 +172,10 @@ def run_case(corner, folder, source_high, swing, vdd):
     log = sim.run(deck(source_high, swing), folder, "window", corner)
     if "window_run_complete" not in log:
         raise WindowError(f"run ended early, see {folder}/window.log")
-    return measure(folder / "window.txt", vdd)
+    result = measure(folder / "window.txt", vdd)
+    serial = stimulus.prbs7(2 * len(source_falls(swing, STOP)))
+    result["wrong_bits"] = byte_errors(folder / "window.txt", vdd, serial)
+    return result
 
 
 def arguments():
@@ -142,14 +201,15 @@ def main():
     except (RuntimeError, OSError, ValueError, lanemeasure.MeasureError, walkmeasure.WalkError, WindowError) as error:
         sys.exit(f"clock_window: {error}")
 
-    steady, swinging = [], 0
+    steady, swinging, wrong_bits = [], 0, 0
     for (high, swing), result in zip(todo, results):
-        bad = result["lost"] + result["added"]
+        bad = result["lost"] + result["added"] + result["wrong_bits"]
+        wrong_bits += result["wrong_bits"] if swing else 0
         print(f"clock_window: source high {high * 1e12:.1f} ps, period swing {swing * 1e12:.0f} ps: CK high"
               f" {result['high_min'] * 1e12:.1f} to {result['high_max'] * 1e12:.1f} ps, {result['lost']} lost,"
-              f" {result['added']} added", flush=True)
+              f" {result['added']} added, {result['wrong_bits']} wrong bits", flush=True)
         if swing:
-            swinging += bad
+            swinging += result["lost"] + result["added"]
         else:
             steady.append(((result["high_min"] + result["high_max"]) / 2, bad))
     try:
@@ -162,6 +222,7 @@ def main():
     print(f"ck_high_max_kept_ps = {high * 1e12:.1f}")
     print(f"steady_cases_failed = {failed}")
     print(f"swing_pulses_lost_or_added = {swinging}")
+    print(f"swing_wrong_bits = {wrong_bits}")
     print(f"cpu_s = {cpu:.0f}")
 
 

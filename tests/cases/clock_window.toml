@@ -31,7 +31,7 @@ cases = []
 
 # Synthetic records: CK at 8 GHz with this high time from 50 ps on, the divider's 2 GHz rising edges every four periods,
 # with whole periods added to the listed gaps (a positive count loses pulses, a negative one adds them), or none;
-# a stopped divider loses the 16 CK pulses that start from 1 to 3 ns
+# a stopped divider loses the 24 CK pulses that start from 1 to 4 ns
 
 [[wave]]
 name = "clean"
@@ -58,5 +58,5 @@ added = 1
 name = "stopped"
 ck_high = 75.0
 stopped = true
-lost = 16
+lost = 24
 added = 0
