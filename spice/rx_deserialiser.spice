@@ -14,33 +14,28 @@ xdivide2 clock_4g reset vss clock_2g clock_2gb vdd vss clock_divider
 * retime even onto the odd window
 * The latch opens at the falling edge and closes at the next rising edge, so even
 * then changes with odd and both are sampled together half a period later.
+* It stays the static latch with which the slicer's resolve time was measured.
 xeven even lane_clockb lane_clock even_late vdd vss cmos_latch
 
 * split each stream by 2 on clock_4g, both halves changing after its falling edge
-xeven_a1 even_late clock_4gb clock_4g even_a1 vdd vss cmos_latch
-xeven_a2 even_a1 clock_4g clock_4gb even_a2 vdd vss cmos_latch
-xeven_a3 even_a2 clock_4gb clock_4g even_a vdd vss cmos_latch
-xeven_b1 even_late clock_4g clock_4gb even_b1 vdd vss cmos_latch
-xeven_b2 even_b1 clock_4gb clock_4g even_b vdd vss cmos_latch
-xodd_a1 odd clock_4gb clock_4g odd_a1 vdd vss cmos_latch
-xodd_a2 odd_a1 clock_4g clock_4gb odd_a2 vdd vss cmos_latch
-xodd_a3 odd_a2 clock_4gb clock_4g odd_a vdd vss cmos_latch
-xodd_b1 odd clock_4g clock_4gb odd_b1 vdd vss cmos_latch
-xodd_b2 odd_b1 clock_4gb clock_4g odd_b vdd vss cmos_latch
+* Every later stage keeps its state on a gate for at most half a clock_2g period.
+xeven_a even_late clock_4g clock_4gb even_a_early vdd vss c2mos_flop
+xeven_a_late even_a_early clock_4gb clock_4g even_a vdd vss c2mos_latch
+xeven_b even_late clock_4gb clock_4g even_b vdd vss c2mos_flop
+xodd_a odd clock_4g clock_4gb odd_a_early vdd vss c2mos_flop
+xodd_a_late odd_a_early clock_4gb clock_4g odd_a vdd vss c2mos_latch
+xodd_b odd clock_4gb clock_4g odd_b vdd vss c2mos_flop
 
 * split again on clock_2g, all outputs valid around its rising edge
-* The newer half needs one latch only: it holds from its own change until the next falling edge.
-xbyte0 even_a clock_2g clock_2gb even_a_high vdd vss cmos_latch
-xbyte0_late even_a_high clock_2gb clock_2g data0 vdd vss cmos_latch
-xbyte1 odd_a clock_2g clock_2gb odd_a_high vdd vss cmos_latch
-xbyte1_late odd_a_high clock_2gb clock_2g data1 vdd vss cmos_latch
-xbyte2 even_b clock_2g clock_2gb even_b_high vdd vss cmos_latch
-xbyte2_late even_b_high clock_2gb clock_2g data2 vdd vss cmos_latch
-xbyte3 odd_b clock_2g clock_2gb odd_b_high vdd vss cmos_latch
-xbyte3_late odd_b_high clock_2gb clock_2g data3 vdd vss cmos_latch
-xbyte4 even_a clock_2gb clock_2g data4 vdd vss cmos_latch
-xbyte5 odd_a clock_2gb clock_2g data5 vdd vss cmos_latch
-xbyte6 even_b clock_2gb clock_2g data6 vdd vss cmos_latch
-xbyte7 odd_b clock_2gb clock_2g data7 vdd vss cmos_latch
+* The older half is taken at the falling edge. The newer half needs one latch only,
+* because it holds from its own change until the next falling edge.
+xbyte0 even_a clock_2gb clock_2g data0 vdd vss c2mos_flop
+xbyte1 odd_a clock_2gb clock_2g data1 vdd vss c2mos_flop
+xbyte2 even_b clock_2gb clock_2g data2 vdd vss c2mos_flop
+xbyte3 odd_b clock_2gb clock_2g data3 vdd vss c2mos_flop
+xbyte4 even_a clock_2gb clock_2g data4 vdd vss c2mos_latch
+xbyte5 odd_a clock_2gb clock_2g data5 vdd vss c2mos_latch
+xbyte6 even_b clock_2gb clock_2g data6 vdd vss c2mos_latch
+xbyte7 odd_b clock_2gb clock_2g data7 vdd vss c2mos_latch
 
 .ends

@@ -58,6 +58,14 @@ X1 raw out vdd vss sb_buffer
 X1 d clock q vdd vss sb_latch_high
 .ends cmos_latch
 
+.subckt c2mos_latch d clock clockb q vdd vss
+X1 d clock q vdd vss sb_latch_high
+.ends c2mos_latch
+
+.subckt c2mos_flop d clock clockb q vdd vss
+X1 d clock q vdd vss sb_flop
+.ends c2mos_flop
+
 .subckt cmos_mux2 a b select selectb y vdd vss
 X1 a b select y vdd vss sb_mux
 .ends cmos_mux2

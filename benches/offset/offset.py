@@ -284,11 +284,11 @@ xdac_odd {pins['odd']} reference_odd vdd 0 reference_dac{cell_suffix['odd']}
 xslicer_even slicer_in reference_even ck vdd even evenb vdd 0 strongarm_slicer{cell_suffix['even']}
 xslicer_odd slicer_in reference_odd ckb vdd odd oddb vdd 0 strongarm_slicer{cell_suffix['odd']}
 
-* next stage: the deserialiser's retime latch on even and its two split latches on odd, clocked
+* next stage: the deserialiser's retime latch on even and its two split flops on odd, clocked
 * from CK here because the divided clocks are not in this bench
 xload_even even ckb ck even_late vdd 0 cmos_latch
-xload_odd_a odd ckb ck odd_a vdd 0 cmos_latch
-xload_odd_b odd ck ckb odd_b vdd 0 cmos_latch
+xload_odd_a odd ck ckb odd_a vdd 0 c2mos_flop
+xload_odd_b odd ckb ck odd_b vdd 0 c2mos_flop
 """
 
 

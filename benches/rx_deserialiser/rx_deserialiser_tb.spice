@@ -40,6 +40,7 @@ cclock clock_2g 0 {5f*cap_scale}
 .tran 0.5p 12n uic
 
 .meas tran deserialiser_power_mw avg par('-i(vdut)*vdd*1000') from=2n to=6n
+.meas tran deserialiser_current_ua avg par('-i(vdut)*1e6') from=2n to=6n
 
 .control
 run

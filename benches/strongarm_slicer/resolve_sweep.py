@@ -89,12 +89,12 @@ def deck(decisions):
 
         "xslicer in reference clock enable q qb vdd_slicer 0 strongarm_slicer",
 
-        # load: the deserialiser's retime latch, open while the clock is low, and a second latch input
-        # as on the odd slicer, whose q feeds two latches
+        # load: the deserialiser's retime latch, open while the clock is low, and one open split flop input,
+        # which outweighs both the even q's latch and the odd q's two flop inputs
         "Nclockbp clockb clock vdd vdd pmos_lvt l=21n nfin=2",
         "Nclockbn clockb clock 0 0 nmos_lvt l=21n nfin=2",
         "xlate q clockb clock late vdd 0 cmos_latch",
-        "xsplit q vdd 0 split vdd 0 cmos_latch",
+        "xsplit q 0 vdd split vdd 0 c2mos_flop",
         "Clate late 0 {1f*cap_scale}",
         "Csplit split 0 {1f*cap_scale}",
 

@@ -32,11 +32,12 @@ renable enable_source enable {1k*res_scale}
 
 xslicer in_pin reference clock enable q qb vdd_slicer 0 strongarm_slicer
 
-* load: the deserialiser's retime latch, open while the clock is low, and a second latch input as on the odd slicer
+* load: the deserialiser's retime latch, open while the clock is low, and one open split flop input
+* The even q carries the latch and the odd q two flop inputs, so this load is the heavier of the two.
 Nclockbp clockb clock vdd vdd pmos_lvt l=21n nfin=2
 Nclockbn clockb clock 0 0 nmos_lvt l=21n nfin=2
 xlate q clockb clock late vdd 0 cmos_latch
-xsplit q vdd 0 split vdd 0 cmos_latch
+xsplit q 0 vdd split vdd 0 c2mos_flop
 Clate late 0 {1f*cap_scale}
 Csplit split 0 {1f*cap_scale}
 
