@@ -90,7 +90,7 @@ def deck(decisions):
         "xslicer in reference clock enable q qb vdd_slicer 0 strongarm_slicer",
 
         # load: the deserialiser's retime latch, open while the clock is low, and one open split flop input,
-        # which outweighs both the even q's latch and the odd q's two flop inputs
+        # more than either slicer's q carries (the latch alone on even, two flop inputs on odd)
         "Nclockbp clockb clock vdd vdd pmos_lvt l=21n nfin=2",
         "Nclockbn clockb clock 0 0 nmos_lvt l=21n nfin=2",
         "xlate q clockb clock late vdd 0 cmos_latch",

@@ -33,7 +33,7 @@ renable enable_source enable {1k*res_scale}
 xslicer in_pin reference clock enable q qb vdd_slicer 0 strongarm_slicer
 
 * load: the deserialiser's retime latch, open while the clock is low, and one open split flop input
-* The even q carries the latch and the odd q two flop inputs, so this load is the heavier of the two.
+* This is more than either slicer's q carries, the latch alone on even and two flop inputs on odd.
 Nclockbp clockb clock vdd vdd pmos_lvt l=21n nfin=2
 Nclockbn clockb clock 0 0 nmos_lvt l=21n nfin=2
 xlate q clockb clock late vdd 0 cmos_latch

@@ -26,6 +26,8 @@ The slicer bench gave 60.4 ps for 2 mV at ss, 3 ps less than this sweep, because
 | ss | 60.4 / 63.5 | 49.0 / 51.9 | 34.9 / 36.1 | 0 of 18 |
 | ff | 30.3 / 32.4 | 25.1 / 26.8 | 45.8 / 47.7 | 0 of 18 |
 
+Since the deserialiser's split stages became C2MOS flops, the odd q drives two flop inputs of slvt nfin=2/2, and the even q still drives the retime latch alone. The sweep and the bench now load q with the retime latch and one open flop input, which is more than either q carries. At ss the sweep then gave tau 5.44 ps, t0 66.8 ps and 2 mV in 63.0 ps, and the decision had at least 67.3 ps, in which it resolves 0.86 mV (run `build/deser/resolve_ss`, schematic). The bench's 2 mV clock to q became 43.6, 62.9 and 32.0 ps at tt, ss and ff, with no error in 18 decisions (runs `build/deser/slicer_new_C`). The tables in this note keep the figures with the two latch inputs.
+
 ## Time the decision has
 
 The deserialiser does not set the limit. The even q goes to a retime latch that is open while CK is low and closes at the next CK rise, one period (125 ps) after the even slicer's edge. The odd q goes to two latches that close on the lane divider's edges. These follow a CK rise by the divider's clock to out (49, 68 and 33 ps at tt, ss and ff in the clock divider bench), so they close 111, 130 and 95 ps after the odd slicer's edge.
