@@ -30,7 +30,7 @@ The odd slicer's q now drives two flop inputs of 2 + 2 fins in place of two latc
 
 ## Figures
 
-All figures come from the schematics with estimated wire loads. The "before" runs used the tree of commit f8ceb3f and the "after" runs the tree of this change.
+All figures come from the schematics with estimated wire loads. The "before" runs used the tree of commit f8ceb3f and the "after" runs that of commit 600edd2.
 
 The deserialiser bench (`tools/sim.py benches/rx_deserialiser/rx_deserialiser_tb.spice --corner C`, then `check_bytes.py`) found every byte at every corner, with the same slip and the same byte offset after reset. Runs `build/deser/base_tb_C` (tt also `base2_tb_tt`) and `build/deser/final_tb_C`.
 
@@ -52,7 +52,7 @@ The first split stage takes `even_late` and `odd` at the edges of `clock_4g`. At
 
 At tt the supply current fell from 193.1 to 132.0 uA (runs `base2_tb_tt` and `final_tb_tt`, which print it). The supply figures are averages from 2 to 6 ns and include both lane dividers.
 
-The lane divider clock window at ss (`benches/rx_deserialiser/clock_window.py --corner ss`) was run twice on each tree. The bench of commit f8ceb3f counts lost divider pulses from 1 to 3 ns with the slicer outputs held low (runs `build/deser/window_ss_base` and `window_ss_new`). The bench of this change also drives PRBS7 slicer outputs timed from CK's edges and counts wrong bits from 1 to 4 ns (runs `build/deser/bytes_ss_base` and `bytes_ss_new`).
+The lane divider clock window at ss (`benches/rx_deserialiser/clock_window.py --corner ss`) was run twice on each tree. The bench of commit f8ceb3f counts lost divider pulses from 1 to 3 ns with the slicer outputs held low (runs `build/deser/window_ss_base` and `window_ss_new`). The bench of commit 7ace6c1 also drives PRBS7 slicer outputs timed from CK's edges and counts wrong bits from 1 to 4 ns (runs `build/deser/bytes_ss_base` and `bytes_ss_new`).
 
 | Bench | CK high kept, before (ps) | CK high kept, after (ps) | First failing case |
 |---|---|---|---|
