@@ -23,8 +23,9 @@ WORD = 8 * UI
 LEVELS = ["tx_clock_spine", "tx_divided_clock_spine", "tx_data_lane", "tx_clock_lane", "rx_data_lane", "rx_clock",
           "lane_slice"]
 CELLS = ["tx_clock_buffer", "tx_divided_clock_buffer", "clock_divider", "clock_divider_free", "clock_gate",
-         "cmos_latch", "cmos_mux2", "tx_selector", "tx_predriver", "tx_driver", "rx_termination", "clock_receiver",
-         "clock_delay", "deskew_line", "duty_corrector", "phase_splitter", "strongarm_slicer", "reference_dac"]
+         "cmos_latch", "c2mos_flop", "c2mos_latch", "cmos_mux2", "tx_selector", "tx_predriver", "tx_driver",
+         "rx_termination", "clock_receiver", "clock_delay", "deskew_line", "duty_corrector", "phase_splitter",
+         "strongarm_slicer", "reference_dac"]
 GENERATED = {"package_channel": ROOT / "spice" / "package_channel.spice",
              "tx_serialiser": ROOT / "spice" / "tx_serialiser.spice",
              "tx_clocking": ROOT / "spice" / "tx_clocking.spice",
