@@ -188,6 +188,26 @@ def test_measure_deskew_missing_record(tmp_path):
         extract.measure_deskew(tmp_path, [0, 4], 0.7)
 
 
+def test_deskew_stops(report):
+    case = STEPS["deskew_stops"]
+    delays = {int(code): value * 1e-12 for code, value in case["delays"].items()}
+    records = clock_records(delays, 125e-12, case["first_edge"], 15e-12, stop=1400e-12)
+    stops = extract.deskew_stops(records, case["codes"], 0.7)
+    report("stops " + ", ".join(f"{code}: {value * 1e12:.1f} ps" for code, value in stops.items()))
+    first = case["first_edge"] - 125e-12 / 4 + 15e-12 / 2
+    span = delays[127] - delays[0]
+
+    # first input edge, code 0 delay, share of the span raised by 0.15, 60 ps margin; code 120 is capped at 1
+    for code in case["codes"]:
+        share = min(1.0, code / 127 + 0.15)
+        assert stops[code] == pytest.approx(first + delays[0] + share * span + 60e-12, abs=0.3e-12)
+
+    # Code 127 no slower than code 0 fails.
+    swapped = {0: records[127], 127: records[0]}
+    with pytest.raises(extract.ExtractError):
+        extract.deskew_stops(swapped, [8], 0.7)
+
+
 def line_delay(code, weights, code0, bend):
     """A line whose bits add their weights, plus a bend that grows with the top bits together."""
     delay = code0 + sum(weights[bit] for bit in range(7) if (code >> bit) & 1)
@@ -212,6 +232,36 @@ def test_deskew_table(report):
     delays[85] += case["check_extra"] * 1e-12
     _, error = extract.deskew_table(delays)
     assert error == pytest.approx(case["check_extra"] * 1e-12)
+
+
+# extraction at another corner
+
+def test_extract_apart_environment(tmp_path, monkeypatch):
+    seen = []
+
+    def child(command, env, cwd, writes=True, code=0):
+        seen.append(env)
+        if writes:
+            pathlib.Path(command[command.index("--out") + 1]).write_text("ui_ps 62.5\n")
+        return subprocess.CompletedProcess(command, code)
+
+    for name, value in {"SIGNOFF_HEADER": "ss.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "0.665",
+                        "SIGNOFF_PROCESS": "ss", "SIGNOFF_RES_SCALE": "1.15", "SIGNOFF_CORNER": "ss"}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(extract.subprocess, "run", child)
+    out = extract.extract_apart("ff", tmp_path / "kept", keep_netlist=True)
+    assert out.read_text() == "ui_ps 62.5\n"
+    assert sorted(name for name in seen[-1] if name.startswith("SIGNOFF_")) == ["SIGNOFF_NETLIST"]
+    extract.extract_apart("tt", tmp_path / "dropped", keep_netlist=False)
+    assert not [name for name in seen[-1] if name.startswith("SIGNOFF_")]
+
+    # A child that fails, or ends without its file, fails the extraction.
+    monkeypatch.setattr(extract.subprocess, "run", lambda command, env, cwd: child(command, env, cwd, True, 1))
+    with pytest.raises(extract.ExtractError):
+        extract.extract_apart("ff", tmp_path / "failed")
+    monkeypatch.setattr(extract.subprocess, "run", lambda command, env, cwd: child(command, env, cwd, False))
+    with pytest.raises(extract.ExtractError):
+        extract.extract_apart("ff", tmp_path / "silent")
 
 
 # parameter files

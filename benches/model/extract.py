@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import resource
+import subprocess
 import sys
 import time
 
@@ -23,30 +24,39 @@ import tx  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 125e-12
-# The selector's clock bias settles within 2.2 ns of time 0, before the first pattern word is launched.
-WARMUP_WORDS = 4
+# The selector's clock bias settles within 2.2 ns of time 0, and the pattern's first edge is launched at 2.8 ns.
+WARMUP_WORDS = 2
 # Runs of 8 and 9 equal bits put a rising and a falling edge on an even bit and on an odd bit.
 PATTERN = [0] * 8 + [1] * 8 + [0] * 9 + [1] * 8 + [0] * 8
 PATTERN_REPEATS = 1
 TAIL_WORDS = 1
-# The last step response and level sample end 3.3 ns after the first pattern word's launch.
-STOP_AFTER_TAIL = 1e-9
+# The last step response and level sample end 3.3 ns after the first pattern word's launch, 0.2 ns before
+# the record's end at ss.
+STOP_AFTER_TAIL = 0.5e-9
 STEP_MAX = 2e-12
 STEP_DT = 1e-12
 STEP_POINTS = 360
 STEP_LEAD = 40e-12
 DESKEW_CODES = 128
-# Every fourth code and code 127 are measured, and the two low bits' own steps fill in between; the bits
+# Every eighth code and code 127 are measured, and the three low bits' own steps fill in between; the bits
 # alone summed gave up to 12 ps of error at ss, where the switched loads interact.
-DESKEW_GRID = list(range(0, DESKEW_CODES, 4)) + [127]
-DESKEW_BITS = [1, 2]
+DESKEW_STRIDE = 8
+DESKEW_GRID = list(range(0, DESKEW_CODES, DESKEW_STRIDE)) + [DESKEW_CODES - 1]
+DESKEW_BITS = [1, 2, 4]
 DESKEW_CHECKS = [31, 63, 85, 98]
 DESKEW_STEP = 1e-12
 DESKEW_MEASURED = sorted(set(DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS))
+# Record codes 0 and 127 for 1.4 ns, because the line's code-0 delay reaches 500 ps at ss with doubled wire
+# loads. Every other code stops a margin after its output edge, estimated from those two.
+DESKEW_BOUNDS = [0, 127]
+DESKEW_STOP = 1.4e-9
+DESKEW_MARGIN = 60e-12
+DESKEW_SPREAD = 0.15
 OFFSET_SEEDS = [1, 2, 3, 4]
-# Settle the duty loop for 12 ns only: the step deck runs the loop on for its own 7 ns, takes CK timing from
-# the second half of its record and reports the drift against the first half.
-DUTY_SETTLE_STOP = 12e-9
+# Settle the duty loop for 6 ns only: the step deck runs the loop on for its own 5.6 ns, takes CK timing from
+# the second half of its record and reports the drift against the first half. At ss its CK high time moved by
+# 0.4 ps between settles of 3 and 12 ns, and by 4 ps without a settle.
+DUTY_SETTLE_STOP = 6e-9
 PLAN_OFFSET_SIGMA_MV = 15.0
 DAC_CODES = 128
 VICTIM_TIMING = ["victim_edge_s", "edge_s", "tx_high_v", "tx_low_v"]
@@ -150,13 +160,16 @@ def channel_deck(views, vdd, reference_code=37, initial=None, max_step=STEP_MAX)
     presets += [f"v({node})={value:.6f}" for node, value in (initial or {}).items()]
     text = text.replace(".tran ", ".ic " + " ".join(presets) + "\n.tran ", 1)
     text = re.sub(r"^wrdata tx\.txt .*$", "wrdata steps.txt " + " ".join(RECORD), text, flags=re.M)
+    if "\nrun\n" not in text:
+        raise ExtractError("the TX bench's deck has no run line in its control block")
+    text = text.replace("\nrun\n", "\nsave " + " ".join(RECORD) + "\nrun\n", 1)
     title, _, body = text.partition("\n")
     return f"{title}\n" + "\n".join(extra) + "\n" + body, setup
 
 
-def deskew_deck(codes, vdd, max_step=DESKEW_STEP):
+def deskew_deck(codes, vdd, max_step=DESKEW_STEP, stops=None):
     """One line driven and loaded as in the deskew bench, each code in its own transient from its operating
-    point."""
+    point, recorded to its stop time (default DESKEW_STOP)."""
     lines = ["deskew code table"]
     lines.append("vsup vdd 0 {vdd}")
     lines.append("vdeskew vdd_deskew 0 {vdd}")
@@ -188,9 +201,8 @@ def deskew_deck(codes, vdd, max_step=DESKEW_STEP):
     lines.append("save v(clock_in) v(clock_out)")
     for code in codes:
         lines += [f"alter vc{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
-        # Record 1.4 ns, because the line's code-0 delay reaches 500 ps at ss with doubled wire loads, which puts
-        # the output edge of the upper codes past 1 ns.
-        lines.append(f"tran {max_step * 1e12:g}p 1400p")
+        stop = (stops or {}).get(code, DESKEW_STOP)
+        lines.append(f"tran {max_step * 1e12:g}p {stop * 1e12:.0f}p")
         lines.append(f"wrdata deskew_{code}.txt v(clock_in) v(clock_out)")
         lines.append("destroy all")
     lines.append("echo deskew_run_complete")
@@ -451,7 +463,7 @@ def measure_channel(folder, setup, vdd):
     """
     time_axis, columns = lanemeasure.read_wave(folder / "steps.txt")
     half = vdd / 2
-    settled = lane.word_edge(WARMUP_WORDS) - 2e-9
+    settled = lane.word_edge(0)
     master = edges(time_axis, columns["v(clock_in)"], half, after=settled)
     if master.size < 16:
         raise ExtractError("the 8 GHz source does not toggle in the record")
@@ -529,9 +541,9 @@ def measure_channel(folder, setup, vdd):
 def line_delays(records, vdd, lead=40e-12):
     """Delay from the clock input to the line's output, rising edges, for each code's record.
 
-    Code 0 counts from the first input edge after the operating point. Every later code, in ascending
-    order, takes the first output edge no earlier than the previous code's delay less the lead after the
-    third input edge, because the delay exceeds two clock periods at ss.
+    Every code counts from the first input edge after the operating point, which differs from the third edge
+    by under 0.5 ps at ss. Every later code, in ascending order, takes the first output edge no earlier than
+    the previous code's delay less the lead, because the delay exceeds two clock periods at ss.
     """
     half = vdd / 2
     delays = {}
@@ -540,14 +552,10 @@ def line_delays(records, vdd, lead=40e-12):
         time_axis, columns = records[code]
         inputs = edges(time_axis, columns["v(clock_in)"], half)
         outputs = edges(time_axis, columns["v(clock_out)"], half)
-        if inputs.size < 3:
+        if inputs.size < 2:
             raise ExtractError(f"deskew code {code}: the clock does not toggle")
-        if previous is None:
-            start = float(inputs[0])
-            found = outputs[outputs > start]
-        else:
-            start = float(inputs[2])
-            found = outputs[outputs >= start + previous - lead]
+        start = float(inputs[0])
+        found = outputs[outputs > start] if previous is None else outputs[outputs >= start + previous - lead]
         if not found.size:
             raise ExtractError(f"deskew code {code} gives no output edge")
         delays[code] = float(found[0]) - start
@@ -555,19 +563,39 @@ def line_delays(records, vdd, lead=40e-12):
     return delays
 
 
+def deskew_stops(records, codes, vdd, margin=DESKEW_MARGIN, spread=DESKEW_SPREAD):
+    """Stop time of each code's record from the records of codes 0 and 127.
+
+    A code's record runs to its first input edge plus a delay interpolated between the two codes' delays,
+    raised by a share of their difference, plus the margin. A stop that falls short leaves no output edge,
+    and the extraction then fails.
+    """
+    low = line_delays({0: records[0]}, vdd)[0]
+    high = line_delays({0: records[DESKEW_CODES - 1]}, vdd)[0]
+    if high <= low:
+        raise ExtractError(f"deskew code 127 ({high * 1e12:.1f} ps) is not slower than code 0 ({low * 1e12:.1f} ps)")
+    inputs = edges(records[0][0], records[0][1]["v(clock_in)"], vdd / 2)
+    if not inputs.size:
+        raise ExtractError("deskew code 0: the clock does not toggle")
+    stops = {}
+    for code in codes:
+        share = min(1.0, code / (DESKEW_CODES - 1) + spread)
+        stops[code] = min(DESKEW_STOP, float(inputs[0]) + low + share * (high - low) + margin)
+    return stops
+
+
 def deskew_table(delays, checks=DESKEW_CHECKS):
     """Delay of every code relative to code 0, and the worst error at the check codes.
 
     A code takes the delay of the grid code at or below it plus the low bits' own steps from code 0.
     """
-    low = {0: 0.0, 1: delays[1] - delays[0], 2: delays[2] - delays[0]}
-    low[3] = low[1] + low[2]
+    low = [sum(delays[bit] - delays[0] for bit in DESKEW_BITS if rest & bit) for rest in range(DESKEW_STRIDE)]
     table = []
     for code in range(DESKEW_CODES):
-        base = code - code % 4
-        table.append(delays[base] - delays[0] + low[code % 4])
+        base = code - code % DESKEW_STRIDE
+        table.append(delays[base] - delays[0] + low[code % DESKEW_STRIDE])
     table = numpy.array(table)
-    table[127] = delays[127] - delays[0]
+    table[-1] = delays[DESKEW_CODES - 1] - delays[0]
     errors = [delays[code] - delays[0] - table[code] for code in checks]
     return table, float(max(abs(e) for e in errors)) if errors else 0.0
 
@@ -724,7 +752,15 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         if not (reuse and finished(folder / "deskew", "deskew", "deskew_run_complete")):
             for old in (folder / "deskew").glob("deskew_*.txt"):
                 old.unlink()
-            log = sim.run(deskew_deck(DESKEW_MEASURED, vdd), folder / "deskew", "deskew", corner, None, 1800)
+
+            # Run codes 0 and 127 whole first, then the others to their own stop times.
+            log = sim.run(deskew_deck(DESKEW_BOUNDS, vdd), folder / "deskew", "bounds", corner, None, 1800)
+            if "deskew_run_complete" not in log:
+                raise ExtractError(f"the deskew bounds deck ended early, see {folder / 'deskew'}")
+            bounds = {code: lanemeasure.read_wave(folder / "deskew" / f"deskew_{code}.txt") for code in DESKEW_BOUNDS}
+            others = [code for code in DESKEW_MEASURED if code not in DESKEW_BOUNDS]
+            stops = deskew_stops(bounds, others, vdd)
+            log = sim.run(deskew_deck(others, vdd, stops=stops), folder / "deskew", "deskew", corner, None, 1800)
             if "deskew_run_complete" not in log:
                 raise ExtractError(f"the deskew deck ended early, see {folder / 'deskew'}")
         table, error = measure_deskew(folder / "deskew", DESKEW_MEASURED, vdd)
@@ -793,6 +829,29 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     results["cpu_s"] = after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime
     results["wall_s"] = time.time() - started
     return params, sources, results
+
+
+def extract_apart(corner, folder, jobs=2, keep_netlist=True, reuse=False):
+    """Extract at a corner in a process of its own, with that corner's header from tools/sim.py.
+
+    Signoff's header, supply and corner parameters describe the corner of the bench that calls this, so they
+    are left out. Its cell netlist is kept with keep_netlist, because it holds the cells under a planted fault;
+    a bench that lists no cells must drop it and take the netlists of build/netlist. Returns the parameter file.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{corner}.txt"
+    if out.exists():
+        out.unlink()
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_") or (keep_netlist and name == "SIGNOFF_NETLIST")}
+    command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--corner", corner, "--dir", str(folder),
+               "--jobs", str(jobs), "--out", str(out)] + (["--reuse"] if reuse else [])
+    print(f"extract: {corner} in a process of its own, in {folder}", flush=True)
+    result = subprocess.run(command, env=environment, cwd=ROOT)
+    if result.returncode != 0 or not out.exists():
+        raise ExtractError(f"the extraction at {corner} failed, see its output above")
+    return out
 
 
 def main():

@@ -70,3 +70,9 @@ segments = { tx_buffer = 42.0, tx_spine = 18.0, tx_pad = 31.0, rx_pad = 97.0, re
 channel = 92.0
 line = 369.0
 period = 125e-12
+
+[deskew_stops]
+# first-edge delays of codes 0 and 127 in ps, as at ss, and the codes whose stops are checked
+delays = { 0 = 384.0, 127 = 616.0 }
+codes = [8, 64, 120]
+first_edge = 90e-12

@@ -1,42 +1,37 @@
 # Model: cost of the parameter extraction
 
-The model bench and the lane bench both run the extraction at their corner, so it runs six times in every CI run. It cost 25 to 30 CPU minutes a corner, most of it in the duty loop's settle (24 ns, about 13 minutes), the step deck (about 8), the offsets over four seeds (about 4) and the deskew table (about 3). With two cores and 120 minutes it must come to about 8 CPU minutes a corner.
+The model bench and the lane bench run the extraction at each corner. It first cost 25 to 30 CPU minutes a corner, and after a first cut about 750 CPU s a corner with the stock ngspice. It now costs about half of that, with every model parameter at ss within 0.4 % of the first cut's.
+
+## Where the CPU goes
+
+The extraction at ss with the stock ngspice (`FARM_NGSPICE=0`), each deck timed by `/usr/bin/time` around its ngspice run and the whole extraction by `/usr/bin/time -v` around `benches/model/extract.py --corner ss` (runs `build/extract/base_ss_stock` and `build/extract/new_ss_stock`, schematic):
+
+| Deck | Before (CPU s) | Now (CPU s) | Change |
+|---|---|---|---|
+| Duty loop settle | 145.8 | 66.2 | 6 ns from zero charge instead of 12 ns |
+| Step deck | 239.8 | 167.5 | two warm-up words instead of four, the record ends 0.2 ns after its last sample instead of 0.7 ns, only the recorded nodes are saved |
+| Deskew table | 308.1 | 91.2 | 24 codes instead of 39, each record stopped after its output edge |
+| Offsets, nominal DAC and four seeds | 36.8 | 41.9 | none |
+| TX selector transient | 17.6 | 15.7 | none |
+| Extraction, user and system CPU | 750.0 | 384.2 | 0.51 of before |
+
+The two runs ran one after the other on a machine shared with other simulations, with 2 workers each. The offsets and the selector deck did not change, so their spread shows the noise of the machine. The fast ngspice build gave the same parameters to the last printed digit at ss (run `build/extract/var_duty6`).
 
 ## Changes
 
-| Deck | Before | Now |
-|---|---|---|
-| Duty loop settle | 24 ns from zero charge | 12 ns from zero charge |
-| Step deck | 7 warm-up words, 3 tail words and 2 ns, 10.6 ns in all | 4 warm-up words, 1 tail word and 1 ns, 7.1 ns in all |
-| Deskew table | 39 lines in one deck, 1 ns | one line, 39 codes, each its own 1 ns transient |
-| Offsets | offset bench, four seeds | offset bench, four seeds (its own runs are now cheaper) |
+The duty loop is settled for 6 ns instead of 12 ns. The step deck then runs the loop on and takes the CK high time from the second half of its own record, where the loop is thrown off by the step deck's clockless start and has not settled at ss (CK high time 11 ps longer than in the first half). That figure hardly depends on the settle before it. At ss it was 63.9, 63.7, 63.8 and 64.0 ps after settles of 12, 8, 6 and 3 ns, and 67.8 ps without a settle (runs `build/extract/base_ss_stock`, `var_duty8`, `var_duty6`, `var_duty3` and `var_duty0`, the last four with the fast build and the other decks taken from `build/extract/new_ss_fast`). The duty deck's own CK high time after 6 ns is 64.5 ps at ss and still drifts by 5.6 ps a window, against 61.7 ps after 12 ns, so `ck_high_ps` at ss stays in doubt by a few ps, as before.
 
-The TX selector's clock bias settles within 1.25 to 2.1 ns over the corners, so the first pattern word, launched 3.3 ns after time 0, meets a settled TX. The last step response and level sample end about 3.3 ns after that launch, and the record ends at 7.1 ns, about 0.5 ns later.
+The step deck starts the pattern after two warm-up words instead of four. The selector's clock bias settles within 2.2 ns of time 0, and the pattern's first edge is launched at 2.8 ns, after eight zeros. The record ends 0.5 ns after the last tail word's launch, 0.2 ns after the last sample that the measurements take at ss, and 5.6 ns after time 0 instead of 7.1 ns. The clock delays are measured from the end of reset, as before.
 
-The duty loop is settled for 12 ns only. The step deck runs the loop on for its own 7.1 ns, takes CK timing from the second half of its record and reports the change from the first half. A duty deck that ends before its own drift check passes is accepted and the check's message goes into the sources, but a deck that did not run to its end fails the extraction. The CK high time in the duty deck at tt moved from 64.2 ps at 10 ns to 62.6 ps at 12 ns, and at ff from 63.1 ps to 62.5 ps. At tt the step deck then gave `ck_high_ps` 60.69 ps with a change of -0.24 ps from the first half of its record, against 62.06 ps from the 24 ns settle of the earlier extraction. The loop overshoots before it settles, so a small change between the halves does not prove it settled, and `ck_high_ps` carries about 1.4 ps of doubt at tt from the shorter settle. At ss the duty deck's own check failed (the high time still drifted by -2.92 ps a window at 12 ns), and the step deck gave 54.32 ps with -2.66 ps from its first half, against 59.13 ps with +4.94 ps after the earlier 24 ns settle. Neither settle reaches the loop's settled value at ss, where the loop's last picosecond takes 6 to 8 ns more (`rx_clock-duty-loop-error-at-ss.md`), so `ck_high_ps` at ss stays in doubt by several ps until the loop settles faster or `DUTY_SETTLE_STOP` in `benches/model/extract.py` grows.
+The deskew table is measured at every eighth code instead of every fourth, as described in "Model: cost of the deskew table". Codes 0 and 127 run for 1.4 ns, and every other code stops 60 ps after an output edge estimated from those two, which cuts the records from 1.4 ns to 0.68 ns on average at ss. Every code's delay is taken from the first input edge after the operating point.
 
-The offsets keep four seeds (eight slicers), because the offset bench's untrimmed ramp now costs 12 to 15 s a seed. The spread is given with its count of slicers, 18.5 mV rms at tt, 18.3 mV at ss and 18.8 mV at ff, each over eight slicers.
+## Parameters before and after
 
-## Cost
-
-The CPU time is the extraction's children's, from `resource.getrusage`, and the deck times are the wall times of single-threaded runs, both on a machine shared with other runs (schematic).
-
-| Deck | tt | ss | ff |
-|---|---|---|---|
-| Duty loop settle, 12 ns (s) | 268 | 266 | 264 |
-| Step deck (s) | 345 | 306 | 326 |
-| Deskew table, 39 codes (s) | 224 | 230 | 252 |
-| Offsets, nominal DAC and four seeds (s) | about 50 | 54 | about 66 |
-| TX selector transient (s) | 12 | 14 | 17 |
-| Extraction, CPU (s) | 897 | 852 | 894 |
-
-The ff and ss figures come from one run each (`build/extract/ff`, `build/extract/ss`). The tt run (`build/extract/tt`) reused its duty deck from an earlier attempt in the same folder, so its 629 CPU s are the other decks' and the duty deck's 268 s are added. The extraction now costs about 15 CPU minutes a corner, half of its cost before, and misses the 8 minutes.
+`tools/compare_params.py` compares two parameter files, scalars against their value and tables against their range. At ss the rebuilt extraction moved no parameter by more than 0.34 % (the deskew table, 0.43 ps of 233 ps), `ck_high_ps` by 0.19 % (63.88 to 63.76 ps), the coupled rising steps by 0.14 % of their range, `odd_shift_ps` by 0.06 %, and every other parameter by less than 0.05 %.
 
 ## What is left
 
-The duty settle still runs the duty bench's own deck with PRBS data and a 2 ps step limit. A deck with the data pad held high and a 4 ps limit changed CK high time by less than the last digit at ss for under half the CPU time, which would save about 130 s a corner once the duty bench takes it.
-
-The deskew deck spends 6 s a code. Each transient runs 1 ns, which the latest output edge at ss needs, while at ff the edges end before 550 ps. A 2 ps step limit stalls at ff (`model-deskew-deck-at-ff.md`), so the step stays at 1 ps.
+The extraction now costs 0.51 of its cost before this cut, against a bound of 0.35 (262 CPU s at ss), so it misses by about 120 CPU s a corner. The step deck and the duty settle now take two thirds of it. Each simulates the RX clock path and a whole RX data lane, whose deserialiser holds about 390 of the lane's 688 transistors, only as a load on CK. Two further cuts were tried and not kept. A duty settle of 3 ns would save about 33 s, with the CK high time at ss 0.2 % from before but untried at tt and ff. A deskew grid of every sixteenth code would save about 25 s, and on the records at ss it gave a table within 0.95 ps of the grid of four.
 
 ## Rejected: a 4 ps step limit in the step deck
 
