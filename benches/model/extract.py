@@ -729,7 +729,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         if reuse and finished(folder / "channel", "steps", "tx_run_complete"):
             _, setup = channel_deck(views, vdd)
             high = duty_nodes(folder / "duty" / "duty.txt", vdd)[1] if duty is not None else None
-            return measure_channel(folder / "channel", setup, vdd), high
+            return setup, high
         if duty is not None:
             duty.SETTLE_STOP = DUTY_SETTLE_STOP
             if not (reuse and finished(folder / "duty", "duty", "duty_run_complete")):
@@ -746,7 +746,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         log = sim.run(deck, folder / "channel", "steps", corner, None, 3600)
         if "tx_run_complete" not in log:
             raise ExtractError(f"the step deck ended early, see {folder / 'channel'}")
-        return measure_channel(folder / "channel", setup, vdd), duty_high
+        return setup, duty_high
 
     def deskew_and_references():
         if not (reuse and finished(folder / "deskew", "deskew", "deskew_run_complete")):
@@ -795,8 +795,11 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         first = pool.submit(clock_and_steps)
         second = pool.submit(deskew_and_references)
-        params, duty_high = first.result()
+        setup, duty_high = first.result()
         table, error, levels, sigma, settle = second.result()
+
+    # Measure the step deck after the deskew deck, whose code 0 record places the deskew line's whole periods.
+    params = measure_channel(folder / "channel", setup, vdd)
 
     params["deskew_delay_ps"] = table
     params["dac_level"] = levels
