@@ -12,6 +12,9 @@ import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import extract  # noqa: E402
+
 RTL_ORDER = ["coulane_pkg.sv"]
 MODEL = ["model/coulane_analog.sv", "model/coulane_model.sv"]
 LANES = 16
@@ -222,16 +225,25 @@ def reset_test(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
-    parser.add_argument("--params", default=str(ROOT / "model" / "params" / "tt.txt"))
+    parser.add_argument("--params", help="model parameter file (default: extracted at tt in this run)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", default="", help="run only the cases whose names start with this")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params = pathlib.Path(args.params).resolve()
+    started = time.time()
+
+    # Extract at tt without signoff's netlist, which holds no cells for this bench
+    if args.params:
+        params = pathlib.Path(args.params).resolve()
+    else:
+        try:
+            params = extract.extract_apart("tt", folder / "extract", args.jobs, keep_netlist=False)
+        except extract.ExtractError as error:
+            raise BenchError(str(error)) from None
     if not params.is_file():
         raise BenchError(f"no model parameter file {params}")
-    started = time.time()
+    print(f"model parameters from {params}", flush=True)
 
     # Reset test
     print("reset test in Icarus", flush=True)

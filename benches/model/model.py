@@ -200,14 +200,14 @@ def cases(params_file, ramp_files):
     return found
 
 
-def ramp_pair(folder):
-    """The ff and ss parameter files for the ramp, from this run where it made them, else the committed ones."""
-    pair = []
-    for corner in ("ff", "ss"):
-        local = pathlib.Path(folder) / f"{corner}.txt"
-        committed = ROOT / "model" / "params" / f"{corner}.txt"
-        pair.append(local if local.exists() else committed)
-    return pair if all(path.exists() for path in pair) else None
+def ramp_pair(folder, jobs, reuse=False):
+    """The ff and ss parameter files for the ramp, both extracted in this run.
+
+    The ff extraction runs in a process of its own with the ff header of tools/sim.py, because signoff gives
+    this bench the ss header only.
+    """
+    start = extract.extract_apart("ff", pathlib.Path(folder) / "extract_ff", jobs, reuse=reuse)
+    return start, pathlib.Path(folder) / f"{RAMP_CORNER}.txt"
 
 
 def fixed_code_run(params, params_file, folder, lane=SLICE_LANE):
@@ -237,10 +237,13 @@ def fixed_code_run(params, params_file, folder, lane=SLICE_LANE):
             "bits": int(run["bits"]), "eye": eye, "eye_bits": count}
 
 
-def logic_runs(binary, folder, draw_file, jobs, with_ramp):
-    ramp = ramp_pair(folder) if with_ramp else None
-    if with_ramp and ramp is None:
-        print("model: no ff and ss parameter files, so the ramp case is not run", flush=True)
+def logic_runs(binary, folder, draw_file, jobs, with_ramp, reuse=False):
+    ramp = None
+    if with_ramp:
+        try:
+            ramp = ramp_pair(folder, jobs, reuse)
+        except extract.ExtractError as error:
+            print(f"model: {error}, so the ramp case is not run", flush=True)
     todo = cases(draw_file, ramp)
     print(f"model: {len(todo)} model runs with the logic, {jobs} at a time", flush=True)
     results = {}
@@ -290,7 +293,7 @@ def bench(corner, folder, jobs, reuse=False):
         print(f"model: FAILED: {error}; no case with the logic ran", flush=True)
         figures["failures"] = failures + 1
         return figures
-    results = logic_runs(binary, folder, draw_file, jobs, corner == RAMP_CORNER)
+    results = logic_runs(binary, folder, draw_file, jobs, corner == RAMP_CORNER, reuse)
     failures += sum(int(r["failures"]) for name, r in results.items() if name != "ramp")
 
     # figures of the cases that reached ACTIVE

@@ -22,7 +22,7 @@ The model leaves out noise, jitter and the slicer's aperture (a slicer decides o
 
 ## Parameters
 
-The parameters are read at time 0 from the file given by `+params=FILE`, one `name value` a line, with tables written as `name[index]`. A missing, unknown or unparsed entry stops the simulation with `$fatal`. `benches/model/extract.py` writes the file at one corner from transistor decks run through `tools/sim.py`, so the signoff header and netlist serve when signoff runs it. `model/params/tt.txt`, `ss.txt` and `ff.txt` are generated copies for the logic bench.
+The parameters are read at time 0 from the file given by `+params=FILE`, one `name value` a line, with tables written as `name[index]`. A missing, unknown or unparsed entry stops the simulation with `$fatal`. `benches/model/extract.py` writes the file at one corner from transistor decks run through `tools/sim.py`, so the signoff header and netlist serve when signoff runs it. Every bench that runs the model extracts its parameters in the same command. The model bench extracts at its own corner, and at ss it also extracts at ff for the ramp, in a process of its own with the ff header of `tools/sim.py`. The logic bench extracts at tt with that header and the netlists of `build/netlist`, because signoff gives it no cells. `model/params/tt.txt`, `ss.txt` and `ff.txt` are generated copies that only the training plot reads.
 
 | Parameter | Unit | Source |
 |---|---|---|
@@ -33,9 +33,9 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 | `tx_latency_ps` | ps | step deck: TX 2 GHz edge to the first bit's step origin at the slicer input |
 | `odd_shift_ps` | ps | step deck: odd-bit edges against even-bit edges at the slicer input |
 | `selector_to_slicer_ps` | ps | step deck: selector output to slicer input |
-| `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0 over the second half of the record, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 12 ns from zero charge; `rx_ck_ps` is absolute (see below) |
+| `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0 over the second half of the record, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 6 ns from zero charge; `rx_ck_ps` is absolute (see below) |
 | `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, absolute (see below), and the divider delay from the clock receiver output |
-| `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every fourth code, code 127, codes 1 and 2 and four check codes; a code between grid codes adds the two low bits' own steps |
+| `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every eighth code, code 127, codes 1, 2 and 4 and four check codes; a code between grid codes adds the three low bits' own steps |
 | `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
 | `offset_sigma_mv` | mV | offset bench `slicer_offsets`, rms over four seeds (eight slicers), or 15 mV without it |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
@@ -52,7 +52,7 @@ The three clock delays `rx_ck_ps`, `tx_divider_ps` and `rx_common_ps` are absolu
 
 A gate segment whose phase lies within 6 ps of either end of the period fails the extraction, because its whole periods cannot be told. The short spines are therefore measured together with the gates that drive them. The deskew line input is the spine tap where the lane has no fixed delay before the line. Two segments are longer than a period or close to one and take the copy nearest an absolute estimate. The clock channel takes the copy nearest the data channel's delay (bit 0 at the TX pad to bit 0 at the slicer input, found by the bit pattern), and the deskew line takes the copy nearest the deskew deck's code 0 delay. The sum must agree with the folded phase of the whole path within 5 ps, and the folded phase then takes the sum's whole periods. The model's clock edges at one corner are thus the same as with the folded phases, and only the ramp sees the difference.
 
-The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits after four warm-up words, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace. It runs 7 ns with a 2 ps step limit. The deskew deck runs each code in its own 1 ns transient with a 1 ps step limit, because a 2 ps limit stalls at ff (`doc/notes/model-deskew-deck-at-ff.md`).
+The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits after two warm-up words, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace. It runs 5.6 ns with a 2 ps step limit and saves only the nodes it records. The deskew deck runs each code in its own transient with a 1 ps step limit, because a 2 ps limit stalls at ff (`doc/notes/model-deskew-deck-at-ff.md`). Codes 0 and 127 run for 1.4 ns, and every other code stops 60 ps after an output edge estimated from those two. Each delay is taken from the first input edge after the operating point (see the design note "Model: cost of the parameter extraction").
 
 The extraction also returns the victim's timing at the TX pad, which the lane bench needs to place its aggressors and which the parameter file does not take. The step deck's clock and data sources are the lane bench's, so its time 0 is the lane bench's.
 
@@ -108,10 +108,10 @@ The figures below come from the model with the real logic, each from `benches/mo
 | Eye height at lane 7's slicer input (mV) | | 180.6 | 157.3 |
 | Eye width at lane 7's slicer input (UI) | | 0.783 | 0.819 |
 
-The ramp case runs at ss only, with the ss file of the same run and the ff file `model/params/ff.txt` (or `ff.txt` in the run folder, where there is one). Both files must carry `clock_delays_absolute 1`, or the model refuses the ramp and the case counts one failure. One run (`benches/model/model.py --corner ss --reuse`, run `build/tracking/model_ss`, model) used an ff file from the extraction run `build/tracking/ff/extract` with `rx_ck_ps` moved 37 ps later, because the lane without a fixed clock delay before its deskew line does not train at ff. The logic trained in 6373 word clocks, took 52 tracking slots, 6 of which wrapped, and delivered 14,137 words with none wrong, lost or extra. The worst latency over the ramp was 4.079 word clocks. The same ramp with the ss file's `rx_ck_ps` also moved 85 ps later (run `build/tracking/dev`) took 5 wraps with no failure and the same worst latency. The bring-up, alignment, fixed-code and wake figures of that run are the same as with folded clock delays (run `build/tracking/model_ss_before`): bring-up 6063 word clocks, worst latency 4.329 word clocks, wake 23 word clocks, no code changed, no fixed-code error in 253,440 bits.
+The ramp case runs at ss only, with the ss file of the same run and an ff file extracted in the same run (`extract_ff/ff.txt` in the run folder). A failed ff extraction leaves the ramp case out, which fails the bench at ss. Both files must carry `clock_delays_absolute 1`, or the model refuses the ramp and the case counts one failure. One run (`benches/model/model.py --corner ss --reuse`, run `build/tracking/model_ss`, model) used an ff file from the extraction run `build/tracking/ff/extract` with `rx_ck_ps` moved 37 ps later, because the lane without a fixed clock delay before its deskew line does not train at ff. The logic trained in 6373 word clocks, took 52 tracking slots, 6 of which wrapped, and delivered 14,137 words with none wrong, lost or extra. The worst latency over the ramp was 4.079 word clocks. The same ramp with the ss file's `rx_ck_ps` also moved 85 ps later (run `build/tracking/dev`) took 5 wraps with no failure and the same worst latency. The bring-up, alignment, fixed-code and wake figures of that run are the same as with folded clock delays (run `build/tracking/model_ss_before`): bring-up 6063 word clocks, worst latency 4.329 word clocks, wake 23 word clocks, no code changed, no fixed-code error in 253,440 bits.
 
 The ramp also moves the high and low levels, the step responses and the DAC levels, because the references trained at ff must hold while the signal and the DAC both shrink with the supply. With them moving, the model bench at ss (`signoff sim signoff/coulane.toml model --corner ss`, run `build/signoff/coulane.sim.model/spec/model/ss`, model, on the tree of commit 3c44ce5) trained at ff in 6301 word clocks, took 52 slots with 6 wraps and delivered 14,137 words with none wrong, lost or extra, at a worst latency of 4.079 word clocks. Lane 7 ended at deskew code 24 with both references still at code 41.
 
-The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. At ss the CK high time still moved by 4.9 ps between the two halves of the step deck's record, so the duty loop had not settled there and `ck_high_ps` at ss carries a few ps of doubt. The tt and ss columns predate the present extraction, which settles the duty loop for 12 ns instead of 24 ns (`doc/notes/model-extraction-cost.md`), so its `ck_high_ps` is 60.69 ps at tt and 54.32 ps at ss against 62.06 ps and 59.13 ps before. Its levels and step responses at tt also differ from the older ones (`doc/notes/model-level-sampling.md`).
+The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. At ss the CK high time still moved by 4.9 ps between the two halves of the step deck's record, so the duty loop had not settled there and `ck_high_ps` at ss carries a few ps of doubt. The tt and ss columns predate both cuts of the extraction's cost (design note "Model: cost of the parameter extraction"). The first cut settled the duty loop for 12 ns instead of 24 ns, and its `ck_high_ps` was 60.69 ps at tt and 54.32 ps at ss against 62.06 ps and 59.13 ps before. Its levels and step responses at tt also differ from the older ones (`doc/notes/model-level-sampling.md`).
 
 At ff the extraction now runs (`doc/notes/model-deskew-deck-at-ff.md`). One model bench run at ff (`benches/model/model.py --corner ff --reuse`, run `build/extract/bench_ff`, measuring again the decks of the extraction run `build/extract/ff`) gave 0 errors in 253,312 fixed-code PRBS7 bits over 16 lanes and an eye of 192.4 mV and 0.760 UI over 634 bits at lane 7. Bring-up ended in FAIL in the bring-up case and in all 16 alignment cases, after 6895 to 6944 word clocks, with cause 6 (a deskew range touches an end) on lane 0's even slicer. The deskew line spans 74.8 ps at ff, only 1.2 UI, which leaves little room for a whole eye inside the code range. The cause has not been traced further. The ramp from ff to ss counted 21,837 failures, and the latency, wake and idle figures were not measured at ff.

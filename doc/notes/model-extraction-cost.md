@@ -1,6 +1,6 @@
 # Model: cost of the parameter extraction
 
-The model bench and the lane bench run the extraction at each corner. It first cost 25 to 30 CPU minutes a corner, and after a first cut about 750 CPU s a corner with the stock ngspice. It now costs about half of that, with every model parameter at ss within 0.4 % of the first cut's.
+The model bench and the lane bench run the extraction at each corner, the logic bench runs it at tt, and the model bench at ss runs it at ff too for the ramp, so CI runs it eight times. It first cost 25 to 30 CPU minutes a corner, and after a first cut about 750 CPU s a corner with the stock ngspice. It now costs about half of that, with every model parameter at ss within 0.4 % of the first cut's.
 
 ## Where the CPU goes
 
