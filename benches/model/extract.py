@@ -38,11 +38,11 @@ STEP_DT = 1e-12
 STEP_POINTS = 360
 STEP_LEAD = 40e-12
 DESKEW_CODES = 128
-# Every eighth code and code 127 are measured, and the three low bits' own steps fill in between; the bits
+# Every sixteenth code and code 127 are measured, and the four low bits' own steps fill in between; the bits
 # alone summed gave up to 12 ps of error at ss, where the switched loads interact.
-DESKEW_STRIDE = 8
+DESKEW_STRIDE = 16
 DESKEW_GRID = list(range(0, DESKEW_CODES, DESKEW_STRIDE)) + [DESKEW_CODES - 1]
-DESKEW_BITS = [1, 2, 4]
+DESKEW_BITS = [1, 2, 4, 8]
 DESKEW_CHECKS = [31, 63, 85, 98]
 DESKEW_STEP = 1e-12
 DESKEW_MEASURED = sorted(set(DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS))
@@ -53,10 +53,10 @@ DESKEW_STOP = 1.4e-9
 DESKEW_MARGIN = 60e-12
 DESKEW_SPREAD = 0.15
 OFFSET_SEEDS = [1, 2, 3, 4]
-# Settle the duty loop for 6 ns only: the step deck runs the loop on for its own 5.6 ns, takes CK timing from
+# Settle the duty loop for 3 ns only: the step deck runs the loop on for its own 5.6 ns, takes CK timing from
 # the second half of its record and reports the drift against the first half. At ss its CK high time moved by
 # 0.4 ps between settles of 3 and 12 ns, and by 4 ps without a settle.
-DUTY_SETTLE_STOP = 6e-9
+DUTY_SETTLE_STOP = 3e-9
 PLAN_OFFSET_SIGMA_MV = 15.0
 DAC_CODES = 128
 VICTIM_TIMING = ["victim_edge_s", "edge_s", "tx_high_v", "tx_low_v"]

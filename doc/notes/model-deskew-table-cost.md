@@ -6,6 +6,6 @@ Taking each code bit alone and summing their steps cost little, but the sum miss
 
 The codes run one at a time on one line, each in its own transient, as the deskew bench runs them, because the deck of 39 lines stalled at ff (`model-deskew-deck-at-ff.md`). With every fourth code this cost 224 to 308 s a corner with the stock ngspice.
 
-The deck now holds every eighth code, code 127, codes 1, 2 and 4 and the four check codes, 24 codes in all, and a code between grid codes adds the three low bits' own steps. On the records of the extraction at ss (run `build/extract/base_ss_stock`, schematic) this table differs from the one on every fourth code by at most 0.16 ps of the 233 ps range, and at ff (run `build/extract/try_ff_deskew`) by at most 0.06 ps of 78 ps. Every sixteenth code with four low bits gave 0.95 ps at ss, which is why the grid stays at eight.
+The deck now holds every sixteenth code, code 127, codes 1, 2, 4 and 8 and the four check codes, 17 codes in all, and a code between grid codes adds the four low bits' own steps. On the records of the extraction at ss (run `build/extract/base_ss_stock`, schematic) this table differs from the one on every fourth code by at most 0.95 ps of the 233 ps range, and at ff (run `build/extract/try_ff_deskew`) by at most 0.29 ps of 78 ps. Every eighth code with three low bits gave 0.16 and 0.06 ps.
 
-Each delay now counts from the first input edge after the operating point, as code 0 always did. The third edge, which the later codes used before, gave delays 0.16 to 0.43 ps longer at ss. Codes 0 and 127 run first for 1.4 ns, and every other code stops 60 ps after an output edge that is estimated from the two, with 15 % of their span added. A stop that falls short leaves no output edge and fails the extraction. The records at ss then average 0.68 ns instead of 1.4 ns, and the worst error at the check codes is 0.14 ps at ss (run `build/extract/new_ss_fast`).
+Each delay now counts from the first input edge after the operating point, as code 0 always did. The third edge, which the later codes used before, gave delays 0.16 to 0.43 ps longer at ss. Codes 0 and 127 run first for 1.4 ns, and every other code stops 60 ps after an output edge that is estimated from the two, with 15 % of their span added. A stop that falls short leaves no output edge and fails the extraction. The records at ss then average 0.68 ns instead of 1.4 ns. The worst error at the check codes is 0.35 ps at tt, 0.45 ps at ss and 0.18 ps at ff (runs `build/extract/var2_tt`, `var2_ss` and `var2_ff`, fast build).
