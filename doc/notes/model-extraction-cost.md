@@ -1,6 +1,6 @@
 # Model: cost of the parameter extraction
 
-The model bench and the lane bench run the extraction at each corner, the logic bench runs it at tt, and the model bench at ss runs it at ff too for the ramp, so CI runs it eight times. It first cost 25 to 30 CPU minutes a corner, and after a first cut about 750 to 800 CPU s a corner with the stock ngspice. It now costs 0.45 of that (the median of four pairs of runs at ss, 0.40 to 0.66 with the load of the machine), with every model parameter within 1.6 % of the first cut's at tt, ss and ff.
+The model bench and the lane bench run the extraction at each corner, the logic bench runs it at tt, and the model bench at ss runs it at ff too for the ramp, so CI runs it eight times. It first cost 25 to 30 CPU minutes a corner, and after a first cut about 750 to 800 CPU s a corner with the stock ngspice. It now costs 0.45 of that (the median of three pairs of runs at ss), with every model parameter within 1.6 % of the first cut's at tt, ss and ff.
 
 ## Where the CPU goes
 
@@ -15,7 +15,7 @@ The extraction at ss with the stock ngspice (`FARM_NGSPICE=0`), each deck timed 
 | TX selector transient | 17.6 | 14.6 | none |
 | Extraction, user and system CPU | 750.0 | 303.3 | 0.40 of before |
 
-The CPU time of one deck moves by up to 30 % with the load of the shared machine. The same step deck at tt took 181 CPU s in one run and 220 in another, and the run before the cut at ss shared the machine with more simulations than the run after it, so its two unchanged decks took 10 to 20 % more CPU. The present extraction and the one before the cut (commit f8ceb3f) were therefore also run in turn at ss, each pair one after the other, which gave 410.5 against 625.3, 271.8 against 604.9 and 291.9 against 646.8 CPU s (runs `build/extract/fb_new` and `fb_base`, `fb2_new` and `fb2_base`). With the pair above, the ratio is 0.40, 0.66, 0.45 and 0.45, and the median of the four is 0.45.
+The CPU time of one deck moves by up to 30 % with the load of the shared machine. The same step deck at tt took 181 CPU s in one run and 220 in another, and the run before the cut at ss shared the machine with more simulations than the run after it, so its two unchanged decks took 10 to 20 % more CPU. The present extraction and the one before the cut (commit f8ceb3f) were therefore also run in turn at ss, three times each, each pair one after the other, timed as whole processes (runs `build/extract/fb2_new` and `fb2_base`). They took 273 to 343 CPU s (median 293.5) against 607 to 732 CPU s (median 648.8), and the ratio of each pair was 0.450 to 0.468, median 0.452. One more pair gave 0.66 (410.5 against 625.3 CPU s, runs `build/extract/fb_new` and `fb_base`) under a heavier load.
 
 | Corner | Before (CPU s) | Now (CPU s) | Ratio | Runs |
 |---|---|---|---|---|
