@@ -1,42 +1,45 @@
 # Model: cost of the parameter extraction
 
-The model bench and the lane bench both run the extraction at their corner, so it runs six times in every CI run. It cost 25 to 30 CPU minutes a corner, most of it in the duty loop's settle (24 ns, about 13 minutes), the step deck (about 8), the offsets over four seeds (about 4) and the deskew table (about 3). With two cores and 120 minutes it must come to about 8 CPU minutes a corner.
+The model bench and the lane bench run the extraction at each corner, the logic bench runs it at tt, and the model bench at ss runs it at ff too for the ramp, so CI runs it eight times. It first cost 25 to 30 CPU minutes a corner, and after a first cut about 750 to 800 CPU s a corner with the stock ngspice. It now costs 0.45 of that (the median of three pairs of runs at ss), with every model parameter within 1.6 % of the first cut's at tt, ss and ff.
+
+## Where the CPU goes
+
+The extraction at ss with the stock ngspice (`FARM_NGSPICE=0`), each deck timed by `/usr/bin/time` around its ngspice run and the whole extraction by `/usr/bin/time -v` around `benches/model/extract.py --corner ss` with two workers (runs `build/extract/base_ss_stock` on commit f8ceb3f and `build/extract/cut2_ss_stock`, schematic):
+
+| Deck | Before (CPU s) | Now (CPU s) | Change |
+|---|---|---|---|
+| Duty loop settle | 145.8 | 33.3 | 3 ns from zero charge instead of 12 ns |
+| Step deck | 239.8 | 155.9 | two warm-up words instead of four, the record ends 0.2 ns after its last sample instead of 0.7 ns, only the recorded nodes are saved |
+| Deskew table | 308.1 | 64.8 | 17 codes instead of 39, each record stopped after its output edge |
+| Offsets, nominal DAC and four seeds | 36.8 | 33.1 | none |
+| TX selector transient | 17.6 | 14.6 | none |
+| Extraction, user and system CPU | 750.0 | 303.3 | 0.40 of before |
+
+The CPU time of one deck moves by up to 30 % with the load of the shared machine. The same step deck at tt took 181 CPU s in one run and 220 in another, and the run before the cut at ss shared the machine with more simulations than the run after it, so its two unchanged decks took 10 to 20 % more CPU. The present extraction and the one before the cut (commit f8ceb3f) were therefore also run in turn at ss, three times each, each pair one after the other, timed as whole processes (runs `build/extract/fb2_new` and `fb2_base`). They took 273 to 343 CPU s (median 293.5) against 607 to 732 CPU s (median 648.8), and the ratio of each pair was 0.450 to 0.468, median 0.452. One more pair gave 0.66 (410.5 against 625.3 CPU s, runs `build/extract/fb_new` and `fb_base`) under a heavier load.
+
+| Corner | Before (CPU s) | Now (CPU s) | Ratio | Runs |
+|---|---|---|---|---|
+| tt | 800.6 | 394.8 | 0.49 | `build/extract/base_tt_stock`, `cut2_tt_stock` |
+| ss | 750.0 | 303.3 | 0.40 | `build/extract/base_ss_stock`, `cut2_ss_stock` |
+| ff | 764.0 | 380.0 | 0.50 | `build/extract/base_ff_stock`, `cut2_ff_stock` |
+
+The tt and ff runs used one worker. Before the cut they ended in an error after every deck had run, because the step deck was measured before the deskew deck had written its code 0 record. The step deck is now measured after both workers have finished. The fast ngspice build gives the same parameters as the stock one to the last printed digit (runs `build/extract/var2_ss` and `cut2_ss_stock`).
 
 ## Changes
 
-| Deck | Before | Now |
-|---|---|---|
-| Duty loop settle | 24 ns from zero charge | 12 ns from zero charge |
-| Step deck | 7 warm-up words, 3 tail words and 2 ns, 10.6 ns in all | 4 warm-up words, 1 tail word and 1 ns, 7.1 ns in all |
-| Deskew table | 39 lines in one deck, 1 ns | one line, 39 codes, each its own 1 ns transient |
-| Offsets | offset bench, four seeds | offset bench, four seeds (its own runs are now cheaper) |
+The duty loop is settled for 3 ns instead of 12 ns. The step deck then runs the loop on and takes the CK high time from the second half of its own record, where the loop is thrown off by the step deck's clockless start and has not settled at ss (CK high time 11 ps longer than in the first half). That figure hardly depends on the settle before it. At ss it was 63.9, 63.7, 63.8 and 64.0 ps after settles of 12, 8, 6 and 3 ns, and 67.8 ps without a settle (runs `build/extract/base_ss_stock`, `var_duty8`, `var_duty6`, `var_duty3` and `var_duty0`, the last four with the fast build and the other decks taken from `build/extract/new_ss_fast`). The duty deck's own CK high time after 3 ns is 64.2 ps at ss against 61.7 ps after 12 ns, so `ck_high_ps` at ss stays in doubt by a few ps, as before.
 
-The TX selector's clock bias settles within 1.25 to 2.1 ns over the corners, so the first pattern word, launched 3.3 ns after time 0, meets a settled TX. The last step response and level sample end about 3.3 ns after that launch, and the record ends at 7.1 ns, about 0.5 ns later.
+The step deck starts the pattern after two warm-up words instead of four. The selector's clock bias settles within 2.2 ns of time 0, and the pattern's first edge is launched at 2.8 ns, after eight zeros. The record ends 0.5 ns after the last tail word's launch, 0.2 ns after the last sample that the measurements take at ss, and 5.6 ns after time 0 instead of 7.1 ns. The clock delays are measured from the end of reset, as before.
 
-The duty loop is settled for 12 ns only. The step deck runs the loop on for its own 7.1 ns, takes CK timing from the second half of its record and reports the change from the first half. A duty deck that ends before its own drift check passes is accepted and the check's message goes into the sources, but a deck that did not run to its end fails the extraction. The CK high time in the duty deck at tt moved from 64.2 ps at 10 ns to 62.6 ps at 12 ns, and at ff from 63.1 ps to 62.5 ps. At tt the step deck then gave `ck_high_ps` 60.69 ps with a change of -0.24 ps from the first half of its record, against 62.06 ps from the 24 ns settle of the earlier extraction. The loop overshoots before it settles, so a small change between the halves does not prove it settled, and `ck_high_ps` carries about 1.4 ps of doubt at tt from the shorter settle. At ss the duty deck's own check failed (the high time still drifted by -2.92 ps a window at 12 ns), and the step deck gave 54.32 ps with -2.66 ps from its first half, against 59.13 ps with +4.94 ps after the earlier 24 ns settle. Neither settle reaches the loop's settled value at ss, where the loop's last picosecond takes 6 to 8 ns more (`rx_clock-duty-loop-error-at-ss.md`), so `ck_high_ps` at ss stays in doubt by several ps until the loop settles faster or `DUTY_SETTLE_STOP` in `benches/model/extract.py` grows.
+The deskew table is measured at every sixteenth code instead of every fourth, as described in "Model: cost of the deskew table". Codes 0 and 127 run for 1.4 ns, and every other code stops 60 ps after an output edge estimated from those two, which cuts most records to about 0.7 ns at ss. Every code's delay is taken from the first input edge after the operating point.
 
-The offsets keep four seeds (eight slicers), because the offset bench's untrimmed ramp now costs 12 to 15 s a seed. The spread is given with its count of slicers, 18.5 mV rms at tt, 18.3 mV at ss and 18.8 mV at ff, each over eight slicers.
+## Parameters before and after
 
-## Cost
-
-The CPU time is the extraction's children's, from `resource.getrusage`, and the deck times are the wall times of single-threaded runs, both on a machine shared with other runs (schematic).
-
-| Deck | tt | ss | ff |
-|---|---|---|---|
-| Duty loop settle, 12 ns (s) | 268 | 266 | 264 |
-| Step deck (s) | 345 | 306 | 326 |
-| Deskew table, 39 codes (s) | 224 | 230 | 252 |
-| Offsets, nominal DAC and four seeds (s) | about 50 | 54 | about 66 |
-| TX selector transient (s) | 12 | 14 | 17 |
-| Extraction, CPU (s) | 897 | 852 | 894 |
-
-The ff and ss figures come from one run each (`build/extract/ff`, `build/extract/ss`). The tt run (`build/extract/tt`) reused its duty deck from an earlier attempt in the same folder, so its 629 CPU s are the other decks' and the duty deck's 268 s are added. The extraction now costs about 15 CPU minutes a corner, half of its cost before, and misses the 8 minutes.
+`tools/compare_params.py` compares two parameter files, scalars against their value and tables against their range. At ss the extraction after the cut moved the deskew table by 0.69 % of its range (1.6 ps of 233 ps), `ck_high_ps` by 0.20 % (63.88 to 64.00 ps), `odd_shift_ps` by 0.18 %, and every other parameter by less than 0.04 % (runs `build/extract/base_ss_stock` and `cut2_ss_stock`). At tt the largest moves were 0.60 % (deskew table and `ck_high_ps`), and at ff 1.57 % (`odd_shift_ps`, 0.008 ps of -0.487 ps) and 0.60 % (deskew table), against the extraction before the cut at the same corner (runs `build/extract/base_tt_stock` and `cut2_tt_stock`, `base_ff_stock` and `cut2_ff_stock`).
 
 ## What is left
 
-The duty settle still runs the duty bench's own deck with PRBS data and a 2 ps step limit. A deck with the data pad held high and a 4 ps limit changed CK high time by less than the last digit at ss for under half the CPU time, which would save about 130 s a corner once the duty bench takes it.
-
-The deskew deck spends 6 s a code. Each transient runs 1 ns, which the latest output edge at ss needs, while at ff the edges end before 550 ps. A 2 ps step limit stalls at ff (`model-deskew-deck-at-ff.md`), so the step stays at 1 ps.
+The extraction misses the bound of 0.35 of its cost before the cut. The step deck now takes half of it. It simulates the TX, both channels, the RX clock path and a whole RX data lane, whose deserialiser holds about 390 of the lane's 688 transistors only as a load on CK. Starting the step deck with the selector's clock bias at its divider level instead of 0 V would let the pattern start two words earlier and save about 28 s at ss. That was not tried.
 
 ## Rejected: a 4 ps step limit in the step deck
 
