@@ -9,11 +9,12 @@ TX word (16 b, 1 GHz) -> rtl/coulane_tx: pattern select, 16:8 (2 GHz), idle gati
   -> tx_predriver (two inverters a side) -> tx_driver (N-over-N)
   -> pad 150 fF -> package_channel, 15 mm, two coupled aggressors -> pad 150 fF -> rx_termination 50 ohm
   -> two PMOS-input strongarm_slicer with tail enable (CK, CKB), each against its own reference_dac
-  -> rx_deserialiser 2:8 (lane divide by 2 and 4, slip) -> rtl/coulane_rx: FIFO, 8:16, alignment, training
+  -> rx_deserialiser 2:8 (C2MOS flops and latches, lane divide by 2 and 4, slip) -> rtl/coulane_rx: FIFO, 8:16, alignment, training
 
-tx_clocking (tx_clock_buffer, clock_divider x3) -> tx_clock_spine to 17 lanes
+tx_clocking (tx_clock_buffer, clock_divider_free x3 from the buffer's input, tx_divided_clock_buffer x2)
+  -> tx_clock_spine to 17 lanes, tx_divided_clock_spine (4 and 2 GHz) to 16 data lanes
   -> tx_clock_lane: replica tx_selector sending 1010, tx_predriver, tx_driver
-  -> identical channel -> rx_clock: rx_termination, clock_receiver, spine to 16 lanes, clock_divider x3
+  -> identical channel -> rx_clock: rx_termination, clock_receiver, spine to 16 lanes, clock_divider_free x3
   -> per lane: clock_delay -> deskew_line (48 stages, 7-bit code) -> duty_corrector (loop around CK, CKB)
   -> phase_splitter -> CK, CKB
 
@@ -43,7 +44,7 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 
 The tt and ff columns of the lane rows, and the deskew, offset, duty, latency and wake rows, come from the clean-clone sign-off run of commit 2381fd8. The ss column of the lane rows comes from `signoff sim signoff/coulane.toml lane --corner ss` on the clock divider of commit 2b3feb3 (run `build/sslane/signoff/lane_ss`). The tx rows come from `signoff sim` of the `tx` bench on the selector of commit 972935a (runs `build/selector/a3_tx_tt`, `_ss`, `_ff`), the mismatch row from the `tx_mismatch` bench on the same selector (runs `build/selector/a3_mm_tt`, `_ss`), and the ramp row from the model bench at ss on the tree of commit 3c44ce5. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model at the tt parameters) passed all 39 of its cases in the 2381fd8 run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
-The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. Its toggle flip-flop now feeds the master from the slave keeper's driven output, which keeps every pulse for CK high times of 28.8 to 83.9 ps at ss (`doc/notes/lane-divider-slip-at-ss.md`). The lane also sends four more start-up words at ss, so the duty loop has recovered from the runs' clockless start by the first compared bit (`doc/notes/lane-clock-start.md`).
+The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. The clock divider has since been rebuilt with 46 devices in place of 74, and keeps every pulse for CK high times of 28.8 to 93.9 ps at ss (`doc/notes/clock_divider-rebuild.md`). The seven dividers that never slip use `clock_divider_free`, the same divider without its slip path (26 devices). The lane also sends one more start-up word at ss (three against two), so the duty loop has recovered from the runs' clockless start by the first compared bit (`doc/notes/lane-clock-start.md`).
 
 The TX selector now drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster. That cut the even/odd distortion over 20 mismatch seeds from 5.90 to 4.06 ps at tt and from 8.11 to 6.07 ps at ss, still above the 4 ps of the project's row, where the TX clock buffer's own mismatch now takes the largest share (`doc/notes/tx_selector-clock-switch-mismatch.md`).
 
@@ -76,7 +77,7 @@ make test        # the same set-up, then the channel fit check and the known-ans
 
 The 8 GHz clock comes from a pulse source with 15 ps edges behind 100 ohm. The eight 2 Gb/s inputs come from PWL sources with 15 ps edges behind 500 ohm, changing 250 ps after each 2 GHz edge, which stands in for the RTL's output flops. The aggressors on both sides of the data trace and of the clock trace are PWL sources at the victim's swing and 20 to 80 % edge time, behind 40 ohm, each with its own PRBS7 seed. The data, reset and aggressor PWL sources are written as B-sources, which set no breakpoints and so save a quarter of the time points (`doc/notes/lane-cpu-cost.md`). They are bench stimulus behind their source resistors, and none stands between the IP's blocks.
 
-Two runs with their own PRBS7 seeds run in parallel. Run 0 places the aggressor edges half a UI from the victim's (the worst phase for height), and run 1 aligns them (the worst phase for the crossings). Each compares 512 bits after two start-up words, 1024 in all, with a 1.5 ps step limit and `reltol=3e-3`, which keep the slicer clock crossings within 0.5 ps and the eye within 1 % of a 1 ps step limit. The bench reports the errors, the smallest eye height and width at the slicer input over both runs, the model's eye at lane 7 and the error of each against the transistors, the CK high time over the four cycles before the first compared bit, the energy per bit, and the CPU cost. With doubled wire loads (`wire_scale = 2`) it runs one run of 16 words, because the stretch row reads only the eye. The measurements are defined in [doc/measurements.md](doc/measurements.md).
+Two runs with their own PRBS7 seeds run in parallel. Run 0 places the aggressor edges half a UI from the victim's (the worst phase for height), and run 1 aligns them (the worst phase for the crossings). Each compares 512 bits after two start-up words (three at ss), 1024 in all, with a 1.5 ps step limit and `reltol=5e-3 vntol=1e-4`, which keep the slicer clock crossings within 0.5 ps and the eye within 1 % of a 1 ps step limit. The bench reports the errors, the smallest eye height and width at the slicer input over both runs, the model's eye at lane 7 and the error of each against the transistors, the CK high time over the four cycles before the first compared bit, the energy per bit, and the CPU cost. With doubled wire loads (`wire_scale = 2`) it runs one run of 16 words, because the stretch row reads only the eye. The measurements are defined in [doc/measurements.md](doc/measurements.md). The bench prints `simulated_per_compared_bit` (at most 1.15 at every corner), and `python3 benches/lane/lane.py --cost-ns 3 --dir DIR` runs only its first lane deck for 3 ns at fixed tt codes from zero charge, so you can compare the lane deck's CPU in two checkouts with the same ngspice build.
 
 Energy per bit is the link's: the data lane at both ends plus one sixteenth of the clock lane, the TX clock buffer, dividers and spine, and the RX clock receiver, spine and common dividers, over 16 Gb/s. The bench also prints the figure with the whole clock path charged to this one lane.
 
@@ -84,7 +85,7 @@ A short run proves no low error rate. ngspice's devices are noiseless in a trans
 
 ## Logic and model
 
-The logic is synthesisable SystemVerilog in `rtl/`, split into a TX half and an RX half that talk over a sideband of a few slow package wires. [doc/logic.md](doc/logic.md) gives the bring-up sequence, the sideband signals, idle and wake, and the register map of each half. The real-number model in `model/` wraps the real logic with the analog parts of all sixteen lanes, whose parameters come from transistor decks at the same corner ([doc/model.md](doc/model.md)). The `logic` bench (`benches/logic/logic.py`) closes both loops around the model in Verilator over its cases and runs the Icarus reset test. The `model` bench (`benches/model/model.py`) extracts the parameters at each corner and measures bring-up, latency, wake and the drift case.
+The logic is synthesisable SystemVerilog in `rtl/`, split into a TX half and an RX half that talk over a sideband of a few slow package wires. [doc/logic.md](doc/logic.md) gives the bring-up sequence, the sideband signals, idle and wake, and the register map of each half. The RX half is built from sixteen identical lane blocks and one common block, so the place-and-route flow can run on three blocks: the TX half (4,374 cells), the RX lane block (3,066) and the RX common block (3,429), as `tools/synth_blocks.py` maps them with Yosys to the asap7 RVT TT cells. The real-number model in `model/` wraps the real logic with the analog parts of all sixteen lanes, whose parameters come from transistor decks at the same corner ([doc/model.md](doc/model.md)). The `logic` bench (`benches/logic/logic.py`) closes both loops around the model in Verilator over its cases and runs the Icarus reset test. The `model` bench (`benches/model/model.py`) extracts the parameters at each corner and measures bring-up, latency, wake and the drift case.
 
 ![Bring-up of one lane on the model](doc/plots/training_tt.png)
 
@@ -100,7 +101,7 @@ The plot shows lane 7's deskew and reference codes through one bring-up on the m
 | `rtl/` | the logic's TX and RX halves |
 | `model/` | the real-number model and its generated parameter files |
 | `benches/` | ngspice benches, one folder a block, the lane, TX, duty, offset, model and logic benches |
-| `tools/` | netlisting, the ngspice runner and the measurement code |
+| `tools/` | netlisting, the ngspice runner, the measurement code, the sign-off time table and the logic's block synthesis |
 | `tests/` | known-answer tests, with their inputs in `tests/cases/` |
 | `doc/` | design review, logic and model guides, measurement definitions, datasheet, design notes and plots |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
