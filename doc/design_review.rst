@@ -90,7 +90,8 @@ first transistor lane.
      - A two-entry FIFO per lane with pointers started half apart, and alignment by divider slip, FIFO
        pairing and a one-bit shift.
      - The model bench prints ``latency_word_clocks``, the worst over the 16 alignment offsets, which
-       cover every TX and RX divider phase.
+       cover every TX and RX divider phase. ``benches/rx_deserialiser/check_bytes.py`` prints the deserialiser outputs'
+       valid window around the 2 GHz edge (known-answer tests in ``tests/test_check_bytes.py``).
    * - R9
      - The TX clock distribution was left out of the energy budget, and one data lane charged with the
        whole clock path reaches 1.5 pJ/bit.
