@@ -40,7 +40,7 @@ From the `lane` bench (`benches/lane/lane.py`), schematic: the tt and ff columns
 | Energy per bit of the link (pJ/bit) | 0.257 | 0.210 | 0.317 |
 | CPU seconds per compared bit, training and settle included | 4.41 | 3.76 | 4.20 |
 
-At ss the lane sends six start-up words before the first compared bit, against two at tt and ff, so the duty loop has recovered from the runs' clockless start. Before the clock divider of commit 2b3feb3 the deserialiser's lane divider swallowed CK pulses at ss wherever CK stayed high for more than about 64 ps, and the run with aggressor edges half a UI from the victim's lost 189 of 420 bits (`doc/notes/lane-divider-slip-at-ss.md`).
+At ss the lane sends three start-up words before the first compared bit, against two at tt and ff, so the duty loop has recovered from the runs' clockless start. Before the clock divider of commit 2b3feb3 the deserialiser's lane divider swallowed CK pulses at ss wherever CK stayed high for more than about 64 ps, and the run with aggressor edges half a UI from the victim's lost 189 of 420 bits (`doc/notes/lane-divider-slip-at-ss.md`).
 
 ## TX half
 
@@ -65,7 +65,8 @@ From `signoff sim` of the `tx` bench (`benches/tx/tx.py`) on the selector of com
 | tx_selector | power (mW) | 0.70 | 0.52 | 0.94 | same |
 | tx_driver | high level at the RX end (mV) | 292 | 269 | 314 | `benches/tx_driver/tx_driver_tb.spice` |
 | tx_driver | source impedance, high (ohm) | 20.5 | 28.7 | 14.8 | same |
-| strongarm_slicer | clock to q, 2 mV input, q loaded by the deserialiser's latch inputs (ps) | 44.1 | 63.5 | 32.4 | `benches/strongarm_slicer/strongarm_slicer_tb.spice`, runs `build/planfig/bench_C` |
+| strongarm_slicer | clock to q, 2 mV input, q loaded by the deserialiser's retime latch and a C2MOS flop input (ps) | 43.6 | 62.9 | 32.0 | `benches/strongarm_slicer/strongarm_slicer_tb.spice`, runs `build/deser/slicer_new_C` |
+| rx_deserialiser | valid window of data0 to data7 around clock_2g's rise (ps) | 378.3 | 376.8 | 377.7 | `benches/rx_deserialiser/rx_deserialiser_tb.spice`, runs `build/deser/final_tb_C` |
 | strongarm_slicer | regeneration time constant (ps) | 2.94 | 5.45 | 2.36 | `benches/strongarm_slicer/resolve_sweep.py`, runs `build/planfig/slicer_C` |
 | strongarm_slicer | power (uW) | 41 | 36 | 48 | `benches/strongarm_slicer/strongarm_slicer_tb.spice` |
 | reference_dac | largest step (mV) | 3.50 | see note | 3.68 | `benches/reference_dac/reference_dac_tb.spice` |
