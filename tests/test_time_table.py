@@ -19,7 +19,7 @@ START = 1.8e9
 def lay_out(top, run):
     """Write one run folder with its files' last-write times."""
     folder = top / run["path"]
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     for name, text in run["files"].items():
         (folder / name).write_text(text)
         moment = START + run["written"].get(name, 0)
@@ -28,10 +28,11 @@ def lay_out(top, run):
 
 def test_known_runs(tmp_path):
     print("time table: lane, deskew deck and a fault's tx run")
-    for run in CASES["run"]:
+    for run in CASES["run"] + CASES["ignored"]:
         lay_out(tmp_path, run)
     found, problems = time_table.rows(tmp_path, ALLOWANCE)
     assert problems == []
+    assert len(found) == len(CASES["run"])
     got = {(row[0], row[1], row[2]): row[3:] for row in found}
     for run in CASES["run"]:
         expect = run["expect"]

@@ -17,10 +17,14 @@ class TableError(Exception):
 
 
 def run_folders(top):
-    """Every bench run folder under a sign-off output folder, with its start marker."""
+    """Every bench run folder under a sign-off output folder, with its start marker.
+
+    A fault's own folder holds the log of the sign-off run that it starts, which is no bench run, so only
+    folders below a spec folder count.
+    """
     found = []
     for marker in sorted(top.rglob("*.log.cmd")):
-        if marker.name in ("command.log.cmd", "run.log.cmd"):
+        if marker.name in ("command.log.cmd", "run.log.cmd") and "spec" in marker.parent.relative_to(top).parts:
             found.append(marker)
     return found
 

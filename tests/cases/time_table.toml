@@ -19,6 +19,12 @@ files = { "command.log.cmd" = "cd x && python3 tools/timed.py benches/tx/tx.py",
 written = { "command.log.cmd" = 0, "command.log" = 90 }
 expect = { fault = "selector_switch_narrow", bench = "tx", corner = "ff", cpu = 150.5, wall = 90.0 }
 
+# The log of the sign-off run that a fault starts, which the table must pass over
+[[ignored]]
+path = "faults/selector_switch_narrow"
+files = { "run.log.cmd" = "cd x && signoff run signoff/coulane.toml --only =spec", "run.log" = "SIGNOFF PARTIAL" }
+written = { "run.log.cmd" = 0, "run.log" = 200 }
+
 # Folders that must be refused
 [[bad]]
 name = "command bench without its timing record"
