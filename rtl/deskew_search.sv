@@ -8,6 +8,7 @@ module deskew_search (
   input  logic [6:0] go_code,
   input  logic       refine,
   input  logic       hop,
+  input  logic       keep_wider,
   input  logic       lane_error,
   input  logic       restarted,
   input  logic [7:0] settle_words,
@@ -168,8 +169,15 @@ module deskew_search (
                 state <= CENTRE;
               end
             end
+            // In a slot, a new eye clipped at the far end is kept only where more of it lies inside the range.
+            // Where the line covers little more than one UI, as at ff, both eyes can be clipped at once.
             NEXT_LOW_UP: begin
-              if (at_end) begin
+              if (at_end && keep_wider) begin
+                low <= 7'd0;
+                high <= first_width;
+                hopped <= 1'b0;
+                state <= CENTRE;
+              end else if (at_end) begin
                 clipped <= 1'b1;
                 state <= CENTRE;
               end else begin
@@ -188,13 +196,25 @@ module deskew_search (
                 stage <= NEXT_LOW_UP;
                 want_error <= 1'b0;
                 state <= STEP;
+              end else if (at_end && keep_wider) begin
+                if (7'd127 - low <= first_width) begin
+                  low <= 7'd0;
+                  high <= first_width;
+                  hopped <= 1'b0;
+                end
+                state <= CENTRE;
               end else begin
                 clipped <= at_end;
                 state <= CENTRE;
               end
             end
             NEXT_HIGH_DOWN: begin
-              if (at_end) begin
+              if (at_end && keep_wider) begin
+                low <= 7'd127 - first_width;
+                high <= 7'd127;
+                hopped <= 1'b0;
+                state <= CENTRE;
+              end else if (at_end) begin
                 clipped <= 1'b1;
                 state <= CENTRE;
               end else begin
@@ -210,6 +230,13 @@ module deskew_search (
                 stage <= NEXT_HIGH_DOWN;
                 want_error <= 1'b0;
                 state <= STEP;
+              end else if (at_end && keep_wider) begin
+                if (high <= first_width) begin
+                  low <= 7'd127 - first_width;
+                  high <= 7'd127;
+                  hopped <= 1'b0;
+                end
+                state <= CENTRE;
               end else begin
                 clipped <= at_end;
                 state <= CENTRE;

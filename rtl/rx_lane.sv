@@ -206,6 +206,7 @@ module rx_lane (
     .go_code(go_code),
     .refine(refine),
     .hop(training || slot_hop),
+    .keep_wider(slot_hop),
     .lane_error(|has_errors || !(&locked)),
     .restarted(moved != last_moved),
     .settle_words(settle_words),
