@@ -91,6 +91,22 @@ def test_drift_file_moves_only_the_clock_delay(tmp_path, shift):
                                                         "clock_delays_absolute 1"]
 
 
+def test_short_line_drift_scales_the_table_and_moves_the_start(tmp_path):
+    source = tmp_path / "tt.txt"
+    source.write_text("rx_ck_ps 600\ndeskew_delay_ps[0] 0\ndeskew_delay_ps[127] 137.2\n")
+    lines = logic.drift_file(source, tmp_path / "drift.txt", 70.0, 0.55, 21.0).read_text().splitlines()
+    start = (tmp_path / "drift.start.txt").read_text().splitlines()
+    assert start[:3] == ["rx_ck_ps 621", "deskew_delay_ps[0] 0", "deskew_delay_ps[127] 75.46"]
+    assert lines[:3] == ["rx_ck_ps 691", "deskew_delay_ps[0] 0", "deskew_delay_ps[127] 75.46"]
+
+
+def test_short_line_table_must_parse(tmp_path):
+    source = tmp_path / "tt.txt"
+    source.write_text("rx_ck_ps 600\ndeskew_delay_ps[127] long\n")
+    with pytest.raises(logic.BenchError):
+        logic.drift_file(source, tmp_path / "drift.txt", 70.0, 0.55, 21.0)
+
+
 @pytest.mark.parametrize("text", ["tx_divider_ps 77.5\n", "rx_ck_ps 1\nrx_ck_ps 2\n", "rx_ck_ps fast\n"])
 def test_drift_file_needs_one_clock_delay(tmp_path, text):
     source = tmp_path / "tt.txt"

@@ -23,7 +23,11 @@ WORD_PS = 1000
 RESULT = re.compile(r"^result mode (\S+) (.*)$")
 FAIL_CASES = ("calibration_failure", "calibration_failure_first")
 # RX clock drifts for the wrap cases, from after bring-up over most of the run
-WRAP_DRIFTS_PS = {"r12_tracking_wrap_later": 110.0, "r12_tracking_wrap_earlier": -110.0}
+WRAP_DRIFTS_PS = {"r12_tracking_wrap_later": 110.0, "r12_tracking_wrap_earlier": -110.0,
+                  "r12_tracking_short_line": 70.0}
+# Shrink the deskew line of the short-line case to about 1.2 UI, as at ff, so no neighbouring eye fits whole,
+# and start its RX clock 21 ps later, so that bring-up at tt finds a whole eye near the middle of the range.
+SHORT_LINES = {"r12_tracking_short_line": (0.55, 21.0)}
 WRAP_RAMP_START_PS = 9e6
 WRAP_RAMP_SPAN_PS = 24e6
 WRAP_DATA_WORDS = 11000
@@ -57,28 +61,47 @@ def lane_args(name, values):
     return [f"+{name}{i}={value}" for i, value in enumerate(values)]
 
 
-def drift_file(params, path, shift_ps):
-    """Both ends of a drift: a copy of a parameter file, and one with the RX clock delay moved.
-
-    Both are marked as having absolute clock delays, since only the set shift separates them, whether or
-    not the source's delays are folded into one period. A file without exactly one RX clock delay fails.
-    """
-    lines = [line for line in pathlib.Path(params).read_text().splitlines()
-             if not line.startswith("clock_delays_absolute")] + ["clock_delays_absolute 1"]
-    pathlib.Path(path).with_suffix(".start.txt").write_text("\n".join(lines) + "\n")
+def shift_clock(lines, params, shift_ps):
+    """The lines with the RX clock delay moved; a file without exactly one RX clock delay fails."""
+    moved = list(lines)
     found = 0
-    for number, line in enumerate(lines):
+    for number, line in enumerate(moved):
         fields = line.split()
         if len(fields) == 2 and fields[0] == "rx_ck_ps":
             try:
                 value = float(fields[1])
             except ValueError:
                 raise BenchError(f"{params}: cannot parse {line!r}") from None
-            lines[number] = f"rx_ck_ps {value + shift_ps:.6g}"
+            moved[number] = f"rx_ck_ps {value + shift_ps:.6g}"
             found += 1
     if found != 1:
         raise BenchError(f"{params}: {found} rx_ck_ps lines, expected one")
-    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return moved
+
+
+def drift_file(params, path, shift_ps, deskew_scale=1.0, start_ps=0.0):
+    """Both ends of a drift: a copy of a parameter file, and one with the RX clock delay moved.
+
+    Both are marked as having absolute clock delays, since only the set shift separates them, whether or
+    not the source's delays are folded into one period. The start may move the RX clock delay too, and both
+    ends may scale the deskew table.
+    """
+    lines = [line for line in pathlib.Path(params).read_text().splitlines()
+             if not line.startswith("clock_delays_absolute")] + ["clock_delays_absolute 1"]
+
+    # Scale the deskew table at both ends
+    if deskew_scale != 1.0:
+        for number, line in enumerate(lines):
+            fields = line.split()
+            if len(fields) == 2 and fields[0].startswith("deskew_delay_ps["):
+                try:
+                    lines[number] = f"{fields[0]} {float(fields[1]) * deskew_scale:.6g}"
+                except ValueError:
+                    raise BenchError(f"{params}: cannot parse {line!r}") from None
+
+    start = shift_clock(lines, params, start_ps)
+    pathlib.Path(path).with_suffix(".start.txt").write_text("\n".join(start) + "\n")
+    pathlib.Path(path).write_text("\n".join(shift_clock(start, params, shift_ps)) + "\n")
     return pathlib.Path(path)
 
 
@@ -96,7 +119,7 @@ def cases(folder=pathlib.Path(".")):
     # R12: tracking slots in ACTIVE behind the TX ready signal, no word lost
     items.append(("r12_tracking_slots", ["+mode=data", "+data_words=3000", "+track_interval=500"], {"slots": (">=", 3)}))
 
-    # S2 and R12: the RX clock drifts by almost two UI in ACTIVE, so a slot must move to the neighbouring eye
+    # S2 and R12: the RX clock drifts by one to two UI in ACTIVE, so a slot must move to the neighbouring eye
     for name in WRAP_DRIFTS_PS:
         items.append((name, ["+mode=data", f"+data_words={WRAP_DATA_WORDS}", f"+track_interval={WRAP_TRACK_INTERVAL}",
                              f"+params={pathlib.Path(folder) / (name + '.start.txt')}",
@@ -255,7 +278,7 @@ def main():
     binary = build_verilator(folder)
     items = [item for item in cases(folder) if item[0].startswith(args.only)]
     for name, shift in WRAP_DRIFTS_PS.items():
-        drift_file(params, folder / f"{name}.txt", shift)
+        drift_file(params, folder / f"{name}.txt", shift, *SHORT_LINES.get(name, (1.0, 0.0)))
     failures = 0
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
