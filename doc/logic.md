@@ -61,7 +61,7 @@ The clock path to the slicers is longer than the data path, so a slow drift of s
 3. The RX asks for one marker and aligns the lanes (step 6).
 4. The RX asks for PRBS7, checks it for 64 word clocks (step 7) and then asks for data.
 
-No accepted word is lost, because the TX accepts no word between the marker that ends data and the marker that starts it again. The latency can change by up to one UI at each wrap. A wrapping slot lasts a few hundred word clocks longer than a plain one. A lane whose new eye is clipped at the other end of the code range, or an error in the check, ends in FAIL. The WRAPS register counts the slots that wrapped.
+No accepted word is lost, because the TX accepts no word between the marker that ends data and the marker that starts it again. The latency can change by up to one UI at each wrap. A wrapping slot lasts a few hundred word clocks longer than a plain one. Where the new eye is clipped at the other end of the code range too, the lane keeps whichever of the two eyes has more error-free codes inside the range and centres on that part. This happens where the line covers little more than one UI, as at ff, and the eye is then kept until the neighbouring one is the wider. A lane that keeps its old eye has not wrapped. An error in the check ends in FAIL. The WRAPS register counts the slots that wrapped.
 
 Writing a PRBS pattern into the RX control register runs that pattern in place of data and counts each slicer's errors. Writing 0 returns to data.
 
@@ -172,6 +172,7 @@ The RX half flattened maps to 51,717 cells, close to the 52,485 of sixteen lane 
 | idle_resume | 10 us idle, drivers rest low, wake, codes unchanged and no word wrong |
 | r12_tracking_slots | tracking slots every 500 word clocks with no word lost or wrong |
 | r12_tracking_wrap_later, r12_tracking_wrap_earlier | the RX clock delay moves by +110 ps or -110 ps over 24 us in ACTIVE, slots every 300 word clocks; at least one slot wraps, no word lost or wrong, no deskew code jump |
+| r12_tracking_short_line | the deskew line shrunk to 0.55 of its length (about 1.2 UI, as at ff), so that no neighbouring eye fits whole, and the RX clock delay moved from +21 ps to +91 ps as in the wrap cases; at least one slot wraps, no word lost or wrong, no deskew code jump |
 | r1_shift0 to r1_shift15 | every start shift of the word boundary, data words checked |
 | s1_phase0 to s1_phase7 | every common divider phase, every lane divider phase and spread lane skews, data words checked after the marker |
 | s3_sideband_* | sideband delays of 0 to 8 word clocks each way |

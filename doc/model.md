@@ -110,7 +110,7 @@ The figures below come from the model with the real logic, each from `benches/mo
 
 The ramp case runs at ss only, with the ss file of the same run and an ff file extracted in the same run (`extract_ff/ff.txt` in the run folder). A failed ff extraction leaves the ramp case out, which fails the bench at ss. Both files must carry `clock_delays_absolute 1`, or the model refuses the ramp and the case counts one failure. One run (`benches/model/model.py --corner ss --reuse`, run `build/tracking/model_ss`, model) used an ff file from the extraction run `build/tracking/ff/extract` with `rx_ck_ps` moved 37 ps later, because the lane without a fixed clock delay before its deskew line does not train at ff. The logic trained in 6373 word clocks, took 52 tracking slots, 6 of which wrapped, and delivered 14,137 words with none wrong, lost or extra. The worst latency over the ramp was 4.079 word clocks. The same ramp with the ss file's `rx_ck_ps` also moved 85 ps later (run `build/tracking/dev`) took 5 wraps with no failure and the same worst latency. The bring-up, alignment, fixed-code and wake figures of that run are the same as with folded clock delays (run `build/tracking/model_ss_before`): bring-up 6063 word clocks, worst latency 4.329 word clocks, wake 23 word clocks, no code changed, no fixed-code error in 253,440 bits.
 
-The ramp also moves the high and low levels, the step responses and the DAC levels, because the references trained at ff must hold while the signal and the DAC both shrink with the supply. With them moving, the model bench at ss (`signoff sim signoff/coulane.toml model --corner ss`, run `build/signoff/coulane.sim.model/spec/model/ss`, model, on the tree of commit 3c44ce5) trained at ff in 6301 word clocks, took 52 slots with 6 wraps and delivered 14,137 words with none wrong, lost or extra, at a worst latency of 4.079 word clocks. Lane 7 ended at deskew code 24 with both references still at code 41.
+The ramp also moves the high and low levels, the step responses and the DAC levels, because the references trained at ff must hold while the signal and the DAC both shrink with the supply. With them moving, the model bench at ss (`signoff sim signoff/coulane.toml model --corner ss`, run `build/signoff/coulane.sim.model/spec/model/ss`, model, on the tree of commit 3c44ce5) trained at ff in 6301 word clocks, took 52 slots with 6 wraps and delivered 14,137 words with none wrong, lost or extra, at a worst latency of 4.079 word clocks. Lane 7 ended at deskew code 24 with both references still at code 41. With an ff file extracted in the same command, the ramp first failed in its third slot, where the neighbouring eye did not fit the short ff deskew line (design note "Model: ramp from ff parameters of the same run"). After the fix, the ramp from the ff and ss files of run `build/ramp/model_ss` took 52 slots with 5 wraps and delivered 14,139 words with none wrong, lost or extra, at a worst latency of 4.118 word clocks (run `build/ramp/ramp_fix/fresh`, the model testbench with the fixed logic run directly with `+params` and `+params_end`, model).
 
 The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. At ss the CK high time still moved by 4.9 ps between the two halves of the step deck's record, so the duty loop had not settled there and `ck_high_ps` at ss carries a few ps of doubt. The tt and ss columns predate both cuts of the extraction's cost (design note "Model: cost of the parameter extraction"). The first cut settled the duty loop for 12 ns instead of 24 ns, and its `ck_high_ps` was 60.69 ps at tt and 54.32 ps at ss against 62.06 ps and 59.13 ps before. Its levels and step responses at tt also differ from the older ones (`doc/notes/model-level-sampling.md`).
 

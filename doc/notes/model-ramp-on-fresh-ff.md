@@ -4,6 +4,16 @@ The model bench at ss runs its ramp case from ff parameters that it extracts in 
 
 The ramp fails in the same way, after the same 688 words, with the ff and ss files of the extraction before its last cut (runs `build/extract/base_ff_stock` and `base_ss_stock`, ramp run `build/extract/ramp_head`), so the cut does not cause it. The same Verilator binary with the committed ff file and the ss file of the same run passes the ramp, with 52 slots, 6 of them wraps, and 14,139 words delivered, none wrong or lost (run `build/extract/ramp_a`). Against the committed file, the fresh ff file gives `rx_common_ps` 8.9 ps later (255.3 ps), `rx_ck_ps` 8.6 ps later (485.0 ps), `tx_latency_ps` 7.9 ps later, `selector_settle_ps` 1125 ps instead of 1250 ps, and other steps and levels.
 
-The committed file passed the ramp with the fresh steps and levels, with the fresh TX delays and settling, and with the fresh deskew table, DAC levels, CK high time and offset spread, each group swapped in alone (runs `build/extract/ramp_mix_*`). With the four fresh clock delays alone, bring-up at ff ended in FAIL on lane 0's even slicer, because those delays no longer fit the committed deskew table, so that trial does not isolate the cause. The clock delays at ff are the likely cause, and it has not been traced further.
+The committed file passed the ramp with the fresh steps and levels, with the fresh TX delays and settling, and with the fresh deskew table, DAC levels, CK high time and offset spread, each group swapped in alone (runs `build/extract/ramp_mix_*`). With the four fresh clock delays alone, bring-up at ff ended in FAIL on lane 0's even slicer, because those delays no longer fit the committed deskew table, so that trial does not isolate the cause.
 
-Until it is fixed, `model_ramp_failures` fails at ss, and the planted reference DAC fault, which that row is meant to catch, fails it no differently from the clean tree.
+## Cause
+
+The sequencer's trace shows that the link fails in its third tracking slot, which starts at word clock 9744, just before the ramp starts at 10 us, and ends in FAIL at word clock 11535 with cause 6 (deskew range touches an end). With the fresh ff file the logic trains with every lane's range at about 9 to 96, centred on code 52. During the slot the eye moves down by about 20 codes. On lanes 0, 5, 9 and 15 the range reaches code 0, so these lanes scan up for the neighbouring eye, which they find at codes 84 to 86 and which runs on past code 127. A new eye clipped at the far end ended the slot in FAIL, although the old eye still had 76 error-free codes inside the range. The other twelve lanes stopped at code 1 or 2 (runs `build/ramp/dbg/fresh`, a copy of the model testbench with a trace of the sequencer state and lane codes, and `signoff sim signoff/coulane.toml model --corner ss`, run `build/ramp/model_ss`, model).
+
+At ff the deskew line covers 77.9 ps, about 1.25 UI, so an eye of about 85 codes and its neighbour 102 codes away cannot both fit, and a lane that wraps near ff always finds its new eye clipped. With the committed ff file the eye trained 5 codes higher and narrower (14 to 92), reached code 0 only in the fourth slot at 12.5 us, when the ramp had already lengthened the line, and its neighbouring eye then lay whole at codes 70 to 117. The clock delays of the fresh file only decide which slot first reaches code 0.
+
+## Fix
+
+In a tracking slot, a lane whose neighbouring eye is clipped at the other end of the code range now keeps whichever of the two eyes has more error-free codes inside the range and centres on that part (`keep_wider` of the deskew search, driven by the slot's hop). A lane that keeps its old eye reports no hop, so the slot ends without a FIFO restart when no other lane wrapped. Training is unchanged, so bring-up still fails where a refined range touches an end.
+
+The model ramp from the fresh ff and ss files of run `build/ramp/model_ss` now takes 52 slots, 5 of which wrap, and delivers 14,139 words with none wrong, lost or extra, at a worst latency of 4.118 word clocks (run `build/ramp/ramp_fix/fresh`, the model testbench with the fixed logic run directly with `+params` and `+params_end`, model). From the committed ff file with the same ss file it takes 52 slots with 6 wraps and delivers 14,139 words with none wrong, lost or extra, at 4.118 word clocks, as before the fix (run `build/ramp/ramp_fix/committed`, model). The logic bench case r12_tracking_short_line shrinks the deskew line at tt to 0.55 of its length, about 1.2 UI, so that no neighbouring eye fits whole, and moves the RX clock delay from 21 ps to 91 ps later than extracted over 24 us in ACTIVE. Before the fix the link failed there with cause 6 at 13.4 us after 4 slots. With the fix it took 35 slots, 2 of which wrapped, and delivered 11,114 words with none wrong (runs `build/ramp/short_try/old` and `build/ramp/short_try/new`, model, with the parameters of the logic bench run `build/ramp/logic`, and `benches/logic/logic.py --only r12_tracking_short`, run `build/ramp/logic_short2`, which passed).
