@@ -290,9 +290,9 @@ xload_even even ckb ck even_late vdd 0 cmos_latch
 xload_odd_a odd ck ckb odd_a vdd 0 c2mos_flop
 xload_odd_b odd ckb ck odd_b vdd 0 c2mos_flop
 
-* Shunt every node with 1 Tohm, because a closed C2MOS stage leaves its nodes with no DC path and the
+* Shunt every node with 1 Gohm, because a closed C2MOS stage leaves its nodes with no DC path and the
 * operating point then failed at ff.
-.options rshunt=1e12
+.options rshunt=1e9
 """
 
 
