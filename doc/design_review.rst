@@ -120,11 +120,13 @@ first transistor lane.
        eye, and nothing in ACTIVE corrects it.
      - Blocks error-free operation over supply and temperature
      - Re-centre the deskew code by single steps in ACTIVE during scheduled PRBS slots.
-     - Model bench ramp case at ss (project row ``model_ramp_failures``), which trains on the ff
-       parameters and then moves every delay to the ss ones in ACTIVE. The clock delays are absolute, so
+     - Model bench ramp case at ss (project row ``model_ramp_failures``), which trains on ff parameters
+       extracted in the same command and then moves every delay to the ss ones in ACTIVE. The clock delays are absolute, so
        the ramp carries the clock path's whole drift, and the tracking wraps to the neighbouring eye
        inside a slot when the line runs out. Logic bench cases ``r12_tracking_wrap_later`` and
-       ``r12_tracking_wrap_earlier`` drift the RX clock by 110 ps each way.
+       ``r12_tracking_wrap_earlier`` drift the RX clock by 110 ps each way. Where the neighbouring eye is
+       clipped by the short line at ff, a slot keeps the wider of the two eyes, and case
+       ``r12_tracking_short_line`` drifts a line of about 1.2 UI where no neighbouring eye fits whole.
    * - S3
      - The bring-up sequencer has no way to tell the transmitter on the other chiplet to change pattern,
        idle or wake.

@@ -85,7 +85,7 @@ A short run proves no low error rate. ngspice's devices are noiseless in a trans
 
 ## Logic and model
 
-The logic is synthesisable SystemVerilog in `rtl/`, split into a TX half and an RX half that talk over a sideband of a few slow package wires. [doc/logic.md](doc/logic.md) gives the bring-up sequence, the sideband signals, idle and wake, and the register map of each half. The RX half is built from sixteen identical lane blocks and one common block, so the place-and-route flow can run on three blocks: the TX half (4,374 cells), the RX lane block (3,066) and the RX common block (3,429), as `tools/synth_blocks.py` maps them with Yosys to the asap7 RVT TT cells. The real-number model in `model/` wraps the real logic with the analog parts of all sixteen lanes, whose parameters come from transistor decks at the same corner ([doc/model.md](doc/model.md)). The `logic` bench (`benches/logic/logic.py`) closes both loops around the model in Verilator over its cases and runs the Icarus reset test. The `model` bench (`benches/model/model.py`) extracts the parameters at each corner and measures bring-up, latency, wake and the drift case.
+The logic is synthesisable SystemVerilog in `rtl/`, split into a TX half and an RX half that talk over a sideband of a few slow package wires. [doc/logic.md](doc/logic.md) gives the bring-up sequence, the sideband signals, idle and wake, and the register map of each half. The RX half is built from sixteen identical lane blocks and one common block, so the place-and-route flow can run on three blocks: the TX half (4,374 cells), the RX lane block (3,066) and the RX common block (3,429), as `tools/synth_blocks.py` maps them with Yosys to the asap7 RVT TT cells. The real-number model in `model/` wraps the real logic with the analog parts of all sixteen lanes, whose parameters come from transistor decks at the same corner ([doc/model.md](doc/model.md)). The `logic` bench (`benches/logic/logic.py`) closes both loops around the model in Verilator over its cases and runs the Icarus reset test. The `model` bench (`benches/model/model.py`) extracts the parameters at each corner and measures bring-up, latency, wake and the drift case. Every run of the model takes parameters extracted in the same command: the logic bench extracts at tt, and the model bench at ss also extracts at ff for the drift case. The committed `model/params/*.txt` feed only the training-trace plot.
 
 ![Bring-up of one lane on the model](doc/plots/training_tt.png)
 
