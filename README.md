@@ -48,7 +48,7 @@ The lane carries PRBS7 with no error at every corner on the codes that the logic
 
 The TX selector now drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster. That cut the even/odd distortion over 20 mismatch seeds from 5.90 to 4.06 ps at tt and from 8.11 to 6.07 ps at ss, still above the 4 ps of the project's row, where the TX clock buffer's own mismatch now takes the largest share (`doc/notes/tx_selector-clock-switch-mismatch.md`).
 
-With doubled wire loads at ss the TX runs again, but the lane stops in the model's extraction, whose deskew deck records 1 ns while the line's code-0 delay grows from 384 to 500 ps, and the duty bench gets no CK to the slicer pins in its idle run. The RX clock path loses most, because the RX clock spine passes only 0.25 V of swing to the lane ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Two circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall and which the model's ramp catches. `signoff/pending` lists every open row with its reason and best figure.
+With doubled wire loads at ss the TX runs again, but the lane stops in the model's extraction, whose deskew deck records 1 ns while the line's code-0 delay grows from 384 to 500 ps, and the duty bench gets no CK to the slicer pins in its idle run. The RX clock path loses most, because the RX clock spine passes only 0.25 V of swing to the lane ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Two circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it is listed in `signoff/pending` until a slip that moves a model row replaces it. `signoff/pending` lists every open row with its reason and best figure.
 
 The lane bench at tt cost 4519 CPU seconds for 1024 compared bits in the sign-off run of 2381fd8 (4.41 CPU s a bit, 1154 bit times simulated, 1157 s of it extraction, training and settle deck) and 59 minutes of wall time, on an 8-core machine loaded by the whole sign-off. On a lighter load the same bench took 4.06 CPU s a bit (`doc/notes/lane-cpu-cost.md`, third attempt), and the lane at ss with six start-up words took 3.76 CPU s a bit (run `build/sslane/signoff/lane_ss`). The whole `.ci/run` of 2381fd8 took 86 minutes of wall time and 7.5 CPU hours (user and system of every process it waited for) on 8 cores, which other simulations shared, so on 2 cores it would not fit in 120 minutes. Both figures are listed in `signoff/pending`.
 
