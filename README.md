@@ -26,31 +26,69 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | 0 of 1024 | 0 of 1024 | lane |
-| Eye height at the slicer input (mV) | at least 60 at ss | 180.4 | 159.9 | 189.4 | lane |
-| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.726 | 0.752 | 0.716 | lane |
-| Model against transistors, eye height and width (%) | at most 20 | 5.9, 1.8 | 7.5, 3.1 | 6.1, 1.2 | lane |
-| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 60.9 | 61.0 | 62.0 | lane |
-| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.257 | 0.210 | 0.317 | lane |
-| Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.960 | 0.943 | 0.968 | tx |
-| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.49 | 0.79 | 0.67 | tx |
-| The same, worst of 20 mismatch seeds at 10 mV per device (ps) | at most 4 (project row) | 4.06 | 6.07 | | tx_mismatch |
+| Eye height at the slicer input (mV) | at least 60 at ss | 182.8 | 156.5 | 190.8 | lane |
+| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.734 | 0.687 | 0.757 | lane |
+| Model against transistors, eye height and width (%) | at most 20 | 3.2, 9.3 | 3.1, 16.6 | 1.9, 7.1 | lane |
+| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 62.0 | 64.0 | 62.7 | lane |
+| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.270 | 0.221 | 0.335 | lane |
+| Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.961 | 0.945 | 0.970 | tx |
+| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.50 | 0.78 | 0.64 | tx |
+| The same, worst of 20 mismatch seeds at 10 mV per device (ps) | at most 4 (project row) | 2.49 | 3.62 | | tx_mismatch |
 | Deskew range (ps) | at least 62.5 | 135.5 | 229.7 | 77.0 | deskew |
 | Largest deskew step (ps) | at most 4 | 1.81 | 3.26 | 0.99 | deskew |
 | Slicer offset after trim, worst of 40 (mV) | at most 8 | 5.30 | 3.27 | 3.84 | offset |
-| CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.60 | 0.87 | 0.41 | duty |
-| Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.303 | 4.329 | 4.284 | model |
+| CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.60 | 0.87 | 0.42 | duty |
+| Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.332 | 4.368 | 4.305 | model |
 | Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | 24, 0 | model |
 | Failed checks while the delays, levels and DAC move from ff to ss in ACTIVE | 0 (project row, at ss) | | 0 | | model |
 
-The tt and ff columns of the lane rows, and the deskew, offset, duty, latency and wake rows, come from the clean-clone sign-off run of commit 2381fd8. The ss column of the lane rows comes from `signoff sim signoff/coulane.toml lane --corner ss` on the clock divider of commit 2b3feb3 (run `build/sslane/signoff/lane_ss`). The tx rows come from `signoff sim` of the `tx` bench on the selector of commit 972935a (runs `build/selector/a3_tx_tt`, `_ss`, `_ff`), the mismatch row from the `tx_mismatch` bench on the same selector (runs `build/selector/a3_mm_tt`, `_ss`), and the ramp row from the model bench at ss on the tree of commit 3c44ce5. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model at the tt parameters) passed all 39 of its cases in the 2381fd8 run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
+Every figure in the table comes from the clean-clone sign-off run of commit 0bacaff with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
 The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. The clock divider has since been rebuilt with 46 devices in place of 74, and keeps every pulse for CK high times of 28.8 to 93.9 ps at ss (`doc/notes/clock_divider-rebuild.md`). The seven dividers that never slip use `clock_divider_free`, the same divider without its slip path (26 devices). The lane also sends one more start-up word at ss (three against two), so the duty loop has recovered from the runs' clockless start by the first compared bit (`doc/notes/lane-clock-start.md`).
 
-The TX selector now drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster. That cut the even/odd distortion over 20 mismatch seeds from 5.90 to 4.06 ps at tt and from 8.11 to 6.07 ps at ss, still above the 4 ps of the project's row, where the TX clock buffer's own mismatch now takes the largest share (`doc/notes/tx_selector-clock-switch-mismatch.md`).
+The TX selector drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster (`doc/notes/tx_selector-clock-switch-mismatch.md`). The worst even/odd distortion over 20 mismatch seeds now meets 4 ps at tt and ss (2.49 and 3.62 ps). Note that the mismatch bench's TX divider is now the 26-device divider without slip, so every later device draws another offset for the same seed, and these figures are no paired comparison with the 4.06 and 6.07 ps of the earlier 20 seeds. The clock lane's duty error at its driver output reaches 9.1 ps at tt over the same seeds, which the RX duty loop removes at the slicer pins.
 
-With doubled wire loads at ss the TX runs again, but the lane stops in the model's extraction, whose deskew deck records 1 ns while the line's code-0 delay grows from 384 to 500 ps, and the duty bench gets no CK to the slicer pins in its idle run. The RX clock path loses most, because the RX clock spine passes only 0.25 V of swing to the lane ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Two circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it is listed in `signoff/pending` until a slip that moves a model row replaces it. `signoff/pending` lists every open row with its reason and best figure.
+With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Two circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it is listed in `signoff/pending` until a slip that moves a model row replaces it. `signoff/pending` lists every open row with its reason and best figure.
 
-The lane bench at tt cost 4519 CPU seconds for 1024 compared bits in the sign-off run of 2381fd8 (4.41 CPU s a bit, 1154 bit times simulated, 1157 s of it extraction, training and settle deck) and 59 minutes of wall time, on an 8-core machine loaded by the whole sign-off. On a lighter load the same bench took 4.06 CPU s a bit (`doc/notes/lane-cpu-cost.md`, third attempt), and the lane at ss with six start-up words took 3.76 CPU s a bit (run `build/sslane/signoff/lane_ss`). The whole `.ci/run` of 2381fd8 took 86 minutes of wall time and 7.5 CPU hours (user and system of every process it waited for) on 8 cores, which other simulations shared, so on 2 cores it would not fit in 120 minutes. Both figures are listed in `signoff/pending`.
+The lane bench at tt cost 2272 CPU seconds for 1024 compared bits in the clean-clone run of 0bacaff (2.22 CPU s a bit with the stock ngspice, 1154 bit times simulated, 499 s of it extraction, training and settle deck), against 4519 s in the run of 2381fd8. Most of the cut comes from the lane deck, which holds 969 transistors instead of 1413 (`doc/notes/lane-cpu-cost.md`, fourth attempt), and from the model's extraction, which costs 0.45 of what it did (`doc/notes/model-extraction-cost.md`).
+
+## Cost of sign-off
+
+The clean-clone `.ci/run` of commit 0bacaff took 57.3 minutes of wall time (3437 s) and 5.48 CPU hours (user and system of every process it waited for) on 8 cores, with the stock ngspice and an empty HOME, and ended SIGNOFF OPEN. The spec check took 2712 s and the faults 556 s of it. On 2 cores the same CPU would take at least 164 minutes, so CI does not fit 120 minutes there (`plan_ci_two_cores` in `signoff/pending`). `.ci/run` ends with the table below, which `tools/time_table.py` reads from the sign-off's own run folders: the command benches run under `tools/timed.py`, which records each one's CPU and wall seconds, and the deskew deck prints ngspice's analysis time. The allowances are in `tools/time_allowance.toml`, and their sum spread over 8 cores fits 60 minutes.
+
+| Fault | Bench | Corner | CPU s | Wall s | Allowed CPU s | |
+|---|---|---|---|---|---|---|
+| - | deskew | ff | 1167 | 1168 | 1100 | over |
+| - | deskew | ss | 1117 | 1118 | 1100 | over |
+| - | deskew | tt | 1137 | 1138 | 1100 | over |
+| - | duty | ff | 423 | 466 | 600 |  |
+| - | duty | ss | 394 | 372 | 600 |  |
+| - | duty | tt | 410 | 386 | 600 |  |
+| - | lane | ff | 2327 | 1740 | 2600 |  |
+| - | lane | ss | 2402 | 2003 | 2600 |  |
+| - | lane | ss_wire_scale_2.0 | 789 | 980 | 2600 |  |
+| - | lane | tt | 2272 | 1804 | 2600 |  |
+| - | logic | tt | 954 | 891 | 900 | over |
+| - | model | ff | 725 | 708 | 1200 |  |
+| - | model | ss | 1110 | 1041 | 1200 |  |
+| - | model | tt | 700 | 631 | 1200 |  |
+| - | offset | ff | 386 | 340 | 700 |  |
+| - | offset | ss | 356 | 306 | 700 |  |
+| - | offset | tt | 417 | 364 | 700 |  |
+| - | tx | ff | 412 | 370 | 400 | over |
+| - | tx | ss | 258 | 243 | 400 |  |
+| - | tx | tt | 312 | 290 | 400 |  |
+| - | tx_mismatch | ss | 418 | 321 | 700 |  |
+| - | tx_mismatch | tt | 494 | 370 | 700 |  |
+| reference_dac_shunt_open | model | ss | 794 | 553 | 1200 |  |
+| selector_switch_narrow | tx | ff | 299 | 155 | 400 |  |
+| selector_switch_narrow | tx | ss | 184 | 94 | 400 |  |
+| selector_switch_narrow | tx | tt | 217 | 109 | 400 |  |
+
+CPU of every bench run: 20473 s (5.69 h) against 27100 s allowed; spread over 8 cores at least 42.7 min, over 2 cores at least 170.6 min
+Longest run: lane at ss, 2003 s of wall time
+
+The lane at each corner is the longest item: about 500 CPU s of extraction, training and settle deck, then two runs of 36 ns side by side. The deskew deck runs its 128 codes one after the other in one ngspice process, and the faults run after the spec check, so the selector fault's three tx runs and the DAC fault's model run add their wall time at the end.
 
 ## Sign-off
 

@@ -186,3 +186,23 @@ On the circuit of commit f8ceb3f at tt, with the fast build (`build/lane/cost_fa
 With the stock build (`FARM_NGSPICE=0`, `build/lane/cost_stock`, schematic, three runs), the ngspice run took a median of 99.46 CPU s (90.07 to 102.81), 33.15 CPU s a simulated ns, and the whole process 100.07 CPU s.
 
 The CPU figures are medians, because other simulations shared the machine. Note that the deck's first nanosecond is the reset from zero charge, where the bench's runs start the clock path settled, so its cost per ns is a yardstick for comparing trees rather than a prediction of a lane run. The two tt lane runs of `build/lane/after_tt` cost about 7.4 CPU s a simulated ns with the fast build (873.9 CPU s less the 343 s of codes and settle deck, over 72.12 ns).
+
+## Fourth attempt: fewer transistors in the deck
+
+The device load is 87 % of a lane run, so the fourth attempt takes transistors out of the deck instead of changing a setting. The clock divider was rebuilt from 74 devices to 46 (`doc/notes/clock_divider-rebuild.md`), the seven dividers that never slip use the same divider without its slip path, 26 devices (`doc/notes/clock_divider_free.md`), and the deserialiser's latch pairs became C2MOS flops and latches (`doc/notes/rx_deserialiser-lean.md`). The TX divided clocks gained their buffers and spines at the same time (`doc/notes/tx_divided_clock_spine.md`), which added 40 devices.
+
+| Block | Devices before | Devices after |
+|---|---|---|
+| Eight clock dividers (three TX, three RX common, two in the deserialiser) | 592 | 228 |
+| Deserialiser latches and its clock inverter | 232 | 112 |
+| TX divided clock buffers | 0 | 40 |
+| Lane deck, flattened | 1413 | 969 |
+
+The cost deck was timed in two trees, one run after the other at tt with the same build each time: the tree of commit f8ceb3f with the cost deck added (commit 3f899b9), and the rebuilt tree, whose lane deck is that of commit 0bacaff.
+
+| Build | Present (CPU s, median) | Rebuilt (CPU s, median) | Ratio, median of the pairs (range) |
+|---|---|---|---|
+| Fast, four pairs | 27.40 | 17.70 | 0.649 (0.609 to 0.727) |
+| Stock (`FARM_NGSPICE=0`), three pairs | 94.71 | 68.63 | 0.740 (0.725 to 0.744) |
+
+The figures are whole-process CPU seconds of `lane.py --cost-ns 3` (runs `build/cost/present`, `rebuilt`, `present_stock` and `rebuilt_stock`, schematic). Other simulations shared the machine during the fast pairs, whose spread is wide, so the stock figure of 0.74 is the one to quote. It misses the 0.65 by 0.09. The deck's remaining devices sit mostly in the TX serialiser (202), the deskew line (152), the two slicers and DACs (112) and the RX data lane's clock path, none of which was changed here.
