@@ -13,7 +13,7 @@ The link has three modes that you select through the RX half's registers and the
 | Idle | drivers held low, slicers gated by their tail enables, every clock and divider running, codes held | `idle_request` high in ACTIVE |
 | Wake | zero words while the selector bias settles, a marker, then user words | `idle_request` low |
 
-Bring-up takes 5,674 to 6,560 word clocks (5.7 to 6.6 us) on the model with the real logic at tt, ss and ff, most of it the reference sweep. Wake from 10 us of idle takes 23 to 24 word clocks with no code changed (model bench in the clean-clone sign-off run of commit 2381fd8).
+Bring-up takes 5,691 to 6,566 word clocks (5.7 to 6.6 us) on the model with the real logic at tt, ss and ff, most of it the reference sweep. Wake from 10 us of idle takes 23 to 24 word clocks with no code changed (model bench in the clean-clone sign-off run of commit 2381fd8).
 
 ## Operating conditions
 
@@ -27,32 +27,33 @@ In these models hot is slower than cold at 0.665 V, and the source follower's hi
 
 ## Lane
 
-From the `lane` bench (`benches/lane/lane.py`), schematic: the tt and ff columns from the clean-clone sign-off run of commit 2381fd8, the ss column from `signoff sim signoff/coulane.toml lane --corner ss` on the clock divider of commit 2b3feb3 (run `build/sslane/signoff/lane_ss`). Each runs the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
+From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit 0bacaff, schematic, stock ngspice. Each runs the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Codes (deskew, even, odd) from the logic | 56, 39, 39 | 23, 39, 40 | 53, 41, 41 |
 | PRBS bit errors | 0 of 1024 | 0 of 1024 | 0 of 1024 |
-| Eye height at the slicer input, smaller of the two runs (mV) | 180.4 | 159.9 | 189.4 |
-| Eye width at the slicer input, smaller of the two runs (UI) | 0.726 | 0.752 | 0.716 |
-| Model against transistors, height and width (%) | 5.9, 1.8 | 7.5, 3.1 | 6.1, 1.2 |
-| CK high time before the first compared bit, farther of the two runs (ps) | 60.9 | 61.0 | 62.0 |
-| Energy per bit of the link (pJ/bit) | 0.257 | 0.210 | 0.317 |
-| CPU seconds per compared bit, training and settle included | 4.41 | 3.76 | 4.20 |
+| Eye height at the slicer input, smaller of the two runs (mV) | 182.8 | 156.5 | 190.8 |
+| Eye width at the slicer input, smaller of the two runs (UI) | 0.734 | 0.687 | 0.757 |
+| Model against transistors, height and width (%) | 3.2, 9.3 | 3.1, 16.6 | 1.9, 7.1 |
+| CK high time before the first compared bit, farther of the two runs (ps) | 62.0 | 64.0 | 62.7 |
+| Energy per bit of the link (pJ/bit) | 0.270 | 0.221 | 0.335 |
+| Simulated bit times per compared bit | 1.127 | 1.143 | 1.127 |
+| CPU seconds per compared bit, training and settle included | 2.22 | 2.34 | 2.27 |
 
 At ss the lane sends three start-up words before the first compared bit, against two at tt and ff, so the duty loop has recovered from the runs' clockless start. Before the clock divider of commit 2b3feb3 the deserialiser's lane divider swallowed CK pulses at ss wherever CK stayed high for more than about 64 ps, and the run with aggressor edges half a UI from the victim's lost 189 of 420 bits (`doc/notes/lane-divider-slip-at-ss.md`).
 
 ## TX half
 
-From `signoff sim` of the `tx` bench (`benches/tx/tx.py`) on the selector of commit 972935a (runs `build/selector/a3_tx_tt`, `_ss` and `_ff`, schematic, two PRBS7 runs of 160 measured bits each, the whole TX path as transistors into the channel and a 50 ohm termination).
+From the `tx` bench (`benches/tx/tx.py`) in the clean-clone sign-off run of commit 0bacaff (schematic, two PRBS7 runs of 160 measured bits each, the whole TX path as transistors into the channel and a 50 ohm termination, the TX 4 and 2 GHz clocks loaded by sixteen data lanes on their spines).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Selector eye width (UI) | 0.960 | 0.943 | 0.968 |
-| Selector eye height, differential (mV) | 956 | 834 | 1019 |
-| Even/odd pulse-width distortion at the driver output (ps) | 0.49 | 0.79 | 0.67 |
-| High level at the RX end (mV) | 284 | 264 | 303 |
+| Selector eye width (UI) | 0.961 | 0.945 | 0.970 |
+| Selector eye height, differential (mV) | 956 | 834 | 1018 |
+| Even/odd pulse-width distortion at the driver output (ps) | 0.50 | 0.78 | 0.64 |
+| High level at the RX end (mV) | 284 | 263 | 303 |
 | Source impedance (ohm) | 20.5 | 28.7 | 14.8 |
+| Retimer window, 4:2 outputs to CK's rising edge, setup and hold (ps) | 79.0, 41.8 | 61.8, 56.6 | 91.0, 31.0 |
 
 ## Blocks
 
@@ -89,27 +90,28 @@ The reference DAC's sweep at ss met a wrong operating point at one code, so its 
 
 ## Distortion over mismatch
 
-From the `tx_mismatch` bench (`benches/tx_mismatch/tx_mismatch.py`) on the selector of commit 972935a (runs `build/selector/a3_mm_tt` and `a3_mm_ss` through `signoff sim`, schematic): the TX clock buffer, spine and divider load, the data lane from the retimer to the pad and the clock lane, each into its channel, with `delvtrand` of 10 mV sigma on every device over 20 fixed seeds.
+From the `tx_mismatch` bench (`benches/tx_mismatch/tx_mismatch.py`) in the clean-clone sign-off run of commit 0bacaff (schematic): the TX clock buffer, spine and divider load, the data lane from the retimer to the pad and the clock lane, each into its channel, with `delvtrand` of 10 mV sigma on every device over 20 fixed seeds.
 
 | Figure | tt | ss |
 |---|---|---|
-| Even/odd distortion at the driver output, worst of 20 seeds (ps), limit 4 | 4.06 (seed 4) | 6.07 (seed 4) |
-| Sigma over the seeds (ps) | 1.63 | 2.37 |
+| Even/odd distortion at the driver output, worst of 20 seeds (ps), limit 4 | 2.49 | 3.62 |
+| Sigma over the seeds (ps) | 1.32 | 1.89 |
+| Clock lane's duty error at its driver output, worst of 20 seeds (ps) | 9.1 | 8.3 |
 
-The same bench gives the clock lane's duty error at its driver output per seed. On the selector before commit 972935a it was -8.3 ps at tt and -5.1 ps at ss with nominal devices, with a sigma of 1.2 and 1.5 ps over the seeds (runs `build/mismatch/tt` and `ss`). The RX duty loop removes it at the slicer pins.
+The bench's TX divider is the 26-device divider without slip since commit 3841eaf, so every later device draws another offset for the same seed, and the figures are no paired comparison with the 4.06 and 6.07 ps that the same bench gave before. The RX duty loop removes the clock lane's duty error at the slicer pins.
 
 ## Energy
 
-The link's energy per bit charges one data lane at both ends, one sixteenth of the clock lane, and one sixteenth of the shared TX clock buffer, dividers and spine and of the RX clock receiver, spine and common dividers, over 16 Gb/s (`lane` bench, clean-clone sign-off run of commit 2381fd8, schematic, selector and clock divider before commits 972935a and 2b3feb3).
+The link's energy per bit charges one data lane at both ends, one sixteenth of the clock lane, and one sixteenth of the shared TX clock buffer, dividers, divided clock buffers and spines and of the RX clock receiver, spine and common dividers, over 16 Gb/s (`lane` bench, clean-clone sign-off run of commit 0bacaff, schematic).
 
 | Share (pJ/bit) | tt | ss | ff |
 |---|---|---|---|
-| Data lane, TX and RX | 0.216 | 0.175 | 0.268 |
-| Clock lane, one sixteenth | 0.014 | 0.011 | 0.018 |
-| Shared clock path, one sixteenth | 0.026 | 0.024 | 0.031 |
-| Link, limit 1.4 at tt | 0.257 | 0.210 | 0.317 |
+| Data lane, TX and RX | 0.218 | 0.176 | 0.274 |
+| Clock lane, one sixteenth | 0.015 | 0.012 | 0.019 |
+| Shared clock path, one sixteenth | 0.037 | 0.033 | 0.042 |
+| Link, limit 1.4 at tt | 0.270 | 0.221 | 0.335 |
 
-Charged to one lane alone, the whole clock path would bring the figure to 0.87 pJ/bit at tt. Of the blocks measured on their own benches, the TX clocking draws 13.1 mW for 17 lanes at tt and each selector 0.70 mW (Blocks table).
+Charged to one lane alone, the whole clock path would bring the figure to 1.04 pJ/bit at tt. The shared clock path draws 9.3 mW at tt, up from about 6.6 mW before the TX 4 and 2 GHz clocks were given their buffers and spines to sixteen lanes (`doc/notes/tx_divided_clock_spine.md`).
 
 ## Doubled wire loads and crossed corners
 
@@ -144,22 +146,22 @@ From the `offset` bench (`benches/offset/offset.py`) in the clean-clone sign-off
 
 ## Logic
 
-From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 2381fd8 (model with the real logic at the committed tt parameters, Verilator; reset test in Icarus): 39 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 37,056 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost. Bring-up takes about 6,500 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
+From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 0bacaff (model with the real logic on parameters that the bench extracts at tt in the same command, Verilator; reset test in Icarus): 40 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 48,170 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost, and one drifts a deskew line of about 1.2 UI where no neighbouring eye fits whole. Bring-up takes about 6,500 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
 
 ## Model
 
-From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off run of commit 2381fd8: the model with the real logic, its parameters extracted from transistor decks at the corner ([model.md](model.md)).
+From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off run of commit 0bacaff: the model with the real logic, its parameters extracted from transistor decks at the corner in the same command ([model.md](model.md)).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bring-up of 16 lanes with a mismatch draw (word clocks) | 6560 | 5674 | 6373 |
-| Deskew code of lane 7 | 56 | 23 | 54 |
-| Latency, worst over 16 alignment offsets (word clocks), limit 5 | 4.303 | 4.329 | 4.284 |
+| Bring-up of 16 lanes with a mismatch draw (word clocks) | 6566 | 5691 | 6422 |
+| Deskew code of lane 7 | 53 | 20 | 52 |
+| Latency, worst over 16 alignment offsets (word clocks), limit 5 | 4.332 | 4.368 | 4.305 |
 | Wake from 10 us idle (word clocks), limit 64 | 23 | 23 | 24 |
 | Codes changed by idle and wake | 0 | 0 | 0 |
-| Eye at lane 7 with fixed codes (mV, UI) | 180.0, 0.778 | 157.2, 0.811 | 192.3, 0.755 |
+| Eye at lane 7 with fixed codes (mV, UI) | 185.9, 0.827 | 160.7, 0.821 | 199.0, 0.838 |
 
-The ramp case runs at ss. It trains on the ff parameters and then moves every delay to the ss ones in 20 us while the link carries data. Its clock delays are absolute, so it carries the clock path's whole drift against the data, more than the line can follow from the code trained at ff, and the tracking wraps to the neighbouring eye inside a slot where the line runs out. It delivered 14,137 words with no failure, in 52 tracking slots of which 5 wrapped, with a worst latency of 4.079 word clocks over the ramp.
+The ramp case runs at ss. It trains on ff parameters extracted in the same command and then moves every delay to the ss ones in 20 us while the link carries data. Its clock delays are absolute, so it carries the clock path's whole drift against the data, more than the line can follow from the code trained at ff, and the tracking wraps to the neighbouring eye inside a slot where the line runs out. In the run of 0bacaff it ended with no failure and a worst latency of 4.118 word clocks over the ramp. On the same logic with the same ff and ss files it delivered 14,139 words in 52 tracking slots, of which 5 wrapped (run `build/ramp/model_ss_fix`). Where the neighbouring eye is clipped by the short line at ff, a tracking slot keeps the wider of the two eyes (`doc/notes/model-ramp-on-fresh-ff.md`).
 
 ## Ports
 
