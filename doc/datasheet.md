@@ -161,7 +161,7 @@ From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off ru
 | Codes changed by idle and wake | 0 | 0 | 0 |
 | Eye at lane 7 with fixed codes (mV, UI) | 185.9, 0.827 | 160.7, 0.821 | 199.0, 0.838 |
 
-The ramp case runs at ss. It trains on ff parameters extracted in the same command and then moves every delay to the ss ones in 20 us while the link carries data. Its clock delays are absolute, so it carries the clock path's whole drift against the data, more than the line can follow from the code trained at ff, and the tracking wraps to the neighbouring eye inside a slot where the line runs out. In the run of 0bacaff it ended with no failure and a worst latency of 4.118 word clocks over the ramp. On the same logic with the same ff and ss files it delivered 14,139 words in 52 tracking slots, of which 5 wrapped (run `build/ramp/model_ss_fix`). Where the neighbouring eye is clipped by the short line at ff, a tracking slot keeps the wider of the two eyes (`doc/notes/model-ramp-on-fresh-ff.md`).
+The ramp case runs at ss. It trains on ff parameters extracted in the same command and then moves every delay to the ss ones in 20 us while the link carries data. Its clock delays are absolute, so it carries the clock path's whole drift against the data, more than the line can follow from the code trained at ff, and the tracking wraps to the neighbouring eye inside a slot where the line runs out. In the run of 0bacaff it ended with no failure and a worst latency of 4.118 word clocks over the ramp. In the run `build/ramp/model_ss_fix` of the same logic it delivered 14,139 words in 52 tracking slots, of which 5 wrapped. Where the neighbouring eye is clipped by the short line at ff, a tracking slot keeps the wider of the two eyes (`doc/notes/model-ramp-on-fresh-ff.md`).
 
 ## Ports
 
