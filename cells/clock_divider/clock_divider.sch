@@ -268,22 +268,22 @@ C {devices/lab_pin.sym} 80 1500 0 0 {name=l169 lab=toggle_slave_a}
 C {devices/lab_pin.sym} 120 1470 0 1 {name=l170 lab=vdd}
 C {devices/lab_pin.sym} 120 1530 0 1 {name=l171 lab=outb}
 C {devices/lab_pin.sym} 120 1500 0 1 {name=l172 lab=vdd}
-T {pfin=6: 12 latch clocks, clock to outb 45 ps at ss} 210 1460 0 0 0.2 0.2 {}
+T {nfin=4: 12 latch clocks, clock to outb 43 ps at ss} 210 1460 0 0 0.2 0.2 {}
 C {symbols/nfet.sym} 520 1500 0 0 {name=Noutbn model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 500 1500 0 0 {name=l173 lab=toggle_slave_a}
 C {devices/lab_pin.sym} 540 1470 0 1 {name=l174 lab=outb}
 C {devices/lab_pin.sym} 540 1530 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 540 1500 0 1 {name=l176 lab=vss}
-T {nfin=5: slave a also carries the toggle input and the reset pull-down, so it rises later} 630 1460 0 0 0.2 0.2 {}
+T {nfin=4: as its pull-up, outb rise and fall 43.2 and 41.2 ps at ss} 630 1460 0 0 0.2 0.2 {}
 C {symbols/pfet.sym} 940 1500 0 0 {name=Noutp model=pmos_lvt nfin=6}
 C {devices/lab_pin.sym} 920 1500 0 0 {name=l177 lab=toggle_slave_b}
 C {devices/lab_pin.sym} 960 1470 0 1 {name=l178 lab=vdd}
 C {devices/lab_pin.sym} 960 1530 0 1 {name=l179 lab=out}
 C {devices/lab_pin.sym} 960 1500 0 1 {name=l180 lab=vdd}
-T {pfin=6: 12 latch clocks and the next divider, clock to out 44 ps at ss} 1050 1460 0 0 0.2 0.2 {}
+T {nfin=6: 12 latch clocks and the next divider, clock to out 42 ps at ss} 1050 1460 0 0 0.2 0.2 {}
 C {symbols/nfet.sym} 1360 1500 0 0 {name=Noutn model=nmos_lvt nfin=6}
 C {devices/lab_pin.sym} 1340 1500 0 0 {name=l181 lab=toggle_slave_b}
 C {devices/lab_pin.sym} 1380 1470 0 1 {name=l182 lab=out}
 C {devices/lab_pin.sym} 1380 1530 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1380 1500 0 1 {name=l184 lab=vss}
-T {nfin=4: rise and fall within 1 ps of each other at ss} 1470 1460 0 0 0.2 0.2 {}
+T {nfin=6: as its pull-up, out rise and fall 42.0 and 43.3 ps at ss} 1470 1460 0 0 0.2 0.2 {}
