@@ -50,7 +50,7 @@ The TX selector drives its clock coupling capacitors from two local inverters, s
 
 With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Two circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it is listed in `signoff/pending` until a slip that moves a model row replaces it. `signoff/pending` lists every open row with its reason and best figure.
 
-The lane bench at tt cost 2272 CPU seconds for 1024 compared bits in the clean-clone run of 0bacaff (2.22 CPU s a bit with the stock ngspice, 1154 bit times simulated, 499 s of it extraction, training and settle deck), against 4519 s in the run of 2381fd8. Most of the cut comes from the lane deck, which holds 969 transistors instead of 1413 (`doc/notes/lane-cpu-cost.md`, fourth attempt), and from the model's extraction, which costs 0.45 of what it did (`doc/notes/model-extraction-cost.md`).
+The lane bench at tt cost 2272 CPU seconds for 1024 compared bits in the clean-clone run of 0bacaff (2.22 CPU s a bit with the stock ngspice, 1154 bit times simulated, 499 s of it extraction, training and settle deck), against 4519 s in the run of 2381fd8. The two lane runs cost 1773 s against 3362 s and the codes 499 s against 1157 s. The lane deck now holds 969 transistors instead of 1413, and its cost deck runs at 0.74 of the old one side by side (`doc/notes/lane-cpu-cost.md`, fourth attempt), and the model's extraction costs 0.45 of what it did (`doc/notes/model-extraction-cost.md`). The rest of the runs' difference is not attributed, because the run of 2381fd8 shared the machine with other simulations.
 
 ## Cost of sign-off
 

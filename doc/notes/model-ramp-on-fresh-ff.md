@@ -17,3 +17,7 @@ At ff the deskew line covers 77.9 ps, about 1.25 UI, so an eye of about 85 codes
 In a tracking slot, a lane whose neighbouring eye is clipped at the other end of the code range now keeps whichever of the two eyes has more error-free codes inside the range and centres on that part (`keep_wider` of the deskew search, driven by the slot's hop). A lane that keeps its old eye reports no hop, so the slot ends without a FIFO restart when no other lane wrapped. Training is unchanged, so bring-up still fails where a refined range touches an end.
 
 The model ramp from the fresh ff and ss files of run `build/ramp/model_ss` now takes 52 slots, 5 of which wrap, and delivers 14,139 words with none wrong, lost or extra, at a worst latency of 4.118 word clocks (run `build/ramp/ramp_fix/fresh`, the model testbench with the fixed logic run directly with `+params` and `+params_end`, model). The model bench at ss on the fixed logic (`signoff sim signoff/coulane.toml model --corner ss`, run `build/ramp/model_ss_fix`, model) gives `model_ramp_failures` 0 with the same figures. From the committed ff file with the same ss file it takes 52 slots with 6 wraps and delivers 14,139 words with none wrong, lost or extra, at 4.118 word clocks, as before the fix (run `build/ramp/ramp_fix/committed`, model). The logic bench case r12_tracking_short_line shrinks the deskew line at tt to 0.55 of its length, about 1.2 UI, so that no neighbouring eye fits whole, and moves the RX clock delay from 21 ps to 91 ps later than extracted over 24 us in ACTIVE. Before the fix the link failed there with cause 6 at 13.4 us after 4 slots. With the fix it took 35 slots, 2 of which wrapped, and delivered 11,114 words with none wrong (runs `build/ramp/short_try/old` and `build/ramp/short_try/new`, model, with the parameters of the logic bench run `build/ramp/logic`, and `benches/logic/logic.py --only r12_tracking_short`, run `build/ramp/logic_short2`, which passed). The whole logic bench with this case passed its 40 cases (`benches/logic/logic.py --params` with the tt file of run `build/ramp/logic`, run `build/ramp/logic_full`, model).
+
+## The planted DAC fault on fresh parameters
+
+With both corners extracted in the same command, the reference DAC's output shunt entered in kilohms makes the DAC 1.56 times too tall at ff and at ss alike, the training picks codes that are lower by the same factor, and the ramp passes. On a patched copy of commit c75477f the model bench at ss gave 0 ramp failures, latency 4.368 word clocks and wake 23 (`signoff sim signoff/coulane.toml model --corner ss`, log kept in `build/check/fault_dac_ss`), so the fault is listed as not caught. The selector's bias resistor a thousand times too large was tried as a replacement in model runs with the settling time set by hand, whose folders were not kept: a settling of 9.5 ns still gave wake 23, and 40 ns never recovered and stopped the bench, which counts as no catch. The selector deck's 11.2 ns record also caps the settling that the extraction can measure near 9.5 ns.
