@@ -37,20 +37,8 @@ module coulane_tx (
   sideband_sync receiver (.clock(word_clock), .reset(word_reset), .sideband_in(sideband_in), .sideband(sideband));
 
   tx_control control (
-    .word_clock(word_clock),
-    .reset(word_reset),
-    .sideband(sideband),
-    .user_data(user_data),
-    .user_valid(user_valid),
-    .user_ready(user_ready),
-    .flush_words(flush_words),
-    .wake_words(wake_words),
-    .word(word),
-    .lane_clock_enable(lane_clock_enable),
-    .sideband_out(sideband_out),
-    .pattern(pattern),
-    .state_code(state_code),
-    .accepted_words(accepted_words)
+    .*,
+    .reset(word_reset)
   );
 
   // Split each word into two bytes at 2 GHz
@@ -58,21 +46,10 @@ module coulane_tx (
   tx_gearbox gearbox (.clock_2g(clock_2g), .reset(fast_reset), .word_edge(!middle), .word(word), .lane_byte(lane_byte));
 
   tx_registers registers (
-    .word_clock(word_clock),
+    .*,
     .reset(word_reset),
-    .reg_address(reg_address),
-    .reg_write(reg_write),
-    .reg_write_data(reg_write_data),
-    .reg_read_data(reg_read_data),
-    .flush_words(flush_words),
-    .wake_words(wake_words),
-    .pattern(pattern),
-    .state_code(state_code),
-    .user_ready(user_ready),
     .gated(sideband_out[1]),
-    .accepted_words(accepted_words),
-    .sideband_in(sideband),
-    .sideband_out(sideband_out)
+    .sideband_in(sideband)
   );
 
 endmodule

@@ -99,32 +99,17 @@ module rx_lane (
   reset_sync lane_reset_sync (.clock(lane_clock_2g), .reset_in(reset), .reset_out(lane_reset));
 
   rx_lane_fifo fifo (
-    .lane_clock_2g(lane_clock_2g),
-    .lane_reset(lane_reset),
-    .lane_byte(lane_byte),
-    .clock_2g(clock_2g),
-    .reset(fast_reset),
-    .middle(middle),
-    .restart(restart),
-    .window(window),
-    .moved(moved)
+    .*,
+    .reset(fast_reset)
   );
 
   rx_lane_align align (
+    .*,
     .clock(word_clock),
     .reset(word_reset),
-    .window(window),
     .search(align_search),
-    .settle_words(settle_words),
-    .set_delay(set_delay),
-    .delay_value(delay_value),
-    .lane_word(lane_word),
-    .offset(offset),
     .delay(lane_delay),
-    .slip(slip),
-    .restart(align_restart),
-    .aligned(aligned),
-    .slips(slips)
+    .restart(align_restart)
   );
 
   // Restart the FIFO after every deskew move in training and after a slot that changed eye, and relock
@@ -176,49 +161,24 @@ module rx_lane (
   assign has_errors[1] = odd_errors != 0;
 
   reference_search references (
+    .*,
     .clock(word_clock),
     .reset(word_reset),
-    .clear(clear_search),
-    .lock_start_code(lock_start_code),
-    .lock_search(lock_search),
-    .lock_step(lock_step),
-    .sweep(sweep),
-    .sweep_code(sweep_code),
-    .counting(counting),
-    .count_code(count_code),
-    .dwell_end(dwell_end),
-    .phase_start(phase_start),
-    .phase_end(phase_end),
-    .phase_index(phase_index),
-    .apply_centres(apply_centres),
-    .locked(locked),
-    .has_errors(has_errors),
-    .even_code(even_code),
-    .odd_code(odd_code),
-    .kept_phase(kept_phase),
-    .window_failed(window_failed)
+    .clear(clear_search)
   );
 
   deskew_search deskew (
+    .*,
     .clock(word_clock),
     .reset(word_reset),
-    .go(go),
-    .go_code(go_code),
-    .refine(refine),
     .hop(training || slot_hop),
     .keep_wider(slot_hop),
     .lane_error(|has_errors || !(&locked)),
     .restarted(moved != last_moved),
-    .settle_words(settle_words),
-    .dwell_words(dwell_words),
     .code(deskew_code),
-    .at_target(at_target),
     .done(refine_done),
     .low(deskew_low),
-    .high(deskew_high),
-    .clipped(clipped),
-    .hopped(hopped),
-    .relock(relock)
+    .high(deskew_high)
   );
 
   // Count each slicer's PRBS errors, saturating
