@@ -103,16 +103,20 @@ def netlisted_cells():
     return set(re.findall(r"^\.subckt (\w+)", text, re.M | re.I))
 
 
-def choose_views(mode):
+def choose_views(mode, cells=None, generated=None, levels=None):
     """Return the SPICE that the deck adds and the list of blocks that are stand-ins.
 
     The mode is "transistors" (every block must have its netlist), "fill" (stand-ins for missing blocks) or
-    "standins" (every block a stand-in, for proving the bench itself).
+    "standins" (every block a stand-in, for proving the bench itself). A bench of part of the lane passes its
+    own cells, generated blocks and levels.
     """
+    cells = CELLS if cells is None else cells
+    generated = GENERATED if generated is None else generated
+    levels = LEVELS if levels is None else levels
     present = netlisted_cells() if mode != "standins" else set()
     blocks, models = standin_blocks()
-    missing = [cell for cell in CELLS if cell not in present]
-    missing += [name for name, path in GENERATED.items() if mode == "standins" or not path.exists()]
+    missing = [cell for cell in cells if cell not in present]
+    missing += [name for name, path in generated.items() if mode == "standins" or not path.exists()]
     if missing and mode == "transistors":
         raise BenchError("blocks without a transistor view: " + ", ".join(missing))
     needed = set()
@@ -124,8 +128,8 @@ def choose_views(mode):
                 pending.append(name)
     text = ([models] if missing else []) + [blocks[name] for name in sorted(needed)]
     text += [blocks[name] for name in missing]
-    includes = [f".include {path}" for name, path in GENERATED.items() if name not in missing]
-    includes += [f".include {ROOT / 'spice' / level}.spice" for level in LEVELS]
+    includes = [f".include {path}" for name, path in generated.items() if name not in missing]
+    includes += [f".include {ROOT / 'spice' / level}.spice" for level in levels]
     return "\n".join(includes + text) + "\n", missing
 
 

@@ -36,23 +36,7 @@ SHORTEST_MARGIN_RECORD = 8
 
 def choose_views(mode):
     """Return the SPICE that the deck adds and the list of blocks that are stand-ins, as the lane bench does."""
-    present = lane.netlisted_cells() if mode != "standins" else set()
-    blocks, models = lane.standin_blocks()
-    missing = [cell for cell in CELLS if cell not in present]
-    missing += [name for name, path in GENERATED.items() if mode == "standins" or not path.exists()]
-    if missing and mode == "transistors":
-        raise BenchError("blocks without a transistor view: " + ", ".join(missing))
-    needed = set()
-    pending = list(missing)
-    while pending:
-        for name in re.findall(r"\b(sb_\w+)\b", blocks[pending.pop()]):
-            if name not in needed and name in blocks:
-                needed.add(name)
-                pending.append(name)
-    text = [models] + [blocks[name] for name in sorted(needed)] + [blocks[name] for name in missing]
-    includes = [f".include {path}" for name, path in GENERATED.items() if name not in missing]
-    includes += [f".include {ROOT / 'spice' / level}.spice" for level in LEVELS]
-    return "\n".join(includes + text) + "\n", missing
+    return lane.choose_views(mode, CELLS, GENERATED, LEVELS)
 
 
 # decks
