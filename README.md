@@ -48,7 +48,7 @@ The lane carries PRBS7 with no error at every corner on the codes that the logic
 
 The TX selector drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster (`doc/notes/tx_selector-clock-switch-mismatch.md`). The worst even/odd distortion over 20 mismatch seeds now meets 4 ps at tt and ss (2.49 and 3.62 ps). Note that the mismatch bench's TX divider is now the 26-device divider without slip, so every later device draws another offset for the same seed, and these figures are no paired comparison with the 4.06 and 6.07 ps of the earlier 20 seeds. The clock lane's duty error at its driver output reaches 9.1 ps at tt over the same seeds, which the RX duty loop removes at the slicer pins.
 
-With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Two circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it is listed in `signoff/pending` until a slip that moves a model row replaces it. `signoff/pending` lists every open row with its reason and best figure.
+With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Three circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it stays in as a listed miss in `signoff/pending`. The third fault enters the second RX clock spine section as 200 ohm instead of 20 ohm. CK then reaches the slicers about 12 ps later at ff and at ss, the logic still trains at ss, but the ramp's bring-up at ff ends on a deskew range that touches an end, so `model_ramp_failures` reads 1 (`signoff sim` of the model bench at ss on a patched copy of commit 84e42bb, model). The catch rests on the small room that the eye has on the deskew line at ff, about 4 ps for CK arriving later ([doc/notes/model-ramp-on-fresh-ff.md](doc/notes/model-ramp-on-fresh-ff.md)). `signoff/pending` lists every open row with its reason and best figure.
 
 The lane bench at tt cost 2272 CPU seconds for 1024 compared bits in the clean-clone run of 0bacaff (2.22 CPU s a bit with the stock ngspice, 1154 bit times simulated, 499 s of it extraction, training and settle deck), against 4519 s in the run of 2381fd8. The two lane runs cost 1773 s against 3362 s and the codes 499 s against 1157 s. The lane deck now holds 969 transistors instead of 1413, and its cost deck runs at 0.74 of the old one side by side (`doc/notes/lane-cpu-cost.md`, fourth attempt), and the model's extraction costs 0.45 of what it did (`doc/notes/model-extraction-cost.md`). The rest of the runs' difference is not attributed, because the run of 2381fd8 shared the machine with other simulations.
 
