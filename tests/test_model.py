@@ -208,6 +208,23 @@ def test_deskew_stops(report):
         extract.deskew_stops(swapped, [8], 0.7)
 
 
+@pytest.mark.parametrize("stop, answer", [(900e-12, True), (690e-12, False), (640e-12, False)])
+def test_edge_recorded(stop, answer, report):
+    # first input edge at 80 ps, output edge 560 ps later, so 700 ps holds the 60 ps margin and 690 ps does not
+    records = clock_records({127: 560e-12}, 125e-12, 80e-12 + 125e-12 / 4 - 15e-12 / 2, 15e-12, stop=stop)
+    found = extract.edge_recorded(records[127], 0.7)
+    report(f"record to {stop * 1e12:.0f} ps: {'complete' if found else 'short'}")
+    assert found is answer
+
+
+def test_edge_recorded_needs_a_clock():
+    records = clock_records({0: 300e-12}, 125e-12, 80e-12, 15e-12, stop=900e-12)
+    time, columns = records[0]
+    with pytest.raises(extract.ExtractError):
+        extract.edge_recorded((time, {"v(clock_in)": np.zeros(time.size), "v(clock_out)": columns["v(clock_out)"]}),
+                              0.7)
+
+
 def line_delay(code, weights, code0, bend):
     """A line whose bits add their weights, plus a bend that grows with the top bits together."""
     delay = code0 + sum(weights[bit] for bit in range(7) if (code >> bit) & 1)
@@ -229,9 +246,43 @@ def test_deskew_table(report):
     assert error == pytest.approx(0.0, abs=1e-15)
 
     # A check code off the rule shows as the error.
-    delays[85] += case["check_extra"] * 1e-12
+    delays[extract.DESKEW_CHECKS[0]] += case["check_extra"] * 1e-12
     _, error = extract.deskew_table(delays)
     assert error == pytest.approx(case["check_extra"] * 1e-12)
+
+
+# selector bias start
+
+SELECTOR = (CASES / "selector_bias.spice").read_text()
+
+
+def test_selector_presets(report):
+    presets = extract.selector_presets(SELECTOR, 0.7)
+    report(", ".join(f"{node} {value:.4f} V" for node, value in presets.items()))
+
+    # Each bias starts at its own divider, bias1 with the upper and lower resistors the other way round.
+    assert presets["xtx.xselector.bias0"] == pytest.approx(0.7 * 75 / 100, abs=1e-9)
+    assert presets["xtx.xselector.bias1"] == pytest.approx(0.7 * 40 / 100, abs=1e-9)
+    assert presets["xtx.xselector.ck_buf"] == pytest.approx(0.35, abs=1e-9)
+    assert presets["xtx.xselector.ckb_buf"] == pytest.approx(0.35, abs=1e-9)
+    assert len(presets) == 4
+
+
+@pytest.mark.parametrize("edit", [("R6 bias0 vss", "R6 bias0 other"), ("C2 ckb_buf bias1", "C2 ckb_buf vss"),
+                                  ("{75k*res_scale}", "{75k}"), (".subckt tx_selector", ".subckt tx_other")])
+def test_selector_presets_need_dividers_and_capacitors(edit):
+    with pytest.raises(extract.ExtractError):
+        extract.selector_presets(SELECTOR.replace(*edit), 0.7)
+
+
+def test_channel_deck_starts_the_selector_bias(monkeypatch):
+    views, _ = extract.lane.choose_views("transistors")
+    monkeypatch.setattr(extract.sim, "cell_netlists", lambda: SELECTOR)
+    deck, _ = extract.channel_deck(views, 0.7)
+    start = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    assert "v(xtx.xselector.bias0)=0.52500" in start
+    assert "v(xtx.xselector.bias1)=0.28000" in start
+    assert "v(xtx.xselector.ck_buf)=0.35000" in start
 
 
 # extraction at another corner

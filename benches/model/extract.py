@@ -24,8 +24,8 @@ import tx  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 125e-12
-# The selector's clock bias settles within 2.2 ns of time 0, and the pattern's first edge is launched at 2.8 ns.
-WARMUP_WORDS = 2
+# The selector's clock bias starts at its settled level, so the pattern's first word follows the end of reset.
+WARMUP_WORDS = 0
 # Runs of 8 and 9 equal bits put a rising and a falling edge on an even bit and on an odd bit.
 PATTERN = [0] * 8 + [1] * 8 + [0] * 9 + [1] * 8 + [0] * 8
 PATTERN_REPEATS = 1
@@ -43,12 +43,15 @@ DESKEW_CODES = 128
 DESKEW_STRIDE = 16
 DESKEW_GRID = list(range(0, DESKEW_CODES, DESKEW_STRIDE)) + [DESKEW_CODES - 1]
 DESKEW_BITS = [1, 2, 4, 8]
-DESKEW_CHECKS = [31, 63, 85, 98]
+# Check the rule at code 63 only, where the four low bits add to grid code 48 and the error at ss was largest.
+DESKEW_CHECKS = [63]
 DESKEW_STEP = 1e-12
 DESKEW_MEASURED = sorted(set(DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS))
-# Record codes 0 and 127 for 1.4 ns, because the line's code-0 delay reaches 500 ps at ss with doubled wire
-# loads. Every other code stops a margin after its output edge, estimated from those two.
+# Record codes 0 and 127 for 0.9 ns, and again for 1.4 ns where that holds no output edge and margin, because
+# the line's code-0 delay reaches 500 ps at ss with doubled wire loads. Every other code stops a margin after
+# its output edge, estimated from those two.
 DESKEW_BOUNDS = [0, 127]
+DESKEW_BOUND_STOP = 0.9e-9
 DESKEW_STOP = 1.4e-9
 DESKEW_MARGIN = 60e-12
 DESKEW_SPREAD = 0.15
@@ -58,6 +61,10 @@ OFFSET_SEEDS = [1, 2, 3, 4]
 # 0.4 ps between settles of 3 and 12 ns, and by 4 ps without a settle.
 DUTY_SETTLE_STOP = 3e-9
 PLAN_OFFSET_SIGMA_MV = 15.0
+# Stop the selector deck at 6 ns instead of 11.2 ns, because its bias settles within 1.9 ns at ss and its bench's
+# eye window from 3 ns needs 20 crossings of the PRBS7 pattern, which 5 ns does not hold.
+SELECTOR_RUN = ".tran 0.5p 11.2n 0 0.5p"
+SELECTOR_STOP = 6e-9
 DAC_CODES = 128
 VICTIM_TIMING = ["victim_edge_s", "edge_s", "tx_high_v", "tx_low_v"]
 EXTRA_LEVELS = ["rx_clock", "rx_data_lane", "rx_deserialiser"]
@@ -136,6 +143,39 @@ def rx_lane_instance(reference_code):
     return "Xrx_data " + " ".join(pins) + " rx_data_lane"
 
 
+def selector_presets(netlists, vdd, instance="xtx.xselector"):
+    """Start values for the TX selector's clock bias nodes and the buffered clocks that couple into them.
+
+    Each bias node starts at its resistor divider's level and the clock buffer on the other plate of its
+    coupling capacitor at half the supply, the average that the running clock gives. The capacitor then
+    starts with its settled charge, so the bias needs no warm-up words.
+    """
+    match = re.search(r"^\.subckt tx_selector\s.*?^\.ends", netlists.replace("\n+", " "), re.M | re.S | re.I)
+    if not match:
+        raise ExtractError("no tx_selector subcircuit in the cell netlists")
+    resistors, capacitors = {}, []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 4:
+            continue
+        nodes = {fields[1].lower(), fields[2].lower()}
+        value = re.fullmatch(r"\{([0-9.]+)(k?)\*res_scale\}", fields[3])
+        if fields[0][0] in "Rr" and value:
+            resistors[frozenset(nodes)] = float(value.group(1)) * (1e3 if value.group(2) else 1.0)
+        elif fields[0][0] in "Cc" and "vss" not in nodes:
+            capacitors.append(nodes)
+    presets = {}
+    for bias in ("bias0", "bias1"):
+        upper = resistors.get(frozenset({"vdd", bias}))
+        lower = resistors.get(frozenset({bias, "vss"}))
+        plates = [nodes - {bias} for nodes in capacitors if bias in nodes]
+        if upper is None or lower is None or len(plates) != 1:
+            raise ExtractError(f"tx_selector {bias}: no divider to vdd and vss with one coupling capacitor")
+        presets[f"{instance}.{bias}"] = vdd * lower / (upper + lower)
+        presets[f"{instance}.{plates[0].pop()}"] = vdd / 2
+    return presets
+
+
 def channel_deck(views, vdd, reference_code=37, initial=None, max_step=STEP_MAX):
     """The TX bench's deck with the step pattern, and the RX clock path and data lane at deskew code 0."""
     bits = step_bits()
@@ -158,6 +198,7 @@ def channel_deck(views, vdd, reference_code=37, initial=None, max_step=STEP_MAX)
     if initial:
         presets.append(f"v(vdd)={vdd}")
     presets += [f"v({node})={value:.6f}" for node, value in (initial or {}).items()]
+    presets += [f"v({node})={value:.5f}" for node, value in selector_presets(sim.cell_netlists(), vdd).items()]
     text = text.replace(".tran ", ".ic " + " ".join(presets) + "\n.tran ", 1)
     text = re.sub(r"^wrdata tx\.txt .*$", "wrdata steps.txt " + " ".join(RECORD), text, flags=re.M)
     if "\nrun\n" not in text:
@@ -563,6 +604,16 @@ def line_delays(records, vdd, lead=40e-12):
     return delays
 
 
+def edge_recorded(record, vdd, margin=DESKEW_MARGIN):
+    """Whether a deskew record holds an output rising edge after its first input edge, and the margin after it."""
+    time_axis, columns = record
+    inputs = edges(time_axis, columns["v(clock_in)"], vdd / 2)
+    if not inputs.size:
+        raise ExtractError("deskew record: the clock does not toggle")
+    outputs = edges(time_axis, columns["v(clock_out)"], vdd / 2, after=float(inputs[0]))
+    return bool(outputs.size) and float(outputs[0]) + margin <= float(time_axis[-1])
+
+
 def deskew_stops(records, codes, vdd, margin=DESKEW_MARGIN, spread=DESKEW_SPREAD):
     """Stop time of each code's record from the records of codes 0 and 127.
 
@@ -753,11 +804,19 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
             for old in (folder / "deskew").glob("deskew_*.txt"):
                 old.unlink()
 
-            # Run codes 0 and 127 whole first, then the others to their own stop times.
-            log = sim.run(deskew_deck(DESKEW_BOUNDS, vdd), folder / "deskew", "bounds", corner, None, 1800)
+            # Run codes 0 and 127 first, longer where needed, then the others to their own stop times.
+            stops = {code: DESKEW_BOUND_STOP for code in DESKEW_BOUNDS}
+            log = sim.run(deskew_deck(DESKEW_BOUNDS, vdd, stops=stops), folder / "deskew", "bounds", corner, None,
+                          1800)
             if "deskew_run_complete" not in log:
                 raise ExtractError(f"the deskew bounds deck ended early, see {folder / 'deskew'}")
             bounds = {code: lanemeasure.read_wave(folder / "deskew" / f"deskew_{code}.txt") for code in DESKEW_BOUNDS}
+            short = [code for code, record in bounds.items() if not edge_recorded(record, vdd)]
+            if short:
+                log = sim.run(deskew_deck(short, vdd), folder / "deskew", "bounds_long", corner, None, 1800)
+                if "deskew_run_complete" not in log:
+                    raise ExtractError(f"the long deskew bounds deck ended early, see {folder / 'deskew'}")
+                bounds |= {code: lanemeasure.read_wave(folder / "deskew" / f"deskew_{code}.txt") for code in short}
             others = [code for code in DESKEW_MEASURED if code not in DESKEW_BOUNDS]
             stops = deskew_stops(bounds, others, vdd)
             log = sim.run(deskew_deck(others, vdd, stops=stops), folder / "deskew", "deskew", corner, None, 1800)
@@ -776,14 +835,17 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
             # One worker for the offset bench's own pool, to stay within this extraction's two.
             offset.WORKERS = 1
             levels = numpy.asarray(offset.dac_levels(corner, folder / "offset"))
-            spread = numpy.asarray(offset.slicer_offsets(corner, folder / "offset", offset_seeds)) if offset_seeds \
-                else None
+            spread = numpy.asarray(offset.slicer_offsets(corner, folder / "offset", offset_seeds, list(levels))) \
+                if offset_seeds else None
             sigma = None if spread is None else float(numpy.sqrt(numpy.mean(spread ** 2)) * 1e3)
         write_params(saved, {"dac_level": levels} | ({} if sigma is None else {"offset_sigma_mv": sigma}))
         return table, error, levels, sigma, selector_settle()
 
     def selector_settle():
         deck = (ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text()
+        if SELECTOR_RUN not in deck:
+            raise ExtractError(f"the tx_selector deck no longer holds the transient line {SELECTOR_RUN!r}")
+        deck = deck.replace(SELECTOR_RUN, SELECTOR_RUN.replace("11.2n", f"{SELECTOR_STOP * 1e9:g}n"))
         log = sim.run(deck, folder / "selector", "tx_selector_tran", corner, None, 1800)
         match = re.search(r"^bias_settle_ns\s*=\s*([-+0-9.eE]+)", log, re.M)
         if not match:

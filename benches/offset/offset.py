@@ -503,10 +503,13 @@ def untrimmed(corner, folder, seed, code, centre, span=UNTRIMMED_SPAN):
     return offsets
 
 
-def slicer_offsets(corner, folder, seeds):
-    """Untrimmed offsets of both slicers for each seed, in V, even then odd per seed."""
+def slicer_offsets(corner, folder, seeds, levels=None):
+    """Untrimmed offsets of both slicers for each seed, in V, even then odd per seed.
+
+    levels are the nominal DAC levels from dac_levels at the same corner, solved here when not given.
+    """
     low, high = EYE_LEVELS[corner]
-    levels = dac_levels(corner, folder)
+    levels = dac_levels(corner, folder) if levels is None else levels
     code = nominal_code(levels, low, high)
     jobs = {seed: pathlib.Path(folder) / f"seed{seed:02d}" for seed in seeds}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
