@@ -285,6 +285,15 @@ def test_channel_deck_starts_the_selector_bias(monkeypatch):
     assert "v(xtx.xselector.ck_buf)=0.35000" in start
 
 
+def test_selector_deck_stops_early():
+    text = (ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text()
+    deck = extract.selector_deck(text)
+    assert ".tran 0.5p 6n 0 0.5p" in deck and "11.2n" not in deck
+    assert deck.replace("6n", "11.2n") == text
+    with pytest.raises(extract.ExtractError):
+        extract.selector_deck(text.replace(".tran 0.5p 11.2n", ".tran 1p 11.2n"))
+
+
 # extraction at another corner
 
 def test_extract_apart_environment(tmp_path, monkeypatch):

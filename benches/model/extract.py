@@ -252,6 +252,13 @@ def deskew_deck(codes, vdd, max_step=DESKEW_STEP, stops=None):
     return "\n".join(lines) + "\n"
 
 
+def selector_deck(text, stop=SELECTOR_STOP):
+    """The tx_selector bench's transient deck, stopped early."""
+    if text.count(SELECTOR_RUN) != 1:
+        raise ExtractError(f"the tx_selector deck no longer holds the transient line {SELECTOR_RUN!r} once")
+    return text.replace(SELECTOR_RUN, SELECTOR_RUN.replace("11.2n", f"{stop * 1e9:g}n"))
+
+
 def dac_deck(views):
     """Every reference code at once, one operating point."""
     lines = ["reference levels", views]
@@ -842,10 +849,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         return table, error, levels, sigma, selector_settle()
 
     def selector_settle():
-        deck = (ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text()
-        if SELECTOR_RUN not in deck:
-            raise ExtractError(f"the tx_selector deck no longer holds the transient line {SELECTOR_RUN!r}")
-        deck = deck.replace(SELECTOR_RUN, SELECTOR_RUN.replace("11.2n", f"{SELECTOR_STOP * 1e9:g}n"))
+        deck = selector_deck((ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text())
         log = sim.run(deck, folder / "selector", "tx_selector_tran", corner, None, 1800)
         match = re.search(r"^bias_settle_ns\s*=\s*([-+0-9.eE]+)", log, re.M)
         if not match:
