@@ -45,7 +45,7 @@ def ramp_wave(bits, t_bit0, ui, low, high, rise, fall, delay, odd_shift=0.0, dt=
 
 
 def pattern_bits():
-    return extract.step_bits()[8 * extract.WARMUP_WORDS:]
+    return extract.step_bits(0)
 
 
 # step extraction
@@ -278,20 +278,22 @@ def test_selector_presets_need_dividers_and_capacitors(edit):
 def test_channel_deck_starts_the_selector_bias(monkeypatch):
     views, _ = extract.lane.choose_views("transistors")
     monkeypatch.setattr(extract.sim, "cell_netlists", lambda: SELECTOR)
-    deck, _ = extract.channel_deck(views, 0.7)
+    deck, _ = extract.channel_deck(views, 0.7, 0)
     start = next(line for line in deck.splitlines() if line.startswith(".ic "))
     assert "v(xtx.xselector.bias0)=0.52500" in start
     assert "v(xtx.xselector.bias1)=0.28000" in start
     assert "v(xtx.xselector.ck_buf)=0.35000" in start
 
 
-def test_selector_deck_stops_early():
-    text = (ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text()
-    deck = extract.selector_deck(text)
-    assert ".tran 0.5p 6n 0 0.5p" in deck and "11.2n" not in deck
-    assert deck.replace("6n", "11.2n") == text
+def test_warmup_words_by_process(monkeypatch):
+    assert extract.warmup_words("ss") == 0
+    assert extract.warmup_words("ff") == 2
+    bits = extract.step_bits(2)
+    assert not bits[:24].any() and list(bits[16:16 + len(extract.PATTERN)]) == extract.PATTERN
+    assert len(bits) - len(extract.step_bits(0)) == 16
+    monkeypatch.setattr(extract.sim, "corner_values", lambda corner: {"process": "sf", "vdd": 0.7})
     with pytest.raises(extract.ExtractError):
-        extract.selector_deck(text.replace(".tran 0.5p 11.2n", ".tran 1p 11.2n"))
+        extract.warmup_words("sf")
 
 
 # extraction at another corner

@@ -24,8 +24,10 @@ import tx  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 125e-12
-# The selector's clock bias starts at its settled level, so the pattern's first word follows the end of reset.
-WARMUP_WORDS = 0
+# Warm-up words by process. The selector's clock bias starts at its settled level, so the pattern's first word
+# follows the end of reset. At ff two words stay, because without them odd_shift_ps moved by 4.5 % and low_level
+# by 2.1 %, and one word gave the same moves.
+WARMUP_WORDS = {"tt": 0, "ss": 0, "ff": 2}
 # Runs of 8 and 9 equal bits put a rising and a falling edge on an even bit and on an odd bit.
 PATTERN = [0] * 8 + [1] * 8 + [0] * 9 + [1] * 8 + [0] * 8
 PATTERN_REPEATS = 1
@@ -38,12 +40,12 @@ STEP_DT = 1e-12
 STEP_POINTS = 360
 STEP_LEAD = 40e-12
 DESKEW_CODES = 128
-# Every sixteenth code and code 127 are measured, and the four low bits' own steps fill in between; the bits
+# Every 32nd code and code 127 are measured, and the five low bits' own steps fill in between; the bits
 # alone summed gave up to 12 ps of error at ss, where the switched loads interact.
-DESKEW_STRIDE = 16
+DESKEW_STRIDE = 32
 DESKEW_GRID = list(range(0, DESKEW_CODES, DESKEW_STRIDE)) + [DESKEW_CODES - 1]
-DESKEW_BITS = [1, 2, 4, 8]
-# Check the rule at code 63 only, where the four low bits add to grid code 48 and the error at ss was largest.
+DESKEW_BITS = [1, 2, 4, 8, 16]
+# Check the rule at code 63 only, where all five low bits add to grid code 32.
 DESKEW_CHECKS = [63]
 DESKEW_STEP = 1e-12
 DESKEW_MEASURED = sorted(set(DESKEW_GRID + DESKEW_BITS + DESKEW_CHECKS))
@@ -61,10 +63,6 @@ OFFSET_SEEDS = [1, 2, 3, 4]
 # 0.4 ps between settles of 3 and 12 ns, and by 4 ps without a settle.
 DUTY_SETTLE_STOP = 3e-9
 PLAN_OFFSET_SIGMA_MV = 15.0
-# Stop the selector deck at 6 ns instead of 11.2 ns, because its bias settles within 1.9 ns at ss and its bench's
-# eye window from 3 ns needs 20 crossings of the PRBS7 pattern, which 5 ns does not hold.
-SELECTOR_RUN = ".tran 0.5p 11.2n 0 0.5p"
-SELECTOR_STOP = 6e-9
 DAC_CODES = 128
 VICTIM_TIMING = ["victim_edge_s", "edge_s", "tx_high_v", "tx_low_v"]
 EXTRA_LEVELS = ["rx_clock", "rx_data_lane", "rx_deserialiser"]
@@ -99,9 +97,16 @@ class ExtractError(Exception):
 
 # stimulus
 
-def step_bits():
-    """Warm-up zeros, the step pattern twice, then zeros to the end."""
-    bits = [0] * (8 * WARMUP_WORDS) + PATTERN * PATTERN_REPEATS
+def warmup_words(corner):
+    process = sim.corner_values(corner)["process"]
+    if process not in WARMUP_WORDS:
+        raise ExtractError(f"no warm-up word count for process {process!r}")
+    return WARMUP_WORDS[process]
+
+
+def step_bits(warmup):
+    """Warm-up zeros, the step pattern, then zeros to the end."""
+    bits = [0] * (8 * warmup) + PATTERN * PATTERN_REPEATS
     words = -(-len(bits) // 8) + TAIL_WORDS
     return numpy.array(bits + [0] * (8 * words - len(bits)), dtype=numpy.uint8)
 
@@ -176,11 +181,11 @@ def selector_presets(netlists, vdd, instance="xtx.xselector"):
     return presets
 
 
-def channel_deck(views, vdd, reference_code=37, initial=None, max_step=STEP_MAX):
+def channel_deck(views, vdd, warmup, reference_code=37, initial=None, max_step=STEP_MAX):
     """The TX bench's deck with the step pattern, and the RX clock path and data lane at deskew code 0."""
-    bits = step_bits()
+    bits = step_bits(warmup)
     words = len(bits) // 8
-    setup = {"name": "steps", "words": words, "bits": bits, "vdd": vdd,
+    setup = {"name": "steps", "words": words, "bits": bits, "vdd": vdd, "warmup": warmup,
              "stop": lane.tx_word_edges(words)[-1] + STOP_AFTER_TAIL}
     text = tx.transient_deck(setup, views)
     if " 0 2p uic" not in text:
@@ -250,13 +255,6 @@ def deskew_deck(codes, vdd, max_step=DESKEW_STEP, stops=None):
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
-
-
-def selector_deck(text, stop=SELECTOR_STOP):
-    """The tx_selector bench's transient deck, stopped early."""
-    if text.count(SELECTOR_RUN) != 1:
-        raise ExtractError(f"the tx_selector deck no longer holds the transient line {SELECTOR_RUN!r} once")
-    return text.replace(SELECTOR_RUN, SELECTOR_RUN.replace("11.2n", f"{stop * 1e9:g}n"))
 
 
 def dac_deck(views):
@@ -520,12 +518,12 @@ def measure_channel(folder, setup, vdd):
     clock_2g = edges(time_axis, columns["v(clock_2g)"], half, after=lane.RESET_END)
     if clock_2g.size < 4:
         raise ExtractError("the TX 2 GHz clock does not toggle after reset")
-    launch = lane.word_edge(WARMUP_WORDS) + 250e-12
+    launch = lane.word_edge(setup["warmup"]) + 250e-12
     earlier = clock_2g[clock_2g <= launch]
     if not earlier.size:
         raise ExtractError("no TX 2 GHz edge before the first pattern word")
     word_edge = float(earlier[-1])
-    bits = setup["bits"][8 * WARMUP_WORDS:]
+    bits = setup["bits"][8 * setup["warmup"]:]
     slicer_in = columns["v(xrx_data.slicer_in)"]
     t_first = bitalign.locate(time_axis, slicer_in, bits, UI, launch, launch + 4 * lane.WORD)
     t_bit0 = t_first
@@ -785,7 +783,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     def clock_and_steps():
         initial, duty_high = None, None
         if reuse and finished(folder / "channel", "steps", "tx_run_complete"):
-            _, setup = channel_deck(views, vdd)
+            _, setup = channel_deck(views, vdd, warmup_words(corner))
             high = duty_nodes(folder / "duty" / "duty.txt", vdd)[1] if duty is not None else None
             return setup, high
         if duty is not None:
@@ -800,7 +798,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
                         raise ExtractError(f"duty bench: {error}") from None
                     duty_note.append(str(error))
             initial, duty_high = duty_nodes(folder / "duty" / "duty.txt", vdd)
-        deck, setup = channel_deck(views, vdd, initial=initial)
+        deck, setup = channel_deck(views, vdd, warmup_words(corner), initial=initial)
         log = sim.run(deck, folder / "channel", "steps", corner, None, 3600)
         if "tx_run_complete" not in log:
             raise ExtractError(f"the step deck ended early, see {folder / 'channel'}")
@@ -849,7 +847,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         return table, error, levels, sigma, selector_settle()
 
     def selector_settle():
-        deck = selector_deck((ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text())
+        deck = (ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text()
         log = sim.run(deck, folder / "selector", "tx_selector_tran", corner, None, 1800)
         match = re.search(r"^bias_settle_ns\s*=\s*([-+0-9.eE]+)", log, re.M)
         if not match:

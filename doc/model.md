@@ -35,7 +35,7 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 | `selector_to_slicer_ps` | ps | step deck: selector output to slicer input |
 | `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0 over the second half of the record, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 3 ns from zero charge; `rx_ck_ps` is absolute (see below) |
 | `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, absolute (see below), and the divider delay from the clock receiver output |
-| `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every sixteenth code, code 127, codes 1, 2, 4 and 8 and check code 63; a code between grid codes adds the four low bits' own steps |
+| `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every 32nd code, code 127, codes 1, 2, 4, 8 and 16 and check code 63; a code between grid codes adds the five low bits' own steps |
 | `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
 | `offset_sigma_mv` | mV | offset bench `slicer_offsets`, rms over four seeds (eight slicers), or 15 mV without it |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
