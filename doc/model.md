@@ -52,7 +52,7 @@ The three clock delays `rx_ck_ps`, `tx_divider_ps` and `rx_common_ps` are absolu
 
 A gate segment whose phase lies within 6 ps of either end of the period fails the extraction, because its whole periods cannot be told. The short spines are therefore measured together with the gates that drive them. The deskew line input is the spine tap where the lane has no fixed delay before the line. Two segments are longer than a period or close to one and take the copy nearest an absolute estimate. The clock channel takes the copy nearest the data channel's delay (bit 0 at the TX pad to bit 0 at the slicer input, found by the bit pattern), and the deskew line takes the copy nearest the deskew deck's code 0 delay. The sum must agree with the folded phase of the whole path within 5 ps, and the folded phase then takes the sum's whole periods. The model's clock edges at one corner are thus the same as with the folded phases, and only the ramp sees the difference.
 
-The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits after two warm-up words, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace. It runs 5.6 ns with a 2 ps step limit and saves only the nodes it records. The deskew deck runs each code in its own transient with a 1 ps step limit, because a 2 ps limit stalls at ff (`doc/notes/model-deskew-deck-at-ff.md`). Codes 0 and 127 run for 1.4 ns, and every other code stops 60 ps after an output edge estimated from those two. Each delay is taken from the first input edge after the operating point (see the design note "Model: cost of the parameter extraction").
+The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace. The TX selector's clock bias starts at its settled level, so at tt and ss the pattern follows the end of reset and the deck runs 4.56 ns. At ff two warm-up words come first and the deck runs 5.56 ns. It has a 2 ps step limit and saves only the nodes it records. The deskew deck runs each code in its own transient with a 1 ps step limit, because a 2 ps limit stalls at ff (`doc/notes/model-deskew-deck-at-ff.md`). Codes 0 and 127 run for 0.9 ns, or 1.4 ns where that holds no output edge, and every other code stops 60 ps after an output edge estimated from those two. Each delay is taken from the first input edge after the operating point (see the design note "Model: cost of the parameter extraction").
 
 The extraction also returns the victim's timing at the TX pad, which the lane bench needs to place its aggressors and which the parameter file does not take. The step deck's clock and data sources are the lane bench's, so its time 0 is the lane bench's.
 
