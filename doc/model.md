@@ -35,7 +35,7 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 | `selector_to_slicer_ps` | ps | step deck: selector output to slicer input |
 | `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0 over the second half of the record, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 3 ns from zero charge; `rx_ck_ps` is absolute (see below) |
 | `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, absolute (see below), and the divider delay from the clock receiver output |
-| `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every sixteenth code, code 127, codes 1, 2, 4 and 8 and four check codes; a code between grid codes adds the four low bits' own steps |
+| `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every 32nd code, code 127, codes 1, 2, 4, 8 and 16 and check code 63; a code between grid codes adds the five low bits' own steps |
 | `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
 | `offset_sigma_mv` | mV | offset bench `slicer_offsets`, rms over four seeds (eight slicers), or 15 mV without it |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
@@ -52,7 +52,7 @@ The three clock delays `rx_ck_ps`, `tx_divider_ps` and `rx_common_ps` are absolu
 
 A gate segment whose phase lies within 6 ps of either end of the period fails the extraction, because its whole periods cannot be told. The short spines are therefore measured together with the gates that drive them. The deskew line input is the spine tap where the lane has no fixed delay before the line. Two segments are longer than a period or close to one and take the copy nearest an absolute estimate. The clock channel takes the copy nearest the data channel's delay (bit 0 at the TX pad to bit 0 at the slicer input, found by the bit pattern), and the deskew line takes the copy nearest the deskew deck's code 0 delay. The sum must agree with the folded phase of the whole path within 5 ps, and the folded phase then takes the sum's whole periods. The model's clock edges at one corner are thus the same as with the folded phases, and only the ramp sees the difference.
 
-The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits after two warm-up words, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace. It runs 5.6 ns with a 2 ps step limit and saves only the nodes it records. The deskew deck runs each code in its own transient with a 1 ps step limit, because a 2 ps limit stalls at ff (`doc/notes/model-deskew-deck-at-ff.md`). Codes 0 and 127 run for 1.4 ns, and every other code stops 60 ps after an output edge estimated from those two. Each delay is taken from the first input edge after the operating point (see the design note "Model: cost of the parameter extraction").
+The step deck is the TX bench's deck (`benches/tx/tx.py`) with runs of eight and nine equal bits, the RX clock path, and an `rx_data_lane` at deskew code 0 as the load of the data trace. The TX selector's clock bias starts at its settled level, so at tt and ss the pattern follows the end of reset and the deck runs 4.56 ns. At ff two warm-up words come first and the deck runs 5.56 ns. It has a 2 ps step limit and saves only the nodes it records. The deskew deck runs each code in its own transient with a 1 ps step limit, because a 2 ps limit stalls at ff (`doc/notes/model-deskew-deck-at-ff.md`). Codes 0 and 127 run for 0.9 ns, or 1.4 ns where that holds no output edge, and every other code stops 60 ps after an output edge estimated from those two. Each delay is taken from the first input edge after the operating point (see the design note "Model: cost of the parameter extraction").
 
 The extraction also returns the victim's timing at the TX pad, which the lane bench needs to place its aggressors and which the parameter file does not take. The step deck's clock and data sources are the lane bench's, so its time 0 is the lane bench's.
 
