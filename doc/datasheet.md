@@ -27,18 +27,20 @@ In these models hot is slower than cold at 0.665 V, and the source follower's hi
 
 ## Lane
 
-From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit 0bacaff, schematic, stock ngspice. Each runs the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
+From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit ae7ecec, schematic, stock ngspice. Each runs the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS bit errors | 0 of 1024 | 0 of 1024 | 0 of 1024 |
 | Eye height at the slicer input, smaller of the two runs (mV) | 182.8 | 156.5 | 190.8 |
-| Eye width at the slicer input, smaller of the two runs (UI) | 0.734 | 0.687 | 0.757 |
-| Model against transistors, height and width (%) | 3.2, 9.3 | 3.1, 16.6 | 1.9, 7.1 |
-| CK high time before the first compared bit, farther of the two runs (ps) | 62.0 | 64.0 | 62.7 |
+| Eye width at the slicer input, smaller of the two runs (UI) | 0.736 | 0.687 | 0.757 |
+| Model against transistors, height and width (%) | 3.1, 8.8 | 3.1, 16.7 | 1.9, 7.1 |
+| CK high time before the first compared bit, farther of the two runs (ps) | 62.1 | 64.0 | 62.7 |
 | Energy per bit of the link (pJ/bit) | 0.270 | 0.221 | 0.335 |
 | Simulated bit times per compared bit | 1.127 | 1.143 | 1.127 |
-| CPU seconds per compared bit, training and settle included | 2.22 | 2.34 | 2.27 |
+| CPU seconds per compared bit, training and settle included | 1.43 | 1.45 | 1.74 |
+
+The CPU figures come from a machine whose ngspice runs the lane's cost deck 1.40 times faster than the stock build on the machine of the run of commit 0bacaff, where the same bench cost 2.22, 2.34 and 2.27 CPU s a compared bit with the extraction before its third cut.
 
 At ss the lane sends three start-up words before the first compared bit, against two at tt and ff, so the duty loop has recovered from the runs' clockless start. Before the clock divider of commit 2b3feb3 the deserialiser's lane divider swallowed CK pulses at ss wherever CK stayed high for more than about 64 ps, and the run with aggressor edges half a UI from the victim's lost 189 of 420 bits (`doc/notes/lane-divider-slip-at-ss.md`).
 
@@ -150,11 +152,11 @@ From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off ru
 
 ## Model
 
-From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off run of commit 0bacaff: the model with the real logic, its parameters extracted from transistor decks at the corner in the same command ([model.md](model.md)).
+From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off run of commit ae7ecec: the model with the real logic, its parameters extracted from transistor decks at the corner in the same command ([model.md](model.md)).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bring-up of 16 lanes with a mismatch draw (word clocks) | 6566 | 5691 | 6422 |
+| Bring-up of 16 lanes with a mismatch draw (word clocks) | 6564 | 5692 | 6422 |
 | Deskew code of lane 7 | 53 | 20 | 52 |
 | Latency, worst over 16 alignment offsets (word clocks), limit 5 | 4.332 | 4.368 | 4.305 |
 | Wake from 10 us idle (word clocks), limit 64 | 23 | 23 | 24 |
