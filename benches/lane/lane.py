@@ -22,7 +22,7 @@ UI = 62.5e-12
 WORD = 8 * UI
 LEVELS = ["tx_clock_spine", "tx_divided_clock_spine", "tx_data_lane", "tx_clock_lane", "rx_data_lane", "rx_clock",
           "lane_slice"]
-CELLS = ["tx_clock_buffer", "tx_divided_clock_buffer", "clock_divider", "clock_divider_free", "clock_gate",
+CELLS = ["tx_clock_buffer", "tx_divided_clock_buffer", "clock_divider", "clock_divider_free",
          "cmos_latch", "c2mos_flop", "c2mos_latch", "cmos_mux2", "tx_selector", "tx_predriver", "tx_driver",
          "rx_termination", "clock_receiver", "clock_delay", "deskew_line", "duty_corrector", "phase_splitter",
          "strongarm_slicer", "reference_dac"]

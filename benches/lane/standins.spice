@@ -60,11 +60,6 @@ X1 next clock out vdd vss sb_flop
 X2 out outb vdd vss sb_inverter
 .ends clock_divider_free
 
-.subckt clock_gate clock enable out vdd vss
-B1 raw vss V = V(enable,vss) > V(vdd,vss) / 2 ? V(clock,vss) : 0
-X1 raw out vdd vss sb_buffer
-.ends clock_gate
-
 .subckt cmos_latch d clock clockb q vdd vss
 X1 d clock q vdd vss sb_latch_high
 .ends cmos_latch
