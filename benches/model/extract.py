@@ -58,14 +58,14 @@ DESKEW_STOP = 1.4e-9
 DESKEW_MARGIN = 60e-12
 DESKEW_SPREAD = 0.15
 OFFSET_SEEDS = [1, 2, 3, 4]
-# Settle the duty loop for 3 ns only: the step deck runs the loop on for its own 5.6 ns, takes CK timing from
+# Settle the duty loop for 3 ns only: the step deck runs the loop on for its own 4.6 ns, takes CK timing from
 # the second half of its record and reports the drift against the first half. At ss its CK high time moved by
 # 0.4 ps between settles of 3 and 12 ns, and by 4 ps without a settle.
 DUTY_SETTLE_STOP = 3e-9
 PLAN_OFFSET_SIGMA_MV = 15.0
 DAC_CODES = 128
 VICTIM_TIMING = ["victim_edge_s", "edge_s", "tx_high_v", "tx_low_v"]
-EXTRA_LEVELS = ["rx_clock", "rx_data_lane", "rx_deserialiser"]
+RX_LEVELS = ["rx_clock", "rx_data_lane", "rx_deserialiser"]
 RECORD = ["v(xrx_data.slicer_in)", "v(channel_a1rx)", "v(channel_a2rx)", "v(clock_in)", "v(clock_2g)",
           "v(xtx.out)", "v(xtx.outb)", "v(xrx_data.ck)", "v(xrx_data.ckb)", "v(rx_clock_2g)",
           "v(rx_word_clock)", "v(xrx_clock.clock_out)", "v(tx_pad)"]
@@ -196,7 +196,9 @@ def channel_deck(views, vdd, warmup, reference_code=37, initial=None, max_step=S
     text = text.replace("Xclock_termination rx_clock_pad vdd 0 rx_termination",
                         "Xrx_clock rx_clock_pad reset lane_clock rx_word_clock rx_clock_2g vdd 0 rx_clock")
     text = text.replace("Xtermination rx_pad vdd 0 rx_termination", rx_lane_instance(reference_code))
-    extra = [f".include {ROOT / 'spice' / level}.spice" for level in EXTRA_LEVELS]
+    missing = [level for level in RX_LEVELS if f"{ROOT / 'spice' / level}.spice" not in views]
+    if missing:
+        raise ExtractError("the lane's views do not include " + ", ".join(missing))
     step = 0.0035 * vdd / 0.7
     presets = [f"v(xrx_data.reference_even)={reference_code * step:.5f}",
                f"v(xrx_data.reference_odd)={reference_code * step:.5f}"]
@@ -209,8 +211,7 @@ def channel_deck(views, vdd, warmup, reference_code=37, initial=None, max_step=S
     if "\nrun\n" not in text:
         raise ExtractError("the TX bench's deck has no run line in its control block")
     text = text.replace("\nrun\n", "\nsave " + " ".join(RECORD) + "\nrun\n", 1)
-    title, _, body = text.partition("\n")
-    return f"{title}\n" + "\n".join(extra) + "\n" + body, setup
+    return text, setup
 
 
 def deskew_deck(codes, vdd, max_step=DESKEW_STEP, stops=None):

@@ -32,7 +32,7 @@ The median ratio is 0.305 (0.305 over the first three pairs as well), and every 
 
 ## Changes in the third cut
 
-The step deck now starts the TX selector's clock bias settled, and the pattern follows the end of reset without warm-up words at tt and ss. Each bias node of the selector starts at the level of its resistor divider, and the clock buffer on the other plate of its coupling capacitor starts at half the supply. The capacitor then holds the charge that the running clock gives it, so the bias is within 1 mV of its settled level once the clock runs (bias1) or within 5 mV by 1.1 ns (bias0, whose buffer sits low for the first 0.1 ns). The divider levels are read from the selector's own netlist at the corner's supply. A bias that started at its divider level with the buffer at 0 V was kicked up by 0.5 V at the first clock edge and took 2 ns to settle, and a bias from 0 V took about 1.4 ns (runs `build/extract3/probe_c`, `probe_b` and `probe_a`, fast build, ss). The record is 4.56 ns long at tt and ss instead of 5.56 ns. At ff two warm-up words stay, because without them `odd_shift_ps` moved by 4.5 %, `low_level` by 2.1 % and `selector_to_slicer_ps` by one 3.9 ps step of its search, and one warm-up word gave the same moves (runs `build/extract3/new_ff_fast` and `try6_ff_w1`, against `head_ff_fast`). Two words with the settled bias moved no parameter by more than 0.3 % (run `try6_ff_w2`). The cause of the moves at ff was not found.
+The step deck now starts the TX selector's clock bias settled, and the pattern follows the end of reset without warm-up words at tt and ss. Each bias node of the selector starts at the level of its resistor divider, and the clock buffer on the other plate of its coupling capacitor starts at half the supply. The capacitor then holds the charge that the running clock gives it. In the ss step deck of the clean-clone run of commit ae7ecec, rerun with both bias nodes recorded, the mean of bias1 over each 250 ps window stayed within 3 mV of its level during the pattern (about 512 mV) from 0.25 ns on. bias0, whose buffer sits low for the first 0.1 ns, was 28 mV high at 0.25 to 0.5 ns and 9 mV high at 1.0 to 1.25 ns, and within 3 mV from 1.25 ns on, a nanosecond before the pattern's first edge at the selector output (2.25 ns). During the pattern both means alternate by about 7 mV from window to window with the data. The divider levels are read from the selector's own netlist at the corner's supply. A bias that started at its divider level with the buffer at 0 V was kicked up by 0.5 V at the first clock edge and took 2 ns to settle, and a bias from 0 V took about 1.4 ns (runs `build/extract3/probe_c`, `probe_b` and `probe_a`, fast build, ss). The record is 4.56 ns long at tt and ss instead of 5.56 ns. At ff two warm-up words stay, because without them `odd_shift_ps` moved by 4.5 %, `low_level` by 2.1 % and `selector_to_slicer_ps` by one 3.9 ps step of its search, and one warm-up word gave the same moves (runs `build/extract3/new_ff_fast` and `try6_ff_w1`, against `head_ff_fast`). Two words with the settled bias moved no parameter by more than 0.3 % (run `try6_ff_w2`). The cause of the moves at ff was not found.
 
 The deskew table is measured at every 32nd code instead of every sixteenth, and a code between grid codes adds the five low bits' own steps. Codes 48, 80 and 112 and the check codes 31, 85 and 98 are no longer run, so the deck holds 11 codes instead of 17. The check code 63, on which all five low bits add to grid code 32, stays. On the same records this table differs from the one on every sixteenth code by at most 2.08 ps of 233 ps at ss, 1.25 ps of 137 ps at tt and 0.61 ps of 78 ps at ff (runs `build/extract3/before_ss`, `head_tt_fast` and `head_ff_fast`). Codes 0 and 127 now run for 0.9 ns, and a code whose record holds no output edge with 60 ps after it is run again for 1.4 ns. At ss code 127's output edge comes at 0.71 ns.
 
