@@ -42,7 +42,7 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 | Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | 24, 0 | model |
 | Failed checks while the delays, levels and DAC move from ff to ss in ACTIVE | 0 (project row, at ss) | | 0 | | model |
 
-Every figure in the table comes from the clean-clone sign-off run of commit ae7ecec with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
+Every figure in the table comes from the clean-clone sign-off run of commit 73d1fb7 with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
 The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. The clock divider has since been rebuilt with 46 devices in place of 74, and keeps every pulse for CK high times of 28.8 to 93.9 ps at ss (`doc/notes/clock_divider-rebuild.md`). The seven dividers that never slip use `clock_divider_free`, the same divider without its slip path (26 devices). The lane also sends one more start-up word at ss (three against two), so the duty loop has recovered from the runs' clockless start by the first compared bit (`doc/notes/lane-clock-start.md`).
 
@@ -50,44 +50,44 @@ The TX selector drives its clock coupling capacitors from two local inverters, s
 
 With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Three circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it stays in as a listed miss in `signoff/pending`. The third fault enters the second RX clock spine section as 200 ohm instead of 20 ohm. CK then reaches the slicers about 12 ps later at ff and at ss, the logic still trains at ss, but the ramp's bring-up at ff ends on a deskew range that touches an end, so `model_ramp_failures` reads 1 (`signoff sim` of the model bench at ss on a patched copy of commit 84e42bb, model). The catch rests on the small room that the eye has on the deskew line at ff, about 4 ps for CK arriving later ([doc/notes/model-ramp-on-fresh-ff.md](doc/notes/model-ramp-on-fresh-ff.md)). `signoff/pending` lists every open row with its reason and best figure.
 
-The lane bench at tt cost 1467 CPU seconds for 1024 compared bits in the clean-clone run of ae7ecec (1.43 CPU s a bit, 1154 bit times simulated, 253 s of it extraction, training and settle deck; 1.45 at ss and 1.74 at ff). That run was made on a machine whose single ngspice build runs the lane's cost deck at tt in 49.2 CPU s, against 68.6 CPU s for the stock build on the machine of the clean-clone run of 0bacaff, so CPU figures of the two runs do not compare one for one. On that earlier machine the lane bench at tt cost 2272 CPU s (2.22 a bit, 499 s of codes), against 4519 s in the run of 2381fd8. The lane deck now holds 969 transistors instead of 1413, and its cost deck runs at 0.74 of the old one side by side (`doc/notes/lane-cpu-cost.md`, fourth attempt). The model's extraction costs 0.305 of what it did before its second cut, as the median of five pairs at ss run in turn with the stock build (`doc/notes/model-extraction-cost.md`).
+The lane bench at tt cost 1494 CPU seconds for 1024 compared bits in the clean-clone run of 73d1fb7 (1.46 CPU s a bit, 1154 bit times simulated, 251 s of it extraction, training and settle deck; 1.47 at ss and 1.55 at ff). That run was made on a machine whose single ngspice build runs the lane's cost deck at tt in 49.2 CPU s, against 68.6 CPU s for the stock build on the machine of the clean-clone run of 0bacaff, so CPU figures of the two runs do not compare one for one. On that earlier machine the lane bench at tt cost 2272 CPU s (2.22 a bit, 499 s of codes), against 4519 s in the run of 2381fd8. The lane deck now holds 969 transistors instead of 1413, and its cost deck runs at 0.74 of the old one side by side (`doc/notes/lane-cpu-cost.md`, fourth attempt). The model's extraction costs 0.305 of what it did before its second cut, as the median of five pairs at ss run in turn with the stock build (`doc/notes/model-extraction-cost.md`).
 
 ## Cost of sign-off
 
-The clean-clone `.ci/run` of commit ae7ecec took 38.4 minutes of wall time (2304 s) and 3.61 CPU hours (user and system of every process it waited for) on 8 cores, with an empty HOME, and ended SIGNOFF OPEN. The spec check took 1799 s and the faults 395 s of it. On that machine `ngspice` is a single build, and `FARM_NGSPICE=0` changes nothing. Its CPU time per deck is that of a stock build on a faster processor: the lane's cost deck at tt took 49.2 CPU s (run `build/cost_probe/run1`), against 68.6 s for the stock build and 17.7 s for the fast build on the machine of the clean-clone run of commit 0bacaff, which took 57.3 minutes and 5.48 CPU hours. Scaled by that ratio of 1.40, the run of ae7ecec would take about 54 minutes on the earlier machine (estimate). On 2 cores its CPU would take at least 108 minutes on the faster machine and about 150 minutes on the earlier one, so `plan_ci_two_cores` stays in `signoff/pending`. `.ci/run` ends with the table below, which `tools/time_table.py` reads from the sign-off's own run folders: the command benches run under `tools/timed.py`, which records each one's CPU and wall seconds, and the deskew deck prints ngspice's analysis time. The allowances are in `tools/time_allowance.toml`, and their sum spread over 8 cores fits 60 minutes.
+The clean-clone `.ci/run` of commit 73d1fb7 took 37.0 minutes of wall time (2218 s) and 3.55 CPU hours (user and system of every process it waited for) on 8 cores, with an empty HOME and `FARM_NGSPICE=0`, and ended SIGNOFF OPEN. The spec check took 1709 s and the faults 435 s of it. On that machine `ngspice` is a single build, and `FARM_NGSPICE=0` changes nothing. Its CPU time per deck is that of a stock build on a faster processor: the lane's cost deck at tt took 49.2 CPU s (run `build/cost_probe/run1`), against 68.6 s for the stock build and 17.7 s for the fast build on the machine of the clean-clone run of commit 0bacaff, which took 57.3 minutes and 5.48 CPU hours. Scaled by that ratio of 1.40, the run of 73d1fb7 would take about 52 minutes on the earlier machine (estimate). On 2 cores its CPU would take at least 106 minutes on the faster machine and about 149 minutes on the earlier one, so `plan_ci_two_cores` stays in `signoff/pending`. `.ci/run` ends with the table below, which `tools/time_table.py` reads from the sign-off's own run folders: the command benches run under `tools/timed.py`, which records each one's CPU and wall seconds, and the deskew deck prints ngspice's analysis time. The allowances are in `tools/time_allowance.toml`, and their sum spread over 8 cores fits 60 minutes.
 
 | Fault | Bench | Corner | CPU s | Wall s | Allowed CPU s | |
 |---|---|---|---|---|---|---|
-| - | deskew | ff | 592 | 593 | 1100 |  |
-| - | deskew | ss | 541 | 542 | 1100 |  |
-| - | deskew | tt | 665 | 665 | 1100 |  |
-| - | duty | ff | 301 | 327 | 600 |  |
-| - | duty | ss | 255 | 261 | 600 |  |
-| - | duty | tt | 246 | 224 | 600 |  |
-| - | lane | ff | 1785 | 1266 | 2500 |  |
-| - | lane | ss | 1483 | 1252 | 2500 |  |
-| - | lane | ss_wire_scale_2.0 | 495 | 653 | 2500 |  |
-| - | lane | tt | 1470 | 1146 | 2500 |  |
-| - | logic | tt | 544 | 518 | 900 |  |
-| - | model | ff | 388 | 367 | 1100 |  |
-| - | model | ss | 566 | 535 | 1100 |  |
-| - | model | tt | 361 | 324 | 1100 |  |
-| - | offset | ff | 243 | 208 | 700 |  |
-| - | offset | ss | 226 | 196 | 700 |  |
-| - | offset | tt | 267 | 231 | 700 |  |
-| - | tx | ff | 260 | 241 | 400 |  |
-| - | tx | ss | 184 | 176 | 400 |  |
-| - | tx | tt | 220 | 204 | 400 |  |
-| - | tx_mismatch | ss | 329 | 243 | 700 |  |
-| - | tx_mismatch | tt | 382 | 312 | 700 |  |
-| reference_dac_shunt_open | model | ss | 535 | 392 | 1100 |  |
-| rx_clock_spine_section_resistor | model | ss | 520 | 365 | 1100 |  |
-| selector_switch_narrow | tx | ff | 206 | 108 | 400 |  |
-| selector_switch_narrow | tx | ss | 137 | 70 | 400 |  |
-| selector_switch_narrow | tx | tt | 159 | 84 | 400 |  |
+| - | deskew | ff | 679 | 679 | 1100 |  |
+| - | deskew | ss | 610 | 610 | 1100 |  |
+| - | deskew | tt | 609 | 609 | 1100 |  |
+| - | duty | ff | 297 | 326 | 600 |  |
+| - | duty | ss | 262 | 259 | 600 |  |
+| - | duty | tt | 299 | 280 | 600 |  |
+| - | lane | ff | 1590 | 1194 | 2500 |  |
+| - | lane | ss | 1511 | 1217 | 2500 |  |
+| - | lane | ss_wire_scale_2.0 | 510 | 660 | 2500 |  |
+| - | lane | tt | 1496 | 1174 | 2500 |  |
+| - | logic | tt | 598 | 578 | 900 |  |
+| - | model | ff | 404 | 393 | 1100 |  |
+| - | model | ss | 632 | 596 | 1100 |  |
+| - | model | tt | 376 | 346 | 1100 |  |
+| - | offset | ff | 195 | 168 | 700 |  |
+| - | offset | ss | 168 | 147 | 700 |  |
+| - | offset | tt | 205 | 178 | 700 |  |
+| - | tx | ff | 198 | 176 | 400 |  |
+| - | tx | ss | 127 | 118 | 400 |  |
+| - | tx | tt | 158 | 144 | 400 |  |
+| - | tx_mismatch | ss | 278 | 215 | 700 |  |
+| - | tx_mismatch | tt | 334 | 254 | 700 |  |
+| reference_dac_shunt_open | model | ss | 599 | 432 | 1100 |  |
+| rx_clock_spine_section_resistor | model | ss | 546 | 399 | 1100 |  |
+| selector_switch_narrow | tx | ff | 200 | 102 | 400 |  |
+| selector_switch_narrow | tx | ss | 131 | 68 | 400 |  |
+| selector_switch_narrow | tx | tt | 159 | 81 | 400 |  |
 
-CPU of every bench run: 13360 s (3.71 h) against 27400 s allowed; spread over 8 cores at least 27.8 min, over 2 cores at least 111.3 min
-Longest run: lane at ff, 1266 s of wall time
+CPU of every bench run: 13170 s (3.66 h) against 27400 s allowed; spread over 8 cores at least 27.4 min, over 2 cores at least 109.7 min
+Longest run: lane at ss, 1217 s of wall time
 
 The lane at each corner is the longest item: 250 to 320 CPU s of extraction, training and settle deck, then two runs of 36 ns side by side. The deskew deck runs its 128 codes one after the other in one ngspice process, and the faults run after the spec check, so the selector fault's three tx runs and the two model faults' runs at ss add their wall time at the end.
 

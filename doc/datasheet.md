@@ -27,7 +27,7 @@ In these models hot is slower than cold at 0.665 V, and the source follower's hi
 
 ## Lane
 
-From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit ae7ecec, schematic, stock ngspice. Each runs the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
+From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit 73d1fb7, schematic, stock ngspice. Each runs the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -38,7 +38,7 @@ From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run o
 | CK high time before the first compared bit, farther of the two runs (ps) | 62.1 | 64.0 | 62.7 |
 | Energy per bit of the link (pJ/bit) | 0.270 | 0.221 | 0.335 |
 | Simulated bit times per compared bit | 1.127 | 1.143 | 1.127 |
-| CPU seconds per compared bit, training and settle included | 1.43 | 1.45 | 1.74 |
+| CPU seconds per compared bit, training and settle included | 1.46 | 1.47 | 1.55 |
 
 The CPU figures come from a machine whose ngspice runs the lane's cost deck 1.40 times faster than the stock build on the machine of the run of commit 0bacaff, where the same bench cost 2.22, 2.34 and 2.27 CPU s a compared bit with the extraction before its third cut.
 
@@ -152,7 +152,7 @@ From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off ru
 
 ## Model
 
-From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off run of commit ae7ecec: the model with the real logic, its parameters extracted from transistor decks at the corner in the same command ([model.md](model.md)).
+From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off run of commit 73d1fb7: the model with the real logic, its parameters extracted from transistor decks at the corner in the same command ([model.md](model.md)).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
