@@ -17,11 +17,16 @@ RECORD = CASES["record"]
 FAILURES = (tx_mismatch.BenchError, lanemeasure.MeasureError, bitalign.AlignError)
 
 
-def ramps(time, starts, rising, low, high, edge, first):
-    """Wave with linear edges starting at the given times, from the level of the first bit."""
+def ramps(time, starts, rising, low, high, edge, first, tail=0.0, tail_time=1e-12):
+    """Wave with linear edges starting at the given times, from the level of the first bit.
+
+    With a tail, the edge covers 1 - tail of the swing and the rest of it more slowly, in tail_time.
+    """
     wave = numpy.full_like(time, high if first else low)
     for start, up in zip(starts, rising):
-        step = numpy.clip((time - start) / edge, 0.0, 1.0) * (high - low)
+        ramp = numpy.clip((time - start) / edge, 0.0, 1.0)
+        settle = numpy.clip((time - start) / tail_time, 0.0, 1.0)
+        step = ((1.0 - tail) * ramp + tail * settle) * (high - low)
         wave += step if up else -step
     return wave
 
@@ -39,7 +44,8 @@ def data_wave(time, case):
             start += case["rise_lag"] if bits[j] else 0.0
             starts.append(start)
             rising.append(bool(bits[j]))
-    return ramps(time, starts, rising, RECORD["low"], RECORD["high"], RECORD["edge"], bits[0])
+    return ramps(time, starts, rising, RECORD["low"], RECORD["high"], RECORD["edge"], bits[0],
+                 case.get("tail", 0.0), case.get("tail_time", 1e-12))
 
 
 def clock_wave(time, first, high_time, low, high, edge, period=tx_mismatch.PERIOD):
@@ -82,6 +88,24 @@ def test_distortion_of_a_known_shift(case, tmp_path):
     result = tx_mismatch.measure(write(tmp_path / "run.txt", time, columns), RECORD["supply"])
     print(f"{case['name']}: pwd {result['pwd'] * 1e12:+.4f} ps, expected {case['pwd'] * 1e12:+.4f} ps")
     assert result["pwd"] == pytest.approx(case["pwd"], abs=RECORD["tolerance"])
+
+
+@pytest.mark.parametrize("case", CASES["centring"], ids=[case["name"] for case in CASES["centring"]])
+def test_start_is_centred_on_the_crossings(case):
+    time, columns = record({"shift": 0.0, "rise_lag": 0.0})
+    ui = tx_mismatch.UI
+    true = tx_mismatch.CLOCK_START + RECORD["latency"] + tx_mismatch.LEAD * ui
+    count = len(tx_mismatch.measured_bits())
+    threshold = (RECORD["high"] + RECORD["low"]) / 2
+    start = tx_mismatch.centred_start(time, columns["v(xtx.driver_out)"], threshold, true + case["offset"] * ui, count)
+    print(f"{case['name']}: start {(start - true) / ui:+.4f} UI from the stream's, guessed {case['offset']:+.2f} UI")
+    assert abs(start - true) < case["tolerance"] * ui
+
+
+def test_centring_a_flat_wave_fails():
+    time = numpy.arange(0.0, 6e-9, RECORD["step"])
+    with pytest.raises(FAILURES):
+        tx_mismatch.centred_start(time, numpy.full_like(time, RECORD["high"]), 0.175, 1e-9, 62)
 
 
 @pytest.mark.parametrize("case", CASES["duty"], ids=[case["name"] for case in CASES["duty"]])

@@ -361,6 +361,24 @@ def data_slack(time_axis, clock, vdd, bits):
     return min(float(numpy.min(numpy.abs(rising - change))) for change in changes)
 
 
+def centred_start(time_axis, values, threshold, start, count, ui=UI):
+    """Start of bit 0 moved so that the wave's crossings centre on the bit boundaries.
+
+    The correlation puts the start in the middle of its plateau of near-best scores. A wave that settles
+    slowly after each edge makes that plateau late, and at ff the driver's crossings came a third of a UI
+    early, so each crossing is assigned to its boundary only after this shift.
+    """
+    time_axis = numpy.asarray(time_axis, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    inside = (time_axis >= start + ui / 2) & (time_axis <= start + (count + 0.5) * ui)
+    rising, falling = crossings(time_axis[inside], values[inside], threshold)
+    times = numpy.concatenate([rising, falling])
+    if len(times) < 8:
+        raise BenchError(f"{len(times)} crossings of {threshold:.3f} V in {count} bits, 8 or more expected")
+    offsets = (times - start) / ui
+    return start + float(numpy.mean(offsets - numpy.rint(offsets))) * ui
+
+
 def measure(path, vdd):
     """Distortion at the data driver's output and duty error at the clock driver's output of one run."""
     time_axis, columns = lanemeasure.read_wave(path)
@@ -388,13 +406,14 @@ def measure(path, vdd):
 
     # distortion over the boundaries of the two periods, each edge once at either parity
     driver = columns["v(xtx.driver_out)"]
-    t_driver = bitalign.locate(time_axis, driver, measured, UI, t_first - 4 * UI, t_first + 4 * UI)
+    t_located = bitalign.locate(time_axis, driver, measured, UI, t_first - 4 * UI, t_first + 4 * UI)
+    t_driver = centred_start(time_axis, driver, (high + low) / 2, t_located, count)
     inside = (time_axis >= t_driver + UI / 2) & (time_axis <= t_driver + (count + 0.5) * UI)
     result["pwd"] = lanemeasure.pwd(time_axis[inside], driver[inside], (high + low) / 2, t_driver, UI)
 
     # clock lane over the same span
-    result["duty"] = duty_error(time_axis, columns["v(xtx_clock.driver_out)"], t_driver,
-                                t_driver + count * UI)
+    result["duty"] = duty_error(time_axis, columns["v(xtx_clock.driver_out)"], t_located,
+                                t_located + count * UI)
     return result
 
 

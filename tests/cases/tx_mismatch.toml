@@ -4,7 +4,12 @@
 # starts latency + j*ui after the clock source starts, and each edge at an odd boundary comes shift later, so even bits last
 # ui + shift and odd ones ui - shift, and the distortion is 2*shift. With shift_even the shift goes
 # to the even boundaries instead, which swaps the sign. Rising edges come rise_lag later than falling
-# ones, which must not move the result.
+# ones, which must not move the result. With tail, each edge covers 1 - tail of the swing in edge and
+# all of it in tail_time, so the correlation's start comes about 0.37 UI late, and the result must not
+# move either.
+#
+# A centring case gives a guessed start offset UI away from the stream's true one and expects the
+# start back within tolerance UI.
 #
 # The clock lane's wave is a trapezoid of period 125 ps whose high time at the middle of its swing is
 # 62.5 ps + error. Its mean lies error/period of the swing above the middle, so at the mean the high
@@ -56,6 +61,14 @@ rise_lag = 0.0
 delay = 62.5e-12
 pwd = 2.0e-12
 
+[[pwd]]
+name = "odd_late_1ps_slow_settling"
+shift = 1.0e-12
+rise_lag = 0.0
+tail = 0.3
+tail_time = 58e-12
+pwd = 2.0e-12
+
 [[duty]]
 name = "high_1ps_long"
 error = 1.0e-12
@@ -76,3 +89,13 @@ values = [0.5e-12, -3.0e-12, 2.0e-12, 1.0e-12]
 mean = 0.125e-12
 sigma = 2.1747e-12
 worst = -3.0e-12
+
+[[centring]]
+name = "guess_late"
+offset = 0.3
+tolerance = 0.05
+
+[[centring]]
+name = "guess_early"
+offset = -0.3
+tolerance = 0.05
