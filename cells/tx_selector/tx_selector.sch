@@ -46,22 +46,22 @@ C {devices/lab_pin.sym} 260 -160 0 0 {name=l18 lab=d1b}
 C {devices/lab_pin.sym} 300 -130 0 1 {name=l19 lab=cs1}
 C {devices/lab_pin.sym} 300 -160 0 1 {name=l20 lab=vss}
 T {nfin=56 slvt: passes the 0.8 mA branch with about 0.1 V drop, so the low level stays near 0.2 V} 350 -200 0 0 0.2 0.2 {}
-C {devices/ind.sym} -400 -20 0 0 {name=L1 value="\{43p*ind_scale\}"}
+C {devices/ind.sym} -400 -20 0 0 {name=L1 value="\{116p*ind_scale\}"}
 C {devices/lab_pin.sym} -400 -50 0 1 {name=l21 lab=cs0}
 C {devices/lab_pin.sym} -400 10 0 1 {name=l22 lab=mid0}
-T {43 pH: at the tt branch operating point ro = 155 ohm and C = 3.6 fF, so w1 = 1/(ro C) = 1.78 Trad/s; L resonates with C/2 at 2 w1, L = ro^2 C/2} -370 -30 0 0 0.2 0.2 {}
-C {devices/res.sym} -400 80 0 0 {name=R3 value="\{0.216*res_scale\}"}
+T {116 pH: at the tt branch operating point ro = 155 ohm and C = 9.6 fF, so w1 = 1/(ro C) = 0.67 Trad/s; L resonates with C/2 at 2 w1, L = ro^2 C/2} -370 -30 0 0 0.2 0.2 {}
+C {devices/res.sym} -400 80 0 0 {name=R3 value="\{0.583*ind_scale\}"}
 C {devices/lab_pin.sym} -400 50 0 1 {name=l23 lab=mid0}
 C {devices/lab_pin.sym} -400 110 0 1 {name=l24 lab=ckd0}
-T {Q of 10 at 8 GHz: 2 pi 8 GHz L / 10} -370 70 0 0 0.2 0.2 {}
-C {devices/ind.sym} 200 -20 0 0 {name=L2 value="\{43p*ind_scale\}"}
+T {Q of 10 at 8 GHz: 2 pi 8 GHz L / 10; follows ind_scale, so Q stays 10 at every corner} -370 70 0 0 0.2 0.2 {}
+C {devices/ind.sym} 200 -20 0 0 {name=L2 value="\{116p*ind_scale\}"}
 C {devices/lab_pin.sym} 200 -50 0 1 {name=l25 lab=cs1}
 C {devices/lab_pin.sym} 200 10 0 1 {name=l26 lab=mid1}
-T {43 pH: at the tt branch operating point ro = 155 ohm and C = 3.6 fF, so w1 = 1/(ro C) = 1.78 Trad/s; L resonates with C/2 at 2 w1, L = ro^2 C/2} 230 -30 0 0 0.2 0.2 {}
-C {devices/res.sym} 200 80 0 0 {name=R4 value="\{0.216*res_scale\}"}
+T {116 pH: at the tt branch operating point ro = 155 ohm and C = 9.6 fF, so w1 = 1/(ro C) = 0.67 Trad/s; L resonates with C/2 at 2 w1, L = ro^2 C/2} 230 -30 0 0 0.2 0.2 {}
+C {devices/res.sym} 200 80 0 0 {name=R4 value="\{0.583*ind_scale\}"}
 C {devices/lab_pin.sym} 200 50 0 1 {name=l27 lab=mid1}
 C {devices/lab_pin.sym} 200 110 0 1 {name=l28 lab=ckd1}
-T {Q of 10 at 8 GHz: 2 pi 8 GHz L / 10} 230 70 0 0 0.2 0.2 {}
+T {Q of 10 at 8 GHz: 2 pi 8 GHz L / 10; follows ind_scale, so Q stays 10 at every corner} 230 70 0 0 0.2 0.2 {}
 C {symbols/nfet.sym} -420 220 0 0 {name=N5 model=nmos_lvt nfin=40}
 C {devices/lab_pin.sym} -400 190 0 1 {name=l29 lab=ckd0}
 C {devices/lab_pin.sym} -440 220 0 0 {name=l30 lab=bias0}
