@@ -2,9 +2,11 @@ tx_selector peaking inductor from the clock-branch operating point
 
 vselector vdd_selector 0 {vdd}
 
-* d0 branch selected and steering to outb
-rd0 vdd_selector d0 {200*res_scale}
-rd0b d0b 0 {200*res_scale}
+* d0 branch selected and steering to outb, with a differential AC input for the bandwidth
+vd0 d0_source 0 dc {vdd} ac 0.5
+rd0 d0_source d0 {200*res_scale}
+vd0b d0b_source 0 dc 0 ac 0.5 180
+rd0b d0b_source d0b {200*res_scale}
 rd1 vdd_selector d1 {200*res_scale}
 rd1b d1b 0 {200*res_scale}
 vck ck 0 {vdd/2}
@@ -56,5 +58,26 @@ let w1_grad = w1*1e-9
 echo "peaking_w1_grad_s = $&w1_grad"
 let l_ph = lpeak*1e12
 echo "peaking_l_ph = $&l_ph"
+let drawn_ph = @l.x1.l1[inductance]*1e12
+echo "peaking_l_drawn_ph = $&drawn_ph"
+let ratio = drawn_ph/l_ph
+echo "peaking_l_ratio = $&ratio"
+
+* Balance the d0 pair at the data crossing level, half the supply, because a fully steered pair
+* has no differential gain. The clock switch stays on at vdd as above.
+let half = v(vdd_selector)/2
+alter vd0 dc = $&half
+alter vd0b dc = $&half
+ac dec 100 100meg 1t
+let gain_db = db(v(out) - v(outb))
+let low_db = gain_db[0]
+let corner_db = low_db - 3
+meas ac bandwidth_hz when gain_db=corner_db fall=last
+meas ac top_db max gain_db
+let bandwidth_ghz = bandwidth_hz*1e-9
+let peaking_db = top_db - low_db
+echo "selector_gain_db = $&low_db"
+echo "selector_bandwidth_ghz = $&bandwidth_ghz"
+echo "selector_peaking_db = $&peaking_db"
 .endc
 .end
