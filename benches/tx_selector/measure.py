@@ -12,6 +12,8 @@ from prbs7 import BITS, CLOCK_START, UI, prbs7  # noqa: E402
 MEASURE_START = 3.0e-9
 STEP = 0.1e-12
 SETTLE_TOLERANCE = 5e-3
+EDGE_LEVELS = (0.2, 0.8)
+FEWEST_EDGES = 10
 COLUMNS = ["out", "outb", "ck", "ckb", "bias0", "bias1", "branch0", "branch1", "supply", "vdd"]
 
 
@@ -95,6 +97,31 @@ def levels_and_ripple(time, wave, samples, decided):
     return high, low, ripple
 
 
+def edge_times(time, signal, low, high):
+    """Median 20 to 80 % rise and fall times between the low and high levels.
+
+    Each edge pairs its far crossing with the last near crossing before it, and a near crossing is used
+    once, so ripple that recrosses a level inside a run does not shorten an edge.
+    """
+    if not high > low:
+        fail(f"edge levels {low:.3f} to {high:.3f} V do not rise")
+    lower, upper = (low + share * (high - low) for share in EDGE_LEVELS)
+    medians = []
+    for direction, start, end in ((1, lower, upper), (-1, upper, lower)):
+        begins = crossings(time, signal - start, direction)
+        durations = []
+        previous = -np.inf
+        for finish in crossings(time, signal - end, direction):
+            before = begins[(begins < finish) & (begins > previous)]
+            if before.size:
+                durations.append(finish - before[-1])
+                previous = finish
+        if len(durations) < FEWEST_EDGES:
+            fail(f"only {len(durations)} {'rising' if direction > 0 else 'falling'} edges")
+        medians.append(float(np.median(durations)))
+    return medians[0], medians[1]
+
+
 def crossing_share(time, wave):
     """Smaller clock-branch current where the clock-pair gates cross, as a share of its peak.
 
@@ -139,6 +166,8 @@ def main():
     eye, samples, decided = eye_and_bits(time, wave)
     errors, compared = check_bits(samples, decided)
     high, low, ripple = levels_and_ripple(time, wave, samples, decided)
+    inside = time >= MEASURE_START
+    rise, fall = edge_times(time[inside], wave["out"][inside], low, high)
     share, clock_crossings = crossing_share(time, wave)
     settle = bias_settling(time, wave)
 
@@ -157,6 +186,8 @@ def main():
         "selector_low_v": low,
         "selector_common_mode_v": (high + low) / 2,
         "selector_ripple_mv": ripple * 1e3,
+        "selector_rise_ps": rise * 1e12,
+        "selector_fall_ps": fall * 1e12,
         "selector_power_mw": power * 1e3,
         "clock_pair_crossing_share": share,
         "clock_crossings_measured": clock_crossings,
