@@ -12,10 +12,12 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
+sys.path.insert(0, str(ROOT / "benches" / "tx"))
 import bitalign  # noqa: E402
 import lane  # noqa: E402
 import lanemeasure  # noqa: E402
 import sim  # noqa: E402
+import trip_eye  # noqa: E402
 from lane import UI, BenchError  # noqa: E402
 
 LEVELS = ["tx_clock_spine", "tx_divided_clock_spine", "tx_data_lane", "tx_clock_lane"]
@@ -30,6 +32,8 @@ RECORD = ["v(xtx.out)", "v(xtx.outb)", "v(xtx.driver_out)", "v(tx_pad)", "v(rx_p
           "v(lane_ck)", "v(lane_4g)", "v(lane_2g)", "v(xtx.xserialiser.even)", "v(xtx.xserialiser.odd)"]
 RETIMER_INPUTS = ["v(xtx.xserialiser.even)", "v(xtx.xserialiser.odd)"]
 SHORTEST_MARGIN_RECORD = 8
+DATA_LANE = ROOT / "spice" / "tx_data_lane.spice"
+TRIP_STEP = 1e-3
 
 
 # views
@@ -138,6 +142,70 @@ def source_deck(views, in_level, inb_level):
     return "\n".join(lines) + "\n"
 
 
+def predriver_inputs(netlists, data_lane_text):
+    """Selector output node on each pre-driver input pin of the data lane, with the lane's pre-driver and
+    driver lines."""
+    selector = trip_eye.instance_pins(data_lane_text, "Xselector", trip_eye.subckt_ports(netlists, "tx_selector"))
+    predriver = trip_eye.instance_pins(data_lane_text, "Xpredriver",
+                                       trip_eye.subckt_ports(netlists, "tx_predriver"))
+    outputs = {selector["out"], selector["outb"]}
+    inputs = {pin: node for pin, node in predriver.items() if node in outputs}
+    if len(inputs) != 2:
+        raise BenchError(f"the pre-driver takes {len(inputs)} of the selector's two outputs")
+    for chain in trip_eye.CHAINS:
+        if chain not in predriver:
+            raise BenchError(f"the pre-driver has no port {chain}")
+    lines = [line for line in data_lane_text.splitlines() if line.split()[:1] in (["Xpredriver"], ["Xdriver"])]
+    return inputs, predriver, lines
+
+
+def trip_deck(views, vdd, inputs, predriver, lines):
+    """DC sweeps of each pre-driver input pin in turn, with the other at mid-supply and the driver as load."""
+    deck = ["coulane tx pre-driver trip points", views, "Vsupply vdd 0 {vdd}"]
+    for node in inputs.values():
+        deck.append(f"Vsel_{node} {node} 0 {{vdd/2}}")
+    deck += [re.sub(r"\bvss\b", "0", line) for line in lines]
+    deck.append(".control")
+    deck.append("set wr_singlescale")
+    deck.append("set wr_vecnames")
+    for node in inputs.values():
+        deck.append(f"dc Vsel_{node} 0 {vdd:.4f} {TRIP_STEP}")
+        deck.append(f"wrdata trip_{node}.txt v({node}) v({predriver['up']}) v({predriver['down']})")
+    deck.append("echo trip_run_complete")
+    deck.append(".endc")
+    deck.append(".end")
+    return "\n".join(deck) + "\n"
+
+
+def read_sweep(path, columns):
+    """Columns of a wrdata sweep by name."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the trip sweep {path}: {error}") from None
+    if any(name not in names for name in columns) or data.shape[1] != len(names) or len(data) < 10:
+        raise BenchError(f"the trip sweep {path} does not hold {', '.join(columns)}")
+    return {name: data[:, names.index(name)] for name in columns}
+
+
+def run_trips(views, folder, corner, mode, vdd):
+    """Trip point of each pre-driver chain and the selector node that feeds it, on transistors."""
+    inputs, predriver, lines = predriver_inputs(sim.cell_netlists(), DATA_LANE.read_text())
+    log = sim.run(trip_deck(views, vdd, inputs, predriver, lines), folder, "trip", corner, timeout=600,
+                  cells=mode != "standins")
+    if "trip_run_complete" not in log:
+        raise BenchError(f"trip point run ended early, see {folder}/trip.log")
+    sweeps = {}
+    for pin, node in inputs.items():
+        names = [f"v({node})", f"v({predriver['up']})", f"v({predriver['down']})"]
+        columns = read_sweep(folder / f"trip_{node}.txt", names)
+        sweeps[pin] = (columns[names[0]], {"up": columns[names[1]], "down": columns[names[2]]})
+    trips = trip_eye.trip_points(sweeps, vdd)
+    return {chain: (inputs[pin], level) for chain, (pin, level) in trips.items()}
+
+
 def run_transient(setup, views, folder, corner):
     started = time.time()
     log = sim.run(transient_deck(setup, views), folder, "tx", corner, timeout=1800,
@@ -227,7 +295,7 @@ def window_eye(time_axis, values, setup):
     return lanemeasure.eye(time_axis, values, bits[:count], t_first, UI), t_first, count
 
 
-def measure_run(folder, setup):
+def measure_run(folder, setup, trips):
     """Measure one transient run; a figure that cannot be measured goes into the problems."""
     time_axis, columns = lanemeasure.read_wave(folder / "tx.txt")
     earliest, latest = launch_offset(time_axis, columns["v(clock_2g)"], setup)
@@ -247,10 +315,15 @@ def measure_run(folder, setup):
                                           [columns[name] for name in RETIMER_INPUTS], setup["vdd"] / 2,
                                           setup["measure_from"])
 
-    # selector eye, differential
+    # align on the differential selector eye
     selector = columns["v(xtx.out)"] - columns["v(xtx.outb)"]
     result["eye"], t_selector, result["bits"] = window_eye(time_axis, selector, setup)
     ones = sent[:result["bits"]]
+
+    # selector eye that each pre-driver chain sees at its own trip point
+    nodes = {chain: columns[f"v(xtx.{node})"] for chain, (node, _) in trips.items()}
+    levels = {chain: (None, level) for chain, (_, level) in trips.items()}
+    result["chain_eyes"] = trip_eye.chain_eyes(time_axis, nodes, ones, t_selector, UI, levels)
     # Take the selector's levels mid-run, because at a run's last bit the other half-rate input already differs.
     result["out_high"], _ = run_levels(time_axis, columns["v(xtx.out)"], ones, t_selector, UI, where="middle")
     _, result["outb_low"] = run_levels(time_axis, columns["v(xtx.outb)"], 1 - ones, t_selector, UI,
@@ -294,9 +367,13 @@ def bench(args, folder, views, vdd):
         futures = [pool.submit(run_transient, s, views, folder / s["name"], args.corner) for s in setups]
         seconds = [future.result() for future in futures]
 
+    trips = run_trips(views, folder / "trip", args.corner, args.views, vdd)
+    print("tx: trip points " + ", ".join(f"{chain} chain {level:.4f} V from {node}"
+                                          for chain, (node, level) in sorted(trips.items())), flush=True)
+
     results = []
     for setup, elapsed in zip(setups, seconds):
-        result = measure_run(folder / setup["name"], setup)
+        result = measure_run(folder / setup["name"], setup, trips)
         eye, pad_eye = result["eye"], result["pad_eye"]
         distortion = f"{result['pwd_s'] * 1e12:+.2f} ps" if "pwd_s" in result else "not measured"
         print(f"tx: {setup['name']}: {elapsed:.0f} s, launch {result['launch_ps'][0]:.0f} to "
@@ -305,7 +382,10 @@ def bench(args, folder, views, vdd):
               f"{result['clock_v'][1]:.3f} V, lane 4g {result['clock_4g_v'][0]:.3f} to "
               f"{result['clock_4g_v'][1]:.3f} V, lane 2g {result['clock_2g_v'][0]:.3f} to "
               f"{result['clock_2g_v'][1]:.3f} V, selector eye {eye.height_v * 1e3:.1f} mV "
-              f"{eye.width_ui:.3f} UI over {result['bits']} bits, pad eye {pad_eye.height_v * 1e3:.1f} mV "
+              f"{eye.width_ui:.3f} UI differential, "
+              + ", ".join(f"{chain} chain {chain_eye.height_v * 1e3:.1f} mV {chain_eye.width_ui:.3f} UI"
+                          for chain, chain_eye in sorted(result["chain_eyes"].items()))
+              + f" over {result['bits']} bits, pad eye {pad_eye.height_v * 1e3:.1f} mV "
               f"{pad_eye.width_ui:.3f} UI, pad {result['pad_levels'][1] * 1e3:.1f} to "
               f"{result['pad_levels'][0] * 1e3:.1f} mV, pwd {distortion}, rx end "
               f"{result['far_levels'][1] * 1e3:.1f} to {result['far_levels'][0] * 1e3:.1f} mV", flush=True)
@@ -321,8 +401,19 @@ def bench(args, folder, views, vdd):
           f"{point['pad1'] * 1e3:.1f} mV at {point['current1'] * 1e3:.2f} mA", flush=True)
 
     # worst run for the eye and the distortion, lowest high and highest low level
-    figures = {"selector_eye_width_ui": round(min(r["eye"].width_ui for r in results), 4),
-               "selector_eye_height_mv": round(min(r["eye"].height_v for r in results) * 1e3, 2)}
+    widths = [trip_eye.worst(r["chain_eyes"])[0] for r in results]
+    heights = [trip_eye.worst(r["chain_eyes"])[1] for r in results]
+    print(f"tx: selector eye width set by the {min(widths)[1]} chain, height by the {min(heights)[1]} chain",
+          flush=True)
+    figures = {"selector_eye_width_ui": round(min(widths)[0], 4),
+               "selector_eye_height_mv": round(min(heights)[0] * 1e3, 2)}
+    for chain, (node, level) in sorted(trips.items()):
+        figures[f"selector_{chain}_eye_width_ui"] = round(min(r["chain_eyes"][chain].width_ui for r in results), 4)
+        figures[f"selector_{chain}_eye_height_mv"] = round(
+            min(r["chain_eyes"][chain].height_v for r in results) * 1e3, 2)
+        figures[f"predriver_{chain}_trip_v"] = round(level, 4)
+    figures["selector_differential_eye_width_ui"] = round(min(r["eye"].width_ui for r in results), 4)
+    figures["selector_differential_eye_height_mv"] = round(min(r["eye"].height_v for r in results) * 1e3, 2)
     if all("pwd_s" in r for r in results):
         worst = max(results, key=lambda r: abs(r["pwd_s"]))
         figures["pwd_ps"] = round(abs(worst["pwd_s"]) * 1e12, 3)
