@@ -37,9 +37,9 @@ C {devices/lab_pin.sym} 420 -140 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=l16 lab=vss}
 T {down chain} 0 70 0 0 0.3 0.3 {}
 C {symbols/pfet.sym} 0 140 0 0 {name=N5 model=pmos_slvt nfin=6}
-C {symbols/nfet.sym} 0 260 0 0 {name=N6 model=nmos_rvt nfin=3}
-T {slvt nfin=6 over rvt nfin=3: threshold near 0.43 V, inside the 0.235 to 0.735 V input swing} 70 120 0 0 0.2 0.2 {}
-T {rvt nfin=3: stays off with inb at its 0.27 V low} 70 250 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 0 260 0 0 {name=N6 model=nmos_lvt nfin=3}
+T {slvt nfin=6 over lvt nfin=3: threshold 0.39 V at ss, below mid-swing, where the selector's single-ended eye is wider} 70 120 0 0 0.2 0.2 {}
+T {lvt nfin=3: a threshold near 0.35 V widened the eye further but raised the even/odd distortion at the driver} 70 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l17 lab=inb}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=inb}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l19 lab=vdd}
@@ -48,10 +48,10 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l21 lab=down_mid}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l22 lab=down_mid}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l24 lab=vss}
-C {symbols/pfet.sym} 400 140 0 0 {name=N7 model=pmos_lvt nfin=16}
-C {symbols/nfet.sym} 400 260 0 0 {name=N8 model=nmos_lvt nfin=10}
-T {nfin=16: 13 ps rise into the pull-down's 200 fins at tt} 470 120 0 0 0.2 0.2 {}
-T {nfin=10: 14 ps fall into the pull-down's 200 fins at tt} 470 250 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 400 140 0 0 {name=N7 model=pmos_lvt nfin=10}
+C {symbols/nfet.sym} 400 260 0 0 {name=N8 model=nmos_lvt nfin=16}
+T {nfin=10: later rise into the pull-down's 200 fins, so the pull-down turns on after the pull-up has let go, as before the threshold moved} 470 120 0 0 0.2 0.2 {}
+T {nfin=16: fast fall, so the pull-down lets go before the pull-up turns on} 470 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 380 140 0 0 {name=l25 lab=down_mid}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l26 lab=down_mid}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l27 lab=vdd}
