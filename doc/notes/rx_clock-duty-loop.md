@@ -18,7 +18,7 @@ The fixed delay ahead of the deskew line (`clock_delay-eye-centre-at-ff.md`) bri
 | Part | Circuit | Purpose |
 |---|---|---|
 | Averages | two RC sections of 25 kohm and 5 fF on each of CK and CKB | the mean of each clock, with about 10 mV of 8 GHz ripple and 0.25 ns of delay |
-| First stage | PMOS slvt pair with an NMOS mirror load and a 50 kohm tail, about 3 uA at ss | compares the two means |
+| First stage | PMOS slvt pair with an NMOS mirror load and a 50 kohm tail, about 3 uA at ss, each device sixteen in parallel on a source resistor (`rx_clock-duty-loop-mismatch.md`) | compares the two means |
 | Second stage | NMOS of four mirror fins with a PMOS source of four fins, biased by a diode and 300 kohm | drives `control`, and holds the first stage's output at the mirror's voltage |
 | Integrator | 40 fF with 30 kohm in series, from `control` back to the first stage's output | sets the loop's time constant, and its zero stops the overshoot after a slew |
 | Start-up | 10 fF from `control` to each rail | starts `control` near mid-supply at power-up |
@@ -39,7 +39,7 @@ The slicers are gated for idle by their own tail enable (`slicer_enable` on `rx_
 
 ## Remaining error
 
-The loop settles CK high time about 0.8 ps short of 62.5 ps at ss, 0.5 to 0.6 ps short at tt and about 0.4 ps short at ff. The amplifier's offset accounts for about 0.1 ps of it. The rest comes from the waveforms' shape. The means of CK and CKB add up to slightly less than the supply because the two clocks overlap low at their crossings, so equal means do not put the crossings of CK exactly at half the period. A loop that senses the crossings instead of the means would remove this term. It has not been built, because the residual is well inside the 3 ps that the specification allows.
+The loop settles CK high time about 0.8 ps short of 62.5 ps at ss, 0.5 to 0.6 ps short at tt and about 0.4 ps short at ff. The amplifier's offset accounts for about 0.1 ps of it with nominal devices. Threshold mismatch adds about 0.4 ps sigma at ss (`rx_clock-duty-loop-mismatch.md`). The rest comes from the waveforms' shape. The means of CK and CKB add up to slightly less than the supply because the two clocks overlap low at their crossings, so equal means do not put the crossings of CK exactly at half the period. A loop that senses the crossings instead of the means would remove this term. It has not been built, because the residual is well inside the 3 ps that the specification allows.
 
 ## Bench
 
