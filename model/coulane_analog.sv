@@ -37,7 +37,8 @@ module coulane_analog (
   // table parameters
   localparam int T_RISE = 0, T_FALL = 1, T_LOW_RISE = 2, T_LOW_FALL = 3, T_HIGH_RISE = 4,
                  T_HIGH_FALL = 5, T_DESKEW = 6, T_DAC = 7, T_OFFSET_EVEN = 8, T_OFFSET_ODD = 9;
-  localparam int TABLES = 10;
+  localparam int T_CK_SKEW = 10;
+  localparam int TABLES = 11;
 
   real scalar_value [2][SCALARS];
   real table_value [2][TABLES][MAX_TABLE];
@@ -81,6 +82,7 @@ module coulane_analog (
     if (name == "dac_level") return T_DAC;
     if (name == "offset_even") return T_OFFSET_EVEN;
     if (name == "offset_odd") return T_OFFSET_ODD;
+    if (name == "ck_high_skew_ps") return T_CK_SKEW;
     return -1;
   endfunction
 
@@ -146,6 +148,7 @@ module coulane_analog (
     table_length[T_DAC] = 128;
     table_length[T_OFFSET_EVEN] = LANES;
     table_length[T_OFFSET_ODD] = LANES;
+    table_length[T_CK_SKEW] = LANES;
     for (int t = 0; t < TABLES; t++)
       for (int k = 0; k < table_length[t]; k++)
         if (!table_seen[t][k]) $fatal(1, "coulane_analog: %s: table %0d entry %0d is missing", file, t, k);
@@ -203,6 +206,7 @@ module coulane_analog (
   real     lane_skew [LANES];
   real     offset_even [LANES];
   real     offset_odd [LANES];
+  real     ck_skew [LANES];
   real     enable_time [LANES];
   real     slicer_wake_time [LANES];
 
@@ -289,6 +293,7 @@ module coulane_analog (
       lane_skew[i] = 0.0;
       offset_even[i] = table_value[0][T_OFFSET_EVEN][i] * 1e-3;
       offset_odd[i] = table_value[0][T_OFFSET_ODD][i] * 1e-3;
+      ck_skew[i] = table_value[0][T_CK_SKEW][i];
       enable_time[i] = -1e9;
       slicer_wake_time[i] = -1e9;
       bit_count[i] = 0;
@@ -477,7 +482,7 @@ module coulane_analog (
         // odd slicer at CKB rising
         high_time = $realtime < slicer_wake_time[i] + WAKE_DUTY_SPAN ? scalar_value[0][S_CK_HIGH_WAKE]
                                                                      : delay(S_CK_HIGH, $realtime);
-        #(high_time);
+        #(high_time + ck_skew[i]);
         if (rx_slicer_enable[i]) begin
           level = slicer_input(i, $realtime);
           reference = dac_level(int'(rx_odd_code[7 * i +: 7]), $realtime) + offset_odd[i];

@@ -364,7 +364,7 @@ def linear_params(amplitude, low, rise, fall, lead, points=200):
             "rx_ck_ps": 60.0, "ck_high_ps": 62.5, "ck_high_wake_ps": 62.5, "rx_common_ps": 50.0,
             "lane_divider_ps": 40.0, "selector_settle_ps": 1500.0, "offset_sigma_mv": 15.0,
             "deskew_delay_ps": np.arange(128) * 1.0, "dac_level": np.arange(128) * 0.0035,
-            "offset_even": np.zeros(16), "offset_odd": np.zeros(16)}
+            "offset_even": np.zeros(16), "offset_odd": np.zeros(16), "ck_high_skew_ps": np.zeros(16)}
 
 
 def write_record(folder, time, values, boundaries, bits):
@@ -450,6 +450,22 @@ def test_sv_model_eye(analog_binary, tmp_path, amplitude, report):
     assert eye.width_ui == pytest.approx(case["width_ui"], abs=case["tolerance_ui"])
 
 
+@pytest.mark.parametrize("skew, lane7_errs", [(0.0, False), (62.5, True), (-62.5, True)])
+def test_sv_model_ck_skew_moves_one_lanes_odd_sample(analog_binary, tmp_path, skew, lane7_errs, report):
+    case = STEPS["eye"]
+    params = linear_params(0.25, case["low"], case["rise_ramp"] * 1e12, case["fall_ramp"] * 1e12,
+                           case["lead"] * 1e12)
+    params["ck_high_skew_ps"] = np.where(np.arange(16) == 7, skew, 0.0)
+    code = round((case["low"] + 0.125) / 0.0035)
+    result = run_analog(analog_binary, tmp_path, params, [f"+even={code}", f"+odd={code}"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    errors = int(re.search(r"errors = (\d+)", result.stdout).group(1))
+    lane7 = int(re.search(r"lane7_errors = (\d+)", result.stdout).group(1))
+    report(f"SV model: lane 7 odd sample moved {skew:+.1f} ps: {lane7} errors on lane 7, {errors} in all")
+    assert errors == lane7
+    assert (lane7 > 100) == lane7_errs
+
+
 def test_sv_model_wrong_reference_errs(analog_binary, tmp_path):
     params = linear_params(0.25, 0.01, 20, 40, 40)
     result = run_analog(analog_binary, tmp_path, params, ["+even=120", "+odd=40"])
@@ -457,7 +473,7 @@ def test_sv_model_wrong_reference_errs(analog_binary, tmp_path):
     assert errors > 1000
 
 
-@pytest.mark.parametrize("drop", ["ck_high_ps", "dac_level[127]"])
+@pytest.mark.parametrize("drop", ["ck_high_ps", "dac_level[127]", "ck_high_skew_ps[15]"])
 def test_sv_model_missing_parameter(analog_binary, tmp_path, drop):
     params = linear_params(0.25, 0.01, 20, 40, 40)
     path = extract.write_params(tmp_path / "params.txt", params, "tests/test_model.py")
@@ -658,3 +674,19 @@ def test_sv_model_ramp_needs_absolute_clocks(analog_binary, tmp_path, flags):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "ramp refused" not in result.stdout
     assert int(re.search(r"errors = (\d+)", result.stdout).group(1)) == 0
+
+
+# mismatch draw of the logic cases
+
+def test_mismatch_draw_keeps_the_offsets_and_scales_the_skews(report):
+    params = linear_params(0.25, 0.01, 20, 40, 40)
+    draw = model.mismatch_params(params, 15.0, 0.5, seed=7)
+    double = model.mismatch_params(params, 15.0, 1.0, seed=7)
+    generator = np.random.default_rng(7)
+    assert draw["offset_even"] == pytest.approx(generator.normal(0.0, 15.0, 16))
+    assert draw["offset_odd"] == pytest.approx(generator.normal(0.0, 15.0, 16))
+    assert draw["ck_high_skew_ps"] == pytest.approx(generator.normal(0.0, 0.5, 16))
+    assert double["ck_high_skew_ps"] == pytest.approx(2 * draw["ck_high_skew_ps"])
+    assert double["offset_odd"] == pytest.approx(draw["offset_odd"])
+    assert not np.any(params["ck_high_skew_ps"])
+    report(f"skews {np.round(draw['ck_high_skew_ps'], 2)} ps")

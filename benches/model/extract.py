@@ -892,10 +892,22 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     sources["selector"] = f"tx_selector transient deck, clock bias settles in {settle / 1e3:.2f} ns"
     params["offset_even"] = numpy.zeros(16)
     params["offset_odd"] = numpy.zeros(16)
+
+    # Leave the lanes' CK high-time skews at zero, and give their spread to the model bench, which draws them
+    # as it draws the slicer offsets.
+    params["ck_high_skew_ps"] = numpy.zeros(16)
+    skew_sigma = None
+    if duty is not None and offset_seeds:
+        mismatch = bench_module("rx_clock_mismatch")
+        nodes, _ = duty_nodes(folder / "duty" / "duty.txt", vdd)
+        skew_sigma = mismatch.ck_high_sigma(corner, folder / "clock_mismatch", nodes) * 1e12
+        sources["ck_skew"] = (f"duty loop offsets of the {len(mismatch.SEEDS)} seeds of benches/rx_clock_mismatch "
+                              f"as operating points, CK high sigma {skew_sigma:.2f} ps")
     results = {name: params.pop(name) for name in VICTIM_TIMING}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime
     results["wall_s"] = time.time() - started
+    results["ck_high_sigma_ps"] = skew_sigma
     return params, sources, results
 
 

@@ -84,12 +84,13 @@ def build_analog(folder):
 
 # parameters
 
-def mismatch_params(params, sigma_mv, seed=MISMATCH_SEED):
-    """A copy of the parameters with all 32 slicer offsets drawn from the spread."""
+def mismatch_params(params, sigma_mv, skew_sigma_ps, seed=MISMATCH_SEED):
+    """A copy of the parameters with all 32 slicer offsets and the 16 lanes' CK high-time skews drawn."""
     generator = numpy.random.default_rng(seed)
     draw = dict(params)
     draw["offset_even"] = generator.normal(0.0, sigma_mv, 16)
     draw["offset_odd"] = generator.normal(0.0, sigma_mv, 16)
+    draw["ck_high_skew_ps"] = generator.normal(0.0, skew_sigma_ps, 16)
     return draw
 
 
@@ -281,11 +282,15 @@ def bench(corner, folder, jobs, reuse=False):
     failures = int(fixed["errors"] > 0)
 
     # mismatch draw for every logic case
-    draw = mismatch_params(params, params["offset_sigma_mv"])
+    if results["ck_high_sigma_ps"] is None:
+        raise ModelError("the extraction gave no CK high-time spread to draw the lanes' skews from")
+    draw = mismatch_params(params, params["offset_sigma_mv"], results["ck_high_sigma_ps"])
     draw_file = extract.write_params(folder / f"{corner}_mismatch.txt", draw,
                                      f"benches/model/model.py, seed {MISMATCH_SEED}")
     print("model: slicer offsets (mV) " + " ".join(f"{value:+.1f}" for value in
                                                      numpy.concatenate([draw["offset_even"], draw["offset_odd"]])),
+          flush=True)
+    print("model: CK high-time skews (ps) " + " ".join(f"{value:+.2f}" for value in draw["ck_high_skew_ps"]),
           flush=True)
     try:
         binary = build(folder)

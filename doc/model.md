@@ -39,6 +39,7 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 | `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
 | `offset_sigma_mv` | mV | offset bench `slicer_offsets`, rms over four seeds (eight slicers), or 15 mV without it |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
+| `ck_high_skew_ps[i]` | ps | zero from extraction; the model bench draws each lane's from the CK high-time sigma that the extraction solves with the RX clock mismatch bench's offset deck, and the lane's odd slicer samples that much later |
 | `ck_high_wake_ps` | ps | equal to `ck_high_ps`, because the slicer clocks keep running in idle |
 | `selector_settle_ps` | ps | the tx_selector transient deck (`benches/tx_selector`), the time its clock bias takes to settle |
 
@@ -78,7 +79,7 @@ The extraction also returns the victim's timing at the TX pad, which the lane be
 
 ## Bench
 
-`benches/model/model.py` is the signoff bench `model`. It extracts the parameters at the corner, draws all 32 slicer offsets from `offset_sigma_mv` with a fixed seed, compiles `benches/model/model_tb.sv` with the logic in Verilator, and runs these cases two at a time:
+`benches/model/model.py` is the signoff bench `model`. It extracts the parameters at the corner, draws all 32 slicer offsets from `offset_sigma_mv` and the 16 lanes' CK high-time skews with a fixed seed, compiles `benches/model/model_tb.sv` with the logic in Verilator, and runs these cases two at a time:
 
 | Case | Checks |
 |---|---|
