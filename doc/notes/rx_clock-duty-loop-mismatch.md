@@ -83,3 +83,7 @@ The duty bench still holds its row, with nominal devices (`signoff sim signoff/c
 | CPU of the bench (s) | 277 | 228 | 296 |
 
 The runs are `build/rxm/duty_tt`, `build/rxm/duty_ss` and `build/rxm/duty_ff`. The figures of single devices are those of the README's results table before this change.
+
+The planted fault `tests/faults/duty_loop_single_devices.patch` puts the first stage of single devices back. On a patched copy the mismatch bench at ss gives 3.424 ps, seed 10, against the 3 ps row (`build/rxm/fault2_ss`, 137 CPU s).
+
+The lane's cost deck (`benches/lane/lane.py --cost-ns 3`, tt) takes 1.048 times the CPU of the single-device first stage, as the median of three pairs run in turn on one processor (49.7 against 49.1 CPU s, `build/rxm/cost_compare.txt`). The model bench at tt drew skews of -0.37 to +0.91 ps from a CK high sigma of 0.42 ps, and all its cases passed with a latency of 4.332 word clocks (`build/rxm/model_tt`, model).
