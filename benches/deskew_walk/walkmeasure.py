@@ -79,3 +79,43 @@ def walk_codes(low, high):
     if not 0 <= low < high <= 127:
         raise WalkError(f"walk {low} to {high} is outside 0 to 127")
     return list(range(low, high + 1)) + list(range(high - 1, low - 1, -1))
+
+
+def carry_steps(codes):
+    """Steps of a walk, counted from 1, on which more than one code bit changes."""
+    if len(codes) < 2:
+        raise WalkError("a walk needs two codes or more")
+    steps = []
+    for step in range(1, len(codes)):
+        if abs(codes[step] - codes[step - 1]) != 1:
+            raise WalkError(f"step {step} moves the code from {codes[step - 1]} to {codes[step]}")
+        if bin(codes[step] ^ codes[step - 1]).count("1") > 1:
+            steps.append(step)
+    return steps
+
+
+def high_range(starts, highs, first, last):
+    """Shortest and longest high time of the pulses that start from first up to last."""
+    starts = numpy.asarray(starts, dtype=float)
+    highs = numpy.asarray(highs, dtype=float)
+    if starts.shape != highs.shape:
+        raise WalkError("starts and high times differ in length")
+    inside = highs[(starts >= first) & (starts < last)]
+    if len(inside) == 0:
+        raise WalkError(f"no high pulse starts between {first:.4e} and {last:.4e} s")
+    if not numpy.all(numpy.isfinite(inside)):
+        raise WalkError("a high time is not finite")
+    return float(inside.min()), float(inside.max())
+
+
+def window_margin(shortest, longest, window):
+    """Distance of a high-time range from the nearer edge of a kept window; negative when it reaches outside."""
+    low, high = window
+    values = [shortest, longest, low, high]
+    if not all(numpy.isfinite(values)):
+        raise WalkError("the range or the window is not finite")
+    if shortest > longest:
+        raise WalkError(f"shortest high time {shortest:.4e} s exceeds the longest {longest:.4e} s")
+    if low >= high:
+        raise WalkError("the kept window is empty")
+    return float(min(shortest - low, high - longest))

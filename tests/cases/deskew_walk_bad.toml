@@ -2,7 +2,7 @@
 
 [[record]]
 name = "garbled_row"
-text = """time v(clock_in) v(xlane.deskewed) v(xlane.ck) v(xlane.ckb) v(clock_2g) v(xlane.xduty.control)
+text = """time v(lane_clock) v(xrx_data.deskewed) v(xrx_data.ck) v(xrx_data.ckb) v(clock_2g) v(xrx_data.xduty.control)
 0 0 0 0 0.7 0 0.4
 1e-12 0.35 0 0 0.7 0 0.4
 2e-12 0.7 0 0.x 0.7 0 0.4
@@ -10,7 +10,7 @@ text = """time v(clock_in) v(xlane.deskewed) v(xlane.ck) v(xlane.ckb) v(clock_2g
 
 [[record]]
 name = "short_row"
-text = """time v(clock_in) v(xlane.deskewed) v(xlane.ck) v(xlane.ckb) v(clock_2g) v(xlane.xduty.control)
+text = """time v(lane_clock) v(xrx_data.deskewed) v(xrx_data.ck) v(xrx_data.ckb) v(clock_2g) v(xrx_data.xduty.control)
 0 0 0 0 0.7 0 0.4
 1e-12 0.35 0 0 0.7
 2e-12 0.7 0 0 0.7 0 0.4
@@ -18,7 +18,7 @@ text = """time v(clock_in) v(xlane.deskewed) v(xlane.ck) v(xlane.ckb) v(clock_2g
 
 [[record]]
 name = "no_divider_column"
-text = """time v(clock_in) v(xlane.deskewed) v(xlane.ck) v(xlane.ckb) v(xlane.xduty.control)
+text = """time v(lane_clock) v(xrx_data.deskewed) v(xrx_data.ck) v(xrx_data.ckb) v(xrx_data.xduty.control)
 0 0 0 0 0.7 0.4
 1e-12 0.35 0 0 0.7 0.4
 2e-12 0.7 0 0 0.7 0.4
