@@ -89,7 +89,7 @@ def settle(corner, folder):
     return duty.node_means(time_axis, columns, start_nodes(), cycles.rises[-duty.WINDOW_CYCLES], time_axis[-1])
 
 
-def deck(name, corner, codes, stop, start):
+def deck(name, corner, codes, stop, start, pad_high=PERIOD / 2):
     process = os.environ.get("SIGNOFF_PROCESS", corner)
     if process not in duty.PAD_HIGH:
         raise walkmeasure.WalkError(f"no pad level for process {process}")
@@ -101,7 +101,7 @@ def deck(name, corner, codes, stop, start):
 
     # drive the clock pad as the clock channel delivers it, behind 50 ohm into the termination
     source_high = duty.PAD_HIGH[process] * (duty.SOURCE_OHM + termination) / termination
-    width = PERIOD / 2 - duty.PAD_EDGE
+    width = pad_high - duty.PAD_EDGE
     lines.append(f"Vclock clock_source 0 pulse(0 {source_high:.4f} 20p {duty.PAD_EDGE:.3e} {duty.PAD_EDGE:.3e}"
                  f" {width:.4e} {PERIOD:.4e})")
     lines.append(f"Rclock clock_source {duty.PAD} {{{duty.SOURCE_OHM:g}*res_scale}}")
@@ -204,6 +204,8 @@ def arguments():
     parser = argparse.ArgumentParser(description="coulane deskew code walk")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "walk" / "run")))
+    parser.add_argument("--pad-high", type=float, default=PERIOD / 2 * 1e12,
+                        help="high time of the clock at the pad in ps, to give the lane clock tap another duty")
     parser.add_argument("--walks", default=CARRY_WALKS,
                         help=f"comma-separated LOW:HIGH walks, each up and back in its own run ({WHOLE_WALK} walks"
                         " the whole range)")
@@ -228,8 +230,8 @@ def main():
             run_folder = folder / f"walk_{low}_{high}"
             print(f"deskew_walk: {args.corner}, codes {low} to {high} and back, {steps} steps,"
                   f" {stop * 1e9:.1f} ns, in {run_folder}", flush=True)
-            log = sim.run(deck(f"{low} to {high}", args.corner, codes, stop, start), run_folder, "walk", args.corner,
-                          timeout=6 * 3600)
+            text = deck(f"{low} to {high}", args.corner, codes, stop, start, args.pad_high * 1e-12)
+            log = sim.run(text, run_folder, "walk", args.corner, timeout=6 * 3600)
             if "walk_run_complete" not in log:
                 raise RuntimeError(f"run ended early, see {run_folder}/walk.log")
             result = measure(run_folder / "walk.txt", vdd, codes)
