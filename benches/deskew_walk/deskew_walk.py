@@ -30,7 +30,7 @@ LEVELS = ["rx_deserialiser", "rx_clock", "rx_data_lane"]
 START_CODE = 64
 SETTLE = 8e-9
 
-# A whole walk costs 65 to 82 CPU minutes a corner, so the default walks cross the three upper carries.
+# A whole walk costs 31 CPU minutes at ss, so the default walks cross the three upper carries.
 CARRY_WALKS = "30:33,62:65,94:97"
 WHOLE_WALK = "0:127"
 TAIL = 1.5e-9

@@ -94,7 +94,11 @@ Every run below drives the lane through `rx_clock` at ss on the default walks, f
 | CPU time (s) | 341 | 356 | | 363 |
 | Run folder (`build/walkwork/`) | `walk_before_ss` | `walk_segments_v1_ss` | `walk_try2_ss` | `walk_after_ss` |
 
-The segments alone, with strong drivers on the switch gates, narrowed some carries more than the binary line did, and interleaving the plates did not help by itself. With the gate resistors the line's own output high time stays within 51.4 to 62.7 ps at every carry, and CK stays at least 15.9 ps inside the divider's window. The deskew bench rows are met at every corner:
+The segments alone, with strong drivers on the switch gates, narrowed some carries more than the binary line did, and interleaving the plates did not help by itself. With the gate resistors the line's own output high time stays within 51.4 to 62.7 ps at every carry, and CK stays at least 15.9 ps inside the divider's window. The whole walk at ss, from 0 to 127 and back with 126 carries (`build/walkwork/walk_whole_ss`, schematic, 1882 CPU s), lost and added no pulse at any node. CK was high for 48.2 to 72.7 ps at the carries, the shortest after the step from 32 to 31 and the longest after the step from 80 to 79, which leaves 16.2 ps to the divider's window. The largest change of CK high time from one cycle to the next was 18.5 ps.
+
+A pad clock high for 58 ps in place of 62.5 ps (`--pad-high 58`) left the tap high for 60.7 ps, because the receiver restores most of the duty. The default walks then gave CK high times of 46.5 to 68.3 ps at the carries, 14.5 ps inside the window, and lost no pulse (`build/walkwork/walk_tap57_ss`, schematic, 345 CPU s).
+
+The deskew bench rows are met at every corner:
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
