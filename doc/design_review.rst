@@ -50,8 +50,11 @@ first transistor lane.
        12 at ss on the 48-stage line. With the clock divider rebuilt in commit f3b2500, which keeps every
        pulse for CK high times of 28.8 to 93.9 ps at ss, the walk at ss loses no pulse while CK stays
        high for up to 86.4 ps (run ``build/divider/walk_ss``, schematic; one pulse with the divider
-       before it). The walk still drives the lane from a clean pulse through an inverter rather than
-       through ``rx_clock``, so this stays open.
+       before it). The walk now drives the lane through ``rx_clock`` from the clock pad, starting from the
+       duty bench's settled nodes. At ss the whole walk from code 0 to 127 and back loses no pulse, and CK
+       stays high for 48.2 to 72.7 ps after every carry, 16.2 ps inside the lane divider's kept window of
+       32 to 92 ps (run ``build/walkwork/walk_whole_ss``, schematic). The walk fails on a lost or added
+       pulse and on a margin under 5 ps.
    * - R5
      - The eye-height budget did not add up, and the follower's high level was taken at 0.7 V.
      - Blocks the slicer eye height
@@ -186,3 +189,78 @@ first transistor lane.
        deskew code in the same command.
      - The ``lane`` bench prints ``ck_high_at_first_bit_ps`` (project row ``lane_ck_high_at_start``),
        ``bits_simulated``, ``simulated_per_compared_bit`` and ``bits_compared``.
+
+Rows C2 to C7 and C14 come from the review of the built lane after the corners work. A row whose fix is not
+yet in the tree stands in ``signoff/pending`` under a key without a colon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - One-device shifts of 10 mV at ss move the RX duty loop's input by about 10 mV each for its pair,
+       mirror and load, and no run had put mismatch on the loop.
+     - Degrades CK duty margin
+     - The loop's first stage is sixteen parallel copies of each pair, mirror and load device, on source
+       resistors that keep the loop from ringing and the mirror at the second stage's balance. The model
+       draws each lane's odd-sample skew from the solved spread.
+     - The ``rx_clock_mismatch`` bench (project row ``duty_ck_high_error_mismatch``, 20 seeds at tt and
+       ss, 10 mV sigma on every device from the clock receiver to the slicer pins) solves each seed's loop
+       offset as operating points, turns it into picoseconds by the loop's measured gain and checks the
+       seed of largest offset in a transient. The worst seed was 2.95 ps at tt and 3.42 ps at ss with the
+       earlier loop, and 1.18 and 1.32 ps now (runs ``build/rxm/base_*`` and ``final_*``, schematic).
+       Planted fault ``duty_loop_single_devices``.
+   * - C3
+     - No level places the TX clock gate, so idle gates no clock in transistors.
+     - Blocks idle and the wake row's settling figure
+     - Not yet in the tree. A gate on CK and on CKB of each TX data lane, with two gates tied open in the
+       forwarded-clock lane to keep its delay, was built and met every row it was run on except the TX
+       mismatch row, whose worst seed at ss rose to 4.99 ps against 4.
+     - ``signoff/pending`` (``cell_clock_gate_placement``).
+   * - C4
+     - The selector's peaking inductor was sized from 3.6 fF, and its Q resistor followed the resistor
+       spread.
+     - Departs from the specified circuit
+     - The inductor is 116 pH, sized from ro = 154.9 ohm and C = 9.64 fF at the tt operating point, and
+       its Q resistor scales with the inductor, so Q is 10 at every corner.
+     - The selector's peaking deck prints the drawn-to-required ratio (1.003 at tt), and
+       ``tests/test_tx_selector_peaking.py`` fails outside 10 % (0.372 on the earlier cell).
+   * - C5
+     - The selector eye was measured differentially, while each pre-driver chain decides at its own
+       single-ended trip point.
+     - Degrades the selector eye row's margin
+     - The row takes the worst eye that either chain sees at its own trip point, measured by a DC deck of
+       the pre-driver in the same command. The down chain's trip point moves from 0.426 to 0.394 V at ss
+       and its second inverter is re-skewed.
+     - The ``tx`` bench (row ``selector_eye_width``), 0.832 to 0.866 UI at ss (runs ``build/sel/base_ss``
+       and ``final_ss``, schematic), and ``tests/test_trip_eye.py``.
+   * - C6
+     - With doubled wire loads the RX spine driver's slow edges cut the tap's high time until the deskew
+       line passes no clock.
+     - Fails the stretch row, adds jitter
+     - Not yet in the tree. A clock receiver with its spine driver, buffer and squarer twice as wide keeps
+       380 mV and 51 ps of high time at the tap at ss with doubled wire loads, but the lane there made 1
+       error in 128 bits.
+     - ``signoff/pending`` (``stretch_eye_height_wire2x``).
+   * - C7
+     - The deskew walk ran on a clean clock, and the carry from code 63 to 64 switched 52 plates at once.
+     - Leaves review case R4 unproven
+     - The walk runs through ``rx_clock``. The line's two upper code bits select three 12-plate segments
+       through a static decoder in the cell, the plates are interleaved, and gate resistors spread each
+       switching over about two clock periods, so no code step switches more than 28 plates.
+     - ``tests/test_deskew_switching.py`` reads 28 plates on the line (52 on the earlier one), and the walk
+       prints ``ck_high_window_margin_ps``, 15.9 ps at ss on its default carries (row R4).
+   * - C14
+     - The distortion over mismatch is led by the shared TX clock buffer, and ff was never run.
+     - Misses the project's 4 ps row
+     - The mismatch bench centres the driver's start on its crossings, because at ff seed 10 had its
+       crossings a third of a UI early and gave no figure. Two duty loops around the clock buffer were
+       tried and not placed: a loop like the RX one raised the buffer's error from 1.48 to 2.34 ps rms,
+       and a chopped loop cut its sigma to 0.44 to 0.77 ps but left a worst seed of 3.06 ps at ff.
+     - ``tx_mismatch`` at tt, ss and ff, worst 2.49, 3.62 and 1.80 ps (runs ``build/txmm/mm_*``,
+       schematic), and its known-answer case ``odd_late_1ps_slow_settling``.
