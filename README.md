@@ -26,23 +26,24 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | 0 of 1024 | 0 of 1024 | lane |
-| Eye height at the slicer input (mV) | at least 60 at ss | 182.8 | 156.5 | 190.8 | lane |
-| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.736 | 0.687 | 0.757 | lane |
+| Eye height at the slicer input (mV) | at least 60 at ss | 183.8 | 154.6 | 190.5 | lane |
+| Eye width at the slicer input (UI) | at least 0.5 at ss | 0.747 | 0.693 | 0.761 | lane |
 | Model against transistors, eye height and width (%) | at most 20 | 3.1, 8.8 | 3.1, 16.7 | 1.9, 7.1 | lane |
 | CK high time before the first compared bit (ps) | 62.5 +/- 3 | 62.1 | 64.0 | 62.7 | lane |
-| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.270 | 0.221 | 0.335 | lane |
-| Selector output eye width into the pre-driver (UI) | at least 0.8 at ss | 0.961 | 0.945 | 0.970 | tx |
-| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.50 | 0.78 | 0.64 | tx |
-| The same, worst of 20 mismatch seeds at 10 mV per device (ps) | at most 4 (project row) | 2.49 | 3.62 | | tx_mismatch |
+| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.269 | 0.224 | 0.334 | lane |
+| Selector output eye width at each pre-driver chain's trip point, worst chain (UI) | at least 0.8 at ss | 0.879 | 0.866 | 0.883 | tx |
+| Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.43 | 0.70 | 0.67 | tx |
+| The same, worst of 20 mismatch seeds at 10 mV per device (ps) | at most 4 (project row) | 2.69 | 3.95 | | tx_mismatch |
+| CK high time at the slicer pins, worst error of 20 mismatch seeds at 10 mV per device (ps) | at most 3 (project row) | 1.11 | 1.23 | | rx_clock_mismatch |
 | Deskew range (ps) | at least 62.5 | 135.5 | 229.7 | 77.0 | deskew |
 | Largest deskew step (ps) | at most 4 | 1.81 | 3.26 | 0.99 | deskew |
 | Slicer offset after trim, worst of 40 (mV) | at most 8 | 5.30 | 3.27 | 3.84 | offset |
-| CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.60 | 0.87 | 0.42 | duty |
+| CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.53 | 0.80 | 0.33 | duty |
 | Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.332 | 4.368 | 4.305 | model |
 | Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | 24, 0 | model |
 | Failed checks while the delays, levels and DAC move from ff to ss in ACTIVE | 0 (project row, at ss) | | 0 | | model |
 
-Every figure in the table comes from the clean-clone sign-off run of commit 73d1fb7 with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
+Every figure in the table comes from the clean-clone sign-off run of commit 1c46a2d (wall 2148 s on 8 cores, 3.49 CPU hours; rows not listed here as changed, among them the model-agreement and CK-at-first-bit rows, are from the run of 73d1fb7) with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
 The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. The clock divider has since been rebuilt with 46 devices in place of 74, and keeps every pulse for CK high times of 28.8 to 93.9 ps at ss (`doc/notes/clock_divider-rebuild.md`). The seven dividers that never slip use `clock_divider_free`, the same divider without its slip path (26 devices). The lane also sends one more start-up word at ss (three against two), so the duty loop has recovered from the runs' clockless start by the first compared bit (`doc/notes/lane-clock-start.md`).
 
