@@ -238,7 +238,8 @@ yet in the tree stands in ``signoff/pending`` under a key without a colon.
        the pre-driver in the same command. The down chain's trip point moves from 0.426 to 0.394 V at ss
        and its second inverter is re-skewed.
      - The ``tx`` bench (row ``selector_eye_width``), 0.832 to 0.866 UI at ss (runs ``build/sel/base_ss``
-       and ``final_ss``, schematic), and ``tests/test_trip_eye.py``.
+       and ``final_ss``, schematic), and ``tests/test_trip_eye.py``. The re-skewed chain moved the TX
+       mismatch row's worst seed at ss from 3.62 to 3.95 ps (row C14).
    * - C6
      - With doubled wire loads the RX spine driver's slow edges cut the tap's high time until the deskew
        line passes no clock.
@@ -262,5 +263,7 @@ yet in the tree stands in ``signoff/pending`` under a key without a colon.
        crossings a third of a UI early and gave no figure. Two duty loops around the clock buffer were
        tried and not placed: a loop like the RX one raised the buffer's error from 1.48 to 2.34 ps rms,
        and a chopped loop cut its sigma to 0.44 to 0.77 ps but left a worst seed of 3.06 ps at ff.
-     - ``tx_mismatch`` at tt, ss and ff, worst 2.49, 3.62 and 1.80 ps (runs ``build/txmm/mm_*``,
-       schematic), and its known-answer case ``odd_late_1ps_slow_settling``.
+     - ``tx_mismatch`` at tt, ss and ff, worst 2.49, 3.62 and 1.80 ps before the pre-driver change of
+       row C5 (runs ``build/txmm/mm_*``, schematic), and 2.69 and 3.95 ps at tt and ss after it in the
+       clean-clone run of commit 1c46a2d, which leaves 0.05 ps to the 4 ps row at ss. Known-answer case
+       ``odd_late_1ps_slow_settling``.
