@@ -190,8 +190,9 @@ first transistor lane.
      - The ``lane`` bench prints ``ck_high_at_first_bit_ps`` (project row ``lane_ck_high_at_start``),
        ``bits_simulated``, ``simulated_per_compared_bit`` and ``bits_compared``.
 
-Rows C2 to C7 and C14 come from the review of the built lane after the corners work. A row whose fix is not
-yet in the tree stands in ``signoff/pending`` under a key without a colon.
+Rows C2 to C7, C14 and C15 come from the review of the built lane after the corners work, and rows C23 to
+C26 from the review that followed it. A row whose fix is not yet in the tree stands in ``signoff/pending``
+under a key without a colon.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +268,30 @@ yet in the tree stands in ``signoff/pending`` under a key without a colon.
        row C5 (runs ``build/txmm/mm_*``, schematic), and 2.69 and 3.95 ps at tt and ss after it in the
        clean-clone run of commit 1c46a2d, which leaves 0.05 ps to the 4 ps row at ss. Known-answer case
        ``odd_late_1ps_slow_settling``.
+   * - C23
+     - The RX duty rows time CK's own high pulse, but the odd slicer fires on CKB's rise, which comes about
+       2.6 ps after CK falls with nominal devices.
+     - Hides about 1.9 ps of odd-sample skew and its spread from every duty row
+     - Not built yet. Time CK rise to CKB rise (or each slicer's internal clock) in the duty, lane and RX
+       clock mismatch benches, balance the phase splitter's two paths, and give the model this skew.
+     - ``signoff/pending`` (``review_C23``).
+   * - C24
+     - The extraction settles the rebuilt duty loop for 3 ns from zero charge where it needs about 6.5 ns
+       at ss, so the model's odd slicers sample about 6 ps early at ss.
+     - Moves the model's width agreement at ss to 19.4 % against 20
+     - Not built yet. Start the extraction's loop from the settled nodes of the lane's settle deck, fail
+       an extraction whose loop has not settled, and re-measure the lane's warm-up words.
+     - ``signoff/pending`` (``review_C24``).
+   * - C25
+     - The TX distortion over mismatch meets its 4 ps row on the draw. With a mean of -0.30 ps and a sigma
+       of 1.92 ps at ss, twenty fresh seeds all pass with a chance of about 0.45.
+     - The project row and the clock gate's placement rest on luck
+     - Not built yet. Cut the clock buffer's share with the chopped duty loop, then place the gate, and
+       hold the absolute mean plus three sigma within 4 ps.
+     - ``signoff/pending`` (``review_C25``).
+   * - C26
+     - The extraction keeps two ff warm-up words because of parameter moves below each figure's
+       resolution, judged by relative thresholds on figures near zero.
+     - Costs CI time
+     - Not built yet. Compare parameters with absolute tolerances and drop the words.
+     - ``signoff/pending`` (``review_C26``).
