@@ -159,7 +159,9 @@ first transistor lane.
      - Restart the pointers after every slip and every deskew move during training, and choose the entry
        pairs and the one-bit shift only after the last restart.
      - Logic bench cases ``s1_phase0`` to ``s1_phase7``, which make 288 restarts whose spacing before the
-       restart was 0 to 250 ps, and check the data words after the marker.
+       restart was 0 to 250 ps, and check the data words after the marker. Every case fails a restart whose
+       first read comes more than 25 ps outside 250 to 750 ps after its write (planted fault
+       ``fifo_restart_wrong_entry``).
    * - R12
      - A tracking slot stopped user data for 70 to 150 word clocks, so words were lost or late.
      - Blocks latency in ACTIVE

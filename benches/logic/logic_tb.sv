@@ -140,20 +140,36 @@ module logic_tb;
     deskew_seen <= !reset;
   end
 
-  // Record the write-to-read spacing that each FIFO restart replaced
+  // Record the write-to-read spacing that each FIFO restart replaced, and check the one it chose
   int restarts = 0;
   int restarts_short = 0;
   int restarts_moved = 0;
+  int restarts_unsafe = 0;
   for (genvar i = 0; i < 16; i++) begin : spacing
     realtime written [2];
+    logic chosen = 1'b0;
     always @(posedge model.rx_lane_clock_2g[i]) written[model.rx.lane[i].block.fifo.write_pointer] = $realtime;
     always @(posedge model.rx.clock_2g) begin
+      realtime spacing;
+      spacing = $realtime - written[model.rx.lane[i].block.fifo.read_pointer];
+
+      // Check the first read from the chosen entry. A write within a sampling flop's setup or hold time of a
+      // read-clock edge may be seen on either side of it, so 25 ps beyond each bound (DFFHQNx1 setup and hold
+      // in the kit's slow library) is still the design's choice. A spacing over 1000 ps means the lane clock
+      // had stopped, so it is not judged.
+      if (chosen && spacing >= 0 && spacing <= 1000 && (spacing < 225 || spacing > 775)) begin
+        restarts_unsafe++;
+        if (restarts_unsafe <= 4)
+          $display("lane %0d: FIFO restart chose a read %0.1f ps after its write at %0.1f ns", i, spacing,
+                   $realtime / 1000.0);
+      end
+      chosen = 1'b0;
+
       if (!reset && model.rx.middle && model.rx.lane[i].block.restart) begin
-        realtime spacing;
-        spacing = $realtime - written[model.rx.lane[i].block.fifo.read_pointer];
         restarts++;
         if (spacing >= 0 && spacing < 250) restarts_short++;
         if (model.rx.lane[i].block.fifo.start_pointer != !model.rx.lane[i].block.fifo.read_pointer) restarts_moved++;
+        chosen = 1'b1;
       end
     end
   end
@@ -312,10 +328,11 @@ module logic_tb;
       wraps = int'(status[15:0]);
     end
     if (deskew_jumps != 0) fail($sformatf("%0d deskew code jumps", deskew_jumps));
+    if (restarts_unsafe != 0) fail($sformatf("%0d FIFO restarts chose a read outside 225 to 775 ps", restarts_unsafe));
 
-    $display("result mode %s failures %0d bring_up_words %0d data_words %0d data_errors %0d prbs_errors %0d flagged %0d idle_resume_errors %0d wake_words %0d restarts %0d restarts_short %0d restarts_moved %0d slots %0d wraps %0d latency_ps %0d",
+    $display("result mode %s failures %0d bring_up_words %0d data_words %0d data_errors %0d prbs_errors %0d flagged %0d idle_resume_errors %0d wake_words %0d restarts %0d restarts_short %0d restarts_moved %0d restarts_unsafe %0d slots %0d wraps %0d latency_ps %0d",
              mode, failures, bring_up_words, data_checked, data_errors, prbs_errors, flagged, idle_resume_errors, wake_words,
-             restarts, restarts_short, restarts_moved, slots, wraps, int'(latency_max));
+             restarts, restarts_short, restarts_moved, restarts_unsafe, slots, wraps, int'(latency_max));
     $finish;
   end
 

@@ -162,7 +162,7 @@ The RX half flattened maps to 51,717 cells, close to the 52,485 of sixteen lane 
 
 ## Testbenches
 
-`benches/logic/logic.py` builds `benches/logic/logic_tb.sv` around `model/coulane_model.sv` with Verilator and runs every case from the model's committed parameter file at tt. It also builds `benches/logic/reset_tb.sv` with Icarus, runs both halves from reset with the clocks running, and counts every output that shows an unknown bit. The bench prints `failures`, `cases`, `calibration_failure_flagged`, `idle_resume_errors` and `unknown_outputs`, and exits non-zero when a simulation cannot run.
+`benches/logic/logic.py` builds `benches/logic/logic_tb.sv` around `model/coulane_model.sv` with Verilator and runs every case on model parameters that it extracts at tt in the same command. It also builds `benches/logic/reset_tb.sv` with Icarus, runs both halves from reset with the clocks running, and counts every output that shows an unknown bit. In every case the testbench also checks the first read after each FIFO restart, and counts a failed check where that read comes more than 25 ps outside 250 to 750 ps after its write. The 25 ps is the setup or hold time of the sampling flop (DFFHQNx1 in the kit's slow library), within which a write can be seen on either side of a read-clock edge. The bench prints `failures`, `cases`, `calibration_failure_flagged`, `idle_resume_errors` and `unknown_outputs`, and exits non-zero when a simulation cannot run.
 
 | Case | What it shows |
 |---|---|
