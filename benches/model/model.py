@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -13,7 +14,9 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "budget"))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import budget  # noqa: E402
 import extract  # noqa: E402
 import lanemeasure  # noqa: E402
 
@@ -235,7 +238,28 @@ def fixed_code_run(params, params_file, folder, lane=SLICE_LANE):
           f"{run['bits']:.0f} bits over 16 lanes, lane {lane} eye {eye.height_v * 1e3:.1f} mV {eye.width_ui:.3f} UI "
           f"over {count} bits", flush=True)
     return {"deskew_code": deskew, "reference_code": reference, "errors": int(run["errors"]),
-            "bits": int(run["bits"]), "eye": eye, "eye_bits": count}
+            "bits": int(run["bits"]), "eye": eye, "eye_bits": count,
+            "eye_file": folder / "fixed" / "eye.txt", "bits_file": folder / "fixed" / "eye_bits.txt"}
+
+
+def margin_budget(corner, folder, fixed):
+    """Timing margin at 1e-12 from the fixed-code run's eye at lane 7, with its noise and jitter runs."""
+    started = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        figures = budget.run(corner, folder / "budget", fixed["eye_file"], fixed["bits_file"],
+                             folder / "extract" / "channel" / "steps.txt", fixed["reference_code"])
+    except budget.BudgetError as error:
+        raise ModelError(f"budget: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (time.process_time() - started + after.ru_utime + after.ru_stime
+           - children.ru_utime - children.ru_stime)
+    for line in budget.statements(figures):
+        print(f"model: budget: {line}", flush=True)
+    print(f"model: budget: margin {figures['margin_ui']:.3f} UI at 1e-12, {cpu:.1f} CPU s", flush=True)
+    return {"margin_ui_1e12": round(float(figures["margin_ui"]), 4), "margin_bits": figures["bits"],
+            "margin_noise_mv": round(figures["slicer_noise_mv"], 3),
+            "margin_jitter_ps": round(figures["jitter_ps"], 3), "budget_cpu_s": round(cpu, 1)}
 
 
 def logic_runs(binary, folder, draw_file, jobs, with_ramp, reuse=False):
@@ -280,6 +304,7 @@ def bench(corner, folder, jobs, reuse=False):
                "model_eye_height_mv": round(fixed["eye"].height_v * 1e3, 2),
                "model_eye_width_ui": round(fixed["eye"].width_ui, 4), "model_eye_bits": fixed["eye_bits"]}
     failures = int(fixed["errors"] > 0)
+    figures.update(margin_budget(corner, folder, fixed))
 
     # mismatch draw for every logic case
     if results["ck_high_sigma_ps"] is None:
