@@ -280,6 +280,14 @@ def edge_rates(time, values, level, after):
     return float(rising.mean()), float(falling.mean())
 
 
+def clock_jitter(noise_v, rising_v_per_s, falling_v_per_s):
+    """Noise over slew, on the slower of the two edges."""
+    slowest = min(rising_v_per_s, falling_v_per_s)
+    if not slowest > 0 or not noise_v >= 0:
+        raise BudgetError(f"cannot turn {noise_v!r} V over {slowest!r} V/s into jitter")
+    return noise_v / slowest
+
+
 def slicer_noise(corner, folder, reference_code):
     """Noise at the slicer from the input network's run, and the slicer's own assumed noise, in quadrature."""
     log = sim.run(slicer_input_deck(reference_code), folder, "slicer_input", corner, timeout=600)
@@ -300,9 +308,8 @@ def receiver_jitter(corner, folder, pad_time, pad_values):
     except lanemeasure.MeasureError as error:
         raise BudgetError(str(error)) from None
     rising, falling = edge_rates(time, columns[RECEIVER_NODE], level, RECEIVER_STOP / 2)
-    slowest = min(rising, falling)
     return {"noise_v": noise, "level_v": level, "rising_v_per_s": rising, "falling_v_per_s": falling,
-            "jitter_s": noise / slowest}
+            "jitter_s": clock_jitter(noise, rising, falling)}
 
 
 # budget
