@@ -181,7 +181,7 @@ def test_noise_total_rejects(case, report):
 @pytest.mark.parametrize("case", NOISE_CASES["jitter"], ids=[c["name"] for c in NOISE_CASES["jitter"]])
 def test_clock_jitter_takes_slower_edge(case, report):
     jitter = budget.clock_jitter(case["noise"], case["rising"], case["falling"])
-    assert jitter == pytest.approx(case["jitter"], rel=1e-9)
+    assert jitter == pytest.approx(case["jitter"], rel=1e-9, abs=1e-18)
     report(f"budget: {case['name']}: {jitter * 1e12:.3f} ps")
 
 
@@ -205,3 +205,17 @@ def test_edge_rates_without_edges_fail(report):
     with pytest.raises(budget.BudgetError, match="two of each"):
         budget.edge_rates(np.arange(10) * 1e-12, np.zeros(10), 0.3, 0.0)
     report("budget: a record without edges is rejected")
+
+
+# Model bench
+
+def test_model_bench_fails_without_record(tmp_path, report):
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    import model
+    fixed = {"eye_file": tmp_path / "eye.txt", "bits_file": CASES / "budget_bits_garbled.txt", "reference_code": 40}
+    with pytest.raises(model.ModelError, match="budget"):
+        model.margin_budget("tt", tmp_path, fixed)
+    write_record(EYE_CASES["case"][0], tmp_path)
+    with pytest.raises(model.ModelError, match="cannot parse"):
+        model.margin_budget("tt", tmp_path, fixed)
+    report("budget: the model bench fails on a missing or garbled eye record")
