@@ -236,13 +236,15 @@ def receiver_decks(pad_time, pad_values):
               "{options}"
               ".include $ROOT/spice/package_channel.spice\n"
               ".include $ROOT/spice/rx_clock.spice\n"
-              "Vsupply vdd 0 dc {{vdd}}\nVground vss 0 dc 0\nVreset reset 0 dc 0\n"
+              "Vsupply vdd 0 dc {{vdd}}\nVground vss 0 dc 0\n"
               "{source}"
               "Xclock pad reset lane_clock clock_1g clock_2g vdd vss rx_clock\n")
     noise = common.format(
         title="noise", options="* KLU breaks the noise analysis, so this deck takes the older sparse solver.\n"
                                ".options sparse\n",
-        source=f"Vdriver driver 0 dc 0 ac 1\nRdriver driver tx {DRIVER_OHMS}\n"
+        source="* Hold the dividers in reset, because the operating point does not converge at ff with them free.\n"
+               "Vreset reset 0 dc {vdd}\n"
+               f"Vdriver driver 0 dc 0 ac 1\nRdriver driver tx {DRIVER_OHMS}\n"
                f"Raggressor1 aggressor1_tx 0 {DRIVER_OHMS}\nRaggressor2 aggressor2_tx 0 {DRIVER_OHMS}\n"
                "Xchannel tx pad aggressor1_tx aggressor1_rx aggressor2_tx aggressor2_rx vss package_channel\n"
                "Xtermination1 aggressor1_rx vdd vss rx_termination\n"
@@ -250,7 +252,9 @@ def receiver_decks(pad_time, pad_values):
     noise += noise_control(RECEIVER_NODE, "vdriver", f"print {RECEIVER_NODE}\n")
     edge = common.format(
         title="edges", options="",
-        source="* the pad replays its own record from the step deck\n"
+        source="* Release the dividers after the operating point, which does not converge at ff with them free.\n"
+               "Vreset reset 0 PWL(0 {vdd} 100p {vdd} 120p 0)\n"
+               "* the pad replays its own record from the step deck\n"
                f"Vpad pad 0 {receiver_pad_pwl(pad_time, pad_values)}\n")
     edge += (".control\nset wr_singlescale\nset wr_vecnames\n"
              f"tran 0.25p {RECEIVER_STOP:g} 0 0.5p\n"
@@ -352,7 +356,8 @@ def run(corner, folder, wave_path, bits_path, steps_path, reference_code):
     receiver = receiver_jitter(corner, folder / "receiver", pad_time, pad_values)
     jitter = math.hypot(receiver["jitter_s"], UNSIMULATED_JITTER_S)
     figures = budget(record, slicer["total_v"], jitter)
-    figures.update({"corner": corner, "eye_file": str(wave_path), "bits_file": str(bits_path),
+    figures.update({"corner": corner, "eye_file": str(pathlib.Path(wave_path).resolve()),
+                    "bits_file": str(pathlib.Path(bits_path).resolve()),
                     "t_first_s": record.t_first, "ui_s": record.ui,
                     "slicer_network_noise_mv": slicer["network_v"] * 1e3,
                     "slicer_device_noise_mv": slicer["device_v"] * 1e3,
