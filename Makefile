@@ -70,3 +70,12 @@ crossings: all
 wire2x: all
 	$(PYTHON) tools/wire2x.py $(if $(BENCHES),--bench $(BENCHES)) $(if $(REFERENCE),--reference $(REFERENCE)) \
 		$(if $(REFERENCE_NAME),--reference-name "$(REFERENCE_NAME)") $(if $(REPORT_ONLY),--report-only)
+
+# run the model bench at ss and draw its bathtub into doc/plots (too long for CI); RUN= draws from a finished run
+.PHONY: bathtub
+BATHTUB_OUT := build/bathtub/model_ss
+bathtub: all
+	$(if $(RUN),,PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/coulane.toml model --corner ss --out $(BATHTUB_OUT) -j 2 || \
+		echo "bathtub: the sign-off run reported a failure, the plot checks its budget")
+	$(PYTHON) budget/bathtub_plot.py --run $(or $(RUN),$(BATHTUB_OUT)/spec/model/ss) \
+		--label "model, signoff sim model --corner ss, run $(or $(RUN),$(BATHTUB_OUT))" --out doc/plots/bathtub_ss.png

@@ -266,7 +266,13 @@ def operating_level(log, node):
     found = re.findall(rf"^\s*{re.escape(node)}\s*=\s*(\S+)\s*$", log, re.M)
     if len(found) != 1:
         raise BudgetError(f"the noise run printed {len(found)} operating levels of {node}, one expected")
-    return float(found[0])
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise BudgetError(f"cannot parse {node} = {found[0]!r}") from None
+    if not math.isfinite(level):
+        raise BudgetError(f"{node} = {level!r} is not a level")
+    return level
 
 
 def edge_rates(time, values, level, after):

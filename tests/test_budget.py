@@ -1,4 +1,5 @@
 """Known-answer tests for the timing budget."""
+import json
 import math
 import pathlib
 import sys
@@ -219,3 +220,68 @@ def test_model_bench_fails_without_record(tmp_path, report):
     with pytest.raises(model.ModelError, match="cannot parse"):
         model.margin_budget("tt", tmp_path, fixed)
     report("budget: the model bench fails on a missing or garbled eye record")
+
+
+# Noise decks
+
+def test_noise_decks_avoid_klu(report):
+    slicer = budget.slicer_input_deck(40)
+    noise, edge = budget.receiver_decks(np.linspace(0.0, 1e-9, 5), np.zeros(5))
+    for deck in (slicer, noise):
+        assert ".options sparse" in deck and "\nnoise " in deck
+    assert ".options sparse" not in edge and "\ntran " in edge
+    assert "Vreset reset 0 dc {vdd}" in noise
+    assert "Vreset reset 0 PWL(0 {vdd} 100p {vdd} 120p 0)" in edge
+    report("budget: both noise decks take the sparse solver, and the receiver decks start with the dividers in reset")
+
+
+def test_operating_level_rejects(report):
+    node = budget.RECEIVER_NODE
+    assert budget.operating_level(f"{node} = 3.238219e-01\n", node) == pytest.approx(0.3238219)
+    for text in ("", f"{node} = 0.32\n{node} = 0.33\n", f"{node} = 0.3x2\n", f"{node} = nan\n"):
+        with pytest.raises(budget.BudgetError):
+            budget.operating_level(text, node)
+    report("budget: a missing, doubled or garbled operating level is rejected")
+
+
+# Bathtub plot
+
+def plot_run(tmp_path):
+    sys.path.insert(0, str(ROOT / "budget"))
+    import bathtub_plot
+    case = EYE_CASES["case"][0]
+    wave, origins = write_record(case, tmp_path)
+    record = budget.read_record(wave, origins)
+    figures = budget.budget(record, case["noise"], case["jitter"])
+    figures.update({"corner": "tt", "eye_file": str(wave), "bits_file": str(origins),
+                    "slicer_noise_mv": case["noise"] * 1e3, "jitter_ps": case["jitter"] * 1e12})
+    (tmp_path / "budget").mkdir()
+    (tmp_path / "budget" / "budget.json").write_text(json.dumps(figures))
+    return bathtub_plot, figures
+
+
+def test_bathtub_plot_draws(tmp_path, report):
+    bathtub_plot, figures = plot_run(tmp_path)
+    loaded, record = bathtub_plot.load(tmp_path)
+    assert loaded["margin_ui"] == pytest.approx(EYE_CASES["case"][0]["margin_ui"], abs=2e-6)
+    out = tmp_path / "bathtub.png"
+    bathtub_plot.draw(loaded, record, "known-answer case late_rise", out)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    report(f"budget: the bathtub plot redraws {loaded['margin_ui']:.6f} UI")
+
+
+def test_bathtub_plot_rejects(tmp_path, report):
+    bathtub_plot, figures = plot_run(tmp_path)
+    path = tmp_path / "budget" / "budget.json"
+
+    # Check that a margin the eye record does not give, a garbled file and a missing one fail.
+    path.write_text(json.dumps(figures | {"margin_ui": figures["margin_ui"] + 0.01}))
+    with pytest.raises(budget.BudgetError, match="eye record gives"):
+        bathtub_plot.load(tmp_path)
+    path.write_text(json.dumps(figures)[:-20])
+    with pytest.raises(budget.BudgetError, match="cannot read"):
+        bathtub_plot.load(tmp_path)
+    path.unlink()
+    with pytest.raises(budget.BudgetError, match="cannot read"):
+        bathtub_plot.load(tmp_path)
+    report("budget: the bathtub plot rejects a margin off its record, a garbled and a missing budget file")
