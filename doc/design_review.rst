@@ -270,6 +270,18 @@ under a key without a colon.
        row C5 (runs ``build/txmm/mm_*``, schematic), and 2.69 and 3.95 ps at tt and ss after it in the
        clean-clone run of commit 1c46a2d, which leaves 0.05 ps to the 4 ps row at ss. Known-answer case
        ``odd_late_1ps_slow_settling``.
+   * - C15
+     - The RX logic mapped to about 52,000 ASAP7 cells as one block, which the flow could not route within
+       CI.
+     - The flow would not fit CI
+     - The RX half is a lane block, placed sixteen times, and a common block, so the flow runs on three
+       blocks: ``coulane_tx`` (4,942 cells), ``rx_lane`` (4,214) and ``rx_common`` (5,165), each routed
+       with no violation left.
+     - The ``flow`` bench (project rows ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast``,
+       ``flow_hold_fast`` and ``flow_route_violations``) prints each block's cells, slacks, violations
+       and CPU time. The hold and routing rows are met; both setup rows miss at the lane FIFO crossing
+       and stay in ``signoff/pending`` (``doc/notes/flow-timing.md``). Planted fault
+       ``flow_gearbox_hold_multicycle``.
    * - C23
      - The RX duty rows time CK's own high pulse, but the odd slicer fires on CKB's rise, which comes about
        2.6 ps after CK falls with nominal devices.

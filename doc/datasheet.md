@@ -1,6 +1,6 @@
 # coulane datasheet
 
-coulane moves 16-bit words at 1 GHz over each of sixteen single-ended 16 Gb/s lanes, with an 8 GHz half-rate clock forwarded on a seventeenth lane. Every transistor figure below comes from ngspice on schematics with estimated wire loads (0.15 fF on every local net, and estimated RC on the clock spines and pad routes) and junction areas. The logic and model figures come from the real-number model with the real logic in Verilator. Nothing here comes from a layout. Each table names the bench that made its figures and says whether it comes from the schematic or the model. Block figures come from the block benches that were run once during design, not from CI.
+coulane moves 16-bit words at 1 GHz over each of sixteen single-ended 16 Gb/s lanes, with an 8 GHz half-rate clock forwarded on a seventeenth lane. Every transistor figure below comes from ngspice on schematics with estimated wire loads (0.15 fF on every local net, and estimated RC on the clock spines and pad routes) and junction areas. The logic and model figures come from the real-number model with the real logic in Verilator. Nothing here comes from a layout of the analog blocks; the logic's section on its routed blocks comes from the OpenROAD flow. Each table names the bench that made its figures and says whether it comes from the schematic or the model. Block figures come from the block benches that were run once during design, not from CI.
 
 ## Modes and bring-up
 
@@ -148,7 +148,7 @@ From the `offset` bench (`benches/offset/offset.py`) in the clean-clone sign-off
 
 ## Logic
 
-From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 0bacaff (model with the real logic on parameters that the bench extracts at tt in the same command, Verilator; reset test in Icarus): 40 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 48,170 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost, and one drifts a deskew line of about 1.2 UI where no neighbouring eye fits whole. Bring-up takes about 6,500 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
+From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 0bacaff (model with the real logic on parameters that the bench extracts at tt in the same command, Verilator; reset test in Icarus): 40 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 48,170 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost, and one drifts a deskew line of about 1.2 UI where no neighbouring eye fits whole. The RX common block takes the lanes' `at_target` flags through a register, so each deskew move settles one word clock longer than its `settle_words`. Bring-up takes about 6,500 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
 
 ## Model
 
@@ -164,6 +164,30 @@ From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off ru
 | Eye at lane 7 with fixed codes (mV, UI) | 185.9, 0.827 | 160.7, 0.821 | 199.0, 0.838 |
 
 The ramp case runs at ss. It trains on ff parameters extracted in the same command and then moves every delay to the ss ones in 20 us while the link carries data. Its clock delays are absolute, so it carries the clock path's whole drift against the data, more than the line can follow from the code trained at ff, and the tracking wraps to the neighbouring eye inside a slot where the line runs out. In the run of 0bacaff it ended with no failure and a worst latency of 4.118 word clocks over the ramp. In the run `build/ramp/model_ss_fix` of the same logic it delivered 14,139 words in 52 tracking slots, of which 5 wrapped. Where the neighbouring eye is clipped by the short line at ff, a tracking slot keeps the wider of the two eyes (`doc/notes/model-ramp-on-fresh-ff.md`).
+
+## Timing margin at 1e-12
+
+From the `model` bench's budget (`budget/budget.py`, [budget.md](budget.md)), run on the budget's branch at commit 006c09a with `signoff sim signoff/coulane.toml model --corner X -j 2`: model estimates. The deterministic eye is the model's at lane 7 with fixed codes and no noise, over 637 bits at each corner; the random part is the slicer input's noise from a `.noise` run of the schematic at the corner with an assumed 1 mV rms for the slicer itself, and the clock receiver's jitter from its `.noise` run over its measured edge rate with an assumed 0.5 ps rms for every other clock stage. The tails are dual-Dirac Gaussians, every bit counted as a transition. 637 bits prove no error rate.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Margin at 1e-12 (UI), stretch row at least 0.3 | 0.720 | 0.707 | 0.731 |
+| Noise at the slicer (mV rms) | 1.015 | 1.019 | 1.013 |
+| Random jitter (ps rms) | 0.540 | 0.591 | 0.519 |
+
+## Logic layout
+
+From the `flow` bench (`flow/flow.py`): each logic block synthesised by Yosys at the slow library corner, placed, clock-tree built, repaired at both corners and routed by the stock OpenROAD flow on the asap7 platform, then timed at the slow (WC) and fast (BC) library corners with the routed wires extracted and a 5 % derate. Run `build/flow4` of this tree on this machine, two threads a block.
+
+| Block | Cells | Cell area (um2) | Die (um) | Setup slack slow / fast (ps) | Hold slack slow / fast (ps) | Route violations |
+|---|---|---|---|---|---|---|
+| `coulane_tx` | 4,942 | 738.1 | 44.5 x 44.5 | 3.0 / 124.9 | 32.4 / 9.6 | 0 |
+| `rx_lane` (one of sixteen) | 4,214 | 532.1 | 38.5 x 38.5 | -811.7 / -596.3 | 39.9 / 12.2 | 0 |
+| `rx_common` | 5,165 | 609.9 | 39.4 x 39.4 | 9.3 / 102.1 | 38.1 / 12.0 | 0 |
+
+Both setup rows miss in `rx_lane`: the FIFO entry has 250 ps to reach the flops that take the word it hands out, and the marker flag on that word must reach `rx_common` on the same edge ([notes/flow-timing.md](notes/flow-timing.md)).
+
+![Routed logic blocks](plots/layout.png)
 
 ## Ports
 
