@@ -70,3 +70,13 @@ crossings: all
 wire2x: all
 	$(PYTHON) tools/wire2x.py $(if $(BENCHES),--bench $(BENCHES)) $(if $(REFERENCE),--reference $(REFERENCE)) \
 		$(if $(REFERENCE_NAME),--reference-name "$(REFERENCE_NAME)") $(if $(REPORT_ONLY),--report-only)
+
+# place and route the three logic blocks and time them at the slow and fast library corners
+.PHONY: flow layout-plot
+flow: $(VENV)/done
+	$(PYTHON) flow/flow.py $(if $(BLOCKS),$(BLOCKS))
+
+# draw the routed blocks of the last flow run side by side into doc/plots/layout.png
+layout-plot:
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
+	$$PYTHON_EXE flow/plot_layout.py

@@ -21,6 +21,7 @@ module coulane_tx (
   logic word_reset;
   logic fast_reset;
   logic middle;
+  logic word_edge;
   logic [7:0] sideband;
   logic [255:0] word;
   logic [7:0] flush_words;
@@ -43,7 +44,15 @@ module coulane_tx (
 
   // Split each word into two bytes at 2 GHz
   word_phase phase (.clock_2g(clock_2g), .word_clock(word_clock), .reset(fast_reset), .middle(middle));
-  tx_gearbox gearbox (.clock_2g(clock_2g), .reset(fast_reset), .word_edge(!middle), .word(word), .lane_byte(lane_byte));
+
+  // Register the load strobe on the rising edge from the previous cycle's middle flag, which is the
+  // inverse of the current one. The gearbox's 256 enables then get a whole 2 GHz period instead of
+  // the half after the falling-edge sample.
+  always_ff @(posedge clock_2g or posedge fast_reset) begin
+    if (fast_reset) word_edge <= 1'b1;
+    else word_edge <= middle;
+  end
+  tx_gearbox gearbox (.clock_2g(clock_2g), .reset(fast_reset), .word_edge(word_edge), .word(word), .lane_byte(lane_byte));
 
   tx_registers registers (
     .*,

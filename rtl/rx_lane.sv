@@ -78,6 +78,8 @@ module rx_lane (
   logic moved;
   logic last_moved;
   logic restart;
+  logic restart_request;
+  logic middle_before;
   logic align_restart;
   logic [6:0] last_code;
   logic code_changed;
@@ -98,8 +100,16 @@ module rx_lane (
 
   reset_sync lane_reset_sync (.clock(lane_clock_2g), .reset_in(reset), .reset_out(lane_reset));
 
+  // Take the middle flag on the falling edge a cycle after rx_common launches it, so the crossing between
+  // the blocks has a whole 2 GHz period. The flag of the cycle before is the inverse of the current one.
+  always_ff @(negedge clock_2g or posedge fast_reset) begin
+    if (fast_reset) middle_before <= 1'b1;
+    else middle_before <= middle;
+  end
+
   rx_lane_fifo fifo (
     .*,
+    .middle(!middle_before),
     .reset(fast_reset)
   );
 
@@ -118,19 +128,27 @@ module rx_lane (
     if (word_reset) begin
       last_code <= 7'd64;
       code_changed <= 1'b0;
+      restart <= 1'b0;
       last_moved <= 1'b0;
       check_word <= '0;
       check_parity <= 1'b0;
     end else begin
       last_code <= deskew_code;
       code_changed <= deskew_code != last_code;
+      restart <= restart_request;
       last_moved <= moved;
       check_word <= lane_word;
       check_parity <= offset[0];
     end
   end
-  assign restart = align_restart || (training && code_changed) || slot_restart;
+
+  // The FIFO takes each restart from a flop a word after its request, at the middle edge, which leaves
+  // too little of the word for the request's own logic
+  assign restart_request = align_restart || (training && code_changed) || slot_restart;
   assign lane_unlock = unlock || relock || (moved != last_moved);
+
+  // Flag the marker in the word being handed out, which rx_common needs on the same word clock edge to
+  // start and stop the user's words (doc/notes/flow-timing.md gives what this costs the FIFO crossing)
   assign marker_now = lane_word == coulane_pkg::MARKER_WORD;
 
   // Bit 0 of every byte comes from the even slicer
@@ -201,16 +219,20 @@ module rx_lane (
     else user_data <= lane_word;
   end
 
-  // Drive the selected lane register, zero when another lane is read
-  always_comb begin
-    read_data = '0;
-    if (read_select) begin
-      case (read_field)
-        FIELD_CODES: read_data = {2'd0, lane_delay, slips, kept_phase, 1'b0, odd_code, 1'b0, even_code, 1'b0, deskew_code};
-        FIELD_ERRORS: read_data = {odd_count, even_count};
-        FIELD_RANGE: read_data = {11'd0, offset, 1'b0, deskew_high, 1'b0, deskew_low};
-        default: ;
-      endcase
+  // Register the selected lane register, zero when another lane is read
+  always_ff @(posedge word_clock or posedge word_reset) begin
+    if (word_reset) begin
+      read_data <= '0;
+    end else begin
+      read_data <= '0;
+      if (read_select) begin
+        case (read_field)
+          FIELD_CODES: read_data <= {2'd0, lane_delay, slips, kept_phase, 1'b0, odd_code, 1'b0, even_code, 1'b0, deskew_code};
+          FIELD_ERRORS: read_data <= {odd_count, even_count};
+          FIELD_RANGE: read_data <= {11'd0, offset, 1'b0, deskew_high, 1'b0, deskew_low};
+          default: ;
+        endcase
+      end
     end
   end
 

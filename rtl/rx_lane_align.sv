@@ -23,6 +23,7 @@ module rx_lane_align (
   typedef enum logic [2:0] {IDLE, LOOK, SLIP, SETTLE, RESTART, DONE} state_t;
 
   state_t state;
+  logic [31:0] window_held;
   logic [15:0] aligned_word;
   logic [15:0] previous;
   logic [4:0] match_offset;
@@ -30,16 +31,27 @@ module rx_lane_align (
   logic [4:0] last_match;
   logic [7:0] count;
 
-  // Take the word at the chosen offset, one word late where the lane arrives early
-  assign aligned_word = 16'(window >> offset);
+  // Take the word at the chosen offset, one word late where the lane arrives early. The search only
+  // ever settles on offsets 7, 8, 15 and 16, so a four-way select stands in for a shifter, which would
+  // not fit between the FIFO read and the word clock.
+  always_comb begin
+    case (offset)
+      5'd7: aligned_word = window[22:7];
+      5'd8: aligned_word = window[23:8];
+      5'd15: aligned_word = window[30:15];
+      default: aligned_word = window[31:16];
+    endcase
+  end
   assign lane_word = delay ? previous : aligned_word;
 
-  // Find the latest offset that holds the framing word
+  // Find the latest offset that holds the framing word, in the window of the word before. The search
+  // sees each window a word late, because the sixteen compares do not fit in the half word after the
+  // FIFO read.
   always_comb begin
     match_found = 1'b0;
     match_offset = 5'd16;
     for (int k = 1; k <= 16; k++) begin
-      if (window[k +: 16] == FRAMING_WORD) begin
+      if (window_held[k +: 16] == FRAMING_WORD) begin
         match_found = 1'b1;
         match_offset = 5'(k);
       end
@@ -50,6 +62,7 @@ module rx_lane_align (
   always_ff @(posedge clock or posedge reset) begin
     if (reset) begin
       state <= IDLE;
+      window_held <= '0;
       previous <= '0;
       offset <= 5'd16;
       delay <= 1'b0;
@@ -60,6 +73,7 @@ module rx_lane_align (
       last_match <= '0;
       count <= '0;
     end else begin
+      window_held <= window;
       previous <= aligned_word;
       slip <= 1'b0;
       restart <= 1'b0;

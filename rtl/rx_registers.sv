@@ -53,6 +53,8 @@ module rx_registers #(
   localparam logic [3:0] LANE_RANGE = 4'h3;
 
   logic [31:0] lane_data;
+  logic [31:0] local_data;
+  logic lane_read;
 
   // Select one lane, which drives its register and leaves the others at zero
   always_comb begin
@@ -65,6 +67,10 @@ module rx_registers #(
     lane_data = '0;
     for (int i = 0; i < LANES; i++) lane_data |= lane_read_data[32*i +: 32];
   end
+
+  // Pass a lane register straight from the lane's own read register. A second register here would leave
+  // the select, the lane's multiplexer and the return less than a word clock between them.
+  assign reg_read_data = lane_read ? lane_data : local_data;
 
   // Write the settings; retrain is a one-clock pulse
   always_ff @(posedge word_clock or posedge reset) begin
@@ -110,23 +116,25 @@ module rx_registers #(
   // Read one clock after the address
   always_ff @(posedge word_clock or posedge reset) begin
     if (reset) begin
-      reg_read_data <= '0;
+      local_data <= '0;
+      lane_read <= 1'b0;
     end else begin
-      reg_read_data <= '0;
+      local_data <= '0;
+      lane_read <= 1'b0;
       case (reg_address[7:4])
         4'h0: begin
           case (reg_address)
-            CONTROL: reg_read_data <= {28'd0, test_pattern, 1'b0};
-            STATUS: reg_read_data <= {slots, fail_cause, failed_slicer, failed_lane, link_failed, link_active, state_code};
-            SEARCH: reg_read_data <= {lock_step_words, dwell_words, settle_words, 1'b0, lock_start_code};
-            TIMING: reg_read_data <= {timeout_words, 8'd0, discard_words};
-            CHECK: reg_read_data <= {track_interval, check_words};
-            BRING_UP: reg_read_data <= bring_up_words;
-            WRAPS: reg_read_data <= {16'd0, wraps};
+            CONTROL: local_data <= {28'd0, test_pattern, 1'b0};
+            STATUS: local_data <= {slots, fail_cause, failed_slicer, failed_lane, link_failed, link_active, state_code};
+            SEARCH: local_data <= {lock_step_words, dwell_words, settle_words, 1'b0, lock_start_code};
+            TIMING: local_data <= {timeout_words, 8'd0, discard_words};
+            CHECK: local_data <= {track_interval, check_words};
+            BRING_UP: local_data <= bring_up_words;
+            WRAPS: local_data <= {16'd0, wraps};
             default: ;
           endcase
         end
-        LANE_CODES, LANE_ERRORS, LANE_RANGE: reg_read_data <= lane_data;
+        LANE_CODES, LANE_ERRORS, LANE_RANGE: lane_read <= 1'b1;
         default: ;
       endcase
     end
