@@ -79,3 +79,13 @@ bathtub: all
 		echo "bathtub: the sign-off run reported a failure, the plot checks its budget")
 	$(PYTHON) budget/bathtub_plot.py --run $(or $(RUN),$(BATHTUB_OUT)/spec/model/ss) \
 		--label "model, signoff sim model --corner ss, run $(or $(RUN),$(BATHTUB_OUT))" --out doc/plots/bathtub_ss.png
+
+# place and route the three logic blocks and time them at the slow and fast library corners
+.PHONY: flow layout-plot
+flow: $(VENV)/done
+	$(PYTHON) flow/flow.py $(if $(BLOCKS),$(BLOCKS))
+
+# draw the routed blocks of the last flow run side by side into doc/plots/layout.png
+layout-plot:
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
+	$$PYTHON_EXE flow/plot_layout.py
