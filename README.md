@@ -42,14 +42,18 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 | Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.332 | 4.368 | 4.305 | model |
 | Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | 24, 0 | model |
 | Failed checks while the delays, levels and DAC move from ff to ss in ACTIVE | 0 (project row, at ss) | | 0 | | model |
+| Timing margin at 1e-12, model estimate with stated noise and jitter (UI) | at least 0.3 (stretch) | 0.720 | 0.707 | 0.731 | model |
+| Routed logic, worst setup slack at the slow and the fast library corner (ps) | at least 0 | -811.7, -596.3 | | | flow |
+| Routed logic, worst hold slack at the slow and the fast library corner (ps) | at least 0 | 32.4, 9.6 | | | flow |
+| Routed logic, routing violations | 0 | 0 | | | flow |
 
-Every figure in the table comes from the clean-clone sign-off run of commit 1c46a2d (wall 2148 s on 8 cores, 3.49 CPU hours; rows not listed here as changed, among them the model-agreement and CK-at-first-bit rows, are from the run of 73d1fb7) with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
+The margin and flow rows come from the runs named under Timing budget and Routed logic below; the flow's library corners are its own, so its rows sit in the tt column. Every other figure in the table comes from the clean-clone sign-off run of commit 1c46a2d (wall 2148 s on 8 cores, 3.49 CPU hours; rows not listed here as changed, among them the model-agreement and CK-at-first-bit rows, are from the run of 73d1fb7) with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
 The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. The clock divider has since been rebuilt with 46 devices in place of 74, and keeps every pulse for CK high times of 28.8 to 93.9 ps at ss (`doc/notes/clock_divider-rebuild.md`). The seven dividers that never slip use `clock_divider_free`, the same divider without its slip path (26 devices). The lane also sends one more start-up word at ss (three against two), so the duty loop has recovered from the runs' clockless start by the first compared bit (`doc/notes/lane-clock-start.md`).
 
 The TX selector drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster (`doc/notes/tx_selector-clock-switch-mismatch.md`). The worst even/odd distortion over 20 mismatch seeds now meets 4 ps at tt and ss (2.49 and 3.62 ps). Note that the mismatch bench's TX divider is now the 26-device divider without slip, so every later device draws another offset for the same seed, and these figures are no paired comparison with the 4.06 and 6.07 ps of the earlier 20 seeds. The clock lane's duty error at its driver output reaches 9.1 ps at tt over the same seeds, which the RX duty loop removes at the slicer pins.
 
-With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Three circuit faults are planted as `[[fault]]` entries: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it stays in as a listed miss in `signoff/pending`. The third fault enters the second RX clock spine section as 200 ohm instead of 20 ohm. CK then reaches the slicers about 12 ps later at ff and at ss, the logic still trains at ss, but the ramp's bring-up at ff ends on a deskew range that touches an end, so `model_ramp_failures` reads 1 (`signoff sim` of the model bench at ss on a patched copy of commit 84e42bb, model). The catch rests on the small room that the eye has on the deskew line at ff, about 4 ps for CK arriving later ([doc/notes/model-ramp-on-fresh-ff.md](doc/notes/model-ramp-on-fresh-ff.md)). `signoff/pending` lists every open row with its reason and best figure.
+With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench was also run at four crossings of the specification's ranges outside the locked corners, and none failed a row or a function check ([doc/crossed-corners.md](doc/crossed-corners.md)). Four circuit faults, a logic fault and a layout fault are planted as `[[fault]]` entries. Of the circuit faults: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it stays in as a listed miss in `signoff/pending`. The third fault enters the second RX clock spine section as 200 ohm instead of 20 ohm. CK then reaches the slicers about 12 ps later at ff and at ss, the logic still trains at ss, but the ramp's bring-up at ff ends on a deskew range that touches an end, so `model_ramp_failures` reads 1 (`signoff sim` of the model bench at ss on a patched copy of commit 84e42bb, model). The catch rests on the small room that the eye has on the deskew line at ff, about 4 ps for CK arriving later ([doc/notes/model-ramp-on-fresh-ff.md](doc/notes/model-ramp-on-fresh-ff.md)). The fourth circuit fault draws the RX duty loop's first stage with one device each for its pair, mirror and load, and the `rx_clock_mismatch` bench catches it on its mismatch row. The logic fault `fifo_restart_wrong_entry` makes the lane FIFO's restart pick the entry that is about to be written. The logic bench's check of the first read after every restart catches it on `logic_failures`: all 40 cases fail on the patched copy, against none on the clean tree (`python3 benches/logic/logic.py --jobs 2`, model at tt). The layout fault `flow_gearbox_hold_multicycle` drops the hold multicycle that goes with the TX gearbox's setup multicycle. The flow's repair then reaches its buffer limit, and `flow_hold_slow` reads -295.4 ps (-406.1 ps at fast) on the routed TX block, against 32.4 ps clean (`flow/flow.py coulane_tx` on a patched copy, 1340 CPU s, routed layout). `signoff/pending` lists every open row with its reason and best figure.
 
 The lane bench at tt cost 1494 CPU seconds for 1024 compared bits in the clean-clone run of 73d1fb7 (1.46 CPU s a bit, 1154 bit times simulated, 251 s of it extraction, training and settle deck; 1.47 at ss and 1.55 at ff). That run was made on a machine whose single ngspice build runs the lane's cost deck at tt in 49.2 CPU s, against 68.6 CPU s for the stock build on the machine of the clean-clone run of 0bacaff, so CPU figures of the two runs do not compare one for one. On that earlier machine the lane bench at tt cost 2272 CPU s (2.22 a bit, 499 s of codes), against 4519 s in the run of 2381fd8. The lane deck now holds 969 transistors instead of 1413, and its cost deck runs at 0.74 of the old one side by side (`doc/notes/lane-cpu-cost.md`, fourth attempt). The model's extraction costs 0.305 of what it did before its second cut, as the median of five pairs at ss run in turn with the stock build (`doc/notes/model-extraction-cost.md`).
 
@@ -98,7 +102,7 @@ The project is judged by `signoff`, the sign-off tool installed on the developme
 
 ## Getting started
 
-You need ngspice 45 with OSDI, xschem, Verilator 5, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and `signoff`. Then:
+You need ngspice 45 with OSDI, xschem, Verilator 5, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11, `signoff`, and OpenROAD-flow-scripts with `openroad` and `yosys` under `$FLOW_HOME` for the flow bench (`$PYTHON_EXE` with the klayout module draws the layout plot). Then:
 
 ```
 make lane        # installs the Python packages into .venv, netlists every cell, trains the logic on the model, runs the lane at tt
@@ -125,11 +129,31 @@ A short run proves no low error rate. ngspice's devices are noiseless in a trans
 
 ## Logic and model
 
-The logic is synthesisable SystemVerilog in `rtl/`, split into a TX half and an RX half that talk over a sideband of a few slow package wires. [doc/logic.md](doc/logic.md) gives the bring-up sequence, the sideband signals, idle and wake, and the register map of each half. The RX half is built from sixteen identical lane blocks and one common block, so the place-and-route flow can run on three blocks: the TX half (4,374 cells), the RX lane block (3,066) and the RX common block (3,429), as `tools/synth_blocks.py` maps them with Yosys to the asap7 RVT TT cells. The real-number model in `model/` wraps the real logic with the analog parts of all sixteen lanes, whose parameters come from transistor decks at the same corner ([doc/model.md](doc/model.md)). The `logic` bench (`benches/logic/logic.py`) closes both loops around the model in Verilator over its cases and runs the Icarus reset test. The `model` bench (`benches/model/model.py`) extracts the parameters at each corner and measures bring-up, latency, wake and the drift case. Every run of the model takes parameters extracted in the same command: the logic bench extracts at tt, and the model bench at ss also extracts at ff for the drift case. The committed `model/params/*.txt` feed only the training-trace plot.
+The logic is synthesisable SystemVerilog in `rtl/`, split into a TX half and an RX half that talk over a sideband of a few slow package wires. [doc/logic.md](doc/logic.md) gives the bring-up sequence, the sideband signals, idle and wake, and the register map of each half. The RX half is built from sixteen identical lane blocks and one common block, so the place-and-route flow runs on three blocks (below). The real-number model in `model/` wraps the real logic with the analog parts of all sixteen lanes, whose parameters come from transistor decks at the same corner ([doc/model.md](doc/model.md)). The `logic` bench (`benches/logic/logic.py`) closes both loops around the model in Verilator over its cases and runs the Icarus reset test. The `model` bench (`benches/model/model.py`) extracts the parameters at each corner and measures bring-up, latency, wake and the drift case. Every run of the model takes parameters extracted in the same command: the logic bench extracts at tt, and the model bench at ss also extracts at ff for the drift case. The committed `model/params/*.txt` feed only the training-trace plot.
 
 ![Bring-up of one lane on the model](doc/plots/training_tt.png)
 
 The plot shows lane 7's deskew and reference codes through one bring-up on the model at tt with the real logic, made by `benches/training/plot_training.py` from the committed `model/params/tt.txt`: the reference sweep at eight coarse deskew codes, the kept phase, the deskew refinement, and the word alignment.
+
+## Routed logic
+
+The `flow` bench (`flow/flow.py`) takes each of the three logic blocks through the stock OpenROAD flow on the asap7 platform under `$FLOW_HOME`: Yosys with the slang front end at the slow library corner, floorplan, placement, clock tree, timing repair at the slow and fast corners, and detailed routing. The three blocks run side by side with two threads each. The bench then times each routed block at both corners with its wires extracted and the 5 % derate of its SDC (`flow/*.sdc`, one a block, in ps, each port budget with its source). It prints the worst of each slack and the routing violations over the blocks for the five flow rows, and a line for each block. Routed layouts are kept under a hash of their inputs in `build/flow-cache`, so an unchanged block is timed again without being routed again. `make flow` runs it, and `make layout-plot` draws the plot below with the klayout module of `$PYTHON_EXE` from the routed DEFs.
+
+![Routed logic blocks](doc/plots/layout.png)
+
+| Block | Cells | Cell area (um2) | Setup slack slow / fast (ps) | Hold slack slow / fast (ps) | Route violations |
+|---|---|---|---|---|---|
+| `coulane_tx` | 4,942 | 738.1 | 3.0 / 124.9 | 32.4 / 9.6 | 0 |
+| `rx_lane`, placed sixteen times | 4,214 | 532.1 | -811.7 / -596.3 | 39.9 / 12.2 | 0 |
+| `rx_common` | 5,165 | 609.9 | 9.3 / 102.1 | 38.1 / 12.0 | 0 |
+
+These are layout figures of the logic from the flow run `build/flow4` of this tree, 3,048 CPU s and 11 minutes of wall time on 8 cores. The hold and routing rows are met. Both setup rows miss in `rx_lane`, after three recorded attempts ([doc/notes/flow-timing.md](doc/notes/flow-timing.md)). Each FIFO entry is written 250 to 750 ps before the word clock edge that hands out its word. So the entry has 250 ps to reach every flop that takes that word, and the marker flag on the word must reach `rx_common` on the same edge. A read register on the 2 GHz clock would close it at the cost of half a word clock of latency. That register is not built, so both rows stay in `signoff/pending`.
+
+## Timing budget
+
+`budget/budget.py` turns the model's eye at lane 7 into a dual-Dirac bathtub. It adds the slicer input's noise and the clock receiver's jitter, each from a `.noise` run of the schematic at the same corner, and an assumed 1 mV rms for the slicer and 0.5 ps rms for every other clock stage ([doc/budget.md](doc/budget.md)). The model bench runs it at every corner and prints `margin_ui_1e12` for the stretch row. The margins are model estimates over 637 bits of the model's eye: 0.720 UI at tt (1.015 mV, 0.540 ps rms), 0.707 UI at ss (1.019 mV, 0.591 ps rms) and 0.731 UI at ff (1.013 mV, 0.519 ps rms), against at least 0.3 UI. These come from model bench runs at each corner on commit 006c09a of the budget's branch.
+
+![Bathtub at ss](doc/plots/bathtub_ss.png)
 
 ## Layout of the repository
 
@@ -141,7 +165,9 @@ The plot shows lane 7's deskew and reference codes through one bring-up on the m
 | `rtl/` | the logic's TX and RX halves |
 | `model/` | the real-number model and its generated parameter files |
 | `benches/` | ngspice benches, one folder a block, the lane, TX, duty, offset, model and logic benches |
-| `tools/` | netlisting, the ngspice runner, the measurement code, the sign-off time table and the logic's block synthesis |
+| `flow/` | the logic's OpenROAD flow script, its SDCs and the layout plot |
+| `budget/` | the timing budget at 1e-12 and its bathtub plot |
+| `tools/` | netlisting, the ngspice runner, the measurement code, the sign-off time table and the logic's first block synthesis |
 | `tests/` | known-answer tests, with their inputs in `tests/cases/` |
 | `doc/` | design review, logic and model guides, measurement definitions, datasheet, design notes and plots |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
