@@ -275,11 +275,11 @@ under a key without a colon.
        CI.
      - The flow would not fit CI
      - The RX half is a lane block, placed sixteen times, and a common block, so the flow runs on three
-       blocks: ``coulane_tx`` (4,942 cells), ``rx_lane`` (4,214) and ``rx_common`` (5,165), each routed
+       blocks: ``coulane_tx`` (4,942 cells), ``rx_lane`` (4,214) and ``rx_common`` (5,159), each routed
        with no violation left.
      - The ``flow`` bench (project rows ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast``,
        ``flow_hold_fast`` and ``flow_route_violations``) prints each block's cells, slacks, violations
-       and CPU time. The hold and routing rows are met; both setup rows miss at the lane FIFO crossing
+       and CPU time. The hold and routing rows are met; both setup rows miss at the lane FIFO crossing (and the slow one in the sequencer of ``rx_common``)
        and stay in ``signoff/pending`` (``doc/notes/flow-timing.md``). Planted fault
        ``flow_gearbox_hold_multicycle``.
    * - C23

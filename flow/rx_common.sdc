@@ -53,8 +53,7 @@ set_output_delay 400 {*}$word [get_ports phase_end]
 set_output_delay 550 {*}$word [get_ports go_code*]
 
 # Lane status, which rx_lane delivers from registers by 250 ps, the marker flag by 350 ps and at_target
-# by 450 ps, each plus 50 ps of wire (rx_lane.sdc holds the lane to these). The at_target flags go
-# straight into a register here.
+# by 450 ps, each plus 50 ps of wire (rx_lane.sdc holds the lane to these)
 set_input_delay 300 {*}$word [get_ports {locked* has_errors* window_failed* refine_done* clipped* hopped*
   aligned* kept_phase*}]
 set_input_delay 400 {*}$word [get_ports marker_now*]

@@ -102,18 +102,8 @@ module rx_common #(
   assign slicer_enable = {LANES{enable}};
   assign long_order = test_pattern == coulane_pkg::PATTERN_PRBS31;
 
-  // Take the lanes' at_target flags through a register. Each lane compares its code with the target late
-  // in the word clock, and the sequencer's reduction of all sixteen flags into its next state does not fit
-  // behind that compare. The moves then settle one word clock longer than settle_words.
-  logic [LANES-1:0] at_target_held;
-  always_ff @(posedge word_clock or posedge word_reset) begin
-    if (word_reset) at_target_held <= '0;
-    else at_target_held <= at_target;
-  end
-
   rx_sequencer #(.LANES(LANES)) sequencer (
     .*,
-    .at_target(at_target_held),
     .clock(word_clock),
     .reset(word_reset),
     .slicer_enable(enable)

@@ -145,9 +145,9 @@ The `flow` bench (`flow/flow.py`) takes each of the three logic blocks through t
 |---|---|---|---|---|---|
 | `coulane_tx` | 4,942 | 738.1 | 3.0 / 124.9 | 32.4 / 9.6 | 0 |
 | `rx_lane`, placed sixteen times | 4,214 | 532.1 | -811.7 / -596.3 | 39.9 / 12.2 | 0 |
-| `rx_common` | 5,165 | 609.9 | 9.3 / 102.1 | 38.1 / 12.0 | 0 |
+| `rx_common` | 5,159 | 604.0 | -60.2 / 98.6 | 43.8 / 15.4 | 0 |
 
-These are layout figures of the logic from the flow run `build/flow4` of this tree, 3,048 CPU s and 11 minutes of wall time on 8 cores. The hold and routing rows are met. Both setup rows miss in `rx_lane`, after three recorded attempts ([doc/notes/flow-timing.md](doc/notes/flow-timing.md)). Each FIFO entry is written 250 to 750 ps before the word clock edge that hands out its word. So the entry has 250 ps to reach every flop that takes that word, and the marker flag on the word must reach `rx_common` on the same edge. A read register on the 2 GHz clock would close it at the cost of half a word clock of latency. That register is not built, so both rows stay in `signoff/pending`.
+These are layout figures of the logic from the flow runs `build/flow4` (`coulane_tx` and `rx_lane`, 3,048 CPU s and 11 minutes of wall time for all three blocks on 8 cores) and `build/flow5` (`rx_common` routed again, 1,459 CPU s). The hold and routing rows are met. Both setup rows miss in `rx_lane`, and the slow one also in `rx_common`, after three recorded attempts ([doc/notes/flow-timing.md](doc/notes/flow-timing.md)). Each FIFO entry is written 250 to 750 ps before the word clock edge that hands out its word. So the entry has 250 ps to reach every flop that takes that word, and the marker flag on the word must reach `rx_common` on the same edge. A read register on the 2 GHz clock would close it at the cost of half a word clock of latency. That register is not built, so both rows stay in `signoff/pending`. In `rx_common` the sequencer's fold of the sixteen `at_target` flags misses by 60.2 ps at slow. A register on those flags met it in the third attempt, but it changed the coarse phase that the logic keeps at ss, and with it the lane's CK high time before the first compared bit, so it was taken out again.
 
 ## Timing budget
 

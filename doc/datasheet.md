@@ -148,7 +148,7 @@ From the `offset` bench (`benches/offset/offset.py`) in the clean-clone sign-off
 
 ## Logic
 
-From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 0bacaff (model with the real logic on parameters that the bench extracts at tt in the same command, Verilator; reset test in Icarus): 40 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 48,170 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost, and one drifts a deskew line of about 1.2 UI where no neighbouring eye fits whole. The RX common block takes the lanes' `at_target` flags through a register, so each deskew move settles one word clock longer than its `settle_words`. Bring-up takes about 6,500 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
+From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 0bacaff (model with the real logic on parameters that the bench extracts at tt in the same command, Verilator; reset test in Icarus): 40 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 48,170 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost, and one drifts a deskew line of about 1.2 UI where no neighbouring eye fits whole. Bring-up takes about 6,500 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
 
 ## Model
 
@@ -177,15 +177,15 @@ From the `model` bench's budget (`budget/budget.py`, [budget.md](budget.md)), ru
 
 ## Logic layout
 
-From the `flow` bench (`flow/flow.py`): each logic block synthesised by Yosys at the slow library corner, placed, clock-tree built, repaired at both corners and routed by the stock OpenROAD flow on the asap7 platform, then timed at the slow (WC) and fast (BC) library corners with the routed wires extracted and a 5 % derate. Run `build/flow4` of this tree on this machine, two threads a block.
+From the `flow` bench (`flow/flow.py`): each logic block synthesised by Yosys at the slow library corner, placed, clock-tree built, repaired at both corners and routed by the stock OpenROAD flow on the asap7 platform, then timed at the slow (WC) and fast (BC) library corners with the routed wires extracted and a 5 % derate. Runs `build/flow4` (`coulane_tx`, `rx_lane`) and `build/flow5` (`rx_common`) on this machine, two threads a block.
 
 | Block | Cells | Cell area (um2) | Die (um) | Setup slack slow / fast (ps) | Hold slack slow / fast (ps) | Route violations |
 |---|---|---|---|---|---|---|
 | `coulane_tx` | 4,942 | 738.1 | 44.5 x 44.5 | 3.0 / 124.9 | 32.4 / 9.6 | 0 |
 | `rx_lane` (one of sixteen) | 4,214 | 532.1 | 38.5 x 38.5 | -811.7 / -596.3 | 39.9 / 12.2 | 0 |
-| `rx_common` | 5,165 | 609.9 | 39.4 x 39.4 | 9.3 / 102.1 | 38.1 / 12.0 | 0 |
+| `rx_common` | 5,159 | 604.0 | 38.9 x 38.9 | -60.2 / 98.6 | 43.8 / 15.4 | 0 |
 
-Both setup rows miss in `rx_lane`: the FIFO entry has 250 ps to reach the flops that take the word it hands out, and the marker flag on that word must reach `rx_common` on the same edge ([notes/flow-timing.md](notes/flow-timing.md)).
+Both setup rows miss in `rx_lane`, and the slow one also in `rx_common` (the sequencer's fold of the sixteen `at_target` flags): the FIFO entry has 250 ps to reach the flops that take the word it hands out, and the marker flag on that word must reach `rx_common` on the same edge ([notes/flow-timing.md](notes/flow-timing.md)).
 
 ![Routed logic blocks](plots/layout.png)
 

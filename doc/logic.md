@@ -14,7 +14,7 @@ Latency is counted from the TX word clock edge that accepts a word to the RX wor
 
 The FIFO restart samples the write pointer on both edges of the read clock. A write seen between the two samples was made 0 to 250 ps before the rising edge. The read pointer is then set so that 250 to 750 ps separate each write from its read. A restart moves the read pointer only where the spacing had left that window, and every such move relocks the lane's PRBS checkers.
 
-A few registers exist for the routed blocks' timing (`flow/`, [notes/flow-timing.md](notes/flow-timing.md)), and none moves a user word. The TX registers the gearbox's load strobe on the 2 GHz rising edge from the middle flag of the cycle before. Each RX lane takes the middle flag from `rx_common` on the falling edge a cycle after its launch. It takes each FIFO restart from a flop a word clock after its request, and it searches for the framing word in the window of the word before. Each lane hands its register to `rx_common` from a read register, so a register read still returns its data one word clock after the address. `rx_common` takes the lanes' `at_target` flags through a register, so each deskew move settles one word clock longer than `settle_words`.
+A few registers exist for the routed blocks' timing (`flow/`, [notes/flow-timing.md](notes/flow-timing.md)), and none moves a user word. The TX registers the gearbox's load strobe on the 2 GHz rising edge from the middle flag of the cycle before. Each RX lane takes the middle flag from `rx_common` on the falling edge a cycle after its launch. It takes each FIFO restart from a flop a word clock after its request, and it searches for the framing word in the window of the word before. Each lane hands its register to `rx_common` from a read register, so a register read still returns its data one word clock after the address.
 
 ## Bring-up
 
