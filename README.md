@@ -59,42 +59,49 @@ The lane bench at tt cost 1494 CPU seconds for 1024 compared bits in the clean-c
 
 ## Cost of sign-off
 
-The clean-clone `.ci/run` of commit 73d1fb7 took 37.0 minutes of wall time (2218 s) and 3.55 CPU hours (user and system of every process it waited for) on 8 cores, with an empty HOME and `FARM_NGSPICE=0`, and ended SIGNOFF OPEN. The spec check took 1709 s and the faults 435 s of it. On that machine `ngspice` is a single build, and `FARM_NGSPICE=0` changes nothing. Its CPU time per deck is that of a stock build on a faster processor: the lane's cost deck at tt took 49.2 CPU s (run `build/cost_probe/run1`), against 68.6 s for the stock build and 17.7 s for the fast build on the machine of the clean-clone run of commit 0bacaff, which took 57.3 minutes and 5.48 CPU hours. Scaled by that ratio of 1.40, the run of 73d1fb7 would take about 52 minutes on the earlier machine (estimate). On 2 cores its CPU would take at least 106 minutes on the faster machine and about 149 minutes on the earlier one, so `plan_ci_two_cores` stays in `signoff/pending`. `.ci/run` ends with the table below, which `tools/time_table.py` reads from the sign-off's own run folders: the command benches run under `tools/timed.py`, which records each one's CPU and wall seconds, and the deskew deck prints ngspice's analysis time. The allowances are in `tools/time_allowance.toml`, and their sum spread over 8 cores fits 60 minutes.
+The clean-clone `.ci/run` of commit 4599917 took 53.6 minutes of wall time (3218 s) and 5.76 CPU hours (user and system of every process it waited for) on 8 cores of this machine, with an empty HOME, and ended SIGNOFF OPEN with only the items of `signoff/pending` open. The spec check took 2307 s and the faults 802 s of it. The flow bench added 3297 CPU s and 764 s of wall time to the spec check, and its fault reroutes the TX block in 1448 CPU s and 797 s. The earlier clean-clone run of 73d1fb7 took 37.0 minutes and 3.55 CPU hours on a machine whose ngspice ran the lane's cost deck 1.40 times faster, so the two do not compare one for one. On 2 cores the CPU of this run would take at least 178 minutes, so `plan_ci_two_cores` stays in `signoff/pending`. `.ci/run` ends with the table below, which `tools/time_table.py` reads from the sign-off's own run folders: the command benches run under `tools/timed.py`, which records each one's CPU and wall seconds, and the deskew deck prints ngspice's analysis time. The allowances are in `tools/time_allowance.toml`. Each sits above its bench's measured cost, and their sum is no estimate of a run.
 
 | Fault | Bench | Corner | CPU s | Wall s | Allowed CPU s | |
 |---|---|---|---|---|---|---|
-| - | deskew | ff | 679 | 679 | 1100 |  |
-| - | deskew | ss | 610 | 610 | 1100 |  |
-| - | deskew | tt | 609 | 609 | 1100 |  |
-| - | duty | ff | 297 | 326 | 600 |  |
-| - | duty | ss | 262 | 259 | 600 |  |
-| - | duty | tt | 299 | 280 | 600 |  |
-| - | lane | ff | 1590 | 1194 | 2500 |  |
-| - | lane | ss | 1511 | 1217 | 2500 |  |
-| - | lane | ss_wire_scale_2.0 | 510 | 660 | 2500 |  |
-| - | lane | tt | 1496 | 1174 | 2500 |  |
-| - | logic | tt | 598 | 578 | 900 |  |
-| - | model | ff | 404 | 393 | 1100 |  |
-| - | model | ss | 632 | 596 | 1100 |  |
-| - | model | tt | 376 | 346 | 1100 |  |
-| - | offset | ff | 195 | 168 | 700 |  |
-| - | offset | ss | 168 | 147 | 700 |  |
-| - | offset | tt | 205 | 178 | 700 |  |
-| - | tx | ff | 198 | 176 | 400 |  |
-| - | tx | ss | 127 | 118 | 400 |  |
-| - | tx | tt | 158 | 144 | 400 |  |
-| - | tx_mismatch | ss | 278 | 215 | 700 |  |
-| - | tx_mismatch | tt | 334 | 254 | 700 |  |
-| reference_dac_shunt_open | model | ss | 599 | 432 | 1100 |  |
-| rx_clock_spine_section_resistor | model | ss | 546 | 399 | 1100 |  |
-| selector_switch_narrow | tx | ff | 200 | 102 | 400 |  |
-| selector_switch_narrow | tx | ss | 131 | 68 | 400 |  |
-| selector_switch_narrow | tx | tt | 159 | 81 | 400 |  |
+| - | deskew | ff | 959 | 960 | 1100 |  |
+| - | deskew | ss | 760 | 761 | 1100 |  |
+| - | deskew | tt | 777 | 777 | 1100 |  |
+| - | duty | ff | 284 | 288 | 600 |  |
+| - | duty | ss | 253 | 431 | 600 |  |
+| - | duty | tt | 269 | 498 | 600 |  |
+| - | flow | tt | 3297 | 764 | 4500 |  |
+| - | lane | ff | 1592 | 1600 | 2500 |  |
+| - | lane | ss | 1580 | 1639 | 2500 |  |
+| - | lane | ss_wire_scale_2.0 | 470 | 999 | 2500 |  |
+| - | lane | tt | 1594 | 1642 | 2500 |  |
+| - | logic | tt | 588 | 943 | 900 |  |
+| - | model | ff | 561 | 585 | 1100 |  |
+| - | model | ss | 754 | 935 | 1100 |  |
+| - | model | tt | 500 | 483 | 1100 |  |
+| - | offset | ff | 243 | 213 | 700 |  |
+| - | offset | ss | 213 | 190 | 700 |  |
+| - | offset | tt | 256 | 223 | 700 |  |
+| - | rx_clock_mismatch | ss | 190 | 208 | 500 |  |
+| - | rx_clock_mismatch | tt | 204 | 219 | 500 |  |
+| - | tx | ff | 358 | 293 | 400 |  |
+| - | tx | ss | 180 | 171 | 400 |  |
+| - | tx | tt | 333 | 282 | 400 |  |
+| - | tx_mismatch | ss | 301 | 239 | 700 |  |
+| - | tx_mismatch | tt | 503 | 356 | 700 |  |
+| duty_loop_single_devices | rx_clock_mismatch | ss | 136 | 100 | 500 |  |
+| duty_loop_single_devices | rx_clock_mismatch | tt | 166 | 140 | 500 |  |
+| fifo_restart_wrong_entry | logic | tt | 564 | 410 | 900 |  |
+| flow_gearbox_hold_multicycle | flow | tt | 1448 | 797 | 4500 |  |
+| reference_dac_shunt_open | model | ss | 686 | 588 | 1100 |  |
+| rx_clock_spine_section_resistor | model | ss | 641 | 540 | 1100 |  |
+| selector_switch_narrow | tx | ff | 322 | 190 | 400 |  |
+| selector_switch_narrow | tx | ss | 127 | 70 | 400 |  |
+| selector_switch_narrow | tx | tt | 250 | 154 | 400 |  |
 
-CPU of every bench run: 13170 s (3.66 h) against 27400 s allowed; spread over 8 cores at least 27.4 min, over 2 cores at least 109.7 min
-Longest run: lane at ss, 1217 s of wall time
+CPU of every bench run: 21358 s (5.93 h) against 39300 s allowed; spread over 8 cores at least 44.5 min, over 2 cores at least 178.0 min
+Longest run: lane at tt, 1642 s of wall time
 
-The lane at each corner is the longest item: 250 to 320 CPU s of extraction, training and settle deck, then two runs of 36 ns side by side. The deskew deck runs its 128 codes one after the other in one ngspice process, and the faults run after the spec check, so the selector fault's three tx runs and the two model faults' runs at ss add their wall time at the end.
+The lane at each corner is the longest item: about 265 CPU s of extraction, training and settle deck, then two runs of 36 ns side by side. The deskew deck runs its 128 codes one after the other in one ngspice process. The faults run after the spec check, so the flow fault's TX route and the model faults' runs at ss add their wall time at the end.
 
 ## Sign-off
 
