@@ -11,9 +11,10 @@ export SYNTH_HDL_FRONTEND = slang
 # Leave adders to abc. The platform's adder cells chain the 32-bit word counter's carry through 32 half adders.
 export ADDER_MAP_FILE =
 
-# Map for speed against half the 2 GHz period. abc sees neither the port budgets nor the 250 ps bound
-# of the lane FIFO crossing, and against the whole period it leaves chains of four and five slow OR
-# gates on paths that the placed block then misses.
+# Map against 200 ps rather than the 500 ps period that the flow reads from the SDC. abc sees neither the
+# port budgets nor the 250 ps bound of the lane FIFO crossing. Together with the budgets of the second
+# attempt this cut the cells by 2 to 5 %, but the chains of four and five OR gates in rx_common's
+# sequencer stayed as they were (doc/notes/flow-timing.md), so the setting is not what closed any path.
 export ABC_CLOCK_PERIOD_IN_PS = 200
 
 # Buffer the inputs only. An output leaves from its last gate, and the repair buffers any output that

@@ -158,7 +158,7 @@ These are layout figures of the logic from the flow runs `build/flow4` (`coulane
 
 ## Timing budget
 
-`budget/budget.py` turns the model's eye at lane 7 into a dual-Dirac bathtub. It adds the slicer input's noise and the clock receiver's jitter, each from a `.noise` run of the schematic at the same corner, and an assumed 1 mV rms for the slicer and 0.5 ps rms for every other clock stage ([doc/budget.md](doc/budget.md)). The model bench runs it at every corner and prints `margin_ui_1e12` for the stretch row. The margins are model estimates over 637 bits of the model's eye: 0.720 UI at tt (1.015 mV, 0.540 ps rms), 0.707 UI at ss (1.019 mV, 0.591 ps rms) and 0.731 UI at ff (1.013 mV, 0.519 ps rms), against at least 0.3 UI. These come from model bench runs at each corner on commit 006c09a of the budget's branch.
+`budget/budget.py` turns the model's eye at lane 7 into a dual-Dirac bathtub. It adds the slicer input's noise and the clock receiver's jitter, each from a `.noise` run of the schematic at the same corner, and an assumed 1 mV rms for the slicer and 0.5 ps rms for every other clock stage ([doc/budget.md](doc/budget.md)). The model bench runs it at every corner and prints `margin_ui_1e12` for the stretch row. The margins are model estimates over 637 bits of the model's eye: 0.720 UI at tt (1.015 mV, 0.540 ps rms), 0.707 UI at ss (1.019 mV, 0.591 ps rms) and 0.731 UI at ff (1.013 mV, 0.519 ps rms), against at least 0.3 UI. These come from model bench runs at each corner on commit 006c09a of the budget's branch, and the clean-clone sign-off run of commit 4599917 printed the same figures.
 
 ![Bathtub at ss](doc/plots/bathtub_ss.png)
 

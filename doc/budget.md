@@ -49,7 +49,7 @@ The margin covers only the eye's opening in time and the random noise and jitter
 | tt | 0.720 | 0.037 to 0.882 | 1.015 | 0.540 | 637 | `build/budget_tt` |
 | ff | 0.731 | 0.034 to 0.884 | 1.013 | 0.519 | 637 | `build/budget_ff` |
 
-Each row comes from `signoff sim signoff/coulane.toml model --corner X --out build/budget_X -j 2` (model) on the tree of commit 006c09a, the ss row being the run the bathtub plot is drawn from. The margins lie about 0.4 UI above the stretch row: at tt the sigma of each edge would have to grow from 0.56 to about 2.4 ps rms, (0.845 - 0.3) UI over 2 Q, before the row is missed, which is 4.8 times the assumed 0.5 ps rms of unsimulated jitter taken alone. The stretch row `margin_1e12` asks for at least 0.3 UI at every corner.
+Each row comes from `signoff sim signoff/coulane.toml model --corner X --out build/budget_X -j 2` (model) on the tree of commit 006c09a; the bathtub plot is drawn from a run at ss of that branch. The clean-clone sign-off run of commit 4599917 printed the same margins, noise and jitter at all three corners. The margins lie about 0.4 UI above the stretch row: at tt the sigma of each edge would have to grow from 0.56 to about 2.4 ps rms, (0.845 - 0.3) UI over 2 Q, before the row is missed, which is 4.8 times the assumed 0.5 ps rms of unsimulated jitter taken alone. The stretch row `margin_1e12` asks for at least 0.3 UI at every corner.
 
 ## Running it
 

@@ -7,7 +7,7 @@ The `flow` bench (`flow/flow.py`) takes `coulane_tx`, `rx_lane` and `rx_common` 
 | Attempt | Change | coulane_tx setup slow / fast (ps) | rx_lane setup slow / fast (ps) | rx_common setup slow / fast (ps) | Worst hold slow / fast (ps) | CPU s, wall |
 |---|---|---|---|---|---|---|
 | 1 | First constraints; each block's register read and lane status budgets as first guessed, abc at the 500 ps period, a buffer on every port | -17.7 / 114.3 | -83.7 / 4.7 | -388.1 / -234.4 | 38.6 / 12.3 | 3418, 12.4 min |
-| 2 | Inter-block budgets taken from the launches that attempt 1 measured; abc at 200 ps; inputs buffered only | 3.0 / 124.9 | -84.0 / 4.7 | -55.7 / 97.7 | 31.4 / 9.3 | 3129, 11.0 min |
+| 2 | Inter-block budgets taken from the launches that attempt 1 measured; abc at 200 ps (2 to 5 % fewer cells, the same OR chains in the sequencer); inputs buffered only | 3.0 / 124.9 | -84.0 / 4.7 | -55.7 / 97.7 | 31.4 / 9.3 | 3129, 11.0 min |
 | 3 | The marker flag taken from the word handed out, as the logic needs (below); the lanes' `at_target` flags registered in `rx_common`; the counter compares split 570 / 620 ps | 3.0 / 124.9 | -811.7 / -596.3 | 9.3 / 102.1 | 32.4 / 9.6 | 2789, 9.8 min |
 
 Each attempt routed every block with no violation left.
