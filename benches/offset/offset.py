@@ -475,6 +475,115 @@ def supply_volts(corner):
     return float(match.group(1))
 
 
+# DAC step response
+
+# The even DAC steps from code 0 to 64 and back, with the slicer it drives clocked and loaded as in the lane.
+# Each half lasts about 3.5 of the slowest corner's time constants, and an exponential fitted to it gives
+# the time constant and the settled level.
+STEP_CODES = (0, 64)
+STEP_AT = 1e-9
+STEP_HALF = 30e-9
+STEP_EDGE = 20e-12
+FIT_FROM = 0.3e-9
+SETTLED_SPAN = 0.5e-9
+FIT_RESIDUAL = 0.01
+
+
+def step_sources(side, start, end, up, down, edge=STEP_EDGE):
+    """Register outputs behind 1 kohm that step the code from start to end at up and back at down."""
+    lines = []
+    for bit in range(7):
+        first, second = (start >> bit) & 1, (end >> bit) & 1
+        if first == second:
+            lines.append(f"v{side}{bit} {side}_bit{bit} 0 {{vdd*{first}}}")
+        else:
+            a, b = f"{{vdd*{first}}}", f"{{vdd*{second}}}"
+            lines.append(f"v{side}{bit} {side}_bit{bit} 0 pwl(0 {a} {up:.4e} {a} {up + edge:.4e} {b} "
+                         f"{down:.4e} {b} {down + edge:.4e} {a})")
+        lines.append(f"r{side}{bit} {side}_bit{bit} {side}_code{bit} {{1k*res_scale}}")
+    return "\n".join(lines)
+
+
+def clock_average(time, wave, period=PERIOD):
+    """The wave averaged over one clock period, which removes the slicer's kickback."""
+    points = 25
+    grid = numpy.arange(time[0], time[-1], period / points)
+    smooth = numpy.convolve(numpy.interp(grid, time, wave), numpy.ones(points) / points, mode="valid")
+    return grid[points // 2: points // 2 + len(smooth)], smooth
+
+
+def step_fit(time, wave, start, stop):
+    """Time constant (s) and settled level of one step, by an exponential fitted from start to stop.
+
+    Returns the time constant, the level before the step, the settled level and the fit's rms residual
+    as a share of the step; a step that is not first order within FIT_RESIDUAL fails.
+    """
+    grid, smooth = clock_average(time, wave)
+    before = smooth[(grid > start - SETTLED_SPAN) & (grid < start)]
+    keep = (grid > start + FIT_FROM) & (grid < stop)
+    if len(before) < 10 or keep.sum() < 50:
+        raise BenchError("the DAC step record does not cover the step and the span before it")
+    t, v = grid[keep] - start, smooth[keep]
+    low = before.mean()
+    if abs(v[-1] - low) < 0.01:
+        raise BenchError(f"the DAC step moves the output by {1000 * (v[-1] - low):.2f} mV only")
+
+    # Fit v = final - (final - first) exp(-t / tau) by a log-linear start and a search on tau.
+    def residual(tau):
+        basis = numpy.vstack([numpy.ones_like(t), numpy.exp(-t / tau)]).T
+        coefficients, *_ = numpy.linalg.lstsq(basis, v, rcond=None)
+        return numpy.sqrt(numpy.mean((basis @ coefficients - v) ** 2)), coefficients
+    taus = numpy.geomspace(0.1e-9, 100e-9, 400)
+    errors = [residual(tau)[0] for tau in taus]
+    best = int(numpy.argmin(errors))
+    if best in (0, len(taus) - 1):
+        raise BenchError("the DAC step's time constant lies outside 0.1 to 100 ns")
+    lower, upper = taus[best - 1], taus[best + 1]
+    for _ in range(40):
+        a, b = lower + 0.382 * (upper - lower), lower + 0.618 * (upper - lower)
+        if residual(a)[0] < residual(b)[0]:
+            upper = b
+        else:
+            lower = a
+    tau = 0.5 * (lower + upper)
+    error, (final, _) = residual(tau)
+    share = error / abs(final - low)
+    if share > FIT_RESIDUAL:
+        raise BenchError(f"the DAC step is not first order: the fit leaves {100 * share:.2f} % of the step")
+    return tau, low, final, share
+
+
+def dac_step(corner, folder):
+    """Rise and fall time constants of the nominal DAC into its clocked slicer, in s, with the fits' residuals."""
+    folder = pathlib.Path(folder)
+    up, down = STEP_AT, STEP_AT + STEP_HALF
+    stop = down + STEP_HALF
+    middle = 0.5 * sum(EYE_LEVELS[corner])
+    body = lane_front({side: "" for side in SLICERS}, f"dc {2 * middle:.4f}") + f"""
+{step_sources('even', STEP_CODES[0], STEP_CODES[1], up, down)}
+{code_sources('odd', STEP_CODES[1] // 2 + 0.5)}
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 2p {stop:.4e} 0 5p
+wrdata step.txt v(reference_even)
+echo "offset deck done"
+.endc
+.end
+"""
+    log = run_deck("offset dac step", body, corner, folder, "step", None)
+    finished(log, folder, "step")
+    record = read_record(folder / "step.txt", ["v(reference_even)"])
+    time, wave = record["time"], record["v(reference_even)"]
+    rise = step_fit(time, wave, up + STEP_EDGE / 2, down)
+    fall = step_fit(time, wave, down + STEP_EDGE / 2, stop)
+    return {"rise_s": rise[0], "fall_s": fall[0], "low_v": rise[1], "high_v": rise[2],
+            "residual": max(rise[3], fall[3])}
+
+
 # functions for the model bench
 
 def dac_levels(corner, folder):
