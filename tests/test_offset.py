@@ -12,6 +12,7 @@ import offset  # noqa: E402
 
 TRIM = tomllib.loads((ROOT / "tests" / "cases" / "offset_trim.toml").read_text())
 RAMP = tomllib.loads((ROOT / "tests" / "cases" / "offset_trip.toml").read_text())["ramp"]
+SEARCH = tomllib.loads((ROOT / "tests" / "cases" / "offset_search.toml").read_text())
 COLUMNS = ["v(in)", "v(reference)", "v(clock)", "v(q)"]
 
 
@@ -275,7 +276,9 @@ def test_bisection_matches_the_full_sweep(case, shift):
     windows, solved = offset.search_windows(solver(tables), nominal, offsets, case["low"], case["high"])
     print(f"{case['name']}, nominal {1000 * BISECT[shift]:.3f} mV off: {windows}, {solved} codes solved")
     for side in offset.SLICERS:
-        assert windows[side] == offset.trim(tables[side], offsets[side], case["low"], case["high"])
+        assert list(windows[side]) == ["settled"]
+        settled = offset.settled_rule(windows[side]["settled"])
+        assert settled == offset.trim(tables[side], offsets[side], case["low"], case["high"])
         assert solved[side] <= BISECT["most_points"]
     if shift == "small_shift" and "window" in case:
         assert max(solved.values()) <= BISECT["warm_points"]
@@ -287,8 +290,8 @@ def test_bisection_pairs_the_two_dacs():
     offsets = {"even": 0.014, "odd": -0.014}
     windows, _ = offset.search_windows(solver(tables, log), ideal_levels(), offsets, 0.060, 0.2095)
     print(f"pairs {log}, windows {windows}")
-    assert windows["even"][1] == (14, 55)
-    assert windows["odd"][1] == (13, 54)
+    assert windows["even"]["settled"] == (14, 55)
+    assert windows["odd"]["settled"] == (13, 54)
     assert all(len(pair) == 2 for pairs in log for pair in pairs)
     assert log[0][0] == (13, 21)
 
@@ -348,3 +351,176 @@ def test_dac_levels_file_of_one_side(tmp_path):
         offset.read_levels(path)
     with pytest.raises(offset.BenchError):
         offset.read_levels(path, count=4, sides=("even",))
+
+
+# reference search with the DAC's dynamics
+
+def search_levels():
+    return SEARCH["dac"]["step"] * numpy.arange(offset.CODES)
+
+
+def run_search(case, tau=SEARCH["dac"]["tau"], levels=None, timing=offset.TIMING):
+    levels = search_levels() if levels is None else levels
+    result = offset.reference_search(levels, case["offset"], case["low"], case["high"], tau, timing)
+    print(f"{case.get('name', 'case')} at {1e9 * tau:.4g} ns: code {result[0]}, up {result[1]}, "
+          f"down {result[2]}, failed {result[3]}")
+    return result
+
+
+def test_lag_in_the_middle_of_a_sweep():
+    step, lag = SEARCH["dac"]["step"], SEARCH["lag"]
+    references = offset.sweep_references(search_levels(), SEARCH["dac"]["tau"])
+    code = lag["code"]
+    up = (references["up"][code] - step * code) / step
+    down = (references["down"][code] - step * code) / step
+    print(f"lag at code {code}: up {up} codes, down {down} codes")
+    assert up == pytest.approx([-lag["first"], -lag["last"]], abs=lag["tolerance"])
+    assert down == pytest.approx([lag["first"], lag["last"]], abs=lag["tolerance"])
+
+
+def test_hold_starts_from_the_lock_code():
+    step, tau = SEARCH["dac"]["step"], SEARCH["dac"]["tau"]
+    references = offset.sweep_references(search_levels(), tau)
+    timing = offset.TIMING
+    residual = references["up"][0, 0] / (step * timing.lock)
+    expected = SEARCH["lag"]["hold_share"] * numpy.exp(-timing.uncounted * timing.word / tau)
+    print(f"share of the lock code's level left at code 0: {residual:.4g}, expected {expected:.4g}")
+    assert residual == pytest.approx(expected, rel=0.01)
+    top = references["down"][offset.CODES - 1] / (step * (offset.CODES - 1))
+    assert top == pytest.approx([1.0, 1.0], abs=1e-4)
+
+
+@pytest.mark.parametrize("case", SEARCH["case"] + SEARCH["even"],
+                         ids=[c["name"] for c in SEARCH["case"] + SEARCH["even"]])
+def test_settled_dac_gives_the_settled_window(case):
+    code, up, down, failed = run_search(case, SEARCH["dac"]["settled_tau"])
+    settled = offset.trim(search_levels(), case["offset"], case["low"], case["high"])
+    assert list(up) == list(down) == case["settled"] == list(settled[1])
+    assert settled[0] == case["settled_code"]
+    assert code == (case["code"] if case in SEARCH["even"] else case["settled_code"])
+    assert not failed
+
+
+@pytest.mark.parametrize("case", SEARCH["even"], ids=[c["name"] for c in SEARCH["even"]])
+def test_even_settled_window_rounds_one_code_above_the_settled_rule(case):
+    code, up, _, _ = run_search(case, SEARCH["dac"]["settled_tau"])
+    length = up[1] - up[0] + 1
+    assert length % 2 == 0
+    assert code == up[0] + length // 2 == case["settled_code"] + 1
+
+
+@pytest.mark.parametrize("case", SEARCH["case"], ids=[c["name"] for c in SEARCH["case"]])
+def test_lag_moves_the_up_window_up_and_the_down_window_down(case):
+    code, up, down, failed = run_search(case)
+    settled = case["settled"]
+    assert list(up) == case["up"]
+    assert list(down) == case["down"]
+    assert code == case["code"]
+    assert not failed
+    up_shift = 0.5 * (up[0] + up[1] - settled[0] - settled[1])
+    down_shift = 0.5 * (down[0] + down[1] - settled[0] - settled[1])
+    print(f"up window {up_shift:+.1f} codes, down window {down_shift:+.1f} codes from the settled one")
+    assert 1.0 <= up_shift <= 2.0
+    assert -2.0 <= down_shift <= -1.0
+    assert abs(code - case["settled_code"]) <= 1
+
+
+@pytest.mark.parametrize("case", SEARCH["case"], ids=[c["name"] for c in SEARCH["case"]])
+def test_doubled_time_constant_moves_the_windows_further(case):
+    _, up, down, _ = run_search(case, 2 * SEARCH["dac"]["tau"])
+    assert list(up) == case["double_tau_up"]
+    assert list(down) == case["double_tau_down"]
+    assert list(up) != case["up"] and list(down) != case["down"]
+
+
+def test_shifted_dac_with_the_opposite_offset_gives_the_same_windows():
+    case = SEARCH["case"][0]
+    shifted = search_levels() + 0.010
+    moved = dict(case, offset=case["offset"] - 0.010)
+    assert run_search(moved, levels=shifted)[1:3] == run_search(case)[1:3]
+
+
+@pytest.mark.parametrize("case", SEARCH["flagged"], ids=[c["name"] for c in SEARCH["flagged"]])
+def test_window_at_an_end_or_empty_is_flagged(case):
+    for tau in (SEARCH["dac"]["settled_tau"], SEARCH["dac"]["tau"]):
+        code, up, down, failed = run_search(case, tau)
+        assert failed
+        if "touches" not in case:
+            assert code is None and up == down == (None, None)
+        elif case["touches"] == 0:
+            assert up[0] == 0
+        else:
+            assert down[1] == case["touches"] == offset.CODES - 1
+
+
+def test_tie_keeps_the_first_run_in_each_sweep():
+    tie = SEARCH["tie"]
+    levels = search_levels()
+    levels[tie["raised"]] = tie["raised_level"]
+    code, up, down, failed = run_search(tie, SEARCH["dac"]["settled_tau"], levels)
+    assert list(up) == tie["up"]
+    assert list(down) == tie["down"]
+    assert code == tie["code"]
+    assert not failed
+
+
+def test_chosen_code_is_the_mean_of_the_edges_rounded_half_up():
+    assert offset.chosen_code((10, 20), (10, 20)) == (15, False)
+    assert offset.chosen_code((10, 21), (10, 21)) == (16, False)
+    assert offset.chosen_code((12, 21), (9, 18)) == (15, False)
+    assert offset.chosen_code((0, 20), (0, 18)) == (10, True)
+    assert offset.chosen_code((5, 127), (3, 127)) == (66, True)
+    assert offset.chosen_code((None, None), (3, 40)) == (None, True)
+    assert offset.chosen_code((3, 40), (None, None)) == (None, True)
+
+
+def test_search_refuses_garbled_levels_and_timing():
+    case = SEARCH["case"][0]
+    garbled = search_levels()
+    garbled[50] = numpy.nan
+    for levels in (search_levels()[:127], garbled, ["x"] * offset.CODES, numpy.ones((2, offset.CODES))):
+        with pytest.raises(offset.BenchError):
+            run_search(case, levels=levels)
+    for tau in (0.0, -6.4e-9, float("nan"), float("inf"), None):
+        with pytest.raises(offset.BenchError):
+            run_search(case, tau)
+    for timing in (offset.Timing(dwell=0), offset.Timing(dwell=-4), offset.Timing(word=0.0),
+                   offset.Timing(word=-1e-9), offset.Timing(uncounted=4), offset.Timing(hold=-1),
+                   offset.Timing(lock=128)):
+        with pytest.raises(offset.BenchError):
+            run_search(case, timing=timing)
+    with pytest.raises(offset.BenchError):
+        run_search(dict(case, low=case["high"], high=case["low"]))
+
+
+# search by bisection with the nominal lag
+
+@pytest.mark.parametrize("shift", ["small_shift", "large_shift"])
+@pytest.mark.parametrize("case", SEARCH["case"] + SEARCH["flagged"],
+                         ids=[c["name"] for c in SEARCH["case"] + SEARCH["flagged"]])
+def test_bisection_with_the_nominal_lag_matches_the_full_search(case, shift):
+    tau = SEARCH["dac"]["tau"]
+    drawn = search_levels() + 2e-6 * numpy.sin(numpy.arange(offset.CODES))
+    nominal = drawn + BISECT[shift]
+    tables = {"even": drawn, "odd": drawn - 2e-6}
+    offsets = {"even": case["offset"], "odd": case["offset"] + 0.0035}
+    lags = offset.sweep_lags(nominal, tau)
+    windows, solved = offset.search_windows(solver(tables), nominal, offsets, case["low"], case["high"], lags)
+    print(f"{case['name']}, nominal {1000 * BISECT[shift]:.3f} mV off: {windows}, {solved} codes solved")
+    for side in offset.SLICERS:
+        code, failed = offset.chosen_code(windows[side]["up"], windows[side]["down"])
+        full = offset.reference_search(tables[side], offsets[side], case["low"], case["high"], tau)
+        assert (code, windows[side]["up"], windows[side]["down"], failed) == full
+        settled = offset.settled_rule(windows[side]["settled"])
+        assert settled == offset.trim(tables[side], offsets[side], case["low"], case["high"])
+        assert solved[side] <= 3 * BISECT["most_points"]
+    if shift == "small_shift" and case in SEARCH["case"]:
+        assert max(solved.values()) <= BISECT["warm_search_points"]
+
+
+def test_bisection_fails_on_a_garbled_lag():
+    lags = offset.sweep_lags(search_levels(), SEARCH["dac"]["tau"])
+    lags["up"] = lags["up"][:100]
+    with pytest.raises(offset.BenchError):
+        offset.search_windows(solver({"even": search_levels(), "odd": search_levels()}), search_levels(),
+                              {"even": 0.0, "odd": 0.0}, 0.060, 0.2095, lags)

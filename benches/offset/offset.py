@@ -7,6 +7,7 @@ import pathlib
 import re
 import resource
 import sys
+import typing
 
 import numpy
 
@@ -46,15 +47,28 @@ class BenchError(Exception):
 
 # trim rule
 
-def error_free_codes(levels, offset, low, high):
-    """Codes at which every 1 reads 1 and every 0 reads 0, for a slicer of this offset."""
-    levels = numpy.asarray(levels, dtype=float)
+def checked_levels(levels):
+    try:
+        levels = numpy.asarray(levels, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError("the DAC levels are not numbers") from None
     if levels.shape != (CODES,) or not numpy.all(numpy.isfinite(levels)):
         raise BenchError(f"need {CODES} finite DAC levels, got {levels.shape}")
+    return levels
+
+
+def free_codes(references, offset, low, high):
+    """Whether every counted decision at each code is right, from the reference at its counted instants."""
     if not high > low:
         raise BenchError(f"high level {high} is not above low level {low}")
-    trips = levels + offset
-    return [code for code in range(CODES) if low < trips[code] < high]
+    trips = numpy.asarray(references, dtype=float) + offset
+    return numpy.all((low < trips) & (trips < high), axis=1)
+
+
+def error_free_codes(levels, offset, low, high):
+    """Codes at which every 1 reads 1 and every 0 reads 0, for a slicer of this offset."""
+    free = free_codes(checked_levels(levels)[:, None], offset, low, high)
+    return [code for code in range(CODES) if free[code]]
 
 
 def trim(levels, offset, low, high):
@@ -74,6 +88,118 @@ def trim(levels, offset, low, high):
     failed = first == 0 or last == CODES - 1 or len(runs) > 1
     return centre, (first, last), failed
 
+
+def settled_rule(window):
+    """The centre of a settled window rounded down, and a failure when it is empty or at either end."""
+    first, last = window
+    if first is None:
+        return None, (None, None), True
+    return (first + last) // 2, (first, last), first == 0 or last == CODES - 1
+
+
+# reference search with the DAC's dynamics
+
+# the logic's search, in word clocks of 1 ns
+class Timing(typing.NamedTuple):
+    word: float = 1e-9
+    dwell: int = 4
+    uncounted: int = 1
+    hold: int = 64
+    lock: int = 40
+
+
+TIMING = Timing()
+
+
+def checked_timing(timing):
+    if not timing.word > 0 or timing.dwell <= 0 or timing.hold < 0:
+        raise BenchError(f"the search needs a positive word clock and dwell, got {timing}")
+    if not 0 <= timing.uncounted < timing.dwell or not 0 <= timing.lock < CODES:
+        raise BenchError(f"the search counts no decision or starts off the DAC, got {timing}")
+    return timing
+
+
+def sweep_references(levels, tau, timing=TIMING):
+    """The reference at the first and last counted instant of every code, in the up and the down sweep.
+
+    Returns {"up": (CODES, 2), "down": (CODES, 2)} in V, indexed by code in both.
+    """
+    levels = checked_levels(levels)
+    timing = checked_timing(timing)
+    if not isinstance(tau, (int, float)) or not 0 < tau < numpy.inf:
+        raise BenchError(f"the DAC time constant must be positive, got {tau}")
+
+    def settle(reference, code, words):
+        return levels[code] + (reference - levels[code]) * numpy.exp(-words * timing.word / tau)
+
+    # Within a dwell the reference moves monotonically towards the code's level, so its extremes over
+    # the counted decisions are at the first and the last of them.
+    def sweep(reference, order):
+        counted = numpy.empty((CODES, 2))
+        for code in order:
+            counted[code] = settle(reference, code, timing.uncounted), settle(reference, code, timing.dwell)
+            reference = counted[code, 1]
+        return counted, reference
+
+    # hold code 0 after the lock search
+    reference = settle(levels[timing.lock], 0, timing.hold)
+
+    # sweep up
+    up, reference = sweep(reference, range(CODES))
+
+    # hold code 127
+    reference = settle(reference, CODES - 1, timing.hold)
+
+    # sweep down
+    down, _ = sweep(reference, range(CODES - 1, -1, -1))
+    return {"up": up, "down": down}
+
+
+def longest_run(free, order):
+    """Lowest and highest code of the longest run of error-free codes, keeping the first found on a tie."""
+    best, run = [], []
+    for code in order:
+        run = run + [code] if free[code] else []
+        if len(run) > len(best):
+            best = run
+    return (min(best), max(best)) if best else (None, None)
+
+
+def chosen_code(up, down):
+    """The mean of the four window edges rounded half up, and whether the trim failed."""
+    (up_first, up_last), (down_first, down_last) = up, down
+    if up_first is None or down_first is None:
+        return None, True
+    start, up_length = up_first, up_last - up_first + 1
+    top, down_length = down_last, down_last - down_first + 1
+    code = (2 * start + up_length + 2 * top - down_length + 2) >> 2
+    return code, start == 0 or top == CODES - 1
+
+
+def reference_search(levels, offset, low, high, tau, timing=TIMING):
+    """The logic's search on a DAC of these levels and time constant: (code, up window, down window, failed)."""
+    # emulate the holds and the sweeps
+    references = sweep_references(levels, tau, timing)
+
+    # keep the longest error-free run of each sweep
+    up = longest_run(free_codes(references["up"], offset, low, high), range(CODES))
+    down = longest_run(free_codes(references["down"], offset, low, high), range(CODES - 1, -1, -1))
+
+    # take the mean of the four edges
+    code, failed = chosen_code(up, down)
+    return code, up, down, failed
+
+
+def sweep_lags(nominal, tau, timing=TIMING):
+    """Reference less the DAC level at the counted instants of every code, for each sweep, in V."""
+    nominal = checked_levels(nominal)
+    references = sweep_references(nominal, tau, timing)
+    return {"settled": numpy.zeros((CODES, 1)),
+            "up": references["up"] - nominal[:, None],
+            "down": references["down"] - nominal[:, None]}
+
+
+# window edges by bisection
 
 def edge(known, above):
     """Lowest code at which the predicate on the level holds, or the code to solve next.
@@ -96,24 +222,46 @@ def edge(known, above):
     return None, (below + over) // 2
 
 
-def window_search(known, offset, low, high):
-    """The window rule on a partly solved DAC: (code, window, failed) when settled, else codes to solve."""
+def checked_lag(lag):
+    lag = numpy.zeros((CODES, 1)) if lag is None else numpy.asarray(lag, dtype=float)
+    if lag.ndim != 2 or lag.shape[0] != CODES or lag.shape[1] == 0 or not numpy.all(numpy.isfinite(lag)):
+        raise BenchError(f"need a finite lag for each of {CODES} codes, got {lag.shape}")
+    return lag
+
+
+def window_edges(known, offset, low, high, lag=None):
+    """The window of error-free codes on a partly solved DAC: (window, []) when settled, else (None, codes).
+
+    lag is the reference less the level at the counted instants of every code, none for a settled DAC.
+    """
     if not high > low:
         raise BenchError(f"high level {high} is not above low level {low}")
-    first, need_first = edge(known, lambda level: low < level + offset)
-    beyond, need_last = edge(known, lambda level: not level + offset < high)
+    lag = checked_lag(lag)
+    lowest = {code: level + lag[code].min() for code, level in known.items() if 0 <= code < CODES}
+    highest = {code: level + lag[code].max() for code, level in known.items() if 0 <= code < CODES}
+    if len(lowest) != len(known):
+        raise BenchError(f"solved DAC levels are garbled at codes {sorted(known)}")
+    first, need_first = edge(lowest, lambda reference: low < reference + offset)
+    beyond, need_last = edge(highest, lambda reference: not reference + offset < high)
     needed = [code for code in (need_first, need_last) if code is not None]
     if needed:
         return None, sorted(set(needed))
     last = beyond - 1
-    if first > last:
-        return (None, (None, None), True), []
-    return ((first + last) // 2, (first, last), first == 0 or last == CODES - 1), []
+    return ((first, last) if first <= last else (None, None)), []
 
 
-def first_guess(levels, offset, low, high):
-    """Codes either side of both window edges that a DAC with these levels would give."""
-    codes = error_free_codes(levels, offset, low, high)
+def window_search(known, offset, low, high):
+    """The settled rule on a partly solved DAC: (code, window, failed) when settled, else codes to solve."""
+    window, needed = window_edges(known, offset, low, high)
+    if needed:
+        return None, needed
+    return settled_rule(window), []
+
+
+def first_guess(levels, offset, low, high, lag=None):
+    """Codes either side of both window edges that a DAC with these levels would give in this sweep."""
+    free = free_codes(checked_levels(levels)[:, None] + checked_lag(lag), offset, low, high)
+    codes = [code for code in range(CODES) if free[code]]
     if not codes:
         return [0, CODES - 1]
     guesses = {codes[0] - 1, codes[0], codes[-1], codes[-1] + 1}
@@ -380,16 +528,21 @@ def dac_sweep(corner, folder, seed=None, sides=SLICERS):
     return levels
 
 
-def search_windows(solve, nominal, offsets, low, high, rounds=16):
-    """The window rule for both slicers from the DAC codes about the window edges, found by bisection.
+def search_windows(solve, nominal, offsets, low, high, lags=None, rounds=16):
+    """The window of each sweep for both slicers from the DAC codes about its edges, found by bisection.
 
-    The first points are the codes either side of the edges that the nominal DAC gives, since mismatch
-    moves the levels by microvolts. Bisection from there takes over where they do not bracket an edge.
-    solve takes (even code, odd code) pairs and a round number and returns both DACs' levels at them.
-    Returns the (code, window, failed) of each slicer and the count of codes solved for it.
+    lags maps a sweep to the reference less the level at the counted instants of every code (sweep_lags),
+    and defaults to the settled DAC alone. The first points are the codes either side of the edges that
+    the nominal DAC gives, since mismatch moves the levels by microvolts. Bisection from there takes over
+    where they do not bracket an edge. solve takes (even code, odd code) pairs and a round number and
+    returns both DACs' levels at them. Returns each slicer's window of each sweep and its count of codes
+    solved.
     """
+    lags = {"settled": None} if lags is None else lags
     known = {side: {} for side in SLICERS}
-    needed = {side: first_guess(nominal, offsets[side], low, high) for side in SLICERS}
+    needed = {side: sorted(set().union(*(first_guess(nominal, offsets[side], low, high, lag)
+                                         for lag in lags.values())))
+              for side in SLICERS}
     for round_number in range(rounds):
         # pair the codes of the two DACs, repeating a side's last code where it needs fewer
         count = max(len(codes) for codes in needed.values())
@@ -402,18 +555,22 @@ def search_windows(solve, nominal, offsets, low, high, rounds=16):
                 raise BenchError(f"{len(levels[side])} {side} DAC levels for {len(pairs)} codes")
             for pair, level in zip(pairs, levels[side]):
                 known[side].setdefault(pair[position], float(level))
-        results = {side: window_search(known[side], offsets[side], low, high) for side in SLICERS}
-        needed = {side: codes for side, (_, codes) in results.items()}
+        results = {side: {sweep: window_edges(known[side], offsets[side], low, high, lag)
+                          for sweep, lag in lags.items()}
+                   for side in SLICERS}
+        needed = {side: sorted(set().union(*(codes for _, codes in results[side].values())))
+                  for side in SLICERS}
         if not any(needed.values()):
-            return {side: results[side][0] for side in SLICERS}, {side: len(known[side]) for side in SLICERS}
+            windows = {side: {sweep: window for sweep, (window, _) in results[side].items()} for side in SLICERS}
+            return windows, {side: len(known[side]) for side in SLICERS}
     raise BenchError(f"the window edges did not settle in {rounds} rounds of bisection")
 
 
-def dac_window(corner, folder, seed, nominal, offsets, low, high):
-    """The window rule for both slicers, solving the DAC codes that bisection asks for."""
+def dac_window(corner, folder, seed, nominal, offsets, low, high, lags=None):
+    """The windows of both slicers, solving the DAC codes that bisection asks for."""
     def solve(pairs, round_number):
         return dac_points(corner, folder, seed, pairs, f"levels{round_number}")
-    return search_windows(solve, nominal, offsets, low, high)
+    return search_windows(solve, nominal, offsets, low, high, lags)
 
 
 def ramp(centre, span, step):
@@ -637,28 +794,35 @@ def trimmed_offset(level, highs, middle, span):
 
 
 # The trim runs as a characterisation rather than as the logic's search in a transient. Every DAC
-# level that decides the window comes from an operating point, and each slicer's trip point from a
-# slow ramp at one code. The decision rule is the logic's: a code is error-free when
-# low < level + offset < high, the window is the run of error-free codes, the chosen code is its
-# centre (rounded down), and a window that is empty or touches code 0 or 127 is a trim failure.
-def one_seed(corner, folder, seed, code, nominal, low, high, full=False):
-    """Untrimmed offsets, the trim by the window rule, and the trip points after trim."""
+# level that decides a window comes from an operating point, and each slicer's trip point from a slow
+# ramp at one code. The DAC's lag in each sweep is emulated once on the nominal levels and added to the
+# seed's own levels at the codes that bisection solves, because mismatch moves the levels by a few
+# microvolts and the lag by less. A full sweep of the first seed checks both the bisection and this lag.
+def one_seed(corner, folder, seed, code, nominal, low, high, tau, lags, full=False):
+    """Untrimmed offsets, the trim by the logic's search, and the trip points after trim."""
     folder = pathlib.Path(folder)
     offsets = untrimmed(corner, folder, seed, code, nominal[code])
-    trims, solved = dac_window(corner, folder, seed, nominal, offsets, low, high)
-    chosen, windows, failed = {}, {}, {}
+    windows, solved = dac_window(corner, folder, seed, nominal, offsets, low, high, lags)
+    searched, settled, chosen, failed = {}, {}, {}, {}
     for side in SLICERS:
-        centre_code, window, flag = trims[side]
-        chosen[side] = code if centre_code is None else centre_code
-        windows[side], failed[side] = window, flag
+        settled[side] = settled_rule(windows[side]["settled"])[0]
+        searched[side], failed[side] = chosen_code(windows[side]["up"], windows[side]["down"])
+        chosen[side] = code if searched[side] is None else searched[side]
 
-    # check the bisection against the full sweep of this draw
+    # check the bisection and the lag against the full sweep of this draw
     if full:
         levels = dac_sweep(corner, folder, seed)
         for side in SLICERS:
             swept = trim(levels[side], offsets[side], low, high)
-            if swept != trims[side]:
-                raise BenchError(f"{folder}: {side} window {trims[side]} by bisection, {swept} by full sweep")
+            if swept != settled_rule(windows[side]["settled"]):
+                raise BenchError(f"{folder}: {side} settled window {windows[side]['settled']} by bisection, "
+                                 f"{swept} by full sweep")
+            bisected = (searched[side], windows[side]["up"], windows[side]["down"], failed[side])
+            emulated = reference_search(levels[side], offsets[side], low, high, tau)
+            if emulated != bisected:
+                raise BenchError(f"{folder}: {side} search {bisected} by bisection, {emulated} by full sweep")
+
+    # measure the trip points at the chosen codes
     middle = 0.5 * (low + high)
     after = {}
     for span, name in ((TRIMMED_SPAN, "trimmed"), (4 * TRIMMED_SPAN, "trimmed_wide")):
@@ -668,8 +832,22 @@ def one_seed(corner, folder, seed, code, nominal, low, high, full=False):
             break
     if None in after.values():
         raise BenchError(f"{folder}: a trip point after trim lies beyond the wide ramp")
-    return {"seed": seed, "offsets": offsets, "chosen": chosen, "windows": windows, "failed": failed,
-            "after": after, "solved": solved, "full": full}
+    return {"seed": seed, "offsets": offsets, "searched": searched, "chosen": chosen, "settled": settled,
+            "windows": windows, "failed": failed, "after": after, "solved": solved, "full": full}
+
+
+def span_text(window):
+    first, last = window
+    return "empty" if first is None else f"{first} to {last}"
+
+
+def code_shift(results):
+    """Largest difference between the searched and the settled rule's code over the slicers."""
+    shifts = [abs(r["searched"][side] - r["settled"][side]) for r in results for side in SLICERS
+              if r["searched"][side] is not None and r["settled"][side] is not None]
+    if not shifts:
+        raise BenchError("no slicer has both a searched and a settled code")
+    return max(shifts)
 
 
 def main():
@@ -686,39 +864,52 @@ def main():
     print(f"offset: corner {corner}, eye {1000 * low:.0f} to {1000 * high:.0f} mV, {len(seeds)} seeds, "
           f"{SIGMA * 1000:.0f} mV per device, in {folder}", flush=True)
     try:
-        nominal = dac_levels(corner, folder)
-        code = nominal_code(nominal, low, high)
-        print(f"offset: nominal DAC top {1000 * nominal[-1]:.1f} mV, untrimmed ramps at code {code}", flush=True)
-        results = []
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            # solve the nominal DAC and its step response side by side
+            stepped = pool.submit(dac_step, corner, folder / "step")
+            nominal = dac_levels(corner, folder)
+            step = stepped.result()
+            tau = max(step["rise_s"], step["fall_s"])
+            lags = sweep_lags(nominal, tau)
+            code = nominal_code(nominal, low, high)
+            print(f"offset: nominal DAC top {1000 * nominal[-1]:.1f} mV, untrimmed ramps at code {code}", flush=True)
+            print(f"offset: DAC time constant {1e9 * step['rise_s']:.2f} ns rising, {1e9 * step['fall_s']:.2f} ns "
+                  f"falling, fits within {100 * step['residual']:.3f} % of the step", flush=True)
+
+            # trim every seed
+            results = []
             futures = [pool.submit(one_seed, corner, folder / f"seed{seed:02d}", seed, code, nominal,
-                                   low, high, seed == seeds[0])
+                                   low, high, tau, lags, seed == seeds[0])
                        for seed in seeds]
             for future in futures:
                 result = future.result()
                 results.append(result)
                 for side in SLICERS:
-                    first, last = result["windows"][side]
                     print(f"seed {result['seed']:2d} {side:4s}: untrimmed {1000 * result['offsets'][side]:+7.2f} mV, "
-                          f"window {first} to {last}, code {result['chosen'][side]}, "
+                          f"up window {span_text(result['windows'][side]['up'])}, "
+                          f"down window {span_text(result['windows'][side]['down'])}, "
+                          f"code {result['chosen'][side]} (settled rule {result['settled'][side]}), "
                           f"after trim {1000 * result['after'][side]:+6.2f} mV"
                           + f", {result['solved'][side]} DAC codes solved"
                           + (", agrees with the full sweep" if result["full"] else "")
                           + (" TRIM FAILURE" if result["failed"][side] else ""), flush=True)
+        shift = code_shift(results)
     except (BenchError, RuntimeError) as error:
         sys.exit(f"offset: {error}")
 
     untrimmed_offsets = [r["offsets"][side] for r in results for side in SLICERS]
     after = [r["after"][side] for r in results for side in SLICERS]
     failures = sum(r["failed"][side] for r in results for side in SLICERS)
-    step = numpy.diff(nominal)
+    steps = numpy.diff(nominal)
     print(f"worst_mv = {1000 * abs(worst(after)):.3f}")
     print(f"samples = {len(after)}")
     print(f"trim_failures = {failures}")
-    print(f"dac_step_mv = {1000 * step.max():.4f}")
+    print(f"dac_step_mv = {1000 * steps.max():.4f}")
     print(f"dac_top_mv = {1000 * nominal[-1]:.3f}")
     print(f"offset_sigma_mv = {1000 * numpy.std(untrimmed_offsets, ddof=1):.3f}")
     print(f"offset_mean_mv = {1000 * numpy.mean(untrimmed_offsets):.3f}")
+    print(f"dac_tau_ns = {1e9 * tau:.3f}")
+    print(f"settled_rule_code_shift = {shift}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"offset: {failures} trim failures, {len(after)} slicers, "
           f"{used.ru_utime + used.ru_stime:.0f} CPU seconds of ngspice", flush=True)

@@ -69,3 +69,6 @@ large_shift = 0.010
 # bisection steps an edge plus the guess otherwise
 warm_points = 4
 most_points = 18
+# codes solved a slicer for the settled, up and down windows together when the nominal guess brackets
+# every edge: the codes either side of two edges in each, some of them shared
+warm_search_points = 12
