@@ -189,10 +189,10 @@ first transistor lane.
      - Each lane run starts every slow node of the RX clock path (the loop, the receiver's bias and
        coupling, the clock path's own nodes) from the duty bench's settle deck at the same corner and
        deskew code in the same command.
-     - The ``lane`` bench prints ``ck_high_at_first_bit_ps`` (project row ``lane_ck_high_at_start``),
+     - The ``lane`` bench prints ``ck_high_at_start_ps`` (project row ``lane_ck_high_at_start``),
        ``bits_simulated``, ``simulated_per_compared_bit`` and ``bits_compared``.
 
-Rows C2 to C7, C14 and C15 come from the review of the built lane after the corners work, and rows C23 to
+Rows C1 to C7, C14 and C15 come from the review of the built lane after the corners work, and rows C23 to
 C26 from the review that followed it. A row whose fix is not yet in the tree stands in ``signoff/pending``
 under a key without a colon.
 
@@ -205,6 +205,11 @@ under a key without a colon.
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - The reference sweep read a DAC settling in 4.6 to 8.5 ns, one code every 4 ns.
+     - Fails bring-up on ordinary mismatch
+     - Held end codes, sweeps up and down, four edges averaged.
+     - Model search cases (``model_search_draws_wrong``, ``model_reference_bias``), offset bench.
    * - C2
      - One-device shifts of 10 mV at ss move the RX duty loop's input by about 10 mV each for its pair,
        mirror and load, and no run had put mismatch on the loop.
@@ -275,11 +280,11 @@ under a key without a colon.
        CI.
      - The flow would not fit CI
      - The RX half is a lane block, placed sixteen times, and a common block, so the flow runs on three
-       blocks: ``coulane_tx`` (4,942 cells), ``rx_lane`` (4,214) and ``rx_common`` (5,159), each routed
+       blocks: ``coulane_tx`` (4,942 cells), ``rx_lane`` (4,558) and ``rx_common`` (5,010), each routed
        with no violation left.
      - The ``flow`` bench (project rows ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast``,
        ``flow_hold_fast`` and ``flow_route_violations``) prints each block's cells, slacks, violations
-       and CPU time. The hold and routing rows are met; both setup rows miss at the lane FIFO crossing (and the slow one in the sequencer of ``rx_common``)
+       and CPU time. The hold and routing rows are met; both setup rows miss at the lane FIFO crossing
        and stay in ``signoff/pending`` (``doc/notes/flow-timing.md``). Planted fault
        ``flow_gearbox_hold_multicycle``.
    * - C23

@@ -46,7 +46,7 @@ set_output_delay 550 {*}$word [get_ports {align_search apply_centres clear_error
   lock_search phase_start refine slot_hop slot_restart sweep unlock}]
 
 # Word counter compares leave by 570 ps, and the phase end by 600 ps
-set_output_delay 430 {*}$word [get_ports {counting count_code* dwell_end lock_step}]
+set_output_delay 430 {*}$word [get_ports {counting count_code* count_down dwell_end lock_step}]
 set_output_delay 400 {*}$word [get_ports phase_end]
 
 # Target codes pass the kept phases from the lanes straight through, and leave by 450 ps

@@ -47,7 +47,7 @@ set_input_delay 350 {*}$word [get_ports {word_reset lock_start_code* settle_word
   training delay_value set_delay sweep_code* phase_index*}]
 set_input_delay 500 {*}$word [get_ports {align_search apply_centres clear_errors clear_search count_errors go
   lock_search phase_start refine slot_hop slot_restart sweep unlock go_code*}]
-set_input_delay 620 {*}$word [get_ports {counting count_code* dwell_end lock_step}]
+set_input_delay 620 {*}$word [get_ports {counting count_code* count_down dwell_end lock_step}]
 set_input_delay 650 {*}$word [get_ports phase_end]
 
 # 2 GHz signals from rx_common, which delivers fast_reset 170 ps after a rising edge and middle 200 ps

@@ -31,8 +31,9 @@ module coulane_analog (
   // scalar parameters
   localparam int S_UI = 0, S_HIGH = 1, S_LOW = 2, S_DT = 3, S_POINTS = 4, S_TX_DIVIDER = 5,
                  S_TX_LATENCY = 6, S_ODD_SHIFT = 7, S_SELECTOR = 8, S_RX_CK = 9, S_CK_HIGH = 10,
-                 S_CK_HIGH_WAKE = 11, S_RX_COMMON = 12, S_LANE_DIVIDER = 13, S_SETTLE = 14, S_SIGMA = 15;
-  localparam int SCALARS = 16;
+                 S_CK_HIGH_WAKE = 11, S_RX_COMMON = 12, S_LANE_DIVIDER = 13, S_SETTLE = 14, S_SIGMA = 15,
+                 S_DAC_TAU = 16;
+  localparam int SCALARS = 17;
 
   // table parameters
   localparam int T_RISE = 0, T_FALL = 1, T_LOW_RISE = 2, T_LOW_FALL = 3, T_HIGH_RISE = 4,
@@ -68,6 +69,7 @@ module coulane_analog (
     if (name == "lane_divider_ps") return S_LANE_DIVIDER;
     if (name == "selector_settle_ps") return S_SETTLE;
     if (name == "offset_sigma_mv") return S_SIGMA;
+    if (name == "dac_tau_ps") return S_DAC_TAU;
     return -1;
   endfunction
 
@@ -152,8 +154,8 @@ module coulane_analog (
     for (int t = 0; t < TABLES; t++)
       for (int k = 0; k < table_length[t]; k++)
         if (!table_seen[t][k]) $fatal(1, "coulane_analog: %s: table %0d entry %0d is missing", file, t, k);
-    if (scalar_value[set][S_UI] <= 0.0 || scalar_value[set][S_DT] <= 0.0)
-      $fatal(1, "coulane_analog: %s: ui_ps and step_dt_ps must be positive", file);
+    if (scalar_value[set][S_UI] <= 0.0 || scalar_value[set][S_DT] <= 0.0 || scalar_value[set][S_DAC_TAU] <= 0.0)
+      $fatal(1, "coulane_analog: %s: ui_ps, step_dt_ps and dac_tau_ps must be positive", file);
   endtask
 
   // ramp weight of the second parameter file
@@ -180,6 +182,26 @@ module coulane_analog (
 
   function automatic real dac_level(int code, real now);
     return table_at(T_DAC, code, ramp_weight(now));
+  endfunction
+
+  // Reference of one slicer (0 even, 1 odd), settling on its code with the DAC's first-order time constant.
+  // A code change is taken at the slicer's next decision, at most one clock period late. +dac_settled uses the
+  // levels alone. The DAC starts settled on the code of its first decision.
+  bit  dac_settled = 0;
+  real dac_deviation [LANES][2];
+  real dac_changed [LANES][2];
+  int  dac_code [LANES][2];
+  function automatic real dac_output(int lane, int side, int code, real now);
+    real tau = delay(S_DAC_TAU, now);
+    if (dac_settled) return dac_level(code, now);
+    if (dac_code[lane][side] < 0) dac_code[lane][side] = code;
+    if (code != dac_code[lane][side]) begin
+      dac_deviation[lane][side] = dac_level(dac_code[lane][side], now) - dac_level(code, now)
+        + dac_deviation[lane][side] * $exp(-(now - dac_changed[lane][side]) / tau);
+      dac_changed[lane][side] = now;
+      dac_code[lane][side] = code;
+    end
+    return dac_level(code, now) + dac_deviation[lane][side] * $exp(-(now - dac_changed[lane][side]) / tau);
   endfunction
 
   function automatic real master_edge(int index);
@@ -284,6 +306,7 @@ module coulane_analog (
         parameter_sets = 1;
       end
     end
+    dac_settled = $test$plusargs("dac_settled");
     void'($value$plusargs("tx_phase=%d", tx_phase));
     void'($value$plusargs("rx_phase=%d", rx_phase));
     number = 0;
@@ -297,6 +320,11 @@ module coulane_analog (
       enable_time[i] = -1e9;
       slicer_wake_time[i] = -1e9;
       bit_count[i] = 0;
+      for (int side = 0; side < 2; side++) begin
+        dac_deviation[i][side] = 0.0;
+        dac_changed[i][side] = 0.0;
+        dac_code[i][side] = -1;
+      end
     end
 
     // per-lane overrides
@@ -474,7 +502,7 @@ module coulane_analog (
         // even slicer at CK rising
         if (rx_slicer_enable[i]) begin
           level = slicer_input(i, $realtime);
-          reference = dac_level(int'(rx_even_code[7 * i +: 7]), $realtime) + offset_even[i];
+          reference = dac_output(i, 0, int'(rx_even_code[7 * i +: 7]), $realtime) + offset_even[i];
           even_bit[i] = level > reference;
         end
         history = {even_bit[i], history[7:1]};
@@ -485,7 +513,7 @@ module coulane_analog (
         #(high_time + ck_skew[i]);
         if (rx_slicer_enable[i]) begin
           level = slicer_input(i, $realtime);
-          reference = dac_level(int'(rx_odd_code[7 * i +: 7]), $realtime) + offset_odd[i];
+          reference = dac_output(i, 1, int'(rx_odd_code[7 * i +: 7]), $realtime) + offset_odd[i];
           odd_bit[i] = level > reference;
         end
         history = {odd_bit[i], history[7:1]};

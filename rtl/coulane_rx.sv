@@ -51,6 +51,7 @@ module coulane_rx (
   logic [6:0] sweep_code;
   logic counting;
   logic [6:0] count_code;
+  logic count_down;
   logic dwell_end;
   logic phase_start;
   logic phase_end;

@@ -42,6 +42,7 @@ module rx_common #(
   output logic [6:0]          sweep_code,
   output logic                counting,
   output logic [6:0]          count_code,
+  output logic                count_down,
   output logic                dwell_end,
   output logic                phase_start,
   output logic                phase_end,

@@ -34,6 +34,7 @@ module rx_lane (
   input  logic [6:0]  sweep_code,
   input  logic        counting,
   input  logic [6:0]  count_code,
+  input  logic        count_down,
   input  logic        dwell_end,
   input  logic        phase_start,
   input  logic        phase_end,

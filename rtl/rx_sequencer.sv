@@ -43,6 +43,7 @@ module rx_sequencer #(
   output logic [6:0]           sweep_code,
   output logic                 counting,
   output logic [6:0]           count_code,
+  output logic                 count_down,
   output logic                 dwell_end,
   output logic                 phase_start,
   output logic                 phase_end,
@@ -78,8 +79,12 @@ module rx_sequencer #(
   typedef enum logic [4:0] {
     BOOT, REQUEST_SEND, WAIT_ACK, DISCARD, COARSE_MOVE, LOCK_SEARCH, SWEEP, SELECT, SELECT_CHECK,
     KEPT_MOVE, RELOCK, REFINE, ALIGN, MARKER_WAIT, CHECK_LOCK, CHECK, ENTER_DATA, ACTIVE,
-    SLOT_LOCK, SLOT_REFINE, IDLE, TEST, FAIL, DRAIN, SLOT_RESTART
+    SLOT_LOCK, SLOT_REFINE, IDLE, TEST, FAIL, DRAIN, SLOT_RESTART, SWEEP_HOLD
   } state_t;
+
+  // Hold each sweep's first code 64 word clocks before it counts: 7.5 time constants of the reference DAC
+  // at ss (8.5 ns), which settles it to 0.1 code from a step of all 127 codes.
+  localparam logic [15:0] HOLD_WORDS = 16'd64;
 
   // Failure causes
   localparam logic [3:0] CAUSE_NONE = 4'd0;
@@ -106,6 +111,7 @@ module rx_sequencer #(
   logic [3:0] candidate_lane;
   logic candidate_slicer;
   logic [2:0] phase_step;
+  logic sweep_down;
   logic [2:0] sb_pattern;
   logic sb_idle;
   logic sb_slot;
@@ -118,6 +124,7 @@ module rx_sequencer #(
   logic [15:0] line_valid;
   logic [15:0] line_first;
   logic [15:0] line_end;
+  logic [15:0] line_down;
   logic [6:0] line_code [16];
   logic [3:0] lag;
   logic code_end;
@@ -177,13 +184,13 @@ module rx_sequencer #(
     clear_search = state == BOOT;
     phase_start = entering && state == LOCK_SEARCH;
     lock_step = state == LOCK_SEARCH && lock_step_words != 0 && count_now == {8'd0, lock_step_words} - 16'd1;
-    sweep = state == SWEEP;
+    sweep = state == SWEEP || state == SWEEP_HOLD;
     code_end = state == SWEEP && count_now == {8'd0, dwell_words} - 16'd1;
     lag = settle_words > 8'd16 ? 4'd15 : (settle_words == 8'd0 ? 4'd0 : 4'(settle_words - 8'd1));
     counting = line_valid[lag] && !line_first[lag];
     dwell_end = line_valid[lag] && line_end[lag];
     count_code = line_code[lag];
-    phase_end = dwell_end && count_code == 7'd127;
+    count_down = line_down[lag];
     apply_centres = entering && state == SELECT;
     unlock = entering && (state == LOCK_SEARCH || state == RELOCK || state == CHECK_LOCK ||
                           state == SLOT_LOCK || state == TEST);
@@ -222,17 +229,22 @@ module rx_sequencer #(
     end
   end
 
-  // Delay the sweep record; the first word of each code is not counted, so a lag one word short does no harm
+  // Delay the sweep record; the first word of each code is not counted, so a lag one word short does no harm.
+  // End the phase one word after its last code, so that the lanes keep windows that include that code.
   always_ff @(posedge clock or posedge reset) begin
     if (reset) begin
+      phase_end <= 1'b0;
       line_valid <= '0;
       line_first <= '0;
       line_end <= '0;
+      line_down <= '0;
       for (int k = 0; k < 16; k++) line_code[k] <= '0;
     end else begin
+      phase_end <= dwell_end && count_down && count_code == 7'd0;
       line_valid <= {line_valid[14:0], state == SWEEP};
       line_first <= {line_first[14:0], count_now == 16'd0};
       line_end <= {line_end[14:0], code_end};
+      line_down <= {line_down[14:0], sweep_down};
       line_code[0] <= sweep_code;
       for (int k = 1; k < 16; k++) line_code[k] <= line_code[k - 1];
     end
@@ -273,6 +285,7 @@ module rx_sequencer #(
       count <= '0;
       phase_step <= '0;
       sweep_code <= '0;
+      sweep_down <= 1'b0;
       sb_pattern <= PATTERN_ZEROS;
       sb_idle <= 1'b0;
       sb_slot <= 1'b0;
@@ -355,16 +368,29 @@ module rx_sequencer #(
           if (lock_step) count <= '0;
           if ((&locked && timer_now > {8'd0, settle_words}) || timer_now >= {4'd0, lock_step_words, 4'd0} + 16'd2) begin
             sweep_code <= '0;
-            state <= SWEEP;
+            sweep_down <= 1'b0;
+            state <= SWEEP_HOLD;
           end
         end
 
-        // Sweep both references of every slicer over all codes
+        // Sweep both references of every slicer up over all codes and down again, so that the DAC's lag,
+        // which moves every window edge up in one sweep and down in the other, cancels in the centre.
+        SWEEP_HOLD: begin
+          if (count_now == HOLD_WORDS - 16'd1) state <= SWEEP;
+        end
         SWEEP: begin
           if (code_end) begin
             count <= '0;
-            if (sweep_code == 7'd127) state <= DRAIN;
-            else sweep_code <= sweep_code + 7'd1;
+            if (!sweep_down && sweep_code == 7'd127) begin
+              sweep_down <= 1'b1;
+              state <= SWEEP_HOLD;
+            end else if (sweep_down && sweep_code == 7'd0) begin
+              state <= DRAIN;
+            end else if (sweep_down) begin
+              sweep_code <= sweep_code - 7'd1;
+            end else begin
+              sweep_code <= sweep_code + 7'd1;
+            end
           end
         end
         DRAIN: begin

@@ -365,3 +365,32 @@ def test_high_time_before_needs_cycles():
         lm.high_time_before([], falling, case["instant"], case["count"])
     with pytest.raises(lm.MeasureError):
         lm.high_time_before(rising, falling, "garbled", case["count"])
+
+
+def stepped_clock(case):
+    rising = np.arange(case["cycles"]) * case["period"]
+    highs = np.where(rising < case["step_at"], case["before_high"], case["after_high"])
+    return rising, rising + highs
+
+
+@pytest.mark.parametrize("case", start_cases("after"), ids=ids(start_cases("after")))
+def test_high_time_after_and_before_take_their_own_side(case, report):
+    rising, falling = stepped_clock(case)
+    after = lm.high_time_after(rising, falling, case["instant"], case["count"])
+    before = lm.high_time_before(rising, falling, case["instant"], case["count"])
+    assert after == pytest.approx(case["expected"], abs=1e-15)
+    assert before == pytest.approx(case["before_expected"], abs=1e-15)
+    report(f"high time {case['name']}: {after * 1e12:.1f} ps after, {before * 1e12:.1f} ps before")
+
+
+def test_high_time_after_needs_cycles():
+    case = start_cases("after")[0]
+    rising, falling = stepped_clock(case)
+    with pytest.raises(lm.MeasureError):
+        lm.high_time_after(rising, falling, rising[-2], case["count"])
+    with pytest.raises(lm.MeasureError):
+        lm.high_time_after(rising[::-1], falling, case["instant"], case["count"])
+    with pytest.raises(lm.MeasureError):
+        lm.high_time_after([], falling, case["instant"], case["count"])
+    with pytest.raises(lm.MeasureError):
+        lm.high_time_after(rising, falling, "garbled", case["count"])

@@ -364,7 +364,8 @@ def linear_params(amplitude, low, rise, fall, lead, points=200):
             "rx_ck_ps": 60.0, "ck_high_ps": 62.5, "ck_high_wake_ps": 62.5, "rx_common_ps": 50.0,
             "lane_divider_ps": 40.0, "selector_settle_ps": 1500.0, "offset_sigma_mv": 15.0,
             "deskew_delay_ps": np.arange(128) * 1.0, "dac_level": np.arange(128) * 0.0035,
-            "offset_even": np.zeros(16), "offset_odd": np.zeros(16), "ck_high_skew_ps": np.zeros(16)}
+            "offset_even": np.zeros(16), "offset_odd": np.zeros(16), "ck_high_skew_ps": np.zeros(16),
+            "dac_tau_ps": 5000.0}
 
 
 def write_record(folder, time, values, boundaries, bits):
@@ -473,7 +474,7 @@ def test_sv_model_wrong_reference_errs(analog_binary, tmp_path):
     assert errors > 1000
 
 
-@pytest.mark.parametrize("drop", ["ck_high_ps", "dac_level[127]", "ck_high_skew_ps[15]"])
+@pytest.mark.parametrize("drop", ["ck_high_ps", "dac_level[127]", "ck_high_skew_ps[15]", "dac_tau_ps"])
 def test_sv_model_missing_parameter(analog_binary, tmp_path, drop):
     params = linear_params(0.25, 0.01, 20, 40, 40)
     path = extract.write_params(tmp_path / "params.txt", params, "tests/test_model.py")
@@ -483,6 +484,47 @@ def test_sv_model_missing_parameter(analog_binary, tmp_path, drop):
                             cwd=tmp_path, timeout=120)
     assert "missing" in result.stdout + result.stderr
     assert "errors =" not in result.stdout
+
+
+def dac_trace(result):
+    """Lane 7's even reference (V) at each nanosecond after the code step."""
+    trace = re.findall(r"^analog_tb: dac_trace (\d+) ([-+0-9.eE]+)$", result.stdout, re.M)
+    assert len(trace) == 31, result.stdout + result.stderr
+    return np.array([int(k) for k, _ in trace]) * 1e-9, np.array([float(v) for _, v in trace])
+
+
+@pytest.mark.parametrize("start, end", [(20, 60), (60, 20)])
+def test_sv_model_dac_settles_with_its_time_constant(analog_binary, tmp_path, start, end, report):
+    case = STEPS["dac"]
+    params = linear_params(0.25, 0.01, 20, 40, 40)
+    params["dac_tau_ps"] = case["tau_ps"]
+    result = run_analog(analog_binary, tmp_path, params, [f"+even={start}", f"+even_step={end}", "+step_words=10"])
+    time, level = dac_trace(result)
+    first, last = params["dac_level"][start], params["dac_level"][end]
+    expected = last + (first - last) * np.exp(-time / (case["tau_ps"] * 1e-12))
+    report(f"SV model DAC {start} to {end}: {level[5] * 1e3:.2f} mV at 5 ns against {expected[5] * 1e3:.2f}")
+    assert np.max(np.abs(level - expected)) < case["tolerance_v"]
+
+    # twice the time constant lies outside the tolerance
+    slower = last + (first - last) * np.exp(-time / (2 * case["tau_ps"] * 1e-12))
+    assert np.max(np.abs(level - slower)) > 4 * case["tolerance_v"]
+
+
+def test_sv_model_settled_dac_follows_its_code(analog_binary, tmp_path):
+    params = linear_params(0.25, 0.01, 20, 40, 40)
+    result = run_analog(analog_binary, tmp_path, params, ["+even=20", "+even_step=60", "+step_words=10",
+                                                          "+dac_settled"])
+    _, level = dac_trace(result)
+    assert np.allclose(level, params["dac_level"][60], atol=1e-6)
+
+
+@pytest.mark.parametrize("tau", [0.0, -100.0])
+def test_sv_model_refuses_a_dac_without_a_time_constant(analog_binary, tmp_path, tau):
+    params = linear_params(0.25, 0.01, 20, 40, 40)
+    params["dac_tau_ps"] = tau
+    result = run_analog(analog_binary, tmp_path, params)
+    assert "errors =" not in result.stdout
+    assert "must be positive" in result.stdout + result.stderr
 
 
 def test_sv_model_garbled_parameter(analog_binary, tmp_path):
@@ -690,3 +732,113 @@ def test_mismatch_draw_keeps_the_offsets_and_scales_the_skews(report):
     assert double["offset_odd"] == pytest.approx(draw["offset_odd"])
     assert not np.any(params["ck_high_skew_ps"])
     report(f"skews {np.round(draw['ck_high_skew_ps'], 2)} ps")
+
+
+# search cases
+
+SEARCH = tomllib.loads((CASES / "model_search.toml").read_text())
+
+
+def active_log(even, odd):
+    """An ACTIVE run's log with the given references of each lane."""
+    lines = ["model_tb: link_failed = 0"]
+    lines += [f"model_tb: lane {lane} deskew 60 even {even[lane]} odd {odd[lane]} range 40 to 80" for lane in range(16)]
+    return {"link_failed": 0.0, "log": "\n".join(lines) + "\n"}
+
+
+def fail_log(status):
+    return {"link_failed": 1.0, "log": f"model_tb: link_failed = 1\nmodel_tb: RX status register {status}\n"}
+
+
+def nominal_outcome(shift_lane=None, shift=0, side="even"):
+    case = SEARCH["active"]
+    even, odd = [case["even"]] * 16, [case["odd"]] * 16
+    if shift_lane is not None:
+        (even if side == "even" else odd)[shift_lane] += shift
+    return model.search_outcome(active_log(even, odd))
+
+
+def test_search_outcome_of_a_fail():
+    case = SEARCH["fail"]
+    outcome = model.search_outcome(fail_log(case["status"]))
+    assert outcome == {"active": False, "lane": case["lane"], "slicer": case["slicer"], "cause": case["cause"]}
+
+
+def test_search_outcome_of_an_active_run_keeps_even_then_odd():
+    case = SEARCH["active"]
+    outcome = nominal_outcome(case["higher_lane"], 2, "odd")
+    assert outcome["active"]
+    assert outcome["codes"][0] == case["even"] and outcome["codes"][16] == case["odd"]
+    assert outcome["codes"][16 + case["higher_lane"]] == case["odd"] + 2
+
+
+@pytest.mark.parametrize("figures", [{"log": "model_tb: link_failed = 1\n"}, {"link_failed": 1.0, "log": ""},
+                                     {"link_failed": 0.0, "log": "model_tb: lane 0 deskew 60 even 40\n"},
+                                     {"log": "nothing"}])
+def test_search_outcome_garbled_fails(figures):
+    with pytest.raises(model.ModelError):
+        model.search_outcome(figures)
+
+
+def test_search_figures_count_wrong_results_both_ways():
+    case = SEARCH["active"]
+    good = nominal_outcome()
+    failed = model.search_outcome(fail_log(SEARCH["fail"]["status"]))
+    pairs = [("offset_case", nominal_outcome(case["lower_lane"], -1), good),
+             ("draw00", failed, good), ("draw01", good, failed), ("draw02", failed, failed),
+             ("draw03", nominal_outcome(case["higher_lane"], 2, "odd"), good)]
+    figures = model.search_figures(pairs)
+    assert figures["offset_case_failed"] == 0
+    assert figures["offset_case_code_error"] == 1
+    assert figures["search_draws"] == 4
+    assert figures["search_draws_failed"] == 2
+    assert figures["search_draws_failed_settled"] == 2
+    assert figures["search_draws_wrong"] == 1
+    assert figures["search_draws_only_settled_failed"] == 1
+    assert figures["references_compared"] == 64
+    assert figures["reference_code_error"] == 2
+    assert figures["reference_bias_codes"] == pytest.approx((2 - 1) / 64, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift", [3, -3])
+def test_search_figures_bias_keeps_its_sign(shift):
+    good = nominal_outcome()
+    shifted = model.search_outcome(active_log([SEARCH["active"]["even"] + shift] * 16,
+                                              [SEARCH["active"]["odd"] + shift] * 16))
+    figures = model.search_figures([("offset_case", shifted, good)])
+    assert figures["reference_bias_codes"] == pytest.approx(shift)
+    assert figures["offset_case_code_error"] == abs(shift)
+
+
+def test_search_figures_leave_out_what_no_pair_measured():
+    failed = model.search_outcome(fail_log(SEARCH["fail"]["status"]))
+    figures = model.search_figures([("offset_case", failed, nominal_outcome())])
+    assert figures["offset_case_failed"] == 1
+    assert "offset_case_code_error" not in figures and "reference_bias_codes" not in figures
+
+
+def test_search_figures_need_the_offset_case_first():
+    with pytest.raises(model.ModelError):
+        model.search_figures([("draw00", nominal_outcome(), nominal_outcome())])
+
+
+def test_offset_draws_are_fixed_and_at_their_mean_and_spread():
+    first, again = model.offset_draws(-6.5, 15.7), model.offset_draws(-6.5, 15.7)
+    assert len(first) == model.DRAWS and all(d.shape == (32,) for d in first)
+    assert all(np.array_equal(a, b) for a, b in zip(first, again))
+    values = np.concatenate(model.offset_draws(-6.5, 15.7, count=200))
+    assert np.mean(values) == pytest.approx(-6.5, abs=0.5)
+    assert np.std(values) == pytest.approx(15.7, rel=0.05)
+
+
+def test_offset_plusargs_name_every_slicer():
+    offsets = np.arange(32) - 16.0
+    plusargs = model.offset_plusargs(offsets)
+    assert plusargs[0] == "+offset_even0=-16.0000" and plusargs[16] == "+offset_odd0=0.0000"
+    assert len(plusargs) == 32
+
+
+@pytest.mark.parametrize("offsets", [np.zeros(31), np.full(32, np.nan)])
+def test_offset_plusargs_refuse_a_short_or_garbled_draw(offsets):
+    with pytest.raises(model.ModelError):
+        model.offset_plusargs(offsets)

@@ -337,21 +337,33 @@ def farthest(values, target):
     return float(array[int(np.argmax(np.abs(array - target)))])
 
 
-def high_time_before(rising, falling, instant, count):
-    """Mean high time of the last count whole cycles that end before an instant.
-
-    A cycle is a rising crossing and the first falling crossing after it.
-    """
+def cycles(rising, falling):
+    """Each cycle's rising crossing and high time: a rising crossing and the first falling crossing after it."""
     rising = _finite_array("rising", rising)
     falling = _finite_array("falling", falling)
-    instant = _number("instant", instant)
     if np.any(np.diff(rising) <= 0) or np.any(np.diff(falling) <= 0):
         raise MeasureError("crossing times must increase")
-    highs = []
+    found = []
     for rise in rising:
         later = falling[falling > rise]
-        if later.size and later[0] <= instant:
-            highs.append(later[0] - rise)
+        if later.size:
+            found.append((rise, later[0] - rise))
+    return found
+
+
+def high_time_after(rising, falling, instant, count):
+    """Mean high time of the first count whole cycles that start at or after an instant."""
+    instant = _number("instant", instant)
+    highs = [high for rise, high in cycles(rising, falling) if rise >= instant]
+    if len(highs) < count:
+        raise MeasureError(f"{len(highs)} whole cycles after {instant:.4e} s, {count} needed")
+    return float(np.mean(highs[:count]))
+
+
+def high_time_before(rising, falling, instant, count):
+    """Mean high time of the last count whole cycles that end before an instant."""
+    instant = _number("instant", instant)
+    highs = [high for rise, high in cycles(rising, falling) if rise + high <= instant]
     if len(highs) < count:
         raise MeasureError(f"{len(highs)} whole cycles before {instant:.4e} s, {count} needed")
     return float(np.mean(highs[-count:]))

@@ -49,7 +49,11 @@ TAIL_WORDS = 4
 # slice's lane in the model, which has two neighbours as the slice has two aggressors
 LANE = 7
 EYE_ONLY_WORDS = 16
-START_CYCLES = 4
+# CK's high time moves by several ps from one cycle to the next with the clock trace's aggressors at ss, so
+# the start figure takes the mean of the first 16 cycles of compared bits, and the four cycles before them
+# are printed beside it.
+START_CYCLES = 16
+BEFORE_CYCLES = 4
 END_CYCLES = 16
 LATENCY_WORDS = 5
 
@@ -573,7 +577,7 @@ def bench(args, folder, views, vdd):
     # A run whose RX clock or bytes fail still gives its eye at the slicer input, which needs no clock, and the
     # CK high time is taken apart from the bytes, so a late clock fails only its own figure.
     errors = compared = 0
-    heights, widths, start_highs, failed = [], [], [], []
+    heights, widths, start_highs, before_highs, failed = [], [], [], [], []
     for setup, figures in zip(setups, results):
         run_folder = folder / setup["name"]
         eye, t_first = slicer_eye(run_folder, setup)
@@ -583,13 +587,15 @@ def bench(args, folder, views, vdd):
               f"{eye.height_v * 1e3:.1f} mV {eye.width_ui:.3f} UI centred at "
               f"{t_first + eye.best_phase_ui * UI:.4e} s, {figures['wall_s']:.0f} s wall", flush=True)
         try:
-            start_high = ck_high_at_start(run_folder, t_first, vdd)
+            start_high, before_high = ck_high_at_start(run_folder, t_first, vdd)
         except (BenchError, lanemeasure.MeasureError) as error:
-            print(f"lane: {setup['name']}: no CK high time before the first compared bit: {error}", flush=True)
+            print(f"lane: {setup['name']}: no CK high time at the first compared bit: {error}", flush=True)
         else:
             start_highs.append(start_high)
-            print(f"lane: {setup['name']}: CK high {start_high * 1e12:.2f} ps over the {START_CYCLES} cycles before"
-                  f" the first compared bit at {t_first:.4e} s", flush=True)
+            before_highs.append(before_high)
+            print(f"lane: {setup['name']}: CK high {start_high * 1e12:.2f} ps over the {START_CYCLES} cycles from"
+                  f" the first compared bit at {t_first:.4e} s, {before_high * 1e12:.2f} ps over the "
+                  f"{BEFORE_CYCLES} before it", flush=True)
         try:
             print(f"lane: {setup['name']}: CK high {ck_high_at_end(run_folder, vdd) * 1e12:.2f} ps over the run's"
                   f" last {END_CYCLES} cycles", flush=True)
@@ -634,8 +640,10 @@ def bench(args, folder, views, vdd):
         figures["bits_compared"] = compared
     if len(start_highs) == len(setups):
         worst_start = lanemeasure.farthest(start_highs, UI)
-        figures["ck_high_at_first_bit_ps"] = round(worst_start * 1e12, 2)
-        figures["ck_high_error_at_first_bit_ps"] = round(abs(worst_start - UI) * 1e12, 2)
+        worst_before = lanemeasure.farthest(before_highs, UI)
+        figures["ck_high_at_start_ps"] = round(worst_start * 1e12, 2)
+        figures["ck_high_error_at_start_ps"] = round(abs(worst_start - UI) * 1e12, 2)
+        figures["ck_high_before_first_bit_ps"] = round(worst_before * 1e12, 2)
     if "settled_ck_high_ps" in codes:
         figures["settled_ck_high_ps"] = round(codes["settled_ck_high_ps"], 2)
         figures["settle_drift_ps"] = round(codes["settle_drift_ps"], 3)
@@ -697,9 +705,10 @@ def ck_crossings(folder, vdd):
 
 
 def ck_high_at_start(folder, t_first, vdd):
-    """Mean CK high time at the slicer pins over the cycles just before the first compared bit."""
+    """Mean CK high time at the slicer pins over the cycles from the first compared bit, and just before it."""
     rising, falling, _ = ck_crossings(folder, vdd)
-    return lanemeasure.high_time_before(rising, falling, t_first, START_CYCLES)
+    return (lanemeasure.high_time_after(rising, falling, t_first, START_CYCLES),
+            lanemeasure.high_time_before(rising, falling, t_first, BEFORE_CYCLES))
 
 
 def ck_high_at_end(folder, vdd):

@@ -28,7 +28,7 @@ WRAP_DRIFTS_PS = {"r12_tracking_wrap_later": 110.0, "r12_tracking_wrap_earlier":
 # Shrink the deskew line of the short-line case to about 1.2 UI, as at ff, so no neighbouring eye fits whole,
 # and start its RX clock 21 ps later, so that bring-up at tt finds a whole eye near the middle of the range.
 SHORT_LINES = {"r12_tracking_short_line": (0.55, 21.0)}
-WRAP_RAMP_START_PS = 9e6
+WRAP_RAMP_START_PS = 14e6
 WRAP_RAMP_SPAN_PS = 24e6
 WRAP_DATA_WORDS = 11000
 WRAP_TRACK_INTERVAL = 300

@@ -16,8 +16,10 @@ module analog_tb;
     .rx_odd_code(odd_code), .rx_slicer_enable, .tx_driver_high, .rx_even_bit(even_bit), .rx_odd_bit(odd_bit));
 
   // fixed codes from plusargs
-  int deskew = 64, even = 40, odd = 40, words = 200, idle_words = 0, check_from = 20;
+  int deskew = 64, even = 40, odd = 40, words = 200, idle_words = 0, check_from = 20, even_step = -1, step_words = 0;
   initial begin
+    void'($value$plusargs("even_step=%d", even_step));
+    void'($value$plusargs("step_words=%d", step_words));
     void'($value$plusargs("deskew=%d", deskew));
     void'($value$plusargs("even=%d", even));
     void'($value$plusargs("odd=%d", odd));
@@ -76,6 +78,18 @@ module analog_tb;
           if (rx_lane_byte[8 * i + j] != (seen[i][6] ^ seen[i][5])) errors[i]++;
         end
         seen[i] = {seen[i][5:0], rx_lane_byte[8 * i + j]};
+      end
+    end
+  end
+
+  // Step every even code once, and trace lane 7's even reference every nanosecond for 30 ns after it
+  initial begin
+    if (even_step >= 0) begin
+      wait (tx_words == step_words);
+      for (int i = 0; i < 16; i++) even_code[7 * i +: 7] = 7'(even_step);
+      for (int k = 0; k <= 30; k++) begin
+        $display("analog_tb: dac_trace %0d %.6f", k, analog.dac_output(7, 0, even_step, $realtime));
+        #1000;
       end
     end
   end

@@ -57,13 +57,12 @@ DESKEW_BOUND_STOP = 0.9e-9
 DESKEW_STOP = 1.4e-9
 DESKEW_MARGIN = 60e-12
 DESKEW_SPREAD = 0.15
-OFFSET_SEEDS = [1, 2, 3, 4]
+OFFSET_SEEDS = None
 # Settle the duty loop for 3 ns only: the step deck runs the loop on for its own 4.6 ns, takes CK timing from
 # the second half of its record and reports the drift against the first half. At ss its CK high time moved by
 # 0.4 ps between settles of 3 and 12 ns, and by 4 ps without a settle.
 DUTY_SETTLE_STOP = 3e-9
 PLAN_OFFSET_SIGMA_MV = 15.0
-DAC_CODES = 128
 VICTIM_TIMING = ["victim_edge_s", "edge_s", "tx_high_v", "tx_low_v"]
 RX_LEVELS = ["rx_clock", "rx_data_lane", "rx_deserialiser"]
 RECORD = ["v(xrx_data.slicer_in)", "v(channel_a1rx)", "v(channel_a2rx)", "v(clock_in)", "v(clock_2g)",
@@ -253,22 +252,6 @@ def deskew_deck(codes, vdd, max_step=DESKEW_STEP, stops=None):
         lines.append(f"wrdata deskew_{code}.txt v(clock_in) v(clock_out)")
         lines.append("destroy all")
     lines.append("echo deskew_run_complete")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def dac_deck(views):
-    """Every reference code at once, one operating point."""
-    lines = ["reference levels", views]
-    lines.append("Vsupply vdd 0 {vdd}")
-    for code in range(DAC_CODES):
-        pins = " ".join(("vdd" if (code >> bit) & 1 else "0") for bit in range(7))
-        lines.append(f"Xdac{code} {pins} level{code} vdd 0 reference_dac")
-    lines.append(".control")
-    lines.append("op")
-    lines.append("print " + " ".join(f"v(level{code})" for code in range(DAC_CODES)))
-    lines.append("echo dac_run_complete")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -671,15 +654,6 @@ def measure_deskew(folder, codes, vdd):
     return table * 1e12, error * 1e12
 
 
-def measure_dac(log):
-    levels = {}
-    for match in re.finditer(r"^v\(level(\d+)\)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        levels[int(match.group(1))] = float(match.group(2))
-    if sorted(levels) != list(range(DAC_CODES)):
-        raise ExtractError(f"reference levels missing from the DAC deck ({len(levels)} of {DAC_CODES})")
-    return numpy.array([levels[code] for code in range(DAC_CODES)])
-
-
 # other benches, when they exist
 
 def bench_module(name):
@@ -766,8 +740,10 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     """Run the extraction decks at the corner, two workers; return the parameters, their sources and results.
 
     The results hold the victim's timing at the TX pad (victim_edge_s, edge_s, tx_high_v, tx_low_v), which
-    the parameter file does not take, and the CPU and wall seconds of the decks. With reuse, a step or deskew
-    deck that already ran to its end in the folder is measured again, not rerun.
+    the parameter file does not take, the untrimmed slicer offsets' mean and standard deviation in mV, and the
+    CPU and wall seconds of the decks. The offsets are those of the offset bench's own seeds unless
+    offset_seeds names others; an empty tuple skips them. With reuse, a step or deskew deck that already ran
+    to its end in the folder is measured again, not rerun.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -777,6 +753,8 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     duty = bench_module("duty") if lane_has_duty_loop() else None
     offset = bench_module("offset")
+    if offset_seeds is None:
+        offset_seeds = tuple(offset.SEEDS) if offset is not None else ()
     sources = {}
     duty_note = []
 
@@ -833,19 +811,25 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         if reuse and saved.exists():
             stored = read_params(saved)
             sigma = stored.get("offset_sigma_mv")
-            return table, error, stored["dac_level"], sigma, selector_settle()
+            spread = (stored["offset_mean_mv"], stored["offset_std_mv"]) if "offset_mean_mv" in stored else None
+            return table, error, stored["dac_level"], (sigma, spread), stored["dac_tau_ps"], selector_settle()
         if offset is None:
-            log = sim.run(dac_deck(views), folder / "dac", "dac", corner, None, 600)
-            levels, sigma = measure_dac(log), None
-        else:
-            # One worker for the offset bench's own pool, to stay within this extraction's two.
-            offset.WORKERS = 1
-            levels = numpy.asarray(offset.dac_levels(corner, folder / "offset"))
-            spread = numpy.asarray(offset.slicer_offsets(corner, folder / "offset", offset_seeds, list(levels))) \
-                if offset_seeds else None
-            sigma = None if spread is None else float(numpy.sqrt(numpy.mean(spread ** 2)) * 1e3)
-        write_params(saved, {"dac_level": levels} | ({} if sigma is None else {"offset_sigma_mv": sigma}))
-        return table, error, levels, sigma, selector_settle()
+            raise ExtractError("the offset bench, whose decks give the DAC's levels and step, is not there")
+
+        # One worker for the offset bench's own pool, to stay within this extraction's two.
+        offset.WORKERS = 1
+        levels = numpy.asarray(offset.dac_levels(corner, folder / "offset"))
+        step = offset.dac_step(corner, folder / "offset" / "step")
+        tau = max(step["rise_s"], step["fall_s"]) * 1e12
+        offsets = numpy.asarray(offset.slicer_offsets(corner, folder / "offset", offset_seeds, list(levels))) \
+            * 1e3 if offset_seeds else None
+        sigma = None if offsets is None else float(numpy.sqrt(numpy.mean(offsets ** 2)))
+        spread = None if offsets is None else (float(numpy.mean(offsets)), float(numpy.std(offsets, ddof=1)))
+        stored = {"dac_level": levels, "dac_tau_ps": tau}
+        if offsets is not None:
+            stored |= {"offset_sigma_mv": sigma, "offset_mean_mv": spread[0], "offset_std_mv": spread[1]}
+        write_params(saved, stored)
+        return table, error, levels, (sigma, spread), tau, selector_settle()
 
     def selector_settle():
         deck = (ROOT / "benches" / "tx_selector" / "tx_selector_tran.spice").read_text()
@@ -861,17 +845,18 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
         first = pool.submit(clock_and_steps)
         second = pool.submit(deskew_and_references)
         setup, duty_high = first.result()
-        table, error, levels, sigma, settle = second.result()
+        table, error, levels, (sigma, spread), tau, settle = second.result()
 
     # Measure the step deck after the deskew deck, whose code 0 record places the deskew line's whole periods.
     params = measure_channel(folder / "channel", setup, vdd)
 
     params["deskew_delay_ps"] = table
     params["dac_level"] = levels
+    params["dac_tau_ps"] = tau
     sources["channel"] = "step deck (tx_data_lane, channel, rx_data_lane, rx_clock)"
     sources["deskew"] = (f"deskew deck, one line at {len(DESKEW_MEASURED)} codes, worst error at the check "
                          f"codes {error:.2f} ps")
-    sources["dac"] = "offset bench dac_levels" if offset else "reference deck"
+    sources["dac"] = f"offset bench dac_levels, and dac_step into the clocked slicer, time constant {tau / 1e3:.2f} ns"
     if sigma is None:
         params["offset_sigma_mv"] = PLAN_OFFSET_SIGMA_MV
         sources["offset"] = f"plan value {PLAN_OFFSET_SIGMA_MV} mV, no offset spread measured"
@@ -908,6 +893,7 @@ def extract(corner, folder, jobs=2, offset_seeds=OFFSET_SEEDS, reuse=False):
     results["cpu_s"] = after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime
     results["wall_s"] = time.time() - started
     results["ck_high_sigma_ps"] = skew_sigma
+    results["offset_mean_mv"], results["offset_std_mv"] = spread if spread is not None else (None, None)
     return params, sources, results
 
 
@@ -956,7 +942,7 @@ def main():
         if not isinstance(value, numpy.ndarray):
             print(f"extract: {name} = {value:.4g}")
     for name, value in results.items():
-        print(f"extract: {name} = {value:.4g}")
+        print(f"extract: {name} = " + ("not measured" if value is None else f"{value:.4g}"))
     print(f"extract: wrote {out}")
 
 

@@ -29,8 +29,8 @@ MISMATCH_SEED = 2026
 ALIGNMENT_OFFSETS = 16
 DATA_WORDS = 400
 IDLE_NS = 10000
-# Start the ramp after bring-up at ff (about 7 us), so the logic trains on the ff parameters alone.
-RAMP_START_PS = 10e6
+# Start the ramp after bring-up at ff (about 12 us), so the logic trains on the ff parameters alone.
+RAMP_START_PS = 15e6
 RAMP_SPAN_PS = 20e6
 # Slots take half the word clocks or more, so 14000 words outlast the ramp; the testbench checks that.
 RAMP_WORDS = 14000
@@ -38,6 +38,13 @@ TRACK_INTERVAL = 256
 # The ff to ss ramp is the same case at every corner, so it runs once, where the ss parameters are fresh.
 RAMP_CORNER = "ss"
 SIM_TIMEOUT = 1800
+# Search cases: one slicer far above its reference, and fixed draws of all 32 slicers at the offset bench's
+# mean and spread, each trained with the DAC's settling and again with a DAC that settles at once.
+OFFSET_CASE_LANE = 5
+OFFSET_CASE_MV = 35.0
+DRAWS = 16
+DRAW_SEED = 2027
+SEARCH_DATA_WORDS = 16
 MODEL_SOURCES = [ROOT / "model" / "coulane_analog.sv", ROOT / "model" / "coulane_model.sv",
                  ROOT / "benches" / "model" / "model_scoreboard.sv", ROOT / "benches" / "model" / "model_tb.sv"]
 ANALOG_SOURCES = [ROOT / "model" / "coulane_analog.sv", ROOT / "benches" / "model" / "analog_tb.sv"]
@@ -95,6 +102,111 @@ def mismatch_params(params, sigma_mv, skew_sigma_ps, seed=MISMATCH_SEED):
     draw["offset_odd"] = generator.normal(0.0, sigma_mv, 16)
     draw["ck_high_skew_ps"] = generator.normal(0.0, skew_sigma_ps, 16)
     return draw
+
+
+# search cases
+
+def offset_draws(mean_mv, std_mv, count=DRAWS, seed=DRAW_SEED):
+    """Fixed draws of the 32 slicer offsets (mV), the 16 even slicers first."""
+    generator = numpy.random.default_rng(seed)
+    return [generator.normal(mean_mv, std_mv, 32) for _ in range(count)]
+
+
+def offset_plusargs(offsets):
+    offsets = numpy.asarray(offsets, dtype=float)
+    if offsets.shape != (32,) or not numpy.all(numpy.isfinite(offsets)):
+        raise ModelError(f"need 32 finite slicer offsets, got {offsets.shape}")
+    return ([f"+offset_even{lane}={offsets[lane]:.4f}" for lane in range(16)]
+            + [f"+offset_odd{lane}={offsets[16 + lane]:.4f}" for lane in range(16)])
+
+
+def search_outcome(figures):
+    """ACTIVE or FAIL, with the 32 references (16 even, then 16 odd) or the flagged slicer and cause."""
+    log = figures["log"]
+    if "link_failed" not in figures:
+        raise ModelError("a search case printed no link_failed")
+    if not figures["link_failed"]:
+        codes = [lane_codes(log, lane) for lane in range(16)]
+        return {"active": True, "codes": numpy.array([c["even_code"] for c in codes] + [c["odd_code"] for c in codes])}
+    match = re.search(r"^model_tb: RX status register ([0-9a-fA-F]{8})\s*$", log, re.M)
+    if not match:
+        raise ModelError("a search case that ended in FAIL printed no status register")
+    status = int(match.group(1), 16)
+    return {"active": False, "lane": (status >> 7) & 15, "slicer": "odd" if status >> 11 & 1 else "even",
+            "cause": (status >> 12) & 15}
+
+
+def outcome_text(outcome):
+    if outcome["active"]:
+        return "ACTIVE"
+    return f"FAIL cause {outcome['cause']} lane {outcome['lane']} {outcome['slicer']}"
+
+
+def code_differences(trained, settled):
+    """The 32 references of one run less those of the other, or None unless both reached ACTIVE."""
+    if not (trained["active"] and settled["active"]):
+        return None
+    return trained["codes"] - settled["codes"]
+
+
+def search_figures(pairs):
+    """Figures of the search cases from (name, trained outcome, settled outcome), the offset case first.
+
+    A wrong result is a FAIL where the settled DAC trains. ACTIVE where the settled DAC fails is counted apart,
+    because a window that starts at code 0 in one run and at code 1 in the other differs by the data that the
+    two runs saw at that code, not by the DAC. The bias is the mean
+    of every reference trained with the DAC's settling less the same slicer's with a settled DAC, over the
+    runs that reached ACTIVE both ways; each window edge found in a few words moves by a code or two with
+    the data that it saw, so the largest difference is given beside it.
+    """
+    if not pairs or pairs[0][0] != "offset_case":
+        raise ModelError("the search cases must start with the offset case")
+    _, trained, settled = pairs[0]
+    differences = [code_differences(t, s) for _, t, s in pairs]
+    measured = [d for d in differences if d is not None]
+    draws = pairs[1:]
+    figures = {"offset_case_failed": int(not trained["active"] or not settled["active"]),
+               "search_draws": len(draws),
+               "search_draws_failed": sum(int(not t["active"]) for _, t, _ in draws),
+               "search_draws_failed_settled": sum(int(not s["active"]) for _, _, s in draws),
+               "search_draws_wrong": sum(int(s["active"] and not t["active"]) for _, t, s in draws),
+               "search_draws_only_settled_failed": sum(int(t["active"] and not s["active"]) for _, t, s in draws),
+               "references_compared": 32 * len(measured)}
+
+    # Leave out what no pair measured, so that its row fails.
+    if differences[0] is not None:
+        figures["offset_case_code_error"] = int(abs(differences[0][OFFSET_CASE_LANE]))
+    if measured:
+        figures["reference_bias_codes"] = round(float(numpy.mean(numpy.concatenate(measured))), 3)
+        figures["reference_code_error"] = int(numpy.max(numpy.abs(numpy.concatenate(measured))))
+    return figures
+
+
+def search_cases(binary, folder, params_file, mean_mv, std_mv, jobs):
+    """Train the offset case and every draw with the DAC's settling and with a settled DAC; return figures."""
+    single = numpy.zeros(32)
+    single[OFFSET_CASE_LANE] = OFFSET_CASE_MV
+    todo = [("offset_case", single)] + [(f"draw{n:02d}", d) for n, d in enumerate(offset_draws(mean_mv, std_mv))]
+    print(f"model: {len(todo)} search cases twice, offsets drawn at {mean_mv:+.2f} mV and {std_mv:.2f} mV "
+          f"(seed {DRAW_SEED}), {jobs} at a time", flush=True)
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name, offsets in todo:
+            for mode, extra in (("trained", []), ("settled", ["+dac_settled"])):
+                plusargs = offset_plusargs(offsets) + extra + [f"+data_words={SEARCH_DATA_WORDS}"]
+                runs[name, mode] = pool.submit(run_model, binary, folder / "search" / f"{name}_{mode}", params_file,
+                                               plusargs, f"{name}_{mode}")
+    pairs = []
+    for name, offsets in todo:
+        trained = search_outcome(runs[name, "trained"].result())
+        settled = search_outcome(runs[name, "settled"].result())
+        difference = code_differences(trained, settled)
+        print(f"model: {name}: largest offset {numpy.max(offsets):+.1f} mV, {outcome_text(trained)}, settled DAC "
+              f"{outcome_text(settled)}" + ("" if difference is None else
+                                            f", references {numpy.mean(difference):+.2f} codes apart on average, "
+                                            f"{numpy.max(numpy.abs(difference))} at most"), flush=True)
+        pairs.append((name, trained, settled))
+    return search_figures(pairs)
 
 
 # runs
@@ -290,12 +402,14 @@ def logic_runs(binary, folder, draw_file, jobs, with_ramp, reuse=False):
 def bench(corner, folder, jobs, reuse=False):
     folder = pathlib.Path(folder)
     params, sources, results = extract.extract(corner, folder / "extract", jobs, reuse=reuse)
+    spread = results["offset_mean_mv"], results["offset_std_mv"]
     params_file = extract.write_params(folder / f"{corner}.txt", params, f"benches/model/extract.py at {corner}")
     for name, source in sources.items():
         print(f"model: {name} from {source}", flush=True)
     print(f"model: extraction took {results['cpu_s']:.0f} CPU s in {results['wall_s']:.0f} s; "
           f"tx latency {params['tx_latency_ps']:.1f} ps, "
-          f"high {params['high_level'] * 1e3:.1f} mV, CK high {params['ck_high_ps']:.1f} ps, deskew range "
+          f"high {params['high_level'] * 1e3:.1f} mV, DAC time constant {params['dac_tau_ps'] / 1e3:.2f} ns, "
+          f"CK high {params['ck_high_ps']:.1f} ps, deskew range "
           f"{params['deskew_delay_ps'][-1]:.1f} ps", flush=True)
 
     # fixed codes first, so the model's eye is measured even when the logic does not train
@@ -325,6 +439,9 @@ def bench(corner, folder, jobs, reuse=False):
         return figures
     results = logic_runs(binary, folder, draw_file, jobs, corner == RAMP_CORNER, reuse)
     failures += sum(int(r["failures"]) for name, r in results.items() if name != "ramp")
+    if spread[0] is None:
+        raise ModelError("the extraction gave no slicer offsets to draw the search cases from")
+    figures.update(search_cases(binary, folder, params_file, spread[0], spread[1], jobs))
 
     # figures of the cases that reached ACTIVE
     first = results["bringup"]

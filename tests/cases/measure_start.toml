@@ -66,3 +66,16 @@ instant = 2.0e-9
 count = 4
 expected = 120e-12
 swapped = 130e-12
+
+# A clock whose high time steps from 50 to 70 ps at 1 ns: the cycles after the instant see only the later one
+[[after]]
+name = "step_at_1ns_after"
+period = 125e-12
+cycles = 24
+step_at = 1.0e-9
+before_high = 50e-12
+after_high = 70e-12
+instant = 1.0e-9
+count = 8
+expected = 70e-12
+before_expected = 50e-12

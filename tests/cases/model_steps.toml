@@ -76,3 +76,8 @@ period = 125e-12
 delays = { 0 = 384.0, 127 = 616.0 }
 codes = [8, 64, 120]
 first_edge = 90e-12
+
+# Reference DAC of 3.5 mV a code settling on a step of 40 codes (140 mV); 0.5 mV is 0.4 % of the step.
+[dac]
+tau_ps = 5000.0
+tolerance_v = 0.0005

@@ -26,30 +26,33 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS bit errors through pads and channel, codes from the logic on the model | 0 | 0 of 1024 | 0 of 1024 | 0 of 1024 | lane |
-| Eye height at the slicer input (mV) | at least 60 at ss | 183.8 | 154.6 | 190.5 | lane |
+| Eye height at the slicer input (mV) | at least 60 at ss | 183.8 | 154.6 | 190.4 | lane |
 | Eye width at the slicer input (UI) | at least 0.5 at ss | 0.747 | 0.693 | 0.761 | lane |
-| Model against transistors, eye height and width (%) | at most 20 | 3.1, 8.8 | 3.1, 16.7 | 1.9, 7.1 | lane |
-| CK high time before the first compared bit (ps) | 62.5 +/- 3 | 62.1 | 64.0 | 62.7 | lane |
-| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.269 | 0.224 | 0.334 | lane |
+| Model against transistors, eye height and width (%) | at most 20 | 6.3, 7.9 | 4.2, 17.9 | 4.9, 5.8 | lane |
+| CK high time over the 16 cycles from the first compared bit (ps) | 62.5 +/- 3 | 62.3 | 61.5 | 62.5 | lane |
+| Energy per bit of the link (pJ/bit) | at most 1.4 at tt | 0.270 | 0.220 | 0.334 | lane |
 | Selector output eye width at each pre-driver chain's trip point, worst chain (UI) | at least 0.8 at ss | 0.879 | 0.866 | 0.883 | tx |
 | Even/odd pulse-width distortion at the driver output (ps) | at most 4 | 0.43 | 0.70 | 0.67 | tx |
 | The same, worst of 20 mismatch seeds at 10 mV per device (ps) | at most 4 (project row) | 2.69 | 3.95 | | tx_mismatch |
 | CK high time at the slicer pins, worst error of 20 mismatch seeds at 10 mV per device (ps) | at most 3 (project row) | 1.11 | 1.23 | | rx_clock_mismatch |
 | Deskew range (ps) | at least 62.5 | 135.5 | 229.7 | 77.0 | deskew |
 | Largest deskew step (ps) | at most 4 | 1.81 | 3.26 | 0.99 | deskew |
-| Slicer offset after trim, worst of 40 (mV) | at most 8 | 5.30 | 3.27 | 3.84 | offset |
+| Slicer offset after trim, worst of 40, codes chosen by the search with the DAC's settling (mV) | at most 8 | 3.70 | 5.72 | 4.98 | offset |
 | CK high time at the slicer pins, worst error over codes 0, 32, 64, 96, 127 (ps) | at most 3 (project row) | 0.53 | 0.80 | 0.33 | duty |
 | Latency, worst over 16 alignment offsets (word clocks) | at most 5 | 4.332 | 4.368 | 4.305 | model |
 | Wake from 10 us idle (word clocks), codes changed | at most 64, 0 | 23, 0 | 23, 0 | 24, 0 | model |
 | Failed checks while the delays, levels and DAC move from ff to ss in ACTIVE | 0 (project row, at ss) | | 0 | | model |
+| Slicer 35 mV above its reference: bring-up, codes from the one a settled DAC gives | ACTIVE, at most 1 (project rows) | ACTIVE, 1 | ACTIVE, 0 | ACTIVE, 0 | model |
+| Draws of all 32 slicer offsets that end in FAIL where a settled DAC trains | 0 of at least 16 (project row) | 0 of 16 | 0 of 16 | 0 of 16 | model |
+| Trained references less those of a settled DAC, mean over the search cases (codes) | -0.5 to 0.5 (project row) | -0.01 | -0.11 | -0.13 | model |
 | Timing margin at 1e-12, model estimate with stated noise and jitter (UI) | at least 0.3 (stretch) | 0.720 | 0.707 | 0.731 | model |
-| Routed logic, worst setup slack at the slow and the fast library corner (ps) | at least 0 | -811.7, -596.3 | | | flow |
-| Routed logic, worst hold slack at the slow and the fast library corner (ps) | at least 0 | 32.4, 9.6 | | | flow |
+| Routed logic, worst setup slack at the slow and the fast library corner (ps) | at least 0 | -813.6, -596.0 | | | flow |
+| Routed logic, worst hold slack at the slow and the fast library corner (ps) | at least 0 | 24.5, 4.0 | | | flow |
 | Routed logic, routing violations | 0 | 0 | | | flow |
 
-The margin and flow rows come from the runs named under Timing budget and Routed logic below; the flow's library corners are its own, so its rows sit in the tt column. Every other figure in the table comes from the clean-clone sign-off run of commit 1c46a2d (wall 2148 s on 8 cores, 3.49 CPU hours; rows not listed here as changed, among them the model-agreement and CK-at-first-bit rows, are from the run of 73d1fb7) with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
+The margin and flow rows come from the runs named under Timing budget and Routed logic below; the flow's library corners are its own, so its rows sit in the tt column. The three search rows come from the search cases of the model bench run on the committed parameter files (runs `build/dac_search/new_tt`, `new_ss` and `new_ff`, model with the real logic; `build/m_ss` gave the same at ss). The lane rows come from the runs `build/lane2_tt`, `build/lane2_ss` and `build/lane2_ff` (`.venv/bin/python benches/lane/lane.py --corner X --dir DIR`) and the offset row from the runs `build/offset_final/*` of the present tree, on this machine with the stock ngspice. Every other figure in the table comes from the clean-clone sign-off run of commit 1c46a2d (wall 2148 s on 8 cores, 3.49 CPU hours; rows not listed here as changed are from the run of 73d1fb7) with the stock ngspice. Every figure comes from the schematics with estimated wire loads and junction areas, except the latency, wake and ramp rows, which come from the real-number model with the real logic on parameters extracted in the same command, and the search rows, which come from the same model on the committed parameter files. None comes from a layout. The lane rows come from `benches/lane/lane.py`: two runs at each corner, one with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each. The logic bench (`benches/logic/logic.py`, model on parameters that it extracts at tt) passed all 40 of its cases in the same run, with the failing calibration flagged, no error after idle and resume, and no unknown output after reset in Icarus.
 
-The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. The clock divider has since been rebuilt with 46 devices in place of 74, and keeps every pulse for CK high times of 28.8 to 93.9 ps at ss (`doc/notes/clock_divider-rebuild.md`). The seven dividers that never slip use `clock_divider_free`, the same divider without its slip path (26 devices). The lane also sends one more start-up word at ss (three against two), so the duty loop has recovered from the runs' clockless start by the first compared bit (`doc/notes/lane-clock-start.md`).
+The lane carries PRBS7 with no error at every corner on the codes that the logic finds on the model. At ss the deserialiser's lane divider used to swallow CK pulses whenever CK stayed high for more than about 64 ps, which the clock trace's aggressors caused in one run of two. The clock divider has since been rebuilt with 46 devices in place of 74, and keeps every pulse for CK high times of 28.8 to 93.9 ps at ss (`doc/notes/clock_divider-rebuild.md`). The seven dividers that never slip use `clock_divider_free`, the same divider without its slip path (26 devices). The lane also sends one more start-up word at ss (three against two), so the duty loop has recovered from the runs' clockless start by the first compared bit. The start row takes the mean CK high time over the 16 cycles from that bit, because the clock trace's aggressors move the high time of single cycles by several ps at ss (`doc/notes/lane-clock-start.md`).
 
 The TX selector drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster (`doc/notes/tx_selector-clock-switch-mismatch.md`). The worst even/odd distortion over 20 mismatch seeds now meets 4 ps at tt and ss (2.49 and 3.62 ps). Note that the mismatch bench's TX divider is now the 26-device divider without slip, so every later device draws another offset for the same seed, and these figures are no paired comparison with the 4.06 and 6.07 ps of the earlier 20 seeds. The clock lane's duty error at its driver output reaches 9.1 ps at tt over the same seeds, which the RX duty loop removes at the slicer pins.
 
@@ -128,7 +131,7 @@ make test        # the same set-up, then the channel fit check and the known-ans
 
 The 8 GHz clock comes from a pulse source with 15 ps edges behind 100 ohm. The eight 2 Gb/s inputs come from PWL sources with 15 ps edges behind 500 ohm, changing 250 ps after each 2 GHz edge, which stands in for the RTL's output flops. The aggressors on both sides of the data trace and of the clock trace are PWL sources at the victim's swing and 20 to 80 % edge time, behind 40 ohm, each with its own PRBS7 seed. The data, reset and aggressor PWL sources are written as B-sources, which set no breakpoints and so save a quarter of the time points (`doc/notes/lane-cpu-cost.md`). They are bench stimulus behind their source resistors, and none stands between the IP's blocks.
 
-Two runs with their own PRBS7 seeds run in parallel. Run 0 places the aggressor edges half a UI from the victim's (the worst phase for height), and run 1 aligns them (the worst phase for the crossings). Each compares 512 bits after two start-up words (three at ss), 1024 in all, with a 1.5 ps step limit and `reltol=5e-3 vntol=1e-4`, which keep the slicer clock crossings within 0.5 ps and the eye within 1 % of a 1 ps step limit. The bench reports the errors, the smallest eye height and width at the slicer input over both runs, the model's eye at lane 7 and the error of each against the transistors, the CK high time over the four cycles before the first compared bit, the energy per bit, and the CPU cost. With doubled wire loads (`wire_scale = 2`) it runs one run of 16 words, because the stretch row reads only the eye. The measurements are defined in [doc/measurements.md](doc/measurements.md). The bench prints `simulated_per_compared_bit` (at most 1.15 at every corner), and `python3 benches/lane/lane.py --cost-ns 3 --dir DIR` runs only its first lane deck for 3 ns at fixed tt codes from zero charge, so you can compare the lane deck's CPU in two checkouts with the same ngspice build.
+Two runs with their own PRBS7 seeds run in parallel. Run 0 places the aggressor edges half a UI from the victim's (the worst phase for height), and run 1 aligns them (the worst phase for the crossings). Each compares 512 bits after two start-up words (three at ss), 1024 in all, with a 1.5 ps step limit and `reltol=5e-3 vntol=1e-4`, which keep the slicer clock crossings within 0.5 ps and the eye within 1 % of a 1 ps step limit. The bench reports the errors, the smallest eye height and width at the slicer input over both runs, the model's eye at lane 7 and the error of each against the transistors, the mean CK high time over the 16 cycles from the first compared bit (and over the four before it), the energy per bit, and the CPU cost. With doubled wire loads (`wire_scale = 2`) it runs one run of 16 words, because the stretch row reads only the eye. The measurements are defined in [doc/measurements.md](doc/measurements.md). The bench prints `simulated_per_compared_bit` (at most 1.15 at every corner), and `python3 benches/lane/lane.py --cost-ns 3 --dir DIR` runs only its first lane deck for 3 ns at fixed tt codes from zero charge, so you can compare the lane deck's CPU in two checkouts with the same ngspice build.
 
 Energy per bit is the link's: the data lane at both ends plus one sixteenth of the clock lane, the TX clock buffer, dividers and spine, and the RX clock receiver, spine and common dividers, over 16 Gb/s. The bench also prints the figure with the whole clock path charged to this one lane.
 
@@ -140,7 +143,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, split into a TX half and an 
 
 ![Bring-up of one lane on the model](doc/plots/training_tt.png)
 
-The plot shows lane 7's deskew and reference codes through one bring-up on the model at tt with the real logic, made by `benches/training/plot_training.py` from the committed `model/params/tt.txt`: the reference sweep at eight coarse deskew codes, the kept phase, the deskew refinement, and the word alignment.
+The plot shows lane 7's deskew and reference codes through one bring-up on the model at tt with the real logic, made by `benches/training/plot_training.py` from the committed `model/params/tt.txt`: the reference sweeps up and down at eight coarse deskew codes, each after a held end code, the kept phase, the deskew refinement, and the word alignment.
 
 ## Routed logic
 
@@ -151,10 +154,10 @@ The `flow` bench (`flow/flow.py`) takes each of the three logic blocks through t
 | Block | Cells | Cell area (um2) | Setup slack slow / fast (ps) | Hold slack slow / fast (ps) | Route violations |
 |---|---|---|---|---|---|
 | `coulane_tx` | 4,942 | 738.1 | 3.0 / 124.9 | 32.4 / 9.6 | 0 |
-| `rx_lane`, placed sixteen times | 4,214 | 532.1 | -811.7 / -596.3 | 39.9 / 12.2 | 0 |
-| `rx_common` | 5,159 | 604.0 | -60.2 / 98.6 | 43.8 / 15.4 | 0 |
+| `rx_lane`, placed sixteen times | 4,558 | 570.3 | -813.6 / -596.0 | 24.5 / 4.0 | 0 |
+| `rx_common` | 5,010 | 593.0 | 2.0 / 98.0 | 35.6 / 11.2 | 0 |
 
-These are layout figures of the logic from the flow runs `build/flow4` (`coulane_tx` and `rx_lane`, 3,048 CPU s and 11 minutes of wall time for all three blocks on 8 cores) and `build/flow5` (`rx_common` routed again, 1,459 CPU s). The hold and routing rows are met. Both setup rows miss in `rx_lane`, and the slow one also in `rx_common`, after three recorded attempts ([doc/notes/flow-timing.md](doc/notes/flow-timing.md)). Each FIFO entry is written 250 to 750 ps before the word clock edge that hands out its word. So the entry has 250 ps to reach every flop that takes that word, and the marker flag on the word must reach `rx_common` on the same edge. A read register on the 2 GHz clock would close it at the cost of half a word clock of latency. That register is not built, so both rows stay in `signoff/pending`. In `rx_common` the sequencer's fold of the sixteen `at_target` flags misses by 60.2 ps at slow. A register on those flags met it in the third attempt, but it changed the coarse phase that the logic keeps at ss, and with it the lane's CK high time before the first compared bit, so it was taken out again.
+These are layout figures of the logic from the flow run `build/flow6` on this machine: `rx_lane` and `rx_common` side by side with two threads each (1,952 CPU s, 10 minutes of wall time), then `coulane_tx` with four threads (1,058 CPU s, 6 minutes), which gave the same figures as in the earlier run `build/flow4`. The hold and routing rows are met. Both setup rows miss in `rx_lane` after three recorded attempts ([doc/notes/flow-timing.md](doc/notes/flow-timing.md)). Each FIFO entry is written 250 to 750 ps before the word clock edge that hands out its word. So the entry has 250 ps to reach every flop that takes that word, and the marker flag on the word must reach `rx_common` on the same edge. A read register on the 2 GHz clock would close it at the cost of half a word clock of latency. That register is not built, so both rows stay in `signoff/pending`. In `rx_common` the sequencer's fold of the sixteen `at_target` flags, its worst path, meets setup by 2.0 ps at slow, without the register on those flags that an earlier attempt tried and took out again.
 
 ## Timing budget
 

@@ -13,7 +13,7 @@ The link has three modes that you select through the RX half's registers and the
 | Idle | drivers held low, slicers gated by their tail enables, every clock and divider running, codes held | `idle_request` high in ACTIVE |
 | Wake | zero words while the selector bias settles, a marker, then user words | `idle_request` low |
 
-Bring-up takes 5,691 to 6,566 word clocks (5.7 to 6.6 us) on the model with the real logic at tt, ss and ff, most of it the reference sweep. Wake from 10 us of idle takes 23 to 24 word clocks with no code changed (model bench in the clean-clone sign-off run of commit 2381fd8).
+Bring-up takes 10,751 to 11,740 word clocks (10.8 to 11.7 us) on the model with the real logic at tt, ss and ff, over the 34 search cases that the model bench trains at each corner (runs `build/dac_search/new_tt`, `new_ss` and `new_ff`), most of it the reference sweeps. Wake from 10 us of idle takes 23 to 24 word clocks with no code changed (model bench in the clean-clone sign-off run of commit 2381fd8, and 23 at ss in the model bench run `build/m_ss` of the present logic).
 
 ## Operating conditions
 
@@ -27,22 +27,24 @@ In these models hot is slower than cold at 0.665 V, and the source follower's hi
 
 ## Lane
 
-From the `lane` bench (`benches/lane/lane.py`) in the clean-clone sign-off run of commit 73d1fb7, schematic, stock ngspice. Each runs the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
+From the `lane` bench (`benches/lane/lane.py`) in the runs `build/lane2_tt`, `build/lane2_ss` and `build/lane2_ff` of the present tree, schematic, stock ngspice. Each runs the whole slice as transistors, codes from the logic on the model, every slow node of the RX clock path started from the settle deck, one run with aggressor edges half a UI from the victim's and one aligned, 512 bits compared in each where the bytes are received.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS bit errors | 0 of 1024 | 0 of 1024 | 0 of 1024 |
-| Eye height at the slicer input, smaller of the two runs (mV) | 182.8 | 156.5 | 190.8 |
-| Eye width at the slicer input, smaller of the two runs (UI) | 0.736 | 0.687 | 0.757 |
-| Model against transistors, height and width (%) | 3.1, 8.8 | 3.1, 16.7 | 1.9, 7.1 |
-| CK high time before the first compared bit, farther of the two runs (ps) | 62.1 | 64.0 | 62.7 |
-| Energy per bit of the link (pJ/bit) | 0.270 | 0.221 | 0.335 |
+| Eye height at the slicer input, smaller of the two runs (mV) | 183.9 | 154.6 | 190.4 |
+| Eye width at the slicer input, smaller of the two runs (UI) | 0.747 | 0.693 | 0.761 |
+| Model against transistors, height and width (%) | 6.3, 7.9 | 4.2, 17.9 | 4.9, 5.8 |
+| Deskew code that the logic found on the model | 54 | 22 | 53 |
+| CK high time over the 16 cycles from the first compared bit, farther of the two runs (ps) | 62.3 | 61.5 | 62.5 |
+| CK high time over the 4 cycles before that bit, farther of the two runs (ps) | 62.9 | 59.3 | 63.0 |
+| Energy per bit of the link (pJ/bit) | 0.270 | 0.220 | 0.334 |
 | Simulated bit times per compared bit | 1.127 | 1.143 | 1.127 |
-| CPU seconds per compared bit, training and settle included | 1.46 | 1.47 | 1.55 |
+| CPU seconds per compared bit, training and settle included | 1.45 | 1.39 | 1.64 |
 
-The CPU figures come from a machine whose ngspice runs the lane's cost deck 1.40 times faster than the stock build on the machine of the run of commit 0bacaff, where the same bench cost 2.22, 2.34 and 2.27 CPU s a compared bit with the extraction before its third cut.
+The CPU figures were measured on this machine while the three corners' runs and other benches shared its eight cores. In the run of commit 0bacaff, on another machine with the stock ngspice and the extraction before its third cut, the same bench cost 2.22, 2.34 and 2.27 CPU s a compared bit.
 
-At ss the lane sends three start-up words before the first compared bit, against two at tt and ff, so the duty loop has recovered from the runs' clockless start. Before the clock divider of commit 2b3feb3 the deserialiser's lane divider swallowed CK pulses at ss wherever CK stayed high for more than about 64 ps, and the run with aggressor edges half a UI from the victim's lost 189 of 420 bits (`doc/notes/lane-divider-slip-at-ss.md`).
+At ss the lane sends three start-up words before the first compared bit, against two at tt and ff, so the duty loop has recovered from the runs' clockless start. The start figure is the mean CK high time over the 16 cycles from the first compared bit, because the clock trace's aggressors move the high time of single cycles by several ps at ss ([notes/lane-clock-start.md](notes/lane-clock-start.md)). Before the clock divider of commit 2b3feb3 the deserialiser's lane divider swallowed CK pulses at ss wherever CK stayed high for more than about 64 ps, and the run with aggressor edges half a UI from the victim's lost 189 of 420 bits (`doc/notes/lane-divider-slip-at-ss.md`).
 
 ## TX half
 
@@ -137,18 +139,19 @@ Before the loop, CK reached the slicers high for 39 ps at ss. The first 32-stage
 
 ## Slicer offset after trim
 
-From the `offset` bench (`benches/offset/offset.py`) in the clean-clone sign-off run of commit 2381fd8 (schematic): both slicers of one lane with their DACs, `delvtrand` of 10 mV sigma on every device, 20 fixed seeds (40 slicers), each trimmed by the logic's window rule and measured again on transistors at its code. The eye levels are stated parameters (60 mV and 230, 210 and 240 mV at tt, ss and ff).
+From the `offset` bench (`benches/offset/offset.py`) in runs `build/offset_final/tt`, `ss` and `ff` (schematic): both slicers of one lane with their DACs, `delvtrand` of 10 mV sigma on every device, 20 fixed seeds (40 slicers), each trimmed by the logic's reference search with the DAC's settling and measured again on transistors at the code it chose. The search is emulated on the DAC's operating points with the time constant of its step response into the clocked slicer, both solved in the same run. The eye levels are stated parameters (60 mV and 230, 210 and 240 mV at tt, ss and ff).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst offset after trim (mV), limit 8 | 5.30 | 3.27 | 3.84 |
+| Worst offset after trim (mV), limit 8 | 3.70 | 5.72 | 4.98 |
 | Trim failures | 0 | 0 | 0 |
+| DAC time constant into its clocked slicer (ns) | 6.41 | 8.48 | 4.63 |
 | Untrimmed offset, sigma and mean (mV) | 15.7, -6.5 | 16.6, -6.7 | 15.2, -6.2 |
 | DAC largest step and top (mV) | 3.50, 444.5 | 3.33, 422.2 | 3.68, 466.7 |
 
 ## Logic
 
-From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 0bacaff (model with the real logic on parameters that the bench extracts at tt in the same command, Verilator; reset test in Icarus): 40 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 48,170 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost, and one drifts a deskew line of about 1.2 UI where no neighbouring eye fits whole. Bring-up takes about 6,500 word clocks, most of it the reference sweep (8 coarse phases x 128 codes x 4 word clocks). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
+From the `logic` bench (`benches/logic/logic.py`) in the clean-clone sign-off run of commit 0bacaff (model with the real logic on parameters that the bench extracts at tt in the same command, Verilator; reset test in Icarus): 40 cases, 0 failures, the failing calibration flagged with its lane and slicer, 0 word errors after 10 us of idle and resume with every code unchanged, 48,170 data words checked, and 0 unknown outputs after reset. Two cases drift the RX clock by 110 ps each way in ACTIVE and check that the tracking wraps with no word lost, and one drifts a deskew line of about 1.2 UI where no neighbouring eye fits whole. Bring-up takes about 11,500 word clocks (11,581 in the logic bench run `build/logic1` of the present logic, which also passed all 40 cases), most of it the reference sweeps (8 coarse phases x 2 sweeps x 128 codes x 4 word clocks, and two holds of 64 word clocks a phase). The register map, the sideband and the bring-up sequence are in [logic.md](logic.md).
 
 ## Model
 
@@ -177,15 +180,15 @@ From the `model` bench's budget (`budget/budget.py`, [budget.md](budget.md)), ru
 
 ## Logic layout
 
-From the `flow` bench (`flow/flow.py`): each logic block synthesised by Yosys at the slow library corner, placed, clock-tree built, repaired at both corners and routed by the stock OpenROAD flow on the asap7 platform, then timed at the slow (WC) and fast (BC) library corners with the routed wires extracted and a 5 % derate. Runs `build/flow4` (`coulane_tx`, `rx_lane`) and `build/flow5` (`rx_common`) on this machine, two threads a block.
+From the `flow` bench (`flow/flow.py`): each logic block synthesised by Yosys at the slow library corner, placed, clock-tree built, repaired at both corners and routed by the stock OpenROAD flow on the asap7 platform, then timed at the slow (WC) and fast (BC) library corners with the routed wires extracted and a 5 % derate. Run `build/flow6` on this machine, two threads a block for `rx_lane` and `rx_common` and four for `coulane_tx`.
 
 | Block | Cells | Cell area (um2) | Die (um) | Setup slack slow / fast (ps) | Hold slack slow / fast (ps) | Route violations |
 |---|---|---|---|---|---|---|
 | `coulane_tx` | 4,942 | 738.1 | 44.5 x 44.5 | 3.0 / 124.9 | 32.4 / 9.6 | 0 |
-| `rx_lane` (one of sixteen) | 4,214 | 532.1 | 38.5 x 38.5 | -811.7 / -596.3 | 39.9 / 12.2 | 0 |
-| `rx_common` | 5,159 | 604.0 | 38.9 x 38.9 | -60.2 / 98.6 | 43.8 / 15.4 | 0 |
+| `rx_lane` (one of sixteen) | 4,558 | 570.3 | 39.2 x 39.2 | -813.6 / -596.0 | 24.5 / 4.0 | 0 |
+| `rx_common` | 5,010 | 593.0 | 39.0 x 39.0 | 2.0 / 98.0 | 35.6 / 11.2 | 0 |
 
-Both setup rows miss in `rx_lane`, and the slow one also in `rx_common` (the sequencer's fold of the sixteen `at_target` flags): the FIFO entry has 250 ps to reach the flops that take the word it hands out, and the marker flag on that word must reach `rx_common` on the same edge ([notes/flow-timing.md](notes/flow-timing.md)).
+Both setup rows miss in `rx_lane`: the FIFO entry has 250 ps to reach the flops that take the word it hands out, and the marker flag on that word must reach `rx_common` on the same edge ([notes/flow-timing.md](notes/flow-timing.md)).
 
 ![Routed logic blocks](plots/layout.png)
 

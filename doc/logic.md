@@ -21,8 +21,8 @@ A few registers exist for the routed blocks' timing (`flow/`, [notes/flow-timing
 The sequencer in the RX half steps through the states below. Every waiting state has a time-out, and a time-out ends in FAIL with its cause in the status register.
 
 1. The RX asks for PRBS7 on every lane. Each lane has its own seed.
-2. For each of eight coarse deskew codes (8, 24, ... 120, visited from the middle of the range outwards, and spread over the whole code range because the logic does not know how many codes make one UI at the corner), every lane walks to the code one step per word clock, and its FIFO is restarted after every step. Each slicer's PRBS checker then locks, stepping that slicer's reference by 8 codes until it does. Both references of every slicer then sweep all 128 codes, and each slicer records its longest run of error-free codes. The coarse phase whose lower window of the two slicers is tallest is kept for each lane. Among equal windows the phase visited first, nearest the middle, is kept.
-3. Each reference is set to the centre of its window at the kept phase. A window that is empty or touches code 0 or code 127 ends bring-up in FAIL with that lane and slicer flagged.
+2. For each of eight coarse deskew codes (8, 24, ... 120, visited from the middle of the range outwards, and spread over the whole code range because the logic does not know how many codes make one UI at the corner), every lane walks to the code one step per word clock, and its FIFO is restarted after every step. Each slicer's PRBS checker then locks, stepping that slicer's reference by 8 codes until it does. Both references of every slicer then sweep all 128 codes up and then down again, and each slicer records its longest run of error-free codes in each direction. Each sweep starts on its end code held for 64 word clocks, so that the reference DAC (a time constant of 4.6 to 8.5 ns) has settled there. While the codes move, the DAC trails them by one to two codes, so the run found going up lies that much above the settled window and the run found going down as far below it. The coarse phase whose lower window of the two slicers is tallest, counting both directions, is kept for each lane. Among equal windows the phase visited first, nearest the middle, is kept.
+3. Each reference is set to the mean of the four ends of its two runs at the kept phase, rounded to the nearest code, where the DAC's lag cancels. A window that is empty in either direction, or that starts at code 0 going up or at code 127 going down, ends bring-up in FAIL with that lane and slicer flagged.
 4. Each lane walks its deskew code down and up from the kept phase until errors appear, and centres the code in the error-free range. Where the range ends at code 0 or code 127, the lane goes on to the neighbouring eye, takes its edge after four clean codes in a row, and centres on that eye. A neighbouring eye less than half as wide as the clipped one is passed over. A lane whose range still touches an end ends in FAIL.
 5. The RX asks for the framing word 0x00FF. Each lane slips its divider until the word starts at bit 0 or bit 7 of a byte (at most three slips), restarting its FIFO after every slip, and takes the latest offset that holds the word.
 6. The RX asks for one marker word (0x5CA3) on all lanes in one word clock. Lanes that see it one word early are delayed by one word. A lane two or more words early ends in FAIL.
@@ -31,7 +31,7 @@ The sequencer in the RX half steps through the states below. Every waiting state
 
 Each slicer has its own checker. The bits of one slicer are every other bit of the stream, which is the same PRBS shifted, so a checker that locks on two clean words and then runs free attributes every error exactly to its slicer.
 
-With the default settings the sweep takes 8 x 128 x 4 word clocks. The logic bench prints the whole bring-up time as `bring_up_word_clocks`.
+With the default settings the sweeps take 8 x (2 x 128 x 4 + 2 x 64) = 9,216 word clocks. The logic bench prints the whole bring-up time as `bring_up_word_clocks`.
 
 A FIFO restart follows every slip and every deskew move up to the word alignment. After it, only a slot that wraps restarts the FIFOs, and that slot aligns the words and lanes again, so a chosen framing is never moved without a new alignment.
 

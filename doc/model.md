@@ -13,7 +13,8 @@ The model keeps no waveform. Each lane holds the last 64 bits it launched, each 
 | Idle gate | with `tx_lane_clock_enable` low no byte is captured, bits that had not reached the selector when the gate closed are dropped, and the driver keeps its last bit (`tx_driver_high`) |
 | Wake | bits that pass the selector within `selector_settle_ps` of the gate opening are inverted at random |
 | RX clock | CK at the slicers rises `rx_ck_ps` plus the deskew table's entry after each master edge, and CKB rises `ck_high_ps` later |
-| Slicers | even at CK, odd at CKB; a one when the input exceeds the DAC level of the code plus the slicer's offset; a disabled slicer holds its last decision |
+| Slicers | even at CK, odd at CKB; a one when the input exceeds the slicer's reference plus its offset; a disabled slicer holds its last decision |
+| Reference DACs | each slicer's reference settles on the DAC level of its code with the first-order time constant `dac_tau_ps`, a code change taking effect at the slicer's next decision; each DAC starts settled on the code of its first decision |
 | Lane divider | divides CK by 4 with start phase `+lane_phase`; each `rx_slip` pulse holds the count for one CK edge |
 | Deserialiser | at the falling edge of `rx_lane_clock_2g` the last eight decisions appear on `rx_lane_byte`, bit 0 the oldest (an even decision), as in `spice/rx_deserialiser.spice` |
 | RX common dividers | `rx_clock_2g` and `rx_word_clock` `rx_common_ps` after each master edge, start phase `+rx_phase` |
@@ -36,8 +37,9 @@ The parameters are read at time 0 from the file given by `+params=FILE`, one `na
 | `rx_ck_ps`, `ck_high_ps` | ps | step deck: CK and CKB at the slicers at deskew code 0 over the second half of the record, starting from the duty loop's nodes after the duty bench's `settled_state` has run it for 3 ns from zero charge; `rx_ck_ps` is absolute (see below) |
 | `rx_common_ps`, `lane_divider_ps` | ps | step deck: RX common 2 GHz clock, absolute (see below), and the divider delay from the clock receiver output |
 | `deskew_delay_ps[code]` | ps | deskew deck: one line driven and loaded as in the deskew bench, at every 32nd code, code 127, codes 1, 2, 4, 8 and 16 and check code 63; a code between grid codes adds the five low bits' own steps |
-| `dac_level[code]` | V | offset bench `dac_levels`, or the reference deck without it |
-| `offset_sigma_mv` | mV | offset bench `slicer_offsets`, rms over four seeds (eight slicers), or 15 mV without it |
+| `dac_level[code]` | V | offset bench `dac_levels` |
+| `dac_tau_ps` | ps | offset bench `dac_step`: the nominal DAC stepping from code 0 to 64 and back into its clocked slicer, the larger of the two exponentials fitted to the clock-averaged output |
+| `offset_sigma_mv` | mV | offset bench `slicer_offsets`, rms over the offset bench's 20 seeds (40 slicers), or 15 mV without them |
 | `offset_even[i]`, `offset_odd[i]` | mV | zero from extraction; the model bench writes a mismatch draw |
 | `ck_high_skew_ps[i]` | ps | zero from extraction; the model bench draws each lane's from the CK high-time sigma that the extraction solves with the RX clock mismatch bench's offset deck, and the lane's odd slicer samples that much later |
 | `ck_high_wake_ps` | ps | equal to `ck_high_ps`, because the slicer clocks keep running in idle |
@@ -74,6 +76,7 @@ The extraction also returns the victim's timing at the TX pad, which the lane be
 | `+lane_phase=`, `+lane_phaseI=` | start phase (0 to 3) of every lane divider, or of lane I |
 | `+skew_psI=` | extra data delay of lane I |
 | `+offset_evenI=`, `+offset_oddI=` | slicer offset of lane I in mV, replacing the file's |
+| `+dac_settled` | every reference takes its code's DAC level at once, the settled DAC against which the search cases compare |
 | `+eye_file=`, `+eye_bits=`, `+eye_lane=`, `+eye_span_ps=` | record one lane's slicer input every `+eye_step_ps` (1 ps) and its bits from the testbench's trigger on |
 | `+sideband_to_tx_ps=`, `+sideband_to_rx_ps=` | sideband delays in `coulane_model` |
 
@@ -85,9 +88,13 @@ The extraction also returns the victim's timing at the TX pad, which the lane be
 |---|---|
 | bringup | bring-up without FAIL, every refined deskew range clear of codes 0 and 127, 400 data words, 10 us idle with every driver low, wake within 64 word clocks with no code changed |
 | alignment0 to alignment15 | the 16 bit offsets between TX word and RX lane (TX divider phase and a one-UI lane skew), each lane at its own divider phase; zero errors and the latency |
-| ramp | trained on the ff file, then every delay, level, step response and DAC level moved to the ss file over 20 us from 10 us, in ACTIVE with a tracking slot every 256 word clocks; no accepted word lost, corrupted or later than 5 word clocks, ACTIVE before the ramp starts and the run past its end |
+| ramp | trained on the ff file, then every delay, level, step response and DAC level moved to the ss file over 20 us from 15 us, in ACTIVE with a tracking slot every 256 word clocks; no accepted word lost, corrupted or later than 5 word clocks, ACTIVE before the ramp starts and the run past its end |
+| offset_case | bring-up with the even slicer of lane 5 at +35 mV and the others at zero, once with the DAC's settling and once with `+dac_settled`; both must reach ACTIVE, and that slicer's two references may differ by one code |
+| draw00 to draw15 | bring-up with all 32 offsets drawn from the extraction's mean and standard deviation of the offset bench's untrimmed offsets (fixed seed), each with the DAC's settling and with `+dac_settled` |
 
 Each phase of a case waits for its count of accepted words for at most four word clocks a word and 1000 more. A link that stops accepting words, for example one that has left ACTIVE, ends the phase there, prints `stalled_phases` and counts one failure, so the case still reports its words and codes.
+
+The search cases print `offset_case_failed`, `offset_case_code_error`, `search_draws`, `search_draws_failed` (FAIL with the DAC's settling), `search_draws_failed_settled`, `search_draws_wrong` (draws that end in FAIL with the DAC's settling and in ACTIVE with it settled), `search_draws_only_settled_failed` (the other way round, where a window starts at code 0 in one run and at code 1 in the other with the data that each saw), and, over every case that reached ACTIVE both ways, `reference_bias_codes` (the mean of every trained reference less the same slicer's with the settled DAC) and `reference_code_error` (the largest such difference). A window edge found in three counted words moves by a code or two with the data it saw, so the largest difference stays above one code where the bias does not.
 
 Latency is the time from the TX word clock edge that accepts a word to the RX word clock edge that delivers it, in word clocks (`benches/model/model_scoreboard.sv`). The bench prints `latency_word_clocks`, `wake_word_clocks`, `wake_codes_changed`, `bringup_word_clocks`, `failures`, the slice lane's codes and the model's eye at lane 7. `train(corner, folder, lane)` in the same file gives the lane bench the codes that the logic finds for one lane with zero offsets, the model's eye there, and `victim_edge_s`, `edge_s` and `tx_high_v` from the extraction.
 

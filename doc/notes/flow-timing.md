@@ -28,6 +28,10 @@ Each attempt routed every block with no violation left.
 
 The register on the lanes' `at_target` flags in attempt 3 changed what the logic trains. On the same ss parameters (the lane bench's extraction of run `build/lane_ss_w4`), lane 7 kept the coarse phase of deskew code 22 (window 8 to 36) with the register and of code 57 (window 44 to 70) without it. The later lock searches start a word later, and another coarse window came out tallest. At code 22 the lane's CK high time before the first compared bit missed its 3 ps row at ss: 3.2 ps in the clean-clone run of commit 1759a8a, and 3.4 ps with a fourth start-up word and 576 bits a run (run `build/lane_ss_w4`, schematic). The extra word moves the first compared bit onto another aggressor pattern rather than onto a settled loop. The register was therefore taken out. Without it, the logic bench passed all 40 cases (run `build/logic_noat`), and the flow run `build/flow5` (only `rx_common` routed again; the other two blocks came from the cache) gives `rx_common` 5,159 cells and setup slacks of -60.2 ps at slow and +98.6 ps at fast, with hold slacks of +43.8 and +15.4 ps and no route violation. The sequencer's 16-way fold of `at_target` is again the worst path of `rx_common`.
 
+## With the reference search's two sweeps
+
+The reference search now keeps a window for each sweep direction and averages their ends (`doc/notes/reference_search-dac-settling.md`). In the flow run `build/flow6` (`rx_lane` and `rx_common` only, two threads each, 1,952 CPU s) `rx_lane` grew to 4,558 cells, 570.3 um2, with setup slacks of -813.6 ps at slow and -596.0 ps at fast at the same FIFO crossing and hold slacks of +24.5 and +4.0 ps. `rx_common` came out at 5,010 cells and met setup by 2.0 ps at slow and 98.0 ps at fast, with hold slacks of +35.6 and +11.2 ps. Both blocks routed with no violation left.
+
 ## What would close it (not built)
 
 A read register on the 2 GHz clock between the FIFO and the window leaves only the read multiplexer in the crossing. It holds every word half a word clock longer: the model's worst latency at ss, 4.368 word clocks in the clean-clone run of commit 1c46a2d, would rise to about 4.87 against the specification's 5 (estimate). The marker flag would then have 500 ps from the middle 2 GHz edge to `rx_common`'s word clock edge. At the slow corner the register, the alignment select, the compare, 50 ps of wire and the sequencer's 16-way AND add up to about 530 ps (estimate from the gate delays of attempt 3), so the compare of the older byte of each word would also be taken a 2 GHz cycle early into a register. This changes the lane's alignment window, the latency row and the model, so both setup rows stay in `signoff/pending` with the figures of attempt 3.
