@@ -45,7 +45,7 @@ rtl/coulane_rx (RX chiplet) <- sideband: pattern, idle, slot requests and acknow
 | Slicer 35 mV above its reference: bring-up, codes from the one a settled DAC gives | ACTIVE, at most 1 (project rows) | ACTIVE, 1 | ACTIVE, 0 | ACTIVE, 0 | model |
 | Draws of all 32 slicer offsets that end in FAIL where a settled DAC trains | 0 of at least 16 (project row) | 0 of 16 | 0 of 16 | 0 of 16 | model |
 | Trained references less those of a settled DAC, mean over the search cases (codes) | -0.5 to 0.5 (project row) | -0.01 | -0.11 | -0.13 | model |
-| Timing margin at 1e-12, model estimate with stated noise and jitter (UI) | at least 0.3 (stretch) | 0.720 | 0.707 | 0.731 | model |
+| Timing margin at 1e-12, model estimate with stated noise and jitter (forwarded clock's crosstalk jitter left out) (UI) | at least 0.3 (stretch) | 0.720 | 0.707 | 0.731 | model |
 | Routed logic, worst setup slack at the slow and the fast library corner (ps) | at least 0 | -813.6, -596.0 | | | flow |
 | Routed logic, worst hold slack at the slow and the fast library corner (ps) | at least 0 | 24.5, 4.0 | | | flow |
 | Routed logic, routing violations | 0 | 0 | | | flow |
@@ -161,7 +161,7 @@ These are layout figures of the logic from the flow run `build/flow6` on this ma
 
 ## Timing budget
 
-`budget/budget.py` turns the model's eye at lane 7 into a dual-Dirac bathtub. It adds the slicer input's noise and the clock receiver's jitter, each from a `.noise` run of the schematic at the same corner, and an assumed 1 mV rms for the slicer and 0.5 ps rms for every other clock stage ([doc/budget.md](doc/budget.md)). The model bench runs it at every corner and prints `margin_ui_1e12` for the stretch row. The margins are model estimates over 637 bits of the model's eye: 0.720 UI at tt (1.015 mV, 0.540 ps rms), 0.707 UI at ss (1.019 mV, 0.591 ps rms) and 0.731 UI at ff (1.013 mV, 0.519 ps rms), against at least 0.3 UI. These come from model bench runs at each corner on commit 006c09a of the budget's branch, and the clean-clone sign-off run of commit 4599917 printed the same figures.
+`budget/budget.py` turns the model's eye at lane 7 into a dual-Dirac bathtub. It adds the slicer input's noise and the clock receiver's jitter, each from a `.noise` run of the schematic at the same corner, and an assumed 1 mV rms for the slicer and 0.5 ps rms for every other clock stage ([doc/budget.md](doc/budget.md)). The model bench runs it at every corner and prints `margin_ui_1e12` for the stretch row. The margins are model estimates over 637 bits of the model's eye: 0.720 UI at tt (1.015 mV, 0.540 ps rms), 0.707 UI at ss (1.019 mV, 0.591 ps rms) and 0.731 UI at ff (1.013 mV, 0.519 ps rms), against at least 0.3 UI. The margin leaves out the forwarded clock's crosstalk jitter, because the model's sampling clocks are placed by fixed delays. These come from model bench runs at each corner on commit 006c09a of the budget's branch, and the clean-clone sign-off run of commit 4599917 printed the same figures.
 
 ![Bathtub at ss](doc/plots/bathtub_ss.png)
 

@@ -39,7 +39,7 @@ Both `.noise` decks select the older sparse solver (`.options sparse`), because 
 
 ## What the margin leaves out
 
-The margin covers only the eye's opening in time and the random noise and jitter above. It leaves out the slicer's residual offset after trim, the deskew line's step, the CK high-time error between the even and odd slicers, the slicer's aperture and supply noise. The fixed-code run holds every slicer at zero offset and takes the threshold of the tallest opening, not the DAC level of the trained code.
+The margin covers only the eye's opening in time and the random noise and jitter above. It leaves out the slicer's residual offset after trim, the deskew line's step, the CK high-time error between the even and odd slicers, the slicer's aperture, supply noise, and the sampling clocks' deterministic jitter from crosstalk on the forwarded-clock trace: the model places CK and CKB by fixed delays, so its clocks carry none of the jitter that the clock trace's two aggressors put on the forwarded clock. The fixed-code run holds every slicer at zero offset and takes the threshold of the tallest opening, not the DAC level of the trained code.
 
 ## Results
 

@@ -170,7 +170,7 @@ The ramp case runs at ss. It trains on ff parameters extracted in the same comma
 
 ## Timing margin at 1e-12
 
-From the `model` bench's budget (`budget/budget.py`, [budget.md](budget.md)), run on the budget's branch at commit 006c09a with `signoff sim signoff/coulane.toml model --corner X -j 2`, and the same in the clean-clone sign-off run of commit 4599917: model estimates. The deterministic eye is the model's at lane 7 with fixed codes and no noise, over 637 bits at each corner; the random part is the slicer input's noise from a `.noise` run of the schematic at the corner with an assumed 1 mV rms for the slicer itself, and the clock receiver's jitter from its `.noise` run over its measured edge rate with an assumed 0.5 ps rms for every other clock stage. The tails are dual-Dirac Gaussians, every bit counted as a transition. 637 bits prove no error rate.
+From the `model` bench's budget (`budget/budget.py`, [budget.md](budget.md)), run on the budget's branch at commit 006c09a with `signoff sim signoff/coulane.toml model --corner X -j 2`, and the same in the clean-clone sign-off run of commit 4599917: model estimates. The deterministic eye is the model's at lane 7 with fixed codes and no noise, over 637 bits at each corner; the random part is the slicer input's noise from a `.noise` run of the schematic at the corner with an assumed 1 mV rms for the slicer itself, and the clock receiver's jitter from its `.noise` run over its measured edge rate with an assumed 0.5 ps rms for every other clock stage. The tails are dual-Dirac Gaussians, every bit counted as a transition. The margin leaves out the forwarded clock's crosstalk jitter, because the model's sampling clocks are placed by fixed delays. 637 bits prove no error rate.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
