@@ -86,4 +86,4 @@ The runs are the same up to the first compared bit, so the same records give the
 | 10 | 6.886 ns | 4.04 ps | 1.44 ps | 0.95 ps |
 | 11 | 7.386 ns | 0.67 ps | 1.25 ps | 0.79 ps |
 
-The four-cycle figure leaves the 3 ps band again at ten words, 7 ns into a run whose loop has long settled, so it judges which aggressor pattern falls before the bit. Sixteen cycles before the bit reach back into the start's dip unless the lane sends six words or more, which would add three words of 8 bits to each run of 512 compared bits, about 0.05 simulated bits per compared bit (arithmetic, not a run), and take the lane past its 1.15. The mean over the sixteen cycles from the first compared bit stays within 0.8 to 1.7 ps of 62.5 ps for every count, and it still holds the loop's recovery wherever the loop has not settled by the first bit. The row `lane_ck_high_at_start` now reads `ck_high_error_at_start_ps`, that mean, and the bench prints the four cycles before the bit beside it as `ck_high_before_first_bit_ps`. The lane keeps three start-up words at ss.
+The four-cycle figure leaves the 3 ps band again at ten words, 7 ns into a run whose loop has long settled, so it judges which aggressor pattern falls before the bit. Sixteen cycles before the bit reach back into the start's dip unless the lane sends six words or more, which at ss would add three words of 8 bits to each of the two runs of 512 compared bits and raise the simulated bit times per compared bit from 1.143 to about 1.19 (arithmetic on the runs' length, not a run). The mean over the sixteen cycles from the first compared bit stays within 0.8 to 1.7 ps of 62.5 ps for every count, and it still holds the loop's recovery wherever the loop has not settled by the first bit. The row `lane_ck_high_at_start` now reads `ck_high_error_at_start_ps`, that mean, and the bench prints the four cycles before the bit beside it as `ck_high_before_first_bit_ps`. The lane keeps three start-up words at ss.
