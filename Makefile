@@ -60,7 +60,8 @@ clean:
 deskew-walk: all
 	$(PYTHON) benches/deskew_walk/deskew_walk.py --corner $(or $(CORNER),ss) --dir build/walk/$(or $(CORNER),ss) $(if $(WALKS),--walks $(WALKS))
 
-# run each block's shortest bench at the crossed corners, two ngspice runs at once (too long for CI)
+# run each block's shortest bench, the lane and the model at the crossed corners, two ngspice runs at once
+# (too long for CI)
 .PHONY: crossings
 crossings: all
 	$(PYTHON) tools/crossings.py --dir build/crossings

@@ -230,6 +230,11 @@ def receiver_pad_pwl(time, pad):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
 
 
+# A 10 Gohm shunt on every node lets the receiver's operating point converge at ss, -40 C and 0.665 V, where it
+# failed with NaN node voltages; it draws at most 70 pA a node and moved the noise by a part in a million at ss.
+RECEIVER_SHUNT = ".options rshunt=1e10\n"
+
+
 def receiver_decks(pad_time, pad_values):
     """Noise deck and edge deck of the clock receiver's first stage, which biases itself at its trip point."""
     common = ("* clock receiver {title}\n"
@@ -241,7 +246,7 @@ def receiver_decks(pad_time, pad_values):
               "Xclock pad reset lane_clock clock_1g clock_2g vdd vss rx_clock\n")
     noise = common.format(
         title="noise", options="* KLU breaks the noise analysis, so this deck takes the older sparse solver.\n"
-                               ".options sparse\n",
+                               ".options sparse\n" + RECEIVER_SHUNT,
         source="* Hold the dividers in reset, because the operating point does not converge at ff with them free.\n"
                "Vreset reset 0 dc {vdd}\n"
                f"Vdriver driver 0 dc 0 ac 1\nRdriver driver tx {DRIVER_OHMS}\n"
@@ -251,7 +256,7 @@ def receiver_decks(pad_time, pad_values):
                "Xtermination2 aggressor2_rx vdd vss rx_termination\n")
     noise += noise_control(RECEIVER_NODE, "vdriver", f"print {RECEIVER_NODE}\n")
     edge = common.format(
-        title="edges", options="",
+        title="edges", options=RECEIVER_SHUNT,
         source="* Release the dividers after the operating point, which does not converge at ff with them free.\n"
                "Vreset reset 0 PWL(0 {vdd} 100p {vdd} 120p 0)\n"
                "* the pad replays its own record from the step deck\n"

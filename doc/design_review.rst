@@ -128,8 +128,9 @@ first transistor lane.
        the ramp carries the clock path's whole drift, and the tracking wraps to the neighbouring eye
        inside a slot when the line runs out. Logic bench cases ``r12_tracking_wrap_later`` and
        ``r12_tracking_wrap_earlier`` drift the RX clock by 110 ps each way. Where the neighbouring eye is
-       clipped by the short line at ff, a slot keeps the wider of the two eyes, and case
-       ``r12_tracking_short_line`` drifts a line of about 1.2 UI where no neighbouring eye fits whole.
+       clipped by the short line at ff, training and a slot alike keep the wider of the two eyes. Case
+       ``r12_tracking_short_line`` drifts a line of about 1.2 UI where no neighbouring eye fits whole,
+       and case ``bring_up_short_line`` trains on that line where both eyes are clipped.
    * - S3
      - The bring-up sequencer has no way to tell the transmitter on the other chiplet to change pattern,
        idle or wake.

@@ -8,7 +8,6 @@ module deskew_search (
   input  logic [6:0] go_code,
   input  logic       refine,
   input  logic       hop,
-  input  logic       keep_wider,
   input  logic       lane_error,
   input  logic       restarted,
   input  logic [7:0] settle_words,
@@ -169,16 +168,14 @@ module deskew_search (
                 state <= CENTRE;
               end
             end
-            // In a slot, a new eye clipped at the far end is kept only where more of it lies inside the range.
-            // Where the line covers little more than one UI, as at ff, both eyes can be clipped at once.
+            // A new eye clipped at the far end is kept only where more of it lies inside the range, in training
+            // and in a slot alike. Where the line covers less than one UI more than the eye, as at ff and at ff
+            // hot at the low supply, both eyes can be clipped at once, and the wider part is the best there is.
             NEXT_LOW_UP: begin
-              if (at_end && keep_wider) begin
+              if (at_end) begin
                 low <= 7'd0;
                 high <= first_width;
                 hopped <= 1'b0;
-                state <= CENTRE;
-              end else if (at_end) begin
-                clipped <= 1'b1;
                 state <= CENTRE;
               end else begin
                 low <= target - 7'd3;
@@ -196,26 +193,20 @@ module deskew_search (
                 stage <= NEXT_LOW_UP;
                 want_error <= 1'b0;
                 state <= STEP;
-              end else if (at_end && keep_wider) begin
-                if (7'd127 - low <= first_width) begin
+              end else begin
+                if (at_end && 7'd127 - low <= first_width) begin
                   low <= 7'd0;
                   high <= first_width;
                   hopped <= 1'b0;
                 end
                 state <= CENTRE;
-              end else begin
-                clipped <= at_end;
-                state <= CENTRE;
               end
             end
             NEXT_HIGH_DOWN: begin
-              if (at_end && keep_wider) begin
+              if (at_end) begin
                 low <= 7'd127 - first_width;
                 high <= 7'd127;
                 hopped <= 1'b0;
-                state <= CENTRE;
-              end else if (at_end) begin
-                clipped <= 1'b1;
                 state <= CENTRE;
               end else begin
                 high <= target + 7'd3;
@@ -230,15 +221,12 @@ module deskew_search (
                 stage <= NEXT_HIGH_DOWN;
                 want_error <= 1'b0;
                 state <= STEP;
-              end else if (at_end && keep_wider) begin
-                if (high <= first_width) begin
+              end else begin
+                if (at_end && high <= first_width) begin
                   low <= 7'd127 - first_width;
                   high <= 7'd127;
                   hopped <= 1'b0;
                 end
-                state <= CENTRE;
-              end else begin
-                clipped <= at_end;
                 state <= CENTRE;
               end
             end

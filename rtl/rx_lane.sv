@@ -191,7 +191,6 @@ module rx_lane (
     .clock(word_clock),
     .reset(word_reset),
     .hop(training || slot_hop),
-    .keep_wider(slot_hop),
     .lane_error(|has_errors || !(&locked)),
     .restarted(moved != last_moved),
     .code(deskew_code),

@@ -100,6 +100,13 @@ def test_broken_log_fails(name):
         crossings.check_deck_log(DECK, log(name))
 
 
+def test_error_lines_against_figures_named_error():
+    assert crossings.problems("Error: measure  after_loop  :  failed") != []
+    assert crossings.problems("model: FAILED: ngspice failed in x.log: Error: Transient op failed") != []
+    assert crossings.problems("model: deskew from deskew deck, one line at 11 codes, "
+                              "worst error at the check codes 1.37 ps") == []
+
+
 def test_needed_figure_missing_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.check_deck_log(DECK, log("good"), needs=["selector_bit_errors"])
@@ -116,6 +123,26 @@ def test_deck_without_end_check_fails():
 def test_judge(case):
     verdicts = crossings.judge(case["figures"], ROWS["spec"], "bench")
     assert {v["row"]: v["verdict"] for v in verdicts} == case["verdicts"]
+
+
+def test_row_of_another_process_missing_is_not_a_failure():
+    by_row = lambda figures, process: {v["row"]: v["verdict"]
+                                       for v in crossings.judge(figures, ROWS["spec"], "bench", process)}
+    assert by_row({"range_ps": 77.0, "step_ps": 1.0}, "ff")["ss_only"] == "not at this process"
+    assert by_row({"range_ps": 77.0, "step_ps": 1.0}, "ss")["ss_only"] == "missing"
+    # printed at a process the row does not bind, the figure is still judged, both ways
+    assert by_row({"range_ps": 77.0, "step_ps": 1.0, "ramp_failures": 2}, "ff")["ss_only"] == "fail"
+    assert by_row({"range_ps": 77.0, "step_ps": 1.0, "ramp_failures": 0}, "ff")["ss_only"] == "pass"
+    # a row bound to no corner stays missing at any process
+    assert by_row({"step_ps": 1.0}, "ff")["low_bound"] == "missing"
+
+
+def test_lane_and_model_are_run():
+    for bench in ("lane", "model"):
+        assert crossings.BENCHES[bench]["command"][0] == f"benches/{bench}/{bench}.py"
+        assert crossings.BENCHES[bench]["dir_option"]
+    rows = {row["figure"] for row in crossings.limits()}
+    assert {"lane.bit_errors", "lane.eye_height_mv", "model.margin_ui_1e12"} <= rows
 
 
 def test_judge_keeps_other_benches_apart():

@@ -45,6 +45,9 @@ def corners():
 # Benches: a command (script and arguments), or a deck with an optional check script on its folder.
 # Slots are the ngspice runs that a bench keeps going at once.
 BENCHES = {
+    # The two longest first, so they start while the block benches queue behind them.
+    "lane": {"command": ["benches/lane/lane.py"], "slots": 2, "dir_option": True},
+    "model": {"command": ["benches/model/model.py"], "slots": 2, "dir_option": True},
     "offset": {"command": ["benches/offset/offset.py", "--seeds", str(OFFSET_SEEDS)], "slots": 2},
     "strongarm_slicer": {"deck": "benches/strongarm_slicer/strongarm_slicer_tb.spice"},
     "reference_dac": {"deck": "benches/reference_dac/reference_dac_tb.spice"},
@@ -69,6 +72,10 @@ BENCHES = {
 
 # Figures that the summary shows besides those with a limit
 SHOW = {
+    "lane": ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "ck_high_error_at_start_ps",
+             "energy_pj_per_bit", "model_height_error_pct", "model_width_error_pct"],
+    "model": ["failures", "fixed_code_errors", "model_eye_height_mv", "model_eye_width_ui", "margin_ui_1e12",
+              "latency_word_clocks", "wake_word_clocks", "search_draws_wrong", "ramp_failures"],
     "offset": ["worst_mv", "samples", "trim_failures", "offset_sigma_mv"],
     "strongarm_slicer": ["slicer_errors", "slicer_clk_to_q_2mv_ps", "slicer_clk_to_q_20mv_ps", "kickback_mv",
                          "slicer_power_uw"],
@@ -106,7 +113,8 @@ FUNCTION = {
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
                     r"(?=\s*$|\s+(?:targ|at|from)\b)")
-PROBLEM = re.compile(r"\berror\b|aborted|timestep too small|doanalyses", re.I)
+# An error line of ngspice or a bench, not a figure described as an error ("worst error at the check codes").
+PROBLEM = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|doanalyses", re.I)
 
 # A singular matrix that gmin stepping then gets past is kept as a warning; the run must still reach its end.
 WARNING = re.compile(r"singular matrix", re.I)
@@ -161,8 +169,12 @@ def limits():
     return rows
 
 
-def judge(figures, rows, bench):
-    """Each row of this bench against its figure; a missing figure fails."""
+def judge(figures, rows, bench, process=None):
+    """Each row of this bench against its figure; a missing figure fails.
+
+    A row bound to locked corners of another process, whose figure the bench prints only at those corners
+    (the ramp case runs where the ss parameters are extracted), is marked "not at this process" when missing.
+    """
     verdicts = []
     for row in rows:
         owner, _, figure = row["figure"].partition(".")
@@ -173,7 +185,10 @@ def judge(figures, rows, bench):
                  "stretch": bool(row.get("stretch"))}
         value = figures.get(figure)
         entry["value"] = value
-        if value is None:
+        bound_to = set(row.get("corners") or [])
+        if value is None and process and bound_to and process not in bound_to:
+            entry["verdict"] = "not at this process"
+        elif value is None:
             entry["verdict"] = "missing"
         elif "min" in row and value < row["min"] or "max" in row and value > row["max"]:
             entry["verdict"] = "fail"
@@ -321,7 +336,7 @@ def run_one(bench, name, folder, rows):
     except (CrossingError, OSError, UnicodeDecodeError) as error:
         result.update(status="failed", reason=str(error), figures={})
     result["wall_s"] = round(time.time() - started, 1)
-    result["rows"] = judge(result["figures"], rows, bench)
+    result["rows"] = judge(result["figures"], rows, bench, corner["process"])
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -374,7 +389,8 @@ def summary(top, names):
                 if row is None and value is None:
                     continue
                 verdict = row["verdict"] if row else ""
-                text.append(f"| {bench} | {figure} | {value_text(value)} | {bound(row) if row else ''} | {verdict} |")
+                limit = (bound(row) + (" (goal)" if row.get("stretch") else "")) if row else ""
+                text.append(f"| {bench} | {figure} | {value_text(value)} | {limit} | {verdict} |")
         text.append("")
     return "\n".join(text)
 
@@ -450,7 +466,8 @@ def main():
         thread.join()
 
     print(summary(top, names), flush=True)
-    failed = [r for r in results if r["status"] != "ran" or any(row["verdict"] != "pass" for row in r["rows"])]
+    failed = [r for r in results if r["status"] != "ran"
+              or any(row["verdict"] not in ("pass", "not at this process") for row in r["rows"])]
     cpu = sum(r.get("cpu_s", 0) for r in results)
     print(f"crossings: {len(results)} runs, {len(failed)} with a failure, {cpu:.0f} CPU s", flush=True)
     sys.exit(1 if failed else 0)

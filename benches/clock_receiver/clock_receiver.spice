@@ -40,6 +40,9 @@ Ndividerp divider_clock clock_out vdd vdd pmos_lvt l=21n nfin=3
 Ndividern divider_clock clock_out 0 0 nmos_lvt l=21n nfin=3
 
 .option noinit
+* A 10 Gohm shunt on every node lets the operating point converge at ss, -40 C and 0.665 V, where
+* it failed with NaN node voltages; it draws at most 70 pA a node.
+.options rshunt=1e10
 .csparam supply={vdd}
 .control
 save v(pad) v(clock_out) v(lane_clock) i(vreceiver)

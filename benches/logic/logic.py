@@ -28,6 +28,9 @@ WRAP_DRIFTS_PS = {"r12_tracking_wrap_later": 110.0, "r12_tracking_wrap_earlier":
 # Shrink the deskew line of the short-line case to about 1.2 UI, as at ff, so no neighbouring eye fits whole,
 # and start its RX clock 21 ps later, so that bring-up at tt finds a whole eye near the middle of the range.
 SHORT_LINES = {"r12_tracking_short_line": (0.55, 21.0)}
+# Bring-up on the same short line with the RX clock as extracted, where the eye that training starts in and
+# its neighbour are both cut by an end of the code range, as at ff hot at the low supply (doc/crossed-corners.md).
+BRING_UP_SHORT_LINE = (0.55, 0.0)
 WRAP_RAMP_START_PS = 14e6
 WRAP_RAMP_SPAN_PS = 24e6
 WRAP_DATA_WORDS = 11000
@@ -115,6 +118,8 @@ def cases(folder=pathlib.Path(".")):
     items.append(("calibration_failure_first", ["+mode=fail", "+offset_even9=450", "+offset_odd3=-500",
                                                 "+expect_lane=3", "+expect_slicer=1"], {"flagged": ("==", 1)}))
     items.append(("idle_resume", ["+mode=idle", "+idle_ns=10000"], {}))
+    items.append(("bring_up_short_line", ["+mode=data", "+data_words=200",
+                                          f"+params={pathlib.Path(folder) / 'bring_up_short_line.start.txt'}"], {}))
 
     # R12: tracking slots in ACTIVE behind the TX ready signal, no word lost
     items.append(("r12_tracking_slots", ["+mode=data", "+data_words=3000", "+track_interval=500"], {"slots": (">=", 3)}))
@@ -279,6 +284,7 @@ def main():
     items = [item for item in cases(folder) if item[0].startswith(args.only)]
     for name, shift in WRAP_DRIFTS_PS.items():
         drift_file(params, folder / f"{name}.txt", shift, *SHORT_LINES.get(name, (1.0, 0.0)))
+    drift_file(params, folder / "bring_up_short_line.txt", 0.0, *BRING_UP_SHORT_LINE)
     failures = 0
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -274,10 +274,17 @@ module logic_tb;
     end else begin
       if (!rx_link_active) fail("link did not come up");
       else begin
+        // A range may touch an end only where the line is too short for a whole eye: where one fits, the
+        // part of an eye that an end cuts spans at most the line's span less one UI.
         for (int i = 0; i < 16; i++) begin
-          if (rx_deskew_low[7*i +: 7] == 0 || rx_deskew_high[7*i +: 7] == 127)
-            fail($sformatf("lane %0d deskew range %0d to %0d touches an end", i,
-                           rx_deskew_low[7*i +: 7], rx_deskew_high[7*i +: 7]));
+          int low, high;
+          real span, width;
+          low = int'(rx_deskew_low[7*i +: 7]);
+          high = int'(rx_deskew_high[7*i +: 7]);
+          span = model.analog.deskew_delay(127, $realtime) - model.analog.deskew_delay(0, $realtime);
+          width = model.analog.deskew_delay(high, $realtime) - model.analog.deskew_delay(low, $realtime);
+          if ((low == 0 || high == 127) && width <= span - 62.5)
+            fail($sformatf("lane %0d deskew range %0d to %0d touches an end where a whole eye fits", i, low, high));
         end
 
         // Check data words, then both PRBS patterns, then data again

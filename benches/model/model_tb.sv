@@ -65,6 +65,14 @@ module model_tb;
     rx_reg_write = 0;
   endtask
 
+  // A refined range may touch an end of the code range only where the line is too short for a whole eye:
+  // where one fits, the part of an eye that an end cuts spans at most the line's span less one UI.
+  function automatic bit wider_than_line_allows(int low, int high);
+    real span = model.analog.deskew_delay(127, $realtime) - model.analog.deskew_delay(0, $realtime);
+    real width = model.analog.deskew_delay(high, $realtime) - model.analog.deskew_delay(low, $realtime);
+    return width > span - 62.5;
+  endfunction
+
   // Check every refined range and code against the ends of its code range.
   task automatic check_codes(output int failures);
     failures = 0;
@@ -72,8 +80,8 @@ module model_tb;
       int low = int'(rx_deskew_low[7 * i +: 7]), high = int'(rx_deskew_high[7 * i +: 7]);
       int code = int'(rx_deskew_code[7 * i +: 7]);
       int even = int'(rx_even_code[7 * i +: 7]), odd = int'(rx_odd_code[7 * i +: 7]);
-      if (low == 0 || high == 127 || code < low || code > high) begin
-        $display("model_tb: lane %0d deskew range %0d to %0d, code %0d: touches an end or misses the code",
+      if ((low == 0 || high == 127) && !wider_than_line_allows(low, high) || code < low || code > high) begin
+        $display("model_tb: lane %0d deskew range %0d to %0d, code %0d: clipped where an eye fits, or misses the code",
                  i, low, high, code);
         failures++;
       end

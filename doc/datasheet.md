@@ -121,7 +121,7 @@ Charged to one lane alone, the whole clock path would bring the figure to 1.04 p
 
 Every wire load is written with `wire_scale`, and `make wire2x` runs the sign-off benches at twice the estimated loads at tt and ss. The table of every figure at 1x and 2x is in [wire-load.md](wire-load.md). At 2x the TX keeps its rows (selector eye 0.926 UI and distortion 0.93 ps at ss), and the RX clock path loses most: its spine passes 0.25 V of swing to the lane at ss against 0.43 V, the duty bench gets no clock to the slicer pins in its idle run at ss, and the lane stops in the model's extraction because its deskew deck's 1 ns record is shorter than the line's delay at code 96.
 
-Each block's shortest bench was also run once, outside CI, at four crossings of the specification's ranges: ss transistors at -40 C, ff transistors at 125 C and 0.665 V, passives +15 % against ff transistors and -15 % against ss transistors. No binding row, project row or function check failed ([crossed-corners.md](crossed-corners.md), on the circuit of commit 0978a66). Three figures of the plan fall short there: the selector swing is 368 mV at ss with passives -15 % against 0.4 V, the high level at the RX end is 233 mV there and 257 mV at ss and -40 C against 260 mV, and the TX pad eye narrows to 0.616 UI at ff with passives +15 %. The lane and the model were not run at the crossings.
+Each block's shortest bench, the lane and the model were also run once, outside CI, at four crossings of the specification's ranges: ss transistors at -40 C, ff transistors at 125 C and 0.665 V, passives +15 % against ff transistors and -15 % against ss transistors ([crossed-corners.md](crossed-corners.md), schematics and model, on commit d9c616f, with the model, the clock receiver bench and the lane at ff, 125 C run again on the commit after it). The lane compared 1024 bits with 0 errors at each crossing, with slicer eyes of 125.0 to 210.8 mV and 0.651 to 0.739 UI. Before the logic kept the wider of two eyes that the ends of the deskew range cut, bring-up failed at ff, 125 C and 0.665 V (`doc/notes/logic-bring-up-clipped-eye.md`). The clock receiver's operating point failed at ss and -40 C in its own bench and in the budget's receiver decks until those decks gave every node a 10 Gohm shunt. One case still fails: at ss with passives -15 % the model's ramp case stalls at 13,648 of 14,000 words in 57,000 word clocks, because its tracking slots leave the user about a quarter of the link. Three figures of the plan fall short there: the selector swing is 375 mV at ss with passives -15 % against 0.4 V, and the high level at the RX end is 234 mV there and 259 mV at ss and -40 C against 260 mV.
 
 ## RX clock duty loop
 
@@ -166,7 +166,7 @@ From the `model` bench (`benches/model/model.py`) in the clean-clone sign-off ru
 | Codes changed by idle and wake | 0 | 0 | 0 |
 | Eye at lane 7 with fixed codes (mV, UI) | 185.9, 0.827 | 160.7, 0.821 | 199.0, 0.838 |
 
-The ramp case runs at ss. It trains on ff parameters extracted in the same command and then moves every delay to the ss ones in 20 us while the link carries data. Its clock delays are absolute, so it carries the clock path's whole drift against the data, more than the line can follow from the code trained at ff, and the tracking wraps to the neighbouring eye inside a slot where the line runs out. In the run of 0bacaff it ended with no failure and a worst latency of 4.118 word clocks over the ramp. In the run `build/ramp/model_ss_fix` of the same logic it delivered 14,139 words in 52 tracking slots, of which 5 wrapped. Where the neighbouring eye is clipped by the short line at ff, a tracking slot keeps the wider of the two eyes (`doc/notes/model-ramp-on-fresh-ff.md`).
+The ramp case runs at ss. It trains on ff parameters extracted in the same command and then moves every delay to the ss ones in 20 us while the link carries data. Its clock delays are absolute, so it carries the clock path's whole drift against the data, more than the line can follow from the code trained at ff, and the tracking wraps to the neighbouring eye inside a slot where the line runs out. In the run of 0bacaff it ended with no failure and a worst latency of 4.118 word clocks over the ramp. In the run `build/ramp/model_ss_fix` of the same logic it delivered 14,139 words in 52 tracking slots, of which 5 wrapped. Where the neighbouring eye is clipped by the short line at ff, training and a tracking slot alike keep the wider of the two eyes (`doc/notes/model-ramp-on-fresh-ff.md`).
 
 ## Timing margin at 1e-12
 

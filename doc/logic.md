@@ -23,7 +23,7 @@ The sequencer in the RX half steps through the states below. Every waiting state
 1. The RX asks for PRBS7 on every lane. Each lane has its own seed.
 2. For each of eight coarse deskew codes (8, 24, ... 120, visited from the middle of the range outwards, and spread over the whole code range because the logic does not know how many codes make one UI at the corner), every lane walks to the code one step per word clock, and its FIFO is restarted after every step. Each slicer's PRBS checker then locks, stepping that slicer's reference by 8 codes until it does. Both references of every slicer then sweep all 128 codes up and then down again, and each slicer records its longest run of error-free codes in each direction. Each sweep starts on its end code held for 64 word clocks, so that the reference DAC (a time constant of 4.6 to 8.5 ns) has settled there. While the codes move, the DAC trails them by one to two codes, so the run found going up lies that much above the settled window and the run found going down as far below it. The coarse phase whose lower window of the two slicers is tallest, counting both directions, is kept for each lane. Among equal windows the phase visited first, nearest the middle, is kept.
 3. Each reference is set to the mean of the four ends of its two runs at the kept phase, rounded to the nearest code, where the DAC's lag cancels. A window that is empty in either direction, or that starts at code 0 going up or at code 127 going down, ends bring-up in FAIL with that lane and slicer flagged.
-4. Each lane walks its deskew code down and up from the kept phase until errors appear, and centres the code in the error-free range. Where the range ends at code 0 or code 127, the lane goes on to the neighbouring eye, takes its edge after four clean codes in a row, and centres on that eye. A neighbouring eye less than half as wide as the clipped one is passed over. A lane whose range still touches an end ends in FAIL.
+4. Each lane walks its deskew code down and up from the kept phase until errors appear, and centres the code in the error-free range. Where the range ends at code 0 or code 127, the lane goes on to the neighbouring eye, takes its edge after four clean codes in a row, and centres on that eye. A neighbouring eye less than half as wide as the clipped one is passed over. Where the neighbouring eye is clipped at the other end too, the lane keeps whichever of the two has more error-free codes inside the range and centres on that part. This happens where the line covers less than one UI more than the eye, as at ff and at ff hot at the low supply (`doc/crossed-corners.md`), and it samples the kept eye off its centre by half of what the end cuts off. Only a range that spans the whole line ends in FAIL, since it means the checks saw no error at any code.
 5. The RX asks for the framing word 0x00FF. Each lane slips its divider until the word starts at bit 0 or bit 7 of a byte (at most three slips), restarting its FIFO after every slip, and takes the latest offset that holds the word.
 6. The RX asks for one marker word (0x5CA3) on all lanes in one word clock. Lanes that see it one word early are delayed by one word. A lane two or more words early ends in FAIL.
 7. The RX asks for PRBS7 again and checks it on the aligned words for 64 word clocks. Any error ends in FAIL.
@@ -63,7 +63,7 @@ The clock path to the slicers is longer than the data path, so a slow drift of s
 3. The RX asks for one marker and aligns the lanes (step 6).
 4. The RX asks for PRBS7, checks it for 64 word clocks (step 7) and then asks for data.
 
-No accepted word is lost, because the TX accepts no word between the marker that ends data and the marker that starts it again. The latency can change by up to one UI at each wrap. A wrapping slot lasts a few hundred word clocks longer than a plain one. Where the new eye is clipped at the other end of the code range too, the lane keeps whichever of the two eyes has more error-free codes inside the range and centres on that part. This happens where the line covers little more than one UI, as at ff, and the eye is then kept until the neighbouring one is the wider. A lane that keeps its old eye has not wrapped. An error in the check ends in FAIL. The WRAPS register counts the slots that wrapped.
+No accepted word is lost, because the TX accepts no word between the marker that ends data and the marker that starts it again. The latency can change by up to one UI at each wrap. A wrapping slot lasts a few hundred word clocks longer than a plain one. Where the new eye is clipped at the other end of the code range too, the lane keeps whichever of the two eyes has more error-free codes inside the range and centres on that part, as in training. This happens where the line covers less than one UI more than the eye, as at ff, and the eye is then kept until the neighbouring one is the wider. A lane that keeps its old eye has not wrapped. An error in the check ends in FAIL. The WRAPS register counts the slots that wrapped.
 
 Writing a PRBS pattern into the RX control register runs that pattern in place of data and counts each slicer's errors. Writing 0 returns to data.
 
@@ -124,7 +124,7 @@ Lane registers take the lane number in the low four address bits. Each lane bloc
 | | | [14:8] | | high end |
 | | | [20:16] | | word offset in the window |
 
-The failure causes are 1 acknowledge time-out, 2 deskew walk or sweep time-out, 3 reference window empty or clipped, 4 checker lock time-out, 5 refine time-out, 6 deskew range touches an end, 7 word alignment time-out, 8 marker time-out, 9 lane more than one word early, 10 PRBS check error and 11 no marker at the start of data.
+The failure causes are 1 acknowledge time-out, 2 deskew walk or sweep time-out, 3 reference window empty or clipped, 4 checker lock time-out, 5 refine time-out, 6 deskew range spans the whole line, 7 word alignment time-out, 8 marker time-out, 9 lane more than one word early, 10 PRBS check error and 11 no marker at the start of data.
 
 Register reads return the data one word clock after the address. Writes take effect on the word clock with `reg_write` high.
 
@@ -164,7 +164,7 @@ The RX half flattened maps to 51,717 cells, close to the 52,485 of sixteen lane 
 
 ## Testbenches
 
-`benches/logic/logic.py` builds `benches/logic/logic_tb.sv` around `model/coulane_model.sv` with Verilator and runs every case on model parameters that it extracts at tt in the same command. It also builds `benches/logic/reset_tb.sv` with Icarus, runs both halves from reset with the clocks running, and counts every output that shows an unknown bit. In every case the testbench also checks the first read after each FIFO restart, and counts a failed check where that read comes more than 25 ps outside 250 to 750 ps after its write. The 25 ps is the setup or hold time of the sampling flop (DFFHQNx1 in the kit's slow library), within which a write can be seen on either side of a read-clock edge. The bench prints `failures`, `cases`, `calibration_failure_flagged`, `idle_resume_errors` and `unknown_outputs`, and exits non-zero when a simulation cannot run.
+`benches/logic/logic.py` builds `benches/logic/logic_tb.sv` around `model/coulane_model.sv` with Verilator and runs every case on model parameters that it extracts at tt in the same command. It also builds `benches/logic/reset_tb.sv` with Icarus, runs both halves from reset with the clocks running, and counts every output that shows an unknown bit. In every case the testbench also checks the first read after each FIFO restart, and counts a failed check where that read comes more than 25 ps outside 250 to 750 ps after its write. The 25 ps is the setup or hold time of the sampling flop (DFFHQNx1 in the kit's slow library), within which a write can be seen on either side of a read-clock edge. Once the link is up, it fails a lane whose refined deskew range touches code 0 or code 127 unless that range spans more of the model's deskew line than the line's span less one UI. Where a whole eye fits in the line, no part of an eye that an end cuts can be that wide, so a lane that kept a clipped eye there fails the check. The model testbench makes the same check. No planted case has been run to show that it fires. The bench prints `failures`, `cases`, `calibration_failure_flagged`, `idle_resume_errors` and `unknown_outputs`, and exits non-zero when a simulation cannot run.
 
 | Case | What it shows |
 |---|---|
@@ -175,6 +175,7 @@ The RX half flattened maps to 51,717 cells, close to the 52,485 of sixteen lane 
 | r12_tracking_slots | tracking slots every 500 word clocks with no word lost or wrong |
 | r12_tracking_wrap_later, r12_tracking_wrap_earlier | the RX clock delay moves by +110 ps or -110 ps over 24 us in ACTIVE, slots every 300 word clocks; at least one slot wraps, no word lost or wrong, no deskew code jump |
 | r12_tracking_short_line | the deskew line shrunk to 0.55 of its length (about 1.2 UI, as at ff), so that no neighbouring eye fits whole, and the RX clock delay moved from +21 ps to +91 ps as in the wrap cases; at least one slot wraps, no word lost or wrong, no deskew code jump |
+| bring_up_short_line | bring-up on the same shrunk line with the RX clock delay as extracted, where the eye that training starts in and its neighbour are both clipped by an end of the code range; the link must come up and deliver data words with none wrong |
 | r1_shift0 to r1_shift15 | every start shift of the word boundary, data words checked |
 | s1_phase0 to s1_phase7 | every common divider phase, every lane divider phase and spread lane skews, data words checked after the marker |
 | s3_sideband_* | sideband delays of 0 to 8 word clocks each way |
