@@ -53,8 +53,8 @@ A short run proves no low error rate: each lane run compared 1024 bits, and the 
 
 ## What failed, and what was mended
 
-- **Bring-up at ff_hot.** On commit d9c616f, training on the model ended in FAIL with cause 6 on lane 0's even slicer, so the lane sent its PRBS on codes from the model's own eye (0 errors in 1024 bits, but on codes that the logic had not found) and the model bench counted 17 failures. At ff_passives_high, 2 of the 16 offset draws of the search cases ended in FAIL with the same cause. The deskew line spans 99.6 ps at ff_hot, 1.6 UI, and the eye that training started in and its neighbour were both cut by the ends of the code range. Training now keeps the wider part, as a tracking slot already did (`doc/notes/logic-bring-up-clipped-eye.md`). The model bench then met every row at both crossings, and the lane at ff_hot trained on the logic's codes and compared 1024 bits with 0 errors. The logic bench case `bring_up_short_line` keeps the case: it fails on the logic before the fix with cause 6 and passes with it.
-- **The clock receiver's operating point at ss_cold.** The clock receiver bench and the budget's receiver noise deck, which the model bench runs, stopped at ss_cold. Gmin and source stepping failed and the node voltages went to NaN. The receiver biases itself at its trip point, with a chain of stages and the deskew line behind it near mid-supply. Each deck now gives every node a 10 Gohm shunt (`.options rshunt=1e10`), which draws at most 70 pA and moved the receiver's noise at ss_passives_low by a part in a million. The aid sits in the benches, not in the cell. Both then ran at all four crossings.
+- **Bring-up at ff_hot.** On commit d9c616f, training on the model ended in FAIL with cause 6 on lane 0's even slicer, so the lane sent its PRBS on codes from the model's own eye (0 errors in 1024 bits, but on codes that the logic had not found) and the model bench counted 17 failures. At ff_passives_high, one of the 16 offset draws of the search cases ended in FAIL with the same cause, and another only in its comparison run with a DAC that settles at once. The deskew line spans 99.6 ps at ff_hot, 1.6 UI, and the eye that training started in and its neighbour were both cut by the ends of the code range. Training now keeps the wider part, as a tracking slot already did (`doc/notes/logic-bring-up-clipped-eye.md`). The model bench then met every row at both crossings, and the lane at ff_hot trained on the logic's codes and compared 1024 bits with 0 errors. The logic bench case `bring_up_short_line` keeps the case: it fails on the logic before the fix with cause 6 and passes with it.
+- **The clock receiver's operating point at ss_cold.** The clock receiver bench and the budget's receiver noise deck, which the model bench runs, stopped at ss_cold. Gmin and source stepping failed and the node voltages went to NaN. The receiver biases itself at its trip point. The bench's operating point converged with the receiver or the deskew line on the spine taken out of the deck, but not with both in it, and a node set on the receiver's stages, gmin and source steps of 200, or gear integration did not help. Each deck now gives every node a 10 Gohm shunt (`.options rshunt=1e10`), which draws at most 70 pA and moved the receiver's noise at ss_passives_low by a part in a million. The aid sits in the benches, not in the cell. Both then ran at all four crossings.
 - **The ramp case at ss_passives_low, not mended.** The case trains at the locked ff corner and moves every delay to those of ss_passives_low in 20 us. It delivered 13,770 words with none wrong, lost or extra, at a worst latency of 4.113 word clocks, and the link was still ACTIVE at the end. But it accepted only 13,648 of its 14,000 words in the 57,000 word clocks that the testbench allows, because its 51 tracking slots, 5 of them wraps, left the user about a quarter of the link. This is the cost of the tracking slot that the review case C22 records. The line spans 158.7 ps at ss_passives_low against 229.7 at ss, so a code is a smaller step and the eye holds more codes to walk. It stays in `signoff/pending` under `crossed_corners`.
 
 ## Block figures

@@ -122,4 +122,4 @@ The ramp also moves the high and low levels, the step responses and the DAC leve
 
 The latency misses the specification's 5 word clocks at TX divider phases 1 to 3 (alignment offsets 2 to 7) at both corners, and the spread over the offsets is 0.875 word clocks. At ss the CK high time still moved by 4.9 ps between the two halves of the step deck's record, so the duty loop had not settled there and `ck_high_ps` at ss carries a few ps of doubt. The tt and ss columns predate both cuts of the extraction's cost (design note "Model: cost of the parameter extraction"). The first cut settled the duty loop for 12 ns instead of 24 ns, and its `ck_high_ps` was 60.69 ps at tt and 54.32 ps at ss against 62.06 ps and 59.13 ps before. Its levels and step responses at tt also differ from the older ones (`doc/notes/model-level-sampling.md`).
 
-At ff the extraction now runs (`doc/notes/model-deskew-deck-at-ff.md`). One model bench run at ff (`benches/model/model.py --corner ff --reuse`, run `build/extract/bench_ff`, measuring again the decks of the extraction run `build/extract/ff`) gave 0 errors in 253,312 fixed-code PRBS7 bits over 16 lanes and an eye of 192.4 mV and 0.760 UI over 634 bits at lane 7. Bring-up ended in FAIL in the bring-up case and in all 16 alignment cases, after 6895 to 6944 word clocks, with cause 6 (a deskew range touches an end) on lane 0's even slicer. The deskew line spans 74.8 ps at ff, only 1.2 UI, which leaves little room for a whole eye inside the code range. The cause, traced later at a crossed corner, was a lane whose eye and its neighbour were both cut by the ends of the code range; training now keeps the wider part (`doc/notes/logic-bring-up-clipped-eye.md`). The ramp from ff to ss counted 21,837 failures, and the latency, wake and idle figures were not measured at ff.
+At ff the extraction now runs (`doc/notes/model-deskew-deck-at-ff.md`). One model bench run at ff (`benches/model/model.py --corner ff --reuse`, run `build/extract/bench_ff`, measuring again the decks of the extraction run `build/extract/ff`) gave 0 errors in 253,312 fixed-code PRBS7 bits over 16 lanes and an eye of 192.4 mV and 0.760 UI over 634 bits at lane 7. Bring-up ended in FAIL in the bring-up case and in all 16 alignment cases, after 6895 to 6944 word clocks, with cause 6 (a deskew range touches an end) on lane 0's even slicer. The deskew line spans 74.8 ps at ff, only 1.2 UI, which leaves little room for a whole eye inside the code range. The same cause at a crossed corner was later traced to a lane whose eye and its neighbour were both cut by the ends of the code range, and training now keeps the wider part there (`doc/notes/logic-bring-up-clipped-eye.md`). Whether this run failed in the same way was not checked. The ramp from ff to ss counted 21,837 failures, and the latency, wake and idle figures were not measured at ff.

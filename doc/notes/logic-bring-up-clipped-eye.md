@@ -2,7 +2,7 @@
 
 ## Symptom
 
-At the crossing ff_hot (ff, 0.665 V, 125 C, passives -15 %), bring-up on the model ended in FAIL with cause 6 on lane 0's even slicer, so the lane bench sent its PRBS on codes taken from the model's own eye, and the model bench counted 17 failures (runs `build/crossings/ff_hot/lane` and `build/crossings/ff_hot/model` of `tools/crossings.py` on commit d9c616f, model). At ff_passives_high (ff, 0.735 V, -40 C, passives +15 %) two of the sixteen offset draws of the search cases ended in FAIL with the same cause on lane 10.
+At the crossing ff_hot (ff, 0.665 V, 125 C, passives -15 %), bring-up on the model ended in FAIL with cause 6 on lane 0's even slicer, so the lane bench sent its PRBS on codes taken from the model's own eye, and the model bench counted 17 failures (runs `build/crossings/ff_hot/lane` and `build/crossings/ff_hot/model` of `tools/crossings.py` on commit d9c616f, model). At ff_passives_high (ff, 0.735 V, -40 C, passives +15 %) one of the sixteen offset draws of the search cases ended in FAIL with the same cause on lane 10, and another did so only in its comparison run with a DAC that settles at once.
 
 ## Cause
 
@@ -16,7 +16,7 @@ In training, as in a slot, a lane whose neighbouring eye is clipped at the other
 
 Both testbenches failed any range that touched code 0 or code 127. They now fail such a range only where the line has room for a whole eye beside it. Their test is that the range spans no more of the line, in ps from the model's deskew table, than the line's span less one UI. Where a whole eye fits, no part of an eye that an end cuts can be wider than that.
 
-The logic bench case `bring_up_short_line` shrinks the deskew line at tt to 0.55 of its length (about 1.2 UI) with the RX clock as extracted. On the parameters that the bench extracted at tt (run `build/logic_short` of the fixed tree, model), the logic before the fix ended bring-up in FAIL with cause 6 on lane 0's even slicer, range 54 to 127. With the fix the link came up after 12,180 word clocks with every lane's range clipped at code 127 (53 to 127 and up), and delivered 314 data words with none wrong.
+The logic bench case `bring_up_short_line` shrinks the deskew line at tt to 0.55 of its length (about 1.2 UI) with the RX clock as extracted. On the parameters that the bench extracted at tt (run `build/logic_short` of the fixed tree, model), the logic before the fix ended bring-up in FAIL with cause 6 on lane 0's even slicer, range 54 to 127. With the fix the link came up after 12,180 word clocks with every lane's range clipped at code 127 (from 52 to 56 up to 127), and delivered 314 data words with none wrong.
 
 ## Results
 
