@@ -56,7 +56,7 @@ The lane carries PRBS7 with no error at every corner on the codes that the logic
 
 The TX selector drives its clock coupling capacitors from two local inverters, so its clock switches see edges three times faster (`doc/notes/tx_selector-clock-switch-mismatch.md`). The worst even/odd distortion over 20 mismatch seeds now meets 4 ps at tt and ss (2.49 and 3.62 ps). Note that the mismatch bench's TX divider is now the 26-device divider without slip, so every later device draws another offset for the same seed, and these figures are no paired comparison with the 4.06 and 6.07 ps of the earlier 20 seeds. The clock lane's duty error at its driver output reaches 9.1 ps at tt over the same seeds, which the RX duty loop removes at the slicer pins.
 
-With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench, the lane and the model were also run once at four crossings of the specification's ranges outside the locked corners ([doc/crossed-corners.md](doc/crossed-corners.md)). The lane compared 1024 bits with 0 errors at each, and every binding row was met, after two repairs that the crossings called for: training now keeps the wider of two eyes that the ends of the deskew range cut, where it had ended in FAIL at ff, 125 C and 0.665 V, and the clock receiver's decks give every node a 10 Gohm shunt, without which their operating point failed at ss and -40 C. One case still fails there: at ss with passives -15 % the model's ramp case stalls because its tracking slots leave the user about a quarter of the link. Five circuit faults, a logic fault and a layout fault are planted as `[[fault]]` entries. Of the circuit faults: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it stays in as a listed miss in `signoff/pending`. The third fault enters the second RX clock spine section as 200 ohm instead of 20 ohm, so CK reaches the slicers about 12 ps later. The ramp's bring-up at ff caught it while training failed on a range that touched an end of the code range. Training now keeps the wider clipped eye, so this fault too is a listed miss ([doc/notes/model-ramp-on-fresh-ff.md](doc/notes/model-ramp-on-fresh-ff.md)). The fourth enters the reference DAC's 500 fF output capacitor as 5 pF, so the DAC settles ten times slower. At ss, 7 of the model bench's 16 alignment cases then end in FAIL with a clipped reference window, so the bench fails there and `model_ramp_failures`, the model row bound to ss, is not measured (`signoff sim` of the model bench at ss on a patched copy, model). The fifth circuit fault draws the RX duty loop's first stage with one device each for its pair, mirror and load, and the `rx_clock_mismatch` bench catches it on its mismatch row. The logic fault `fifo_restart_wrong_entry` makes the lane FIFO's restart pick the entry that is about to be written. The logic bench's check of the first read after every restart catches it on `logic_failures`: all 40 cases fail on the patched copy, against none on the clean tree (`python3 benches/logic/logic.py --jobs 2`, model at tt). The layout fault `flow_gearbox_hold_multicycle` drops the hold multicycle that goes with the TX gearbox's setup multicycle. The flow's repair then reaches its buffer limit, and `flow_hold_slow` reads -295.4 ps (-406.1 ps at fast) on the routed TX block, against 32.4 ps clean (`flow/flow.py coulane_tx` on a patched copy, 1340 CPU s, routed layout). `signoff/pending` lists every open row with its reason and best figure.
+With doubled wire loads at ss the lane's stretch run trains on the model and prints an eye of 154.2 mV and 0.675 UI at the slicer input (goal 45 mV), but CK never reaches the slicer pins, so no bit is compared there, and in the wire-load runs of commit 5fb7c6e the duty bench got no CK in its idle run either. The RX clock path loses most ([doc/wire-load.md](doc/wire-load.md)). Each block's shortest bench, the lane and the model were also run once at four crossings of the specification's ranges outside the locked corners ([doc/crossed-corners.md](doc/crossed-corners.md)). The lane compared 1024 bits with 0 errors at each, and every binding row was met, after two repairs that the crossings called for: training now keeps the wider of two eyes that the ends of the deskew range cut, where it had ended in FAIL at ff, 125 C and 0.665 V, and the clock receiver's decks give every node a 10 Gohm shunt, without which their operating point failed at ss and -40 C. One case still fails there: at ss with passives -15 % the model's ramp case stalls because its tracking slots leave the user about a quarter of the link. Five circuit faults, a logic fault and a layout fault are planted as `[[fault]]` entries. Of the circuit faults: the TX selector's odd-half clock switch drawn with 28 fins instead of 40, which the `tx` bench catches on the distortion row (4.37, 8.30 and 3.22 ps at tt, ss and ff with `signoff sim` on a patched copy of commit 42dee2e; at half width the bench at ss could no longer align its record, and signoff counts a bench that fails to run as no catch), and the reference DAC's output shunt entered in kilohms, which leaves the DAC 1.56 times too tall. The model's ramp caught the DAC fault while it started from a committed ff file. Now that it starts from ff parameters extracted in the same command, the training absorbs the taller DAC at both corners and the fault is no longer caught, so it stays in as a listed miss in `signoff/pending`. The third fault enters the second RX clock spine section as 200 ohm instead of 20 ohm, so CK reaches the slicers about 12 ps later. The ramp's bring-up at ff caught it while training failed on a range that touched an end of the code range. Training now keeps the wider clipped eye, so this fault too is a listed miss ([doc/notes/model-ramp-on-fresh-ff.md](doc/notes/model-ramp-on-fresh-ff.md)). The fourth enters the reference DAC's 500 fF output capacitor as 5 pF, so the DAC settles ten times slower. At ss, 7 of the model bench's 16 alignment cases then end in FAIL with a clipped reference window, so the bench exits with an error there and no row of it is measured, which sign-off counts as no catch, so it is a listed miss as well (clean-clone `.ci/run` of commit 78dd23e, model). No caught circuit fault now moves a row of the model, and `signoff/pending` lists that as `fault_model_row`. The fifth circuit fault draws the RX duty loop's first stage with one device each for its pair, mirror and load, and the `rx_clock_mismatch` bench catches it on its mismatch row. The logic fault `fifo_restart_wrong_entry` makes the lane FIFO's restart pick the entry that is about to be written. The logic bench's check of the first read after every restart catches it on `logic_failures`: all 40 cases fail on the patched copy, against none on the clean tree (`python3 benches/logic/logic.py --jobs 2`, model at tt). The layout fault `flow_gearbox_hold_multicycle` drops the hold multicycle that goes with the TX gearbox's setup multicycle. The flow's repair then reaches its buffer limit, and `flow_hold_slow` reads -295.4 ps (-406.1 ps at fast) on the routed TX block, against 32.4 ps clean (`flow/flow.py coulane_tx` on a patched copy, 1340 CPU s, routed layout). `signoff/pending` lists every open row with its reason and best figure.
 
 The lane bench at tt cost 1494 CPU seconds for 1024 compared bits in the clean-clone run of 73d1fb7 (1.46 CPU s a bit, 1154 bit times simulated, 251 s of it extraction, training and settle deck; 1.47 at ss and 1.55 at ff). That run was made on a machine whose single ngspice build runs the lane's cost deck at tt in 49.2 CPU s, against 68.6 CPU s for the stock build on the machine of the clean-clone run of 0bacaff, so CPU figures of the two runs do not compare one for one. On that earlier machine the lane bench at tt cost 2272 CPU s (2.22 a bit, 499 s of codes), against 4519 s in the run of 2381fd8. The lane deck now holds 969 transistors instead of 1413, and its cost deck runs at 0.74 of the old one side by side (`doc/notes/lane-cpu-cost.md`, fourth attempt). The model's extraction costs 0.305 of what it did before its second cut, as the median of five pairs at ss run in turn with the stock build (`doc/notes/model-extraction-cost.md`).
 

@@ -28,4 +28,4 @@ The fault `rx_clock_spine_section_resistor` enters the second of the four RX clo
 
 The catch relies on the small room that the eye has at ff. With the two parameter files of `build/base/model_ss` and only `rx_ck_ps` moved, the ramp passed with CK up to 4 ps later or 10 ps earlier at ff, and also 48 ps later, which is one UI on from 14.5 ps earlier. From 5 to 42 ps later and at 20 ps earlier, bring-up at ff failed (runs `build/sweep/rx_ck_ps_*`, model). No shift inside the passing window made a tracking slot fail. The first and third spine sections entered as 200 ohm gave 11.8 and 10.7 ps at ff and were caught in the same way (runs `build/try/rspine1_ss` and `build/try/rspine3_ss`). Slips in the `clock_delay` cell (rvt or sram devices, one stage with 1 or 20 fins) and the deskew line's input stage with 20 fins moved CK at ff by only 2.8 to 7.1 ps in a trial deck of the two cells at code 0 (`build/cdtrial`, schematic), below or within about 3 ps of the 4 ps that still passes, so none of them was run on the model.
 
-Since training keeps the wider of two clipped eyes (`logic-bring-up-clipped-eye.md`), this fault is no longer caught. With the patch, training at ff keeps ranges 0 to 79 and 0 to 80, and the ramp passes at ss with 52 tracking slots, 10 of them wraps (model bench at ss on a patched copy of the fixed tree, model). It stays in the configuration as a listed miss. The fault `reference_dac_decap_tenfold`, whose DAC settles ten times slower, now moves the model at ss. There 7 of the 16 alignment cases end in FAIL with cause 3.
+Since training keeps the wider of two clipped eyes (`logic-bring-up-clipped-eye.md`), this fault is no longer caught. With the patch, training at ff keeps ranges 0 to 79 and 0 to 80, and the ramp passes at ss with 52 tracking slots, 10 of them wraps (model bench at ss on a patched copy of the fixed tree, model). It stays in the configuration as a listed miss. The fault `reference_dac_decap_tenfold`, whose DAC settles ten times slower, makes 7 of the 16 alignment cases at ss end in FAIL with cause 3. The model bench then exits with an error and measures no row, which sign-off does not count as a catch, so that fault is a listed miss too.
